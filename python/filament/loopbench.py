@@ -1,0 +1,160 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from filament import rawfile
+from filament.loop import lock_figures, plot_errors, write_csv
+from filament.measure import MeasurementError, crossings, frequency
+
+ROOT = Path(__file__).resolve().parents[2]
+REFERENCE_PERIOD = 2e-9
+TARGET_HZ = 16e9
+STEP = 1.25e-12
+ENABLE = 6e-9
+CYCLES = 120
+
+# PRESETS
+# Band code that the band search leaves at each corner, and a first guess of vtune for 16 GHz there.
+# The bench refines vtune itself from two free-running passes.
+BAND = {"tt": (8, 1.25), "slow": (8, 1.25), "fast": (8, 1.25)}
+
+# Reference edge minus the paired tank crossing once locked, per corner, from the last recorded run.
+# The start phase is placed this far plus the preset error from the crossing.
+LOCK_OFFSET_PS = {"tt": 0.0, "slow": 0.0, "fast": 0.0}
+
+SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECK
+
+def deck(name, parameters, stop):
+    lines = [f"* loop bench pass {name}",
+             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT / "spice" / "txpll.sp"}"',
+             f'.include "{ROOT / "benches" / "top.sp"}"',
+             ".param " + " ".join(f"{key}={value:.12g}" for key, value in parameters.items()),
+             ".control",
+             "set num_threads=1",
+             f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+             f"write {name}.raw {SAVED}",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, parameters, stop):
+    path = folder / f"{name}.sp"
+    path.write_text(deck(name, parameters, stop))
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode != 0 or ERROR_LINE.search(log):
+        found = ERROR_LINE.search(log)
+        raise BenchError(f"ngspice failed in pass {name} (exit {done.returncode}"
+                         f"{', ' + log[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
+    vectors = rawfile.read(folder / f"{name}.raw")
+    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    return vectors, seconds
+
+
+def tank(vectors):
+    return vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"]
+
+
+# FREE-RUNNING PASSES
+
+def free_frequency(vectors, start):
+    edges = crossings(vectors["time"], tank(vectors), 0.0, "rising")
+    return frequency(edges, start=start)
+
+
+def preset_vtune(folder, code, guess, stop):
+    """Secant step from two free-running passes, as the frequency loop would leave vtune."""
+    points = []
+    for index, vtune in enumerate((guess - 0.1, guess + 0.1)):
+        vectors, _ = simulate(folder, f"free{index}", {"code": code, "vtune0": vtune, "tenable": 1.0}, stop)
+        points.append((vtune, free_frequency(vectors, stop / 2)))
+    (v0, f0), (v1, f1) = points
+    gain = (f1 - f0) / (v1 - v0)
+    if abs(gain) < 1e6:
+        raise BenchError(f"the oscillator does not tune: {f0 / 1e9:.4f} GHz at {v0:.3f} V, {f1 / 1e9:.4f} GHz at {v1:.3f} V")
+    vtune = v0 + (TARGET_HZ - f0) / gain
+    if not 0.3 < vtune < 2.2:
+        raise BenchError(f"16 GHz needs vtune = {vtune:.3f} V at code {code}, outside the pumps' range")
+    return vtune, gain
+
+
+def preset_delay(folder, code, vtune, edge, offset):
+    """Reference delay that puts the first edge after enable at offset from a tank crossing."""
+    stop = ENABLE + 2.5e-9
+    vectors, _ = simulate(folder, "phase", {"code": code, "vtune0": vtune, "tenable": 1.0}, stop)
+    reference = crossings(vectors["time"], vectors["v(xpll.ref)"], 0.6, "rising")
+    after = reference[reference > ENABLE + 0.3e-9]
+    if len(after) == 0:
+        raise BenchError("no reference edge after the enable time in the phase pass")
+    tank_edges = crossings(vectors["time"], tank(vectors), 0.0, edge)
+    crossing = tank_edges[np.argmin(np.abs(tank_edges - after[0]))]
+    shift = (crossing + offset) - after[0]
+    return shift
+
+
+# MAIN RUN
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="filament.loopbench", description="Closed-loop lock on transistors.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--error-ps", type=float, default=10.0, help="start phase error against the lock point")
+    parser.add_argument("--edge", choices=("rising", "falling"), default="rising", help="tank crossing direction")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after enable")
+    parser.add_argument("--plot", help="plot the edge errors to this PNG")
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    options = arguments(argv)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        if name not in os.environ:
+            sys.exit(f"filament.loopbench: {name} is not set; run it through signoff")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    code, guess = BAND[options.corner]
+
+    try:
+        vtune, gain = preset_vtune(folder, code, guess, 5e-9)
+        shift = preset_delay(folder, code, vtune, options.edge, (LOCK_OFFSET_PS[options.corner] + options.error_ps) * 1e-12)
+        delay = 0.5e-9 + shift % REFERENCE_PERIOD
+        stop = ENABLE + options.cycles * REFERENCE_PERIOD
+        vectors, seconds = simulate(folder, "loop", {"code": code, "vtune0": vtune, "tenable": ENABLE, "tdel": delay}, stop)
+        reference = crossings(vectors["time"], vectors["v(xpll.ref)"], 0.6, "rising")
+        tank_edges = crossings(vectors["time"], tank(vectors), 0.0, options.edge)
+        figures, (reference, paired, error) = lock_figures(reference, tank_edges, start=ENABLE)
+    except (OSError, KeyError, ValueError, BenchError) as failure:
+        sys.exit(f"filament.loopbench: {failure}")
+
+    points = len(vectors["time"])
+    figures |= {"band_code": code, "vtune_preset_v": vtune, "kvco_mhz_per_v": gain / 1e6,
+                "start_error_ps": float(error[0]) * 1e12, "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
+                "time_points": points, "cpu_seconds": seconds, "cpu_ms_per_point": 1e3 * seconds / points}
+    for name, value in figures.items():
+        print(f"{name} = {value:.10g}")
+    write_csv(folder / "lock.csv", reference, paired, error)
+    if options.plot:
+        plot_errors(options.plot, reference, error)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
