@@ -1,3 +1,5 @@
+import shutil
+import subprocess
 import sys
 from pathlib import Path
 
@@ -27,6 +29,12 @@ def raw_writer():
     return write_raw
 
 
-@pytest.fixture
-def cases():
-    return CASES
+# Waveforms are not kept in the repository, so the raw-file cases are simulated once a session.
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cases")
+    shutil.copy(CASES / "rawfile.cir", folder)
+    done = subprocess.run(["ngspice", "-b", "rawfile.cir"], cwd=folder, capture_output=True, text=True)
+    if done.returncode != 0 or not (folder / "rawfile_ascii.raw").is_file():
+        pytest.fail(f"ngspice could not write the raw-file cases:\n{done.stdout}{done.stderr}")
+    return folder
