@@ -3,7 +3,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists test loop clean
+.PHONY: all netlists test loop loop-behavioural clean
 
 all: netlists
 
@@ -20,6 +20,14 @@ test:
 
 loop: netlists
 	signoff sim signoff/txpll.toml loop --corner tt
+
+# Design aid: the loop on behavioural oscillator, detector and pump at tt
+loop-behavioural: build/xschem/lpf.spice build/xschem/refbuf.spice
+	@mkdir -p build/behavioural
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/behavioural/
+	sed 's#\.\./#../../#g' benches/loop_behavioural.sp > build/behavioural/run.sp
+	cd build/behavioural && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	PYTHONPATH=python $(PYTHON) -m filament.loop build/behavioural/loop_behavioural.raw --start 6e-9
 
 clean:
 	rm -rf build
