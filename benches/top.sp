@@ -1,6 +1,6 @@
 * Whole IP from preset band, vtune and reference phase, with its supplies, controls and loads
 
-.param tdel=0.5n tenable=8n vtune0=1.25 code=8 vkick=0.45
+.param tdel=0.5n tenable=8n vtune0=1.25 code=8
 .param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
 
 * SUPPLIES
@@ -39,5 +39,6 @@ xload_count clk_count 0 cparasitic c=10f
 xload_logic clk_logic 0 cparasitic c=10f
 
 * START STATE
-* vtune at its preset, and a small tank imbalance that starts the oscillator
-.ic v(xpll.vtune)={vtune0} v(xpll.tank_p)={vdd-vkick}
+* The loop filter at its preset. vtune has no DC path while both pumps are off, so the operating point
+* needs it. The oscillator starts from the operating point's own imbalance within 1 ns.
+.ic v(xpll.vtune)={vtune0} v(xpll.xlpf.mid)={vtune0}

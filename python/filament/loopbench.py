@@ -16,13 +16,12 @@ ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_PERIOD = 2e-9
 TARGET_HZ = 16e9
 STEP = 1.25e-12
-ENABLE = 6e-9
+ENABLE = 2e-9
 CYCLES = 120
 
 # PRESETS
-# Band code that the band search leaves at each corner, and a first guess of vtune for 16 GHz there.
-# The bench refines vtune itself from two free-running passes.
-BAND = {"tt": (8, 1.25), "slow": (8, 1.25), "fast": (8, 1.25)}
+# Band code that the band search leaves at each corner and vtune for 16 GHz there, from the vco bench.
+BAND = {"tt": (6, 1.456), "slow": (6, 1.456), "fast": (6, 1.456)}
 
 # Reference edge minus the paired tank crossing once locked, per corner, from the last recorded run.
 # The start phase is placed this far plus the preset error from the crossing.
@@ -45,6 +44,7 @@ def deck(name, parameters, stop):
              f'.include "{ROOT / "spice" / "txpll.sp"}"',
              f'.include "{ROOT / "benches" / "top.sp"}"',
              ".param " + " ".join(f"{key}={value:.12g}" for key, value in parameters.items()),
+             f".save {SAVED}",
              ".control",
              "set num_threads=1",
              f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
@@ -77,33 +77,12 @@ def tank(vectors):
 
 # FREE-RUNNING PASSES
 
-def free_frequency(vectors, start):
-    edges = crossings(vectors["time"], tank(vectors), 0.0, "rising")
-    return frequency(edges, start=start)
-
-
-def preset_vtune(folder, code, guess, stop):
-    """Secant step from two free-running passes, as the frequency loop would leave vtune."""
-    points = []
-    for index, vtune in enumerate((guess - 0.1, guess + 0.1)):
-        vectors, _ = simulate(folder, f"free{index}", {"code": code, "vtune0": vtune, "tenable": 1.0}, stop)
-        points.append((vtune, free_frequency(vectors, stop / 2)))
-    (v0, f0), (v1, f1) = points
-    gain = (f1 - f0) / (v1 - v0)
-    if abs(gain) < 1e6:
-        raise BenchError(f"the oscillator does not tune: {f0 / 1e9:.4f} GHz at {v0:.3f} V, {f1 / 1e9:.4f} GHz at {v1:.3f} V")
-    vtune = v0 + (TARGET_HZ - f0) / gain
-    if not 0.3 < vtune < 2.2:
-        raise BenchError(f"16 GHz needs vtune = {vtune:.3f} V at code {code}, outside the pumps' range")
-    return vtune, gain
-
-
 def preset_delay(folder, code, vtune, edge, offset):
     """Reference delay that puts the first edge after enable at offset from a tank crossing."""
-    stop = ENABLE + 2.5e-9
+    stop = ENABLE + 1.5e-9
     vectors, _ = simulate(folder, "phase", {"code": code, "vtune0": vtune, "tenable": 1.0}, stop)
     reference = crossings(vectors["time"], vectors["v(xpll.ref)"], 0.6, "rising")
-    after = reference[reference > ENABLE + 0.3e-9]
+    after = reference[reference > ENABLE]
     if len(after) == 0:
         raise BenchError("no reference edge after the enable time in the phase pass")
     tank_edges = crossings(vectors["time"], tank(vectors), 0.0, edge)
@@ -130,12 +109,11 @@ def main(argv=None):
         if name not in os.environ:
             sys.exit(f"filament.loopbench: {name} is not set; run it through signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    code, guess = BAND[options.corner]
+    code, vtune = BAND[options.corner]
 
     try:
-        vtune, gain = preset_vtune(folder, code, guess, 5e-9)
         shift = preset_delay(folder, code, vtune, options.edge, (LOCK_OFFSET_PS[options.corner] + options.error_ps) * 1e-12)
-        delay = 0.5e-9 + shift % REFERENCE_PERIOD
+        delay = (0.5e-9 + shift) % REFERENCE_PERIOD
         stop = ENABLE + options.cycles * REFERENCE_PERIOD
         vectors, seconds = simulate(folder, "loop", {"code": code, "vtune0": vtune, "tenable": ENABLE, "tdel": delay}, stop)
         reference = crossings(vectors["time"], vectors["v(xpll.ref)"], 0.6, "rising")
@@ -145,7 +123,7 @@ def main(argv=None):
         sys.exit(f"filament.loopbench: {failure}")
 
     points = len(vectors["time"])
-    figures |= {"band_code": code, "vtune_preset_v": vtune, "kvco_mhz_per_v": gain / 1e6,
+    figures |= {"band_code": code, "vtune_preset_v": vtune,
                 "start_error_ps": float(error[0]) * 1e12, "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
                 "time_points": points, "cpu_seconds": seconds, "cpu_ms_per_point": 1e3 * seconds / points}
     for name, value in figures.items():
