@@ -27,33 +27,24 @@ C {lab_pin.sym} 660 30 0 0 {name=l11 lab=vss}
 C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
 T {pull-downs sized to win against the pMOS at 1.14 V gate drive} 700 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 0 0 0 {name=M4 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=b}
+C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=out}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=in_b}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 0 0 0 {name=M5 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 0 {name=l17 lab=a}
-C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=b}
+C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=out}
 C {lab_pin.sym} 1300 -30 0 0 {name=l19 lab=vdda}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vdda}
-T {weak cross-coupled loads} 1340 40 0 0 0.2 0.2 {}
+T {weak cross-coupled loads; out is the latch node itself, since the controls are static} 1340 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 0 0 0 {name=M6 l=1u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 0 {name=l21 lab=b}
+C {lab_pin.sym} 1620 30 0 0 {name=l21 lab=out}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=a}
 C {lab_pin.sym} 1620 -30 0 0 {name=l23 lab=vdda}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vdda}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=M7 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 250 0 0 {name=l25 lab=out}
-C {lab_pin.sym} -20 220 0 0 {name=l26 lab=a}
-C {lab_pin.sym} 20 190 0 0 {name=l27 lab=vdda}
-C {lab_pin.sym} 20 220 0 0 {name=l28 lab=vdda}
-T {output inverter, out follows in} 60 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 220 0 0 {name=M8 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 190 0 0 {name=l29 lab=out}
 C {lab_pin.sym} 300 220 0 0 {name=l30 lab=a}
 C {lab_pin.sym} 340 250 0 0 {name=l31 lab=vss}
 C {lab_pin.sym} 340 220 0 0 {name=l32 lab=vss}
-T {weak nMOS, out has no speed requirement} 380 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 640 220 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 640 190 0 0 {name=l33 lab=out}
 C {lab_pin.sym} 640 250 0 0 {name=l34 lab=vss}

@@ -21,7 +21,7 @@ CYCLES = 120
 
 # PRESETS
 # Band code that the band search leaves at each corner and vtune for 16 GHz there, from the vco bench.
-BAND = {"tt": (6, 1.456), "slow": (6, 1.456), "fast": (6, 1.456)}
+BAND = {"tt": (6, 1.113), "slow": (6, 1.113), "fast": (10, 1.056)}
 
 # Reference edge minus the paired tank crossing once locked, per corner, from the last recorded run.
 # The start phase is placed this far plus the preset error from the crossing.

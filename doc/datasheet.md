@@ -1,0 +1,63 @@
+# filament-lock datasheet
+
+filament-lock is the transmit clock of a 32 Gb/s quarter-rate serializer on IHP SG13G2. A sub-sampling PLL locks a 16 GHz npn13G2 LC oscillator to a 500 MHz reference (N = 32), and a CML divide-by-two gives the 8 GHz I and Q clocks. In lock the detector samples the tank directly on the reference edge, so no divider sits in the phase path. A frequency-locked helper loop with a dead-zone pump brings the oscillator to the right harmonic and then goes quiet.
+
+Every figure below names the run that made it and its source: schematic (transistors with junction areas and estimated wire loads), model, or extracted layout. Nothing here comes from an extracted layout yet.
+
+## Ports
+
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| ref_in | in | 0 to vdig | 500 MHz reference, 50 ohm source, duty cycle 50 +- 1.5 % |
+| i_p, i_n, q_p, q_n | out | CML from vdda | 8 GHz I and Q clocks into the serializer's 50 fF inputs |
+| fb | out | 0 to vdig | 500 MHz feedback clock (oscillator / 32) |
+| clk_count | out | 0 to vdig | fb / 8, 62.5 MHz, the band-search counter clock |
+| clk_logic | out | 0 to vdig | ref / 4, 125 MHz, the logic clock |
+| band3 to band0 | in | 0 to vdig | capacitor bank code, code 0 is the highest band |
+| bias_en | in | 0 to vdig | bias on |
+| vtune_hold | in | 0 to vdig | holds vtune at vdda/2 |
+| fll_en | in | 0 to vdig | frequency loop pump on |
+| ss_en | in | 0 to vdig | sub-sampling pump on |
+| vdda, vdig, vss | supply | 2.5 V and 1.2 V, +-5 % | analog and logic supplies, common ground |
+
+The reference duty cycle sets the sub-sampling pump window (the reference high phase, 1 ns), and the window sets the loop gain. A duty cycle within 50 +- 1.5 % keeps the window within 3 %.
+
+## Performance
+
+| Row | Limit | Result | Run | Source | Status |
+|---|---|---|---|---|---|
+| Bank low end | at most 15.6 GHz, every corner | see README | vco bench | schematic | |
+| Bank high end | at least 16.4 GHz, every corner | see README | vco bench | schematic | |
+| Band overlap | at least 0 MHz, every corner | see README | vco bench | schematic | |
+| Lock at tt | drift at most 1 ps | see README | loop bench, tt | schematic | |
+| Lock, every corner | drift at most 1 ps | see README | loop bench | schematic | |
+| Power, tt | at most 60 mW | see README | power bench, tt | schematic | |
+| Bandwidth | 5.6 to 10.4 MHz | not built | model | model | pending |
+| Phase margin | at least 55 deg | not built | model | model | pending |
+| Model agreement | within 20 % | not built | loop bench | model and schematic | pending |
+| Random jitter, slow | at most 1.5 ps rms | not built | noise budget | model | pending |
+| Reference spur | at most -40 dBc | not built | spur bench | schematic | pending |
+| I/Q phase error | at most 4 deg | not built | iq bench | extracted | pending |
+| Cold start | at most 20 us | not built | logic bench on the model | model | pending |
+
+## Registers
+
+The APB block runs on its own PCLK. Quasi-static control fields cross into clk_logic through two-flop synchronisers. lock, lol, fail and ref_lost cross into PCLK through two flip-flops each, with lock gated by ref_lost, so STATUS shows a lost reference even while clk_logic is stopped. state, band and COUNT cross by a toggle handshake. The register block is not built yet.
+
+| Address | Register | Fields |
+|---|---|---|
+| 0x00 | CTRL | enable, restart (self-clearing), band_force, band_value[3:0] |
+| 0x04 | TARGET | count target per long window, reset 128 |
+| 0x08 | STATUS | lock, lol (sticky, write 1 to clear), fail, ref_lost, state[2:0], band[3:0] |
+| 0x0C | COUNT | last window count |
+
+## Bring-up
+
+1. Apply vdda and vdig, then the reference.
+2. Set CTRL.enable. The sequencer raises bias_en and waits 0.5 us for the bias.
+3. Band search holds vtune at vdda/2 and runs a 4-bit successive approximation of the bank code, counting clk_count over long windows of 256 clk_logic cycles against TARGET.
+4. The frequency loop releases vtune with fll_en high, checks short windows of 64 clk_logic cycles, and steps the code towards the target after two failed windows. A step that would leave codes 0 to 15 enters FAIL, which holds vtune at vdda/2 until restart.
+5. Handover raises ss_en. One long window within 1 count asserts lock and drops fll_en.
+6. In lock the count is accumulated over back-to-back long windows. When the total leaves 2 counts, lock clears, lol is set and the frequency loop restarts.
+
+Steps 2 to 6 belong to the logic, which is not built yet. The transistor loop bench starts at step 5 with a preset code and vtune.
