@@ -1,11 +1,13 @@
 * Whole IP from preset band, vtune and reference phase, with its supplies, controls and loads
 
-.param tdel=0.5n tenable=8n vtune0=1.25 code=8
+.param tdel=0.5n tenable=25n vtune0=1.25 code=8
 .param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
 
 * SUPPLIES
-vdda vdda 0 {vdd}
-vdig vdig 0 {vdig}
+* Power-up ramps from an operating point with every supply at zero. The IP's own operating point has
+* latches, an oscillator and a floating vtune in it, and gmin stepping fails on it at some presets.
+vdda vdda 0 pwl(0 0 1n {vdd})
+vdig vdig 0 pwl(0 0 1n {vdig})
 
 * REFERENCE
 * 50 ohm source with 100 ps edges, high for exactly half the period
@@ -39,6 +41,6 @@ xload_count clk_count 0 cparasitic c=10f
 xload_logic clk_logic 0 cparasitic c=10f
 
 * START STATE
-* The loop filter at its preset. vtune has no DC path while both pumps are off, so the operating point
-* needs it. The oscillator starts from the operating point's own imbalance within 1 ns.
+* The loop filter at its preset, since vtune has no DC path while both pumps are off. The oscillator
+* starts on its own once the bias is up, from the small imbalance of the power-up.
 .ic v(xpll.vtune)={vtune0} v(xpll.xlpf.mid)={vtune0}

@@ -31,23 +31,23 @@ C {lab_pin.sym} 980 -30 0 0 {name=l13 lab=n2}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=n1}
 C {lab_pin.sym} 980 30 0 0 {name=l15 lab=vss}
 C {lab_pin.sym} 980 0 0 0 {name=l16 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M5 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M5 l=0.13u w=24u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 30 0 0 {name=l17 lab=n3}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=n2}
 C {lab_pin.sym} 1300 -30 0 0 {name=l19 lab=vdig}
 C {lab_pin.sym} 1300 0 0 0 {name=l20 lab=vdig}
-T {predriver for the 48/24 um stage} 1340 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M6 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {predriver, fanout near 2 into the output stage, nMOS above half for the rising ref edge} 1340 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M6 l=0.13u w=14u ng=7 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 0 {name=l21 lab=n3}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=n2}
 C {lab_pin.sym} 1620 30 0 0 {name=l23 lab=vss}
 C {lab_pin.sym} 1620 0 0 0 {name=l24 lab=vss}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M7 l=0.13u w=48u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M7 l=0.13u w=56u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 250 0 0 {name=l25 lab=ref}
 C {lab_pin.sym} -20 220 0 0 {name=l26 lab=n3}
 C {lab_pin.sym} 20 190 0 0 {name=l27 lab=vdig}
 C {lab_pin.sym} 20 220 0 0 {name=l28 lab=vdig}
-T {output stage, about 100 fF of receivers and route within 40 ps at the slow corner} 60 260 0 0 0.2 0.2 {}
+T {output stage, about 100 fF of receivers and route within 40 ps at the slow corner, pMOS above twice the nMOS for the rise} 60 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 220 0 0 {name=M8 l=0.13u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 190 0 0 {name=l29 lab=ref}
 C {lab_pin.sym} 300 220 0 0 {name=l30 lab=n3}

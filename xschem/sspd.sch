@@ -20,10 +20,10 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vcm}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {ibias diode, 100 uA into the vcm resistor} 60 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=R1 w=1e-6 l=11.3e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 320 0 0 0 {name=R1 w=1e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 lab=vcm}
 C {lab_pin.sym} 320 30 0 0 {name=l6 lab=vss}
-T {3 kOhm, vcm = 0.3 V sampling level} 380 40 0 0 0.2 0.2 {}
+T {2 kOhm, vcm = 0.2 V, low enough for switch drive at the slow corner, the held level settles near 0.25 V} 380 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 640 0 0 0 {name=C1 model=cap_cmim w=12e-6 l=12e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 640 -30 0 0 {name=l7 lab=vcm}
 C {lab_pin.sym} 640 30 0 0 {name=l8 lab=vss}
@@ -35,13 +35,13 @@ T {follower tail, about 0.7 mA, a resistor keeps the emitter node light} 1020 40
 C {sg13g2_pr/rppd.sym} 1280 0 0 0 {name=R7 w=2e-6 l=7.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1280 -30 0 0 {name=l11 lab=e_n}
 C {lab_pin.sym} 1280 30 0 0 {name=l12 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=1}
+C {sg13g2_pr/npn13G2.sym} 1600 0 0 0 {name=Q1 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 1620 -30 0 0 {name=l13 lab=col}
 C {lab_pin.sym} 1580 0 0 0 {name=l14 lab=base_p}
 C {lab_pin.sym} 1620 30 0 0 {name=l15 lab=e_p}
 C {lab_pin.sym} 1620 0 0 0 {name=l16 lab=vss}
-T {emitter follower, isolates the tank from the sampler} 1660 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 220 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=1}
+T {emitter follower, isolates the tank from the sampler, two emitters halve rb and re} 1660 40 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 220 0 0 {name=Q2 model=npn13G2 spiceprefix=X Nx=2}
 C {lab_pin.sym} 20 190 0 0 {name=l17 lab=col}
 C {lab_pin.sym} -20 220 0 0 {name=l18 lab=base_n}
 C {lab_pin.sym} 20 250 0 0 {name=l19 lab=e_n}
@@ -68,25 +68,18 @@ T {20 kOhm, 3 ns with the coupling capacitor} 1660 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 0 440 0 0 {name=R5 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 410 0 0 {name=l31 lab=vcm}
 C {lab_pin.sym} 0 470 0 0 {name=l32 lab=s_n}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 440 0 0 {name=M4 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 440 0 0 {name=M4 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 410 0 0 {name=l33 lab=s_p}
 C {lab_pin.sym} 300 440 0 0 {name=l34 lab=trk}
 C {lab_pin.sym} 340 470 0 0 {name=l35 lab=hold_p}
 C {lab_pin.sym} 340 440 0 0 {name=l36 lab=vss}
 T {thin-oxide switch, gate swings 0 to vdig, signal at 0.3 V} 380 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 440 0 0 {name=M5 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 0 {name=l37 lab=s_n}
 C {lab_pin.sym} 620 440 0 0 {name=l38 lab=trk}
 C {lab_pin.sym} 660 470 0 0 {name=l39 lab=hold_n}
 C {lab_pin.sym} 660 440 0 0 {name=l40 lab=vss}
 T {matched to M4} 700 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 960 440 0 0 {name=C5 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 960 410 0 0 {name=l41 lab=hold_p}
-C {lab_pin.sym} 960 470 0 0 {name=l42 lab=vss}
-T {hold capacitor 3.6 fF, about 20 fF with switch, route and pump gate, kT/C near 0.5 mV} 1020 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1280 440 0 0 {name=C6 model=cap_cmim w=1.5e-6 l=1.5e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1280 410 0 0 {name=l43 lab=hold_n}
-C {lab_pin.sym} 1280 470 0 0 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 440 0 0 {name=M6 l=0.13u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 0 {name=l45 lab=nor_mid}
 C {lab_pin.sym} 1580 440 0 0 {name=l46 lab=ref}
@@ -99,12 +92,12 @@ C {lab_pin.sym} -20 660 0 0 {name=l50 lab=refd}
 C {lab_pin.sym} 20 630 0 0 {name=l51 lab=nor_mid}
 C {lab_pin.sym} 20 660 0 0 {name=l52 lab=vdig}
 T {series pMOS twice the nMOS width} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=M8 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 660 0 0 {name=M8 l=0.13u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 630 0 0 {name=l53 lab=trk}
 C {lab_pin.sym} 300 660 0 0 {name=l54 lab=ref}
 C {lab_pin.sym} 340 690 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 340 660 0 0 {name=l56 lab=vss}
-T {sampling edge pull-down} 380 700 0 0 0.2 0.2 {}
+T {sampling edge pull-down, wide for a fast trk fall at the slow corner} 380 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=M9 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 630 0 0 {name=l57 lab=trk}
 C {lab_pin.sym} 620 660 0 0 {name=l58 lab=refd}
@@ -215,3 +208,26 @@ C {lab_pin.sym} 320 1570 0 0 {name=l130 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 640 1540 0 0 {name=C15 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 640 1510 0 0 {name=l131 lab=trk}
 C {lab_pin.sym} 640 1570 0 0 {name=l132 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1540 0 0 {name=M26 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1510 0 0 {name=l133 lab=hold_p}
+C {lab_pin.sym} 940 1540 0 0 {name=l134 lab=trk_b}
+C {lab_pin.sym} 980 1570 0 0 {name=l135 lab=hold_p}
+C {lab_pin.sym} 980 1540 0 0 {name=l136 lab=vss}
+T {half-size dummy takes back the switch channel charge, so the held level stays near vcm} 1020 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1540 0 0 {name=M27 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1510 0 0 {name=l137 lab=hold_n}
+C {lab_pin.sym} 1260 1540 0 0 {name=l138 lab=trk_b}
+C {lab_pin.sym} 1300 1570 0 0 {name=l139 lab=hold_n}
+C {lab_pin.sym} 1300 1540 0 0 {name=l140 lab=vss}
+T {hold capacitance is the pump gate, switches and route, about 23 fF, kT/C near 0.5 mV} 1340 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1540 0 0 {name=M28 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1570 0 0 {name=l141 lab=trk_b}
+C {lab_pin.sym} 1580 1540 0 0 {name=l142 lab=trk}
+C {lab_pin.sym} 1620 1510 0 0 {name=l143 lab=vdig}
+C {lab_pin.sym} 1620 1540 0 0 {name=l144 lab=vdig}
+T {trk_b follows the sampling edge by one gate delay} 1660 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1760 0 0 {name=M29 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=l145 lab=trk_b}
+C {lab_pin.sym} -20 1760 0 0 {name=l146 lab=trk}
+C {lab_pin.sym} 20 1790 0 0 {name=l147 lab=vss}
+C {lab_pin.sym} 20 1760 0 0 {name=l148 lab=vss}

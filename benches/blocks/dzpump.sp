@@ -57,6 +57,7 @@ XC2 vtune vss cap_cmim w=34e-6 l=34e-6 m=1
 
 .control
 set num_threads=1
+let failed = 0
 
 * STATIC CURRENTS, pump idle
 op
@@ -70,53 +71,8 @@ echo "idda_on = $&idda_on"
 echo "idig = $&idig"
 
 * DEAD ZONE SWEEP
+* A failed meas keeps its old value, so each one starts from a value the checks reject
 tran 2p 114n 0 5p
-meas tran qu0 integ i(Vt) from=4n to=9n
-meas tran qu1 integ i(Vt) from=9n to=14n
-meas tran qu2 integ i(Vt) from=14n to=19n
-meas tran qu3 integ i(Vt) from=19n to=24n
-meas tran qu4 integ i(Vt) from=24n to=29n
-meas tran qu5 integ i(Vt) from=29n to=34n
-meas tran qu6 integ i(Vt) from=34n to=39n
-meas tran qu7 integ i(Vt) from=39n to=44n
-meas tran qu8 integ i(Vt) from=44n to=49n
-meas tran qu9 integ i(Vt) from=49n to=54n
-meas tran qu10 integ i(Vt) from=54n to=59n
-meas tran qd0 integ i(Vt) from=59n to=64n
-meas tran qd1 integ i(Vt) from=64n to=69n
-meas tran qd2 integ i(Vt) from=69n to=74n
-meas tran qd3 integ i(Vt) from=74n to=79n
-meas tran qd4 integ i(Vt) from=79n to=84n
-meas tran qd5 integ i(Vt) from=84n to=89n
-meas tran qd6 integ i(Vt) from=89n to=94n
-meas tran qd7 integ i(Vt) from=94n to=99n
-meas tran qd8 integ i(Vt) from=99n to=104n
-meas tran qd9 integ i(Vt) from=104n to=109n
-meas tran qd10 integ i(Vt) from=109n to=114n
-echo "q_up_200p = $&qu0"
-echo "q_up_400p = $&qu1"
-echo "q_up_450p = $&qu2"
-echo "q_up_500p = $&qu3"
-echo "q_up_550p = $&qu4"
-echo "q_up_600p = $&qu5"
-echo "q_up_650p = $&qu6"
-echo "q_up_700p = $&qu7"
-echo "q_up_800p = $&qu8"
-echo "q_up_1000p = $&qu9"
-echo "q_up_1500p = $&qu10"
-echo "q_dn_200p = $&qd0"
-echo "q_dn_400p = $&qd1"
-echo "q_dn_450p = $&qd2"
-echo "q_dn_500p = $&qd3"
-echo "q_dn_550p = $&qd4"
-echo "q_dn_600p = $&qd5"
-echo "q_dn_650p = $&qd6"
-echo "q_dn_700p = $&qd7"
-echo "q_dn_800p = $&qd8"
-echo "q_dn_1000p = $&qd9"
-echo "q_dn_1500p = $&qd10"
-
-* dead zone: width at which the pumped charge first exceeds 20 fC, interpolated
 let widths = vector(11)
 let widths[0] = 0.2n
 let widths[1] = 0.4n
@@ -131,28 +87,30 @@ let widths[9] = 1n
 let widths[10] = 1.5n
 let qup = vector(11)
 let qdn = vector(11)
-let qup[0] = qu0
-let qdn[0] = -qd0
-let qup[1] = qu1
-let qdn[1] = -qd1
-let qup[2] = qu2
-let qdn[2] = -qd2
-let qup[3] = qu3
-let qdn[3] = -qd3
-let qup[4] = qu4
-let qdn[4] = -qd4
-let qup[5] = qu5
-let qdn[5] = -qd5
-let qup[6] = qu6
-let qdn[6] = -qd6
-let qup[7] = qu7
-let qdn[7] = -qd7
-let qup[8] = qu8
-let qdn[8] = -qd8
-let qup[9] = qu9
-let qdn[9] = -qd9
-let qup[10] = qu10
-let qdn[10] = -qd10
+let k = 0
+foreach label 200p 400p 450p 500p 550p 600p 650p 700p 800p 1000p 1500p
+  let t0 = 4n + 5n*k
+  let t1 = t0 + 5n
+  let q = 1
+  meas tran q integ i(Vt) from=$&t0 to=$&t1
+  if abs(q) > 1n
+    let failed = 1
+  end
+  let qup[k] = q
+  echo "q_up_$label = $&q"
+  let t0 = 59n + 5n*k
+  let t1 = t0 + 5n
+  let q = 1
+  meas tran q integ i(Vt) from=$&t0 to=$&t1
+  if abs(q) > 1n
+    let failed = 1
+  end
+  let qdn[k] = -q
+  echo "q_dn_$label = $&q"
+  let k = k + 1
+end
+
+* dead zone: width at which the pumped charge first exceeds 20 fC, interpolated
 let dz_up = 0
 let dz_dn = 0
 let k = 1
@@ -169,8 +127,8 @@ while k < 11
   end
   let k = k + 1
 end
-let slope_up = (qu10 - qu9)/0.5n
-let slope_dn = (qd9 - qd10)/0.5n
+let slope_up = (qup[10] - qup[9])/0.5n
+let slope_dn = (qdn[10] - qdn[9])/0.5n
 echo "dz_up = $&dz_up"
 echo "dz_dn = $&dz_dn"
 echo "i_up_slope = $&slope_up"
@@ -179,9 +137,15 @@ echo "i_dn_slope = $&slope_dn"
 * PUMP CURRENTS OVER THE VTUNE WINDOW, UP or DN held high
 alter Vup dc = $vdigv
 dc Vt 0.5 2.0 0.75
+let iu05 = 1
+let iu12 = 1
+let iu20 = 1
 meas dc iu05 find i(Vt) at=0.5
 meas dc iu12 find i(Vt) at=1.25
 meas dc iu20 find i(Vt) at=2.0
+if abs(iu05) > 1m or abs(iu12) > 1m or abs(iu20) > 1m
+  let failed = 1
+end
 echo "i_up = $&iu12"
 echo "i_up_0v5 = $&iu05"
 echo "i_up_2v0 = $&iu20"
@@ -189,9 +153,15 @@ set iup = "$&iu12"
 alter Vup dc = 0
 alter Vdn dc = $vdigv
 dc Vt 0.5 2.0 0.75
+let id05 = 1
+let id12 = 1
+let id20 = 1
 meas dc id05 find i(Vt) at=0.5
 meas dc id12 find i(Vt) at=1.25
 meas dc id20 find i(Vt) at=2.0
+if abs(id05) > 1m or abs(id12) > 1m or abs(id20) > 1m
+  let failed = 1
+end
 alter Vdn dc = 0
 let i_dn = -id12
 let i_dn_0v5 = -id05
@@ -202,11 +172,26 @@ echo "i_dn_0v5 = $&i_dn_0v5"
 echo "i_dn_2v0 = $&i_dn_2v0"
 echo "mismatch = $&mismatch"
 
-* OFF LEAKAGE, fll_en low
+* IDLE AND OFF LEAKAGE, UP and DN low, then fll_en low as well
+dc Vt 0.5 2.0 1.5
+let li05 = 1
+let li20 = 1
+meas dc li05 find i(Vt) at=0.5
+meas dc li20 find i(Vt) at=2.0
+if abs(li05) > 1m or abs(li20) > 1m
+  let failed = 1
+end
+echo "idle_0v5 = $&li05"
+echo "idle_2v0 = $&li20"
 alter Ven dc = 0
 dc Vt 0.5 2.0 1.5
+let lk05 = 1
+let lk20 = 1
 meas dc lk05 find i(Vt) at=0.5
 meas dc lk20 find i(Vt) at=2.0
+if abs(lk05) > 1m or abs(lk20) > 1m
+  let failed = 1
+end
 echo "leak_0v5 = $&lk05"
 echo "leak_2v0 = $&lk20"
 op
@@ -216,17 +201,31 @@ alter Ven dc = $vddv
 
 * HOLD FROM 0 V INTO THE LOOP FILTER
 tran 100p 1.5u 0 1n uic
+let hold_v = -1
+let hold_c1 = -1
+let t_in = -1
+let ihold = 1
 meas tran hold_v find v(vtune) at=1.5u
 meas tran hold_c1 find v(vc1) at=1.5u
-let band = hold_v - 0.0125
-meas tran t_in when v(vtune)=$&band rise=1
-let hold_settle = t_in - 20n
+if hold_v > 0
+  let band = hold_v - 0.0125
+  meas tran t_in when v(vtune)=$&band rise=1
+end
 meas tran ihold avg i(Vhda) from=1.4u to=1.5u
+if hold_v < 0 or hold_c1 < 0 or t_in < 20n or ihold > 0
+  let failed = 1
+end
+let hold_settle = t_in - 20n
 let idda_hold = -ihold
 echo "hold_v = $&hold_v"
 echo "hold_c1 = $&hold_c1"
 echo "hold_settle = $&hold_settle"
 echo "idda_hold = $&idda_hold"
+
+if failed
+  echo "error: a measurement failed"
+  quit 1
+end
 .endc
 
 .end

@@ -26,12 +26,18 @@ Xlpf vtune vss lpf
 
 .control
 set num_threads=1
+* A failed meas keeps its old value, so each one starts from a value the check rejects
+set failed = 0
 
 * charge per reference cycle over three cycles in steady state
 alterparam offset=-1.9n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_m1900p = q/3
 echo "q_m1900p = $&q_m1900p"
 set q_m1900p = "$&q_m1900p"
@@ -39,7 +45,11 @@ set q_m1900p = "$&q_m1900p"
 alterparam offset=-1.5n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_m1500p = q/3
 echo "q_m1500p = $&q_m1500p"
 set q_m1500p = "$&q_m1500p"
@@ -47,7 +57,11 @@ set q_m1500p = "$&q_m1500p"
 alterparam offset=-1n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_m1000p = q/3
 echo "q_m1000p = $&q_m1000p"
 set q_m1000p = "$&q_m1000p"
@@ -55,7 +69,11 @@ set q_m1000p = "$&q_m1000p"
 alterparam offset=-0.75n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_m750p = q/3
 echo "q_m750p = $&q_m750p"
 set q_m750p = "$&q_m750p"
@@ -63,7 +81,11 @@ set q_m750p = "$&q_m750p"
 alterparam offset=-0.6n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_m600p = q/3
 echo "q_m600p = $&q_m600p"
 set q_m600p = "$&q_m600p"
@@ -71,7 +93,11 @@ set q_m600p = "$&q_m600p"
 alterparam offset=-0.5n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_m500p = q/3
 echo "q_m500p = $&q_m500p"
 set q_m500p = "$&q_m500p"
@@ -79,7 +105,11 @@ set q_m500p = "$&q_m500p"
 alterparam offset=-0.4n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_m400p = q/3
 echo "q_m400p = $&q_m400p"
 set q_m400p = "$&q_m400p"
@@ -87,7 +117,11 @@ set q_m400p = "$&q_m400p"
 alterparam offset=-0.25n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_m250p = q/3
 echo "q_m250p = $&q_m250p"
 set q_m250p = "$&q_m250p"
@@ -95,7 +129,11 @@ set q_m250p = "$&q_m250p"
 alterparam offset=0n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_p0p = q/3
 echo "q_p0p = $&q_p0p"
 set q_p0p = "$&q_p0p"
@@ -103,7 +141,11 @@ set q_p0p = "$&q_p0p"
 alterparam offset=0.25n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_p250p = q/3
 echo "q_p250p = $&q_p250p"
 set q_p250p = "$&q_p250p"
@@ -111,7 +153,11 @@ set q_p250p = "$&q_p250p"
 alterparam offset=0.4n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_p400p = q/3
 echo "q_p400p = $&q_p400p"
 set q_p400p = "$&q_p400p"
@@ -119,7 +165,11 @@ set q_p400p = "$&q_p400p"
 alterparam offset=0.5n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_p500p = q/3
 echo "q_p500p = $&q_p500p"
 set q_p500p = "$&q_p500p"
@@ -127,7 +177,11 @@ set q_p500p = "$&q_p500p"
 alterparam offset=0.6n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_p600p = q/3
 echo "q_p600p = $&q_p600p"
 set q_p600p = "$&q_p600p"
@@ -135,7 +189,11 @@ set q_p600p = "$&q_p600p"
 alterparam offset=0.75n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_p750p = q/3
 echo "q_p750p = $&q_p750p"
 set q_p750p = "$&q_p750p"
@@ -143,7 +201,11 @@ set q_p750p = "$&q_p750p"
 alterparam offset=1n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_p1000p = q/3
 echo "q_p1000p = $&q_p1000p"
 set q_p1000p = "$&q_p1000p"
@@ -151,7 +213,11 @@ set q_p1000p = "$&q_p1000p"
 alterparam offset=1.5n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_p1500p = q/3
 echo "q_p1500p = $&q_p1500p"
 set q_p1500p = "$&q_p1500p"
@@ -159,7 +225,11 @@ set q_p1500p = "$&q_p1500p"
 alterparam offset=1.9n
 reset
 tran 5p 16n 0 10p
+let q = 1
 meas tran q integ i(Vmeter) from=9.6n to=15.6n
+if abs(q) > 1n
+  set failed = 1
+end
 let q_p1900p = q/3
 echo "q_p1900p = $&q_p1900p"
 set q_p1900p = "$&q_p1900p"
@@ -223,6 +293,11 @@ while k >= 0
 end
 echo "dz_lead = $&dz_lead"
 echo "dz_lag = $&dz_lag"
+
+if $failed
+  echo "error: a measurement failed"
+  quit 1
+end
 .endc
 
 .end

@@ -84,12 +84,14 @@ while const.k < const.npts
   let const.held[const.k] = vh
   let kk = const.k
   echo "held_$&kk = $&vh"
+  * The track window opens after the slow corner releases the hold and closes
+  * before the fast corner samples.
   if const.k = 0
     let swing = v(base_p) - v(base_n)
     let track_pp_hold = -1
     let track_pp_base = -1
-    meas tran track_pp_hold pp hd from=4.1n to=4.28n
-    meas tran track_pp_base pp swing from=4.1n to=4.28n
+    meas tran track_pp_hold pp hd from=4.32n to=4.48n
+    meas tran track_pp_base pp swing from=4.32n to=4.48n
     if track_pp_hold < 0 or track_pp_base <= 0
       let const.failures = const.failures + 1
     end

@@ -16,12 +16,13 @@ ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_PERIOD = 2e-9
 TARGET_HZ = 16e9
 STEP = 1.25e-12
-ENABLE = 2e-9
+# The bias starts in 9 to 29 ns from zero (bias bench), so the sampler is enabled after that.
+ENABLE = 25e-9
 CYCLES = 120
 
 # PRESETS
 # Band code that the band search leaves at each corner and vtune for 16 GHz there, from the vco bench.
-BAND = {"tt": (6, 1.113), "slow": (6, 1.113), "fast": (10, 1.056)}
+BAND = {"tt": (6, 1.112), "slow": (3, 1.257), "fast": (10, 1.057)}
 
 # Reference edge minus the paired tank crossing once locked, per corner, from the last recorded run.
 # The start phase is placed this far plus the preset error from the crossing.
@@ -79,7 +80,7 @@ def tank(vectors):
 
 def preset_delay(folder, code, vtune, edge, offset):
     """Reference delay that puts the first edge after enable at offset from a tank crossing."""
-    stop = ENABLE + 1.5e-9
+    stop = ENABLE + 2.5e-9
     vectors, _ = simulate(folder, "phase", {"code": code, "vtune0": vtune, "tenable": 1.0}, stop)
     reference = crossings(vectors["time"], vectors["v(xpll.ref)"], 0.6, "rising")
     after = reference[reference > ENABLE]
@@ -99,7 +100,6 @@ def arguments(argv):
     parser.add_argument("--error-ps", type=float, default=10.0, help="start phase error against the lock point")
     parser.add_argument("--edge", choices=("rising", "falling"), default="rising", help="tank crossing direction")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after enable")
-    parser.add_argument("--plot", help="plot the edge errors to this PNG")
     return parser.parse_args(argv)
 
 
@@ -129,8 +129,7 @@ def main(argv=None):
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
     write_csv(folder / "lock.csv", reference, paired, error)
-    if options.plot:
-        plot_errors(options.plot, reference, error)
+    plot_errors(folder / "lock.png", reference, error)
     return 0
 
 
