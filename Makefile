@@ -3,7 +3,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists test loop loop-behavioural clean
+.PHONY: all netlists test loop tuning-curves loop-behavioural clean
 
 all: netlists
 
@@ -18,16 +18,28 @@ build/xschem/%.spice: xschem/%.sch
 test:
 	$(PYTHON) -m pytest -q tests
 
+# Main job: the closed loop on transistors at tt, and its lock transient
 loop: netlists
 	signoff sim signoff/txpll.toml loop --corner tt
+	@mkdir -p doc/plots
+	cp build/signoff/txpll.sim.loop/spec/loop/tt/lock.png doc/plots/lock_transient.png
 
-# Design aid: the loop on behavioural oscillator, detector and pump at tt
-loop-behavioural: build/xschem/lpf.spice build/xschem/refbuf.spice
-	@mkdir -p build/behavioural
-	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/behavioural/
-	sed 's#\.\./#../../#g' benches/loop_behavioural.sp > build/behavioural/run.sp
-	cd build/behavioural && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
-	PYTHONPATH=python $(PYTHON) -m filament.loop build/behavioural/loop_behavioural.raw --start 6e-9
+# Tuning curves of the bank at tt, from the vco bench
+tuning-curves: netlists
+	signoff sim signoff/txpll.toml vco --corner tt
+	@mkdir -p doc/plots
+	PYTHONPATH=python $(PYTHON) -m filament.vco build/signoff/txpll.sim.vco/spec/vco/tt/run.log --plot doc/plots/tuning_curves.png
+
+# Design aid: the loop on behavioural oscillator, detector and pump at tt, with SWAP naming the blocks
+# that run as transistors
+SWAP ?=
+BEHAVIOURAL := build/behavioural/$(subst $(eval) ,-,$(or $(strip $(SWAP)),none))
+loop-behavioural: netlists
+	@mkdir -p $(BEHAVIOURAL)
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BEHAVIOURAL)/
+	sed -e 's#\.\./#../../../#g' $(foreach cell,$(SWAP),-e 's/ $(cell)_behavioural$$/ $(cell)/') benches/loop_behavioural.sp > $(BEHAVIOURAL)/run.sp
+	cd $(BEHAVIOURAL) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
+	PYTHONPATH=python $(PYTHON) -m filament.loop $(BEHAVIOURAL)/loop_behavioural.raw --start 6e-9
 
 clean:
 	rm -rf build

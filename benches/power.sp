@@ -1,4 +1,5 @@
 * Power of the whole IP near lock, output buffers into the serializer load included
+.include ../spice/txpll.sp
 .include top.sp
 .param code=6 vtune0=1.112 tenable=25n
 

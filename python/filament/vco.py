@@ -143,6 +143,25 @@ def code_table(table):
     return "\n".join(rows)
 
 
+def plot_curves(table, path, title):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(figsize=(6, 4))
+    for code in range(len(table["freq_ghz"])):
+        axes.plot(table["vtune_v"][code], table["freq_ghz"][code], marker=".", linewidth=0.8,
+                  color=plt.cm.viridis(code / max(1, len(table["freq_ghz"]) - 1)))
+    axes.axhspan(15.6, 16.4, color="0.9", zorder=0)
+    axes.set_xlabel("vtune (V)")
+    axes.set_ylabel("tank frequency (GHz)")
+    axes.set_title(title, fontsize=9)
+    axes.grid(True, linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=110)
+    plt.close(figure)
+
+
 # COMMAND LINE
 
 def main(argv=None):
@@ -150,6 +169,7 @@ def main(argv=None):
     parser.add_argument("log", type=Path)
     parser.add_argument("--codes", type=int, default=CODES)
     parser.add_argument("--table", action="store_true", help="also print the range of every code")
+    parser.add_argument("--plot", type=Path, help="draw the tuning curves to this PNG")
     arguments = parser.parse_args(argv)
     try:
         table = read_points(arguments.log.read_text(errors="replace"), arguments.codes)
@@ -161,6 +181,8 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     if arguments.table:
         print(code_table(table))
+    if arguments.plot:
+        plot_curves(table, arguments.plot, f"tuning curves of the 16 codes, {arguments.log.parent.name}")
     return 0
 
 

@@ -1,7 +1,7 @@
 * Behavioural transconductance pump with the ports of gmpump, a design aid outside the signed-off netlist
 
 .subckt gmpump_behavioural hold_p hold_n pulse ss_en vtune ibias vdda vss
-.param gm=16u
+.param gm=24u
 
 * Positive hold difference pumps charge out of vtune.
 bpump vtune vss I = 'gm*(v(hold_p)-v(hold_n))*(v(pulse) > 1.25 ? 1 : 0)*(v(ss_en) > 1.25 ? 1 : 0)'

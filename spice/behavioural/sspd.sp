@@ -5,8 +5,9 @@
 .subckt sspd_behavioural ref base_p base_n hold_p hold_n pulse ibias vdda vdig vss
 .param ron=200 chold=100f
 
-ebuffer_p follow_p vss vol = 'v(base_p) - 0.85'
-ebuffer_n follow_n vss vol = 'v(base_n) - 0.85'
+* Held level near 0.3 V, as the transistor sampler's
+ebuffer_p follow_p vss vol = 'v(base_p) - v(vdda) + 1.25'
+ebuffer_n follow_n vss vol = 'v(base_n) - v(vdda) + 1.25'
 strack_p follow_p hold_p ref vss track
 strack_n follow_n hold_n ref vss track
 chold_p hold_p vss {chold}

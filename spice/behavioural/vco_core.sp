@@ -3,10 +3,10 @@
 * negative conductance and the base nodes as scaled copies of the tank voltage.
 
 .subckt vco_core_behavioural tank_p tank_n ct base_p base_n vb vtune band3 band2 band1 band0 ibias vdda vss
-.param cfix=213.6f cband=3f kvar=11f vmid=1.25 gneg=4m vlim=0.3 abase=0.5
+.param cfix=194.8f cband=3f kvar=11f vmid=1.25 gneg=4m vlim=0.3 abase=0.5
 
 * CENTRE TAP
-rct vdda ct 125
+rct vdda ct 220
 
 * TANK CAPACITANCE
 * Bank bits add capacitance, so code 15 is the lowest band.

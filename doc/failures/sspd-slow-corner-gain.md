@@ -1,7 +1,23 @@
 # sspd: sampler gain at the slow corner (open)
 
-At tt the sspd testbench gives A_s = 0.284 V/rad, and the small-signal tracking gain from the base nodes to the hold nodes is 0.56 at 16 GHz (3 dB point 17.4 GHz). At the slow corner (ss, 2.375/1.14 V, 125 C) the same testbench gives A_s = 0.158 V/rad, and the tracking gain is 0.41 with its 3 dB point at 10.4 GHz. This is far outside the 8 % that the loop gain budget allows for A_s.
+With the first sampler the sspd testbench gave A_s = 0.284 V/rad at tt, 0.158 V/rad at slow and 0.309 V/rad at fast. The loop gain budget allows about 8 % of spread in A_s.
 
-The transient check of the track phase (4.1 to 4.28 ns, just before the third sample) shows only 3 % of the base swing on the hold nodes at slow, against 51 % at tt. The hold extension chain probably takes most of the 1 ns low phase at this corner, so the hold nodes have little time to acquire. This has not been checked further.
+The hold extension is not the cause. The track ratio of the testbench was read over 4.1 to 4.28 ns, and at slow the hold is only released at 4.25 ns, so its 3 % figure came from the hold phase. The track phase at slow lasts about 0.33 ns, some twenty switch time constants. We fitted the 16 GHz fundamental at each node over the last 0.25 ns of track (6 um switches, tt against slow):
 
-The 3 dB point also sits close to 16 GHz, so every loss of switch drive or follower current shows up in A_s. At the slow corner the thin-oxide switches get only vdig minus 0.3 V of gate drive with slow, hot devices, and the rppd tails give the followers less current. No fix is in place yet. The candidates are a shorter hold extension chain (it must still outlast the pulse delay, 267 ps at slow), a lower sampling level (more switch drive), a wider switch with less fixed hold capacitance, and more follower current. Each must be checked against kT/C and the sspd power.
+| Stage | tt | slow |
+| --- | --- | --- |
+| follower, emitter over base | 0.80 | 0.73 |
+| coupling, sampling node over emitter | 0.81 | 0.85 |
+| switch, hold over sampling node | 0.86 | 0.70 |
+
+The switch resistance nearly doubles at slow (hot mobility and 1.14 V of gate drive), which moves the hold pole from about 27 to 16 GHz. 50 % more follower current raised the slow figure by only 4 %, so follower slew is a minor term. Wider switches were worse, as recorded in the note on wide switches.
+
+We lowered the sampling level to 0.2 V, used 6 um switches with half-size dummies and no hold capacitor, doubled the NOR pull-down, and gave each follower two emitters. The refbuf edge at slow also improved, from 44 to 38 ps. The testbench now gives:
+
+| Corner | A_s (V/rad) | against tt |
+| --- | --- | --- |
+| tt | 0.324 | |
+| slow | 0.229 | -29 % |
+| fast | 0.371 | +15 % |
+
+This still misses the loop budget. The remaining spread is mostly the switch resistance, which tracks temperature and the thin-oxide threshold. More gate drive (a bootstrapped switch) or a pump whose gm rises with temperature are the candidates. Neither has been tried.
