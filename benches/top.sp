@@ -1,13 +1,14 @@
 * Whole IP from preset band, vtune and reference phase, with its supplies, controls and loads
 
-.param tdel=0.5n tenable=25n vtune0=1.25 code=8
+.param tdel=0.5n tenable=25n vtune0=1.25 code=8 powered=0
 .param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
 
 * SUPPLIES
-* Power-up ramps from an operating point with every supply at zero. The IP's own operating point has
-* latches, an oscillator and a floating vtune in it, and gmin stepping fails on it at some presets.
-vdda vdda 0 pwl(0 0 1n {vdd})
-vdig vdig 0 pwl(0 0 1n {vdig})
+* Power-up ramps from an operating point with every supply at zero, unless powered=1 for a run that starts
+* from initial conditions. The IP's own operating point has latches, an oscillator and a floating vtune
+* in it, and gmin stepping fails on it at some presets.
+vdda vdda 0 pwl(0 {powered*vdd} 1n {vdd})
+vdig vdig 0 pwl(0 {powered*vdig} 1n {vdig})
 
 * REFERENCE
 * 50 ohm source with 100 ps edges, high for exactly half the period

@@ -16,8 +16,10 @@ ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_PERIOD = 2e-9
 TARGET_HZ = 16e9
 STEP = 1.25e-12
-# The bias starts in 9 to 29 ns from zero (bias bench), so the sampler is enabled after that.
-ENABLE = 25e-9
+ENABLE = 2e-9
+SETTLE = 60e-9
+SETTLE_STEP = 5e-12
+KICK = 1e-3
 CYCLES = 120
 
 # PRESETS
@@ -38,26 +40,27 @@ class BenchError(RuntimeError):
 
 # DECK
 
-def deck(name, parameters, stop):
+def deck(name, parameters, analysis, saved=SAVED, extra=()):
     lines = [f"* loop bench pass {name}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT / "spice" / "txpll.sp"}"',
              f'.include "{ROOT / "benches" / "top.sp"}"',
              ".param " + " ".join(f"{key}={value:.12g}" for key, value in parameters.items()),
-             f".save {SAVED}",
+             *extra,
+             *([f".save {saved}"] if saved else []),
              ".control",
              "set num_threads=1",
-             f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
-             f"write {name}.raw {SAVED}",
+             analysis,
+             f"write {name}.raw {saved}",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, parameters, stop):
+def simulate(folder, name, parameters, analysis, saved=SAVED, extra=()):
     path = folder / f"{name}.sp"
-    path.write_text(deck(name, parameters, stop))
+    path.write_text(deck(name, parameters, analysis, saved, extra))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -76,12 +79,37 @@ def tank(vectors):
     return vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"]
 
 
-# FREE-RUNNING PASSES
+# START STATE
 
-def preset_delay(folder, code, vtune, edge, offset):
+def settle(folder, code, vtune):
+    """Power-up on a coarse step. Its last node voltages start the other passes, with the loop filter
+    put back at its preset, because the power-up itself takes longer than the whole loop run."""
+    start = SETTLE - 10 * SETTLE_STEP
+    vectors, seconds = simulate(folder, "settle", {"code": code, "vtune0": vtune, "tenable": 1.0},
+                                f"tran {SETTLE_STEP:.6g} {SETTLE:.6g} {start:.6g} {SETTLE_STEP:.6g}", saved="")
+    lines = []
+    for name, values in vectors.items():
+        if name == "time" or "#" in name or not name.startswith("xpll."):
+            continue
+        value = vtune if name == "xpll.vtune" or name.startswith("xpll.xlpf.") else float(values[-1])
+        lines.append(f".ic v({name})={value:.9g}")
+    if len(lines) < 100:
+        raise BenchError(f"the settle pass gave only {len(lines)} node voltages")
+    return lines, seconds
+
+
+def run(folder, name, parameters, stop, state):
+    """A pass from the settled state on the fine step, with a small start current in the coil."""
+    return simulate(folder, name, parameters | {"powered": 1, "coil_kick": KICK},
+                    f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g} uic", extra=state)
+
+
+# PASSES
+
+def preset_delay(folder, code, vtune, edge, offset, state):
     """Reference delay that puts the first edge after enable at offset from a tank crossing."""
     stop = ENABLE + 2.5e-9
-    vectors, _ = simulate(folder, "phase", {"code": code, "vtune0": vtune, "tenable": 1.0}, stop)
+    vectors, _ = run(folder, "phase", {"code": code, "vtune0": vtune, "tenable": 1.0}, stop, state)
     reference = crossings(vectors["time"], vectors["v(xpll.ref)"], 0.6, "rising")
     after = reference[reference > ENABLE]
     if len(after) == 0:
@@ -112,10 +140,11 @@ def main(argv=None):
     code, vtune = BAND[options.corner]
 
     try:
-        shift = preset_delay(folder, code, vtune, options.edge, (LOCK_OFFSET_PS[options.corner] + options.error_ps) * 1e-12)
+        state, settle_seconds = settle(folder, code, vtune)
+        shift = preset_delay(folder, code, vtune, options.edge, (LOCK_OFFSET_PS[options.corner] + options.error_ps) * 1e-12, state)
         delay = (0.5e-9 + shift) % REFERENCE_PERIOD
         stop = ENABLE + options.cycles * REFERENCE_PERIOD
-        vectors, seconds = simulate(folder, "loop", {"code": code, "vtune0": vtune, "tenable": ENABLE, "tdel": delay}, stop)
+        vectors, seconds = run(folder, "loop", {"code": code, "vtune0": vtune, "tenable": ENABLE, "tdel": delay}, stop, state)
         reference = crossings(vectors["time"], vectors["v(xpll.ref)"], 0.6, "rising")
         tank_edges = crossings(vectors["time"], tank(vectors), 0.0, options.edge)
         figures, (reference, paired, error) = lock_figures(reference, tank_edges, start=ENABLE)
@@ -125,7 +154,8 @@ def main(argv=None):
     points = len(vectors["time"])
     figures |= {"band_code": code, "vtune_preset_v": vtune,
                 "start_error_ps": float(error[0]) * 1e12, "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
-                "time_points": points, "cpu_seconds": seconds, "cpu_ms_per_point": 1e3 * seconds / points}
+                "time_points": points, "cpu_seconds": seconds, "cpu_ms_per_point": 1e3 * seconds / points,
+                "settle_cpu_seconds": settle_seconds}
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
     write_csv(folder / "lock.csv", reference, paired, error)
