@@ -88,8 +88,9 @@ def settle(folder, code, vtune):
     vectors, seconds = simulate(folder, "settle", {"code": code, "vtune0": vtune, "tenable": 1.0},
                                 f"tran {SETTLE_STEP:.6g} {SETTLE:.6g} {start:.6g} {SETTLE_STEP:.6g}", saved="")
     lines = []
-    for name, values in vectors.items():
-        if name == "time" or "#" in name or not name.startswith("xpll."):
+    for vector, values in vectors.items():
+        name = vector[2:-1] if vector.startswith("v(") else ""
+        if "#" in name or not name.startswith("xpll."):
             continue
         value = vtune if name == "xpll.vtune" or name.startswith("xpll.xlpf.") else float(values[-1])
         lines.append(f".ic v({name})={value:.9g}")
@@ -98,10 +99,10 @@ def settle(folder, code, vtune):
     return lines, seconds
 
 
-def run(folder, name, parameters, stop, state):
+def run(folder, name, parameters, stop, state, saved=SAVED):
     """A pass from the settled state on the fine step, with a small start current in the coil."""
     return simulate(folder, name, parameters | {"powered": 1, "coil_kick": KICK},
-                    f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g} uic", extra=state)
+                    f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g} uic", saved=saved, extra=state)
 
 
 # PASSES
@@ -120,6 +121,24 @@ def preset_delay(folder, code, vtune, edge, offset, state):
     return shift
 
 
+# POWER
+
+def power(folder, code, vtune, state):
+    """Both supplies over the last 20 ns of a run from the settled state, with the sampler enabled."""
+    stop = ENABLE + 20e-9
+    vectors, _ = run(folder, "power", {"code": code, "vtune0": vtune, "tenable": ENABLE}, stop, state,
+                     saved="v(vdda) v(vdig) i(vdda) i(vdig)")
+    time = vectors["time"]
+    window = time >= ENABLE
+    if window.sum() < 1000:
+        raise BenchError(f"only {window.sum()} points in the power window")
+    analog = np.trapezoid(-vectors["i(vdda)"][window] * vectors["v(vdda)"][window], time[window]) / (time[window][-1] - time[window][0])
+    digital = np.trapezoid(-vectors["i(vdig)"][window] * vectors["v(vdig)"][window], time[window]) / (time[window][-1] - time[window][0])
+    for name, value in (("analog_mw", analog * 1e3), ("digital_mw", digital * 1e3), ("total_mw", (analog + digital) * 1e3)):
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
 # MAIN RUN
 
 def arguments(argv):
@@ -128,6 +147,7 @@ def arguments(argv):
     parser.add_argument("--error-ps", type=float, default=10.0, help="start phase error against the lock point")
     parser.add_argument("--edge", choices=("rising", "falling"), default="rising", help="tank crossing direction")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after enable")
+    parser.add_argument("--power", action="store_true", help="supply power over 20 ns near lock in place of the loop run")
     return parser.parse_args(argv)
 
 
@@ -141,6 +161,8 @@ def main(argv=None):
 
     try:
         state, settle_seconds = settle(folder, code, vtune)
+        if options.power:
+            return power(folder, code, vtune, state)
         shift = preset_delay(folder, code, vtune, options.edge, (LOCK_OFFSET_PS[options.corner] + options.error_ps) * 1e-12, state)
         delay = (0.5e-9 + shift) % REFERENCE_PERIOD
         stop = ENABLE + options.cycles * REFERENCE_PERIOD
