@@ -28,8 +28,8 @@ First review
    * - DR3
      - The loop was sized for a 7.6 MHz crossover, which puts the closed-loop -3 dB point at 12.1 MHz, and the spread of the gain factors was wider than the bandwidth row allows.
      - serious
-     - R1 4 kohm, C1 30 pF and C2 1.8 pF with Kss near 3.2 uA/rad give a 5 MHz crossover and a 7.7 MHz closed-loop bandwidth. The pump window is the reference high phase (see R3 below), gm is an rppd ratio, the amplitude is held by the tail, and the varactor is flattened.
-     - The loop filter values are in the lpf schematic, and the behavioural and transistor loop runs use them. Rows bandwidth, phase_margin and agreement are pending with the model.
+     - R1 4 kohm, C1 30 pF and C2 1.8 pF with Kss near 3.3 uA/rad give a 5 MHz crossover and a 7.7 MHz closed-loop bandwidth by the plan's hand calculation. The pump window is the reference high phase (see R3 below), gm is set by rppd degeneration, and the varactor is split into four groups biased at different points.
+     - The lpf schematic carries the values (its block bench gives 4.00 kohm, 29.9 pF and 1.81 pF at tt). The detector bench now gives Kss = 4.53 uA/rad at tt, 37 % high, and A_s falls 29 % at slow, so the gain spread is not yet inside the budget. Rows bandwidth, phase_margin and agreement are pending with the model.
    * - DR4
      - With the base bias at two Vbe, the iqdiv clock pair saturates at 2.375 V and -40 C, and the oscillator pair's DC Vce exceeded the model's 1.6 V.
      - serious
@@ -87,7 +87,7 @@ Second review
      - Nothing in the detector makes a 250 ps pump window accurate to 3 %, and even 20 % breaks the bandwidth budget.
      - serious
      - The pump window is the reference high phase (tau = 1 ns, set by the reference duty cycle) and gm is near 16 uS, which keeps Kss near 3.2 uA/rad.
-     - The sspd and gmpump schematics carry it. The detector bench reads Kss. The datasheet gives the reference duty cycle that holds tau within 3 %.
+     - The sspd and gmpump schematics carry it, and the datasheet gives the reference duty cycle (50 +- 1.5 %). The sspd bench measures the window as 1.016, 1.026 and 1.008 ns at tt, slow and fast. The charge that gmpump delivers in it corresponds to 1.12 ns at tt and moves by -5 % and +2 % over the corners (gmpump bench), which is still outside 3 % and is part of the gain spread that the pending bandwidth row will judge.
    * - R4
      - When the reference stops, clk_logic stops with it, the status handshake sends nothing, and software reads lock = 1 and ref_lost = 0 for the whole outage.
      - serious
@@ -97,4 +97,4 @@ Second review
      - AC coupling keeps the tank's DC level off the lv varactor, but not vtune, which the frequency loop can rail to 0 or 2.625 V. With the RF swing the oxide sees up to 1.56 V, for as long as FAIL holds.
      - serious
      - The varactor is built of sg13_hv_nmos, whose oxide stands the whole vtune range. FAIL asserts vtune_hold.
-     - The vco schematic carries the hv varactor. The FAIL assertion is pending with the logic.
+     - The vco_core schematic carries four sg13_hv_nmos varactor groups, and the vco bench sweeps vtune from 0.5 to 2.0 V at every corner. The oxide voltage at the rails of vtune was not simulated. The FAIL assertion is pending with the logic.

@@ -19,7 +19,6 @@ STEP = 1.25e-12
 ENABLE = 2e-9
 SETTLE = 60e-9
 SETTLE_STEP = 5e-12
-KICK = 1e-3
 CYCLES = 120
 
 # PRESETS
@@ -82,27 +81,26 @@ def tank(vectors):
 # START STATE
 
 def settle(folder, code, vtune):
-    """Power-up on a coarse step. Its last node voltages start the other passes, with the loop filter
-    put back at its preset, because the power-up itself takes longer than the whole loop run."""
+    """Power-up on a coarse step. Its last node voltages seed the operating point of the other passes,
+    which gmin stepping does not always find from zero. The loop filter keeps its preset."""
     start = SETTLE - 10 * SETTLE_STEP
     vectors, seconds = simulate(folder, "settle", {"code": code, "vtune0": vtune, "tenable": 1.0},
                                 f"tran {SETTLE_STEP:.6g} {SETTLE:.6g} {start:.6g} {SETTLE_STEP:.6g}", saved="")
     lines = []
     for vector, values in vectors.items():
         name = vector[2:-1] if vector.startswith("v(") else ""
-        if "#" in name or not name.startswith("xpll."):
+        if "#" in name or not name.startswith("xpll.") or name == "xpll.vtune" or name.startswith("xpll.xlpf."):
             continue
-        value = vtune if name == "xpll.vtune" or name.startswith("xpll.xlpf.") else float(values[-1])
-        lines.append(f".ic v({name})={value:.9g}")
+        lines.append(f".nodeset v({name})={float(values[-1]):.9g}")
     if len(lines) < 100:
         raise BenchError(f"the settle pass gave only {len(lines)} node voltages")
     return lines, seconds
 
 
 def run(folder, name, parameters, stop, state, saved=SAVED):
-    """A pass from the settled state on the fine step, with a small start current in the coil."""
-    return simulate(folder, name, parameters | {"powered": 1, "coil_kick": KICK},
-                    f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g} uic", saved=saved, extra=state)
+    """A pass on the fine step from the operating point, found from the settled voltages."""
+    return simulate(folder, name, parameters | {"powered": 1}, f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+                    saved=saved, extra=state)
 
 
 # PASSES
