@@ -23,7 +23,8 @@ CYCLES = 120
 
 # PRESETS
 # Band code that the band search leaves at each corner and vtune for 16 GHz there, from the vco bench.
-BAND = {"tt": (6, 1.112), "slow": (3, 1.257), "fast": (10, 1.057)}
+# The bench refines vtune in the whole IP before the loop run.
+BAND = {"tt": (6, 1.161), "slow": (3, 1.318), "fast": (10, 1.104)}
 
 # Reference edge minus the paired tank crossing once locked, per corner, from the last recorded run.
 # The start phase is placed this far plus the preset error from the crossing.
@@ -105,6 +106,28 @@ def run(folder, name, parameters, stop, state, saved=SAVED):
 
 # PASSES
 
+def free_frequency(folder, name, code, vtune, state):
+    stop = 6e-9
+    vectors, _ = run(folder, name, {"code": code, "vtune0": vtune, "tenable": 1.0}, stop, state)
+    edges = crossings(vectors["time"], tank(vectors), 0.0, "rising")
+    return frequency(edges, start=stop / 2)
+
+
+def preset_vtune(folder, code, guess, state):
+    """vtune for 16 GHz in the whole IP, by a secant step between two free-running passes, as the
+    frequency loop would leave it. The vco bench's value is only the first guess, since the whole IP
+    loads the base nodes and the tank a little differently."""
+    points = [(vtune, free_frequency(folder, f"free{index}", code, vtune, state))
+              for index, vtune in enumerate((guess, guess + 0.15))]
+    (v0, f0), (v1, f1) = points
+    gain = (f1 - f0) / (v1 - v0)
+    if gain < 1e7:
+        raise BenchError(f"the oscillator does not tune: {f0 / 1e9:.4f} GHz at {v0:.3f} V, {f1 / 1e9:.4f} GHz at {v1:.3f} V")
+    vtune = v0 + (TARGET_HZ - f0) / gain
+    if not 0.3 < vtune < 2.2:
+        raise BenchError(f"16 GHz needs vtune = {vtune:.3f} V at code {code}, outside the pumps' range")
+    return vtune, gain, f0
+
 def preset_delay(folder, code, vtune, edge, offset, state):
     """Reference delay that puts the first edge after enable at offset from a tank crossing."""
     stop = ENABLE + 2.5e-9
@@ -155,12 +178,13 @@ def main(argv=None):
         if name not in os.environ:
             sys.exit(f"filament.loopbench: {name} is not set; run it through signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
-    code, vtune = BAND[options.corner]
+    code, guess = BAND[options.corner]
 
     try:
-        state, settle_seconds = settle(folder, code, vtune)
+        state, settle_seconds = settle(folder, code, guess)
         if options.power:
-            return power(folder, code, vtune, state)
+            return power(folder, code, guess, state)
+        vtune, gain, free = preset_vtune(folder, code, guess, state)
         shift = preset_delay(folder, code, vtune, options.edge, (LOCK_OFFSET_PS[options.corner] + options.error_ps) * 1e-12, state)
         delay = (0.5e-9 + shift) % REFERENCE_PERIOD
         stop = ENABLE + options.cycles * REFERENCE_PERIOD
@@ -172,7 +196,8 @@ def main(argv=None):
         sys.exit(f"filament.loopbench: {failure}")
 
     points = len(vectors["time"])
-    figures |= {"band_code": code, "vtune_preset_v": vtune,
+    figures |= {"band_code": code, "vtune_guess_v": guess, "free_running_ghz": free / 1e9, "kvco_mhz_per_v": gain / 1e6,
+                "vtune_preset_v": vtune,
                 "start_error_ps": float(error[0]) * 1e12, "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
                 "time_points": points, "cpu_seconds": seconds, "cpu_ms_per_point": 1e3 * seconds / points,
                 "settle_cpu_seconds": settle_seconds}

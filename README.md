@@ -24,19 +24,19 @@ Every figure is from the transistor schematics (leaf cells with junction areas a
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Bank low end (GHz) | at most 15.6 | VCO_LOW | schematic, vco bench |
-| Bank high end (GHz) | at least 16.4 | VCO_HIGH | schematic, vco bench |
-| Band overlap (MHz) | at least 0 | VCO_OVERLAP | schematic, vco bench |
-| Power (mW) | at most 60 | POWER_TT | | | schematic, power bench |
+| Bank low end (GHz) | at most 15.6 | 14.35 | 13.68 | 15.09 | schematic, vco bench |
+| Bank high end (GHz) | at least 16.4 | 17.55 | 16.81 | 18.34 | schematic, vco bench |
+| Band overlap (MHz) | at least 0 | 230.5 | 159.3 | 305.5 | schematic, vco bench |
+| Power (mW) | at most 60 | 44.9 | | | schematic, power bench |
 | Lock drift (ps) | at most 1 | LOCK_TT | not run whole | not run whole | schematic, loop bench run whole by make loop |
 
 Other figures of the same runs, at tt unless given:
 
 | Figure | Value | Run |
 |---|---|---|
-| Lock code, vtune for 16 GHz | 6, 1.112 V (slow 3, 1.257 V; fast 10, 1.057 V) | vco bench by hand at the three corners |
-| Kvco at the lock code | 428 MHz/V (slow 414, fast 397) | vco bench by hand |
-| Oscillator pair, largest Vce and Vbc | 1.52 V and 0.14 V (fast 1.57 V and 0.32 V) | vco bench by hand |
+| Lock code, vtune for 16 GHz | 6, 1.161 V (slow 3, 1.318 V; fast 10, 1.104 V) | vco bench, signoff run |
+| Kvco at the lock code | 427 MHz/V (slow 409, fast 396) | vco bench, signoff run |
+| Oscillator pair, largest Vce and Vbc | 1.53 V and 0.14 V (slow 1.42 V and -0.04 V, fast 1.58 V and 0.31 V) | vco bench, signoff run |
 | iqdiv clock pair, least Vce | 0.58 V (0.57 V at ss, 2.375 V, -40 C) | iqdiv block bench by hand |
 | Sampler slope A_s | 0.324 V/rad (slow 0.229, fast 0.371) | sspd block bench by hand |
 | Kss | 4.53 uA/rad | detector block bench by hand |

@@ -24,21 +24,37 @@ The reference duty cycle sets the sub-sampling pump window (the reference high p
 
 ## Performance
 
-| Row | Limit | Result | Run | Source | Status |
-|---|---|---|---|---|---|
-| Bank low end | at most 15.6 GHz, every corner | see README | vco bench | schematic | |
-| Bank high end | at least 16.4 GHz, every corner | see README | vco bench | schematic | |
-| Band overlap | at least 0 MHz, every corner | see README | vco bench | schematic | |
-| Lock at tt | drift at most 1 ps | see README | loop bench, tt | schematic | |
-| Lock, every corner | drift at most 1 ps | see README | loop bench | schematic | |
-| Power, tt | at most 60 mW | see README | power bench, tt | schematic | |
-| Bandwidth | 5.6 to 10.4 MHz | not built | model | model | pending |
-| Phase margin | at least 55 deg | not built | model | model | pending |
-| Model agreement | within 20 % | not built | loop bench | model and schematic | pending |
-| Random jitter, slow | at most 1.5 ps rms | not built | noise budget | model | pending |
-| Reference spur | at most -40 dBc | not built | spur bench | schematic | pending |
-| I/Q phase error | at most 4 deg | not built | iq bench | extracted | pending |
-| Cold start | at most 20 us | not built | logic bench on the model | model | pending |
+All figures come from the transistor schematics (junction areas, estimated wire loads, the coil as its pi model) unless the source says model. The runs are the benches of `signoff/txpll.toml` and the block benches under `benches/blocks`, as named.
+
+| Row | Limit | tt | slow | fast | Run | Status |
+|---|---|---|---|---|---|---|
+| Bank low end | at most 15.6 GHz | 14.35 GHz | 13.68 GHz | 15.09 GHz | vco bench (signoff run) | met |
+| Bank high end | at least 16.4 GHz | 17.55 GHz | 16.81 GHz | 18.34 GHz | vco bench (signoff run) | met |
+| Band overlap | at least 0 MHz | 230.5 MHz | 159.3 MHz | 305.5 MHz | vco bench (signoff run) | met |
+| Power | at most 60 mW | 44.9 mW | | | power bench (signoff run) | met |
+| Lock drift at tt | at most 1 ps | DS_LOCK | | | loop bench, run by hand | pending |
+| Lock drift, every corner | at most 1 ps | | not run whole | not run whole | loop bench | pending |
+| Bandwidth | 5.6 to 10.4 MHz | | | | model, not built | pending |
+| Phase margin | at least 55 deg | | | | model, not built | pending |
+| Model agreement | within 20 % | | | | model and loop bench, not built | pending |
+| Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
+| Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
+| I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |
+| Cold start | at most 20 us | | | | logic on the model, not built | pending |
+
+Block figures behind the loop gain, from the block benches run by hand:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Lock code and vtune for 16 GHz (vco bench, signoff run) | 6, 1.161 V | 3, 1.318 V | 10, 1.104 V |
+| Kvco at the lock code (vco bench, signoff run) | 427 MHz/V | 409 MHz/V | 396 MHz/V |
+| Base amplitude a side at the lock code (vco bench, signoff run) | 0.153 V | 0.114 V | 0.186 V |
+| Sampler slope A_s | 0.324 V/rad | 0.229 V/rad | 0.371 V/rad |
+| Pump window | 1.016 ns | 1.026 ns | 1.008 ns |
+| gmpump gm | 24.5 uS | 20.9 uS | 28.2 uS |
+| Loop filter R1, C1, C2 | 4.00 kohm, 29.9 pF, 1.81 pF | 4.46 kohm, 32.9 pF, 1.99 pF | 3.59 kohm, 26.9 pF, 1.63 pF |
+
+Kss from the detector bench at tt is 4.53 uA/rad, 37 % above the value that the filter was sized for. The gm figures were measured before the last sampler change, which raised the held level and with it the effective gm.
 
 ## Registers
 
