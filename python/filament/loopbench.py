@@ -25,6 +25,7 @@ CYCLES = 120
 # Band code that the band search leaves at each corner and vtune for 16 GHz there, from the vco bench.
 # The bench refines vtune in the whole IP before the loop run.
 BAND = {"tt": (6, 1.161), "slow": (3, 1.318), "fast": (10, 1.104)}
+KVCO = {"tt": 427e6, "slow": 409e6, "fast": 396e6}  # Hz/V at the lock code
 
 # Reference edge minus the paired tank crossing once locked, per corner, from the last recorded run.
 # The start phase is placed this far plus the preset error from the crossing.
@@ -113,20 +114,15 @@ def free_frequency(folder, name, code, vtune, state):
     return frequency(edges, start=stop / 2)
 
 
-def preset_vtune(folder, code, guess, state):
-    """vtune for 16 GHz in the whole IP, by a secant step between two free-running passes, as the
-    frequency loop would leave it. The vco bench's value is only the first guess, since the whole IP
-    loads the base nodes and the tank a little differently."""
-    points = [(vtune, free_frequency(folder, f"free{index}", code, vtune, state))
-              for index, vtune in enumerate((guess, guess + 0.15))]
-    (v0, f0), (v1, f1) = points
-    gain = (f1 - f0) / (v1 - v0)
-    if gain < 1e7:
-        raise BenchError(f"the oscillator does not tune: {f0 / 1e9:.4f} GHz at {v0:.3f} V, {f1 / 1e9:.4f} GHz at {v1:.3f} V")
-    vtune = v0 + (TARGET_HZ - f0) / gain
+def preset_vtune(folder, code, guess, state, gain):
+    """vtune for 16 GHz in the whole IP from one free-running pass and the vco bench's Kvco, as the
+    frequency loop would leave it. The whole IP loads the tank a little differently from the vco bench."""
+    free = free_frequency(folder, "free", code, guess, state)
+    vtune = guess + (TARGET_HZ - free) / gain
     if not 0.3 < vtune < 2.2:
         raise BenchError(f"16 GHz needs vtune = {vtune:.3f} V at code {code}, outside the pumps' range")
-    return vtune, gain, f0
+    return vtune, free
+
 
 def preset_delay(folder, code, vtune, edge, offset, state):
     """Reference delay that puts the first edge after enable at offset from a tank crossing."""
@@ -184,7 +180,10 @@ def main(argv=None):
         state, settle_seconds = settle(folder, code, guess)
         if options.power:
             return power(folder, code, guess, state)
-        vtune, gain, free = preset_vtune(folder, code, guess, state)
+        vtune, free = preset_vtune(folder, code, guess, state, KVCO[options.corner])
+        # The operating point is seeded only near the vtune of the settle pass, so settle again there.
+        state, more_seconds = settle(folder, code, vtune)
+        settle_seconds += more_seconds
         shift = preset_delay(folder, code, vtune, options.edge, (LOCK_OFFSET_PS[options.corner] + options.error_ps) * 1e-12, state)
         delay = (0.5e-9 + shift) % REFERENCE_PERIOD
         stop = ENABLE + options.cycles * REFERENCE_PERIOD
@@ -196,7 +195,7 @@ def main(argv=None):
         sys.exit(f"filament.loopbench: {failure}")
 
     points = len(vectors["time"])
-    figures |= {"band_code": code, "vtune_guess_v": guess, "free_running_ghz": free / 1e9, "kvco_mhz_per_v": gain / 1e6,
+    figures |= {"band_code": code, "vtune_guess_v": guess, "free_running_ghz": free / 1e9,
                 "vtune_preset_v": vtune,
                 "start_error_ps": float(error[0]) * 1e12, "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
                 "time_points": points, "cpu_seconds": seconds, "cpu_ms_per_point": 1e3 * seconds / points,
