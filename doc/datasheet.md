@@ -32,7 +32,7 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 | Bank high end | at least 16.4 GHz | 17.55 GHz | 16.81 GHz | 18.34 GHz | vco bench (signoff run) | met |
 | Band overlap | at least 0 MHz | 230.5 MHz | 159.3 MHz | 305.5 MHz | vco bench (signoff run) | met |
 | Power | at most 60 mW | 44.9 mW | | | power bench (signoff run) | met |
-| Lock drift at tt | at most 1 ps | DS_LOCK | | | loop bench, run by hand | pending |
+| Lock drift at tt | at most 1 ps | not locked yet | | | loop bench | pending |
 | Lock drift, every corner | at most 1 ps | | not run whole | not run whole | loop bench | pending |
 | Bandwidth | 5.6 to 10.4 MHz | | | | model, not built | pending |
 | Phase margin | at least 55 deg | | | | model, not built | pending |
