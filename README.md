@@ -70,8 +70,8 @@ The project is signed off with `signoff`, a tool that the project needs and does
 |---|---|
 | xschem | leaf cells, one xschem schematic a block |
 | spice | the top level txpll, the coil model, and behavioural blocks kept as design aids outside the signed-off netlist |
-| benches | the sign-off benches (vco, power, the stimulus of the whole IP) and one bench a block under benches/blocks |
-| python/filament | measurement code, the VCO bench post-processing and the loop bench driver |
+| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the behavioural loop, and one bench a block under benches/blocks |
+| python/filament | measurement code, the vco bench post-processing, the coil sizing, and the driver of the loop and power benches |
 | tests | tests of the measurement code, with their inputs in tests/cases |
 | signoff | the configuration, the locked limits and the pending list |
 | doc | datasheet, design review, plots and the notes of design failures |
@@ -79,6 +79,8 @@ The project is signed off with `signoff`, a tool that the project needs and does
 ## Departures from the architecture
 
 - vco_core has two ports more than the architecture lists, ct (the coil centre tap, fed through the rppd drop inside vco_core) and vb (the base bias from the bias block).
-- The sub-sampling pump window is the reference high phase (1 ns), not a 250 ps pulse, because no circuit in the detector can hold a short pulse to the 3 % that the loop gain budget needs. gm is scaled to keep Kss near 3.2 uA/rad, and the reference duty cycle must be 50 +- 1.5 %.
+- The sub-sampling pump window is the reference high phase (1 ns), not a 250 ps pulse, because no circuit in the detector can hold a short pulse to the 3 % that the loop gain budget needs. gm was scaled for Kss near 3.2 uA/rad (it is now 4.53 uA/rad at tt), and the reference duty cycle must be 50 +- 1.5 %.
 - The varactor is built of sg13_hv_nmos, since vtune itself can reach either rail when the frequency loop rails, which a thin oxide would not stand.
+- The oscillator tail is 2.3 mA, not about 4 mA, because a larger tail takes the pair past Vce 1.6 V or Vbc 0.4 V at the fast corner.
+- sspd samples with thin-oxide switches on a 0.2 V level behind its emitter followers, driven at 1.2 V, and only the pump window goes through its fast level shifter. dzpump decides the dead zone at 1.2 V and crosses to 2.5 V as currents, with no voltage level shifter.
 - div8 and div4 are ripples of TSPC stages instead of kit flip-flops, and lsup drives its output from the latch node, to keep the closed-loop deck affordable (see doc/failures/loop-simulation-cost.md).
