@@ -58,8 +58,8 @@ First review
    * - DR9
      - A 1.2 V sampling edge cannot open the sampler switches, whose sources sit near one Vbe, and 1.2 V UP and DN cannot open switches referred to vdda.
      - serious
-     - sspd and dzpump take their edges through fast level shifters of their own.
-     - The sspd and dzpump block benches measure the switching edges. The model bench at every corner is pending.
+     - sspd moves the sampling level down instead: its emitter followers feed thin-oxide switches on a 0.2 V level, driven at 1.2 V, and only the pump window crosses to 2.5 V through a fast shifter of its own. dzpump decides its dead zone at 1.2 V and crosses to 2.5 V as currents.
+     - The sspd block bench measures the sample delay (23, 33 and 17 ps at tt, slow and fast) and A_s, and the dzpump bench the pump currents and dead zone at every corner. The model bench at every corner is pending.
 
 Second review
 -------------
