@@ -22,11 +22,11 @@ SETTLE_STEP = 5e-12
 CYCLES = 120
 
 # PRESETS
-# Band code that the band search leaves at each corner and vtune for 16 GHz there. The whole IP runs
-# about 100 MHz below the vco bench at the same vtune, so tt takes the vtune that a free-running pass of
-# the whole IP gave (15.897 GHz at 1.112 V, with Kvco 427 MHz/V). slow and fast still take the vco
-# bench's value, which leaves them outside the pull-in range.
-BAND = {"tt": (6, 1.353), "slow": (3, 1.318), "fast": (10, 1.104)}
+# Band code that the band search leaves at each corner and vtune for 16 GHz there, from the vco bench.
+# The whole IP runs about 100 MHz lower at the same vtune (15.897 GHz at 1.112 V at tt), so these
+# presets are outside the pull-in range. tt keeps 1.112 V because the seeded operating point failed at
+# the whole IP's own value, 1.353 V.
+BAND = {"tt": (6, 1.112), "slow": (3, 1.318), "fast": (10, 1.104)}
 
 # Reference edge minus the paired tank crossing once locked, per corner, from the last recorded run.
 # The start phase is placed this far plus the preset error from the crossing.
