@@ -6,4 +6,4 @@ Three starts of the all-transistor loop at tt did not lock.
 - A run that enabled the sampler 25 ns into a power-up from zero found the tank still at rest (under 1 mV) at 26 ns, because the bias starts later in the whole IP than in its own bench. The run was stopped.
 - With the vco bench's lock point of 1.112 V, a free-running pass of the whole IP gave 15.897 GHz, about 100 MHz low. The whole IP loads the base nodes and the tank with its wire estimates and the final sampler, which the vco bench of that time did not have.
 
-Fix so far: the loop bench takes vtune at tt from the whole IP (1.353 V, from 15.897 GHz at 1.112 V and 427 MHz/V), and the sampler is enabled 2 ns into a fine pass that starts from the settled state. slow and fast still take the vco bench's values. The lasting fix is the frequency loop with the logic, or a bench step that measures the whole IP before the loop run, whose extra pass failed to find its operating point when tried (see loop-power-up.md).
+A preset of 1.353 V at tt, from 15.897 GHz at 1.112 V and 427 MHz/V, was tried next, and the seeded operating point of the whole IP failed there in both the loop and the power bench (a CI run on a clean clone). The benches are back at the vco bench's presets, which keep the operating point but leave the loop outside its pull-in range, so this attempt also failed. The lasting fix is the frequency loop with the logic, or a start that does not depend on the Newton operating point (see loop-power-up.md).
