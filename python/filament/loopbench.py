@@ -10,11 +10,10 @@ import numpy as np
 
 from filament import rawfile
 from filament.loop import lock_figures, plot_errors, write_csv
-from filament.measure import MeasurementError, crossings, frequency
+from filament.measure import crossings
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_PERIOD = 2e-9
-TARGET_HZ = 16e9
 STEP = 1.25e-12
 ENABLE = 2e-9
 SETTLE = 60e-9
@@ -28,8 +27,8 @@ CYCLES = 120
 # the whole IP's own value, 1.353 V.
 BAND = {"tt": (6, 1.112), "slow": (3, 1.318), "fast": (10, 1.104)}
 
-# Reference edge minus the paired tank crossing once locked, per corner, from the last recorded run.
-# The start phase is placed this far plus the preset error from the crossing.
+# Reference edge minus the paired tank crossing once locked, per corner. No run has locked yet, so the
+# offsets are zero and the start error is counted from the crossing itself.
 LOCK_OFFSET_PS = {"tt": 0.0, "slow": 0.0, "fast": 0.0}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
