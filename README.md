@@ -20,7 +20,7 @@ filament-lock is the transmit clock IP of a 32 Gb/s quarter-rate serializer on I
 
 ## Results
 
-Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model). Nothing is extracted yet, and the model rows are not built. Figures marked signoff run come from `.ci/run` on a clean clone of commit 3409551, whose `signoff run` ended SIGNOFF OPEN after 32 min of wall time on 8 cores. Figures marked by hand come from the block benches under `benches/blocks`, run on the netlists of commit ef516b0. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model). Nothing is extracted yet, and the model rows are not built. Figures marked signoff run come from `.ci/run` on clean clones of commits 3409551 and 44611c0, which gave the same figures and ended SIGNOFF OPEN after 32 and 31 min of wall time on 8 cores. Figures marked by hand come from the block benches under `benches/blocks`, run on the netlists of commit ef516b0. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
