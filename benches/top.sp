@@ -4,9 +4,9 @@
 .param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
 
 * SUPPLIES
-* Power-up ramps from an operating point with every supply at zero, unless powered=1 for a run that starts
-* from initial conditions. The IP's own operating point has latches, an oscillator and a floating vtune
-* in it, and gmin stepping fails on it at some presets.
+* Power-up ramps from an operating point with every supply at zero, unless powered=1 for a run whose
+* operating point is seeded by .nodeset from a settled power-up. The IP's own operating point has
+* latches, an oscillator and a floating vtune in it, and gmin stepping fails on it at some presets.
 vdda vdda 0 pwl(0 {powered*vdd} 1n {vdd})
 vdig vdig 0 pwl(0 {powered*vdig} 1n {vdig})
 

@@ -7,16 +7,13 @@
 * is also bounded by the crest voltages of the pair, which with the 2.3 mA tail allow about 510 pH.
 * We take 450 pH, below both, because the amplitude grows by a quarter from tt to the fast corner.
 
-* coil_kick is a differential start current, used only by runs with initial conditions (uic)
-.param coil_kick=0
-
 .subckt coil tank_p tank_n ct vss
 .param lhalf=225p rhalf=2.01 cox=10f rsub=500
 
 * WINDINGS
-lp tank_p np {lhalf} ic={coil_kick}
+lp tank_p np {lhalf}
 rp np ct {rhalf}
-ln tank_n nn {lhalf} ic={-coil_kick}
+ln tank_n nn {lhalf}
 rn nn ct {rhalf}
 
 * SUBSTRATE

@@ -123,17 +123,21 @@ def preset_delay(folder, code, vtune, edge, offset, state):
 
 # POWER
 
+def mean_power(vectors, supply, window):
+    time = vectors["time"][window]
+    watts = -vectors[f"i({supply})"][window] * vectors[f"v({supply})"][window]
+    return np.trapezoid(watts, time) / (time[-1] - time[0])
+
+
 def power(folder, code, vtune, state):
     """Both supplies over the last 20 ns of a run from the settled state, with the sampler enabled."""
     stop = ENABLE + 20e-9
     vectors, _ = run(folder, "power", {"code": code, "vtune0": vtune, "tenable": ENABLE}, stop, state,
                      saved="v(vdda) v(vdig) i(vdda) i(vdig)")
-    time = vectors["time"]
-    window = time >= ENABLE
+    window = vectors["time"] >= ENABLE
     if window.sum() < 1000:
         raise BenchError(f"only {window.sum()} points in the power window")
-    analog = np.trapezoid(-vectors["i(vdda)"][window] * vectors["v(vdda)"][window], time[window]) / (time[window][-1] - time[window][0])
-    digital = np.trapezoid(-vectors["i(vdig)"][window] * vectors["v(vdig)"][window], time[window]) / (time[window][-1] - time[window][0])
+    analog, digital = (mean_power(vectors, supply, window) for supply in ("vdda", "vdig"))
     for name, value in (("analog_mw", analog * 1e3), ("digital_mw", digital * 1e3), ("total_mw", (analog + digital) * 1e3)):
         print(f"{name} = {value:.6g}")
     return 0
