@@ -18,19 +18,11 @@ build/xschem/%.spice: xschem/%.sch
 test:
 	$(PYTHON) -m pytest -q tests
 
-# Main job: the closed loop on transistors at tt, run whole, and its lock transient. signoff stops a
-# bench at 30 min, so the loop runs here on the header and netlist that signoff writes for the power
-# bench at the same corner.
-POWER_RUN := build/signoff/txpll.sim.power
-LOOP_RUN := build/loop/tt
+# Main job: the closed loop on transistors at tt and its lock transient
+LOOP_RUN := build/signoff/txpll.sim.loop/spec/loop/tt
 loop: netlists
-	signoff sim signoff/txpll.toml power --corner tt
-	rm -rf $(LOOP_RUN) && mkdir -p $(LOOP_RUN) doc/plots
-	cp $(POWER_RUN)/spec/power/tt/header.spice $(POWER_RUN)/spec/power/tt/cells.spice $(LOOP_RUN)/
-	SIGNOFF_HEADER=$(CURDIR)/$(LOOP_RUN)/header.spice SIGNOFF_NETLIST=$(CURDIR)/$(LOOP_RUN)/cells.spice \
-	SIGNOFF_DIR=$(CURDIR)/$(LOOP_RUN) SIGNOFF_CORNER=tt SPICE_USERINIT_DIR=$(CURDIR)/$(POWER_RUN)/spice \
-	PDK=ihp-sg13g2 PYTHONPATH=python $(PYTHON) -m filament.loopbench > $(LOOP_RUN)/figures.txt
-	cat $(LOOP_RUN)/figures.txt
+	signoff sim signoff/txpll.toml loop --corner tt
+	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock.png doc/plots/lock_transient.png
 
 # Tuning curves of the bank at tt, from the vco bench

@@ -98,3 +98,113 @@ Second review
      - serious
      - The varactor is built of sg13_hv_nmos, whose oxide stands the whole vtune range. FAIL asserts vtune_hold.
      - The vco_core schematic carries four sg13_hv_nmos varactor groups, and the vco bench sweeps vtune from 0.5 to 2.0 V at every corner. The oxide voltage at the rails of vtune was not simulated. The FAIL assertion is pending with the logic.
+
+Review of the first loop
+------------------------
+
+The first loop's netlists, benches, logs and measurement code were read against the requirements, with short benches at tt to confirm each case. The all-transistor loop had not locked then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - FL1
+     - The vco bench left out loads that txpll adds (6 fF on each base node, 4 fF on each iqdiv output, gmpump behind the sampler) and read 15.976 GHz where the whole IP ran at 15.899 GHz, so the loop presets missed by 80 to 100 MHz.
+     - serious
+     - One subcircuit of wire estimates (``spice/wires.sp``) serves txpll and the vco bench, and the vco bench carries gmpump behind the sampler as txpll does.
+     - vco bench at every corner, and its lock-code vtune against the loop bench's free-running passes.
+   * - FL2
+     - The loop passes seeded every node by .nodeset from one instant of a running power-up, and Newton converged at some presets only.
+     - serious
+     - No .nodeset. vtune, the filter, the lsup outputs, the tank nodes (10 mV apart) and the base nodes are held by .ic at the design's DC values with ss_en high. The operating point converged at tt from vtune 1.31 to 1.41 V, and the holds are never refined, because refined values failed (see the failure note on the held operating point).
+     - Row lock_tt through the loop bench. Starts at slow and fast and from a preset 50 mV off are pending.
+   * - FL3
+     - The sub-sampling loop pulls in over about 9 MHz, and the runs started 30 to 100 MHz off. Trap at 1.25 ps reads the tank lower than the vco bench's 1 ps step.
+     - serious
+     - The loop bench finds vtune by free-running passes at its own step until the tank is within 0.5 MHz of 16 GHz, then presets the reference 8 ps from the lock point on the falling tank crossing.
+     - Row lock_tt. The bench prints the free-running error and the start error.
+   * - FL4
+     - Block benches drive the sampler at 0.25 V a side, above the IP's 0.114 to 0.186 V, so Kss reads high.
+     - serious
+     - Block benches that take the tank or base swing are driven at the IP's own base amplitude at the corner.
+     - Pending with the model bench.
+   * - FL5
+     - The behavioural pump has the opposite sign to the transistor pump, so the two loops lock half a tank period apart.
+     - serious
+     - The behavioural pump takes the transistor sign and the detector bench's gain and lock phase.
+     - Pending with the model and row agreement.
+   * - FL6
+     - The oscillator amplitude spreads -25 % and +22 % over corners, and the vco bench only asks for an amplitude above zero after a large kick.
+     - serious
+     - The vco bench starts from about 1 mV and requires growth at every code and corner, and an AC run checks the tail at twice its critical current at slow. An amplitude trim follows if the model misses the bandwidth row.
+     - Pending.
+   * - FL7
+     - vtune fell 26 mV in 60 ns, about 10 uA from a path other than the sub-sampling pump.
+     - serious
+     - Find and remove the path, and account for every current into vtune with both pumps idle.
+     - Pending: a hold bench at every corner, at most 1 mV of drift over 100 ns.
+   * - FL8
+     - The loop bench driver had no tests, and 16 of 47 slips in copies of the measurement code passed the tests.
+     - serious
+     - Tests with known answers for the driver and a fake ngspice that fails in each way the driver must catch.
+     - ``tests/test_loopbench.py`` covers mean power and its sign, tank polarity, the phase preset and its sign, the vtune search, a stopped tank, a missing reference edge, and a failed, aborted or silent simulator. The slips in the vco post-processing are pending.
+   * - FL9
+     - A 100 um tank route as strip line adds 40 to 50 pH, which pulls the slow corner's top band below 16.4 GHz.
+     - minor
+     - The coil model holds the inductance to the core's pins and the lead-in stays under 30 um.
+     - vco bench, row bank_high at slow. The lead-in length is pending with a layout of the core.
+   * - FL10
+     - Several figures named no run or a stale one.
+     - minor
+     - Every figure names its commit, bench and corner.
+     - Reading the README and datasheet.
+   * - FL11
+     - ngspice prints "The temperature limiting function received NaN" in the vco and loop logs, and nothing accounts for it.
+     - minor
+     - Find its source and mend or explain it.
+     - The failure note on the held operating point traces it to Newton's first iterations with the held base nodes. The vco bench case is pending.
+   * - FL12
+     - ``.ci/run`` installed only make from apt.
+     - minor
+     - ``.ci/run`` installs python3, pip, procps and make as well as the Python packages.
+     - CI on a clean clone.
+   * - FL13
+     - A later machine may have two cores, and CI is cut at 120 min, while the loop bench alone spent about 90 CPU-min.
+     - serious
+     - CI keeps its total CPU under 150 CPU-min and prints it with each bench's CPU.
+     - ``.ci/run`` prints the CPU of each bench and in all.
+   * - FL14
+     - 35 cycles from a 10 ps start leave the last ten spanning 1.3 ps at nominal gain.
+     - serious
+     - The run lasts 50 cycles from an 8 ps start, and prints its cycle count and CPU.
+     - Row lock_tt.
+   * - FL15
+     - In the two-run arrangement a preset within 2 MHz drifts 1.7 to 1.9 ps over ten cycles, so a reversed pump could pass.
+     - serious
+     - Preset within 0.3 MHz, run ten cycles twice, in lock and 1 ps from it.
+     - Pending, only where a corner needs over 30 CPU-min.
+   * - FL16
+     - The plan switched to two runs at 25 CPU-min, where the specification allows them only above 30.
+     - serious
+     - The switch is at 30 CPU-min, and the bench prints which arrangement made each figure.
+     - Row agreement, pending.
+   * - FL17
+     - The vco bench, power and the loop at three corners come to well over 150 CPU-min.
+     - serious
+     - Each bench has a CPU share and faults are aimed at block benches.
+     - ``.ci/run``'s printed totals. Trimming the vco bench to its share is pending.
+   * - FL18
+     - The measured amplitude spread puts the gain product at 0.61 to 1.48 and the -3 dB point outside the bandwidth row.
+     - serious
+     - The model judges the row with the measured factors, and a digital amplitude trim follows on a miss.
+     - Pending with the model.
+   * - FL19
+     - gmpump collapses its mirrors while ss_en is low and sinks about 0.4 pC from vtune after ss_en rises, so a run enabled at 2 ns slipped a cycle.
+     - serious
+     - The loop bench holds ss_en high through its operating point. The gmpump rework that keeps its mirrors biased is pending.
+     - Row lock_tt starts with ss_en high. The enable bench is pending.

@@ -10,26 +10,34 @@ import numpy as np
 
 from filament import rawfile
 from filament.loop import lock_figures, plot_errors, write_csv
-from filament.measure import crossings
+from filament.measure import MeasurementError, crossings, frequency
 
 ROOT = Path(__file__).resolve().parents[2]
 REFERENCE_PERIOD = 2e-9
 STEP = 1.25e-12
+TARGET = 16e9
+TOLERANCE = 0.5e6
+CYCLES = 50
 ENABLE = 2e-9
-SETTLE = 60e-9
-SETTLE_STEP = 5e-12
-CYCLES = 120
+REFERENCE_LEVEL = 0.6
+SOURCE_DELAY = 50e-12  # reference source midpoint after tdel, half its 100 ps edge
+
+# FREE-RUNNING PASSES
+# Each pass runs FREE_STOP with its first reference edge at FREE_EDGE, measures the tank from
+# FREE_FROM up to that edge, and times the reference buffer on the edge itself.
+FREE_STOP = 3e-9
+FREE_EDGE = 2.6e-9
+FREE_FROM = 1.0e-9
+PASSES = 6
+KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
 
 # PRESETS
-# Band code that the band search leaves at each corner and vtune for 16 GHz there, from the vco bench.
-# The whole IP runs about 100 MHz lower at the same vtune (15.897 GHz at 1.112 V at tt), so these
-# presets are outside the pull-in range. tt keeps 1.112 V because the seeded operating point failed at
-# the whole IP's own value, 1.353 V.
-BAND = {"tt": (6, 1.112), "slow": (3, 1.318), "fast": (10, 1.104)}
+# Band code that the band search leaves at each corner and a vtune near 16 GHz there. The passes find
+# the exact vtune at the loop's own step.
+BAND = {"tt": (6, 1.353), "slow": (3, 1.402), "fast": (10, 1.104)}
 
-# Reference edge minus the paired tank crossing once locked, per corner. No run has locked yet, so the
-# offsets are zero and the start error is counted from the crossing itself.
-LOCK_OFFSET_PS = {"tt": 0.0, "slow": 0.0, "fast": 0.0}
+# Reference edge minus the falling tank crossing that it locks to, measured on locked runs.
+LOCK_OFFSET_PS = {"tt": -9.0, "slow": -9.0, "fast": -9.0}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
@@ -41,34 +49,35 @@ class BenchError(RuntimeError):
 
 # DECK
 
-def deck(name, parameters, analysis, saved=SAVED, extra=()):
+def deck(name, parameters, analysis, saved=SAVED):
     lines = [f"* loop bench pass {name}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT / "spice" / "wires.sp"}"',
              f'.include "{ROOT / "spice" / "txpll.sp"}"',
              f'.include "{ROOT / "benches" / "top.sp"}"',
              ".param " + " ".join(f"{key}={value:.12g}" for key, value in parameters.items()),
-             *extra,
-             *([f".save {saved}"] if saved else []),
+             f".save {saved}",
              ".control",
              "set num_threads=1",
              analysis,
+             "rusage all",
              f"write {name}.raw {saved}",
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, parameters, analysis, saved=SAVED, extra=()):
+def simulate(folder, name, parameters, stop, saved=SAVED):
     path = folder / f"{name}.sp"
-    path.write_text(deck(name, parameters, analysis, saved, extra))
+    path.write_text(deck(name, parameters, f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", saved))
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0 or ERROR_LINE.search(log):
-        found = ERROR_LINE.search(log)
+    found = ERROR_LINE.search(log)
+    if done.returncode != 0 or found:
         raise BenchError(f"ngspice failed in pass {name} (exit {done.returncode}"
                          f"{', ' + log[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
     vectors = rawfile.read(folder / f"{name}.raw")
@@ -80,45 +89,78 @@ def tank(vectors):
     return vectors["v(xpll.tank_p)"] - vectors["v(xpll.tank_n)"]
 
 
+def falling_crossings(vectors):
+    return crossings(vectors["time"], tank(vectors), 0.0, "falling")
+
+
+def reference_edges(vectors):
+    return crossings(vectors["time"], vectors["v(xpll.ref)"], REFERENCE_LEVEL, "rising")
+
+
 # START STATE
 
-def settle(folder, code, vtune):
-    """Power-up on a coarse step. Its last node voltages seed the operating point of the other passes,
-    which gmin stepping does not always find from zero. The loop filter keeps its preset."""
-    start = SETTLE - 10 * SETTLE_STEP
-    vectors, seconds = simulate(folder, "settle", {"code": code, "vtune0": vtune, "tenable": 1.0},
-                                f"tran {SETTLE_STEP:.6g} {SETTLE:.6g} {start:.6g} {SETTLE_STEP:.6g}", saved="")
-    lines = []
-    for vector, values in vectors.items():
-        name = vector[2:-1] if vector.startswith("v(") else ""
-        if "#" in name or not name.startswith("xpll.") or name == "xpll.vtune" or name.startswith("xpll.xlpf."):
-            continue
-        lines.append(f".nodeset v({name})={float(values[-1]):.9g}")
-    if len(lines) < 100:
-        raise BenchError(f"the settle pass gave only {len(lines)} node voltages")
-    return lines, seconds
+def start_state(code, vtune, corner_vdd):
+    """Preset band and vtune, and the tank and base nodes held at the DC values of the design, the
+    centre tap 0.5 V and the base bias 0.95 V below vdda. The whole IP's operating point converged
+    from these round values over vtune 1.31 to 1.41 V at tt, and failed from the settled means of a
+    running tank (1.992 V and 1.548 V) at every vtune tried, so the values are not refined."""
+    return {"code": code, "vtune0": vtune, "tank0": corner_vdd - 0.5, "base0": corner_vdd - 0.95}
 
 
-def run(folder, name, parameters, stop, state, saved=SAVED):
-    """A pass on the fine step from the operating point, found from the settled voltages."""
-    return simulate(folder, name, parameters | {"powered": 1}, f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
-                    saved=saved, extra=state)
+# FREE-RUNNING MEASURES
+
+def free_running(vectors, tdel):
+    """Tank frequency before the first reference edge and the reference buffer's delay on that edge."""
+    tank_edges = falling_crossings(vectors)
+    measured = tank_edges[(tank_edges >= FREE_FROM) & (tank_edges <= tdel)]
+    if len(measured) < 10:
+        raise BenchError(f"only {len(measured)} falling tank crossings before the reference edge; the oscillator did not start")
+    edges = reference_edges(vectors)
+    if len(edges) == 0:
+        raise BenchError("no reference edge in the free-running pass")
+    return frequency(measured), edges[0] - tdel - SOURCE_DELAY, tank_edges
 
 
-# PASSES
+def secant(points, target=TARGET, slope=KVCO_GUESS):
+    """Next vtune from the (vtune, frequency) pairs measured so far."""
+    (v1, f1), *rest = points[-2:]
+    if not rest:
+        return v1 + (target - f1) / slope
+    v2, f2 = rest[0]
+    if f2 == f1:
+        raise BenchError(f"the tank frequency did not move between vtune {v1:.4f} and {v2:.4f} V")
+    return v2 + (target - f2) * (v2 - v1) / (f2 - f1)
 
-def preset_delay(folder, code, vtune, edge, offset, state):
-    """Reference delay that puts the first edge after enable at offset from a tank crossing."""
-    stop = ENABLE + 2.5e-9
-    vectors, _ = run(folder, "phase", {"code": code, "vtune0": vtune, "tenable": 1.0}, stop, state)
-    reference = crossings(vectors["time"], vectors["v(xpll.ref)"], 0.6, "rising")
-    after = reference[reference > ENABLE]
-    if len(after) == 0:
-        raise BenchError("no reference edge after the enable time in the phase pass")
-    tank_edges = crossings(vectors["time"], tank(vectors), 0.0, edge)
-    crossing = tank_edges[np.argmin(np.abs(tank_edges - after[0]))]
-    shift = (crossing + offset) - after[0]
-    return shift
+
+def find_vtune(folder, code, vtune, corner_vdd):
+    """Free-running passes at the loop's own step until the tank is within TOLERANCE of TARGET."""
+    parameters = start_state(code, vtune, corner_vdd) | {"tdel": FREE_EDGE}
+    points, cpu = [], 0.0
+    for number in range(PASSES):
+        vectors, seconds = simulate(folder, f"free{number}", parameters, FREE_STOP)
+        cpu += seconds
+        tank_frequency, delay, tank_edges = free_running(vectors, FREE_EDGE)
+        points.append((parameters["vtune0"], tank_frequency))
+        print(f"free pass {number}: vtune {parameters['vtune0']:.5f} V, {tank_frequency * 1e-9:.5f} GHz", file=sys.stderr)
+        if abs(tank_frequency - TARGET) <= TOLERANCE:
+            return parameters, tank_frequency, delay, tank_edges, number + 1, cpu
+        parameters = parameters | {"vtune0": secant(points)}
+    raise BenchError(f"{PASSES} free-running passes left the tank at {points[-1][1] * 1e-9:.5f} GHz, "
+                     f"over {TOLERANCE * 1e-6:g} MHz from {TARGET * 1e-9:g} GHz")
+
+
+def reference_delay(tank_edges, buffer_delay, offset, before=FREE_EDGE, enable=ENABLE):
+    """tdel that puts the buffered reference edge near enable at offset from a falling tank crossing.
+
+    The loop run repeats the free-running pass exactly up to its first reference edge, so the crossing is
+    one that the pass measured.
+    """
+    candidates = tank_edges[tank_edges < before - REFERENCE_PERIOD / 32]
+    if len(candidates) == 0:
+        raise BenchError("no tank crossing of the free-running pass before its reference edge")
+    target = enable + SOURCE_DELAY + buffer_delay
+    crossing = candidates[np.argmin(np.abs(candidates + offset - target))]
+    return crossing + offset - buffer_delay - SOURCE_DELAY
 
 
 # POWER
@@ -129,11 +171,10 @@ def mean_power(vectors, supply, window):
     return np.trapezoid(watts, time) / (time[-1] - time[0])
 
 
-def power(folder, code, vtune, state):
-    """Both supplies over the last 20 ns of a run from the settled state, with the sampler enabled."""
-    stop = ENABLE + 20e-9
-    vectors, _ = run(folder, "power", {"code": code, "vtune0": vtune, "tenable": ENABLE}, stop, state,
-                     saved="v(vdda) v(vdig) i(vdda) i(vdig)")
+def power(folder, code, vtune, corner_vdd):
+    """Both supplies over 20 ns with the reference running, from the preset band and vtune."""
+    parameters = start_state(code, vtune, corner_vdd) | {"tdel": ENABLE}
+    vectors, _ = simulate(folder, "power", parameters, ENABLE + 20e-9, saved="v(vdda) v(vdig) i(vdda) i(vdig)")
     window = vectors["time"] >= ENABLE
     if window.sum() < 1000:
         raise BenchError(f"only {window.sum()} points in the power window")
@@ -148,40 +189,41 @@ def power(folder, code, vtune, state):
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="filament.loopbench", description="Closed-loop lock on transistors.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--error-ps", type=float, default=10.0, help="start phase error against the lock point")
-    parser.add_argument("--edge", choices=("rising", "falling"), default="rising", help="tank crossing direction")
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after enable")
-    parser.add_argument("--power", action="store_true", help="supply power over 20 ns near lock in place of the loop run")
+    parser.add_argument("--error-ps", type=float, default=8.0, help="start phase error against the lock point")
+    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the first edge")
+    parser.add_argument("--power", action="store_true", help="supply power over 20 ns in place of the loop run")
     return parser.parse_args(argv)
 
 
 def main(argv=None):
     options = arguments(argv)
-    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if name not in os.environ:
             sys.exit(f"filament.loopbench: {name} is not set; run it through signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
     code, vtune = BAND[options.corner]
+    offset = LOCK_OFFSET_PS[options.corner] * 1e-12
 
     try:
-        state, settle_seconds = settle(folder, code, vtune)
         if options.power:
-            return power(folder, code, vtune, state)
-        shift = preset_delay(folder, code, vtune, options.edge, (LOCK_OFFSET_PS[options.corner] + options.error_ps) * 1e-12, state)
-        delay = (0.5e-9 + shift) % REFERENCE_PERIOD
-        stop = ENABLE + options.cycles * REFERENCE_PERIOD
-        vectors, seconds = run(folder, "loop", {"code": code, "vtune0": vtune, "tenable": ENABLE, "tdel": delay}, stop, state)
-        reference = crossings(vectors["time"], vectors["v(xpll.ref)"], 0.6, "rising")
-        tank_edges = crossings(vectors["time"], tank(vectors), 0.0, options.edge)
-        figures, (reference, paired, error) = lock_figures(reference, tank_edges, start=ENABLE)
-    except (OSError, KeyError, ValueError, BenchError) as failure:
+            return power(folder, code, vtune, corner_vdd)
+        parameters, free_frequency, buffer_delay, tank_edges, passes, search_seconds = find_vtune(folder, code, vtune, corner_vdd)
+        tdel = reference_delay(tank_edges, buffer_delay, offset + options.error_ps * 1e-12)
+        stop = tdel + SOURCE_DELAY + options.cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
+        vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel}, stop)
+        figures, (reference, paired, error) = lock_figures(reference_edges(vectors), falling_crossings(vectors),
+                                                           start=tdel)
+    except (OSError, KeyError, ValueError, BenchError, MeasurementError) as failure:
         sys.exit(f"filament.loopbench: {failure}")
 
     points = len(vectors["time"])
-    figures |= {"band_code": code, "vtune_preset_v": vtune,
-                "start_error_ps": float(error[0]) * 1e12, "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
-                "time_points": points, "cpu_seconds": seconds, "cpu_ms_per_point": 1e3 * seconds / points,
-                "settle_cpu_seconds": settle_seconds}
+    figures |= {"band_code": code, "vtune_preset_v": parameters["vtune0"], "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
+                "free_running_error_mhz": (free_frequency - TARGET) * 1e-6, "free_passes": passes,
+                "lock_offset_ps": offset * 1e12, "start_error_ps": float(error[0]) * 1e12 - offset * 1e12,
+                "cycles": options.cycles, "time_points": points, "cpu_seconds": seconds,
+                "cpu_ms_per_point": 1e3 * seconds / points, "search_cpu_seconds": search_seconds,
+                "total_cpu_seconds": seconds + search_seconds}
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
     write_csv(folder / "lock.csv", reference, paired, error)

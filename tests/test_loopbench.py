@@ -1,0 +1,170 @@
+import os
+import stat
+
+import numpy as np
+import pytest
+
+from filament import loopbench
+from filament.loopbench import (SOURCE_DELAY, BenchError, free_running, mean_power, reference_delay, secant,
+                                simulate)
+
+PS = 1e-12
+NS = 1e-9
+STEP = 1.25 * PS
+TANK = 15.9968e9
+BUFFER = 31 * PS
+TDEL = 2.6 * NS
+
+
+# SYNTHETIC FREE-RUNNING PASS
+
+def free_pass(phase=0.3, swap=False, stop=3 * NS):
+    time = np.arange(0, stop + STEP / 2, STEP)
+    wave = 0.4 * np.sin(2 * np.pi * TANK * time + phase)
+    edge = TDEL + SOURCE_DELAY + BUFFER
+    reference = np.interp(time, [edge - 15 * PS, edge + 15 * PS], [0.0, 1.2])
+    tank_p, tank_n = (-wave / 2, wave / 2) if swap else (wave / 2, -wave / 2)
+    return {"time": time, "v(xpll.tank_p)": tank_p, "v(xpll.tank_n)": tank_n, "v(xpll.ref)": reference,
+            "v(xpll.vtune)": np.full_like(time, 1.35)}
+
+
+def falling_times(phase, start, stop):
+    # tank_p - tank_n = 0.4 sin(2 pi f t + phase) falls through zero where the angle is pi modulo 2 pi
+    period = 1 / TANK
+    first = (np.pi - phase) / (2 * np.pi) * period
+    times = first + period * np.arange(-2, int(stop / period) + 2)
+    return times[(times >= start) & (times <= stop)]
+
+
+def test_free_running_frequency_and_buffer_delay():
+    frequency, delay, edges = free_running(free_pass(), TDEL)
+    assert frequency == pytest.approx(TANK, rel=1e-6)
+    assert delay == pytest.approx(BUFFER, abs=0.05 * PS)
+    assert np.allclose(edges, falling_times(0.3, 0, 3 * NS), rtol=0, atol=0.02 * PS)
+
+
+def test_tank_polarity_sets_the_falling_crossings():
+    _, _, edges = free_running(free_pass(), TDEL)
+    _, _, swapped = free_running(free_pass(swap=True), TDEL)
+    half = 0.5 / TANK
+    assert abs(swapped[0] - edges[0]) == pytest.approx(half, abs=0.05 * PS)
+
+
+def test_stopped_tank_fails():
+    vectors = free_pass()
+    vectors["v(xpll.tank_p)"] = np.zeros_like(vectors["time"])
+    vectors["v(xpll.tank_n)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(BenchError, match="did not start"):
+        free_running(vectors, TDEL)
+
+
+def test_missing_reference_edge_fails():
+    vectors = free_pass()
+    vectors["v(xpll.ref)"] = np.zeros_like(vectors["time"])
+    with pytest.raises(BenchError, match="no reference edge"):
+        free_running(vectors, TDEL)
+
+
+# VTUNE SEARCH
+
+def test_first_secant_step_uses_the_gain_guess():
+    assert secant([(1.35, 15.990e9)], target=16e9, slope=0.4e9) == pytest.approx(1.375)
+    assert secant([(1.35, 16.010e9)], target=16e9, slope=0.4e9) == pytest.approx(1.325)
+
+
+def test_secant_is_exact_on_a_straight_line():
+    def tank(vtune):
+        return 15.5e9 + 0.43e9 * vtune
+    points = [(1.2, tank(1.2)), (1.3, tank(1.3))]
+    assert tank(secant(points, target=16e9)) == pytest.approx(16e9, rel=1e-12)
+    assert secant(points + [(1.4, tank(1.4))], target=16e9) == pytest.approx((16e9 - 15.5e9) / 0.43e9)
+
+
+def test_secant_on_a_flat_tank_fails():
+    with pytest.raises(BenchError, match="did not move"):
+        secant([(1.2, 16.01e9), (1.3, 16.01e9)])
+
+
+# PHASE PRESET
+
+@pytest.mark.parametrize("offset", [-1 * PS, 8 * PS, -17 * PS])
+def test_reference_delay_puts_the_edge_at_its_offset(offset):
+    crossings = falling_times(0.3, 0, TDEL)
+    tdel = reference_delay(crossings, BUFFER, offset, before=TDEL, enable=2 * NS)
+    edge = tdel + SOURCE_DELAY + BUFFER
+    nearest = crossings[np.argmin(np.abs(crossings - edge))]
+    assert edge - nearest == pytest.approx(offset, abs=1e-3 * PS)
+    assert abs(edge - (2 * NS + SOURCE_DELAY + BUFFER)) <= 0.5 / TANK
+
+
+def test_reference_delay_sign():
+    crossings = falling_times(0.3, 0, TDEL)
+    late = reference_delay(crossings, BUFFER, 4 * PS, before=TDEL, enable=2 * NS)
+    early = reference_delay(crossings, BUFFER, -4 * PS, before=TDEL, enable=2 * NS)
+    assert late - early == pytest.approx(8 * PS, abs=1e-3 * PS)
+
+
+def test_reference_delay_without_crossings_fails():
+    with pytest.raises(BenchError):
+        reference_delay(np.array([2.7 * NS]), BUFFER, 0.0, before=TDEL)
+
+
+# POWER
+
+def test_mean_power_of_a_supply():
+    time = np.linspace(0, 20 * NS, 2001)
+    # ngspice gives a source's current into its positive node, so a supply that delivers 20 mA reads -20 mA
+    current = -20e-3 * (1 + 0.5 * np.sin(2 * np.pi * 1e9 * time))
+    vectors = {"time": time, "v(vdda)": np.full_like(time, 2.5), "i(vdda)": current}
+    window = np.ones_like(time, dtype=bool)
+    assert mean_power(vectors, "vdda", window) == pytest.approx(50e-3, rel=1e-3)
+    vectors["i(vdda)"] = -current
+    assert mean_power(vectors, "vdda", window) == pytest.approx(-50e-3, rel=1e-3)
+
+
+# SIMULATOR FAILURES
+
+def fake_ngspice(folder, body):
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\n" + body + "\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    return folder
+
+
+@pytest.fixture
+def bench_environment(tmp_path, monkeypatch):
+    work = tmp_path / "run"
+    work.mkdir()
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    return tmp_path, work
+
+
+@pytest.mark.parametrize("body, message", [
+    ("exit 1", "exit 1"),
+    ("echo 'Error: Transient op failed, timestep too small'", "timestep too small"),
+    ("echo 'doAnalyses: TRAN:  Timestep too small'", "Timestep too small"),
+    ("echo 'tran simulation(s) aborted'", "aborted"),
+])
+def test_failed_simulation_raises(bench_environment, monkeypatch, body, message):
+    tmp_path, work = bench_environment
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, body)}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError, match=message):
+        simulate(work, "free0", {"code": 6, "vtune0": 1.35}, 3 * NS)
+
+
+def test_missing_raw_file_fails(bench_environment, monkeypatch):
+    tmp_path, work = bench_environment
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, 'exit 0')}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(OSError):
+        simulate(work, "free0", {"code": 6, "vtune0": 1.35}, 3 * NS)
+
+
+def test_deck_holds_the_step_and_the_start_state(bench_environment):
+    text = loopbench.deck("loop", {"code": 6, "vtune0": 1.379, "tdel": 2.001e-9}, "tran 1.25e-12 1e-07 0 1.25e-12")
+    assert "set num_threads=1" in text
+    assert ".param code=6 vtune0=1.379 tdel=2.001e-09" in text
+    assert "tran 1.25e-12 1e-07 0 1.25e-12" in text
+    assert loopbench.STEP <= 1.25e-12
