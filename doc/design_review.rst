@@ -116,8 +116,8 @@ The first loop's netlists, benches, logs and measurement code were read against 
    * - FL1
      - The vco bench left out loads that txpll adds (6 fF on each base node, 4 fF on each iqdiv output, gmpump behind the sampler) and read 15.976 GHz where the whole IP ran at 15.899 GHz, so the loop presets missed by 80 to 100 MHz.
      - serious
-     - One subcircuit of wire estimates (``spice/wires.sp``) serves txpll and the vco bench, and the vco bench carries gmpump behind the sampler as txpll does.
-     - vco bench at every corner, and its lock-code vtune against the loop bench's free-running passes.
+     - One subcircuit of wire estimates (``spice/wires.sp``) serves txpll and the vco bench. The vco bench also carries gmpump behind the sampler and drives the bank gates through lsup, as txpll does, because lsup's weak drive lowers the tank by 17 to 51 MHz against ideal gate sources.
+     - vco bench at every corner (lock code 6 at 1.358 V at tt, where the whole IP read 15.897 GHz at 1.112 V and the bench now reads 15.897 GHz there). The loop bench's free-running passes at the loop's step find the final vtune.
    * - FL2
      - The loop passes seeded every node by .nodeset from one instant of a running power-up, and Newton converged at some presets only.
      - serious

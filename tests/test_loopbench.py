@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from filament import loopbench
-from filament.loopbench import (SOURCE_DELAY, BenchError, free_running, mean_power, reference_delay, secant,
-                                simulate)
+from filament.loopbench import (SOURCE_DELAY, BenchError, free_running, mean_power, phase_start, reference_delay,
+                                secant, simulate)
 
 PS = 1e-12
 NS = 1e-9
@@ -18,10 +18,13 @@ TDEL = 2.6 * NS
 
 # SYNTHETIC FREE-RUNNING PASS
 
-def free_pass(phase=0.3, swap=False, stop=3 * NS):
+def free_pass(phase=0.3, swap=False, stop=3 * NS, first_edge=TDEL, chirp=0.0):
+    # chirp moves the tank frequency by that share after the first reference edge
     time = np.arange(0, stop + STEP / 2, STEP)
-    wave = 0.4 * np.sin(2 * np.pi * TANK * time + phase)
-    edge = TDEL + SOURCE_DELAY + BUFFER
+    edge = first_edge + SOURCE_DELAY + BUFFER
+    frequency = TANK * (1 + chirp * (time > edge))
+    angle = 2 * np.pi * np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(time))]) + phase
+    wave = 0.4 * np.sin(angle)
     reference = np.interp(time, [edge - 15 * PS, edge + 15 * PS], [0.0, 1.2])
     tank_p, tank_n = (-wave / 2, wave / 2) if swap else (wave / 2, -wave / 2)
     return {"time": time, "v(xpll.tank_p)": tank_p, "v(xpll.tank_n)": tank_n, "v(xpll.ref)": reference,
@@ -36,16 +39,25 @@ def falling_times(phase, start, stop):
     return times[(times >= start) & (times <= stop)]
 
 
-def test_free_running_frequency_and_buffer_delay():
-    frequency, delay, edges = free_running(free_pass(), TDEL)
-    assert frequency == pytest.approx(TANK, rel=1e-6)
+def test_free_running_frequency_follows_the_first_reference_edge():
+    vectors = free_pass(first_edge=0.6 * NS, stop=2.8 * NS, chirp=5e-4)
+    assert free_running(vectors) == pytest.approx(TANK * (1 + 5e-4), rel=2e-6)
+
+
+def test_short_free_running_pass_fails():
+    with pytest.raises(BenchError, match="33 are needed"):
+        free_running(free_pass(first_edge=0.6 * NS, stop=2.4 * NS))
+
+
+def test_phase_start_gives_crossings_and_buffer_delay():
+    edges, delay = phase_start(free_pass(), TDEL)
     assert delay == pytest.approx(BUFFER, abs=0.05 * PS)
     assert np.allclose(edges, falling_times(0.3, 0, 3 * NS), rtol=0, atol=0.02 * PS)
 
 
 def test_tank_polarity_sets_the_falling_crossings():
-    _, _, edges = free_running(free_pass(), TDEL)
-    _, _, swapped = free_running(free_pass(swap=True), TDEL)
+    edges, _ = phase_start(free_pass(), TDEL)
+    swapped, _ = phase_start(free_pass(swap=True), TDEL)
     half = 0.5 / TANK
     assert abs(swapped[0] - edges[0]) == pytest.approx(half, abs=0.05 * PS)
 
@@ -55,14 +67,18 @@ def test_stopped_tank_fails():
     vectors["v(xpll.tank_p)"] = np.zeros_like(vectors["time"])
     vectors["v(xpll.tank_n)"] = np.zeros_like(vectors["time"])
     with pytest.raises(BenchError, match="did not start"):
-        free_running(vectors, TDEL)
+        phase_start(vectors, TDEL)
+    with pytest.raises(BenchError, match="did not start"):
+        free_running(vectors)
 
 
 def test_missing_reference_edge_fails():
     vectors = free_pass()
     vectors["v(xpll.ref)"] = np.zeros_like(vectors["time"])
     with pytest.raises(BenchError, match="no reference edge"):
-        free_running(vectors, TDEL)
+        phase_start(vectors, TDEL)
+    with pytest.raises(BenchError, match="no reference edge"):
+        free_running(vectors)
 
 
 # VTUNE SEARCH

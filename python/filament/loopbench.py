@@ -18,26 +18,30 @@ STEP = 1.25e-12
 TARGET = 16e9
 TOLERANCE = 0.5e6
 CYCLES = 50
-ENABLE = 2e-9
+ENABLE = 1e-9
 REFERENCE_LEVEL = 0.6
 SOURCE_DELAY = 50e-12  # reference source midpoint after tdel, half its 100 ps edge
 
 # FREE-RUNNING PASSES
-# Each pass runs FREE_STOP with its first reference edge at FREE_EDGE, measures the tank from
-# FREE_FROM up to that edge, and times the reference buffer on the edge itself.
-FREE_STOP = 3e-9
-FREE_EDGE = 2.6e-9
-FREE_FROM = 1.0e-9
+# The tank runs measurably faster while the sampler samples than while it tracks, so vtune is found
+# with the reference on. A phase pass runs with the reference low up to PHASE_EDGE and gives the tank
+# crossings, and the free-running pass then places the reference edges at the lock point, where the
+# pump is idle, and measures 32 tank periods from its first edge. ss_en stays high in every pass,
+# because the operating point failed with it low at every vtune tried at tt.
+PHASE_EDGE = 1.6e-9
+PHASE_STOP = 2.1e-9
+FREE_CYCLE = 2.5e-9
 PASSES = 6
 KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
 
 # PRESETS
-# Band code that the band search leaves at each corner and a vtune near 16 GHz there. The passes find
-# the exact vtune at the loop's own step.
-BAND = {"tt": (6, 1.353), "slow": (3, 1.402), "fast": (10, 1.104)}
+# Band code that the band search leaves at each corner and the vtune for 16 GHz there, from the vco
+# bench. The passes find the exact vtune at the loop's own step.
+BAND = {"tt": (6, 1.358), "slow": (3, 1.487), "fast": (10, 1.344)}
 
-# Reference edge minus the falling tank crossing that it locks to, measured on locked runs.
-LOCK_OFFSET_PS = {"tt": -9.0, "slow": -9.0, "fast": -9.0}
+# Reference edge minus the falling tank crossing that it locks to. tt is the static phase error of the
+# first locked run at tt, and slow and fast keep the plan's estimate until a run locks there.
+LOCK_OFFSET_PS = {"tt": -14.8, "slow": -9.0, "fast": -9.0}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
@@ -109,16 +113,28 @@ def start_state(code, vtune, corner_vdd):
 
 # FREE-RUNNING MEASURES
 
-def free_running(vectors, tdel):
-    """Tank frequency before the first reference edge and the reference buffer's delay on that edge."""
-    tank_edges = falling_crossings(vectors)
-    measured = tank_edges[(tank_edges >= FREE_FROM) & (tank_edges <= tdel)]
-    if len(measured) < 10:
-        raise BenchError(f"only {len(measured)} falling tank crossings before the reference edge; the oscillator did not start")
+def free_running(vectors, ratio=32):
+    """Tank frequency over the ratio periods that follow the first reference edge."""
     edges = reference_edges(vectors)
     if len(edges) == 0:
         raise BenchError("no reference edge in the free-running pass")
-    return frequency(measured), edges[0] - tdel - SOURCE_DELAY, tank_edges
+    tank_edges = falling_crossings(vectors)
+    measured = tank_edges[tank_edges >= edges[0]]
+    if len(measured) < ratio + 1:
+        raise BenchError(f"only {len(measured)} falling tank crossings after the first reference edge, "
+                         f"{ratio + 1} are needed; the oscillator did not start or the pass is short")
+    return ratio / (measured[ratio] - measured[0])
+
+
+def phase_start(vectors, tdel):
+    """Falling tank crossings before the first reference edge and the reference buffer's delay on it."""
+    edges = reference_edges(vectors)
+    if len(edges) == 0:
+        raise BenchError("no reference edge in the phase pass")
+    tank_edges = falling_crossings(vectors)
+    if len(tank_edges[tank_edges < tdel]) < 10:
+        raise BenchError("fewer than 10 falling tank crossings before the reference edge; the oscillator did not start")
+    return tank_edges, edges[0] - tdel - SOURCE_DELAY
 
 
 def secant(points, target=TARGET, slope=KVCO_GUESS):
@@ -132,28 +148,36 @@ def secant(points, target=TARGET, slope=KVCO_GUESS):
     return v2 + (target - f2) * (v2 - v1) / (f2 - f1)
 
 
-def find_vtune(folder, code, vtune, corner_vdd):
-    """Free-running passes at the loop's own step until the tank is within TOLERANCE of TARGET."""
-    parameters = start_state(code, vtune, corner_vdd) | {"tdel": FREE_EDGE}
+def phase_pass(folder, name, parameters):
+    vectors, seconds = simulate(folder, name, parameters | {"tdel": PHASE_EDGE}, PHASE_STOP)
+    return phase_start(vectors, PHASE_EDGE), seconds
+
+
+def find_vtune(folder, code, vtune, corner_vdd, offset):
+    """Phase and free-running passes at the loop's own step until the tank is within TOLERANCE of
+    TARGET. Returns the last phase pass too, which the loop run repeats up to its first edge."""
+    parameters = start_state(code, vtune, corner_vdd)
     points, cpu = [], 0.0
     for number in range(PASSES):
-        vectors, seconds = simulate(folder, f"free{number}", parameters, FREE_STOP)
-        cpu += seconds
-        tank_frequency, delay, tank_edges = free_running(vectors, FREE_EDGE)
+        (tank_edges, buffer_delay), seconds = phase_pass(folder, f"phase{number}", parameters)
+        tdel = reference_delay(tank_edges, buffer_delay, offset)
+        vectors, more = simulate(folder, f"free{number}", parameters | {"tdel": tdel}, tdel + FREE_CYCLE)
+        cpu += seconds + more
+        tank_frequency = free_running(vectors)
         points.append((parameters["vtune0"], tank_frequency))
         print(f"free pass {number}: vtune {parameters['vtune0']:.5f} V, {tank_frequency * 1e-9:.5f} GHz", file=sys.stderr)
         if abs(tank_frequency - TARGET) <= TOLERANCE:
-            return parameters, tank_frequency, delay, tank_edges, number + 1, cpu
+            return parameters, tank_frequency, tank_edges, buffer_delay, number + 1, cpu
         parameters = parameters | {"vtune0": secant(points)}
     raise BenchError(f"{PASSES} free-running passes left the tank at {points[-1][1] * 1e-9:.5f} GHz, "
                      f"over {TOLERANCE * 1e-6:g} MHz from {TARGET * 1e-9:g} GHz")
 
 
-def reference_delay(tank_edges, buffer_delay, offset, before=FREE_EDGE, enable=ENABLE):
+def reference_delay(tank_edges, buffer_delay, offset, before=PHASE_EDGE, enable=ENABLE):
     """tdel that puts the buffered reference edge near enable at offset from a falling tank crossing.
 
-    The loop run repeats the free-running pass exactly up to its first reference edge, so the crossing is
-    one that the pass measured.
+    The loop run repeats the phase pass exactly up to its first reference edge, so the crossing is one
+    that the pass measured.
     """
     candidates = tank_edges[tank_edges < before - REFERENCE_PERIOD / 32]
     if len(candidates) == 0:
@@ -173,9 +197,9 @@ def mean_power(vectors, supply, window):
 
 def power(folder, code, vtune, corner_vdd):
     """Both supplies over 20 ns with the reference running, from the preset band and vtune."""
-    parameters = start_state(code, vtune, corner_vdd) | {"tdel": ENABLE}
-    vectors, _ = simulate(folder, "power", parameters, ENABLE + 20e-9, saved="v(vdda) v(vdig) i(vdda) i(vdig)")
-    window = vectors["time"] >= ENABLE
+    parameters = start_state(code, vtune, corner_vdd) | {"tdel": 2e-9}
+    vectors, _ = simulate(folder, "power", parameters, parameters["tdel"] + 20e-9, saved="v(vdda) v(vdig) i(vdda) i(vdig)")
+    window = vectors["time"] >= parameters["tdel"]
     if window.sum() < 1000:
         raise BenchError(f"only {window.sum()} points in the power window")
     analog, digital = (mean_power(vectors, supply, window) for supply in ("vdda", "vdig"))
@@ -208,7 +232,8 @@ def main(argv=None):
     try:
         if options.power:
             return power(folder, code, vtune, corner_vdd)
-        parameters, free_frequency, buffer_delay, tank_edges, passes, search_seconds = find_vtune(folder, code, vtune, corner_vdd)
+        parameters, free_frequency, tank_edges, buffer_delay, passes, search_seconds = find_vtune(
+            folder, code, vtune, corner_vdd, offset)
         tdel = reference_delay(tank_edges, buffer_delay, offset + options.error_ps * 1e-12)
         stop = tdel + SOURCE_DELAY + options.cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
         vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel}, stop)

@@ -20,39 +20,47 @@ filament-lock is the transmit clock IP of a 32 Gb/s quarter-rate serializer on I
 
 ## Results
 
-Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model). Nothing is extracted yet, and the model rows are not built. Figures marked signoff run come from `.ci/run` on clean clones of commits 3409551 and 44611c0, which gave the same figures and ended SIGNOFF OPEN after 32 and 31 min of wall time on 8 cores. Figures marked by hand come from the block benches under `benches/blocks`, run on the netlists of commit ef516b0. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model). Nothing is extracted yet, and the model rows are not built. Figures marked signoff sim come from `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the netlists of the commit named, one bench at a time on an 8-core machine. Figures marked by hand come from the block benches under `benches/blocks`, run on the netlists of commit ef516b0. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Bank low end (GHz) | at most 15.6 | 14.35 | 13.68 | 15.09 | vco bench, signoff run |
-| Bank high end (GHz) | at least 16.4 | 17.55 | 16.81 | 18.34 | vco bench, signoff run |
-| Band overlap (MHz) | at least 0 | 230.5 | 159.3 | 305.5 | vco bench, signoff run |
-| Power (mW) | at most 60 | 44.9 | | | power bench, signoff run |
-| Lock drift (ps) | at most 1 | not run whole | not run whole | not run whole | loop bench |
+| Bank low end (GHz) | at most 15.6 | 14.30 | 13.65 | 15.02 | vco bench, signoff sim, fdcf70c |
+| Bank high end (GHz) | at least 16.4 | 17.44 | 16.73 | 18.20 | vco bench, signoff sim, fdcf70c |
+| Band overlap (MHz) | at least 0 | 228.4 | 157.9 | 301.9 | vco bench, signoff sim, fdcf70c |
+| Power (mW) | at most 60 | 45.0 | | | power bench, signoff sim, aa63f02 |
+| Lock drift (ps) | at most 1 | 0.219 | start fails | start fails | loop bench, signoff sim |
 
 Other figures of the same runs, at tt unless given:
 
 | Figure | Value | Run |
 |---|---|---|
-| Lock code, vtune for 16 GHz | 6, 1.161 V (slow 3, 1.318 V; fast 10, 1.104 V) | vco bench, signoff run |
-| Kvco at the lock code | 427 MHz/V (slow 409, fast 396) | vco bench, signoff run |
-| Oscillator pair, largest Vce and Vbc | 1.53 V and 0.14 V (slow 1.42 V and -0.04 V, fast 1.58 V and 0.31 V) | vco bench, signoff run |
+| Lock code, vtune for 16 GHz | 6, 1.358 V (slow 3, 1.487 V; fast 10, 1.344 V) | vco bench, signoff sim, fdcf70c |
+| Kvco at the lock code | 417 MHz/V (slow 393, fast 384) | vco bench, signoff sim, fdcf70c |
+| Base amplitude a side at the lock code | 0.144 V (slow 0.106 V, fast 0.176 V) | vco bench, signoff sim, fdcf70c |
+| Oscillator pair, largest Vce and Vbc | 1.52 V and 0.11 V (slow 1.42 V and -0.06 V, fast 1.57 V and 0.28 V) | vco bench, signoff sim, fdcf70c |
+| CPU of the vco bench | 6.7 min (slow 8.6, fast 8.7) | vco bench, signoff sim, fdcf70c |
 | iqdiv clock pair, least Vce | 0.58 V (0.57 V at ss, 2.375 V, -40 C) | iqdiv block bench by hand |
 | Sampler slope A_s | 0.324 V/rad (slow 0.229, fast 0.371) | sspd block bench by hand |
 | Kss | 4.53 uA/rad | detector block bench by hand |
 | Pump window (reference high phase) | 1.016 ns (slow 1.026, fast 1.008) | sspd block bench by hand |
-| CPU of the loop bench | 35.6 ms a time point (49,993 points of a 30-cycle run, with other simulations on the machine) | loop bench at tt by hand, one thread |
-| Free-running tank in the whole IP, code 6, vtune 1.112 V | 15.897 GHz | phase pass of the loop bench at tt by hand |
+| Loop start at tt | code 6, vtune 1.3613 V, free-running 6 kHz from 16 GHz at the loop's step, reference 7 ps from the settled lock point | loop bench, signoff sim |
+| Lock point at tt | reference edge 13.8 ps before the falling tank crossing, tank at 16.000 GHz, vtune 1.3649 V after 50 cycles | loop bench, signoff sim |
+| CPU of the loop bench at tt | 19.3 CPU-min in all, 16.4 for the 50 cycles (81,876 points, 12.0 ms a point) and 2.9 for the four passes | loop bench, signoff sim |
+| CPU of the power bench at tt | 4.3 min (17,735 points) | power bench, signoff sim, aa63f02 |
 
 Kss came out 37 % above the 3.3 uA/rad that the loop was sized for, after the sampler was reworked for the slow corner, and A_s still falls by 29 % at slow. The bandwidth and phase margin rows wait for the loop model, which will take these gains.
 
-The loop on transistors has not locked yet, and it cannot run whole in continuous integration. 120 cycles at 1.25 ps need about 115 min of CPU a corner, against the 30 min a corner that the verification plan allows, so `signoff run` stops the bench at its 30 min limit and the lock rows stand in `signoff/pending`. The runs so far are in doc/failures/loop-preset-frequency.md and loop-power-up.md: the presets taken from the vco bench leave the whole IP about 100 MHz from 16 GHz, outside the pull-in range, and the operating point of the whole IP converges only at some presets. The behavioural loop locked, with 0.92 ps of drift over its last 10 cycles (make loop-behavioural at an earlier calibration of the behavioural core). The specification's answer for runs over 30 min, a settling run on behavioural oscillator and dividers with ten reference cycles on transistors, is not built yet.
+The loop locks on transistors at tt, every block as its schematic, in the loop bench that CI runs. The bench finds the operating point with vtune, the filter, the lsup outputs and the tank and base nodes held by .ic at the design's DC values and ss_en high, so no .nodeset is used and no pump enable transient enters the run. Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz. They run with the reference edges placed at the lock point, where the pump is idle, because the tank runs about 8 MHz faster once the sampler samples than while it tracks (doc/failures/loop-sampler-pulling.md). A short pass then gives the tank crossings before the first reference edge, and the loop run starts 8 ps from the expected lock point and runs 50 reference cycles. Its last ten cycles drift by 0.219 ps, against the 1 ps of row lock_tt. The bench costs 19.3 CPU-min at tt, under the 30 min a corner above which the specification asks for the two-run arrangement, so the lock rows run whole.
 
-Plots: doc/plots/tuning_curves.png, the 16 bands at tt, drawn by `python -m filament.vco --plot` from the vco bench of the signoff run above (`make tuning-curves` redraws it). `make loop` draws doc/plots/lock_transient.png, which is not committed because no loop run has locked yet.
+The loop figures are those of the run that drew doc/plots/lock_transient.png, on the sources of the commit that added it. A first run with the lock point at the plan's estimate (9 ps before the crossing) also locked, from 13.9 ps, with 0.374 ps of drift over its last ten cycles and the reference settling 14.8 ps before the crossing.
+
+At slow and fast the held operating point fails at the vco bench's vtune for 16 GHz (1.487 V and 1.344 V), as it failed at tt outside 1.31 to 1.41 V (doc/failures/loop-operating-point-holds.md), so row lock stands pending at those corners. The behavioural loop locked first, with 0.92 ps of drift over its last 10 cycles (make loop-behavioural at an earlier calibration of the behavioural core).
+
+Plots: doc/plots/tuning_curves.png, the 16 bands at tt, drawn by `python -m filament.vco --plot` from the vco bench run above (`make tuning-curves` redraws it), and doc/plots/lock_transient.png, the edge error of the loop run above (`make loop` redraws it).
 
 ## Use
 
-The main job runs the closed loop at tt on transistors, 120 cycles whole, and writes its lock transient (about two hours on one core, and it has not locked yet):
+The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 50 reference cycles (about 20 min of CPU on one core), and copies its lock transient into doc/plots:
 
     make loop
 
@@ -60,7 +68,7 @@ The tests of the measurement code:
 
     make test
 
-Both need the machine's ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with the packages in requirements.txt. `.ci/run` installs the packages, builds every netlist, runs the tests, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+Both need the machine's ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with the packages in requirements.txt. `.ci/run` installs the packages, builds every netlist, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`.
 
 The project is signed off with `signoff`, a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
 
@@ -69,11 +77,11 @@ The project is signed off with `signoff`, a tool that the project needs and does
 | Folder | Contents |
 |---|---|
 | xschem | leaf cells, one xschem schematic a block |
-| spice | the top level txpll, the coil model, and behavioural blocks kept as design aids outside the signed-off netlist |
-| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the behavioural loop, and one bench a block under benches/blocks |
+| spice | the top level txpll, the wire estimates that txpll and the vco bench share, the coil model, and behavioural blocks kept as design aids outside the signed-off netlist |
+| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the behavioural loop, and one bench a block under benches/blocks (below) |
 | python/filament | measurement code, the vco bench post-processing, the coil sizing, and the driver of the loop and power benches |
-| tests | tests of the measurement code, with their inputs in tests/cases |
-| signoff | the configuration, the locked limits and the pending list |
+| tests | tests of the measurement code and the loop bench driver, with their inputs in tests/cases |
+| signoff | the configuration, the locked limits (also those of the drawn iqdiv, whose configuration is not built yet) and the pending list |
 | doc | datasheet, design review, plots and the notes of design failures |
 
 ## Departures from the architecture
@@ -84,3 +92,28 @@ The project is signed off with `signoff`, a tool that the project needs and does
 - The oscillator tail is 2.3 mA, not about 4 mA, because a larger tail takes the pair past Vce 1.6 V or Vbc 0.4 V at the fast corner.
 - sspd samples with thin-oxide switches on a 0.2 V level behind its emitter followers, driven at 1.2 V, and only the pump window goes through its fast level shifter. dzpump decides the dead zone at 1.2 V and crosses to 2.5 V as currents, with no voltage level shifter.
 - div8 and div4 are ripples of TSPC stages instead of kit flip-flops, and lsup drives its output from the latch node, to keep the closed-loop deck affordable (see doc/failures/loop-simulation-cost.md).
+
+## Block benches
+
+The block benches are plain ngspice decks, run by hand from their folder with the kit's `.spiceinit` beside them and `PDK=ihp-sg13g2`. Each loads its block with the next stage of txpll.
+
+| Bench | Measures |
+|---|---|
+| bias.sp | output currents, vb and its load step |
+| lsup.sp | static level shift, delays and leakage |
+| refbuf.sp | reference edges and duty cycle into the real receivers |
+| sspd.sp | held differential voltage against the reference delay, pump window |
+| gmpump.sp | transconductance, offset, leakage and charge per window |
+| detector.sp | mean pump current against phase, refbuf to lpf (Kss) |
+| lpf.sp | filter impedance against the ideal network |
+| pfd.sp | UP and DN pulse widths against the reference to fb offset |
+| dzpump.sp | pump currents, dead zone, hold divider and off leakage |
+| fll.sp | pfd, dzpump and filter, pump charge against the offset |
+| iqdiv.sp | I and Q from a 16 GHz base-node clock, clock-pair headroom |
+| cmlbuf.sp | 8 GHz buffer into the serializer's clock pin |
+| cmldiv2.sp | 8 GHz divide-by-two into a second cmldiv2 |
+| divchain.sp | divider chain from the base nodes to the 1 GHz CMOS clock |
+| cml2cmos.sp | 1 GHz conversion into tspc2 |
+| tspc2.sp | 1 and 1.5 GHz clocks divided to fb |
+| div8.sp | clk_count frequency and duty from fb |
+| div4.sp | clk_logic frequency and duty from the reference |

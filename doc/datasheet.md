@@ -28,12 +28,12 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Bank low end | at most 15.6 GHz | 14.35 GHz | 13.68 GHz | 15.09 GHz | vco bench (signoff run) | met |
-| Bank high end | at least 16.4 GHz | 17.55 GHz | 16.81 GHz | 18.34 GHz | vco bench (signoff run) | met |
-| Band overlap | at least 0 MHz | 230.5 MHz | 159.3 MHz | 305.5 MHz | vco bench (signoff run) | met |
-| Power | at most 60 mW | 44.9 mW | | | power bench (signoff run) | met |
-| Lock drift at tt | at most 1 ps | not locked yet | | | loop bench | pending |
-| Lock drift, every corner | at most 1 ps | | not run whole | not run whole | loop bench | pending |
+| Bank low end | at most 15.6 GHz | 14.30 GHz | 13.65 GHz | 15.02 GHz | vco bench (signoff sim, fdcf70c) | met |
+| Bank high end | at least 16.4 GHz | 17.44 GHz | 16.73 GHz | 18.20 GHz | vco bench (signoff sim, fdcf70c) | met |
+| Band overlap | at least 0 MHz | 228.4 MHz | 157.9 MHz | 301.9 MHz | vco bench (signoff sim, fdcf70c) | met |
+| Power | at most 60 mW | 45.0 mW | | | power bench (signoff sim, aa63f02) | met |
+| Lock drift at tt | at most 1 ps | 0.219 ps | | | loop bench (signoff sim) | met |
+| Lock drift, every corner | at most 1 ps | 0.219 ps | start fails | start fails | loop bench (signoff sim) | pending |
 | Bandwidth | 5.6 to 10.4 MHz | | | | model, not built | pending |
 | Phase margin | at least 55 deg | | | | model, not built | pending |
 | Model agreement | within 20 % | | | | model and loop bench, not built | pending |
@@ -46,9 +46,9 @@ Block figures behind the loop gain, from the block benches run by hand:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lock code and vtune for 16 GHz (vco bench, signoff run) | 6, 1.161 V | 3, 1.318 V | 10, 1.104 V |
-| Kvco at the lock code (vco bench, signoff run) | 427 MHz/V | 409 MHz/V | 396 MHz/V |
-| Base amplitude a side at the lock code (vco bench, signoff run) | 0.153 V | 0.114 V | 0.186 V |
+| Lock code and vtune for 16 GHz (vco bench, signoff sim, fdcf70c) | 6, 1.358 V | 3, 1.487 V | 10, 1.344 V |
+| Kvco at the lock code (vco bench, signoff sim, fdcf70c) | 417 MHz/V | 393 MHz/V | 384 MHz/V |
+| Base amplitude a side at the lock code (vco bench, signoff sim, fdcf70c) | 0.144 V | 0.106 V | 0.176 V |
 | Sampler slope A_s | 0.324 V/rad | 0.229 V/rad | 0.371 V/rad |
 | Pump window | 1.016 ns | 1.026 ns | 1.008 ns |
 | gmpump gm | 24.5 uS | 20.9 uS | 28.2 uS |
@@ -76,4 +76,4 @@ The APB block runs on its own PCLK. Quasi-static control fields cross into clk_l
 5. Handover raises ss_en. One long window within 1 count asserts lock and drops fll_en.
 6. In lock the count is accumulated over back-to-back long windows. When the total leaves 2 counts, lock clears, lol is set and the frequency loop restarts.
 
-Steps 2 to 6 belong to the logic, which is not built yet. The transistor loop bench starts at step 5 with a preset code and vtune.
+Steps 2 to 6 belong to the logic, which is not built yet. The transistor loop bench starts at step 5 with a preset code and vtune, and at tt it locks within 50 reference cycles from 7 ps off, with the reference settling 13.8 ps before the falling tank crossing.

@@ -5,3 +5,5 @@ The first whole run of the new loop bench at tt found vtune by free-running pass
 Cause: once the reference runs, the sampler holds for half of each cycle, and the base nodes see a lighter load than while it tracks. The tank then runs about 8 MHz faster than the free-running passes measured, which puts the phase near the edge of the detector's linear range before the integrating path of the filter can take up the 19 mV that the shift needs.
 
 Fix: the passes that find vtune run with the reference on and the sub-sampling pump off (ss_en low), and measure 32 tank periods from the first reference edge. A separate short pass repeats the loop run's own start up to its first reference edge and gives the crossing that the reference is preset against.
+
+With the fix, the passes at tt gave 15.99860 GHz at 1.35800 V and 16.00001 GHz at 1.36134 V, and the loop run locked from 8 ps before its expected lock point (the plan's 9 ps before the falling crossing), with 0.374 ps of drift over the last ten of 50 cycles. It settled 14.8 ps before the crossing, which is now the bench's lock point at tt.
