@@ -8,8 +8,8 @@ vdda vdda 0 {vdd}
 vdig vdig 0 {vdig}
 
 * REFERENCE
-* 50 ohm source with 100 ps edges, high for exactly half the period. A pass that must run free puts
-* tdel past the part of the run that it measures.
+* 50 ohm source with 100 ps edges, high for exactly half the period. The phase pass puts tdel past the
+* tank crossings that it measures.
 vsrc ref_src 0 pulse(0 {vdig} {tdel} 100p 100p 0.9n 2n)
 rsrc ref_src ref_in 50
 

@@ -113,13 +113,17 @@ def start_state(code, vtune, corner_vdd):
 
 # FREE-RUNNING MEASURES
 
-def free_running(vectors, ratio=32):
-    """Tank frequency over the ratio periods that follow the first reference edge."""
+def first_reference_edge(vectors, kind):
     edges = reference_edges(vectors)
     if len(edges) == 0:
-        raise BenchError("no reference edge in the free-running pass")
+        raise BenchError(f"no reference edge in the {kind} pass")
+    return edges[0]
+
+
+def free_running(vectors, ratio=32):
+    """Tank frequency over the ratio periods that follow the first reference edge."""
     tank_edges = falling_crossings(vectors)
-    measured = tank_edges[tank_edges >= edges[0]]
+    measured = tank_edges[tank_edges >= first_reference_edge(vectors, "free-running")]
     if len(measured) < ratio + 1:
         raise BenchError(f"only {len(measured)} falling tank crossings after the first reference edge, "
                          f"{ratio + 1} are needed; the oscillator did not start or the pass is short")
@@ -128,13 +132,11 @@ def free_running(vectors, ratio=32):
 
 def phase_start(vectors, tdel):
     """Falling tank crossings before the first reference edge and the reference buffer's delay on it."""
-    edges = reference_edges(vectors)
-    if len(edges) == 0:
-        raise BenchError("no reference edge in the phase pass")
+    edge = first_reference_edge(vectors, "phase")
     tank_edges = falling_crossings(vectors)
     if len(tank_edges[tank_edges < tdel]) < 10:
         raise BenchError("fewer than 10 falling tank crossings before the reference edge; the oscillator did not start")
-    return tank_edges, edges[0] - tdel - SOURCE_DELAY
+    return tank_edges, edge - tdel - SOURCE_DELAY
 
 
 def secant(points, target=TARGET, slope=KVCO_GUESS):
@@ -181,7 +183,7 @@ def reference_delay(tank_edges, buffer_delay, offset, before=PHASE_EDGE, enable=
     """
     candidates = tank_edges[tank_edges < before - REFERENCE_PERIOD / 32]
     if len(candidates) == 0:
-        raise BenchError("no tank crossing of the free-running pass before its reference edge")
+        raise BenchError("no tank crossing of the phase pass before its reference edge")
     target = enable + SOURCE_DELAY + buffer_delay
     crossing = candidates[np.argmin(np.abs(candidates + offset - target))]
     return crossing + offset - buffer_delay - SOURCE_DELAY
