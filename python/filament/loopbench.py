@@ -39,9 +39,10 @@ KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
 # bench. The passes find the exact vtune at the loop's own step.
 BAND = {"tt": (6, 1.358), "slow": (3, 1.487), "fast": (10, 1.344)}
 
-# Reference edge minus the falling tank crossing that it locks to. tt is the static phase error of the
-# first locked run at tt, and slow and fast keep the plan's estimate until a run locks there.
-LOCK_OFFSET_PS = {"tt": -14.8, "slow": -9.0, "fast": -9.0}
+# Reference edge minus the falling tank crossing that it locks to, measured on transistors. tt and fast
+# are the static phase errors of the runs at those corners; slow takes the model bench's lock phase
+# there less the 3.4 to 4.3 ps by which the model bench read tt and fast early.
+LOCK_OFFSET_PS = {"tt": -13.8, "slow": -19.5, "fast": -11.6}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
@@ -61,6 +62,7 @@ def deck(name, parameters, analysis, saved=SAVED):
              f'.include "{ROOT / "spice" / "txpll.sp"}"',
              f'.include "{ROOT / "benches" / "top.sp"}"',
              ".param " + " ".join(f"{key}={value:.12g}" for key, value in parameters.items()),
+             ".option rshunt=1e9",
              f".save {saved}",
              ".control",
              "set num_threads=1",
@@ -215,8 +217,9 @@ def power(folder, code, vtune, corner_vdd):
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="filament.loopbench", description="Closed-loop lock on transistors.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--error-ps", type=float, default=8.0, help="start phase error against the lock point")
+    parser.add_argument("--error-ps", type=float, default=6.0, help="start phase error against the lock point")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the first edge")
+    parser.add_argument("--preset-offset-mv", type=float, default=0.0, help="moves the vtune preset of the first pass")
     parser.add_argument("--power", action="store_true", help="supply power over 20 ns in place of the loop run")
     return parser.parse_args(argv)
 
@@ -229,6 +232,7 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     code, vtune = BAND[options.corner]
+    vtune += options.preset_offset_mv * 1e-3
     offset = LOCK_OFFSET_PS[options.corner] * 1e-12
 
     try:
