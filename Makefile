@@ -3,9 +3,9 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists test loop tuning-curves loop-behavioural clean
+.PHONY: all netlists test loop tuning-curves loop-behavioural logic-synth logic-reset logic-unit clean
 
-all: netlists
+all: netlists logic-synth
 
 netlists: $(NETLISTS)
 
@@ -15,7 +15,7 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit written"; rm -f $@; exit 1; }
 
-test:
+test: logic-unit
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the closed loop on transistors at tt and its lock transient
@@ -41,6 +41,28 @@ loop-behavioural: netlists
 	sed -e 's#\.\./#../../../#g' $(foreach cell,$(SWAP),-e 's/ $(cell)_behavioural$$/ $(cell)/') benches/loop_behavioural.sp > $(BEHAVIOURAL)/run.sp
 	cd $(BEHAVIOURAL) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
 	PYTHONPATH=python $(PYTHON) -m filament.loop $(BEHAVIOURAL)/loop_behavioural.raw --start 6e-9
+
+# Start-up logic: generic synthesis, failing on any latch or multiple driver
+LOGIC_RTL := $(wildcard rtl/*.sv)
+LATCHES := t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH* t:$$_SR_*
+logic-synth:
+	@mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -p 'read_slang $(LOGIC_RTL); synth -top txpll_logic; check -assert; select -assert-none $(LATCHES); stat; write_verilog -noattr build/logic/txpll_logic.v'
+
+# Outputs after reset, printed as the one figure reset_unknown_outputs
+logic-reset:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/reset_tb.vvp benches/logic/reset_tb.sv $(LOGIC_RTL)
+	vvp -n build/logic/reset_tb.vvp
+
+# Short testbenches of the logic blocks
+LOGIC_UNITS := watchdog_tb sequence_tb
+logic-unit:
+	@mkdir -p build/logic
+	@for bench in $(LOGIC_UNITS); do \
+	    iverilog -g2012 -o build/logic/$$bench.vvp benches/logic/$$bench.sv $(LOGIC_RTL) && \
+	    vvp -n build/logic/$$bench.vvp || exit 1; \
+	done
 
 clean:
 	rm -rf build

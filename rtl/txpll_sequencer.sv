@@ -1,0 +1,208 @@
+// Start-up sequencer with band search, frequency lock and lock detection.
+module txpll_sequencer #(
+  parameter int SETTLE = 64            // clk_logic cycles of BIAS, FLL settling, HANDOVER and band holds
+) (
+  input  logic       clk_logic,
+  input  logic       rst_seq_n,
+  input  logic       enable,
+  input  logic       restart,
+  input  logic       band_force,
+  input  logic [3:0] band_value,
+  input  logic [9:0] target,
+  input  logic       window_idle,
+  input  logic       window_done,
+  input  logic [9:0] window_count,
+  output logic       window_start,
+  output logic       window_long,
+  output logic       vtune_hold,
+  output logic       fll_en,
+  output logic       ss_en,
+  output logic [3:0] band,
+  output logic       lock,
+  output logic       fail,
+  output logic       lol_event,
+  output logic [2:0] state
+);
+
+  typedef enum logic [2:0] {
+    RESET    = 3'd0,
+    BIAS     = 3'd1,
+    BAND     = 3'd2,
+    FLL      = 3'd3,
+    HANDOVER = 3'd4,
+    LOCKED   = 3'd5,
+    FAIL     = 3'd6
+  } state_t;
+
+  state_t      current;
+  logic [6:0]  timer;
+  logic        measuring;
+  logic        retune;                 // BAND holds vtune without searching
+  logic [3:0]  probe;                  // bit under test
+  logic        missed;                 // one short window already missed
+  logic        settled;
+  logic [10:0] long_error, short_error;
+  logic        long_within_1, long_beyond_2, short_within_1, short_slow;
+
+  assign state   = current;
+  assign settled = (timer == 7'(SETTLE - 1));
+
+  // WINDOW ERRORS
+  assign long_error     = {1'b0, window_count} - {1'b0, target};
+  assign short_error    = {1'b0, window_count} - {3'b000, target[9:2]};
+  assign long_within_1  = ($signed(long_error) >= -11'sd1) && ($signed(long_error) <= 11'sd1);
+  assign long_beyond_2  = ($signed(long_error) < -11'sd2) || ($signed(long_error) > 11'sd2);
+  assign short_within_1 = ($signed(short_error) >= -11'sd1) && ($signed(short_error) <= 11'sd1);
+  assign short_slow     = short_error[10];
+
+  // STATE MACHINE
+  always_ff @(posedge clk_logic or negedge rst_seq_n)
+    if (!rst_seq_n) begin
+      current      <= RESET;
+      timer        <= '0;
+      measuring    <= 1'b0;
+      retune       <= 1'b0;
+      probe        <= '0;
+      missed       <= 1'b0;
+      window_start <= 1'b0;
+      window_long  <= 1'b1;
+      vtune_hold   <= 1'b1;
+      fll_en       <= 1'b0;
+      ss_en        <= 1'b0;
+      band         <= '0;
+      lock         <= 1'b0;
+      fail         <= 1'b0;
+      lol_event    <= 1'b0;
+    end else begin
+      window_start <= 1'b0;
+      lol_event    <= 1'b0;
+      timer        <= settled ? timer : timer + 7'd1;
+
+      if (!enable || restart) begin
+        current    <= RESET;
+        measuring  <= 1'b0;
+        vtune_hold <= 1'b1;
+        fll_en     <= 1'b0;
+        ss_en      <= 1'b0;
+        lock       <= 1'b0;
+        fail       <= 1'b0;
+      end else begin
+        case (current)
+
+          RESET: begin
+            current <= BIAS;
+            timer   <= '0;
+          end
+
+          BIAS:
+            if (settled) begin
+              current <= BAND;
+              timer   <= '0;
+              retune  <= band_force;
+              band    <= band_force ? band_value : 4'b1000;
+              probe   <= 4'b1000;
+            end
+
+          // BAND SEARCH
+          // A higher code adds capacitance and lowers the tank, so a trial bit
+          // is kept while the count still reaches the target.
+          BAND:
+            if (retune) begin
+              if (settled) begin
+                current    <= FLL;
+                timer      <= '0;
+                missed     <= 1'b0;
+                vtune_hold <= 1'b0;
+                fll_en     <= 1'b1;
+              end
+            end else if (!measuring) begin
+              if (window_idle) begin
+                window_start <= 1'b1;
+                window_long  <= 1'b1;
+                measuring    <= 1'b1;
+              end
+            end else if (window_done) begin
+              measuring <= 1'b0;
+              band      <= (window_count >= target ? band : band & ~probe) | (probe >> 1);
+              probe     <= probe >> 1;
+              if (probe[0]) begin
+                current    <= FLL;
+                timer      <= '0;
+                missed     <= 1'b0;
+                vtune_hold <= 1'b0;
+                fll_en     <= 1'b1;
+              end
+            end
+
+          // FREQUENCY LOCK
+          // Two short windows without a hit move the code one step towards the
+          // target and hold vtune again in BAND, because the search can end a
+          // band away from the one that vtune can reach.
+          FLL:
+            if (!measuring) begin
+              if (settled && window_idle) begin
+                window_start <= 1'b1;
+                window_long  <= 1'b0;
+                measuring    <= 1'b1;
+              end
+            end else if (window_done) begin
+              measuring <= 1'b0;
+              if (short_within_1) begin
+                current <= HANDOVER;
+                timer   <= '0;
+                ss_en   <= 1'b1;
+              end else if (!missed || band_force) begin
+                missed <= !band_force;
+              end else if (short_slow ? band == 4'd0 : band == 4'd15) begin
+                current    <= FAIL;
+                vtune_hold <= 1'b1;
+                fll_en     <= 1'b0;
+                fail       <= 1'b1;
+              end else begin
+                current    <= BAND;
+                timer      <= '0;
+                retune     <= 1'b1;
+                band       <= short_slow ? band - 4'd1 : band + 4'd1;
+                vtune_hold <= 1'b1;
+                fll_en     <= 1'b0;
+              end
+            end
+
+          HANDOVER:
+            if (settled) current <= LOCKED;
+
+          // LOCK DETECTION
+          // A wrong harmonic is 4 counts off in a long window and 1 in a short
+          // one, so lock is confirmed on long windows only.
+          LOCKED:
+            if (!measuring) begin
+              if (window_idle) begin
+                window_start <= 1'b1;
+                window_long  <= 1'b1;
+                measuring    <= 1'b1;
+              end
+            end else if (window_done) begin
+              measuring <= 1'b0;
+              if (long_within_1) begin
+                lock   <= 1'b1;
+                fll_en <= 1'b0;
+              end else if (long_beyond_2) begin
+                current   <= FLL;
+                timer     <= '0;
+                missed    <= 1'b0;
+                lock      <= 1'b0;
+                lol_event <= lock;
+                fll_en    <= 1'b1;
+                ss_en     <= 1'b0;
+              end
+            end
+
+          FAIL: ;
+
+          default:
+            current <= RESET;
+        endcase
+      end
+    end
+
+endmodule
