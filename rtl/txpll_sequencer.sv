@@ -36,13 +36,15 @@ module txpll_sequencer #(
 
   state_t      current;
   logic [6:0]  timer;
+  logic        settled;
   logic        measuring;
   logic        retune;                 // BAND holds vtune without searching
-  logic [3:0]  probe;                  // bit under test
-  logic        missed;                 // one short window already missed
-  logic        settled;
+  logic [3:0]  probe;                  // search bit under test
+  logic        missed;                 // one short window missed at this code
+  logic        unconfirmed;            // one handover at this code ended without lock
   logic [10:0] long_error, short_error;
-  logic        long_within_1, long_beyond_2, short_within_1, short_slow;
+  logic        long_within_1, long_beyond_2, long_slow, short_within_1, short_slow;
+  logic        step, step_down;
 
   assign state   = current;
   assign settled = (timer == 7'(SETTLE - 1));
@@ -52,8 +54,31 @@ module txpll_sequencer #(
   assign short_error    = {1'b0, window_count} - {3'b000, target[9:2]};
   assign long_within_1  = ($signed(long_error) >= -11'sd1) && ($signed(long_error) <= 11'sd1);
   assign long_beyond_2  = ($signed(long_error) < -11'sd2) || ($signed(long_error) > 11'sd2);
+  assign long_slow      = long_error[10];
   assign short_within_1 = ($signed(short_error) >= -11'sd1) && ($signed(short_error) <= 11'sd1);
   assign short_slow     = short_error[10];
+
+  // CODE STEP
+  // The search can end a band away from one that vtune reaches, so a second
+  // missed short window, or a second handover at this code that ends without
+  // lock, moves the code one step towards the target. A slow count asks for a
+  // lower code, which has less capacitance.
+  always_comb begin
+    step      = 1'b0;
+    step_down = 1'b0;
+    if (window_done && !band_force)
+      case (current)
+        FLL: begin
+          step      = missed && !short_within_1;
+          step_down = short_slow;
+        end
+        LOCKED: begin
+          step      = unconfirmed && !lock && !long_within_1;
+          step_down = long_slow;
+        end
+        default: ;
+      endcase
+  end
 
   // STATE MACHINE
   always_ff @(posedge clk_logic or negedge rst_seq_n)
@@ -64,6 +89,7 @@ module txpll_sequencer #(
       retune       <= 1'b0;
       probe        <= '0;
       missed       <= 1'b0;
+      unconfirmed  <= 1'b0;
       window_start <= 1'b0;
       window_long  <= 1'b1;
       vtune_hold   <= 1'b1;
@@ -73,135 +99,121 @@ module txpll_sequencer #(
       lock         <= 1'b0;
       fail         <= 1'b0;
       lol_event    <= 1'b0;
+    end else if (!enable || restart) begin
+      current      <= RESET;
+      timer        <= '0;
+      measuring    <= 1'b0;
+      window_start <= 1'b0;
+      vtune_hold   <= 1'b1;
+      fll_en       <= 1'b0;
+      ss_en        <= 1'b0;
+      lock         <= 1'b0;
+      fail         <= 1'b0;
+      lol_event    <= 1'b0;
     end else begin
       window_start <= 1'b0;
       lol_event    <= 1'b0;
       timer        <= settled ? timer : timer + 7'd1;
 
-      if (!enable || restart) begin
-        current    <= RESET;
-        measuring  <= 1'b0;
+      // Every measuring state starts a window as soon as the counter is free.
+      if (!measuring && window_idle
+          && ((current == BAND && !retune) || (current == FLL && settled) || current == LOCKED)) begin
+        window_start <= 1'b1;
+        window_long  <= current != FLL;
+        measuring    <= 1'b1;
+      end
+      if (window_done) measuring <= 1'b0;
+
+      case (current)
+
+        RESET: begin
+          current <= BIAS;
+          timer   <= '0;
+        end
+
+        BIAS:
+          if (settled) begin
+            current     <= BAND;
+            timer       <= '0;
+            retune      <= band_force;
+            band        <= band_force ? band_value : 4'b1000;
+            probe       <= 4'b1000;
+            unconfirmed <= 1'b0;
+          end
+
+        // BAND SEARCH
+        // A trial bit is kept while the count still reaches the target, because
+        // a higher code lowers the tank.
+        BAND: begin
+          if (!retune && measuring && window_done) begin
+            band  <= (window_count >= target ? band : band & ~probe) | (probe >> 1);
+            probe <= probe >> 1;
+          end
+          if (retune ? settled : measuring && window_done && probe[0]) begin
+            current    <= FLL;
+            timer      <= '0;
+            missed     <= 1'b0;
+            vtune_hold <= 1'b0;
+            fll_en     <= 1'b1;
+          end
+        end
+
+        // FREQUENCY LOCK
+        FLL:
+          if (measuring && window_done) begin
+            if (short_within_1) begin
+              current <= HANDOVER;
+              timer   <= '0;
+              ss_en   <= 1'b1;
+            end else begin
+              missed <= !band_force;
+            end
+          end
+
+        HANDOVER:
+          if (settled) current <= LOCKED;
+
+        // LOCK DETECTION
+        // A wrong harmonic is 4 counts off in a long window and 1 in a short
+        // one, so lock is only confirmed on long windows.
+        LOCKED:
+          if (measuring && window_done) begin
+            if (long_within_1) begin
+              lock        <= 1'b1;
+              fll_en      <= 1'b0;
+              unconfirmed <= 1'b0;
+            end else if (lock ? long_beyond_2 : 1'b1) begin
+              current     <= FLL;
+              timer       <= '0;
+              missed      <= 1'b0;
+              unconfirmed <= !lock && !band_force;
+              lock        <= 1'b0;
+              lol_event   <= lock;
+              fll_en      <= 1'b1;
+              ss_en       <= 1'b0;
+            end
+          end
+
+        FAIL: ;
+
+        default:
+          current <= RESET;
+      endcase
+
+      if (step) begin
+        if (step_down ? band == 4'd0 : band == 4'd15) begin
+          current <= FAIL;
+          fail    <= 1'b1;
+        end else begin
+          current     <= BAND;
+          timer       <= '0;
+          retune      <= 1'b1;
+          band        <= step_down ? band - 4'd1 : band + 4'd1;
+          unconfirmed <= 1'b0;
+        end
         vtune_hold <= 1'b1;
         fll_en     <= 1'b0;
         ss_en      <= 1'b0;
-        lock       <= 1'b0;
-        fail       <= 1'b0;
-      end else begin
-        case (current)
-
-          RESET: begin
-            current <= BIAS;
-            timer   <= '0;
-          end
-
-          BIAS:
-            if (settled) begin
-              current <= BAND;
-              timer   <= '0;
-              retune  <= band_force;
-              band    <= band_force ? band_value : 4'b1000;
-              probe   <= 4'b1000;
-            end
-
-          // BAND SEARCH
-          // A higher code adds capacitance and lowers the tank, so a trial bit
-          // is kept while the count still reaches the target.
-          BAND:
-            if (retune) begin
-              if (settled) begin
-                current    <= FLL;
-                timer      <= '0;
-                missed     <= 1'b0;
-                vtune_hold <= 1'b0;
-                fll_en     <= 1'b1;
-              end
-            end else if (!measuring) begin
-              if (window_idle) begin
-                window_start <= 1'b1;
-                window_long  <= 1'b1;
-                measuring    <= 1'b1;
-              end
-            end else if (window_done) begin
-              measuring <= 1'b0;
-              band      <= (window_count >= target ? band : band & ~probe) | (probe >> 1);
-              probe     <= probe >> 1;
-              if (probe[0]) begin
-                current    <= FLL;
-                timer      <= '0;
-                missed     <= 1'b0;
-                vtune_hold <= 1'b0;
-                fll_en     <= 1'b1;
-              end
-            end
-
-          // FREQUENCY LOCK
-          // Two short windows without a hit move the code one step towards the
-          // target and hold vtune again in BAND, because the search can end a
-          // band away from the one that vtune can reach.
-          FLL:
-            if (!measuring) begin
-              if (settled && window_idle) begin
-                window_start <= 1'b1;
-                window_long  <= 1'b0;
-                measuring    <= 1'b1;
-              end
-            end else if (window_done) begin
-              measuring <= 1'b0;
-              if (short_within_1) begin
-                current <= HANDOVER;
-                timer   <= '0;
-                ss_en   <= 1'b1;
-              end else if (!missed || band_force) begin
-                missed <= !band_force;
-              end else if (short_slow ? band == 4'd0 : band == 4'd15) begin
-                current    <= FAIL;
-                vtune_hold <= 1'b1;
-                fll_en     <= 1'b0;
-                fail       <= 1'b1;
-              end else begin
-                current    <= BAND;
-                timer      <= '0;
-                retune     <= 1'b1;
-                band       <= short_slow ? band - 4'd1 : band + 4'd1;
-                vtune_hold <= 1'b1;
-                fll_en     <= 1'b0;
-              end
-            end
-
-          HANDOVER:
-            if (settled) current <= LOCKED;
-
-          // LOCK DETECTION
-          // A wrong harmonic is 4 counts off in a long window and 1 in a short
-          // one, so lock is confirmed on long windows only.
-          LOCKED:
-            if (!measuring) begin
-              if (window_idle) begin
-                window_start <= 1'b1;
-                window_long  <= 1'b1;
-                measuring    <= 1'b1;
-              end
-            end else if (window_done) begin
-              measuring <= 1'b0;
-              if (long_within_1) begin
-                lock   <= 1'b1;
-                fll_en <= 1'b0;
-              end else if (long_beyond_2) begin
-                current   <= FLL;
-                timer     <= '0;
-                missed    <= 1'b0;
-                lock      <= 1'b0;
-                lol_event <= lock;
-                fll_en    <= 1'b1;
-                ss_en     <= 1'b0;
-              end
-            end
-
-          FAIL: ;
-
-          default:
-            current <= RESET;
-        endcase
       end
     end
 
