@@ -116,13 +116,15 @@ module txpll_sequencer #(
       timer        <= settled ? timer : timer + 7'd1;
 
       // Every measuring state starts a window as soon as the counter is free.
+      // A late result of a window cut short by restart must not clear the
+      // flag of the window that starts with it.
+      if (window_done) measuring <= 1'b0;
       if (!measuring && window_idle
           && ((current == BAND && !retune) || (current == FLL && settled) || current == LOCKED)) begin
         window_start <= 1'b1;
         window_long  <= current != FLL;
         measuring    <= 1'b1;
       end
-      if (window_done) measuring <= 1'b0;
 
       case (current)
 

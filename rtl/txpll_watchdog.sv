@@ -42,7 +42,7 @@ module txpll_watchdog #(
     end else if (beat_sync[1] != beat_last) begin
       quiet    <= '0;
       ref_lost <= 1'b0;
-    end else if (quiet == TIMEOUT - 1) begin
+    end else if (quiet == $bits(quiet)'(TIMEOUT - 1)) begin
       ref_lost <= 1'b1;
     end else begin
       quiet    <= quiet + 1'b1;

@@ -64,9 +64,13 @@ The main job runs the closed loop at tt on transistors through `signoff sim`, th
 
     make loop
 
-The tests of the measurement code:
+The tests of the measurement code and the logic testbenches:
 
     make test
+
+The logic alone, its generic synthesis (which fails on a latch or a multiple driver) and its reset test:
+
+    make logic-synth logic-reset
 
 Both need the machine's ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with the packages in requirements.txt. `.ci/run` installs the packages, builds every netlist, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`.
 
@@ -79,6 +83,8 @@ The project is signed off with `signoff`, a tool that the project needs and does
 | xschem | leaf cells, one xschem schematic a block |
 | spice | the top level txpll, the wire estimates that txpll and the vco bench share, the coil model, and behavioural blocks kept as design aids outside the signed-off netlist |
 | benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the behavioural loop, and one bench a block under benches/blocks (below) |
+| rtl | the start-up logic txpll_logic in SystemVerilog, one module a file (doc/logic.md) |
+| benches/logic | the reset test and the testbenches of the logic |
 | python/filament | measurement code, the vco bench post-processing, the coil sizing, and the driver of the loop and power benches |
 | tests | tests of the measurement code and the loop bench driver, with their inputs in tests/cases |
 | signoff | the configuration, the locked limits (also those of the drawn iqdiv, whose configuration is not built yet) and the pending list |
@@ -91,6 +97,7 @@ The project is signed off with `signoff`, a tool that the project needs and does
 - The varactor is built of sg13_hv_nmos, since vtune itself can reach either rail when the frequency loop rails, which a thin oxide would not stand.
 - The oscillator tail is 2.3 mA, not about 4 mA, because a larger tail takes the pair past Vce 1.6 V or Vbc 0.4 V at the fast corner.
 - sspd samples with thin-oxide switches on a 0.2 V level behind its emitter followers, driven at 1.2 V, and only the pump window goes through its fast level shifter. dzpump decides the dead zone at 1.2 V and crosses to 2.5 V as currents, with no voltage level shifter.
+- A handover that ends without lock counts as a failed attempt at that code, and a second one steps the code like two missed short windows, so a target just beyond the bank ends in FAIL (failure note on the handover loop). bias_en stays high while the reference is lost, since the watchdog runs on the oscillator.
 - div8 and div4 are ripples of TSPC stages instead of kit flip-flops, and lsup drives its output from the latch node, to keep the closed-loop deck affordable (see doc/failures/loop-simulation-cost.md).
 
 ## Block benches
