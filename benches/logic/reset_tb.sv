@@ -30,6 +30,8 @@ module reset_tb;
     return {prdata, pready, pslverr, bias_en, vtune_hold, fll_en, ss_en, band, lock, fail, ref_lost, state};
   endfunction
 
+  initial #10000 $fatal(1, "reset test did not finish");
+
   initial begin
     // RESET WITH CLOCKS RUNNING
     repeat (8) @(posedge clk_count);
