@@ -66,7 +66,7 @@ module txpll_sequencer #(
   always_comb begin
     step      = 1'b0;
     step_down = 1'b0;
-    if (window_done && !band_force)
+    if (measuring && window_done && !band_force)
       case (current)
         FLL: begin
           step      = missed && !short_within_1;
