@@ -1,6 +1,6 @@
 # Start-up logic
 
-txpll_logic sequences the start-up of the PLL, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. The generic Yosys synthesis of commit 895343b has 217 flip-flops and 844 cells, with no latch and no multiple driver.
+txpll_logic sequences the start-up of the PLL, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. The generic Yosys synthesis of commit 118e773 has 217 flip-flops and 843 cells, with no latch and no multiple driver.
 
 | File | Module | Domain |
 |---|---|---|
@@ -27,7 +27,7 @@ After reset the sequencer runs through the states below, one long window being 2
 | LOCKED | 5 | long windows | 0 | 1, 0 once lock | 1 | see below |
 | FAIL | 6 | until restart | 1 | 0 | 0 | restart, enable low or reset |
 
-The search tries codes from the top bit down and keeps a bit while the count still reaches TARGET, because a higher code lowers the tank. It ends on the highest code whose tank, with vtune held at vdda/2, is at or above the target. Each window takes about 12 clk_logic cycles more than its length for the count to come back, so a cold start with no code step takes 12.81 us in the sequence testbench (commit 895343b, counter model).
+The search tries codes from the top bit down and keeps a bit while the count still reaches TARGET, because a higher code lowers the tank. It ends on the highest code whose tank, with vtune held at vdda/2, is at or above the target. Each window takes about 12 clk_logic cycles more than its length for the count to come back, so a cold start with no code step takes 12.81 us in the sequence testbench (commit 118e773, counter model).
 
 In LOCKED the first long window within 1 of TARGET asserts lock and drops fll_en. Later windows keep watching, and one more than 2 off clears lock, sets lol and returns to FLL with fll_en high.
 
