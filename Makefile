@@ -3,7 +3,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists test loop tuning-curves loop-behavioural clean
+.PHONY: all netlists test loop tuning-curves loop-behavioural logic-bench clean
 
 all: netlists
 
@@ -41,6 +41,18 @@ loop-behavioural: netlists
 	sed -e 's#\.\./#../../../#g' $(foreach cell,$(SWAP),-e 's/ $(cell)_behavioural$$/ $(cell)/') benches/loop_behavioural.sp > $(BEHAVIOURAL)/run.sp
 	cd $(BEHAVIOURAL) && PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1
 	PYTHONPATH=python $(PYTHON) -m filament.loop $(BEHAVIOURAL)/loop_behavioural.raw --start 6e-9
+
+# Closed-loop logic bench on the block models. LOGIC_CASE picks a case and LOGIC_ARGS takes model
+# plusargs fitted at a corner; the tt values are the bench's defaults.
+LOGIC_RTL := $(wildcard rtl/*.sv)
+LOGIC_MODELS := $(wildcard models/*.sv)
+LOGIC_OUT ?= build/logic
+LOGIC_CASE ?= all
+LOGIC_ARGS ?=
+logic-bench:
+	@mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -o $(LOGIC_OUT)/logic_tb.vvp -s logic_tb $(LOGIC_MODELS) $(LOGIC_RTL) benches/logic/logic_tb.sv
+	vvp -n $(LOGIC_OUT)/logic_tb.vvp +case=$(LOGIC_CASE) $(LOGIC_ARGS)
 
 clean:
 	rm -rf build

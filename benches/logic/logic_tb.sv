@@ -1,0 +1,558 @@
+`timescale 1ps/1fs
+
+module logic_tb;
+
+  localparam real STEP_PS     = 100.0;
+  localparam real AMPLITUDE_V = 0.4;   // held slope, cancels out of the pump charge
+  localparam real PCLK_PS     = 10000.0;
+  localparam real HOLD_US     = 5.0;     // lock held in every case but normal
+
+  localparam logic [2:0] RESET = 3'd0, BIAS = 3'd1, BAND = 3'd2, FLL = 3'd3,
+                         HANDOVER = 3'd4, LOCKED = 3'd5, FAIL = 3'd6;
+
+  localparam logic [3:0] CTRL = 4'h0, TARGET = 4'h4, STATUS = 4'h8, COUNT = 4'hC;
+
+  // MODEL PARAMETERS AT TT
+  real f_code0_ghz      = 17.194;   // vco bench, between its 1.0 and 1.5 V points
+  real f_code15_ghz     = 14.511;
+  real kvco_mhz_per_v   = 417.0;
+  real kss_ua_per_rad   = 3.3;
+  real lock_phase_ps    = -13.8;
+  real r1_kohm          = 4.0;
+  real c1_pf            = 30.0;
+  real c2_pf            = 1.8;
+  real dz_pump_ua       = 20.0;
+  real dead_zone_ps     = 500.0;
+  real bias_start_ns    = 200.0;
+  real vdda_v           = 2.5;
+  real divider_delay_ps = 250.0;
+  string case_name      = "all";
+
+  // BENCH STATE
+  int    failures = 0;
+  int    cases = 0;
+  int    case_failures;
+  string current_case = "none";
+  real   release_ps;
+  real   lock_rise_ps;
+  int    target_count;
+  bit    expect_locked;      // lock must hold from here on
+  bit    expect_reference;   // ref_lost must stay low
+
+  // NETS
+  logic        ref_run = 1'b0;
+  real         ref_period_ps = 2000.0;
+  real         delay_ps;
+  logic        ref_clk, clk_logic, clk_count, fb, fb_raw, count_raw;
+  logic        bias_good, up, dn, pulse;
+  real         vtune, phase, phase_time_ps, frequency_ghz, hold, charge_fll, charge_ss;
+
+  logic        rst_n, presetn;
+  logic        pclk = 1'b0;
+  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
+  logic [3:0]  paddr = '0;
+  logic [31:0] pwdata = '0;
+  logic [31:0] prdata;
+  logic        pready, pslverr, bias_en, vtune_hold, fll_en, ss_en, lock, fail, ref_lost;
+  logic [3:0]  band;
+  logic [2:0]  state;
+
+  always #(PCLK_PS / 2.0) pclk = ~pclk;
+
+  // DESIGN
+  txpll_logic dut (
+    .clk_logic, .clk_count, .rst_n, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata,
+    .prdata, .pready, .pslverr, .bias_en, .vtune_hold, .fll_en, .ss_en, .band, .lock, .fail,
+    .ref_lost, .state
+  );
+
+  // BLOCK MODELS
+  ref_rnm reference (.run(ref_run), .period_ps(ref_period_ps), .ref_clk);
+
+  div4_rnm div4 (.in(ref_clk), .out(clk_logic));
+
+  bias_rnm bias (.bias_en, .bias_start_ns, .bias_good);
+
+  vco_rnm #(.STEP_PS(STEP_PS)) vco (
+    .bias_good, .band, .vtune, .vdda(vdda_v), .f_code0_ghz, .f_code15_ghz, .kvco_mhz_per_v,
+    .phase, .phase_time_ps, .frequency_ghz, .fb_raw, .count_raw
+  );
+
+  divchain_rnm divchain (.fb_in(fb_raw), .count_in(count_raw), .delay_ps, .fb, .clk_count);
+
+  pfd_rnm pfd (.ref_clk, .fb, .up, .dn);
+
+  dzpump_rnm #(.STEP_PS(STEP_PS)) dzpump (
+    .up, .dn, .fll_en, .vtune_hold, .bias_good, .vtune, .vdda(vdda_v), .pump_ua(dz_pump_ua),
+    .dead_zone_ps, .charge(charge_fll)
+  );
+
+  sspd_rnm sspd (
+    .ref_clk, .bias_good, .phase, .phase_time_ps, .frequency_ghz, .amplitude_v(AMPLITUDE_V),
+    .lock_phase_ps, .hold, .pulse
+  );
+
+  gmpump_rnm gmpump (
+    .pulse, .ss_en, .bias_good, .hold, .amplitude_v(AMPLITUDE_V), .kss_ua_per_rad, .vtune,
+    .vdda(vdda_v), .charge(charge_ss)
+  );
+
+  lpf_rnm #(.STEP_PS(STEP_PS)) lpf (
+    .charge_fll, .charge_ss, .r1_kohm, .c1_pf, .c2_pf, .vtune
+  );
+
+  // HELPERS
+  function automatic string state_name(input logic [2:0] code);
+    case (code)
+      RESET:    return "RESET";
+      BIAS:     return "BIAS";
+      BAND:     return "BAND";
+      FLL:      return "FLL";
+      HANDOVER: return "HANDOVER";
+      LOCKED:   return "LOCKED";
+      FAIL:     return "FAIL";
+      default:  return "UNKNOWN";
+    endcase
+  endfunction
+
+  function automatic real now_us();
+    return $realtime * 1.0e-6;
+  endfunction
+
+  task automatic miss(input string message);
+    failures++;
+    case_failures++;
+    $display("miss in %s at %0.3f us: %s", current_case, now_us(), message);
+  endtask
+
+  // Tank frequency at a code, vtune at vdda/2
+  function automatic real code_ghz(input int code);
+    real bank_step;
+    bank_step = ((f_code0_ghz / f_code15_ghz) ** 2 - 1.0) / 15.0;
+    return f_code0_ghz / $sqrt(1.0 + bank_step * code);
+  endfunction
+
+  // Reach of the varactor inside the pump compliance (0.5 V from each rail)
+  function automatic real reach_ghz();
+    return kvco_mhz_per_v * 1.0e-3 * (vdda_v / 2.0 - 0.5);
+  endfunction
+
+  // APB
+  task automatic apb_write(input logic [3:0] address, input logic [31:0] data);
+    @(posedge pclk);
+    psel   <= 1'b1;
+    pwrite <= 1'b1;
+    paddr  <= address;
+    pwdata <= data;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(posedge pclk);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+    pwrite  <= 1'b0;
+  endtask
+
+  task automatic apb_read(input logic [3:0] address, output logic [31:0] data);
+    @(posedge pclk);
+    psel   <= 1'b1;
+    pwrite <= 1'b0;
+    paddr  <= address;
+    @(posedge pclk);
+    penable <= 1'b1;
+    @(negedge pclk);
+    data = prdata;
+    @(posedge pclk);
+    psel    <= 1'b0;
+    penable <= 1'b0;
+  endtask
+
+  // TIME IN EACH STATE
+  real        state_ps [0:7];
+  real        state_since_ps;
+  logic [2:0] state_last;
+
+  always @(state) begin
+    if ((^state_last) !== 1'bx)
+      state_ps[state_last] += $realtime - state_since_ps;
+    state_since_ps = $realtime;
+    state_last = state;
+  end
+
+  task automatic clear_state_times;
+    foreach (state_ps[code])
+      state_ps[code] = 0.0;
+    state_since_ps = $realtime;
+    state_last = state;
+  endtask
+
+  task automatic print_state_times;
+    if ((^state_last) !== 1'bx)
+      state_ps[state_last] += $realtime - state_since_ps;
+    state_since_ps = $realtime;
+    for (int code = 0; code < 7; code++)
+      if (state_ps[code] > 0.0)
+        $display("state %s %0.2f us", state_name(3'(code)), state_ps[code] * 1.0e-6);
+  endtask
+
+  // CLK_COUNT EDGES PER CLK_LOGIC CYCLE
+  // The bench keeps its own count, so the handover check does not trust the design's counter.
+  // The design's window is delayed by its synchronisers, so windows ending up to LAG cycles
+  // before ss_en rises are accepted.
+  localparam int LAG = 24;
+  int unsigned count_edges = 0;
+  int unsigned count_history [0:127];
+  int unsigned logic_cycles = 0;
+
+  always @(posedge clk_count) count_edges++;
+
+  always @(posedge clk_logic) begin
+    count_history[logic_cycles % 128] = count_edges;
+    logic_cycles++;
+  end
+
+  function automatic bit short_window_hit();
+    int unsigned last, edges;
+    for (int lag = 0; lag <= LAG; lag++) begin
+      last = logic_cycles - 1 - lag;
+      edges = count_history[last % 128] - count_history[(last - 64) % 128];
+      if (edges + 1 >= target_count / 4 && edges <= target_count / 4 + 1)
+        return 1'b1;
+    end
+    return 1'b0;
+  endfunction
+
+  // ASSERTIONS
+  // Unknown bits are found by reduction, because $isunknown of a concatenation misreads in Icarus.
+  // Checked half a clk_logic cycle after each edge, where state and controls have settled.
+  logic ss_en_last = 1'b0;
+  logic [2:0] state_before = RESET;
+
+  always @(negedge clk_logic) if (rst_n) begin
+    assert ((^{state, lock, fail, vtune_hold, fll_en, ss_en, band, ref_lost}) !== 1'bx)
+      else miss($sformatf("unknown output, state %b lock %b fail %b vtune_hold %b fll_en %b ss_en %b band %b ref_lost %b",
+                          state, lock, fail, vtune_hold, fll_en, ss_en, band, ref_lost));
+    assert (state <= FAIL) else miss("state code out of range");
+    assert (!lock || state == LOCKED) else miss($sformatf("lock in %s", state_name(state)));
+    assert (!lock || !fll_en) else miss("fll_en high with lock");
+    assert (!fail || state == FAIL) else miss($sformatf("fail in %s", state_name(state)));
+    assert (!vtune_hold || !(state == FLL || state == HANDOVER || state == LOCKED))
+      else miss($sformatf("vtune_hold high in %s", state_name(state)));
+    assert (vtune_hold || !(state == BAND || state == FAIL))
+      else miss($sformatf("vtune_hold low in %s", state_name(state)));
+    assert (!fll_en || state == FLL || state == HANDOVER || state == LOCKED)
+      else miss($sformatf("fll_en high in %s", state_name(state)));
+    assert (!ss_en || state == HANDOVER || state == LOCKED)
+      else miss($sformatf("ss_en high in %s", state_name(state)));
+
+    // Handover
+    if (ss_en && !ss_en_last) begin
+      assert (state == HANDOVER && state_before == FLL)
+        else miss($sformatf("ss_en rose in %s after %s", state_name(state), state_name(state_before)));
+      assert (short_window_hit())
+        else miss($sformatf("ss_en rose with no short window within 1 of %0d", target_count / 4));
+    end
+
+    if (expect_locked)
+      assert (lock && state == LOCKED && !fll_en) else miss("lock lost");
+    if (expect_reference)
+      assert (!ref_lost) else miss("ref_lost with the reference running");
+
+    ss_en_last = ss_en;
+    if (state != state_before && (^state) !== 1'bx)
+      state_before = state;
+  end
+
+  always @(posedge lock) lock_rise_ps = $realtime;
+
+  // PHASE LOCK
+  // Error of each rising reference edge against the lock point, from the oscillator's own phase
+  real edge_error_ps = 0.0;
+  real phase_lock_ps = -1.0;   // start of the run of edges within 1 ps
+
+  always @(posedge ref_clk) begin : edge_error
+    real edge_ps, cycles;
+    edge_ps = $realtime;
+    #(0.002);
+    if (frequency_ghz > 0.0) begin
+      cycles = phase + frequency_ghz * 1.0e-3 * (edge_ps - phase_time_ps - lock_phase_ps);
+      edge_error_ps = (cycles - $floor(cycles) - 0.5) / (frequency_ghz * 1.0e-3);
+    end else
+      edge_error_ps = 1.0e3;
+    if ($abs(edge_error_ps) >= 1.0)
+      phase_lock_ps = -1.0;
+    else if (phase_lock_ps < 0.0)
+      phase_lock_ps = edge_ps;
+  end
+
+  // CASE STEPS
+  task automatic start_case(input string name, input real period_ps, input int target);
+    current_case = name;
+    case_failures = 0;
+    expect_locked = 1'b0;
+    expect_reference = 1'b0;
+    target_count = target;
+    $display("case %s", name);
+
+    // Reset starts from unknown in the first case, so the asynchronous resets see an edge
+    #(1.0);
+    rst_n = 1'b0;
+    presetn = 1'b0;
+    ref_run = 1'b0;
+    delay_ps = divider_delay_ps;
+
+    // Each case starts from the same model state on a whole microsecond, so a case run alone
+    // repeats its run inside all
+    #($ceil($realtime / 1.0e6) * 1.0e6 - $realtime);
+    vco.preset();
+    div4.preset();
+    pfd.preset();
+    lpf.preset(0.0);
+    ref_period_ps = period_ps;
+    ref_run = 1'b1;
+    #(100000.0);
+
+    presetn = 1'b1;
+    if (target != 128)
+      apb_write(TARGET, 32'(target));
+    @(posedge clk_logic);
+    #(1000.0);
+    rst_n = 1'b1;
+    release_ps = $realtime;
+    state_before = RESET;
+    clear_state_times();
+  endtask
+
+  task automatic end_case;
+    print_state_times();
+    expect_locked = 1'b0;
+    expect_reference = 1'b0;
+    cases++;
+    if (case_failures == 0)
+      $display("case %s passed", current_case);
+    else
+      $display("case %s failed %0d checks", current_case, case_failures);
+  endtask
+
+  // Waits for lock in steps of 10 ns, reporting a miss on timeout
+  task automatic wait_lock(input real timeout_us, output bit locked);
+    real deadline_ps;
+    deadline_ps = $realtime + timeout_us * 1.0e6;
+    while (lock !== 1'b1 && $realtime < deadline_ps)
+      #(10000.0);
+    locked = (lock === 1'b1);
+    if (!locked)
+      miss($sformatf("no lock within %0.0f us, left in %s at band %0d, vtune %0.3f V, tank %0.4f GHz",
+                     timeout_us, state_name(state), band, vtune, frequency_ghz));
+  endtask
+
+  task automatic wait_fail(input real timeout_us, output bit failed);
+    real deadline_ps;
+    deadline_ps = $realtime + timeout_us * 1.0e6;
+    while (fail !== 1'b1 && $realtime < deadline_ps)
+      #(10000.0);
+    failed = (fail === 1'b1);
+    if (!failed)
+      miss($sformatf("no fail within %0.0f us, left in %s at band %0d, vtune %0.3f V, tank %0.4f GHz",
+                     timeout_us, state_name(state), band, vtune, frequency_ghz));
+  endtask
+
+  // Holds lock for a time and then asks for every reference edge of the last 2 us within 1 ps of
+  // the lock point. The lock bit only bounds the count to 1 in 128, so a tank that is still
+  // pulling in when the hold ends is counted as a false lock.
+  task automatic hold_lock(input real hold_us);
+    logic [31:0] status;
+
+    expect_locked = 1'b1;
+    expect_reference = 1'b1;
+    #(hold_us * 1.0e6);
+    expect_locked = 1'b0;
+    expect_reference = 1'b0;
+
+    $display("after %0.1f us in lock, band %0d, vtune %0.4f V, tank %0.5f GHz, edge %0.3f ps from the lock point",
+             hold_us, band, vtune, frequency_ghz, edge_error_ps);
+    if (phase_lock_ps < 0.0)
+      $display("no phase lock");
+    else if (phase_lock_ps < lock_rise_ps)
+      $display("phase lock %0.3f us before lock", (lock_rise_ps - phase_lock_ps) * 1.0e-6);
+    else
+      $display("phase lock %0.3f us after lock", (phase_lock_ps - lock_rise_ps) * 1.0e-6);
+    assert (phase_lock_ps >= 0.0 && $realtime - phase_lock_ps >= 2.0e6)
+      else miss("false lock, the tank is not phase locked over the last 2 us");
+
+    apb_read(STATUS, status);
+    assert (status[0] && !status[1] && !status[2] && !status[3] && status[6:4] == LOCKED
+            && status[11:8] == band)
+      else miss($sformatf("STATUS reads %03h in lock", status[11:0]));
+    apb_read(COUNT, status);
+    assert (status[9:0] + 1 >= target_count && status[9:0] <= target_count + 1)
+      else miss($sformatf("COUNT reads %0d in lock", status[9:0]));
+  endtask
+
+  // CASES
+  task automatic case_normal;
+    bit locked;
+    start_case("normal", 2000.0, 128);
+    wait_lock(40.0, locked);
+    if (locked) begin
+      $display("cold_start_us = %0.3f", (lock_rise_ps - release_ps) * 1.0e-6);
+      hold_lock(50.0);
+    end
+    end_case();
+  endtask
+
+  // The reference stops in lock. The watchdog must flag it, the sequencer must drop to a state that
+  // holds vtune, and the sequence must start again once the reference returns.
+  task automatic case_ref_lost;
+    bit locked;
+    real stop_ps, back_ps;
+    logic [31:0] status;
+
+    start_case("ref_lost", 2000.0, 128);
+    wait_lock(40.0, locked);
+    if (locked) begin
+      hold_lock(HOLD_US);
+      ref_run = 1'b0;
+      stop_ps = $realtime;
+      fork
+        begin
+          wait (ref_lost === 1'b1);
+          $display("ref_lost %0.3f us after the reference stopped", ($realtime - stop_ps) * 1.0e-6);
+        end
+        #(3.0e6);
+      join_any
+      disable fork;
+      assert (ref_lost === 1'b1) else miss("ref_lost not raised within 3 us");
+      #(100000.0);
+      assert (!lock && vtune_hold && !fll_en && !ss_en && state == RESET)
+        else miss($sformatf("with ref_lost, lock %b vtune_hold %b fll_en %b ss_en %b in %s",
+                            lock, vtune_hold, fll_en, ss_en, state_name(state)));
+      apb_read(STATUS, status);
+      assert (status[3] && !status[0]) else miss($sformatf("STATUS reads %03h with ref_lost", status[11:0]));
+
+      #(3.0e6);
+      ref_run = 1'b1;
+      back_ps = $realtime;
+      wait_lock(40.0, locked);
+      if (locked) begin
+        $display("relock %0.3f us after the reference returned", ($realtime - back_ps) * 1.0e-6);
+        hold_lock(HOLD_US);
+      end
+    end
+    end_case();
+  endtask
+
+  // TARGET is set on the first harmonic whose long count lies more than 2 above what code 0 reaches
+  // inside the pump compliance. The sequencer must end in FAIL, stay there, and lock again after a
+  // restart.
+  task automatic case_beyond;
+    bit failed, locked;
+    int harmonic;
+    logic [31:0] status;
+
+    harmonic = $rtoi($ceil((code_ghz(0) + reach_ghz()) / 0.5 + 0.75));
+    start_case("beyond", 2000.0, 4 * harmonic);
+    $display("target %0d counts, %0.2f GHz, code 0 reaches %0.3f GHz",
+             4 * harmonic, 0.5 * harmonic, code_ghz(0) + reach_ghz());
+    wait_fail(80.0, failed);
+    if (failed) begin
+      #(5.0e6);
+      assert (fail && state == FAIL && vtune_hold && !fll_en && !ss_en && !lock)
+        else miss("FAIL not held");
+      apb_read(STATUS, status);
+      assert (status[2] && !status[0] && status[6:4] == FAIL)
+        else miss($sformatf("STATUS reads %03h in FAIL", status[11:0]));
+
+      target_count = 128;
+      apb_write(TARGET, 32'd128);
+      apb_write(CTRL, 32'h3);
+      wait_lock(40.0, locked);
+      if (locked)
+        hold_lock(HOLD_US);
+    end
+    end_case();
+  endtask
+
+  // No harmonic of 500 MHz lies where only code 0 reaches, so the reference moves until 32 times
+  // its frequency sits between the tops of codes 1 and 0.
+  task automatic case_code0;
+    bit locked;
+    real wanted_ghz;
+    wanted_ghz = (code_ghz(0) + code_ghz(1)) / 2.0 + reach_ghz();
+    start_case("code0", 32.0e3 / wanted_ghz, 128);
+    $display("target %0.4f GHz, code 1 reaches %0.4f GHz", wanted_ghz, code_ghz(1) + reach_ghz());
+    wait_lock(60.0, locked);
+    if (locked) begin
+      assert (band == 4'd0) else miss($sformatf("locked on band %0d", band));
+      hold_lock(HOLD_US);
+    end
+    end_case();
+  endtask
+
+  // The lower edge of the bank, code 15 with vtune 0.1 V inside the pump compliance
+  task automatic case_edge;
+    bit locked;
+    real wanted_ghz;
+    wanted_ghz = code_ghz(15) - reach_ghz() + kvco_mhz_per_v * 1.0e-4;
+    start_case("edge", 32.0e3 / wanted_ghz, 128);
+    $display("target %0.4f GHz, code 15 reaches down to %0.4f GHz", wanted_ghz, code_ghz(15) - reach_ghz());
+    wait_lock(60.0, locked);
+    if (locked) begin
+      assert (band == 4'd15) else miss($sformatf("locked on band %0d", band));
+      hold_lock(HOLD_US);
+    end
+    end_case();
+  endtask
+
+  // The divider chain slows by 100 ps after lock, 1 ps every 100 ns
+  task automatic case_drift;
+    bit locked;
+    start_case("drift", 2000.0, 128);
+    wait_lock(40.0, locked);
+    if (locked) begin
+      expect_locked = 1'b1;
+      expect_reference = 1'b1;
+      repeat (100) begin
+        #(100000.0);
+        delay_ps += 1.0;
+      end
+      $display("divider delay %0.1f ps", delay_ps);
+      hold_lock(2.0 * HOLD_US);
+    end
+    end_case();
+  endtask
+
+  // MAIN
+  initial begin
+    void'($value$plusargs("f_code0_ghz=%f", f_code0_ghz));
+    void'($value$plusargs("f_code15_ghz=%f", f_code15_ghz));
+    void'($value$plusargs("kvco_mhz_per_v=%f", kvco_mhz_per_v));
+    void'($value$plusargs("kss_ua_per_rad=%f", kss_ua_per_rad));
+    void'($value$plusargs("lock_phase_ps=%f", lock_phase_ps));
+    void'($value$plusargs("r1_kohm=%f", r1_kohm));
+    void'($value$plusargs("c1_pf=%f", c1_pf));
+    void'($value$plusargs("c2_pf=%f", c2_pf));
+    void'($value$plusargs("dz_pump_ua=%f", dz_pump_ua));
+    void'($value$plusargs("dead_zone_ps=%f", dead_zone_ps));
+    void'($value$plusargs("bias_start_ns=%f", bias_start_ns));
+    void'($value$plusargs("vdda_v=%f", vdda_v));
+    void'($value$plusargs("divider_delay_ps=%f", divider_delay_ps));
+    void'($value$plusargs("case=%s", case_name));
+    delay_ps = divider_delay_ps;
+
+    if (case_name == "normal" || case_name == "all") case_normal();
+    if (case_name == "ref_lost" || case_name == "all") case_ref_lost();
+    if (case_name == "beyond" || case_name == "all") case_beyond();
+    if (case_name == "code0" || case_name == "all") case_code0();
+    if (case_name == "edge" || case_name == "all") case_edge();
+    if (case_name == "drift" || case_name == "all") case_drift();
+    if (cases == 0) begin
+      $display("no case named %s", case_name);
+      failures++;
+    end
+
+    $display("failures = %0d", failures);
+    $display("cases = %0d", cases);
+    $finish;
+  end
+
+endmodule
