@@ -1,5 +1,4 @@
 #!/bin/sh
-# Runs the logic bench with every case and the reset test, and prints their figures.
 set -e
 
 out=${SIGNOFF_DIR:-build/logic}
@@ -10,6 +9,6 @@ make -s logic-reset > "$out/reset.log"
 
 grep -v ' = ' "$out/bench.log" || true
 for figure in failures cases; do
-    grep "^$figure = [0-9.]*$" "$out/bench.log" || { echo "logic bench printed no $figure" >&2; exit 1; }
+    grep "^$figure = [0-9][0-9.]*$" "$out/bench.log" || { echo "logic bench printed no $figure" >&2; exit 1; }
 done
-grep "^reset_unknown_outputs = [0-9]*$" "$out/reset.log" || { echo "reset test printed no reset_unknown_outputs" >&2; exit 1; }
+grep "^reset_unknown_outputs = [0-9][0-9]*$" "$out/reset.log" || { echo "reset test printed no reset_unknown_outputs" >&2; exit 1; }
