@@ -5,7 +5,9 @@ module logic_tb;
   localparam real STEP_PS     = 100.0;
   localparam real AMPLITUDE_V = 0.4;   // held slope, cancels out of the pump charge
   localparam real PCLK_PS     = 10000.0;
-  localparam real HOLD_US     = 5.0;     // lock held in every case but normal
+  localparam real REF_PS      = 2000.0;  // 500 MHz
+  localparam int  LOCK_CYCLES = 20000;   // reference cycles allowed for a start, 40 us
+  localparam int  HOLD_CYCLES = 2500;    // lock held in every case but normal, 5 us
 
   localparam logic [2:0] RESET = 3'd0, BIAS = 3'd1, BAND = 3'd2, FLL = 3'd3,
                          HANDOVER = 3'd4, LOCKED = 3'd5, FAIL = 3'd6;
@@ -41,7 +43,7 @@ module logic_tb;
 
   // NETS
   logic        ref_run = 1'b0;
-  real         ref_period_ps = 2000.0;
+  real         ref_period_ps = REF_PS;
   real         delay_ps;
   logic        ref_clk, clk_logic, clk_count, fb, fb_raw, count_raw;
   logic        bias_good, up, dn, pulse;
@@ -119,10 +121,12 @@ module logic_tb;
     return $realtime * 1.0e-6;
   endfunction
 
+  // A check that stays false repeats every clk_logic cycle, so only the first 20 of a case print
   task automatic miss(input string message);
     failures++;
     case_failures++;
-    $display("miss in %s at %0.3f us: %s", current_case, now_us(), message);
+    if (case_failures <= 20)
+      $display("miss in %s at %0.3f us: %s", current_case, now_us(), message);
   endtask
 
   // Tank frequency at a code, vtune at vdda/2
@@ -333,51 +337,51 @@ module logic_tb;
       $display("case %s failed %0d checks", current_case, case_failures);
   endtask
 
-  // Waits for lock in steps of 10 ns, reporting a miss on timeout
-  task automatic wait_lock(input real timeout_us, output bit locked);
+  // Waits a number of nominal reference cycles for lock or fail, looking every 10 ns
+  task automatic wait_lock(input int cycles, output bit locked);
     real deadline_ps;
-    deadline_ps = $realtime + timeout_us * 1.0e6;
+    deadline_ps = $realtime + cycles * REF_PS;
     while (lock !== 1'b1 && $realtime < deadline_ps)
       #(10000.0);
     locked = (lock === 1'b1);
     if (!locked)
-      miss($sformatf("no lock within %0.0f us, left in %s at band %0d, vtune %0.3f V, tank %0.4f GHz",
-                     timeout_us, state_name(state), band, vtune, frequency_ghz));
+      miss($sformatf("no lock within %0d reference cycles, left in %s at band %0d, vtune %0.3f V, tank %0.4f GHz",
+                     cycles, state_name(state), band, vtune, frequency_ghz));
   endtask
 
-  task automatic wait_fail(input real timeout_us, output bit failed);
+  task automatic wait_fail(input int cycles, output bit failed);
     real deadline_ps;
-    deadline_ps = $realtime + timeout_us * 1.0e6;
+    deadline_ps = $realtime + cycles * REF_PS;
     while (fail !== 1'b1 && $realtime < deadline_ps)
       #(10000.0);
     failed = (fail === 1'b1);
     if (!failed)
-      miss($sformatf("no fail within %0.0f us, left in %s at band %0d, vtune %0.3f V, tank %0.4f GHz",
-                     timeout_us, state_name(state), band, vtune, frequency_ghz));
+      miss($sformatf("no fail within %0d reference cycles, left in %s at band %0d, vtune %0.3f V, tank %0.4f GHz",
+                     cycles, state_name(state), band, vtune, frequency_ghz));
   endtask
 
-  // Holds lock for a time and then asks for every reference edge of the last 2 us within 1 ps of
-  // the lock point. The lock bit only bounds the count to 1 in 128, so a tank that is still
-  // pulling in when the hold ends is counted as a false lock.
-  task automatic hold_lock(input real hold_us);
+  // Holds lock for a number of reference cycles and then asks for every reference edge of the last
+  // 1000 within 1 ps of the lock point. The lock bit only bounds the count to 1 in 128, so a tank
+  // that is still pulling in when the hold ends is counted as a false lock.
+  task automatic hold_lock(input int cycles);
     logic [31:0] status;
 
     expect_locked = 1'b1;
     expect_reference = 1'b1;
-    #(hold_us * 1.0e6);
+    #(cycles * ref_period_ps);
     expect_locked = 1'b0;
     expect_reference = 1'b0;
 
-    $display("after %0.1f us in lock, band %0d, vtune %0.4f V, tank %0.5f GHz, edge %0.3f ps from the lock point",
-             hold_us, band, vtune, frequency_ghz, edge_error_ps);
+    $display("after %0d cycles in lock, band %0d, vtune %0.4f V, tank %0.5f GHz, edge %0.3f ps from the lock point",
+             cycles, band, vtune, frequency_ghz, edge_error_ps);
     if (phase_lock_ps < 0.0)
       $display("no phase lock");
     else if (phase_lock_ps < lock_rise_ps)
       $display("phase lock %0.3f us before lock", (lock_rise_ps - phase_lock_ps) * 1.0e-6);
     else
       $display("phase lock %0.3f us after lock", (phase_lock_ps - lock_rise_ps) * 1.0e-6);
-    assert (phase_lock_ps >= 0.0 && $realtime - phase_lock_ps >= 2.0e6)
-      else miss("false lock, the tank is not phase locked over the last 2 us");
+    assert (phase_lock_ps >= 0.0 && $realtime - phase_lock_ps >= 1000.0 * ref_period_ps)
+      else miss("false lock, the tank is not phase locked over the last 1000 reference cycles");
 
     apb_read(STATUS, status);
     assert (status[0] && !status[1] && !status[2] && !status[3] && status[6:4] == LOCKED
@@ -391,11 +395,11 @@ module logic_tb;
   // CASES
   task automatic case_normal;
     bit locked;
-    start_case("normal", 2000.0, 128);
-    wait_lock(40.0, locked);
+    start_case("normal", REF_PS, 128);
+    wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
       $display("cold_start_us = %0.3f", (lock_rise_ps - release_ps) * 1.0e-6);
-      hold_lock(50.0);
+      hold_lock(25000);
     end
     end_case();
   endtask
@@ -407,10 +411,10 @@ module logic_tb;
     real stop_ps, back_ps;
     logic [31:0] status;
 
-    start_case("ref_lost", 2000.0, 128);
-    wait_lock(40.0, locked);
+    start_case("ref_lost", REF_PS, 128);
+    wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
-      hold_lock(HOLD_US);
+      hold_lock(HOLD_CYCLES);
       ref_run = 1'b0;
       stop_ps = $realtime;
       fork
@@ -418,10 +422,10 @@ module logic_tb;
           wait (ref_lost === 1'b1);
           $display("ref_lost %0.3f us after the reference stopped", ($realtime - stop_ps) * 1.0e-6);
         end
-        #(3.0e6);
+        #(1500 * REF_PS);
       join_any
       disable fork;
-      assert (ref_lost === 1'b1) else miss("ref_lost not raised within 3 us");
+      assert (ref_lost === 1'b1) else miss("ref_lost not raised within 1500 reference cycles");
       #(100000.0);
       assert (!lock && vtune_hold && !fll_en && !ss_en && state == RESET)
         else miss($sformatf("with ref_lost, lock %b vtune_hold %b fll_en %b ss_en %b in %s",
@@ -429,13 +433,13 @@ module logic_tb;
       apb_read(STATUS, status);
       assert (status[3] && !status[0]) else miss($sformatf("STATUS reads %03h with ref_lost", status[11:0]));
 
-      #(3.0e6);
+      #(1500 * REF_PS);
       ref_run = 1'b1;
       back_ps = $realtime;
-      wait_lock(40.0, locked);
+      wait_lock(LOCK_CYCLES, locked);
       if (locked) begin
-        $display("relock %0.3f us after the reference returned", ($realtime - back_ps) * 1.0e-6);
-        hold_lock(HOLD_US);
+        $display("relock %0.3f us after the reference returned", (lock_rise_ps - back_ps) * 1.0e-6);
+        hold_lock(HOLD_CYCLES);
       end
     end
     end_case();
@@ -449,13 +453,14 @@ module logic_tb;
     int harmonic;
     logic [31:0] status;
 
-    harmonic = $rtoi($ceil((code_ghz(0) + reach_ghz()) / 0.5 + 0.75));
-    start_case("beyond", 2000.0, 4 * harmonic);
+    harmonic = $rtoi($ceil((code_ghz(0) + reach_ghz()) * REF_PS * 1.0e-3 + 0.75));
+    start_case("beyond", REF_PS, 4 * harmonic);
     $display("target %0d counts, %0.2f GHz, code 0 reaches %0.3f GHz",
-             4 * harmonic, 0.5 * harmonic, code_ghz(0) + reach_ghz());
-    wait_fail(80.0, failed);
+             4 * harmonic, harmonic * 1.0e3 / REF_PS, code_ghz(0) + reach_ghz());
+    wait_fail(2 * LOCK_CYCLES, failed);
     if (failed) begin
-      #(5.0e6);
+      assert (lock_rise_ps < release_ps) else miss("lock on a target beyond the bank");
+      #(HOLD_CYCLES * REF_PS);
       assert (fail && state == FAIL && vtune_hold && !fll_en && !ss_en && !lock)
         else miss("FAIL not held");
       apb_read(STATUS, status);
@@ -465,9 +470,9 @@ module logic_tb;
       target_count = 128;
       apb_write(TARGET, 32'd128);
       apb_write(CTRL, 32'h3);
-      wait_lock(40.0, locked);
+      wait_lock(LOCK_CYCLES, locked);
       if (locked)
-        hold_lock(HOLD_US);
+        hold_lock(HOLD_CYCLES);
     end
     end_case();
   endtask
@@ -480,10 +485,10 @@ module logic_tb;
     wanted_ghz = (code_ghz(0) + code_ghz(1)) / 2.0 + reach_ghz();
     start_case("code0", 32.0e3 / wanted_ghz, 128);
     $display("target %0.4f GHz, code 1 reaches %0.4f GHz", wanted_ghz, code_ghz(1) + reach_ghz());
-    wait_lock(60.0, locked);
+    wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
       assert (band == 4'd0) else miss($sformatf("locked on band %0d", band));
-      hold_lock(HOLD_US);
+      hold_lock(HOLD_CYCLES);
     end
     end_case();
   endtask
@@ -495,28 +500,28 @@ module logic_tb;
     wanted_ghz = code_ghz(15) - reach_ghz() + kvco_mhz_per_v * 1.0e-4;
     start_case("edge", 32.0e3 / wanted_ghz, 128);
     $display("target %0.4f GHz, code 15 reaches down to %0.4f GHz", wanted_ghz, code_ghz(15) - reach_ghz());
-    wait_lock(60.0, locked);
+    wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
       assert (band == 4'd15) else miss($sformatf("locked on band %0d", band));
-      hold_lock(HOLD_US);
+      hold_lock(HOLD_CYCLES);
     end
     end_case();
   endtask
 
-  // The divider chain slows by 100 ps after lock, 1 ps every 100 ns
+  // The divider chain slows by 100 ps after lock, 1 ps every 50 reference cycles
   task automatic case_drift;
     bit locked;
-    start_case("drift", 2000.0, 128);
-    wait_lock(40.0, locked);
+    start_case("drift", REF_PS, 128);
+    wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
       expect_locked = 1'b1;
       expect_reference = 1'b1;
       repeat (100) begin
-        #(100000.0);
+        #(50 * REF_PS);
         delay_ps += 1.0;
       end
       $display("divider delay %0.1f ps", delay_ps);
-      hold_lock(2.0 * HOLD_US);
+      hold_lock(2 * HOLD_CYCLES);
     end
     end_case();
   endtask
