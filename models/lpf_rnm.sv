@@ -30,7 +30,6 @@ module lpf_rnm #(
     delivered = 0.0;
   end
 
-
   // EXACT STEP
   // The pumps hand over running charges, so a packet that lands between steps is counted whole
   // and taken as a constant current over the step. The capacitor difference relaxes with

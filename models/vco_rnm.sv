@@ -41,8 +41,9 @@ module vco_rnm #(
   initial preset();
 
   // PHASE STEP
-  // fb toggles every 16 tank cycles and clk_count every 128, and both rise on a multiple of 256.
-  // Edges are placed inside the step by interpolation, not on the step grid.
+  // fb rises on every multiple of 32 tank cycles and clk_count on every multiple of 256, so each
+  // clk_count edge falls on an fb edge as behind div8. Edges are placed inside the step by
+  // interpolation, not on the step grid.
   always begin
     frequency_ghz = bias_good ? band_ghz + kvco_mhz_per_v * 1.0e-3 * (vtune - vdda / 2.0) : 0.0;
     phase_time_ps = $realtime;

@@ -305,7 +305,8 @@ module logic_tb;
     delay_ps = divider_delay_ps;
 
     // Each case starts from the same model state on a whole microsecond, so a case run alone
-    // repeats its run inside all
+    // repeats its run inside all. The first 10 ns let the last divider edges land.
+    #(10000.0);
     #($ceil($realtime / 1.0e6) * 1.0e6 - $realtime);
     vco.preset();
     div4.preset();
