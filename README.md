@@ -68,7 +68,11 @@ The tests of the measurement code:
 
     make test
 
-Both need the machine's ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with the packages in requirements.txt. `.ci/run` installs the packages, builds every netlist, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`.
+The logic bench, every case in about 15 s of CPU (LOGIC_CASE picks one case, LOGIC_ARGS passes model plusargs fitted at a corner):
+
+    make logic-bench
+
+All but the logic bench need the machine's ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with the packages in requirements.txt. `.ci/run` installs the packages, builds every netlist, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`.
 
 The project is signed off with `signoff`, a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
 
@@ -78,7 +82,8 @@ The project is signed off with `signoff`, a tool that the project needs and does
 |---|---|
 | xschem | leaf cells, one xschem schematic a block |
 | spice | the top level txpll, the wire estimates that txpll and the vco bench share, the coil model, and behavioural blocks kept as design aids outside the signed-off netlist |
-| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the behavioural loop, and one bench a block under benches/blocks (below) |
+| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the behavioural loop, one bench a block under benches/blocks (below), and the logic bench under benches/logic |
+| models | real-number models of the blocks around the start-up logic, one module a file |
 | python/filament | measurement code, the vco bench post-processing, the coil sizing, and the driver of the loop and power benches |
 | tests | tests of the measurement code and the loop bench driver, with their inputs in tests/cases |
 | signoff | the configuration, the locked limits (also those of the drawn iqdiv, whose configuration is not built yet) and the pending list |
@@ -117,3 +122,41 @@ The block benches are plain ngspice decks, run by hand from their folder with th
 | tspc2.sp | 1 and 1.5 GHz clocks divided to fb |
 | div8.sp | clk_count frequency and duty from fb |
 | div4.sp | clk_logic frequency and duty from the reference |
+
+## Logic bench
+
+The logic bench closes txpll_logic around real-number models of the blocks in Icarus. The oscillator follows f = f0 / sqrt(1 + a code) at vdda/2 plus Kvco (vtune - vdda/2), and fb and clk_count are taken from its integrated phase at a 100 ps step, with each edge interpolated inside the step. The sampler holds the tank difference on each rising reference edge, and gmpump turns it into one packet of Kss times the phase error times Tref in the reference high phase, pumping into vtune for a positive difference. dzpump conducts only while one of UP and DN has outlasted the dead zone, and its hold switch (1 kohm) pulls vtune to vdda/2. Both pumps stop 0.5 V from either rail. The filter is solved exactly over each step. The model values reach the bench as plusargs, with these tt defaults:
+
+| Plusarg | Default | Source |
+|---|---|---|
+| f_code0_ghz, f_code15_ghz | 17.194, 14.511 | vco bench at tt, schematic, signoff sim on the sources of 29372eb, midway between its 1.0 and 1.5 V points |
+| kvco_mhz_per_v | 417 | the same run, at the lock code |
+| kss_ua_per_rad | 3.3 | the value the loop was sized for |
+| lock_phase_ps | -13.8 | loop bench at tt, the reference edge before the falling crossing |
+| r1_kohm, c1_pf, c2_pf | 4, 30, 1.8 | the filter |
+| dz_pump_ua, dead_zone_ps | 20, 500 | the frequency loop pump |
+| bias_start_ns, vdda_v, divider_delay_ps | 200, 2.5, 250 | |
+
+Each case resets the design and presets the models, so a case run alone repeats its run inside all. Every case that locks ends with a hold, after which every reference edge of the last 1,000 cycles must lie within 1 ps of the lock point. The lock bit only bounds the window count to 1 in 128, so this check is what tells a phase lock from a false one.
+
+| Case | Run | Checks beyond the hold |
+|---|---|---|
+| normal | cold start at 500 MHz, 25,000 reference cycles in lock | prints cold_start_us (reset release to lock), ref_lost and fll_en low throughout, STATUS and COUNT |
+| ref_lost | reference stopped for 1,500 cycles in lock | ref_lost within 1,500 cycles, RESET with vtune held, STATUS, relock |
+| beyond | TARGET 144 (18 GHz), the first harmonic more than 2 counts above code 0 | FAIL without a lock, held with vtune held, lock after a restart at TARGET 128 |
+| code0 | reference at 543.5 MHz, 17.393 GHz, which only code 0 reaches | lock on code 0 |
+| edge | reference at 445.0 MHz, 14.240 GHz, code 15 with vtune near 0.6 V | lock on code 15 |
+| drift | divider delay up by 100 ps in 1 ps steps after lock | lock held with fll_en low |
+
+At every clk_logic cycle the bench asserts that no output is unknown, that lock is asserted only in LOCKED and never with fll_en, that fail is asserted only in FAIL, that vtune_hold is high in BAND and FAIL and low in FLL, HANDOVER and LOCKED, that fll_en is low outside FLL, HANDOVER and LOCKED, and that ss_en is high only in HANDOVER and LOCKED. ss_en may rise only on the step from FLL to HANDOVER, after a 64-cycle window that the bench counts itself within 1 of TARGET/4. The bench prints the time spent in each state of each case, then failures and cases. The command bench logic of signoff/txpll.toml runs every case and the reset test, and the model checks in benches/logic/models_tb.sv (run by the tests) hold each model to known answers.
+
+| Case | Result | Lock |
+|---|---|---|
+| normal | passed | cold start 12.82 us, phase lock 0.26 us after lock |
+| ref_lost | passed | ref_lost 1.05 us after the reference stopped, relock 12.90 us after it returned |
+| beyond | passed | FAIL, then lock after the restart |
+| code0 | false lock | tank still 36 MHz above the harmonic after the hold |
+| edge | false lock | tank still 31 MHz below the harmonic after the hold |
+| drift | passed | lock held through the drift |
+
+These are the figures of the logic bench on the models and bench of commit ed417f0, with the start-up logic at commit 2b84006 of its branch, tt defaults (model, 15 s of CPU). In code0 and edge the frequency loop is still ringing 30 to 40 MHz from the harmonic when the long window confirms lock, so fll_en falls outside the pull-in range of the sub-sampling loop, which then needs 20 to 25 us to pull in by itself (failure note "Lock asserted before the sub-sampling loop pulls in").
