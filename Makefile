@@ -52,7 +52,7 @@ LOGIC_ARGS ?=
 logic-bench:
 	@mkdir -p $(LOGIC_OUT)
 	iverilog -g2012 -o $(LOGIC_OUT)/logic_tb.vvp -s logic_tb $(LOGIC_MODELS) $(LOGIC_RTL) benches/logic/logic_tb.sv
-	vvp -n $(LOGIC_OUT)/logic_tb.vvp +case=$(LOGIC_CASE) $(LOGIC_ARGS)
+	cd $(LOGIC_OUT) && vvp -n logic_tb.vvp +case=$(LOGIC_CASE) $(LOGIC_ARGS)
 
 clean:
 	rm -rf build

@@ -14,7 +14,7 @@ def scan(seen):
         if not entry.name.isdigit():
             continue
         try:
-            if (entry / "comm").read_text().strip() != "ngspice":
+            if (entry / "comm").read_text().strip() not in ("ngspice", "vvp"):
                 continue
             folder = os.readlink(entry / "cwd")
             fields = (entry / "stat").read_text().rsplit(")", 1)[1].split()
