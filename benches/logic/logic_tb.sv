@@ -7,7 +7,7 @@ module logic_tb;
   localparam real PCLK_PS     = 10000.0;
   localparam real REF_PS      = 2000.0;  // 500 MHz
   localparam int  LOCK_CYCLES = 20000;   // reference cycles allowed for a start, 40 us
-  localparam int  HOLD_CYCLES = 2500;    // lock held in every case but normal, 5 us
+  localparam int  HOLD_CYCLES = 2500;    // lock held in every case but normal, at least 1500 + 1000
 
   localparam logic [2:0] RESET = 3'd0, BIAS = 3'd1, BAND = 3'd2, FLL = 3'd3,
                          HANDOVER = 3'd4, LOCKED = 3'd5, FAIL = 3'd6;
@@ -361,10 +361,10 @@ module logic_tb;
                      cycles, state_name(state), band, vtune, frequency_ghz));
   endtask
 
-  // Holds lock for a number of reference cycles and then asks for every reference edge of the last
-  // 1000 within 1 ps of the lock point. The lock bit only bounds the count to 1 in 128, so a tank
-  // that is still pulling in when the hold ends is counted as a false lock.
-  task automatic hold_lock(input int cycles);
+  // Holds lock for a number of reference cycles and then asks for every reference edge from 1500
+  // cycles after lock to the end within 1 ps of the lock point. The lock bit only bounds the count
+  // to 1 in 128, so a tank that pulls in later than that is counted as a false lock.
+  task automatic hold_lock(input int cycles, output bit phase_locked);
     logic [31:0] status;
 
     expect_locked = 1'b1;
@@ -381,8 +381,8 @@ module logic_tb;
       $display("phase lock %0.3f us before lock", (lock_rise_ps - phase_lock_ps) * 1.0e-6);
     else
       $display("phase lock %0.3f us after lock", (phase_lock_ps - lock_rise_ps) * 1.0e-6);
-    assert (phase_lock_ps >= 0.0 && $realtime - phase_lock_ps >= 1000.0 * ref_period_ps)
-      else miss("false lock, the tank is not phase locked over the last 1000 reference cycles");
+    phase_locked = phase_lock_ps >= 0.0 && phase_lock_ps - lock_rise_ps <= 1500.0 * ref_period_ps;
+    assert (phase_locked) else miss("false lock, no phase lock from 1500 reference cycles after lock");
 
     apb_read(STATUS, status);
     assert (status[0] && !status[1] && !status[2] && !status[3] && status[6:4] == LOCKED
@@ -394,13 +394,15 @@ module logic_tb;
   endtask
 
   // CASES
+  // cold_start_us is left out after a false lock, so that a bench reading it fails
   task automatic case_normal;
-    bit locked;
+    bit locked, phase_locked;
     start_case("normal", REF_PS, 128);
     wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
-      $display("cold_start_us = %0.3f", (lock_rise_ps - release_ps) * 1.0e-6);
-      hold_lock(25000);
+      hold_lock(25000, phase_locked);
+      if (phase_locked)
+        $display("cold_start_us = %0.3f", (lock_rise_ps - release_ps) * 1.0e-6);
     end
     end_case();
   endtask
@@ -408,14 +410,14 @@ module logic_tb;
   // The reference stops in lock. The watchdog must flag it, the sequencer must drop to a state that
   // holds vtune, and the sequence must start again once the reference returns.
   task automatic case_ref_lost;
-    bit locked;
+    bit locked, phase_locked;
     real stop_ps, back_ps;
     logic [31:0] status;
 
     start_case("ref_lost", REF_PS, 128);
     wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
-      hold_lock(HOLD_CYCLES);
+      hold_lock(HOLD_CYCLES, phase_locked);
       ref_run = 1'b0;
       stop_ps = $realtime;
       fork
@@ -440,7 +442,7 @@ module logic_tb;
       wait_lock(LOCK_CYCLES, locked);
       if (locked) begin
         $display("relock %0.3f us after the reference returned", (lock_rise_ps - back_ps) * 1.0e-6);
-        hold_lock(HOLD_CYCLES);
+        hold_lock(HOLD_CYCLES, phase_locked);
       end
     end
     end_case();
@@ -450,7 +452,7 @@ module logic_tb;
   // inside the pump compliance. The sequencer must end in FAIL, stay there, and lock again after a
   // restart.
   task automatic case_beyond;
-    bit failed, locked;
+    bit failed, locked, phase_locked;
     int harmonic;
     logic [31:0] status;
 
@@ -473,7 +475,7 @@ module logic_tb;
       apb_write(CTRL, 32'h3);
       wait_lock(LOCK_CYCLES, locked);
       if (locked)
-        hold_lock(HOLD_CYCLES);
+        hold_lock(HOLD_CYCLES, phase_locked);
     end
     end_case();
   endtask
@@ -481,7 +483,7 @@ module logic_tb;
   // No harmonic of 500 MHz lies where only code 0 reaches, so the reference moves until 32 times
   // its frequency sits between the tops of codes 1 and 0.
   task automatic case_code0;
-    bit locked;
+    bit locked, phase_locked;
     real wanted_ghz;
     wanted_ghz = (code_ghz(0) + code_ghz(1)) / 2.0 + reach_ghz();
     start_case("code0", 32.0e3 / wanted_ghz, 128);
@@ -489,14 +491,14 @@ module logic_tb;
     wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
       assert (band == 4'd0) else miss($sformatf("locked on band %0d", band));
-      hold_lock(HOLD_CYCLES);
+      hold_lock(HOLD_CYCLES, phase_locked);
     end
     end_case();
   endtask
 
   // The lower edge of the bank, code 15 with vtune 0.1 V inside the pump compliance
   task automatic case_edge;
-    bit locked;
+    bit locked, phase_locked;
     real wanted_ghz;
     wanted_ghz = code_ghz(15) - reach_ghz() + kvco_mhz_per_v * 1.0e-4;
     start_case("edge", 32.0e3 / wanted_ghz, 128);
@@ -504,14 +506,14 @@ module logic_tb;
     wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
       assert (band == 4'd15) else miss($sformatf("locked on band %0d", band));
-      hold_lock(HOLD_CYCLES);
+      hold_lock(HOLD_CYCLES, phase_locked);
     end
     end_case();
   endtask
 
   // The divider chain slows by 100 ps after lock, 1 ps every 50 reference cycles
   task automatic case_drift;
-    bit locked;
+    bit locked, phase_locked;
     start_case("drift", REF_PS, 128);
     wait_lock(LOCK_CYCLES, locked);
     if (locked) begin
@@ -522,7 +524,7 @@ module logic_tb;
         delay_ps += 1.0;
       end
       $display("divider delay %0.1f ps", delay_ps);
-      hold_lock(2 * HOLD_CYCLES);
+      hold_lock(2 * HOLD_CYCLES, phase_locked);
     end
     end_case();
   endtask

@@ -137,7 +137,7 @@ The logic bench closes txpll_logic around real-number models of the blocks in Ic
 | dz_pump_ua, dead_zone_ps | 20, 500 | the frequency loop pump |
 | bias_start_ns, vdda_v, divider_delay_ps | 200, 2.5, 250 | |
 
-Each case resets the design and presets the models, so a case run alone repeats its run inside all. Every case that locks ends with a hold, after which every reference edge of the last 1,000 cycles must lie within 1 ps of the lock point. The lock bit only bounds the window count to 1 in 128, so this check is what tells a phase lock from a false one.
+Each case resets the design and presets the models, so a case run alone repeats its run inside all. Every case that locks ends with a hold, and every reference edge from 1,500 cycles after lock to the end of the hold must lie within 1 ps of the lock point. The lock bit only bounds the window count to 1 in 128, so this check is what tells a phase lock from a false one. The normal case prints cold_start_us only when it passes.
 
 | Case | Run | Checks beyond the hold |
 |---|---|---|
