@@ -14,7 +14,8 @@ module lpf_rnm #(
 
   real v_c1;
   real delivered, packet;
-  real difference;
+  real difference, settled_difference;
+  real idle_ps;
   real decay, settle_ohm;   // per step, and settled difference per ampere
   real r1_used, c1_used, c2_used;
 
@@ -50,6 +51,18 @@ module lpf_rnm #(
     difference = difference + (vtune - v_c1 - difference) * decay;
     v_c1 = v_c1 + (packet * 1.0e12 + c2_pf * (vtune - v_c1 - difference)) / (c1_pf + c2_pf);
     vtune = v_c1 + difference;
+
+    // IDLE FILTER
+    // With no charge coming and the capacitors within 1 uV, stepping waits for the next packet and
+    // then relaxes the difference exactly over the time it waited.
+    if (packet == 0.0 && $abs(difference) < 1.0e-6) begin
+      idle_ps = $realtime;
+      wait (charge_fll + charge_ss != delivered);
+      settled_difference = difference * $exp(-($realtime - idle_ps) * 1.0e-3 * (c1_pf + c2_pf)
+                                              / (r1_kohm * c1_pf * c2_pf));
+      v_c1 = v_c1 + c2_pf * (difference - settled_difference) / (c1_pf + c2_pf);
+      vtune = v_c1 + settled_difference;
+    end
   end
 
 endmodule
