@@ -125,7 +125,7 @@ The block benches are plain ngspice decks, run by hand from their folder with th
 
 ## Logic bench
 
-The logic bench closes txpll_logic around real-number models of the blocks in Icarus. The oscillator follows f = f0 / sqrt(1 + a code) at vdda/2 plus Kvco (vtune - vdda/2), and fb and clk_count are taken from its integrated phase at a 100 ps step, with each edge interpolated inside the step. The sampler holds the tank difference on each rising reference edge, and gmpump turns it into one packet of Kss times the phase error times Tref in the reference high phase, pumping into vtune for a positive difference. dzpump conducts only while one of UP and DN has outlasted the dead zone, and its hold switch (1 kohm) pulls vtune to vdda/2. Both pumps stop 0.5 V from either rail. The filter is solved exactly over each step. The model values reach the bench as plusargs, with these tt defaults:
+The logic bench closes txpll_logic around real-number models of the blocks in Icarus. The oscillator follows f = f0 / sqrt(1 + a code) at vdda/2 plus Kvco (vtune - vdda/2), and fb and clk_count are taken from its integrated phase at a 100 ps step, with each edge interpolated inside the step. The sampler holds the tank difference on each rising reference edge, and gmpump turns it into one packet of Kss times the phase error times Tref in the reference high phase, pumping into vtune for a positive difference. dzpump conducts only while one of UP and DN has outlasted the dead zone, and its hold switch (1 kohm) pulls vtune to vdda/2. Both pumps stop 0.5 V from either rail. The filter is solved exactly over each step, and once no charge comes and its capacitors agree within 1 uV it waits for the next packet and relaxes exactly over the wait. The model values reach the bench as plusargs, with these tt defaults:
 
 | Plusarg | Default | Source |
 |---|---|---|
@@ -156,7 +156,7 @@ At every clk_logic cycle the bench asserts that no output is unknown, that lock 
 | ref_lost | passed | ref_lost 1.05 us after the reference stopped, relock 12.90 us after it returned |
 | beyond | passed | FAIL, then lock after the restart |
 | code0 | false lock | tank still 36 MHz above the harmonic after the hold |
-| edge | false lock | tank still 31 MHz below the harmonic after the hold |
+| edge | false lock | tank still 35 MHz below the harmonic after the hold |
 | drift | passed | lock held through the drift |
 
-These are the figures of the logic bench on the models and bench of commit ed417f0, with the start-up logic at commit 2b84006 of its branch, tt defaults (model, 15 s of CPU). In code0 and edge the frequency loop is still ringing 30 to 40 MHz from the harmonic when the long window confirms lock, so fll_en falls outside the pull-in range of the sub-sampling loop, which then needs 20 to 25 us to pull in by itself (failure note "Lock asserted before the sub-sampling loop pulls in").
+These are the figures of the logic bench on the models and bench of commit 4c3720f, with the start-up logic at commit 2b84006 of its branch, tt defaults (model, 15 s of CPU on a loaded machine). In code0 and edge the frequency loop is still ringing 30 to 40 MHz from the harmonic when the long window confirms lock, so fll_en falls outside the pull-in range of the sub-sampling loop, which then needs 20 to 25 us to pull in by itself. With a frequency loop pump of 60 uA every case passes (failure note "Lock asserted before the sub-sampling loop pulls in").

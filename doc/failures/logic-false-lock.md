@@ -13,4 +13,4 @@ Fix: open. Two were tried on the models:
 
 A damped frequency loop therefore serves better than a longer confirmation, and the pump current must be measured on the dzpump bench before it is relied on.
 
-Figures: logic bench, all cases, tt defaults, block models of commit 061cf85 with the filter's idle step, with the RTL of the start-up logic at commit 2b84006 of its branch.
+Figures: logic bench, all cases, tt defaults, block models and bench of commit 4c3720f, with the RTL of the start-up logic at commit 2b84006 of its branch.
