@@ -456,7 +456,7 @@ module logic_tb;
     int harmonic;
     logic [31:0] status;
 
-    harmonic = $rtoi($ceil((code_ghz(0) + reach_ghz()) * REF_PS * 1.0e-3 + 0.75));
+    harmonic = $rtoi($floor((code_ghz(0) + reach_ghz()) * REF_PS * 1.0e-3 + 0.5)) + 1;
     start_case("beyond", REF_PS, 4 * harmonic);
     $display("target %0d counts, %0.2f GHz, code 0 reaches %0.3f GHz",
              4 * harmonic, harmonic * 1.0e3 / REF_PS, code_ghz(0) + reach_ghz());
