@@ -3,7 +3,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists test loop tuning-curves loop-behavioural logic-synth logic-reset logic-unit clean
+.PHONY: all netlists test loop tuning-curves loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
 
 all: netlists logic-synth
 
@@ -63,6 +63,17 @@ logic-unit:
 	    iverilog -g2012 -o build/logic/$$bench.vvp benches/logic/$$bench.sv $(LOGIC_RTL) && \
 	    vvp -n build/logic/$$bench.vvp || exit 1; \
 	done
+
+# Closed-loop logic bench on the block models. LOGIC_CASE picks a case and LOGIC_ARGS takes model
+# plusargs fitted at a corner; the tt values are the bench's defaults.
+LOGIC_MODELS := $(wildcard models/*.sv)
+LOGIC_OUT ?= build/logic
+LOGIC_CASE ?= all
+LOGIC_ARGS ?=
+logic-bench:
+	@mkdir -p $(LOGIC_OUT)
+	iverilog -g2012 -o $(LOGIC_OUT)/logic_tb.vvp -s logic_tb $(LOGIC_MODELS) $(LOGIC_RTL) benches/logic/logic_tb.sv
+	cd $(LOGIC_OUT) && vvp -n logic_tb.vvp +case=$(LOGIC_CASE) $(LOGIC_ARGS)
 
 clean:
 	rm -rf build
