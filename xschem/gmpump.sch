@@ -19,17 +19,11 @@ C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
 T {ibias diode, ten units of 10 uA} 60 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 0 0 0 {name=M2 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=nb}
+C {lab_pin.sym} 340 -30 0 0 {name=l5 lab=pb}
 C {lab_pin.sym} 300 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 340 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 340 0 0 0 {name=l8 lab=vss}
 T {one unit, 10 uA for the tails} 380 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 0 0 0 {name=M3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 -30 0 0 {name=l9 lab=pb}
-C {lab_pin.sym} 620 0 0 0 {name=l10 lab=ss_en}
-C {lab_pin.sym} 660 30 0 0 {name=l11 lab=nb}
-C {lab_pin.sym} 660 0 0 0 {name=l12 lab=vss}
-T {cuts every branch while ss_en is low} 700 40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 0 0 0 {name=M4 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 30 0 0 {name=l13 lab=pb}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=pb}
@@ -80,57 +74,41 @@ C {lab_pin.sym} 1620 190 0 0 {name=l43 lab=mid_p}
 C {lab_pin.sym} 1620 220 0 0 {name=l44 lab=vdda}
 T {pMOS half of the transmission gate, mid nodes sit near 1.2 V} 1660 260 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M11 l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 410 0 0 {name=l45 lab=dp}
+C {lab_pin.sym} 20 410 0 0 {name=l45 lab=dp_low}
 C {lab_pin.sym} -20 440 0 0 {name=l46 lab=dp}
 C {lab_pin.sym} 20 470 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 20 440 0 0 {name=l48 lab=vss}
-T {wide and long, Vgs near 0.7 V keeps the pair saturated} 60 480 0 0 0.2 0.2 {}
+T {wide and long, gate at the top of its cascode} 60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 440 0 0 {name=M12 l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 410 0 0 {name=l49 lab=dn}
+C {lab_pin.sym} 340 410 0 0 {name=l49 lab=dn_low}
 C {lab_pin.sym} 300 440 0 0 {name=l50 lab=dn}
 C {lab_pin.sym} 340 470 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 340 440 0 0 {name=l52 lab=vss}
 T {matched diode} 380 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 640 440 0 0 {name=M13 l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 410 0 0 {name=l53 lab=vtune}
+C {lab_pin.sym} 660 410 0 0 {name=l53 lab=sink_low}
 C {lab_pin.sym} 620 440 0 0 {name=l54 lab=dp}
 C {lab_pin.sym} 660 470 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 660 440 0 0 {name=l56 lab=vss}
 T {sinks I0 - i} 700 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 960 440 0 0 {name=M14 l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 410 0 0 {name=l57 lab=pm}
+C {lab_pin.sym} 980 410 0 0 {name=l57 lab=pm_low}
 C {lab_pin.sym} 940 440 0 0 {name=l58 lab=dn}
 C {lab_pin.sym} 980 470 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 980 440 0 0 {name=l60 lab=vss}
 T {mirror of dn into the pMOS mirror} 1020 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1280 440 0 0 {name=M15 l=2u w=64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 470 0 0 {name=l61 lab=pm}
+C {lab_pin.sym} 1300 470 0 0 {name=l61 lab=pm_high}
 C {lab_pin.sym} 1260 440 0 0 {name=l62 lab=pm}
 C {lab_pin.sym} 1300 410 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 1300 440 0 0 {name=l64 lab=vdda}
 T {pMOS diode, wide for low Vsd at 2.0 V out} 1340 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 440 0 0 {name=M16 l=2u w=64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 470 0 0 {name=l65 lab=vtune}
+C {lab_pin.sym} 1620 470 0 0 {name=l65 lab=source_high}
 C {lab_pin.sym} 1580 440 0 0 {name=l66 lab=pm}
 C {lab_pin.sym} 1620 410 0 0 {name=l67 lab=vdda}
 C {lab_pin.sym} 1620 440 0 0 {name=l68 lab=vdda}
 T {sources I0 + i} 1660 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 660 0 0 {name=M17 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 0 {name=l69 lab=dp}
-C {lab_pin.sym} -20 660 0 0 {name=l70 lab=ss_en_b}
-C {lab_pin.sym} 20 690 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 20 660 0 0 {name=l72 lab=vss}
-T {clamps the mirrors off while ss_en is low} 60 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 660 0 0 {name=M18 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 630 0 0 {name=l73 lab=dn}
-C {lab_pin.sym} 300 660 0 0 {name=l74 lab=ss_en_b}
-C {lab_pin.sym} 340 690 0 0 {name=l75 lab=vss}
-C {lab_pin.sym} 340 660 0 0 {name=l76 lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 640 660 0 0 {name=M19 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 690 0 0 {name=l77 lab=pm}
-C {lab_pin.sym} 620 660 0 0 {name=l78 lab=ss_en}
-C {lab_pin.sym} 660 630 0 0 {name=l79 lab=vdda}
-C {lab_pin.sym} 660 660 0 0 {name=l80 lab=vdda}
 C {sg13g2_pr/sg13_hv_pmos.sym} 960 660 0 0 {name=M20 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 690 0 0 {name=l81 lab=en_b}
 C {lab_pin.sym} 940 660 0 0 {name=l82 lab=pulse}
@@ -164,17 +142,6 @@ C {lab_pin.sym} 620 880 0 0 {name=l102 lab=en_b}
 C {lab_pin.sym} 660 910 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 660 880 0 0 {name=l104 lab=vss}
 T {inverter for the nMOS gate of the switch} 700 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 960 880 0 0 {name=M26 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 910 0 0 {name=l105 lab=ss_en_b}
-C {lab_pin.sym} 940 880 0 0 {name=l106 lab=ss_en}
-C {lab_pin.sym} 980 850 0 0 {name=l107 lab=vdda}
-C {lab_pin.sym} 980 880 0 0 {name=l108 lab=vdda}
-T {complement of ss_en for the clamps} 1020 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 880 0 0 {name=M27 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 850 0 0 {name=l109 lab=ss_en_b}
-C {lab_pin.sym} 1260 880 0 0 {name=l110 lab=ss_en}
-C {lab_pin.sym} 1300 910 0 0 {name=l111 lab=vss}
-C {lab_pin.sym} 1300 880 0 0 {name=l112 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 880 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 1600 850 0 0 {name=l113 lab=vtune}
 C {lab_pin.sym} 1600 910 0 0 {name=l114 lab=vss}
@@ -189,3 +156,71 @@ C {lab_pin.sym} 320 1130 0 0 {name=l118 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 640 1100 0 0 {name=C4 model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 640 1070 0 0 {name=l119 lab=pulse}
 C {lab_pin.sym} 640 1130 0 0 {name=l120 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1320 0 0 {name=M26 l=0.45u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1290 0 0 {name=lM26d lab=dp}
+C {lab_pin.sym} -20 1320 0 0 {name=lM26g lab=vcn}
+C {lab_pin.sym} 20 1350 0 0 {name=lM26s lab=dp_low}
+C {lab_pin.sym} 20 1320 0 0 {name=lM26b lab=vss}
+T {cascode, holds M11 at the Vds of M13} 60 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1320 0 0 {name=M27 l=0.45u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1290 0 0 {name=lM27d lab=dn}
+C {lab_pin.sym} 300 1320 0 0 {name=lM27g lab=vcn}
+C {lab_pin.sym} 340 1350 0 0 {name=lM27s lab=dn_low}
+C {lab_pin.sym} 340 1320 0 0 {name=lM27b lab=vss}
+T {matched cascode} 380 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 1320 0 0 {name=M28 l=0.45u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1290 0 0 {name=lM28d lab=vtune}
+C {lab_pin.sym} 620 1320 0 0 {name=lM28g lab=vcn}
+C {lab_pin.sym} 660 1350 0 0 {name=lM28s lab=sink_low}
+C {lab_pin.sym} 660 1320 0 0 {name=lM28b lab=vss}
+T {output cascode, sink offset independent of vtune} 700 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1320 0 0 {name=M29 l=0.45u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1290 0 0 {name=lM29d lab=pm}
+C {lab_pin.sym} 940 1320 0 0 {name=lM29g lab=vcn}
+C {lab_pin.sym} 980 1350 0 0 {name=lM29s lab=pm_low}
+C {lab_pin.sym} 980 1320 0 0 {name=lM29b lab=vss}
+T {matched cascode} 1020 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1320 0 0 {name=M30 l=0.45u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1350 0 0 {name=lM30d lab=pm}
+C {lab_pin.sym} 1260 1320 0 0 {name=lM30g lab=vcp}
+C {lab_pin.sym} 1300 1290 0 0 {name=lM30s lab=pm_high}
+C {lab_pin.sym} 1300 1320 0 0 {name=lM30b lab=vdda}
+T {pMOS cascode} 1340 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 1320 0 0 {name=M31 l=0.45u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1350 0 0 {name=lM31d lab=vtune}
+C {lab_pin.sym} 1580 1320 0 0 {name=lM31g lab=vcp}
+C {lab_pin.sym} 1620 1290 0 0 {name=lM31s lab=source_high}
+C {lab_pin.sym} 1620 1320 0 0 {name=lM31b lab=vdda}
+T {output cascode, source offset independent of vtune} 1660 1360 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1540 0 0 {name=M32 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 0 {name=lM32d lab=vcn}
+C {lab_pin.sym} -20 1540 0 0 {name=lM32g lab=pb}
+C {lab_pin.sym} 20 1510 0 0 {name=lM32s lab=vdda}
+C {lab_pin.sym} 20 1540 0 0 {name=lM32b lab=vdda}
+T {one tail unit, 10 uA} 60 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1540 0 0 {name=M33 l=0.45u w=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1510 0 0 {name=lM33d lab=vcn}
+C {lab_pin.sym} 300 1540 0 0 {name=lM33g lab=vcn}
+C {lab_pin.sym} 340 1570 0 0 {name=lM33s lab=vcn_low}
+C {lab_pin.sym} 340 1540 0 0 {name=lM33b lab=vss}
+T {half width at half current} 380 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 640 1540 0 0 {name=R3 w=0.5e-6 l=48e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 640 1510 0 0 {name=lR3a lab=vcn_low}
+C {lab_pin.sym} 640 1570 0 0 {name=lR3b lab=vss}
+T {25 kOhm, puts the nMOS mirrors near 0.25 V Vds} 700 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 1540 0 0 {name=M34 l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1510 0 0 {name=lM34d lab=vcp}
+C {lab_pin.sym} 940 1540 0 0 {name=lM34g lab=ibias}
+C {lab_pin.sym} 980 1570 0 0 {name=lM34s lab=vss}
+C {lab_pin.sym} 980 1540 0 0 {name=lM34b lab=vss}
+T {one ibias unit, 10 uA} 1020 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 1540 0 0 {name=M35 l=0.45u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1300 1570 0 0 {name=lM35d lab=vcp}
+C {lab_pin.sym} 1260 1540 0 0 {name=lM35g lab=vcp}
+C {lab_pin.sym} 1300 1510 0 0 {name=lM35s lab=vcp_high}
+C {lab_pin.sym} 1300 1540 0 0 {name=lM35b lab=vdda}
+T {half width at half current} 1340 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1600 1540 0 0 {name=R4 w=0.5e-6 l=38e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 1510 0 0 {name=lR4a lab=vdda}
+C {lab_pin.sym} 1600 1570 0 0 {name=lR4b lab=vcp_high}
+T {20 kOhm, keeps 2.0 V out in compliance at 2.375 V} 1660 1580 0 0 0.2 0.2 {}
