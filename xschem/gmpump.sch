@@ -224,3 +224,15 @@ C {sg13g2_pr/rppd.sym} 1600 1540 0 0 {name=R4 w=0.5e-6 l=38e-6 model=rppd body=v
 C {lab_pin.sym} 1600 1510 0 0 {name=lR4a lab=vdda}
 C {lab_pin.sym} 1600 1570 0 0 {name=lR4b lab=vcp_high}
 T {20 kOhm, keeps 2.0 V out in compliance at 2.375 V} 1660 1580 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1760 0 0 {name=M36 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1730 0 0 {name=lM36d lab=mid_p}
+C {lab_pin.sym} -20 1760 0 0 {name=lM36g lab=en_b}
+C {lab_pin.sym} 20 1790 0 0 {name=lM36s lab=src_p}
+C {lab_pin.sym} 20 1760 0 0 {name=lM36b lab=vss}
+T {weak, holds each midpoint on its source node while the window is shut} 60 1800 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 1760 0 0 {name=M37 l=2u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1730 0 0 {name=lM37d lab=mid_n}
+C {lab_pin.sym} 300 1760 0 0 {name=lM37g lab=en_b}
+C {lab_pin.sym} 340 1790 0 0 {name=lM37s lab=src_n}
+C {lab_pin.sym} 340 1760 0 0 {name=lM37b lab=vss}
+T {matched} 380 1800 0 0 0.2 0.2 {}
