@@ -41,17 +41,17 @@ Other figures of the same runs, at tt unless given:
 | CPU of the vco bench | 6.7 min (slow 8.6, fast 8.7) | vco bench, signoff sim, fdcf70c |
 | iqdiv clock pair, least Vce | 0.58 V (0.57 V at ss, 2.375 V, -40 C) | iqdiv block bench by hand |
 | Sampler slope A_s | 0.324 V/rad (slow 0.229, fast 0.371) | sspd block bench by hand |
-| Kss | 4.48 uA/rad (slow 2.74, fast 5.30) | detector block bench by hand, e2117cd |
+| Kss | 4.59 uA/rad (slow 2.82, fast 5.39) | detector block bench by hand, 7268836 |
 | Pump window (reference high phase) | 1.016 ns (slow 1.026, fast 1.008) | sspd block bench by hand |
 | Loop start at tt | code 6, vtune 1.3613 V, free-running 6 kHz from 16 GHz at the loop's step, reference 7 ps from the settled lock point | loop bench, signoff sim |
 | Lock point at tt | reference edge 13.8 ps before the falling tank crossing, tank at 16.000 GHz, vtune 1.3649 V after 50 cycles | loop bench, signoff sim |
 | CPU of the loop bench at tt | 19.3 CPU-min in all, 16.4 for the 50 cycles (81,876 points, 12.0 ms a point) and 2.9 for the four passes | loop bench, signoff sim |
 | CPU of the power bench at tt | 4.3 min (17,735 points) | power bench, signoff sim, aa63f02 |
-| vtune drift over 100 ns with both pumps idle, worse of handover and lock (goal at most 1 mV) | 0.22 mV (slow 0.33, fast 0.19) | hold bench, signoff sim, e2117cd |
-| Largest vtune step within 100 ns of ss_en rising (goal at most 2 mV) | 0.38 mV (slow 0.86, fast 0.71) | hold bench, signoff sim, e2117cd |
-| CPU of the hold bench | 1.4 to 2.8 min a corner, by machine load | hold bench, signoff sim, e2117cd |
+| vtune drift over 100 ns with both pumps idle, worse of handover and lock (goal at most 1 mV) | 0.22 mV (slow 0.33, fast 0.18) | hold bench, signoff sim, 7268836 |
+| Largest vtune step within 100 ns of ss_en rising (goal at most 2 mV) | 0.56 mV (slow 0.83, fast 0.82) | hold bench, signoff sim, 7268836 |
+| CPU of the hold bench | 1.4 to 3.0 min a corner, by machine load | hold bench, signoff sim, e2117cd and 7268836 |
 
-Kss came out 36 % above the 3.3 uA/rad that the loop was sized for, after the sampler was reworked for the slow corner, and A_s still falls by 29 % at slow. The bandwidth and phase margin rows wait for the loop model, which will take these gains.
+Kss came out 39 % above the 3.3 uA/rad that the loop was sized for, after the sampler was reworked for the slow corner, and A_s still falls by 29 % at slow. The bandwidth and phase margin rows wait for the loop model, which will take these gains.
 
 The loop locks on transistors at tt, every block as its schematic, in the loop bench that CI runs. The bench finds the operating point with vtune, the filter, the lsup outputs and the tank and base nodes held by .ic at the design's DC values and ss_en high, so no .nodeset is used and no pump enable transient enters the run. Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz. They run with the reference edges placed at the lock point, where the pump is idle, because the tank runs about 8 MHz faster once the sampler samples than while it tracks (doc/failures/loop-sampler-pulling.md). A short pass then gives the tank crossings before the first reference edge, and the loop run starts 8 ps from the expected lock point and runs 50 reference cycles. Its last ten cycles drift by 0.219 ps, against the 1 ps of row lock_tt. The bench costs 19.3 CPU-min at tt, under the 30 min a corner above which the specification asks for the two-run arrangement, so the lock rows run whole.
 
@@ -90,7 +90,7 @@ The project is signed off with `signoff`, a tool that the project needs and does
 ## Departures from the architecture
 
 - vco_core has two ports more than the architecture lists, ct (the coil centre tap, fed through the rppd drop inside vco_core) and vb (the base bias from the bias block).
-- The sub-sampling pump window is the reference high phase (1 ns), not a 250 ps pulse, because no circuit in the detector can hold a short pulse to the 3 % that the loop gain budget needs. gm was scaled for Kss near 3.2 uA/rad (it is now 4.48 uA/rad at tt), and the reference duty cycle must be 50 +- 1.5 %.
+- The sub-sampling pump window is the reference high phase (1 ns), not a 250 ps pulse, because no circuit in the detector can hold a short pulse to the 3 % that the loop gain budget needs. gm was scaled for Kss near 3.2 uA/rad (it is now 4.59 uA/rad at tt), and the reference duty cycle must be 50 +- 1.5 %.
 - The varactor is built of sg13_hv_nmos, since vtune itself can reach either rail when the frequency loop rails, which a thin oxide would not stand.
 - The oscillator tail is 2.3 mA, not about 4 mA, because a larger tail takes the pair past Vce 1.6 V or Vbc 0.4 V at the fast corner.
 - sspd samples with thin-oxide switches on a 0.2 V level behind its emitter followers, driven at 1.2 V, and only the pump window goes through its fast level shifter. dzpump decides the dead zone at 1.2 V and crosses to 2.5 V as currents, with no voltage level shifter.

@@ -51,10 +51,10 @@ Block figures behind the loop gain, from the block benches run by hand:
 | Base amplitude a side at the lock code (vco bench, signoff sim, fdcf70c) | 0.144 V | 0.106 V | 0.176 V |
 | Sampler slope A_s | 0.324 V/rad | 0.229 V/rad | 0.371 V/rad |
 | Pump window | 1.016 ns | 1.026 ns | 1.008 ns |
-| gmpump gm at vtune 1.25 V (gmpump bench, by hand, e2117cd) | 24.2 uS | 20.7 uS | 27.7 uS |
+| gmpump gm at vtune 1.25 V (gmpump bench, by hand, 7268836) | 24.2 uS | 20.7 uS | 27.7 uS |
 | Loop filter R1, C1, C2 | 4.00 kohm, 29.9 pF, 1.81 pF | 4.46 kohm, 32.9 pF, 1.99 pF | 3.59 kohm, 26.9 pF, 1.63 pF |
 
-Kss from the detector bench by hand on e2117cd is 4.48 uA/rad at tt, 36 % above the value that the filter was sized for (slow 2.74, fast 5.30 uA/rad). The gmpump bench holds its input common mode at 0.3 V.
+Kss from the detector bench by hand on 7268836 is 4.59 uA/rad at tt, 39 % above the value that the filter was sized for (slow 2.82, fast 5.39 uA/rad). The gmpump bench holds its input common mode at 0.3 V.
 
 ## Registers
 

@@ -5,7 +5,7 @@ Once the mirrors ran with ss_en low, the pump's own idle offset became the large
 | Corner | tt | slow | fast |
 |---|---|---|---|
 | first gmpump, 29372eb (uA) | 0.379 | 0.247 | 0.580 |
-| cascoded mirrors, e2117cd (uA) | 0.041 | 0.037 | 0.056 |
+| cascoded mirrors, e2117cd and 7268836 (uA) | 0.041 | 0.037 | 0.056 |
 
 A copy of the hold testbench with a 0 V ammeter in each pump's output, run by hand at fast with the mirrors running but not yet cascoded, measured 0.47 uA from the gmpump and a vtune drift of 1.76 mV over 100 ns with fll_en low. That is above the 1 mV that the hold figure allows.
 

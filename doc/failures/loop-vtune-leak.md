@@ -9,18 +9,18 @@ A copy of the bench with a 0 V ammeter in each pump's output, run by hand on the
 | dzpump with fll_en low, off state and vtune_hold switch | -0.7 nA | 1.9 nA | 0.7 nA |
 | dzpump with fll_en high, UP and DN inside the dead zone | -74 nA | -144 nA | -100 nA |
 | gmpump idle, first schematic | 379 nA | 247 nA | 580 nA |
-| gmpump idle, e2117cd | 41 nA | 37 nA | 56 nA |
+| gmpump idle, cascoded (e2117cd and 7268836) | 41 nA | 37 nA | 56 nA |
 | gmpump enable edge, first schematic (hold testbench by hand) | 78.0 mV fall, about 2.5 pC | | |
 
 No idle path comes near 10 uA. The dzpump's off state and the hold switch stay under 2 nA at every corner, and its dead-zone current is the charge that the pfd reset pulses leave on the pump switches. At slow that current decays from -145 nA over the first 50 ns to -24 nA after 150 ns. The only path of the reported size is the gmpump's enable edge, which sinks tens of microamperes for about 40 ns after ss_en rises (gmpump-enable-collapse.md). The design review's whole-IP run at tt shows the same signature, with vtune falling 71 mV between 24 and 42 ns after the sampler was enabled at 2 ns.
 
-The enable edge is removed by keeping the gmpump's mirrors running, and the idle offset by cascoding them (gmpump-output-offset.md). The hold testbench, signoff sim on e2117cd (schematic), now gives:
+The enable edge is removed by keeping the gmpump's mirrors running, and the idle offset by cascoding them (gmpump-output-offset.md). The hold testbench, signoff sim on 7268836 (schematic), now gives:
 
 | Figure (mV) | tt | slow | fast | Goal |
 |---|---|---|---|---|
-| vtune drift over 100 ns, handover (fll_en and ss_en high) | -0.22 | 0.33 | -0.19 | |
-| vtune drift over 100 ns, locked (fll_en low) | 0.12 | 0.15 | 0.14 | |
-| vtune_drift_mv, the larger magnitude | 0.22 | 0.33 | 0.19 | at most 1.0 |
-| enable_step_mv | 0.38 | 0.86 | 0.71 | at most 2.0 |
+| vtune drift over 100 ns, handover (fll_en and ss_en high) | -0.22 | 0.33 | -0.18 | |
+| vtune drift over 100 ns, locked (fll_en low) | 0.12 | 0.14 | 0.14 | |
+| vtune_drift_mv, the larger magnitude | 0.22 | 0.33 | 0.18 | at most 1.0 |
+| enable_step_mv | 0.56 | 0.83 | 0.82 | at most 2.0 |
 
-Note that the handover figure depends on the time step, because it integrates the dead-zone charge of 50 pfd reset pulses. At slow it read 0.43, 0.33 and 0.58 mV with a largest step of 20, 50 and 100 ps. The bench uses 50 ps.
+Note that the handover figure depends on the time step, because it integrates the dead-zone charge of 50 pfd reset pulses. At slow on e2117cd it read 0.43, 0.33 and 0.58 mV with a largest step of 20, 50 and 100 ps. The bench uses 50 ps.
