@@ -2,7 +2,7 @@
 
 The first gmpump switched off its tail bias through a series nMOS and clamped dp, dn and pm to the rails while ss_en was low. When ss_en rose, the nMOS sink mirror came up long before the pMOS source mirror, which takes its current through a second mirror and a 64u x 2u diode, so the pump sank from vtune until pm had settled. The hold testbench (benches/hold.sp, run by hand at tt on the gmpump of 29372eb, schematic) showed vtune 2.5 mV up at 30 ns and then 78.0 mV down at 51 ns, where ss_en rose at 10 ns. That is about 2.5 pC on the loop filter. With the tail off, mid_p and mid_n were also left on a degeneration half and an off window switch behind a floating source node, which is where the whole-IP operating point at fast had reported NaN.
 
-The tail bias, the input pair and every mirror now run whenever the bias current is there. ss_en enters only the NAND that closes the window switch, so with ss_en low the pump idles exactly as it does between windows in lock. Two weak nMOS switches (0.5u x 2u, gate en_b) hold each degeneration midpoint on its source node while the window is shut, so every node of the pump has an on device or a running current source behind it. They turn off while en_b is still above the source voltage by a threshold, which is before the window switch conducts, and their on resistance is large beside the degeneration, so the short overlap at the end of the window adds little charge.
+The tail bias, the input pair and every mirror now run whenever the bias current is there. ss_en enters only the NAND that closes the window switch, so with ss_en low the pump idles exactly as it does between windows in lock. Two weak nMOS switches (0.5u x 2u, gate en_b) hold each degeneration midpoint on its source node while the window is shut, so every node of the pump has an on device or a running current source behind it. They turn off while en_b is still a threshold above the source nodes, before the window switch conducts.
 
 Hold testbench, signoff sim on 7268836, schematic:
 
