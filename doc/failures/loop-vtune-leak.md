@@ -23,4 +23,6 @@ The enable edge is removed by keeping the gmpump's mirrors running, and the idle
 | vtune_drift_mv, the larger magnitude | 0.22 | 0.33 | 0.18 | at most 1.0 |
 | enable_step_mv | 0.56 | 0.83 | 0.82 | at most 2.0 |
 
+A 4.5 MOhm resistor from vtune to ground (0.30 uA) in a copy of the bench, run by hand at tt, moved both drifts by -0.95 mV, as 0.30 uA on C1 + C2 predicts, so 1 mV over 100 ns is about 0.32 uA.
+
 Note that the handover figure depends on the time step, because it integrates the dead-zone charge of 50 pfd reset pulses. At slow on e2117cd it read 0.43, 0.33 and 0.58 mV with a largest step of 20, 50 and 100 ps. The bench uses 50 ps.
