@@ -41,14 +41,17 @@ Other figures of the same runs, at tt unless given:
 | CPU of the vco bench | 6.7 min (slow 8.6, fast 8.7) | vco bench, signoff sim, fdcf70c |
 | iqdiv clock pair, least Vce | 0.58 V (0.57 V at ss, 2.375 V, -40 C) | iqdiv block bench by hand |
 | Sampler slope A_s | 0.324 V/rad (slow 0.229, fast 0.371) | sspd block bench by hand |
-| Kss | 4.53 uA/rad | detector block bench by hand |
+| Kss | 4.59 uA/rad (slow 2.82, fast 5.39) | detector block bench by hand, 7268836 |
 | Pump window (reference high phase) | 1.016 ns (slow 1.026, fast 1.008) | sspd block bench by hand |
 | Loop start at tt | code 6, vtune 1.3613 V, free-running 6 kHz from 16 GHz at the loop's step, reference 7 ps from the settled lock point | loop bench, signoff sim |
 | Lock point at tt | reference edge 13.8 ps before the falling tank crossing, tank at 16.000 GHz, vtune 1.3649 V after 50 cycles | loop bench, signoff sim |
 | CPU of the loop bench at tt | 19.3 CPU-min in all, 16.4 for the 50 cycles (81,876 points, 12.0 ms a point) and 2.9 for the four passes | loop bench, signoff sim |
 | CPU of the power bench at tt | 4.3 min (17,735 points) | power bench, signoff sim, aa63f02 |
+| vtune drift over 100 ns with both pumps idle, worse of handover and lock (goal at most 1 mV) | 0.22 mV (slow 0.33, fast 0.18) | hold bench, signoff sim, 7268836 |
+| Largest vtune step within 100 ns of ss_en rising (goal at most 2 mV) | 0.56 mV (slow 0.83, fast 0.82) | hold bench, signoff sim, 7268836 |
+| CPU of the hold bench | 1.4 to 3.0 min a corner, by machine load | hold bench, signoff sim, e2117cd and 7268836 |
 
-Kss came out 37 % above the 3.3 uA/rad that the loop was sized for, after the sampler was reworked for the slow corner, and A_s still falls by 29 % at slow. The bandwidth and phase margin rows wait for the loop model, which will take these gains.
+Kss came out 39 % above the 3.3 uA/rad that the loop was sized for, after the sampler was reworked for the slow corner, and A_s still falls by 29 % at slow. The bandwidth and phase margin rows wait for the loop model, which will take these gains.
 
 The loop locks on transistors at tt, every block as its schematic, in the loop bench that CI runs. The bench finds the operating point with vtune, the filter, the lsup outputs and the tank and base nodes held by .ic at the design's DC values and ss_en high, so no .nodeset is used and no pump enable transient enters the run. Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz. They run with the reference edges placed at the lock point, where the pump is idle, because the tank runs about 8 MHz faster once the sampler samples than while it tracks (doc/failures/loop-sampler-pulling.md). A short pass then gives the tank crossings before the first reference edge, and the loop run starts 8 ps from the expected lock point and runs 50 reference cycles. Its last ten cycles drift by 0.219 ps, against the 1 ps of row lock_tt. The bench costs 19.3 CPU-min at tt, under the 30 min a corner above which the specification asks for the two-run arrangement, so the lock rows run whole.
 
@@ -64,11 +67,15 @@ The main job runs the closed loop at tt on transistors through `signoff sim`, th
 
     make loop
 
-The tests of the measurement code:
+The tests of the measurement code and the logic testbenches:
 
     make test
 
-Both need the machine's ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with the packages in requirements.txt. `.ci/run` installs the packages, builds every netlist, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`.
+The logic alone, its generic synthesis (which fails on a latch or a multiple driver), its reset test, and the logic bench closed around the block models (every case in about 15 s of CPU; LOGIC_CASE picks one case, LOGIC_ARGS passes model plusargs fitted at a corner):
+
+    make logic-synth logic-reset logic-bench
+
+All but the logic targets need the machine's ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with the packages in requirements.txt. `.ci/run` installs the packages, builds every netlist, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`.
 
 The project is signed off with `signoff`, a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
 
@@ -78,7 +85,10 @@ The project is signed off with `signoff`, a tool that the project needs and does
 |---|---|
 | xschem | leaf cells, one xschem schematic a block |
 | spice | the top level txpll, the wire estimates that txpll and the vco bench share, the coil model, and behavioural blocks kept as design aids outside the signed-off netlist |
-| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the behavioural loop, and one bench a block under benches/blocks (below) |
+| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the hold bench of the blocks on vtune, the behavioural loop, and one bench a block under benches/blocks (below) |
+| rtl | the start-up logic txpll_logic in SystemVerilog, one module a file (doc/logic.md) |
+| benches/logic | the reset test, the testbenches of the logic and the logic bench closed around the block models |
+| models | real-number models of the blocks around the start-up logic, one module a file |
 | python/filament | measurement code, the vco bench post-processing, the coil sizing, and the driver of the loop and power benches |
 | tests | tests of the measurement code and the loop bench driver, with their inputs in tests/cases |
 | signoff | the configuration, the locked limits (also those of the drawn iqdiv, whose configuration is not built yet) and the pending list |
@@ -87,10 +97,11 @@ The project is signed off with `signoff`, a tool that the project needs and does
 ## Departures from the architecture
 
 - vco_core has two ports more than the architecture lists, ct (the coil centre tap, fed through the rppd drop inside vco_core) and vb (the base bias from the bias block).
-- The sub-sampling pump window is the reference high phase (1 ns), not a 250 ps pulse, because no circuit in the detector can hold a short pulse to the 3 % that the loop gain budget needs. gm was scaled for Kss near 3.2 uA/rad (it is now 4.53 uA/rad at tt), and the reference duty cycle must be 50 +- 1.5 %.
+- The sub-sampling pump window is the reference high phase (1 ns), not a 250 ps pulse, because no circuit in the detector can hold a short pulse to the 3 % that the loop gain budget needs. gm was scaled for Kss near 3.2 uA/rad (it is now 4.59 uA/rad at tt), and the reference duty cycle must be 50 +- 1.5 %.
 - The varactor is built of sg13_hv_nmos, since vtune itself can reach either rail when the frequency loop rails, which a thin oxide would not stand.
 - The oscillator tail is 2.3 mA, not about 4 mA, because a larger tail takes the pair past Vce 1.6 V or Vbc 0.4 V at the fast corner.
 - sspd samples with thin-oxide switches on a 0.2 V level behind its emitter followers, driven at 1.2 V, and only the pump window goes through its fast level shifter. dzpump decides the dead zone at 1.2 V and crosses to 2.5 V as currents, with no voltage level shifter.
+- A handover that ends without lock counts as a failed attempt at that code, and a second one steps the code like two missed short windows, so a target just beyond the bank ends in FAIL (failure note on the handover loop). bias_en stays high while the reference is lost, since the watchdog runs on the oscillator.
 - div8 and div4 are ripples of TSPC stages instead of kit flip-flops, and lsup drives its output from the latch node, to keep the closed-loop deck affordable (see doc/failures/loop-simulation-cost.md).
 
 ## Block benches
@@ -117,3 +128,41 @@ The block benches are plain ngspice decks, run by hand from their folder with th
 | tspc2.sp | 1 and 1.5 GHz clocks divided to fb |
 | div8.sp | clk_count frequency and duty from fb |
 | div4.sp | clk_logic frequency and duty from the reference |
+
+## Logic bench
+
+The logic bench closes txpll_logic around real-number models of the blocks in Icarus. The oscillator follows f = f0 / sqrt(1 + a code) at vdda/2 plus Kvco (vtune - vdda/2), and fb and clk_count are taken from its integrated phase at a 100 ps step, with each edge interpolated inside the step. The sampler holds the tank difference (the sine of the tank phase) on each rising reference edge, and gmpump turns it into one packet of Kss times the phase error times Tref in the reference high phase, pumping into vtune for a positive difference. dzpump conducts only while one of UP and DN has outlasted the dead zone, and its hold switch (1 kohm) pulls vtune to vdda/2. Both pumps stop 0.5 V from either rail. The filter is solved exactly over each step, and once no charge comes and its capacitors agree within 1 uV it waits for the next packet and relaxes exactly over the wait. The model values reach the bench as plusargs, with these tt defaults:
+
+| Plusarg | Default | Source |
+|---|---|---|
+| f_code0_ghz, f_code15_ghz | 17.194, 14.511 | vco bench at tt, schematic, signoff sim on the sources of 29372eb, midway between its 1.0 and 1.5 V points |
+| kvco_mhz_per_v | 417 | the same run, at the lock code |
+| kss_ua_per_rad | 3.3 | the value the loop was sized for |
+| lock_phase_ps | -13.8 | loop bench at tt, the reference edge before the falling crossing |
+| r1_kohm, c1_pf, c2_pf | 4, 30, 1.8 | the filter |
+| dz_pump_ua, dead_zone_ps | 20, 500 | the frequency loop pump |
+| bias_start_ns, vdda_v, divider_delay_ps | 200, 2.5, 250 | |
+
+Each case resets the design and presets the models, so a case run alone repeats its run inside all. Every case that locks ends with a hold, and every reference edge from 1,500 cycles after lock to the end of the hold must lie within 1 ps of the lock point. The lock bit only bounds the window count to 1 in 128, so this check is what tells a phase lock from a false one. The normal case prints cold_start_us only when it passes.
+
+| Case | Run | Checks beyond the hold |
+|---|---|---|
+| normal | cold start at 500 MHz, 25,000 reference cycles in lock | prints cold_start_us (reset release to lock), ref_lost and fll_en low throughout, STATUS and COUNT |
+| ref_lost | reference stopped for 1,500 cycles in lock | ref_lost within 1,500 cycles, RESET with vtune held, STATUS, relock |
+| beyond | TARGET 144 (18 GHz), the first harmonic more than 2 counts above code 0 | FAIL without a lock, held with vtune held, lock after a restart at TARGET 128 |
+| code0 | reference at 543.5 MHz, 17.393 GHz, which only code 0 reaches | lock on code 0 |
+| edge | reference at 445.0 MHz, 14.240 GHz, code 15 with vtune near 0.6 V | lock on code 15 |
+| drift | divider delay up by 100 ps in 1 ps steps after lock | lock held with fll_en low |
+
+At every clk_logic cycle the bench asserts that no output is unknown, that lock is asserted only in LOCKED and never with fll_en, that fail is asserted only in FAIL, that vtune_hold is high in BAND and FAIL and low in FLL, HANDOVER and LOCKED, that fll_en is low outside FLL, HANDOVER and LOCKED, and that ss_en is high only in HANDOVER and LOCKED. ss_en may rise only on the step from FLL to HANDOVER, after a 64-cycle window that the bench counts itself within 1 of TARGET/4. The bench prints the time spent in each state of each case, then failures and cases. The command bench logic of signoff/txpll.toml runs every case and the reset test, and the model checks in benches/logic/models_tb.sv (run by the tests) hold each model to known answers.
+
+| Case | Result | Lock |
+|---|---|---|
+| normal | passed | cold start 12.82 us, phase lock 0.26 us after lock |
+| ref_lost | passed | ref_lost 1.05 us after the reference stopped, relock 12.90 us after it returned |
+| beyond | passed | FAIL, then lock after the restart |
+| code0 | false lock | tank still 36 MHz above the harmonic after the hold |
+| edge | false lock | tank still 35 MHz below the harmonic after the hold |
+| drift | passed | lock held through the drift |
+
+These are the figures of the logic bench on the models and bench of commit 4c3720f, with the start-up logic at commit 2b84006 of its branch, tt defaults (model, 15 s of CPU on a loaded machine). In code0 and edge the frequency loop is still ringing 30 to 40 MHz from the harmonic when the long window confirms lock, so fll_en falls outside the pull-in range of the sub-sampling loop, which then needs 20 to 25 us to pull in by itself. With a frequency loop pump of 60 uA every case passes (failure note "Lock asserted before the sub-sampling loop pulls in").
