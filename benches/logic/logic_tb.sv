@@ -21,7 +21,7 @@ module logic_tb;
   real kss_ua_per_rad   = 4.53;    // detector block bench
   real lock_phase_ps    = -13.8;
   real r1_kohm          = 4.0;
-  real c1_pf            = 30.0;
+  real c1_pf            = 45.0;
   real c2_pf            = 1.8;
   real dz_pump_ua       = 186.0;   // dzpump block bench, UP and DN within 1 uA
   real dead_zone_ps     = 540.0;
