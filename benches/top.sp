@@ -1,6 +1,6 @@
 * Whole IP at a preset band, vtune and reference phase, with its supplies, controls and loads
 
-.param tdel=2n vtune0=1.25 code=8 tank0=2.0 base0=1.55 kick=10m
+.param tdel=2n vtune0=1.25 code=8 tank0=2.0 base0=1.55 kick=10m charge=0
 .param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
 
 * SUPPLIES
@@ -39,6 +39,13 @@ xpin_qp q_p 0 cparasitic c=50f
 xpin_qn q_n 0 cparasitic c=50f
 xload_count clk_count 0 cparasitic c=10f
 xload_logic clk_logic 0 cparasitic c=10f
+
+* FILTER CHARGE
+* A bench current pulse in the first half nanosecond moves the filter from the vtune of the operating
+* point. It is split between C1 and C2 in the ratio of their areas, so R1 carries no current at its end.
+.param charge_mid='charge*29822/(29822+1197)' charge_tune='charge*1197/(29822+1197)'
+ipulse_mid 0 xpll.xlpf.mid pwl(0 0 100p 0 120p {charge_mid/400p} 500p {charge_mid/400p} 520p 0)
+ipulse_tune 0 xpll.vtune pwl(0 0 100p 0 120p {charge_tune/400p} 500p {charge_tune/400p} 520p 0)
 
 * START STATE
 * The operating point is found with these nodes held and no .nodeset. Holding the tank and base nodes

@@ -33,6 +33,7 @@ PHASE_STOP = 2.1e-9
 FREE_CYCLE = 2.5e-9
 PASSES = 6
 KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
+FILTER_CAPACITANCE = 46.8e-12  # C1 and C2 of the loop filter, nominal
 
 # PRESETS
 # Band code that the band search leaves at each corner and the vtune for 16 GHz there, from the vco
@@ -110,7 +111,17 @@ def start_state(code, vtune, corner_vdd):
     centre tap 0.5 V and the base bias 0.95 V below vdda. The whole IP's operating point converged
     from these round values over vtune 1.31 to 1.41 V at tt, and failed from the settled means of a
     running tank (1.992 V and 1.548 V) at every vtune tried, so the values are not refined."""
-    return {"code": code, "vtune0": vtune, "tank0": corner_vdd - 0.5, "base0": corner_vdd - 0.95}
+    return {"code": code, "vtune0": vtune, "tank0": corner_vdd - 0.5, "base0": corner_vdd - 0.95, "charge": 0.0}
+
+
+def moved(parameters, vtune):
+    """The filter charge that takes vtune from the operating point's preset to vtune. The operating
+    point itself stays at the preset, where it converged, because at fast it failed 1.7 mV away."""
+    return parameters | {"charge": (vtune - parameters["vtune0"]) * FILTER_CAPACITANCE}
+
+
+def target_vtune(parameters):
+    return parameters["vtune0"] + parameters["charge"] / FILTER_CAPACITANCE
 
 
 # FREE-RUNNING MEASURES
@@ -120,6 +131,11 @@ def first_reference_edge(vectors, kind):
     if len(edges) == 0:
         raise BenchError(f"no reference edge in the {kind} pass")
     return edges[0]
+
+
+def start_vtune(vectors):
+    """vtune at the first reference edge, after the filter charge pulse."""
+    return float(np.interp(first_reference_edge(vectors, "free-running"), vectors["time"], vectors["v(xpll.vtune)"]))
 
 
 def free_running(vectors, ratio=32):
@@ -157,10 +173,10 @@ def phase_pass(folder, name, parameters):
     return phase_start(vectors, PHASE_EDGE), seconds
 
 
-def find_vtune(folder, code, vtune, corner_vdd, offset):
+def find_vtune(folder, code, vtune, corner_vdd, offset, first=0.0):
     """Phase and free-running passes at the loop's own step until the tank is within TOLERANCE of
     TARGET. Returns the last phase pass too, which the loop run repeats up to its first edge."""
-    parameters = start_state(code, vtune, corner_vdd)
+    parameters = moved(start_state(code, vtune, corner_vdd), vtune + first)
     points, cpu = [], 0.0
     for number in range(PASSES):
         (tank_edges, buffer_delay), seconds = phase_pass(folder, f"phase{number}", parameters)
@@ -168,11 +184,12 @@ def find_vtune(folder, code, vtune, corner_vdd, offset):
         vectors, more = simulate(folder, f"free{number}", parameters | {"tdel": tdel}, tdel + FREE_CYCLE)
         cpu += seconds + more
         tank_frequency = free_running(vectors)
-        points.append((parameters["vtune0"], tank_frequency))
-        print(f"free pass {number}: vtune {parameters['vtune0']:.5f} V, {tank_frequency * 1e-9:.5f} GHz", file=sys.stderr)
+        points.append((target_vtune(parameters), tank_frequency))
+        print(f"free pass {number}: vtune {target_vtune(parameters):.5f} V by charge, {start_vtune(vectors):.5f} V at the "
+              f"first reference edge, {tank_frequency * 1e-9:.5f} GHz", file=sys.stderr)
         if abs(tank_frequency - TARGET) <= TOLERANCE:
             return parameters, tank_frequency, tank_edges, buffer_delay, number + 1, cpu
-        parameters = parameters | {"vtune0": secant(points)}
+        parameters = moved(parameters, secant(points))
     raise BenchError(f"{PASSES} free-running passes left the tank at {points[-1][1] * 1e-9:.5f} GHz, "
                      f"over {TOLERANCE * 1e-6:g} MHz from {TARGET * 1e-9:g} GHz")
 
@@ -219,7 +236,7 @@ def arguments(argv):
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--error-ps", type=float, default=6.0, help="start phase error against the lock point")
     parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the first edge")
-    parser.add_argument("--preset-offset-mv", type=float, default=0.0, help="moves the vtune preset of the first pass")
+    parser.add_argument("--preset-offset-mv", type=float, default=0.0, help="moves the first free-running pass off the vtune preset by filter charge")
     parser.add_argument("--power", action="store_true", help="supply power over 20 ns in place of the loop run")
     return parser.parse_args(argv)
 
@@ -232,14 +249,13 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     code, vtune = BAND[options.corner]
-    vtune += options.preset_offset_mv * 1e-3
     offset = LOCK_OFFSET_PS[options.corner] * 1e-12
 
     try:
         if options.power:
             return power(folder, code, vtune, corner_vdd)
         parameters, free_frequency, tank_edges, buffer_delay, passes, search_seconds = find_vtune(
-            folder, code, vtune, corner_vdd, offset)
+            folder, code, vtune, corner_vdd, offset, options.preset_offset_mv * 1e-3)
         tdel = reference_delay(tank_edges, buffer_delay, offset + options.error_ps * 1e-12)
         stop = tdel + SOURCE_DELAY + options.cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
         vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel}, stop)
@@ -249,7 +265,8 @@ def main(argv=None):
         sys.exit(f"filament.loopbench: {failure}")
 
     points = len(vectors["time"])
-    figures |= {"band_code": code, "vtune_preset_v": parameters["vtune0"], "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
+    figures |= {"band_code": code, "vtune_preset_v": parameters["vtune0"], "vtune_target_v": target_vtune(parameters),
+                "vtune_start_v": start_vtune(vectors), "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
                 "free_running_error_mhz": (free_frequency - TARGET) * 1e-6, "free_passes": passes,
                 "lock_offset_ps": offset * 1e12, "start_error_ps": float(error[0]) * 1e12 - offset * 1e12,
                 "cycles": options.cycles, "time_points": points, "cpu_seconds": seconds,
