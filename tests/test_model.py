@@ -120,3 +120,34 @@ def test_bad_step_arguments_fail():
 def test_loop_without_crossover_fails():
     with pytest.raises(ModelError, match="crossover"):
         crossover_hz(LoopParameters(kvco=1.0, kss=1e-12, r1=1.0, c1=1e-12, c2=1e-12))
+
+
+# PUMP POLE
+
+def test_pump_pole_costs_its_phase_at_crossover():
+    slow = replace(NOMINAL, pump_pole=40e6)
+    crossing = crossover_hz(slow)
+    lost = phase_margin_deg(NOMINAL) - phase_margin_deg(slow)
+    assert lost == pytest.approx(np.degrees(np.arctan(crossing / 40e6)), abs=0.5)
+    assert bandwidth_hz(slow) > bandwidth_hz(NOMINAL)
+
+
+def test_pump_memory_keeps_the_step_stable_and_signed():
+    slow = replace(NOMINAL, pump_pole=40e6)
+    assert slow.pump_memory == pytest.approx(np.exp(-2 * np.pi * 40e6 * 2e-9))
+    errors = step_response(slow, 800, 8 * PS)
+    assert 0 < errors[1] < 8 * PS
+    assert abs(errors[-1]) < 1e-3 * PS
+
+
+def test_sampled_step_with_pump_memory_follows_the_continuous_loop():
+    p = replace(NOMINAL, delay=False, pump_pole=40e6)
+    total = p.c1 + p.c2
+    pole = p.r1 * p.c1 * p.c2 / total
+    gain = p.kss * p.kvco
+    pump = 1 / (2 * np.pi * p.pump_pole)
+    loop_denominator = np.polymul([pump, 1], [total * pole, total, 0, 0])
+    denominator = np.polyadd(loop_denominator, [gain * p.r1 * p.c1, gain])
+    time = np.arange(201) * p.reference_period
+    _, continuous = signal.step(signal.lti(loop_denominator, denominator), T=time)
+    assert np.max(np.abs(step_response(p, 200, 1.0) - continuous)) < 0.05

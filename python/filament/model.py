@@ -23,6 +23,7 @@ class LoopParameters:
     reference_period: float = REFERENCE_PERIOD
     ratio: int = RATIO
     delay: bool = True                         # hold delay in the s-domain loop
+    pump_pole: float = np.inf                  # Hz, the pump's own settling from cycle to cycle
 
     def __post_init__(self):
         for name in ("kvco", "kss", "r1", "c1", "reference_period"):
@@ -33,10 +34,17 @@ class LoopParameters:
             raise ModelError(f"c2 must be finite and not negative, it is {self.c2}")
         if not 0 < self.window <= self.reference_period:
             raise ModelError(f"the pump window {self.window} s must lie within the reference period")
+        if not self.pump_pole > 0:
+            raise ModelError(f"the pump pole must be positive, it is {self.pump_pole}")
 
     @property
     def omega_vco(self):
         return 2 * np.pi * self.ratio / self.reference_period
+
+    @property
+    def pump_memory(self):
+        """Share of a cycle's pump charge that is left for the next cycle."""
+        return float(np.exp(-2 * np.pi * self.pump_pole * self.reference_period))
 
 
 # Plan values: Kvco 2 pi 400 MHz/V, Kss 3.3 uA/rad, R1 4 kohm, C1 30 pF, C2 1.8 pF
@@ -58,17 +66,21 @@ def hold(p, s):
     return np.exp(-s * p.reference_period / 2) if p.delay else np.ones_like(s)
 
 
+def pump(p, s):
+    return 1 / (1 + s / (2 * np.pi * p.pump_pole))
+
+
 def open_loop(p, frequency):
-    """L(s) = Kss Z(s) Kvco / s, with the hold delay."""
+    """L(s) = Kss Z(s) Kvco / s, with the hold delay and the pump pole."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return p.kss * impedance(p, s) * p.kvco / s * hold(p, s)
+    return p.kss * pump(p, s) * impedance(p, s) * p.kvco / s * hold(p, s)
 
 
 def open_loop_phase_deg(p, frequency):
     # Summed from its parts, so the delay does not wrap the angle
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
-    phase = np.angle(impedance(p, s)) - np.pi / 2
+    phase = np.angle(impedance(p, s)) - np.pi / 2 + np.angle(pump(p, s))
     if p.delay:
         phase = phase - 2 * np.pi * frequency * p.reference_period / 2
     return np.degrees(phase)
@@ -147,8 +159,9 @@ def step_response(p, cycles, start_error_s, linear=True):
 
     The error is the reference edge minus its lock point against the tank, so a positive error
     means a late reference, and the loop answers by slowing the tank. The pump delivers
-    Kss Tref / window amperes per rad over its window, the mean Kss of the s-domain loop. With
-    linear False, the detector follows the sine of the tank phase, with the same slope at lock.
+    Kss Tref / window amperes per rad over its window, the mean Kss of the s-domain loop, and keeps
+    the share pump_memory of each cycle's charge for the next. With linear False, the detector
+    follows the sine of the tank phase, with the same slope at lock.
     """
     if cycles < 1:
         raise ModelError(f"cycles must be at least 1, it is {cycles}")
@@ -159,10 +172,12 @@ def step_response(p, cycles, start_error_s, linear=True):
 
     # Tank ahead of the reference by the start error, filter at rest
     state = np.array([0.0, 0.0, p.omega_vco * start_error_s])
+    memory = p.pump_memory
+    current = 0.0
     errors = [start_error_s]
     for _ in range(cycles):
         phase = state[2]
-        current = -peak * (phase if linear else np.sin(phase))
+        current = memory * current - (1 - memory) * peak * (phase if linear else np.sin(phase))
         state = transition @ state + drive * current
         errors.append(state[2] / p.omega_vco)
     return np.array(errors)

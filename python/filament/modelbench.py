@@ -1,0 +1,441 @@
+import argparse
+import os
+import re
+import resource
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+from filament import rawfile
+from filament.fits import (cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, sampler,
+                           settling_time, steady_value, trap_corrected, values_after, wrapped_time)
+from filament.loopbench import BAND, ERROR_LINE, STEP
+from filament.measure import MeasurementError, crossings, edges_in_window, frequency
+from filament.model import REFERENCE_PERIOD, RATIO, LoopParameters, ModelError, loop_figures
+
+ROOT = Path(__file__).resolve().parents[2]
+BODIES = ROOT / "benches" / "model"
+LOGIC_TIMEOUT = 600  # s, a hung logic run fails the bench
+
+# OSCILLATOR RUNS
+# Kvco from two runs SWING either side of the lock vtune, and the tank at codes 0 and 15 at vdda/2,
+# each over one reference cycle with the sampler sampling, since sampling pulls the tank.
+SWING = 0.1
+REFERENCE_START = 0.5e-9
+TANK_PERIOD = REFERENCE_PERIOD / RATIO
+
+# DETECTOR RUNS
+# The sampler has no memory, so one run whose base nodes slide by 1/SLIDE of a tank period a cycle
+# gives its characteristic. The pump's output mirrors carry charge from one cycle into the next, so
+# the pump runs at two fixed phases for PUMP_CYCLES cycles and its steady charge is extrapolated.
+SLIDE = 8
+DETECTOR_START = 0.3e-9
+DETECTOR_STEP = 2e-12
+PUMP_CYCLES = 6
+HOLD_SAMPLE = 0.9e-9  # after the edge, before the track phase
+SOURCE_DELAY = 50e-12  # reference source midpoint after tdel
+
+# FLL RUNS
+# The pump turns the wrong way with the reference 1.2 ns ahead of fb at tt, so the offsets stay
+# within 0.9 ns, where the frequency loop works in lock.
+FLL_OFFSETS = np.array([-0.9, -0.75, -0.6, -0.45, -0.3, 0.3, 0.45, 0.6, 0.75, 0.9]) * 1e-9
+FLL_WINDOW = (7.6e-9, 11.6e-9)  # two reference cycles in steady state
+
+BIAS_EDGE = 20e-9
+BIAS_TOLERANCE = 0.05
+BIAS_OUTPUTS = 12
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.M)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+
+def deck(body, control):
+    title, *circuit = (BODIES / f"{body}.sp").read_text().splitlines()
+    lines = [title,
+             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT / "spice" / "wires.sp"}"',
+             *circuit,
+             ".control",
+             "set num_threads=1",
+             *control,
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    before = children_cpu()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    print(f"deck {name}: {children_cpu() - before:.1f} CPU-s", file=sys.stderr)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR_LINE.search(log)
+    if done.returncode != 0 or found:
+        raise BenchError(f"ngspice failed in deck {name} (exit {done.returncode}"
+                         f"{', ' + log[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
+
+
+def sweep(name, points, setup, analysis, saved):
+    """Control lines that run analysis once a point and write NAME_K.raw."""
+    return [*setup,
+            f"foreach point {' '.join(str(point) for point in range(points))}",
+            *("  " + line for line in analysis),
+            f"  write {name}_$point[0].raw {saved}",
+            "end"]
+
+
+def read_points(folder, name, points):
+    return [rawfile.read(folder / f"{name}_{point}.raw") for point in range(points)]
+
+
+def compose(name, values):
+    # Each value is bracketed, because compose reads "-1 -2" as one difference.
+    return f"compose {name} values " + " ".join(f"({value:.9g})" for value in values)
+
+
+# OSCILLATOR
+
+def oscillator_points(code, vtune, corner_vdd):
+    stop = REFERENCE_START + REFERENCE_PERIOD + 0.3e-9
+    return [(code, vtune - SWING, stop), (code, vtune + SWING, stop), (0, corner_vdd / 2, stop), (15, corner_vdd / 2, stop)]
+
+
+def oscillator_deck(points):
+    codes, volts, stops = zip(*points)
+    analysis = ["let c = const.codes[$point]",
+                "let bit3 = floor(c / 8)",
+                "let bit2 = floor((c - 8 * bit3) / 4)",
+                "let bit1 = floor((c - 8 * bit3 - 4 * bit2) / 2)",
+                "let bit0 = c - 8 * bit3 - 4 * bit2 - 2 * bit1",
+                "alterparam b3 = $&bit3", "alterparam b2 = $&bit2", "alterparam b1 = $&bit1", "alterparam b0 = $&bit0",
+                "let level = const.volts[$point]",
+                "alterparam vt = $&level",
+                f"alterparam tdel = {REFERENCE_START:.6g}",
+                "reset",
+                "let stop = const.stops[$point]",
+                f"tran {STEP:.6g} $&stop 0 {STEP:.6g}"]
+    saved = "v(tank_p) v(tank_n) v(base_p) v(base_n) v(ref)"
+    setup = ["option method=trap", compose("codes", codes), compose("volts", volts), compose("stops", stops)]
+    return deck("oscillator", sweep("osc", len(points), setup, analysis, saved))
+
+
+def tank_crossings(vectors):
+    return crossings(vectors["time"], vectors["v(tank_p)"] - vectors["v(tank_n)"], 0.0, "falling")
+
+
+def base_crossings(vectors):
+    return crossings(vectors["time"], vectors["v(base_p)"] - vectors["v(base_n)"], 0.0, "falling")
+
+
+def reference_edges(vectors, vdig, minimum=2):
+    edges = crossings(vectors["time"], vectors["v(ref)"], vdig / 2, "rising")
+    if len(edges) < minimum:
+        raise MeasurementError(f"{len(edges)} reference edges in a run, at least {minimum} are needed")
+    return edges
+
+
+def tank_frequency(vectors, vdig):
+    """Mean tank frequency between the first and last reference edges, free of the trap error."""
+    edges = reference_edges(vectors, vdig)
+    measured = frequency(edges_in_window(tank_crossings(vectors), edges[0], edges[-1]))
+    return float(trap_corrected(measured, STEP))
+
+
+def base_amplitude(vectors):
+    late = vectors["time"] >= REFERENCE_START
+    return float(np.max(np.abs(vectors["v(base_p)"][late] - vectors["v(base_n)"][late])) / 2)
+
+
+def base_lag(vectors):
+    """Falling crossing of the base nodes after that of the tank, within half a tank period."""
+    late = vectors["time"] >= REFERENCE_START
+    base = base_crossings(vectors)
+    base = base[base >= vectors["time"][late][0]]
+    phase, period = edge_phases(base[1:-1], tank_crossings(vectors))
+    return float(np.mean(wrapped_time(phase, period)))
+
+
+def oscillator_figures(runs, vdig):
+    low, high, code0, code15 = runs
+    frequencies = [tank_frequency(vectors, vdig) for vectors in runs]
+    return {"kvco_mhz_per_v": (frequencies[1] - frequencies[0]) / (2 * SWING) * 1e-6,
+            "base_amp_v": (base_amplitude(low) + base_amplitude(high)) / 2,
+            "base_lag_ps": (base_lag(low) + base_lag(high)) / 2 * 1e12,
+            "f_code0_ghz": frequencies[2] * 1e-9,
+            "f_code15_ghz": frequencies[3] * 1e-9,
+            "f_swing_low_ghz": frequencies[0] * 1e-9,
+            "f_swing_high_ghz": frequencies[1] * 1e-9}
+
+
+# DETECTOR AND PUMP
+
+def detector_deck(amplitude, vtune, source_frequency, delays, stop):
+    # A vector of one value is a scalar, which ngspice won't index
+    delays = list(delays)
+    pick = "let delay = const.delays[$point]" if len(delays) > 1 else "let delay = const.delays"
+    analysis = [pick,
+                "alterparam tdel = $&delay",
+                "reset",
+                f"tran {DETECTOR_STEP:.6g} {stop:.6g} 0 {DETECTOR_STEP:.6g}"]
+    setup = ["option method=trap", f"alterparam amp = {amplitude:.6g}", f"alterparam vt = {vtune:.6g}",
+             f"alterparam fsrc = {source_frequency:.9g}", compose("delays", delays)]
+    saved = "v(base_p) v(base_n) v(ref) v(hold_p) v(hold_n) i(vpump)"
+    return deck("detector", sweep("det", len(delays), setup, analysis, saved))
+
+
+def sampler_source():
+    return (RATIO + 1 / SLIDE) / REFERENCE_PERIOD
+
+
+def sampler_deck(amplitude, vtune):
+    stop = DETECTOR_START + (SLIDE - 1) * REFERENCE_PERIOD + 1.2e-9
+    return detector_deck(amplitude, vtune, sampler_source(), [DETECTOR_START], stop)
+
+
+def held_samples(vectors, edges):
+    return values_after(vectors["time"], vectors["v(hold_p)"] - vectors["v(hold_n)"], edges, HOLD_SAMPLE)
+
+
+def sampler_figures(vectors, vdig):
+    """Sampler fit against the base phase, and what places the reference edge on a given phase."""
+    edges = reference_edges(vectors, vdig, SLIDE)[:SLIDE]
+    base = base_crossings(vectors)
+    phase, _ = edge_phases(edges, base)
+    fit, slope = sampler(phase, held_samples(vectors, edges))
+
+    # base crossings after those of the source, and the reference buffer's delay
+    ideal = (np.round(base * sampler_source() - 0.5) + 0.5) / sampler_source()
+    lag = float(np.mean(base - ideal))
+    buffer_delay = float(edges[0] - DETECTOR_START - SOURCE_DELAY)
+    return fit, slope, lag, buffer_delay
+
+
+def pump_delays(fit, lag, buffer_delay):
+    """tdel of the two pump runs, an eighth of a tank period either side of the held zero."""
+    zero, _ = falling_zero(*fit)
+    delays = []
+    for target in (zero - np.pi / 4, zero + np.pi / 4):
+        crossing = TANK_PERIOD / 2 + lag + (target % (2 * np.pi)) / (2 * np.pi) * TANK_PERIOD
+        delay = crossing - SOURCE_DELAY - buffer_delay
+        delays.append(delay + TANK_PERIOD * np.ceil((DETECTOR_START - delay) / TANK_PERIOD))
+    return delays
+
+
+def pump_deck(amplitude, vtune, delays):
+    stop = max(delays) + PUMP_CYCLES * REFERENCE_PERIOD + 0.3e-9
+    return detector_deck(amplitude, vtune, RATIO / REFERENCE_PERIOD, delays, stop)
+
+
+def pump_sample(vectors, vdig):
+    edges = reference_edges(vectors, vdig, PUMP_CYCLES + 1)[:PUMP_CYCLES + 1]
+    charges = cycle_charges(vectors["time"], vectors["i(vpump)"], edges)
+    return float(np.mean(held_samples(vectors, edges[:-1]))), charges
+
+
+def detector_figures(fit, slope, runs, vdig, lag):
+    (held_a, charges_a), (held_b, charges_b) = (pump_sample(vectors, vdig) for vectors in runs)
+    steady = [steady_value(charges)[0] for charges in (charges_a, charges_b)]
+    _, ratio = steady_value(charges_a - charges_b)
+    gains = detector(fit, [held_a, held_b], steady, REFERENCE_PERIOD, TANK_PERIOD)
+    lock = wrapped_time(2 * np.pi * (gains["lock_phase"] + lag) / TANK_PERIOD, TANK_PERIOD)
+    return {"a_s_v": slope, "kss_ua_per_rad": gains["kss"] * 1e6, "lock_phase_ps": float(lock) * 1e12,
+            "pump_settle_ratio": ratio,
+            "pump_pole_mhz": -np.log(ratio) / (2 * np.pi * REFERENCE_PERIOD) * 1e-6 if ratio > 0 else np.inf}
+
+
+# LOOP FILTER
+
+def filter_deck():
+    control = ["ac dec 20 100k 2G",
+               "let zr = real(-1 / i(vac))",
+               "let zi = imag(-1 / i(vac))",
+               "let hz = real(frequency)",
+               "setplot new",
+               "let frequency = ac1.hz",
+               "let zr = ac1.zr",
+               "let zi = ac1.zi",
+               "settype frequency frequency",
+               "settype impedance zr zi",
+               "write filter.raw frequency zr zi"]
+    return deck("filter", control)
+
+
+def filter_figures(vectors):
+    r1, c1, c2 = filter_elements(vectors["frequency"], vectors["zr"] + 1j * vectors["zi"])
+    return {"r1_kohm": r1 * 1e-3, "c1_pf": c1 * 1e12, "c2_pf": c2 * 1e12}
+
+
+# FREQUENCY LOOP PUMP
+
+def fll_deck():
+    analysis = ["let offset = const.offsets[$point]",
+                "alterparam offset = $&offset",
+                "reset",
+                "tran 10p 12n 0 10p"]
+    return deck("fll", sweep("fll", len(FLL_OFFSETS), [compose("offsets", FLL_OFFSETS)], analysis, "i(vpump)"))
+
+
+def window_charge(vectors, window=FLL_WINDOW, cycles=2):
+    return float(cycle_charges(vectors["time"], vectors["i(vpump)"], np.array(window))[0]) / cycles
+
+
+def fll_figures(runs):
+    sides = dead_zone(FLL_OFFSETS, [window_charge(vectors) for vectors in runs])
+    (up_edge, up_current), (dn_edge, dn_current) = sides["up"], sides["dn"]
+    return {"dz_pump_ua": (up_current + dn_current) / 2 * 1e6, "dead_zone_ps": (up_edge + dn_edge) / 2 * 1e12,
+            "dz_up_ua": up_current * 1e6, "dz_dn_ua": dn_current * 1e6,
+            "dead_zone_up_ps": up_edge * 1e12, "dead_zone_dn_ps": dn_edge * 1e12}
+
+
+# BIAS START
+
+def bias_deck():
+    saved = " ".join(["v(bias_en)", "v(vb)", *(f"i(v{index})" for index in range(1, BIAS_OUTPUTS + 1))])
+    return deck("bias", ["tran 1n 1.5u 0 1n", f"write bias.raw {saved}"])
+
+
+def bias_figures(vectors, vdig):
+    time = vectors["time"]
+    enabled = crossings(time, vectors["v(bias_en)"], vdig / 2, "rising")
+    if len(enabled) != 1:
+        raise MeasurementError(f"bias_en rises {len(enabled)} times, once is expected")
+    signals = [vectors["v(vb)"], *(vectors[f"i(v{index})"] for index in range(1, BIAS_OUTPUTS + 1))]
+    return {"bias_start_ns": max(settling_time(time, signal, enabled[0], BIAS_TOLERANCE) for signal in signals) * 1e9}
+
+
+# COLD START
+
+def plusargs(figures, corner_vdd):
+    names = ("f_code0_ghz", "f_code15_ghz", "kvco_mhz_per_v", "kss_ua_per_rad", "lock_phase_ps", "r1_kohm",
+             "c1_pf", "c2_pf", "dz_pump_ua", "dead_zone_ps", "bias_start_ns")
+    return [f"+{name}={figures[name]:.6g}" for name in names] + [f"+vdda_v={corner_vdd:.6g}", "+case=normal"]
+
+
+def parse_figures(text):
+    found = {}
+    for name, value in FIGURE.findall(text):
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasurementError(f"{name} = {value!r} is not a number") from None
+    return found
+
+
+def logic_figures(text):
+    found = parse_figures(text)
+    for name in ("cold_start_us", "failures"):
+        if name not in found or not np.isfinite(found[name]):
+            raise BenchError(f"the logic bench printed no {name}")
+    if found["failures"] != 0:
+        raise BenchError(f"the logic bench reports {found['failures']:g} failures in its normal case")
+    if found["cold_start_us"] <= 0:
+        raise BenchError(f"the logic bench gives a cold start of {found['cold_start_us']:g} us")
+    return found["cold_start_us"]
+
+
+def logic_sources(bench, rtl, models):
+    if not bench.is_file():
+        raise BenchError(f"the logic bench {bench} is not there, so no cold start is computed")
+    sources = sorted(rtl.glob("*.sv"))
+    if not (rtl / "txpll_logic.sv").is_file():
+        raise BenchError(f"no txpll_logic.sv in {rtl}, so no cold start is computed")
+    return [bench, *sorted(models.glob("*.sv")), *sources]
+
+
+def cold_start(folder, arguments, bench, rtl, models):
+    compiled = folder / "logic_tb.vvp"
+    sources = logic_sources(bench, rtl, models)
+    steps = (["iverilog", "-g2012", "-s", "logic_tb", "-o", str(compiled), *map(str, sources)],
+             ["vvp", "-n", str(compiled), *arguments])
+    for name, command in zip(("compile", "run"), steps):
+        try:
+            done = subprocess.run(command, cwd=folder, capture_output=True, text=True, timeout=LOGIC_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"the logic bench {name} took over {LOGIC_TIMEOUT} s") from None
+        (folder / f"logic_{name}.log").write_text(done.stdout + done.stderr)
+        if done.returncode != 0:
+            raise BenchError(f"the logic bench {name} failed (exit {done.returncode}); see {folder}/logic_{name}.log")
+    return logic_figures(done.stdout)
+
+
+# MAIN
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(prog="filament.modelbench", description="Loop gains at a corner and the loop model.")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
+    parser.add_argument("--logic-bench", type=Path, default=ROOT / "benches" / "logic" / "logic_tb.sv")
+    parser.add_argument("--rtl", type=Path, default=ROOT / "rtl")
+    parser.add_argument("--models", type=Path, default=ROOT / "models")
+    return parser.parse_args(argv)
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main(argv=None):
+    options = arguments(argv)
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDIG"):
+        if name not in os.environ:
+            sys.exit(f"filament.modelbench: {name} is not set; run it through signoff")
+    if options.corner not in BAND:
+        sys.exit(f"filament.modelbench: no band preset for corner {options.corner}")
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    vdig = float(os.environ["SIGNOFF_VDIG"])
+    code, vtune = BAND[options.corner]
+    points = oscillator_points(code, vtune, corner_vdd)
+
+    figures = {}
+    try:
+        run(folder, "filter", filter_deck())
+        figures |= filter_figures(rawfile.read(folder / "filter.raw"))
+        run(folder, "bias", bias_deck())
+        figures |= bias_figures(rawfile.read(folder / "bias.raw"), vdig)
+        run(folder, "fll", fll_deck())
+        figures |= fll_figures(read_points(folder, "fll", len(FLL_OFFSETS)))
+        run(folder, "oscillator", oscillator_deck(points))
+        figures |= oscillator_figures(read_points(folder, "osc", len(points)), vdig)
+        run(folder, "sampler", sampler_deck(figures["base_amp_v"], vtune))
+        fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "det_0.raw"), vdig)
+        run(folder, "pump", pump_deck(figures["base_amp_v"], vtune, pump_delays(fit, lag, buffer_delay)))
+        figures |= detector_figures(fit, slope, read_points(folder, "det", 2), vdig, figures["base_lag_ps"] * 1e-12)
+        parameters = LoopParameters(kvco=2 * np.pi * figures["kvco_mhz_per_v"] * 1e6, kss=figures["kss_ua_per_rad"] * 1e-6,
+                                    r1=figures["r1_kohm"] * 1e3, c1=figures["c1_pf"] * 1e-12, c2=figures["c2_pf"] * 1e-12,
+                                    pump_pole=figures["pump_pole_mhz"] * 1e6)
+        figures |= loop_figures(parameters)
+        ideal = loop_figures(replace(parameters, pump_pole=np.inf))
+        figures |= {"bandwidth_ideal_pump_mhz": ideal["bandwidth_mhz"], "phase_margin_ideal_pump_deg": ideal["phase_margin_deg"]}
+        figures |= {"band_code": code, "vtune_lock_v": vtune, "spice_cpu_seconds": children_cpu()}
+    except (OSError, KeyError, ValueError, BenchError, MeasurementError, ModelError) as failure:
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        sys.exit(f"filament.modelbench: {failure}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    sys.stdout.flush()
+
+    try:
+        figures["cold_start_us"] = cold_start(folder, plusargs(figures, corner_vdd), options.logic_bench,
+                                              options.rtl, options.models)
+    except (OSError, BenchError, MeasurementError) as failure:
+        sys.exit(f"filament.modelbench: {failure}")
+    print(f"cold_start_us = {figures['cold_start_us']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,272 @@
+import numpy as np
+import pytest
+
+from filament.fits import (cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, hinge,
+                           sampler, settling_time, sine_fit, steady_value, trap_corrected, values_after, wrapped_time)
+from filament.measure import MeasurementError
+
+PS = 1e-12
+NS = 1e-9
+TREF = 2 * NS
+TANK = 62.5 * PS
+
+
+# TRAPEZOIDAL STEP
+
+def test_trap_correction_adds_the_toolnote_error():
+    # trap at 1.25 ps reads a 16 GHz tank about 21 MHz low
+    read = 16e9 * (1 - (2 * np.pi * 16e9 * 1.25 * PS) ** 2 / 12)
+    assert trap_corrected(read, 1.25 * PS) == pytest.approx(16e9, abs=0.2e6)
+
+
+def test_trap_correction_rejects_a_step_over_half_a_period():
+    with pytest.raises(MeasurementError):
+        trap_corrected(16e9, 40 * PS)
+
+
+# EDGE SAMPLES
+
+def test_edge_phase_from_the_crossing_before():
+    crossings = np.arange(0, 20) * TANK
+    edges = np.array([3.25, 7.5, 11.9]) * TANK
+    phase, period = edge_phases(edges, crossings)
+    assert np.allclose(phase, 2 * np.pi * np.array([0.25, 0.5, 0.9]))
+    assert np.allclose(period, TANK)
+
+
+def test_edge_without_a_crossing_after_fails():
+    with pytest.raises(MeasurementError, match="no tank crossing"):
+        edge_phases([10.5 * TANK], np.arange(0, 10) * TANK)
+
+
+def test_cycle_charge_of_a_known_current():
+    time = np.linspace(0, 6 * NS, 6001)
+    current = np.where((time % TREF) < 1 * NS, 10e-6, 0.0)
+    charges = cycle_charges(time, current, np.array([0, 2, 4]) * NS)
+    assert np.allclose(charges, 10e-15, rtol=2e-3)
+
+
+def test_charge_edge_outside_the_run_fails():
+    time = np.linspace(0, 4 * NS, 401)
+    with pytest.raises(MeasurementError, match="outside the run"):
+        cycle_charges(time, np.zeros_like(time), [1 * NS, 5 * NS])
+
+
+def test_value_after_the_end_fails():
+    time = np.linspace(0, 4 * NS, 401)
+    with pytest.raises(MeasurementError, match="before the sample"):
+        values_after(time, time, [3.5 * NS], 0.9 * NS)
+
+
+# SINE FIT AND DETECTOR
+
+def test_sine_fit_recovers_its_terms():
+    phase = np.linspace(0, 2 * np.pi, 9, endpoint=False)
+    offset, c, s, rms = sine_fit(phase, 0.1 + 0.3 * np.cos(phase) - 0.2 * np.sin(phase))
+    assert (offset, c, s) == pytest.approx((0.1, 0.3, -0.2))
+    assert rms == pytest.approx(0, abs=1e-12)
+
+
+def test_falling_zero_of_a_plain_sine():
+    # cos falls through zero at pi/2 with slope -1
+    angle, slope = falling_zero(0.0, 1.0, 0.0)
+    assert angle == pytest.approx(np.pi / 2)
+    assert slope == pytest.approx(-1.0)
+
+
+def test_falling_zero_with_an_offset():
+    angle, slope = falling_zero(0.5, 0.0, 1.0)
+    assert np.sin(angle) + 0.5 == pytest.approx(0, abs=1e-12)
+    assert np.cos(angle) < 0
+    assert slope == pytest.approx(-np.sqrt(0.75))
+
+
+def held_fit(a_s=0.3, zero=-9 * PS):
+    # held = -A_s sin(theta - theta0), which falls through zero at theta0
+    angle = 2 * np.pi * zero / TANK
+    return (0.0, a_s * np.sin(angle), -a_s * np.cos(angle))
+
+
+def pump_points(fit, gain=2e-14, offset=0.0, angles=(-np.pi / 4, np.pi / 4)):
+    zero, _ = falling_zero(*fit)
+    held = [fit[0] + fit[1] * np.cos(zero + a) + fit[2] * np.sin(zero + a) for a in angles]
+    return held, [gain * value + offset for value in held]
+
+
+def test_sampler_slope_from_sliding_samples():
+    phase = 2 * np.pi * np.arange(8) / 8 + 0.1
+    fit = held_fit()
+    held = fit[0] + fit[1] * np.cos(phase) + fit[2] * np.sin(phase)
+    found, slope = sampler(phase, held)
+    assert slope == pytest.approx(0.3)
+    assert found == pytest.approx(fit, abs=1e-12)
+
+
+def test_garbled_sampler_samples_fail():
+    phase = 2 * np.pi * np.arange(8) / 8
+    held = 0.3 * np.sin(phase) * np.array([1, -1, 1, 1, -1, 1, 1, 1])
+    with pytest.raises(MeasurementError, match="stray"):
+        sampler(phase, held)
+
+
+def test_sampler_samples_that_leave_half_the_period_open_fail():
+    phase = 2 * np.pi * np.arange(8) / 40
+    with pytest.raises(MeasurementError, match="open"):
+        sampler(phase, 0.3 * np.sin(phase))
+
+
+@pytest.mark.parametrize("zero", [-9 * PS, 14 * PS])
+def test_detector_gain_and_lock_phase(zero):
+    fit = held_fit(zero=zero)
+    figures = detector(fit, *pump_points(fit), TREF, TANK)
+    assert figures["kss"] == pytest.approx(2e-14 * 0.3 / TREF, rel=1e-9)
+    assert figures["lock_phase"] == pytest.approx(zero, abs=1e-3 * PS)
+
+
+def test_pump_offset_moves_the_lock_point():
+    # charge G held + Q0 is zero where held = -Q0/G, so a positive offset needs a later edge
+    fit = held_fit()
+    offset = 2e-14 * 0.3 * np.sin(0.2)
+    figures = detector(fit, *pump_points(fit, offset=offset), TREF, TANK)
+    assert figures["lock_phase"] == pytest.approx(-9 * PS + 0.2 / (2 * np.pi) * TANK, abs=1e-3 * PS)
+    assert figures["kss"] == pytest.approx(2e-14 * 0.3 * np.cos(0.2) / TREF, rel=1e-9)
+
+
+def test_detector_takes_the_crossing_where_charge_falls():
+    # a pump of the other sign locks half a tank period away
+    fit = held_fit()
+    figures = detector(fit, *pump_points(fit, gain=-2e-14), TREF, TANK)
+    assert figures["lock_phase"] == pytest.approx(-9 * PS + TANK / 2, abs=1e-3 * PS)
+    assert figures["kss"] > 0
+
+
+def test_pump_runs_at_one_phase_fail():
+    fit = held_fit()
+    with pytest.raises(MeasurementError, match="too close"):
+        detector(fit, *pump_points(fit, angles=(0.1, 0.15)), TREF, TANK)
+
+
+def test_steady_value_of_a_geometric_settling():
+    values = -3.6e-15 * (1 - 0.45 ** np.arange(1, 7))
+    assert steady_value(values) == pytest.approx((-3.6e-15, 0.45), rel=1e-9)
+
+
+def test_steady_value_of_a_settled_sequence():
+    assert steady_value([1.0, 1.0, 1.0]) == (1.0, 0.0)
+
+
+def test_values_that_do_not_settle_fail():
+    with pytest.raises(MeasurementError, match="settle"):
+        steady_value([1.0, 2.0, 3.5])
+    with pytest.raises(MeasurementError, match="settle"):
+        steady_value([1.0, 2.0, 1.0])
+
+
+def test_wrapped_time_stays_within_half_a_period():
+    assert wrapped_time(2 * np.pi * 0.9, TANK) == pytest.approx(-0.1 * TANK)
+    assert wrapped_time(2 * np.pi * 0.2, TANK) == pytest.approx(0.2 * TANK)
+
+
+# DEAD ZONE
+
+def zone_charges(offsets, up=(500 * PS, 20e-6), dn=(450 * PS, 25e-6)):
+    offsets = np.asarray(offsets)
+    lead = up[1] * np.maximum(0, offsets - up[0])
+    lag = -dn[1] * np.maximum(0, -offsets - dn[0])
+    return lead + lag
+
+
+OFFSETS = np.array([-0.9, -0.75, -0.6, -0.45, -0.3, 0.3, 0.45, 0.6, 0.75, 0.9]) * NS
+
+
+def test_dead_zone_edges_and_currents_on_each_side():
+    sides = dead_zone(OFFSETS, zone_charges(OFFSETS))
+    assert sides["up"] == pytest.approx((500 * PS, 20e-6), rel=1e-4)
+    assert sides["dn"] == pytest.approx((450 * PS, 25e-6), rel=1e-4)
+
+
+def test_dead_zone_sides_in_either_order():
+    reverse = OFFSETS[::-1]
+    charges = zone_charges(reverse, up=(450 * PS, 25e-6), dn=(500 * PS, 20e-6))
+    sides = dead_zone(reverse, charges)
+    assert sides["up"] == pytest.approx((450 * PS, 25e-6), rel=1e-4)
+    assert sides["dn"] == pytest.approx((500 * PS, 20e-6), rel=1e-4)
+
+
+def test_pump_that_turns_the_wrong_way_fails():
+    with pytest.raises(MeasurementError, match="wrong way"):
+        dead_zone(OFFSETS, -zone_charges(OFFSETS))
+
+
+def test_hinge_needs_two_offsets_beyond_the_edge():
+    offsets = np.array([0.3, 0.45, 0.6, 0.9]) * NS
+    with pytest.raises(MeasurementError, match="two offsets"):
+        hinge(offsets, 20e-6 * np.maximum(0, offsets - 0.8 * NS))
+
+
+def test_garbled_dead_zone_fails():
+    charges = zone_charges(OFFSETS)
+    charges[7] = 30e-15
+    with pytest.raises(MeasurementError, match="stray"):
+        dead_zone(OFFSETS, charges)
+
+
+# SETTLING
+
+def test_settling_time_of_an_exponential():
+    time = np.linspace(0, 1.5e-6, 15001)
+    start, tau = 20 * NS, 30 * NS
+    signal = 100e-6 * (1 - np.exp(-np.maximum(0, time - start) / tau))
+    assert settling_time(time, signal, start, 0.05) == pytest.approx(tau * np.log(20), rel=1e-3)
+
+
+def test_settling_time_of_a_falling_signal():
+    time = np.linspace(0, 1.5e-6, 15001)
+    start, tau = 20 * NS, 40 * NS
+    signal = 1.55 + 0.9 * np.exp(-np.maximum(0, time - start) / tau)
+    band = 0.05 * 1.55
+    assert settling_time(time, signal, start, 0.05) == pytest.approx(tau * np.log(0.9 / band), rel=1e-3)
+
+
+def test_signal_still_moving_fails():
+    time = np.linspace(0, 1.5e-6, 1501)
+    with pytest.raises(MeasurementError, match="still moves"):
+        settling_time(time, time * 1e3, 20 * NS)
+
+
+def test_signal_that_never_moves_fails():
+    time = np.linspace(0, 1.5e-6, 1501)
+    with pytest.raises(MeasurementError, match="settled already"):
+        settling_time(time, np.full_like(time, 1.0), 20 * NS)
+
+
+# LOOP FILTER
+
+def network(frequency, r1=4e3, c1=30e-12, c2=1.8e-12):
+    s = 2j * np.pi * frequency
+    series = r1 + 1 / (s * c1)
+    return series / (1 + s * c2 * series)
+
+
+def test_filter_elements_of_the_ideal_network():
+    frequency = np.logspace(5, np.log10(2e9), 200)
+    assert filter_elements(frequency, network(frequency)) == pytest.approx((4e3, 30e-12, 1.8e-12), rel=2e-3)
+
+
+def test_filter_elements_tell_c1_from_c2():
+    frequency = np.logspace(5, np.log10(2e9), 200)
+    r1, c1, c2 = filter_elements(frequency, network(frequency, c1=15e-12, c2=3e-12))
+    assert (c1, c2) == pytest.approx((15e-12, 3e-12), rel=2e-3)
+
+
+def test_filter_without_series_capacitor_fails():
+    frequency = np.logspace(5, np.log10(2e9), 200)
+    resistor = 4e3 / (1 + 2j * np.pi * frequency * 4e3 * 1.8e-12)
+    with pytest.raises(MeasurementError):
+        filter_elements(frequency, resistor)
+
+
+def test_short_sweep_fails():
+    frequency = np.logspace(7, 9, 50)
+    with pytest.raises(MeasurementError, match="span"):
+        filter_elements(frequency, network(frequency))

@@ -1,0 +1,138 @@
+import numpy as np
+import pytest
+
+from filament import modelbench
+from filament.measure import MeasurementError
+from filament.modelbench import (BenchError, base_lag, cold_start, compose, logic_figures, logic_sources, plusargs,
+                                 tank_frequency, window_charge)
+
+PS = 1e-12
+NS = 1e-9
+STEP = 1.25 * PS
+
+FIGURES = {"f_code0_ghz": 17.44, "f_code15_ghz": 14.3, "kvco_mhz_per_v": 417.0, "kss_ua_per_rad": 3.3,
+           "lock_phase_ps": -9.0, "r1_kohm": 4.0, "c1_pf": 30.0, "c2_pf": 1.8, "dz_pump_ua": 300.0,
+           "dead_zone_ps": 480.0, "bias_start_ns": 25.0}
+
+
+# OSCILLATOR RUNS
+
+def oscillator_run(tank=16e9, lag=3 * PS, stop=3 * NS, edge=0.75 * NS):
+    time = np.arange(0, stop, STEP)
+    tank_wave = 0.6 * np.sin(2 * np.pi * tank * time)
+    base_wave = 0.3 * np.sin(2 * np.pi * tank * (time - lag))
+    reference = np.where((time - edge) % (2 * NS) < 1 * NS, 1.2, 0.0) * (time >= edge)
+    return {"time": time, "v(tank_p)": tank_wave / 2, "v(tank_n)": -tank_wave / 2, "v(base_p)": 1.55 + base_wave / 2,
+            "v(base_n)": 1.55 - base_wave / 2, "v(ref)": reference}
+
+
+def test_tank_frequency_takes_out_the_trap_error():
+    read = 16e9 * (1 - (2 * np.pi * 16e9 * STEP) ** 2 / 12)
+    assert tank_frequency(oscillator_run(tank=read), 1.2) == pytest.approx(16e9, abs=0.5e6)
+
+
+def test_base_lag_sign():
+    assert base_lag(oscillator_run(lag=3 * PS)) == pytest.approx(3 * PS, abs=0.05 * PS)
+    assert base_lag(oscillator_run(lag=-4 * PS)) == pytest.approx(-4 * PS, abs=0.05 * PS)
+
+
+def test_run_without_reference_fails():
+    run = oscillator_run()
+    run["v(ref)"] = np.zeros_like(run["time"])
+    with pytest.raises(MeasurementError, match="reference edges"):
+        tank_frequency(run, 1.2)
+
+
+def test_window_charge_of_a_known_pulse():
+    time = np.linspace(0, 12 * NS, 12001)
+    current = np.where(((time % (2 * NS)) > 0.2 * NS) & ((time % (2 * NS)) < 0.5 * NS), 300e-6, 0.0)
+    assert window_charge({"time": time, "i(vpump)": current}) == pytest.approx(90e-15, rel=1e-2)
+
+
+def test_compose_brackets_negative_values():
+    assert compose("offsets", [-1e-9, 2e-9]) == "compose offsets values (-1e-09) (2e-09)"
+
+
+# COLD START
+
+def test_plusargs_carry_every_fitted_factor():
+    arguments = plusargs(FIGURES, 2.375)
+    assert "+kss_ua_per_rad=3.3" in arguments
+    assert "+lock_phase_ps=-9" in arguments
+    assert "+vdda_v=2.375" in arguments
+    assert "+case=normal" in arguments
+    assert len(arguments) == len(FIGURES) + 2
+
+
+def test_plusargs_missing_a_factor_fail():
+    with pytest.raises(KeyError):
+        plusargs({key: value for key, value in FIGURES.items() if key != "dead_zone_ps"}, 2.5)
+
+
+def test_logic_figures_read_the_cold_start():
+    text = "state BAND 8.21 us\ncold_start_us = 13.25\nfailures = 0\ncases = 1\n"
+    assert logic_figures(text) == 13.25
+
+
+@pytest.mark.parametrize("text, match", [
+    ("failures = 0\ncases = 1\n", "no cold_start_us"),
+    ("cold_start_us = 13.2\n", "no failures"),
+    ("cold_start_us = 13.2\nfailures = 2\n", "2 failures"),
+    ("cold_start_us = nan\nfailures = 0\n", "no cold_start_us"),
+    ("cold_start_us = 0\nfailures = 0\n", "cold start of 0"),
+])
+def test_logic_output_without_a_clean_cold_start_fails(text, match):
+    with pytest.raises(BenchError, match=match):
+        logic_figures(text)
+
+
+def test_garbled_logic_figure_fails():
+    with pytest.raises(MeasurementError, match="not a number"):
+        logic_figures("cold_start_us = 13.2us\nfailures = 0\n")
+
+
+def test_missing_logic_bench_fails(tmp_path):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "txpll_logic.sv").write_text("module txpll_logic; endmodule\n")
+    with pytest.raises(BenchError, match="is not there"):
+        cold_start(tmp_path, plusargs(FIGURES, 2.5), tmp_path / "logic_tb.sv", tmp_path / "rtl", tmp_path)
+
+
+def test_missing_logic_top_fails(tmp_path):
+    (tmp_path / "logic_tb.sv").write_text("module logic_tb; endmodule\n")
+    with pytest.raises(BenchError, match="no txpll_logic.sv"):
+        logic_sources(tmp_path / "logic_tb.sv", tmp_path / "rtl", tmp_path)
+
+
+def write_bench(folder, body):
+    (folder / "rtl").mkdir()
+    (folder / "rtl" / "txpll_logic.sv").write_text("module txpll_logic; endmodule\n")
+    (folder / "logic_tb.sv").write_text("`timescale 1ns/1ps\nmodule logic_tb;\n  real kss;\n  initial begin\n"
+                                        "    if (!$value$plusargs(\"kss_ua_per_rad=%f\", kss)) kss = -1;\n"
+                                        f"{body}    $finish;\n  end\nendmodule\n")
+    return folder / "logic_tb.sv", folder / "rtl"
+
+
+def test_cold_start_runs_the_logic_bench_with_the_plusargs(tmp_path):
+    bench, rtl = write_bench(tmp_path, '    $display("failures = 0");\n'
+                                       '    $display("cold_start_us = %0.3f", 10.0 + kss);\n')
+    assert cold_start(tmp_path, plusargs(FIGURES, 2.5), bench, rtl, tmp_path / "models") == pytest.approx(13.3)
+
+
+def test_logic_bench_that_does_not_compile_fails(tmp_path):
+    bench, rtl = write_bench(tmp_path, "    this is not verilog;\n")
+    with pytest.raises(BenchError, match="compile failed"):
+        cold_start(tmp_path, plusargs(FIGURES, 2.5), bench, rtl, tmp_path / "models")
+
+
+def test_logic_bench_that_stops_with_an_error_fails(tmp_path):
+    bench, rtl = write_bench(tmp_path, '    $display("cold_start_us = 12.0");\n    $fatal(1, "no lock");\n')
+    with pytest.raises(BenchError, match="run failed"):
+        cold_start(tmp_path, plusargs(FIGURES, 2.5), bench, rtl, tmp_path / "models")
+
+
+def test_logic_bench_that_hangs_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelbench, "LOGIC_TIMEOUT", 2)
+    bench, rtl = write_bench(tmp_path, "    forever #1;\n")
+    with pytest.raises(BenchError, match="took over 2 s"):
+        cold_start(tmp_path, plusargs(FIGURES, 2.5), bench, rtl, tmp_path / "models")
