@@ -3,7 +3,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists test loop tuning-curves loop-behavioural clean
+.PHONY: all netlists test loop model tuning-curves loop-behavioural clean
 
 all: netlists
 
@@ -24,6 +24,10 @@ loop: netlists
 	signoff sim signoff/txpll.toml loop --corner tt
 	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock.png doc/plots/lock_transient.png
+
+# Loop gains measured at tt and the loop model's bandwidth, margin and cold start
+model: netlists
+	signoff sim signoff/txpll.toml model --corner tt
 
 # Tuning curves of the bank at tt, from the vco bench
 tuning-curves: netlists

@@ -136,3 +136,20 @@ def test_logic_bench_that_hangs_fails(tmp_path, monkeypatch):
     bench, rtl = write_bench(tmp_path, "    forever #1;\n")
     with pytest.raises(BenchError, match="took over 2 s"):
         cold_start(tmp_path, plusargs(FIGURES, 2.5), bench, rtl, tmp_path / "models")
+
+
+# COMMAND LINE
+
+def test_bench_outside_signoff_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDIG"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(SystemExit, match="not set"):
+        modelbench.main(["--corner", "tt"])
+
+
+def test_corner_without_band_preset_fails(monkeypatch, tmp_path):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDIG"):
+        monkeypatch.setenv(name, "1")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit, match="no band preset"):
+        modelbench.main(["--corner", "slow_cold"])

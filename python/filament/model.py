@@ -126,8 +126,8 @@ def peaking_db(p):
 def loop_figures(p):
     return {"bandwidth_mhz": bandwidth_hz(p) * 1e-6, "phase_margin_deg": phase_margin_deg(p),
             "crossover_mhz": crossover_hz(p) * 1e-6, "peaking_db": peaking_db(p),
-            "zero_mhz": 1e-6 / (2 * np.pi * p.r1 * p.c1),
-            "pole_mhz": 1e-6 * (p.c1 + p.c2) / (2 * np.pi * p.r1 * p.c1 * p.c2) if p.c2 > 0 else np.inf}
+            "filter_zero_mhz": 1e-6 / (2 * np.pi * p.r1 * p.c1),
+            "filter_pole_mhz": 1e-6 * (p.c1 + p.c2) / (2 * np.pi * p.r1 * p.c1 * p.c2) if p.c2 > 0 else np.inf}
 
 
 # SAMPLED LOOP

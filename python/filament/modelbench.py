@@ -34,14 +34,14 @@ TANK_PERIOD = REFERENCE_PERIOD / RATIO
 SLIDE = 8
 DETECTOR_START = 0.3e-9
 DETECTOR_STEP = 2e-12
-PUMP_CYCLES = 6
+PUMP_CYCLES = 5
 HOLD_SAMPLE = 0.9e-9  # after the edge, before the track phase
 SOURCE_DELAY = 50e-12  # reference source midpoint after tdel
 
 # FLL RUNS
 # The pump turns the wrong way with the reference 1.2 ns ahead of fb at tt, so the offsets stay
 # within 0.9 ns, where the frequency loop works in lock.
-FLL_OFFSETS = np.array([-0.9, -0.75, -0.6, -0.45, -0.3, 0.3, 0.45, 0.6, 0.75, 0.9]) * 1e-9
+FLL_OFFSETS = np.array([-0.9, -0.75, -0.6, -0.3, 0.3, 0.6, 0.75, 0.9]) * 1e-9
 FLL_WINDOW = (7.6e-9, 11.6e-9)  # two reference cycles in steady state
 
 BIAS_EDGE = 20e-9
@@ -107,7 +107,7 @@ def compose(name, values):
 # OSCILLATOR
 
 def oscillator_points(code, vtune, corner_vdd):
-    stop = REFERENCE_START + REFERENCE_PERIOD + 0.3e-9
+    stop = REFERENCE_START + REFERENCE_PERIOD + 0.15e-9
     return [(code, vtune - SWING, stop), (code, vtune + SWING, stop), (0, corner_vdd / 2, stop), (15, corner_vdd / 2, stop)]
 
 
@@ -398,35 +398,52 @@ def main(argv=None):
     code, vtune = BAND[options.corner]
     points = oscillator_points(code, vtune, corner_vdd)
 
-    figures = {}
-    try:
-        run(folder, "filter", filter_deck())
-        figures |= filter_figures(rawfile.read(folder / "filter.raw"))
-        run(folder, "bias", bias_deck())
-        figures |= bias_figures(rawfile.read(folder / "bias.raw"), vdig)
-        run(folder, "fll", fll_deck())
-        figures |= fll_figures(read_points(folder, "fll", len(FLL_OFFSETS)))
+    def loop():
         run(folder, "oscillator", oscillator_deck(points))
-        figures |= oscillator_figures(read_points(folder, "osc", len(points)), vdig)
-        run(folder, "sampler", sampler_deck(figures["base_amp_v"], vtune))
+        found = oscillator_figures(read_points(folder, "osc", len(points)), vdig)
+        run(folder, "sampler", sampler_deck(found["base_amp_v"], vtune))
         fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "det_0.raw"), vdig)
-        run(folder, "pump", pump_deck(figures["base_amp_v"], vtune, pump_delays(fit, lag, buffer_delay)))
-        figures |= detector_figures(fit, slope, read_points(folder, "det", 2), vdig, figures["base_lag_ps"] * 1e-12)
+        run(folder, "pump", pump_deck(found["base_amp_v"], vtune, pump_delays(fit, lag, buffer_delay)))
+        return found | detector_figures(fit, slope, read_points(folder, "det", 2), vdig, found["base_lag_ps"] * 1e-12)
+
+    def filter_run():
+        run(folder, "filter", filter_deck())
+        return filter_figures(rawfile.read(folder / "filter.raw"))
+
+    def bias_run():
+        run(folder, "bias", bias_deck())
+        return bias_figures(rawfile.read(folder / "bias.raw"), vdig)
+
+    def fll_run():
+        run(folder, "fll", fll_deck())
+        return fll_figures(read_points(folder, "fll", len(FLL_OFFSETS)))
+
+    # Every part runs even after one has failed, so that a failed corner still shows what it measured
+    figures, failures = {"band_code": code, "vtune_lock_v": vtune}, []
+    for name, part in (("oscillator and detector", loop), ("loop filter", filter_run), ("bias start", bias_run),
+                       ("frequency pump", fll_run)):
+        try:
+            figures |= part()
+        except (OSError, KeyError, ValueError, BenchError, MeasurementError) as failure:
+            failures.append(f"{name}: {failure}")
+    try:
         parameters = LoopParameters(kvco=2 * np.pi * figures["kvco_mhz_per_v"] * 1e6, kss=figures["kss_ua_per_rad"] * 1e-6,
                                     r1=figures["r1_kohm"] * 1e3, c1=figures["c1_pf"] * 1e-12, c2=figures["c2_pf"] * 1e-12,
                                     pump_pole=figures["pump_pole_mhz"] * 1e6)
         figures |= loop_figures(parameters)
         ideal = loop_figures(replace(parameters, pump_pole=np.inf))
         figures |= {"bandwidth_ideal_pump_mhz": ideal["bandwidth_mhz"], "phase_margin_ideal_pump_deg": ideal["phase_margin_deg"]}
-        figures |= {"band_code": code, "vtune_lock_v": vtune, "spice_cpu_seconds": children_cpu()}
-    except (OSError, KeyError, ValueError, BenchError, MeasurementError, ModelError) as failure:
-        for name, value in figures.items():
-            print(f"{name} = {value:.6g}")
-        sys.exit(f"filament.modelbench: {failure}")
+    except KeyError:
+        failures.append("loop model: a gain factor is missing")
+    except ModelError as failure:
+        failures.append(f"loop model: {failure}")
+    figures["spice_cpu_seconds"] = children_cpu()
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     sys.stdout.flush()
+    if failures:
+        sys.exit("filament.modelbench: " + "; ".join(failures))
 
     try:
         figures["cold_start_us"] = cold_start(folder, plusargs(figures, corner_vdd), options.logic_bench,
