@@ -107,7 +107,7 @@ def compose(name, values):
 # OSCILLATOR
 
 def oscillator_points(code, vtune, corner_vdd):
-    stop = REFERENCE_START + REFERENCE_PERIOD + 0.15e-9
+    stop = REFERENCE_START + REFERENCE_PERIOD + 0.25e-9
     return [(code, vtune - SWING, stop), (code, vtune + SWING, stop), (0, corner_vdd / 2, stop), (15, corner_vdd / 2, stop)]
 
 
