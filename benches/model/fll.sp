@@ -26,9 +26,9 @@ xd12 ib_gm ib_gm 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 * REF AND FB
 * 500 MHz at 1.2 V with 50 ps edges through 200 ohm, as refbuf and tspc2 drive them. The lagging
 * input starts one period late, so the pfd settles with the leading input owning the pulse.
-vref ref_src 0 pulse(0 {vdig} {4n + (offset < 0 ? 2n : 0)} 50p 50p 0.95n 2n)
+vref ref_src 0 pulse(0 {vdig} {2n + (offset < 0 ? 2n : 0)} 50p 50p 0.95n 2n)
 rref ref_src ref 200
-vfb fb_src 0 pulse(0 {vdig} {4n + offset + (offset > 0 ? 2n : 0)} 50p 50p 0.95n 2n)
+vfb fb_src 0 pulse(0 {vdig} {2n + offset + (offset > 0 ? 2n : 0)} 50p 50p 0.95n 2n)
 rfb fb_src fb 200
 
 * DETECTOR AND PUMP

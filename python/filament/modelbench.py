@@ -42,7 +42,7 @@ SOURCE_DELAY = 50e-12  # reference source midpoint after tdel
 # The pump turns the wrong way with the reference 1.2 ns ahead of fb at tt, so the offsets stay
 # within 0.9 ns, where the frequency loop works in lock.
 FLL_OFFSETS = np.array([-0.9, -0.75, -0.6, -0.3, 0.3, 0.6, 0.75, 0.9]) * 1e-9
-FLL_WINDOW = (7.6e-9, 11.6e-9)  # two reference cycles in steady state
+FLL_WINDOW = (5.6e-9, 9.6e-9)  # two reference cycles in steady state
 
 BIAS_EDGE = 20e-9
 BIAS_TOLERANCE = 0.05
@@ -245,8 +245,13 @@ def pump_sample(vectors, vdig):
 
 def detector_figures(fit, slope, runs, vdig, lag):
     (held_a, charges_a), (held_b, charges_b) = (pump_sample(vectors, vdig) for vectors in runs)
-    steady = [steady_value(charges)[0] for charges in (charges_a, charges_b)]
-    _, ratio = steady_value(charges_a - charges_b)
+
+    # The difference of the two runs settles geometrically and alone sets Kss. Their common part
+    # creeps unevenly after the operating point, and it only moves the lock phase, so it is the mean
+    # of the last two cycles.
+    difference, ratio = steady_value(charges_a - charges_b)
+    common = float(np.mean(charges_a[-2:] + charges_b[-2:])) / 2
+    steady = [common + difference / 2, common - difference / 2]
     gains = detector(fit, [held_a, held_b], steady, REFERENCE_PERIOD, TANK_PERIOD)
     lock = wrapped_time(2 * np.pi * (gains["lock_phase"] + lag) / TANK_PERIOD, TANK_PERIOD)
     return {"a_s_v": slope, "kss_ua_per_rad": gains["kss"] * 1e6, "lock_phase_ps": float(lock) * 1e12,
@@ -282,7 +287,7 @@ def fll_deck():
     analysis = ["let offset = const.offsets[$point]",
                 "alterparam offset = $&offset",
                 "reset",
-                "tran 10p 12n 0 10p"]
+                "tran 10p 10n 0 10p"]
     return deck("fll", sweep("fll", len(FLL_OFFSETS), [compose("offsets", FLL_OFFSETS)], analysis, "i(vpump)"))
 
 
