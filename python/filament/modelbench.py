@@ -22,7 +22,8 @@ LOGIC_TIMEOUT = 600  # s, a hung logic run fails the bench
 
 # OSCILLATOR RUNS
 # Kvco from two runs SWING either side of the lock vtune, and the tank at codes 0 and 15 at vdda/2,
-# each over one reference cycle with the sampler sampling, since sampling pulls the tank.
+# each over one reference cycle with the sampler sampling, since sampling pulls the tank. Every run
+# ends 0.45 ns after its last reference edge is due, because refbuf takes 0.24 ns at slow.
 SWING = 0.1
 REFERENCE_START = 0.5e-9
 TANK_PERIOD = REFERENCE_PERIOD / RATIO
@@ -107,7 +108,7 @@ def compose(name, values):
 # OSCILLATOR
 
 def oscillator_points(code, vtune, corner_vdd):
-    stop = REFERENCE_START + REFERENCE_PERIOD + 0.25e-9
+    stop = REFERENCE_START + REFERENCE_PERIOD + 0.45e-9
     return [(code, vtune - SWING, stop), (code, vtune + SWING, stop), (0, corner_vdd / 2, stop), (15, corner_vdd / 2, stop)]
 
 
@@ -199,7 +200,7 @@ def sampler_source():
 
 
 def sampler_deck(amplitude, vtune):
-    stop = DETECTOR_START + (SLIDE - 1) * REFERENCE_PERIOD + 1.2e-9
+    stop = DETECTOR_START + (SLIDE - 1) * REFERENCE_PERIOD + 1.4e-9
     return detector_deck(amplitude, vtune, sampler_source(), [DETECTOR_START], stop)
 
 
@@ -233,7 +234,7 @@ def pump_delays(fit, lag, buffer_delay):
 
 
 def pump_deck(amplitude, vtune, delays):
-    stop = max(delays) + PUMP_CYCLES * REFERENCE_PERIOD + 0.3e-9
+    stop = max(delays) + PUMP_CYCLES * REFERENCE_PERIOD + 0.45e-9
     return detector_deck(amplitude, vtune, RATIO / REFERENCE_PERIOD, delays, stop)
 
 
