@@ -20,7 +20,7 @@ filament-lock is the transmit clock IP of a 32 Gb/s quarter-rate serializer on I
 
 ## Results
 
-Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model). Nothing is extracted yet, and the model rows are not built. Figures marked signoff sim come from `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the netlists of the commit named, one bench at a time on an 8-core machine. `.ci/run` on a clean clone of commit 2dbc6c6 gave the same values for every row in the first table, ended SIGNOFF OPEN after 21 min of wall time on 8 cores, and spent 51.7 CPU-min (vco bench 25.1, loop bench 21.3 with 20.4 at tt, power bench 4.6). Figures marked by hand come from the block benches under `benches/blocks`, run on the netlists of commit ef516b0. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model), except the bandwidth, phase margin and cold start, which come from the loop model and the logic bench fitted to block runs at the corner. Nothing is extracted yet. Figures marked signoff sim come from `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the netlists of the commit named, one bench at a time on an 8-core machine. `.ci/run` on a clean clone of commit 2dbc6c6 gave the same values for every row in the first table, ended SIGNOFF OPEN after 21 min of wall time on 8 cores, and spent 51.7 CPU-min (vco bench 25.1, loop bench 21.3 with 20.4 at tt, power bench 4.6). Figures marked by hand come from the block benches under `benches/blocks`, run on the netlists of commit ef516b0. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
@@ -29,6 +29,9 @@ Every figure is from the transistor schematics (leaf cells with junction areas a
 | Band overlap (MHz) | at least 0 | 228.4 | 157.9 | 301.9 | vco bench, signoff sim, fdcf70c |
 | Power (mW) | at most 60 | 45.0 | | | power bench, signoff sim, aa63f02 |
 | Lock drift (ps) | at most 1 | 0.219 | start fails | start fails | loop bench, signoff sim |
+| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 7.78 | 3.32 | 9.74 | model bench, signoff sim, 06f9b9b (model) |
+| Phase margin (deg) | at least 55 | 54.3 | 51.8 | 53.5 | model bench, signoff sim, 06f9b9b (model) |
+| Cold start (us) | at most 20 | 12.81 | not run | 12.81 | logic bench by hand on the model bench's figures (model) |
 
 Other figures of the same runs, at tt unless given:
 
@@ -48,7 +51,37 @@ Other figures of the same runs, at tt unless given:
 | CPU of the loop bench at tt | 19.3 CPU-min in all, 16.4 for the 50 cycles (81,876 points, 12.0 ms a point) and 2.9 for the four passes | loop bench, signoff sim |
 | CPU of the power bench at tt | 4.3 min (17,735 points) | power bench, signoff sim, aa63f02 |
 
-Kss came out 37 % above the 3.3 uA/rad that the loop was sized for, after the sampler was reworked for the slow corner, and A_s still falls by 29 % at slow. The bandwidth and phase margin rows wait for the loop model, which will take these gains.
+Kss came out 37 % above the 3.3 uA/rad that the loop was sized for in the detector bench, which drives 0.25 V a side. At the IP's own base amplitude it is lower, as the model bench below shows.
+
+### Loop model
+
+The model bench (`python -m filament.modelbench`, bench model of the configuration) measures every gain of the loop at the corner and evaluates the loop model of `python/filament/model.py`, L(s) = Kss Z(s) Kvco / s with a hold delay of half a reference period and the pump's own pole. It runs five groups of short decks through the corner's header and netlist:
+
+- vco_core loaded as in txpll, with the reference running, at the lock code 0.1 V either side of the lock vtune (Kvco and the base amplitude) and at codes 0 and 15 at vdda/2, each over one reference cycle at the loop's 1.25 ps step, with the trapezoidal frequency error taken out;
+- sspd and gmpump driven at that base amplitude through 100 ohm, once with the base nodes sliding by an eighth of a tank period a cycle (A_s) and twice at fixed phases for five cycles (pump charge, Kss and the lock phase);
+- lpf in an AC run (R1, C1, C2);
+- pfd and dzpump fed by the bias block at offsets of 0.3 to 0.9 ns (pump current and dead zone);
+- bias from bias_en through lsup (start time to 5 % of every output).
+
+It then runs the logic bench with these figures as plusargs for its normal case. The pump's charge settles by a ratio of 0.57 to 0.66 a cycle, a pole at 33 to 44 MHz that the plan did not have. It costs about 7 degrees at tt and is part of the margin printed. Runs at commit 06f9b9b, signoff sim, one corner at a time on a loaded 8-core machine:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Kvco at the lock code, +-0.1 V (MHz/V) | 424 | 312 | 400 |
+| Base amplitude a side (V) | 0.144 | 0.108 | 0.176 |
+| A_s (V/rad) | 0.179 | 0.106 | 0.238 |
+| Kss (uA/rad) | 2.74 | 1.42 | 4.00 |
+| Lock phase, reference edge minus falling tank crossing (ps) | -10.4 | -15.6 | -7.3 |
+| Pump settling a cycle, pole (MHz) | 0.62, 38.2 | 0.66, 32.7 | 0.57, 44.4 |
+| R1 (kohm), C1 (pF), C2 (pF) | 4.00, 29.9, 1.81 | 4.46, 32.9, 1.99 | 3.59, 26.9, 1.63 |
+| dzpump current (uA), dead zone (ps) | 327, 460 | not fitted | 351, 327 |
+| Bias start (ns) | 24.9 | 37.7 | 16.8 |
+| Tank at codes 0 and 15, vtune 1.25 V (GHz) | 17.22, 14.53 | 16.58, 13.85 | 17.91, 15.26 |
+| Crossover (MHz) | 4.46 | 2.08 | 5.51 |
+| Bandwidth and margin without the pump pole | 6.92 MHz, 61.0 deg | 3.13 MHz, 55.5 deg | 8.62 MHz, 60.6 deg |
+| CPU of the bench (s) | 230 | 236 | 314 |
+
+The margin misses 55 degrees at every corner, by 0.7 degrees at tt, and no loop gain raises it above 54.4 degrees at tt, so the amplitude trim alone can't meet the row while the pump pole stays where it is. At slow the bandwidth misses by 2.3 MHz. Kss falls by 48 % against tt (base amplitude -25 %, A_s -41 %) and Kvco by 27 %, and a gain 1.75 times higher would be needed for 5.6 MHz. At slow the bench also stops, because the pfd loses reference edges from 0.75 ns of offset and the frequency pump can't be fitted (failure note "pfd: reference edges lost at slow from 0.75 ns of offset"). Every corner stops at the cold start while the logic bench is not in this tree. The cold start above is the logic bench of the model and logic sources run by hand with the figures of the tt and fast runs.
 
 The loop locks on transistors at tt, every block as its schematic, in the loop bench that CI runs. The bench finds the operating point with vtune, the filter, the lsup outputs and the tank and base nodes held by .ic at the design's DC values and ss_en high, so no .nodeset is used and no pump enable transient enters the run. Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz. They run with the reference edges placed at the lock point, where the pump is idle, because the tank runs about 8 MHz faster once the sampler samples than while it tracks (doc/failures/loop-sampler-pulling.md). A short pass then gives the tank crossings before the first reference edge, and the loop run starts 8 ps from the expected lock point and runs 50 reference cycles. Its last ten cycles drift by 0.219 ps, against the 1 ps of row lock_tt. The bench costs 19.3 CPU-min at tt, under the 30 min a corner above which the specification asks for the two-run arrangement, so the lock rows run whole.
 
@@ -64,6 +97,10 @@ The main job runs the closed loop at tt on transistors through `signoff sim`, th
 
     make loop
 
+The loop gains measured at tt and the loop model's bandwidth, margin and cold start (about 4 CPU-min):
+
+    make model
+
 The tests of the measurement code:
 
     make test
@@ -78,8 +115,8 @@ The project is signed off with `signoff`, a tool that the project needs and does
 |---|---|
 | xschem | leaf cells, one xschem schematic a block |
 | spice | the top level txpll, the wire estimates that txpll and the vco bench share, the coil model, and behavioural blocks kept as design aids outside the signed-off netlist |
-| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the behavioural loop, and one bench a block under benches/blocks (below) |
-| python/filament | measurement code, the vco bench post-processing, the coil sizing, and the driver of the loop and power benches |
+| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the behavioural loop, the circuits of the model bench under benches/model, and one bench a block under benches/blocks (below) |
+| python/filament | measurement code, the vco bench post-processing, the coil sizing, the driver of the loop and power benches, the loop model and the model bench |
 | tests | tests of the measurement code and the loop bench driver, with their inputs in tests/cases |
 | signoff | the configuration, the locked limits (also those of the drawn iqdiv, whose configuration is not built yet) and the pending list |
 | doc | datasheet, design review, plots and the notes of design failures |

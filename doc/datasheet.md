@@ -34,13 +34,13 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 | Power | at most 60 mW | 45.0 mW | | | power bench (signoff sim, aa63f02) | met |
 | Lock drift at tt | at most 1 ps | 0.219 ps | | | loop bench (signoff sim) | met |
 | Lock drift, every corner | at most 1 ps | 0.219 ps | start fails | start fails | loop bench (signoff sim) | pending |
-| Bandwidth | 5.6 to 10.4 MHz | | | | model, not built | pending |
-| Phase margin | at least 55 deg | | | | model, not built | pending |
+| Bandwidth | 5.6 to 10.4 MHz | 7.78 MHz | 3.32 MHz | 9.74 MHz | model bench (signoff sim, 06f9b9b), model | missed at slow |
+| Phase margin | at least 55 deg | 54.3 deg | 51.8 deg | 53.5 deg | model bench (signoff sim, 06f9b9b), model | missed |
 | Model agreement | within 20 % | | | | model and loop bench, not built | pending |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
 | I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |
-| Cold start | at most 20 us | | | | logic on the model, not built | pending |
+| Cold start | at most 20 us | 12.81 us | | 12.81 us | logic bench by hand on the model bench's figures, model | pending |
 
 Block figures behind the loop gain, from the block benches run by hand:
 
@@ -55,6 +55,8 @@ Block figures behind the loop gain, from the block benches run by hand:
 | Loop filter R1, C1, C2 | 4.00 kohm, 29.9 pF, 1.81 pF | 4.46 kohm, 32.9 pF, 1.99 pF | 3.59 kohm, 26.9 pF, 1.63 pF |
 
 Kss from the detector bench at tt is 4.53 uA/rad, 37 % above the value that the filter was sized for. The gm figures were measured before the last sampler change, which raised the held level and with it the effective gm.
+
+The model bench measures the same gains at the IP's own base amplitude (signoff sim, 06f9b9b). Kss is 2.74 uA/rad at tt, 1.42 at slow and 4.00 at fast, Kvco at the lock code 424, 312 and 400 MHz/V, and A_s 0.179, 0.106 and 0.238 V/rad. The pump's charge settles by 0.62 a cycle at tt, a pole at 38 MHz (33 at slow, 44 at fast), which takes about 7 degrees from the margin. The project README lists every figure of those runs under Loop model.
 
 ## Registers
 
