@@ -181,7 +181,7 @@ def oscillator_figures(runs, vdig):
 
 # DETECTOR AND PUMP
 
-def detector_deck(amplitude, vtune, source_frequency, delays, stop):
+def detector_deck(name, amplitude, vtune, source_frequency, delays, stop):
     # A vector of one value is a scalar, which ngspice won't index
     delays = list(delays)
     pick = "let delay = const.delays[$point]" if len(delays) > 1 else "let delay = const.delays"
@@ -192,7 +192,7 @@ def detector_deck(amplitude, vtune, source_frequency, delays, stop):
     setup = ["option method=trap", f"alterparam amp = {amplitude:.6g}", f"alterparam vt = {vtune:.6g}",
              f"alterparam fsrc = {source_frequency:.9g}", compose("delays", delays)]
     saved = "v(base_p) v(base_n) v(ref) v(hold_p) v(hold_n) i(vpump)"
-    return deck("detector", sweep("det", len(delays), setup, analysis, saved))
+    return deck("detector", sweep(name, len(delays), setup, analysis, saved))
 
 
 def sampler_source():
@@ -201,7 +201,7 @@ def sampler_source():
 
 def sampler_deck(amplitude, vtune):
     stop = DETECTOR_START + (SLIDE - 1) * REFERENCE_PERIOD + 1.4e-9
-    return detector_deck(amplitude, vtune, sampler_source(), [DETECTOR_START], stop)
+    return detector_deck("sampler", amplitude, vtune, sampler_source(), [DETECTOR_START], stop)
 
 
 def held_samples(vectors, edges):
@@ -235,7 +235,7 @@ def pump_delays(fit, lag, buffer_delay):
 
 def pump_deck(amplitude, vtune, delays):
     stop = max(delays) + PUMP_CYCLES * REFERENCE_PERIOD + 0.45e-9
-    return detector_deck(amplitude, vtune, RATIO / REFERENCE_PERIOD, delays, stop)
+    return detector_deck("pump", amplitude, vtune, RATIO / REFERENCE_PERIOD, delays, stop)
 
 
 def pump_sample(vectors, vdig):
@@ -408,9 +408,9 @@ def main(argv=None):
         run(folder, "oscillator", oscillator_deck(points))
         found = oscillator_figures(read_points(folder, "osc", len(points)), vdig)
         run(folder, "sampler", sampler_deck(found["base_amp_v"], vtune))
-        fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "det_0.raw"), vdig)
+        fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "sampler_0.raw"), vdig)
         run(folder, "pump", pump_deck(found["base_amp_v"], vtune, pump_delays(fit, lag, buffer_delay)))
-        return found | detector_figures(fit, slope, read_points(folder, "det", 2), vdig, found["base_lag_ps"] * 1e-12)
+        return found | detector_figures(fit, slope, read_points(folder, "pump", 2), vdig, found["base_lag_ps"] * 1e-12)
 
     def filter_run():
         run(folder, "filter", filter_deck())
