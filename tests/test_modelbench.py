@@ -3,8 +3,9 @@ import pytest
 
 from filament import modelbench
 from filament.measure import MeasurementError
-from filament.modelbench import (BenchError, base_lag, cold_start, compose, logic_figures, logic_sources, plusargs,
-                                 tank_frequency, window_charge)
+from filament.fits import falling_zero
+from filament.modelbench import (DETECTOR_START, SOURCE_DELAY, TANK_PERIOD, BenchError, base_lag, cold_start, compose,
+                                 logic_figures, logic_sources, plusargs, pump_delays, tank_frequency, window_charge)
 
 PS = 1e-12
 NS = 1e-9
@@ -47,6 +48,17 @@ def test_window_charge_of_a_known_pulse():
     time = np.linspace(0, 12 * NS, 12001)
     current = np.where(((time % (2 * NS)) > 0.2 * NS) & ((time % (2 * NS)) < 0.5 * NS), 300e-6, 0.0)
     assert window_charge({"time": time, "i(vpump)": current}) == pytest.approx(90e-15, rel=1e-2)
+
+
+def test_pump_runs_sit_an_eighth_of_a_period_either_side_of_the_held_zero():
+    fit = (0.0, 0.1, -0.15)
+    zero, _ = falling_zero(*fit)
+    lag, buffer_delay = 2 * PS, 180 * PS
+    for delay, offset in zip(pump_delays(fit, lag, buffer_delay), (-np.pi / 4, np.pi / 4)):
+        assert delay >= DETECTOR_START
+        edge = delay + SOURCE_DELAY + buffer_delay
+        phase = 2 * np.pi * ((edge - TANK_PERIOD / 2 - lag) / TANK_PERIOD % 1.0)
+        assert np.angle(np.exp(1j * (phase - zero - offset))) == pytest.approx(0, abs=1e-9)
 
 
 def test_compose_brackets_negative_values():

@@ -30,8 +30,8 @@ TANK_PERIOD = REFERENCE_PERIOD / RATIO
 
 # DETECTOR RUNS
 # The sampler has no memory, so one run whose base nodes slide by 1/SLIDE of a tank period a cycle
-# gives its characteristic. The pump's output mirrors carry charge from one cycle into the next, so
-# the pump runs at two fixed phases for PUMP_CYCLES cycles and its steady charge is extrapolated.
+# gives its characteristic. The pump carries charge from one cycle into the next, so it runs at two
+# fixed phases for PUMP_CYCLES cycles and its steady charge is extrapolated.
 SLIDE = 8
 DETECTOR_START = 0.3e-9
 DETECTOR_STEP = 2e-12
@@ -41,11 +41,10 @@ SOURCE_DELAY = 50e-12  # reference source midpoint after tdel
 
 # FLL RUNS
 # The pump turns the wrong way with the reference 1.2 ns ahead of fb at tt, so the offsets stay
-# within 0.9 ns, where the frequency loop works in lock.
+# within 0.9 ns, the range that the frequency loop meets near lock.
 FLL_OFFSETS = np.array([-0.9, -0.75, -0.6, -0.3, 0.3, 0.6, 0.75, 0.9]) * 1e-9
 FLL_WINDOW = (5.6e-9, 9.6e-9)  # two reference cycles in steady state
 
-BIAS_EDGE = 20e-9
 BIAS_TOLERANCE = 0.05
 BIAS_OUTPUTS = 12
 
@@ -168,7 +167,7 @@ def base_lag(vectors):
 
 
 def oscillator_figures(runs, vdig):
-    low, high, code0, code15 = runs
+    low, high = runs[:2]
     frequencies = [tank_frequency(vectors, vdig) for vectors in runs]
     return {"kvco_mhz_per_v": (frequencies[1] - frequencies[0]) / (2 * SWING) * 1e-6,
             "base_amp_v": (base_amplitude(low) + base_amplitude(high)) / 2,
