@@ -1,4 +1,4 @@
-* model bench oscillator: vco_core loaded as in txpll, with the reference path and both pumps on vtune
+* model bench oscillator: vco_core loaded as in txpll, with the reference path and both pumps
 
 .param vt=1.25 b3=0 b2=0 b1=0 b0=0 tdel=1n
 
@@ -23,7 +23,10 @@ xls_band1 band1 band1_h vdig vdda 0 lsup
 xls_band0 band0 band0_h vdig vdda 0 lsup
 
 * OSCILLATOR
+* The pumps drive a source of their own at the vtune level. With them on the vtune source the operating
+* point failed for code 0 at tt, and the two are the same node for the tank.
 vtune vtune 0 {vt}
+vpump pump 0 {vt}
 xcoil tank_p tank_n ct 0 coil
 xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h ib_vco vdda 0 vco_core
 
@@ -53,14 +56,14 @@ xload_logic clk_logic 0 cparasitic c=10f
 * SUB-SAMPLING PATH
 vss_en ss_en 0 {vdd}
 xsspd ref base_p base_n hold_p hold_n pulse ib_sspd vdda vdig 0 sspd
-xgm hold_p hold_n pulse ss_en vtune ib_gm vdda 0 gmpump
+xgm hold_p hold_n pulse ss_en pump ib_gm vdda 0 gmpump
 
 * FREQUENCY PATH, IDLE
 * fb is low, so the pfd holds UP after the first edge, and fll_en low keeps the pump off.
 xpfd ref 0 up dn vdig 0 pfd
 vfll fll_en 0 0
 vhold vtune_hold 0 0
-xdz up dn fll_en vtune_hold vtune ib_dz vdda vdig 0 dzpump
+xdz up dn fll_en vtune_hold pump ib_dz vdda vdig 0 dzpump
 
 * WIRE LOADS
 xwires base_p base_n iq_ip iq_in iq_qp iq_qn 0 0 0 ref vtune pulse hold_p hold_n 0 wires
