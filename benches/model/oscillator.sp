@@ -23,8 +23,8 @@ xls_band1 band1 band1_h vdig vdda 0 lsup
 xls_band0 band0 band0_h vdig vdda 0 lsup
 
 * OSCILLATOR
-* The pumps drive a source of their own at the vtune level. With them on the vtune source the operating
-* point failed for code 0 at tt, and the two are the same node for the tank.
+* The pumps drive a source of their own at the vtune level, since with them on the vtune source the
+* operating point failed for code 0 at tt. Both sources hold the same voltage, so the tank sees no change.
 vtune vtune 0 {vt}
 vpump pump 0 {vt}
 xcoil tank_p tank_n ct 0 coil
