@@ -184,3 +184,42 @@ def test_deck_holds_the_step_and_the_start_state(bench_environment):
     assert ".param code=6 vtune0=1.379 tdel=2.001e-09" in text
     assert "tran 1.25e-12 1e-07 0 1.25e-12" in text
     assert loopbench.STEP <= 1.25e-12
+
+
+# PHASE STEP AGAINST THE MODEL
+
+def nominal_loop():
+    from filament.model import LoopParameters
+    return LoopParameters(kvco=2 * np.pi * 424e6, kss=2.74e-6, r1=4e3, c1=45e-12, c2=1.8e-12, pump_pole=38e6)
+
+
+def test_step_agreement_is_zero_for_the_model_itself():
+    from filament.model import step_response
+    lock = -13.8 * PS
+    error = lock + step_response(nominal_loop(), 50, 6 * PS)
+    percent, predicted = loopbench.step_agreement(error, lock, nominal_loop())
+    assert percent == pytest.approx(0, abs=1e-9)
+    assert predicted[0] == pytest.approx(6 * PS)
+
+
+def test_step_agreement_measures_a_slower_loop_against_the_start():
+    from filament.model import step_response, with_factors
+    lock = -13.8 * PS
+    slow = step_response(with_factors(nominal_loop(), kss=0.5), 50, 6 * PS)
+    percent, predicted = loopbench.step_agreement(lock + slow, lock, nominal_loop())
+    assert percent == pytest.approx(100 * np.max(np.abs(slow - predicted)) / (6 * PS))
+    assert 5 < percent < 100
+
+
+def test_step_agreement_catches_a_reversed_response():
+    from filament.model import step_response
+    lock = -13.8 * PS
+    model = step_response(nominal_loop(), 50, 6 * PS)
+    reversed_run = lock + 6 * PS + (6 * PS - model)  # moves away from the lock point
+    percent, _ = loopbench.step_agreement(reversed_run, lock, nominal_loop())
+    assert percent > 100
+
+
+def test_step_agreement_needs_a_step():
+    with pytest.raises(BenchError):
+        loopbench.step_agreement(np.full(51, -13.8 * PS), -13.8 * PS, nominal_loop())

@@ -208,6 +208,31 @@ def reference_delay(tank_edges, buffer_delay, offset, before=PHASE_EDGE, enable=
     return crossing + offset - buffer_delay - SOURCE_DELAY
 
 
+# PHASE STEP AGAINST THE MODEL
+
+def step_agreement(error, lock_point, parameters):
+    """Largest difference between the transistor settling and the loop model started from the same
+    error, as a percentage of that start error. error holds reference edge minus tank crossing."""
+    from filament.model import step_response
+
+    measured = np.asarray(error) - lock_point
+    start = measured[0]
+    if abs(start) < 1e-12:
+        raise BenchError(f"the run started {start * 1e12:.3f} ps from its lock point, too close for a step")
+    predicted = step_response(parameters, len(measured) - 1, start)
+    return 100 * float(np.max(np.abs(measured - predicted))) / abs(start), predicted
+
+
+def model_gains(folder, code, vtune, corner_vdd):
+    """Loop gains at the corner from the model bench's own block runs, in a folder of their own."""
+    from filament import modelbench
+
+    folder.mkdir(exist_ok=True)
+    vdig = float(os.environ["SIGNOFF_VDIG"])
+    figures = modelbench.loop_gains(folder, code, vtune, corner_vdd, vdig) | modelbench.filter_values(folder)
+    return figures, modelbench.loop_parameters(figures)
+
+
 # POWER
 
 def mean_power(vectors, supply, window):
@@ -270,12 +295,28 @@ def main(argv=None):
                 "free_running_error_mhz": (free_frequency - TARGET) * 1e-6, "free_passes": passes,
                 "lock_offset_ps": offset * 1e12, "start_error_ps": float(error[0]) * 1e12 - offset * 1e12,
                 "cycles": options.cycles, "time_points": points, "cpu_seconds": seconds,
-                "cpu_ms_per_point": 1e3 * seconds / points, "search_cpu_seconds": search_seconds,
-                "total_cpu_seconds": seconds + search_seconds}
+                "cpu_ms_per_point": 1e3 * seconds / points, "search_cpu_seconds": search_seconds}
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
+    sys.stdout.flush()
     write_csv(folder / "lock.csv", reference, paired, error)
     plot_errors(folder / "lock.png", reference, error)
+
+    # The settling of this one run is the transistor step response, so one arrangement makes both rows.
+    print("arrangement: lock drift and phase step from one transistor run of the whole IP, settling from its preset")
+    try:
+        gains, loop_parameters = model_gains(folder / "gains", code, target_vtune(parameters), corner_vdd)
+        lock_point = figures["static_phase_error_ps"] * 1e-12
+        step_error, predicted = step_agreement(error, lock_point, loop_parameters)
+    except (OSError, KeyError, ValueError, BenchError, MeasurementError) as failure:
+        sys.exit(f"filament.loopbench: phase step against the model: {failure}")
+    np.savetxt(folder / "step.csv", np.column_stack([np.arange(len(error)), (error - lock_point) * 1e12, predicted * 1e12]),
+               delimiter=",", fmt=["%d", "%.6f", "%.6f"], header="edge,transistors_ps,model_ps", comments="")
+    model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    for name in ("kvco_mhz_per_v", "kss_ua_per_rad", "c1_pf", "pump_pole_mhz"):
+        print(f"model_{name} = {gains[name]:.6g}")
+    print(f"step_error_pct = {step_error:.6g}")
+    print(f"total_cpu_seconds = {model_cpu.ru_utime + model_cpu.ru_stime:.6g}")
     return 0
 
 

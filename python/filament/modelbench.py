@@ -376,6 +376,31 @@ def cold_start(folder, arguments, bench, rtl, models):
 
 # MAIN
 
+# LOOP GAINS
+# The loop bench measures the same gains at its corner for its phase-step comparison.
+
+def loop_gains(folder, code, vtune, corner_vdd, vdig):
+    """Oscillator, sampler and pump at the IP's own base amplitude at the corner."""
+    points = oscillator_points(code, vtune, corner_vdd)
+    run(folder, "oscillator", oscillator_deck(points))
+    found = oscillator_figures(read_points(folder, "osc", len(points)), vdig)
+    run(folder, "sampler", sampler_deck(found["base_amp_v"], vtune))
+    fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "sampler_0.raw"), vdig)
+    run(folder, "pump", pump_deck(found["base_amp_v"], vtune, pump_delays(fit, lag, buffer_delay)))
+    return found | detector_figures(fit, slope, read_points(folder, "pump", 2), vdig, found["base_lag_ps"] * 1e-12)
+
+
+def filter_values(folder):
+    run(folder, "filter", filter_deck())
+    return filter_figures(rawfile.read(folder / "filter.raw"))
+
+
+def loop_parameters(figures):
+    return LoopParameters(kvco=2 * np.pi * figures["kvco_mhz_per_v"] * 1e6, kss=figures["kss_ua_per_rad"] * 1e-6,
+                          r1=figures["r1_kohm"] * 1e3, c1=figures["c1_pf"] * 1e-12, c2=figures["c2_pf"] * 1e-12,
+                          pump_pole=figures["pump_pole_mhz"] * 1e6)
+
+
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="filament.modelbench", description="Loop gains at a corner and the loop model.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
@@ -401,19 +426,12 @@ def main(argv=None):
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     vdig = float(os.environ["SIGNOFF_VDIG"])
     code, vtune = BAND[options.corner]
-    points = oscillator_points(code, vtune, corner_vdd)
 
     def loop():
-        run(folder, "oscillator", oscillator_deck(points))
-        found = oscillator_figures(read_points(folder, "osc", len(points)), vdig)
-        run(folder, "sampler", sampler_deck(found["base_amp_v"], vtune))
-        fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "sampler_0.raw"), vdig)
-        run(folder, "pump", pump_deck(found["base_amp_v"], vtune, pump_delays(fit, lag, buffer_delay)))
-        return found | detector_figures(fit, slope, read_points(folder, "pump", 2), vdig, found["base_lag_ps"] * 1e-12)
+        return loop_gains(folder, code, vtune, corner_vdd, vdig)
 
     def filter_run():
-        run(folder, "filter", filter_deck())
-        return filter_figures(rawfile.read(folder / "filter.raw"))
+        return filter_values(folder)
 
     def bias_run():
         run(folder, "bias", bias_deck())
@@ -432,9 +450,7 @@ def main(argv=None):
         except (OSError, KeyError, ValueError, BenchError, MeasurementError) as failure:
             failures.append(f"{name}: {failure}")
     try:
-        parameters = LoopParameters(kvco=2 * np.pi * figures["kvco_mhz_per_v"] * 1e6, kss=figures["kss_ua_per_rad"] * 1e-6,
-                                    r1=figures["r1_kohm"] * 1e3, c1=figures["c1_pf"] * 1e-12, c2=figures["c2_pf"] * 1e-12,
-                                    pump_pole=figures["pump_pole_mhz"] * 1e6)
+        parameters = loop_parameters(figures)
         figures |= loop_figures(parameters)
         ideal = loop_figures(replace(parameters, pump_pole=np.inf))
         figures |= {"bandwidth_ideal_pump_mhz": ideal["bandwidth_mhz"], "phase_margin_ideal_pump_deg": ideal["phase_margin_deg"]}
