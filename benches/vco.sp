@@ -1,8 +1,8 @@
-* vco testbench: bank codes over the vtune window, with bias, coil and the real base-node loads
+* vco testbench: start-up margin and bank codes over the vtune window, with bias, coil and the real base-node loads
 
 .include ../spice/wires.sp
 
-.param vt=1.25 b3=0 b2=0 b1=0 b0=0
+.param vt=1.25 b3=0 b2=0 b1=0 b0=0 trim=0
 
 * SUPPLIES
 vdd vdda 0 {vdd}
@@ -15,6 +15,11 @@ xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq
 xd3 ib_div3 ib_div3 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd4 ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd5 ib_dz ib_dz 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+
+* TAIL REFERENCE
+* itrim takes part of the bias current away from the tail mirror in the start-up margin runs only.
+vtail_ref ib_vco ib_core 0
+itrim ib_core 0 {trim}
 
 * BANK CONTROLS
 * The bank gates are driven through lsup as in txpll, because the tank frequency depends on the
@@ -31,10 +36,11 @@ xls_band0 band0 band0_h vdig vdda 0 lsup
 * OSCILLATOR
 vtune vtune 0 {vt}
 xcoil tank_p tank_n ct 0 coil
-xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h ib_vco vdda_core 0 vco_core
+xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h ib_core vdda_core 0 vco_core
 
-* Charge of 75 fC across the tank starts the oscillation near its final amplitude.
-ikick tank_p tank_n pulse(0 3m 0 5p 5p 20p 1)
+* KICK AND PROBE
+* 0.4 fC puts about 1 mV across the tank, so every point has to grow to its amplitude on its own.
+ikick tank_p tank_n dc 0 ac 1 pulse(0 16u 0 5p 5p 20p 1)
 
 * BASE-NODE LOADS
 xiq base_p base_n iq_ip iq_in iq_qp iq_qn ib_iqdiv vdda 0 iqdiv
@@ -69,69 +75,238 @@ xwires base_p base_n iq_ip iq_in iq_qp iq_qn 0 0 0 ref vtune pulse hold_p hold_n
 set num_threads=1
 option method=trap
 
-* Each point runs 1 ns at 1 ps, at least 54 steps a cycle, and measures 8 periods after 0.3 ns.
-* A failed meas keeps an old value, so every figure is preset to one the post rejects.
-foreach code 00 01 02 03 04 05 06 07 08 09 10 11 12 13 14 15
-  let c = $code
-  let bit3 = floor(c / 8)
-  let bit2 = floor((c - 8 * bit3) / 4)
-  let bit1 = floor((c - 8 * bit3 - 4 * bit2) / 2)
-  let bit0 = c - 8 * bit3 - 4 * bit2 - 2 * bit1
+* RUN PLAN
+* The tank conductance at resonance with the full tail and with the tail cut to 2 % gives the pair's
+* negative conductance against the tank loss, at both window ends of code 15, where the loss is
+* highest. The pair is not switched off entirely, because itrim would then pull ib_core below ground.
+* Every code then starts
+* from the kick at both window ends, and the code that reaches 16 GHz nearest mid-window also at
+* 1.0 and 1.5 V.
+let run = 0
+let runs = 32
+let lock_code = -1
+let lock_distance = 99
+let f_low = vector(16)
+let f_high = vector(16)
+let tail_full = 0
+let tail_now = 0
+let cut = 0
+let pass = 0
+let code = 15
+let point = 0
+let check = 0
+let settled = 0
+let step_ps = 1.25
+echo "step_ps = $&step_ps"
+
+* TRANSIENT LENGTH
+* A transient stops once the tank amplitude changes by less than 1 % between its last two windows,
+* checked every 0.1 ns from 1.2 ns. Growth from the kick takes 0.6 to 2.5 ns over codes and corners,
+* and the tank frequency moves by up to 150 MHz while the amplitude settles.
+let window = 0.25n
+let first_check = 1.2n
+let chunk = 0.1n
+let cap = 3n
+
+* START-UP MARGIN
+while const.point < 4
+  let volts = 0.5 + 0.5 * const.point
+  alterparam b3 = 1
+  alterparam b2 = 1
+  alterparam b1 = 1
+  alterparam b0 = 1
+  alterparam vt = $&volts
+  let const.cut = 0
+  let const.pass = 0
+  while const.pass < 2
+    alterparam trim = $&const.cut
+    reset
+    op
+    let const.tail_now = i(vtail_ref)
+    if const.pass = 0
+      let const.tail_full = const.tail_now
+      let const.cut = const.tail_now * 0.98
+    end
+    ac lin 481 10G 22G
+    let admittance = 1 / (v(tank_n) - v(tank_p))
+    let susceptance = imag(admittance)
+    let conductance = real(admittance)
+    let f_res = -1
+    let g_res = 1e3
+    meas ac f_res when susceptance=0 rise=1
+    meas ac g_res find conductance at=f_res
+    let f_res_ghz = f_res * 1e-9
+    let g_res_ms = g_res * 1e3
+    let ratio = (const.tail_now - const.cut * const.pass) / const.tail_full
+    let p = const.point
+    set pt = $&p
+    if const.pass = 0
+      echo "a$pt[0]_fres_ghz_c15 = $&f_res_ghz"
+      echo "a$pt[0]_gfull_ms_c15 = $&g_res_ms"
+    else
+      echo "a$pt[0]_gcut_ms_c15 = $&g_res_ms"
+      echo "a$pt[0]_tail_ratio_c15 = $&ratio"
+    end
+    destroy all
+    let const.pass = const.pass + 1
+  end
+  let const.point = const.point + 3
+end
+alterparam trim = 0
+
+* BANK SWEEP
+while const.run < const.runs
+  if const.run < 32
+    let const.code = floor(const.run / 2)
+    let const.point = 3 * (const.run - 2 * const.code)
+  else
+    let const.code = const.lock_code
+    let const.point = const.run - 31
+  end
+  let bit3 = floor(const.code / 8)
+  let bit2 = floor((const.code - 8 * bit3) / 4)
+  let bit1 = floor((const.code - 8 * bit3 - 4 * bit2) / 2)
+  let bit0 = const.code - 8 * bit3 - 4 * bit2 - 2 * bit1
+  let volts = 0.5 + 0.5 * const.point
   alterparam b3 = $&bit3
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
-  * The index in $point[0] ends the variable's name, which would otherwise run on into the underscore.
-  foreach point 0 1 2 3
-    let volts = 0.5 + 0.5 * $point
-    alterparam vt = $&volts
-    reset
-    tran 1p 1.0n 0 1p
+  alterparam vt = $&volts
+  reset
+
+  * GROWTH
+  let const.check = const.first_check
+  let const.settled = 0
+  stop when time > $&const.check
+  tran 1.25p $&const.cap 0 1.25p
+  while const.settled = 0
     let vd = v(tank_p) - v(tank_n)
-    let vbd = v(base_p) - v(base_n)
-    let vce_a = v(tank_p) - v(xvco.tail)
-    let vce_b = v(tank_n) - v(xvco.tail)
-    let vbc_a = v(base_n) - v(tank_p)
-    let vbc_b = v(base_p) - v(tank_n)
-    let t_first = 0
-    let t_last = 0
+    let now = time[length(time) - 1]
+    let split = now - const.window
+    let begin = now - 2 * const.window
+    let prior_peak = -1
     let tank_peak = -1
-    let base_peak = -1
-    let supply = 0
-    let vce_a_max = 99
-    let vce_b_max = 99
-    let vbc_a_max = 99
-    let vbc_b_max = 99
-    let vtune_set = -1
-    meas tran t_first when vd=0 rise=1 td=0.3n
-    meas tran t_last when vd=0 rise=9 td=0.3n
-    meas tran tank_peak max vd from=0.3n to=1.0n
-    meas tran base_peak max vbd from=0.3n to=1.0n
-    meas tran vce_a_max max vce_a from=0.3n to=1.0n
-    meas tran vce_b_max max vce_b from=0.3n to=1.0n
-    meas tran vbc_a_max max vbc_a from=0.3n to=1.0n
-    meas tran vbc_b_max max vbc_b from=0.3n to=1.0n
-    meas tran supply avg i(vsense) from=0.3n to=1.0n
-    meas tran vtune_set avg v(vtune) from=0.3n to=1.0n
-    let freq_ghz = 0
-    if t_last > t_first
-      let freq_ghz = 8 / (t_last - t_first) * 1e-9
+    meas tran prior_peak max vd from=$&begin to=$&split
+    meas tran tank_peak max vd from=$&split to=$&now
+    if abs(tank_peak - prior_peak) < 0.01 * tank_peak
+      let const.settled = 1
     end
-    let tank_amp = tank_peak / 2
-    let base_amp = base_peak / 2
-    let vce_max = (vce_a_max + vce_b_max) / 2 + abs(vce_a_max - vce_b_max) / 2
-    let vbc_max = (vbc_a_max + vbc_b_max) / 2 + abs(vbc_a_max - vbc_b_max) / 2
-    let supply_ma = supply * 1e3
-    echo "t$point[0]_vtune_v_c$code = $&vtune_set"
-    echo "t$point[0]_freq_ghz_c$code = $&freq_ghz"
-    echo "t$point[0]_tank_amp_v_c$code = $&tank_amp"
-    echo "t$point[0]_base_amp_v_c$code = $&base_amp"
-    echo "t$point[0]_vce_max_v_c$code = $&vce_max"
-    echo "t$point[0]_vbc_max_v_c$code = $&vbc_max"
-    echo "t$point[0]_supply_ma_c$code = $&supply_ma"
-    destroy all
+    if now >= const.cap - 1p
+      let const.settled = 1
+    end
+    if const.settled = 0
+      delete all
+      let const.check = const.check + const.chunk
+      if const.check < const.cap
+        stop when time > $&const.check
+      end
+      resume
+    end
   end
+  delete all
+
+  * MEASURES
+  * A failed meas keeps an old value, so every figure is preset to one the post rejects.
+  let vd = v(tank_p) - v(tank_n)
+  let vbd = v(base_p) - v(base_n)
+  let vce_a = v(tank_p) - v(xvco.tail)
+  let vce_b = v(tank_n) - v(xvco.tail)
+  let vbc_a = v(base_n) - v(tank_p)
+  let vbc_b = v(base_p) - v(tank_n)
+  let now = time[length(time) - 1]
+  let split = now - const.window
+  let kick_peak = -1
+  let base_peak = -1
+  let supply = 0
+  let vce_a_max = 99
+  let vce_b_max = 99
+  let vbc_a_max = 99
+  let vbc_b_max = 99
+  let vtune_set = -1
+  meas tran kick_peak max vd from=40p to=100p
+  meas tran base_peak max vbd from=$&split to=$&now
+  meas tran vce_a_max max vce_a from=$&split to=$&now
+  meas tran vce_b_max max vce_b from=$&split to=$&now
+  meas tran vbc_a_max max vbc_a from=$&split to=$&now
+  meas tran vbc_b_max max vbc_b from=$&split to=$&now
+  meas tran supply avg i(vsense) from=$&split to=$&now
+  meas tran vtune_set avg v(vtune) from=$&split to=$&now
+
+  * Whole periods from the first rising crossing of each window
+  let window_freq = vector(2)
+  let span = 0
+  while span < 2
+    let from = now - (2 - span) * const.window
+    let t_first = 0
+    let t_second = 0
+    let t_whole = 0
+    meas tran t_first when vd=0 rise=1 td=$&from
+    meas tran t_second when vd=0 rise=2 td=$&from
+    let periods = 0
+    if t_second > t_first
+      let periods = floor((from + const.window - t_first) / (t_second - t_first))
+    end
+    if periods >= 1
+      let rises = periods + 1
+      meas tran t_whole when vd=0 rise=$&rises td=$&from
+      if t_whole > t_first
+        let window_freq[span] = periods / (t_whole - t_first) * 1e-9
+      end
+    end
+    let span = span + 1
+  end
+  let prior_freq = window_freq[0]
+  let freq_ghz = window_freq[1]
+  let kick_amp = kick_peak / 2
+  let prior_amp = prior_peak / 2
+  let tank_amp = tank_peak / 2
+  let base_amp = base_peak / 2
+  let vce_max = (vce_a_max + vce_b_max) / 2 + abs(vce_a_max - vce_b_max) / 2
+  let vbc_max = (vbc_a_max + vbc_b_max) / 2 + abs(vbc_a_max - vbc_b_max) / 2
+  let supply_ma = supply * 1e3
+  let length_ns = now * 1e9
+  let p = const.point
+  let c = const.code
+  set pt = $&p
+  echo "t$pt[0]_vtune_v_c$&c = $&vtune_set"
+  echo "t$pt[0]_freq_ghz_c$&c = $&freq_ghz"
+  echo "t$pt[0]_prior_freq_ghz_c$&c = $&prior_freq"
+  echo "t$pt[0]_kick_amp_v_c$&c = $&kick_amp"
+  echo "t$pt[0]_prior_amp_v_c$&c = $&prior_amp"
+  echo "t$pt[0]_tank_amp_v_c$&c = $&tank_amp"
+  echo "t$pt[0]_base_amp_v_c$&c = $&base_amp"
+  echo "t$pt[0]_vce_max_v_c$&c = $&vce_max"
+  echo "t$pt[0]_vbc_max_v_c$&c = $&vbc_max"
+  echo "t$pt[0]_supply_ma_c$&c = $&supply_ma"
+  echo "t$pt[0]_length_ns_c$&c = $&length_ns"
+  if const.point = 0
+    let const.f_low[const.code] = freq_ghz
+  end
+  if const.point = 3
+    let const.f_high[const.code] = freq_ghz
+  end
+  destroy all
+
+  * LOCK CODE
+  * Chosen from the window ends alone. The post finds the lock point again from the whole curve.
+  if const.point = 3 and const.run < 32
+    let f0 = const.f_low[const.code]
+    let f3 = const.f_high[const.code]
+    if f0 > 1 and f3 > f0 and f0 <= 16 and f3 >= 16
+      let crossing = 0.5 + 1.5 * (16 - f0) / (f3 - f0)
+      if abs(crossing - 1.25) < const.lock_distance
+        let const.lock_distance = abs(crossing - 1.25)
+        let const.lock_code = const.code
+      end
+    end
+  end
+  if const.run = 31 and const.lock_code >= 0
+    let const.runs = 34
+  end
+  let const.run = const.run + 1
 end
+rusage all
 .endc
 
 .end

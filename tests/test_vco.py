@@ -1,3 +1,4 @@
+import math
 import subprocess
 import sys
 from pathlib import Path
@@ -13,6 +14,21 @@ PYTHON_DIR = Path(__file__).resolve().parents[1] / "python"
 def run(name, codes=3):
     table = vco.read_points((CASES / name).read_text(), codes)
     return vco.figures(table)
+
+
+def text_of(name="vco_overlap_second.log"):
+    return (CASES / name).read_text()
+
+
+def figures_of(text):
+    return vco.figures(vco.read_points(text, 3))
+
+
+def without_inner_points(text, codes):
+    dropped = tuple(f"t{point}_" for point in (1, 2))
+    return "\n".join(line for line in text.splitlines()
+                     if not (line.startswith(dropped) and any(line.rstrip().split(" =")[0].endswith(f"_c{code:02d}")
+                                                              for code in codes)))
 
 
 # KNOWN ANSWERS
@@ -122,4 +138,151 @@ def test_failed_measurement_preset_fails():
         vco.read_points(text, 3)
     text = (CASES / "vco_overlap_second.log").read_text().replace("t0_freq_ghz_c00 = 16.35", "t0_freq_ghz_c00 = 0")
     with pytest.raises(vco.LogError, match="oscillate"):
+        vco.read_points(text, 3)
+
+
+# TRAP STEP
+
+def test_trap_reading_corrected_at_the_step():
+    step = 1.25
+    reading = math.atan(math.pi * 16e9 * step * 1e-12) / (math.pi * step * 1e-12) * 1e-9
+    assert (16.0 - reading) * 1e3 == pytest.approx(21.0, abs=0.3)
+    assert vco.trap_corrected(reading, step) == pytest.approx(16.0, abs=1e-9)
+    assert vco.trap_corrected(15.9865, 1.0) == pytest.approx(16.0, abs=5e-4)
+
+
+def test_missing_step_fails():
+    text = "\n".join(line for line in text_of().splitlines() if not line.startswith("step_ps"))
+    with pytest.raises(vco.LogError, match="step"):
+        vco.read_points(text, 3)
+
+
+# START-UP MARGIN
+
+def test_startup_margin_known_answer():
+    # Loss 1 mS and pair -3 mS at the full tail
+    assert vco.startup_margin(-2.0, 1 - 3 * 0.02, 0.02) == pytest.approx(3.0)
+    assert vco.startup_margin(-2.0, 1 - 3 * 0.5, 0.5) == pytest.approx(3.0)
+    assert vco.startup_margin(-0.5, 0.9, 0.0) == pytest.approx(1.4 / 0.9)
+
+
+def test_startup_margin_without_loss_or_gain_fails():
+    with pytest.raises(vco.LogError, match="no loss or no negative"):
+        vco.startup_margin(-1.0, -1.5, 0.5)
+    with pytest.raises(vco.LogError, match="no loss or no negative"):
+        vco.startup_margin(-3.0, -2.0, 0.5)
+
+
+def test_startup_margin_is_the_least_in_both_orders():
+    assert run("vco_overlap_second.log")["startup_margin_min"] == pytest.approx(1.5)
+    text = text_of().replace("a0_gfull_ms_c02 = -1.0", "a0_gfull_ms_c02 = -2.0")
+    text = text.replace("a0_gcut_ms_c02 = 1.94", "a0_gcut_ms_c02 = 1.92")
+    text = text.replace("a3_gfull_ms_c02 = -2.0", "a3_gfull_ms_c02 = -1.0")
+    text = text.replace("a3_gcut_ms_c02 = 1.92", "a3_gcut_ms_c02 = 1.94")
+    assert figures_of(text)["startup_margin_min"] == pytest.approx(1.5)
+
+
+def test_missing_margin_run_fails():
+    text = "\n".join(line for line in text_of().splitlines() if not line.startswith("a3_gcut_ms_c02"))
+    with pytest.raises(vco.LogError, match="margin values missing"):
+        vco.read_points(text, 3)
+
+
+def test_tail_not_cut_fails():
+    text = text_of().replace("a0_tail_ratio_c02 = 0.02", "a0_tail_ratio_c02 = 0.5")
+    with pytest.raises(vco.LogError, match="not near 0"):
+        vco.read_points(text, 3)
+
+
+# GROWTH FROM THE KICK
+
+def test_code_that_does_not_grow_fails():
+    text = text_of().replace("t3_tank_amp_v_c02 = 0.300", "t3_tank_amp_v_c02 = 0.015")
+    text = text.replace("t3_prior_amp_v_c02 = 0.300", "t3_prior_amp_v_c02 = 0.015")
+    with pytest.raises(vco.LogError, match="did not grow.*code 2 at 2 V"):
+        figures_of(text)
+
+
+def test_code_still_growing_fails():
+    text = text_of().replace("t0_prior_amp_v_c01 = 0.350", "t0_prior_amp_v_c01 = 0.300")
+    with pytest.raises(vco.LogError, match="did not grow.*code 1 at 0.5 V"):
+        figures_of(text)
+
+
+def test_frequency_still_moving_fails():
+    text = text_of().replace("t2_prior_freq_ghz_c02 = 15.6", "t2_prior_freq_ghz_c02 = 15.59")
+    with pytest.raises(vco.LogError, match="did not grow.*code 2 at 1.5 V.*moving 10.0 MHz"):
+        figures_of(text)
+
+
+def test_large_kick_fails():
+    text = text_of().replace("t2_kick_amp_v_c00 = 0.001", "t2_kick_amp_v_c00 = 0.1")
+    with pytest.raises(vco.LogError, match="kick"):
+        vco.read_points(text, 3)
+
+
+def test_growth_failure_exits_non_zero(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text(text_of().replace("t1_tank_amp_v_c00 = 0.400", "t1_tank_amp_v_c00 = 0.350"))
+    done = subprocess.run([sys.executable, "-m", "filament.vco", str(log), "--codes", "3"],
+                          capture_output=True, text=True, env={"PYTHONPATH": str(PYTHON_DIR)})
+    assert done.returncode != 0
+    assert "f_min_ghz" not in done.stdout
+    assert "code 0 at 1 V" in done.stderr
+
+
+# FAILED MEASURES AND WORST CASES
+
+@pytest.mark.parametrize("quantity, preset", [("tank_amp_v", -0.5), ("base_amp_v", -0.5), ("kick_amp_v", -0.5),
+                                              ("vbc_max_v", 99), ("vce_max_v", 99)])
+def test_preset_of_a_failed_measure_fails(quantity, preset):
+    lines = [line for line in text_of().splitlines() if line.startswith(f"t1_{quantity}_c01")]
+    assert len(lines) == 1
+    text = text_of().replace(lines[0], f"t1_{quantity}_c01 = {preset}")
+    with pytest.raises(vco.LogError, match=quantity):
+        vco.read_points(text, 3)
+
+
+@pytest.mark.parametrize("figure, source, value", [("vce_max_v", "vce_max_v", 1.9), ("vbc_max_v", "vbc_max_v", 0.9),
+                                                  ("base_amp_max_v", "base_amp_v", 0.9)])
+def test_largest_value_in_both_orders(figure, source, value):
+    for key in (f"t0_{source}_c00", f"t3_{source}_c02"):
+        line = next(line for line in text_of().splitlines() if line.startswith(key))
+        assert figures_of(text_of().replace(line, f"{key} = {value}"))[figure] == pytest.approx(value)
+
+
+@pytest.mark.parametrize("position", ["t0_base_amp_v_c00", "t3_base_amp_v_c02"])
+def test_smallest_amplitude_in_both_orders(position):
+    line = next(line for line in text_of().splitlines() if line.startswith(position))
+    assert figures_of(text_of().replace(line, f"{position} = 0.05"))["base_amp_min_v"] == pytest.approx(0.05)
+
+
+# INNER POINTS
+
+def test_window_ends_alone_give_the_ranges():
+    result = figures_of(without_inner_points(text_of(), (0, 2)))
+    assert result["f_min_ghz"] == pytest.approx(15.00)
+    assert result["f_max_ghz"] == pytest.approx(16.95)
+    assert result["overlap_min_mhz"] == pytest.approx(50.0)
+    assert result["lock_code"] == 1
+
+
+def test_lock_code_without_inner_points_fails():
+    with pytest.raises(vco.LogError, match="code 1 .*only its window ends"):
+        figures_of(without_inner_points(text_of("vco_two_locks.log"), (1,)))
+
+
+# SIMULATOR MESSAGES
+
+def test_nan_message_with_a_voided_figure_fails():
+    text = text_of().replace("t2_freq_ghz_c01 = ", "The temperature limiting function received NaN.\nt2_freq_ghz_c01 = ", 1)
+    assert figures_of(text)["lock_code"] == 1
+    text = text.replace("t2_freq_ghz_c01 = 16.2", "t2_freq_ghz_c01 = nan")
+    with pytest.raises(vco.LogError, match="received NaN.* code 1 at point 2"):
+        vco.read_points(text, 3)
+
+
+def test_ngspice_error_fails():
+    text = text_of() + "Error: no such vector vd\n"
+    with pytest.raises(vco.LogError, match="no such vector"):
         vco.read_points(text, 3)

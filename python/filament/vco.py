@@ -6,10 +6,20 @@ from pathlib import Path
 import numpy as np
 
 CODES = 16
+POINTS = 4
 WINDOW = (0.5, 2.0)  # volts, the pumps' compliance
 TARGET_GHZ = 16.0
-QUANTITIES = ("vtune_v", "freq_ghz", "tank_amp_v", "base_amp_v", "vce_max_v", "vbc_max_v", "supply_ma")
-LINE = re.compile(r"^t(\d+)_([a-z_]+)_c(\d+)\s*=\s*(\S*)\s*$")
+GROWTH = 20  # least tank amplitude at the end over that just after the kick
+SETTLED = 0.01  # largest change of the amplitude between the last two windows
+SETTLED_MHZ = 5  # largest change of the frequency between them
+KICK_MAX_V = 0.01
+QUANTITIES = ("vtune_v", "freq_ghz", "prior_freq_ghz", "kick_amp_v", "prior_amp_v", "tank_amp_v", "base_amp_v",
+              "vce_max_v", "vbc_max_v", "supply_ma", "length_ns")
+MARGIN_QUANTITIES = ("fres_ghz", "gfull_ms", "gcut_ms", "tail_ratio")
+LINE = re.compile(r"^([ta])(\d+)_([a-z_]+)_c(\d+)\s*=\s*(\S*)\s*$")
+STEP = re.compile(r"^step_ps\s*=\s*(\S+)\s*$")
+NAN_MESSAGE = "The temperature limiting function received NaN"
+ERROR = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Transient solution failed|timestep too small")
 
 
 class LogError(ValueError):
@@ -19,104 +29,213 @@ class LogError(ValueError):
 # LOG
 
 def read_points(text, codes=CODES):
-    """Sweep points of the VCO bench log as {quantity: array[code, point]}."""
-    found = {}
-    for number, line in enumerate(text.splitlines(), 1):
+    """Sweep and margin points of the VCO bench log, with the time step of the transients."""
+    try:
+        return parse(text, codes)
+    except LogError as error:
+        if NAN_MESSAGE in text:
+            raise LogError(f"{error}; ngspice printed \"{NAN_MESSAGE}\" {nan_position(text)}") from None
+        raise
+
+
+def nan_position(text):
+    """Where the NaN message stands among the points, by the first point printed after it."""
+    after = text[text.index(NAN_MESSAGE):]
+    for line in after.splitlines():
         match = LINE.match(line.strip())
+        if match:
+            kind = "margin run" if match[1] == "a" else "transient"
+            return f"before the {kind} of code {int(match[4])} at point {match[2]}"
+    return "after the last point"
+
+
+def parse(text, codes):
+    sweep, margin, step = {}, {}, None
+    for number, line in enumerate(text.splitlines(), 1):
+        stripped = line.strip()
+        if ERROR.search(stripped):
+            raise LogError(f"line {number}: ngspice reported {stripped!r}")
+        step_match = STEP.match(stripped)
+        if step_match:
+            step = number_of(step_match[1], number, "step_ps")
+            continue
+        match = LINE.match(stripped)
         if not match:
             continue
-        point, quantity, code, value = int(match[1]), match[2], int(match[3]), match[4]
-        if quantity not in QUANTITIES:
+        kind, point, quantity, code = match[1], int(match[2]), match[3], int(match[4])
+        known = QUANTITIES if kind == "t" else MARGIN_QUANTITIES
+        if quantity not in known:
             raise LogError(f"line {number}: unknown quantity {quantity}")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise LogError(f"line {number}: {value!r} is not a number") from None
-        if not np.isfinite(number_value):
-            raise LogError(f"line {number}: {quantity} of code {code} is {value}")
-        found[(quantity, code, point)] = number_value
-    if not found:
+        if code >= codes:
+            raise LogError(f"line {number}: code {code} is beyond the {codes} codes expected")
+        if point >= POINTS:
+            raise LogError(f"line {number}: point {point} is beyond the {POINTS} vtune points")
+        value = number_of(match[5], number, f"{quantity} of code {code}")
+        (sweep if kind == "t" else margin)[(quantity, code, point)] = value
+    if not sweep:
         raise LogError("the log holds no sweep points")
+    if step is None or not 0 < step < 10:
+        raise LogError("the log gives no transient step (step_ps)")
 
-    points = 1 + max(point for _, _, point in found)
-    if points < 4:
-        raise LogError(f"{points} vtune points a code, at least 4 are needed")
+    measured = np.zeros((codes, POINTS), dtype=bool)
+    for _, code, point in sweep:
+        measured[code, point] = True
+    ends = [(code, point) for code in range(codes) for point in (0, POINTS - 1) if not measured[code, point]]
+    if ends:
+        raise LogError(f"{len(ends)} window ends missing from the log, first code {ends[0][0]} point {ends[0][1]}")
     missing = [(quantity, code, point) for quantity in QUANTITIES for code in range(codes)
-               for point in range(points) if (quantity, code, point) not in found]
+               for point in range(POINTS) if measured[code, point] and (quantity, code, point) not in sweep]
     if missing:
         listed = ", ".join(f"t{point}_{quantity}_c{code:02d}" for quantity, code, point in missing[:5])
         raise LogError(f"{len(missing)} values missing from the log, first {listed}")
-    extra = [key for key in found if key[1] >= codes]
-    if extra:
-        raise LogError(f"code {extra[0][1]} is beyond the {codes} codes expected")
-
-    table = {quantity: np.array([[found[(quantity, code, point)] for point in range(points)]
+    table = {quantity: np.array([[sweep.get((quantity, code, point), np.nan) for point in range(POINTS)]
                                  for code in range(codes)]) for quantity in QUANTITIES}
+    table["freq_ghz"] = trap_corrected(table["freq_ghz"], step)
+    table["prior_freq_ghz"] = trap_corrected(table["prior_freq_ghz"], step)
+
+    margin_points = [(codes - 1, point) for point in (0, POINTS - 1)]
+    absent = [(quantity, code, point) for code, point in margin_points for quantity in MARGIN_QUANTITIES
+              if (quantity, code, point) not in margin]
+    if absent:
+        quantity, code, point = absent[0]
+        raise LogError(f"{len(absent)} margin values missing from the log, first a{point}_{quantity}_c{code:02d}")
+    table["margin"] = {key: [margin[(quantity, *key)] for quantity in MARGIN_QUANTITIES] for key in margin_points}
     check_sweep(table)
     return table
 
 
+def number_of(text, line, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise LogError(f"line {line}: {name} is {text!r}, not a number") from None
+    if not np.isfinite(value):
+        raise LogError(f"line {line}: {name} is {text}")
+    return value
+
+
 def check_sweep(table):
-    vtune = table["vtune_v"]
-    if np.any(np.diff(vtune, axis=1) <= 0):
-        raise LogError("vtune does not rise from point to point")
-    if np.any(np.abs(vtune - vtune[0]) > 1e-3):
-        raise LogError("the codes were not swept over the same vtune points")
-    if vtune[0, 0] > WINDOW[0] + 1e-3 or vtune[0, -1] < WINDOW[1] - 1e-3:
-        raise LogError(f"the sweep {vtune[0, 0]:g} to {vtune[0, -1]:g} V does not span the window")
+    measured = ~np.isnan(table["vtune_v"])
+    vtune = table["vtune_v"][measured]
+    grid = np.broadcast_to(np.linspace(*WINDOW, POINTS), measured.shape)[measured]
     if np.any(vtune < 0):
         raise LogError("a vtune value is negative, its measurement failed")
-    frequency = table["freq_ghz"]
-    if np.any(frequency <= 1) or np.any(frequency >= 100):
-        raise LogError("a frequency lies outside 1 to 100 GHz, the bench did not oscillate")
-    for quantity in ("tank_amp_v", "base_amp_v", "supply_ma"):
-        if np.any(table[quantity] <= 0):
+    if np.any(np.abs(vtune - grid) > 1e-3):
+        raise LogError(f"the vtune points are not {np.linspace(*WINDOW, POINTS)} V")
+    for quantity in ("freq_ghz", "prior_freq_ghz"):
+        frequency = table[quantity][measured]
+        if np.any(frequency <= 1) or np.any(frequency >= 100):
+            raise LogError(f"{quantity} lies outside 1 to 100 GHz, the bench did not oscillate")
+    for quantity in ("kick_amp_v", "prior_amp_v", "tank_amp_v", "base_amp_v", "supply_ma", "length_ns"):
+        if np.any(table[quantity][measured] <= 0):
             raise LogError(f"{quantity} is not positive at every point, its measurement failed")
     for quantity in ("vce_max_v", "vbc_max_v"):
-        if np.any(np.abs(table[quantity]) >= 5):
+        if np.any(np.abs(table[quantity][measured]) >= 5):
             raise LogError(f"{quantity} lies beyond 5 V, its measurement failed")
+    if np.any(table["kick_amp_v"][measured] > KICK_MAX_V):
+        raise LogError(f"the tank starts above {KICK_MAX_V * 1e3:g} mV a side, so the kick is not a small one")
+    for (code, point), (frequency, g_full, g_cut, ratio) in table["margin"].items():
+        if not 1 < frequency < 100:
+            raise LogError(f"no tank resonance in the margin run of code {code} at point {point}")
+        if abs(g_full) > 1e3 or abs(g_cut) > 1e3:
+            raise LogError(f"the tank conductance of code {code} at point {point} was not measured")
+        if not 0 < ratio < 0.1:
+            raise LogError(f"the tail of code {code} at point {point} was cut to {ratio:g} of its current, not near 0")
+
+
+def growth_failures(table):
+    """Points whose tank did not grow from the kick to a settled amplitude."""
+    failures = []
+    for code, point in zip(*np.nonzero(~np.isnan(table["vtune_v"]))):
+        kick = table["kick_amp_v"][code, point]
+        prior = table["prior_amp_v"][code, point]
+        final = table["tank_amp_v"][code, point]
+        drift = (table["freq_ghz"][code, point] - table["prior_freq_ghz"][code, point]) * 1e3
+        if final < GROWTH * kick or abs(final - prior) > SETTLED * final or abs(drift) > SETTLED_MHZ:
+            failures.append(f"code {code} at {table['vtune_v'][code, point]:g} V "
+                            f"({kick * 1e3:.3g} mV after the kick, {prior * 1e3:.3g} then {final * 1e3:.3g} mV "
+                            f"at {table['length_ns'][code, point]:.3g} ns, frequency moving {drift:.1f} MHz)")
+    return failures
 
 
 # FIGURES
 
-def window_ranges(vtune, frequency):
-    """Lowest and highest frequency of each code over the vtune window."""
-    grid = np.linspace(*WINDOW, 301)
-    curves = np.array([np.interp(grid, vtune[code], frequency[code]) for code in range(len(frequency))])
-    return curves.min(axis=1), curves.max(axis=1)
+def trap_corrected(frequency_ghz, step_ps):
+    """Tank frequency with trap's phase error at the fixed step taken out, tan(pi f h) / (pi h)."""
+    step = step_ps * 1e-12
+    return np.tan(np.pi * np.asarray(frequency_ghz) * 1e9 * step) / (np.pi * step) * 1e-9
+
+
+def startup_margin(g_full, g_cut, ratio):
+    """Negative conductance of the pair over the tank loss, from the tank conductance at resonance
+    with the full tail and with the tail cut to a small share of it.
+
+    What is left of the pair's conductance at the cut tail is taken as that share of its full value.
+    """
+    pair = (g_cut - g_full) / (1 - ratio)
+    loss = g_full + pair
+    if pair <= 0 or loss <= 0:
+        raise LogError(f"tank conductance {g_full:g} mS at the full and {g_cut:g} mS at the cut tail "
+                       "give no loss or no negative conductance")
+    return pair / loss
+
+
+def window_ranges(frequency):
+    """Lowest and highest frequency of each code over the measured vtune points."""
+    return np.nanmin(frequency, axis=1), np.nanmax(frequency, axis=1)
 
 
 def overlaps(low, high):
     """Overlap of each pair of adjacent codes in MHz, negative for a gap."""
+    low, high = np.asarray(low), np.asarray(high)
     return (np.minimum(high[:-1], high[1:]) - np.maximum(low[:-1], low[1:])) * 1e3
 
 
+def crossings(vtune, frequency, target):
+    """Each crossing of the target along a curve, as (vtune, slope in MHz/V)."""
+    found = []
+    for segment in range(len(vtune) - 1):
+        f0, f1 = frequency[segment], frequency[segment + 1]
+        v0, v1 = vtune[segment], vtune[segment + 1]
+        if f0 == f1 or not min(f0, f1) <= target <= max(f0, f1):
+            continue
+        crossing = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
+        if WINDOW[0] <= crossing <= WINDOW[1]:
+            found.append((crossing, (f1 - f0) / (v1 - v0) * 1e3))
+    return found
+
+
 def lock_point(vtune, frequency, target=TARGET_GHZ):
-    """Code whose curve reaches the target nearest the middle of the window, its vtune and slope."""
+    """Code whose whole curve reaches the target nearest the middle of the window, its vtune and slope."""
     middle = sum(WINDOW) / 2
-    best = None
+    best, nearest_end = None, None
     for code in range(len(frequency)):
-        for segment in range(vtune.shape[1] - 1):
-            f0, f1 = frequency[code, segment], frequency[code, segment + 1]
-            v0, v1 = vtune[code, segment], vtune[code, segment + 1]
-            if f0 == f1 or not min(f0, f1) <= target <= max(f0, f1):
-                continue
-            crossing = v0 + (target - f0) * (v1 - v0) / (f1 - f0)
-            if not WINDOW[0] <= crossing <= WINDOW[1]:
-                continue
-            slope = (f1 - f0) / (v1 - v0) * 1e3
-            if best is None or abs(crossing - middle) < abs(best[1] - middle):
+        measured = ~np.isnan(vtune[code])
+        for crossing, slope in crossings(vtune[code][measured], frequency[code][measured], target):
+            if measured.all() and (best is None or abs(crossing - middle) < abs(best[1] - middle)):
                 best = (code, crossing, slope)
+            if not measured.all() and (nearest_end is None or abs(crossing - middle) < abs(nearest_end[1] - middle)):
+                nearest_end = (code, crossing)
     if best is None:
-        raise LogError(f"no code reaches {target} GHz inside the vtune window")
+        raise LogError(f"no code with a whole curve reaches {target} GHz inside the vtune window")
+    if nearest_end is not None and abs(nearest_end[1] - middle) < abs(best[1] - middle):
+        raise LogError(f"code {nearest_end[0]} reaches {target} GHz nearer mid-window than code {best[0]}, "
+                       "but only its window ends were run")
     return best
 
 
 def figures(table):
+    failures = growth_failures(table)
+    if failures:
+        raise LogError(f"{len(failures)} points did not grow from the kick to a settled amplitude: "
+                       + "; ".join(failures))
     vtune, frequency = table["vtune_v"], table["freq_ghz"]
-    low, high = window_ranges(vtune, frequency)
+    low, high = window_ranges(frequency)
     order = np.argsort((low + high) / 2)
     code, crossing, slope = lock_point(vtune, frequency)
+    measured = ~np.isnan(vtune[code])
+    margins = [startup_margin(*values[1:]) for values in table["margin"].values()]
+    growth = table["tank_amp_v"] / table["kick_amp_v"]
     return {
         "f_min_ghz": low[order[0]],
         "f_max_ghz": high[order[-1]],
@@ -124,22 +243,29 @@ def figures(table):
         "kvco_mhz_per_v": slope,
         "lock_code": code,
         "vtune_lock_v": crossing,
-        "vce_max_v": table["vce_max_v"].max(),
-        "vbc_max_v": table["vbc_max_v"].max(),
-        "base_amp_min_v": table["base_amp_v"].min(),
-        "base_amp_max_v": table["base_amp_v"].max(),
-        "base_amp_lock_v": np.interp(crossing, vtune[code], table["base_amp_v"][code]),
-        "tank_amp_min_v": table["tank_amp_v"].min(),
-        "tank_amp_max_v": table["tank_amp_v"].max(),
-        "supply_max_ma": table["supply_ma"].max(),
+        "startup_margin_min": min(margins),
+        "growth_min": np.nanmin(growth),
+        "vce_max_v": np.nanmax(table["vce_max_v"]),
+        "vbc_max_v": np.nanmax(table["vbc_max_v"]),
+        "base_amp_min_v": np.nanmin(table["base_amp_v"]),
+        "base_amp_max_v": np.nanmax(table["base_amp_v"]),
+        "base_amp_lock_v": np.interp(crossing, vtune[code][measured], table["base_amp_v"][code][measured]),
+        "tank_amp_min_v": np.nanmin(table["tank_amp_v"]),
+        "tank_amp_max_v": np.nanmax(table["tank_amp_v"]),
+        "supply_max_ma": np.nanmax(table["supply_ma"]),
     }
 
 
 def code_table(table):
-    low, high = window_ranges(table["vtune_v"], table["freq_ghz"])
+    low, high = window_ranges(table["freq_ghz"])
     gaps = np.append(overlaps(low, high), np.nan)
-    rows = ["code  f_low_ghz  f_high_ghz  overlap_next_mhz"]
-    rows += [f"{code:4d}  {low[code]:9.3f}  {high[code]:10.3f}  {gaps[code]:16.1f}" for code in range(len(low))]
+    growth = np.nanmin(table["tank_amp_v"] / table["kick_amp_v"], axis=1)
+    rows = ["code  f_low_ghz  f_high_ghz  overlap_next_mhz  growth_min"]
+    rows += [f"{code:4d}  {low[code]:9.3f}  {high[code]:10.3f}  {gaps[code]:16.1f}  {growth[code]:10.1f}"
+             for code in range(len(low))]
+    rows.append("code  vtune_v  fres_ghz  margin")
+    rows += [f"{code:4d}  {table['vtune_v'][code, point]:7.2f}  {values[0]:8.3f}  {startup_margin(*values[1:]):6.2f}"
+             for (code, point), values in table["margin"].items()]
     return "\n".join(rows)
 
 
@@ -150,7 +276,8 @@ def plot_curves(table, path, title):
 
     figure, axes = plt.subplots(figsize=(6, 4))
     for code in range(len(table["freq_ghz"])):
-        axes.plot(table["vtune_v"][code], table["freq_ghz"][code], marker=".", linewidth=0.8,
+        measured = ~np.isnan(table["vtune_v"][code])
+        axes.plot(table["vtune_v"][code][measured], table["freq_ghz"][code][measured], marker=".", linewidth=0.8,
                   color=plt.cm.viridis(code / max(1, len(table["freq_ghz"]) - 1)))
     axes.axhspan(15.6, 16.4, color="0.9", zorder=0)
     axes.set_xlabel("vtune (V)")
@@ -165,7 +292,7 @@ def plot_curves(table, path, title):
 # COMMAND LINE
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Bank coverage, overlap and Kvco from the VCO bench log")
+    parser = argparse.ArgumentParser(description="Bank coverage, overlap, Kvco and start-up from the VCO bench log")
     parser.add_argument("log", type=Path)
     parser.add_argument("--codes", type=int, default=CODES)
     parser.add_argument("--table", action="store_true", help="also print the range of every code")
@@ -173,14 +300,14 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         table = read_points(arguments.log.read_text(errors="replace"), arguments.codes)
+        if arguments.table:
+            print(code_table(table))
         results = figures(table)
     except (OSError, LogError) as error:
         print(f"vco: {error}", file=sys.stderr)
         return 1
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
-    if arguments.table:
-        print(code_table(table))
     if arguments.plot:
         plot_curves(table, arguments.plot, f"tuning curves of the 16 codes, {arguments.log.parent.name}")
     return 0
