@@ -1,6 +1,11 @@
 * sspd testbench: held differential voltage against the reference delay
 
-.param tdref=0 amp=0.25
+.param tdref=0
+
+* BASE AMPLITUDE
+* Base amplitude a side of the IP at its lock code, picked by the corner's supply: base_amp_lock_v of the vco
+* bench at commit c28dd6b for tt and fast, and an 8 ns run of the slow lock point, which that bench cuts off at 3 ns.
+.param amp={vdd < 2.44 ? 0.105 : (vdd > 2.56 ? 0.175 : 0.143)}
 
 * SUPPLIES AND BIAS
 Vdda vdda 0 {vdd}
