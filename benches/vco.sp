@@ -76,12 +76,11 @@ set num_threads=1
 option method=trap
 
 * RUN PLAN
-* The tank conductance at resonance with the full tail and with the tail cut to 2 % gives the pair's
-* negative conductance against the tank loss, at both window ends of code 15, where the loss is
-* highest. The pair is not switched off entirely, because itrim would then pull ib_core below ground.
-* Every code then starts
-* from the kick at both window ends, and the code that reaches 16 GHz nearest mid-window also at
-* 1.0 and 1.5 V.
+* The tank conductance at resonance with the full tail, half of it and 2 % of it gives the tail
+* current at which the pair just overcomes the tank loss, at both window ends of code 15, where the
+* loss is highest. The pair is not switched off entirely, because itrim would then pull ib_core
+* below ground. Every code then starts from the kick at both window ends, and the code that reaches
+* 16 GHz nearest mid-window also at 1.0 and 1.5 V.
 let run = 0
 let runs = 32
 let lock_code = -1
@@ -90,7 +89,10 @@ let f_low = vector(16)
 let f_high = vector(16)
 let tail_full = 0
 let tail_now = 0
-let cut = 0
+let removed = vector(3)
+let removed[1] = 0.5
+let removed[2] = 0.98
+let trim_now = 0
 let pass = 0
 let code = 15
 let point = 0
@@ -116,16 +118,15 @@ while const.point < 4
   alterparam b1 = 1
   alterparam b0 = 1
   alterparam vt = $&volts
-  let const.cut = 0
+  let const.trim_now = 0
   let const.pass = 0
-  while const.pass < 2
-    alterparam trim = $&const.cut
+  while const.pass < 3
+    alterparam trim = $&const.trim_now
     reset
     op
     let const.tail_now = i(vtail_ref)
     if const.pass = 0
       let const.tail_full = const.tail_now
-      let const.cut = const.tail_now * 0.98
     end
     ac lin 481 10G 22G
     let admittance = 1 / (v(tank_n) - v(tank_p))
@@ -137,18 +138,26 @@ while const.point < 4
     meas ac g_res find conductance at=f_res
     let f_res_ghz = f_res * 1e-9
     let g_res_ms = g_res * 1e3
-    let ratio = (const.tail_now - const.cut * const.pass) / const.tail_full
+    let ratio = (const.tail_now - const.trim_now) / const.tail_full
     let p = const.point
     set pt = $&p
     if const.pass = 0
       echo "a$pt[0]_fres_ghz_c15 = $&f_res_ghz"
       echo "a$pt[0]_gfull_ms_c15 = $&g_res_ms"
-    else
+    end
+    if const.pass = 1
+      echo "a$pt[0]_ghalf_ms_c15 = $&g_res_ms"
+      echo "a$pt[0]_half_ratio_c15 = $&ratio"
+    end
+    if const.pass = 2
       echo "a$pt[0]_gcut_ms_c15 = $&g_res_ms"
-      echo "a$pt[0]_tail_ratio_c15 = $&ratio"
+      echo "a$pt[0]_cut_ratio_c15 = $&ratio"
     end
     destroy all
     let const.pass = const.pass + 1
+    if const.pass < 3
+      let const.trim_now = const.tail_full * const.removed[const.pass]
+    end
   end
   let const.point = const.point + 3
 end

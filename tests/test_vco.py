@@ -160,25 +160,24 @@ def test_missing_step_fails():
 # START-UP MARGIN
 
 def test_startup_margin_known_answer():
-    # Loss 1 mS and pair -3 mS at the full tail
-    assert vco.startup_margin(-2.0, 1 - 3 * 0.02, 0.02) == pytest.approx(3.0)
-    assert vco.startup_margin(-2.0, 1 - 3 * 0.5, 0.5) == pytest.approx(3.0)
-    assert vco.startup_margin(-0.5, 0.9, 0.0) == pytest.approx(1.4 / 0.9)
+    assert vco.startup_margin(-2.0, -1.0, 0.5, 3.0, 0.02) == pytest.approx(1 / 0.38)
+    assert vco.startup_margin(-1.0, 0.5, 0.5, 2.0, 0.02) == pytest.approx(1.5)
+    assert vco.startup_margin(1.0, 2.0, 0.5, 3.0, 0.02) == pytest.approx(1 / 1.5)
 
 
 def test_startup_margin_without_loss_or_gain_fails():
-    with pytest.raises(vco.LogError, match="no loss or no negative"):
-        vco.startup_margin(-1.0, -1.5, 0.5)
-    with pytest.raises(vco.LogError, match="no loss or no negative"):
-        vco.startup_margin(-3.0, -2.0, 0.5)
+    with pytest.raises(vco.LogError, match="no loss"):
+        vco.startup_margin(-2.0, -1.0, 0.5, -0.1, 0.02)
+    with pytest.raises(vco.LogError, match="no negative conductance"):
+        vco.startup_margin(2.0, 1.5, 0.5, 3.0, 0.02)
 
 
 def test_startup_margin_is_the_least_in_both_orders():
     assert run("vco_overlap_second.log")["startup_margin_min"] == pytest.approx(1.5)
     text = text_of().replace("a0_gfull_ms_c02 = -1.0", "a0_gfull_ms_c02 = -2.0")
-    text = text.replace("a0_gcut_ms_c02 = 1.94", "a0_gcut_ms_c02 = 1.92")
+    text = text.replace("a0_ghalf_ms_c02 = 0.5", "a0_ghalf_ms_c02 = 0.0")
     text = text.replace("a3_gfull_ms_c02 = -2.0", "a3_gfull_ms_c02 = -1.0")
-    text = text.replace("a3_gcut_ms_c02 = 1.92", "a3_gcut_ms_c02 = 1.94")
+    text = text.replace("a3_ghalf_ms_c02 = 0.0", "a3_ghalf_ms_c02 = 0.5")
     assert figures_of(text)["startup_margin_min"] == pytest.approx(1.5)
 
 
@@ -188,9 +187,10 @@ def test_missing_margin_run_fails():
         vco.read_points(text, 3)
 
 
-def test_tail_not_cut_fails():
-    text = text_of().replace("a0_tail_ratio_c02 = 0.02", "a0_tail_ratio_c02 = 0.5")
-    with pytest.raises(vco.LogError, match="not near 0"):
+@pytest.mark.parametrize("line, value", [("a0_cut_ratio_c02 = 0.02", 0.5), ("a3_half_ratio_c02 = 0.5", 0.98)])
+def test_tail_not_cut_fails(line, value):
+    text = text_of().replace(line, f"{line.split(' =')[0]} = {value}")
+    with pytest.raises(vco.LogError, match="not to about a half"):
         vco.read_points(text, 3)
 
 

@@ -15,7 +15,7 @@ SETTLED_MHZ = 5  # largest change of the frequency between them
 KICK_MAX_V = 0.01
 QUANTITIES = ("vtune_v", "freq_ghz", "prior_freq_ghz", "kick_amp_v", "prior_amp_v", "tank_amp_v", "base_amp_v",
               "vce_max_v", "vbc_max_v", "supply_ma", "length_ns")
-MARGIN_QUANTITIES = ("fres_ghz", "gfull_ms", "gcut_ms", "tail_ratio")
+MARGIN_QUANTITIES = ("fres_ghz", "gfull_ms", "ghalf_ms", "half_ratio", "gcut_ms", "cut_ratio")
 LINE = re.compile(r"^([ta])(\d+)_([a-z_]+)_c(\d+)\s*=\s*(\S*)\s*$")
 STEP = re.compile(r"^step_ps\s*=\s*(\S+)\s*$")
 NAN_MESSAGE = "The temperature limiting function received NaN"
@@ -134,13 +134,14 @@ def check_sweep(table):
             raise LogError(f"{quantity} lies beyond 5 V, its measurement failed")
     if np.any(table["kick_amp_v"][measured] > KICK_MAX_V):
         raise LogError(f"the tank starts above {KICK_MAX_V * 1e3:g} mV a side, so the kick is not a small one")
-    for (code, point), (frequency, g_full, g_cut, ratio) in table["margin"].items():
+    for (code, point), (frequency, g_full, g_half, half, g_cut, cut) in table["margin"].items():
         if not 1 < frequency < 100:
             raise LogError(f"no tank resonance in the margin run of code {code} at point {point}")
-        if abs(g_full) > 1e3 or abs(g_cut) > 1e3:
+        if max(abs(g_full), abs(g_half), abs(g_cut)) > 1e3:
             raise LogError(f"the tank conductance of code {code} at point {point} was not measured")
-        if not 0 < ratio < 0.1:
-            raise LogError(f"the tail of code {code} at point {point} was cut to {ratio:g} of its current, not near 0")
+        if not 0.4 < half < 0.6 or not 0 < cut < 0.1:
+            raise LogError(f"the tail of code {code} at point {point} was cut to {half:g} and {cut:g} of its "
+                           "current, not to about a half and near 0")
 
 
 def growth_failures(table):
@@ -166,18 +167,24 @@ def trap_corrected(frequency_ghz, step_ps):
     return np.tan(np.pi * np.asarray(frequency_ghz) * 1e9 * step) / (np.pi * step) * 1e-9
 
 
-def startup_margin(g_full, g_cut, ratio):
-    """Negative conductance of the pair over the tank loss, from the tank conductance at resonance
-    with the full tail and with the tail cut to a small share of it.
+def startup_margin(g_full, g_half, half, g_cut, cut):
+    """Tail current over the critical one, at which the tank conductance at resonance crosses zero.
 
-    What is left of the pair's conductance at the cut tail is taken as that share of its full value.
+    The conductance is interpolated linearly in the tail current between the runs at the cut, the
+    half and the full tail, and extrapolated beyond the full tail when the pair never overcomes the loss.
     """
-    pair = (g_cut - g_full) / (1 - ratio)
-    loss = g_full + pair
-    if pair <= 0 or loss <= 0:
-        raise LogError(f"tank conductance {g_full:g} mS at the full and {g_cut:g} mS at the cut tail "
-                       "give no loss or no negative conductance")
-    return pair / loss
+    if g_cut <= 0:
+        raise LogError(f"tank conductance {g_cut:g} mS with the tail cut to {cut:g} shows no loss")
+    ratios, conductances = (cut, half, 1.0), (g_cut, g_half, g_full)
+    for segment in range(2):
+        g0, g1 = conductances[segment], conductances[segment + 1]
+        if g0 > 0 >= g1:
+            r0, r1 = ratios[segment], ratios[segment + 1]
+            return 1 / (r0 + (r1 - r0) * g0 / (g0 - g1))
+    if g_half <= g_full:
+        raise LogError(f"tank conductance {g_half:g} mS at half and {g_full:g} mS at the full tail "
+                       "shows no negative conductance of the pair")
+    return 1 / (1 + (1 - half) * g_full / (g_half - g_full))
 
 
 def window_ranges(frequency):
