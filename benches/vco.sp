@@ -75,12 +75,7 @@ xwires base_p base_n iq_ip iq_in iq_qp iq_qn 0 0 0 ref vtune pulse hold_p hold_n
 set num_threads=1
 option method=trap
 
-* RUN PLAN
-* The tank conductance at resonance with the full tail, half of it and 2 % of it gives the tail
-* current at which the pair just overcomes the tank loss, at both window ends of code 15, where the
-* loss is highest. The pair is not switched off entirely, because itrim would then pull ib_core
-* below ground. Every code then starts from the kick at both window ends, and the code that reaches
-* 16 GHz nearest mid-window also at 1.0 and 1.5 V.
+* STATE
 let run = 0
 let runs = 32
 let lock_code = -1
@@ -98,19 +93,22 @@ let code = 15
 let point = 0
 let check = 0
 let settled = 0
-let step_ps = 1.25
+let step = 1.25p
+let step_ps = step * 1e12
 echo "step_ps = $&step_ps"
 
 * TRANSIENT LENGTH
 * A transient stops once the tank amplitude changes by less than 1 % between its last two windows,
-* checked every 0.1 ns from 1.2 ns. Growth from the kick takes 0.6 to 2.5 ns over codes and corners,
-* and the tank frequency moves by up to 150 MHz while the amplitude settles.
+* checked every 0.1 ns from 1.2 ns. Growth from the kick takes 1.3 to 2.2 ns at tt and fast, and the
+* tank frequency moves by up to 150 MHz while the amplitude settles.
 let window = 0.25n
 let first_check = 1.2n
 let chunk = 0.1n
 let cap = 3n
 
 * START-UP MARGIN
+* The tank conductance of code 15, the highest loss, at resonance with the full tail, half of it and
+* 2 % of it. The pair is not switched off entirely, because itrim would then pull ib_core below ground.
 while const.point < 4
   let volts = 0.5 + 0.5 * const.point
   alterparam b3 = 1
@@ -164,6 +162,7 @@ end
 alterparam trim = 0
 
 * BANK SWEEP
+* Window ends of every code, then 1.0 and 1.5 V for the code that reaches 16 GHz nearest mid-window
 while const.run < const.runs
   if const.run < 32
     let const.code = floor(const.run / 2)
@@ -188,7 +187,7 @@ while const.run < const.runs
   let const.check = const.first_check
   let const.settled = 0
   stop when time > $&const.check
-  tran 1.25p $&const.cap 0 1.25p
+  tran $&const.step $&const.cap 0 $&const.step
   while const.settled = 0
     let vd = v(tank_p) - v(tank_n)
     let now = time[length(time) - 1]
