@@ -132,7 +132,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - Block benches drive the sampler at 0.25 V a side, above the IP's 0.114 to 0.186 V, so Kss reads high.
      - serious
      - Block benches that take the tank or base swing are driven at the IP's own base amplitude at the corner.
-     - Pending with the model bench.
+     - The sspd, detector, iqdiv and divider-chain benches take 0.143, 0.105 and 0.175 V a side at tt, slow and fast from a parameter set by the corner's supply. Kss at tt is then 2.58 uA/rad. The rows wait for the model bench.
    * - FL5
      - The behavioural pump has the opposite sign to the transistor pump, so the two loops lock half a tank period apart.
      - serious
@@ -142,7 +142,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - The oscillator amplitude spreads -25 % and +22 % over corners, and the vco bench only asks for an amplitude above zero after a large kick.
      - serious
      - The vco bench starts from about 1 mV and requires growth at every code and corner, and an AC run checks the tail at twice its critical current at slow. An amplitude trim follows if the model misses the bandwidth row.
-     - Pending.
+     - vco bench at every corner. It starts every point from 0.4 fC, runs until the amplitude settles (3 ns at most) and prints startup_margin_min. At slow the tail is 1.11 times its critical current and 31 of 34 points do not settle, so the bank rows fail there (see the failure note on the slow start-up). The trim is pending.
    * - FL7
      - vtune fell 26 mV in 60 ns, about 10 uA from a path other than the sub-sampling pump.
      - serious
@@ -152,7 +152,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - The loop bench driver had no tests, and 16 of 47 slips in copies of the measurement code passed the tests.
      - serious
      - Tests with known answers for the driver and a fake ngspice that fails in each way the driver must catch.
-     - ``tests/test_loopbench.py`` covers mean power and its sign, tank polarity, the phase preset and its sign, the vtune search, a stopped tank, a missing reference edge, and a failed, aborted or silent simulator. The slips in the vco post-processing are pending.
+     - ``tests/test_loopbench.py`` covers mean power and its sign, tank polarity, the phase preset and its sign, the vtune search, a stopped tank, a missing reference edge, and a failed, aborted or silent simulator. ``tests/test_vco.py`` covers the amplitude, Vbc and Vce rejects, the worst case in both orders, a point that does not grow or settle, the kick size, the trap step and the start-up margin, and each of 28 slips in copies of the vco post-processing fails one of its tests.
    * - FL9
      - A 100 um tank route as strip line adds 40 to 50 pH, which pulls the slow corner's top band below 16.4 GHz.
      - minor
@@ -167,7 +167,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - ngspice prints "The temperature limiting function received NaN" in the vco and loop logs, and nothing accounts for it.
      - minor
      - Find its source and mend or explain it.
-     - The failure note on the held operating point traces it to Newton's first iterations with the held base nodes. The vco bench case is pending.
+     - The failure note on the held operating point traces it to Newton's first iterations with the held base nodes, and the note on the message in the vco bench to the self-heating limiter of the HBT model at the first operating point. The vco post-processing names the message when a figure is voided.
    * - FL12
      - ``.ci/run`` installed only make from apt.
      - minor
@@ -197,7 +197,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - The vco bench, power and the loop at three corners come to well over 150 CPU-min.
      - serious
      - Each bench has a CPU share and faults are aimed at block benches.
-     - ``.ci/run``'s printed totals. Trimming the vco bench to its share is pending.
+     - ``.ci/run``'s printed totals. The vco bench runs the window ends of every code and the inner points of the lock code alone, and each point only until it settles, which keeps tt and fast near their share while every point now grows from 1 mV. Slow, where the points do not settle, runs each to 3 ns.
    * - FL18
      - The measured amplitude spread puts the gain product at 0.61 to 1.48 and the -3 dB point outside the bandwidth row.
      - serious

@@ -24,9 +24,9 @@ Every figure is from the transistor schematics (leaf cells with junction areas a
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Bank low end (GHz) | at most 15.6 | 14.30 | 13.65 | 15.02 | vco bench, signoff sim, fdcf70c |
-| Bank high end (GHz) | at least 16.4 | 17.44 | 16.73 | 18.20 | vco bench, signoff sim, fdcf70c |
-| Band overlap (MHz) | at least 0 | 228.4 | 157.9 | 301.9 | vco bench, signoff sim, fdcf70c |
+| Bank low end (GHz) | at most 15.6 | 14.32 | no figure | 15.03 | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
+| Bank high end (GHz) | at least 16.4 | 17.46 | no figure | 18.23 | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
+| Band overlap (MHz) | at least 0 | 229.5 | no figure | 302.7 | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
 | Power (mW) | at most 60 | 45.0 | | | power bench, signoff sim, aa63f02 |
 | Lock drift (ps) | at most 1 | 0.219 | start fails | start fails | loop bench, signoff sim |
 
@@ -34,21 +34,24 @@ Other figures of the same runs, at tt unless given:
 
 | Figure | Value | Run |
 |---|---|---|
-| Lock code, vtune for 16 GHz | 6, 1.358 V (slow 3, 1.487 V; fast 10, 1.344 V) | vco bench, signoff sim, fdcf70c |
-| Kvco at the lock code | 417 MHz/V (slow 393, fast 384) | vco bench, signoff sim, fdcf70c |
-| Base amplitude a side at the lock code | 0.144 V (slow 0.106 V, fast 0.176 V) | vco bench, signoff sim, fdcf70c |
-| Oscillator pair, largest Vce and Vbc | 1.52 V and 0.11 V (slow 1.42 V and -0.06 V, fast 1.57 V and 0.28 V) | vco bench, signoff sim, fdcf70c |
-| CPU of the vco bench | 6.7 min (slow 8.6, fast 8.7) | vco bench, signoff sim, fdcf70c |
+| Lock code, vtune for 16 GHz | 6, 1.314 V (fast 10, 1.301 V; slow code 3 near 1.42 V from an 8 ns run of that point by hand) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
+| Kvco at the lock code | 417 MHz/V (fast 385) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
+| Base amplitude a side at the lock code | 0.143 V (slow 0.105 V from the same 8 ns run, fast 0.175 V) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
+| Oscillator pair, largest Vce and Vbc | 1.52 V and 0.11 V (fast 1.57 V and 0.28 V) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
+| Tail over its critical current, code 15 | 2.32 (slow 1.11, fast 3.75) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
+| CPU of the vco bench | 8.9 min (slow 16.7, fast 9.4) on a machine running six to eight other simulations, for 54,404 time steps (slow 80,480, fast 39,203) against 64,000 of the former bench at every corner | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
 | iqdiv clock pair, least Vce | 0.58 V (0.57 V at ss, 2.375 V, -40 C) | iqdiv block bench by hand |
-| Sampler slope A_s | 0.324 V/rad (slow 0.229, fast 0.371) | sspd block bench by hand |
-| Kss | 4.53 uA/rad | detector block bench by hand |
+| Sampler slope A_s | 0.186 V/rad (slow 0.104, fast 0.253) | sspd block bench by hand, aaf41c4 |
+| Kss | 2.58 uA/rad | detector block bench by hand, aaf41c4 |
 | Pump window (reference high phase) | 1.016 ns (slow 1.026, fast 1.008) | sspd block bench by hand |
 | Loop start at tt | code 6, vtune 1.3613 V, free-running 6 kHz from 16 GHz at the loop's step, reference 7 ps from the settled lock point | loop bench, signoff sim |
 | Lock point at tt | reference edge 13.8 ps before the falling tank crossing, tank at 16.000 GHz, vtune 1.3649 V after 50 cycles | loop bench, signoff sim |
 | CPU of the loop bench at tt | 19.3 CPU-min in all, 16.4 for the 50 cycles (81,876 points, 12.0 ms a point) and 2.9 for the four passes | loop bench, signoff sim |
 | CPU of the power bench at tt | 4.3 min (17,735 points) | power bench, signoff sim, aa63f02 |
 
-Kss came out 37 % above the 3.3 uA/rad that the loop was sized for, after the sampler was reworked for the slow corner, and A_s still falls by 29 % at slow. The bandwidth and phase margin rows wait for the loop model, which will take these gains.
+The sspd, detector, iqdiv and divider-chain benches drive the base nodes at the IP's own base amplitude at each corner. There Kss is 2.58 uA/rad at tt, 22 % below the 3.3 uA/rad that the loop was sized for, and A_s falls by 44 % at slow and rises by 36 % at fast. The bandwidth and phase margin rows wait for the loop model, which will take these gains.
+
+The vco bench starts every point from about 1 mV across the tank and gives no figures when a point has not settled after 3 ns. At slow 31 of its 34 points are still growing then, and the tail is only 1.11 times its critical current at code 15, so the bank rows fail at slow (failure note "vco_core: tail under twice its critical current at the slow corner").
 
 The loop locks on transistors at tt, every block as its schematic, in the loop bench that CI runs. The bench finds the operating point with vtune, the filter, the lsup outputs and the tank and base nodes held by .ic at the design's DC values and ss_en high, so no .nodeset is used and no pump enable transient enters the run. Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz. They run with the reference edges placed at the lock point, where the pump is idle, because the tank runs about 8 MHz faster once the sampler samples than while it tracks (doc/failures/loop-sampler-pulling.md). A short pass then gives the tank crossings before the first reference edge, and the loop run starts 8 ps from the expected lock point and runs 50 reference cycles. Its last ten cycles drift by 0.219 ps, against the 1 ps of row lock_tt. The bench costs 19.3 CPU-min at tt, under the 30 min a corner above which the specification asks for the two-run arrangement, so the lock rows run whole.
 

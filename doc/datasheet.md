@@ -28,9 +28,9 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Bank low end | at most 15.6 GHz | 14.30 GHz | 13.65 GHz | 15.02 GHz | vco bench (signoff sim, fdcf70c) | met |
-| Bank high end | at least 16.4 GHz | 17.44 GHz | 16.73 GHz | 18.20 GHz | vco bench (signoff sim, fdcf70c) | met |
-| Band overlap | at least 0 MHz | 228.4 MHz | 157.9 MHz | 301.9 MHz | vco bench (signoff sim, fdcf70c) | met |
+| Bank low end | at most 15.6 GHz | 14.32 GHz | no figure | 15.03 GHz | vco bench (signoff sim, tt on 4888f66, slow and fast on f728dbe) | fails at slow |
+| Bank high end | at least 16.4 GHz | 17.46 GHz | no figure | 18.23 GHz | vco bench (signoff sim, tt on 4888f66, slow and fast on f728dbe) | fails at slow |
+| Band overlap | at least 0 MHz | 229.5 MHz | no figure | 302.7 MHz | vco bench (signoff sim, tt on 4888f66, slow and fast on f728dbe) | fails at slow |
 | Power | at most 60 mW | 45.0 mW | | | power bench (signoff sim, aa63f02) | met |
 | Lock drift at tt | at most 1 ps | 0.219 ps | | | loop bench (signoff sim) | met |
 | Lock drift, every corner | at most 1 ps | 0.219 ps | start fails | start fails | loop bench (signoff sim) | pending |
@@ -46,15 +46,16 @@ Block figures behind the loop gain, from the block benches run by hand:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lock code and vtune for 16 GHz (vco bench, signoff sim, fdcf70c) | 6, 1.358 V | 3, 1.487 V | 10, 1.344 V |
-| Kvco at the lock code (vco bench, signoff sim, fdcf70c) | 417 MHz/V | 393 MHz/V | 384 MHz/V |
-| Base amplitude a side at the lock code (vco bench, signoff sim, fdcf70c) | 0.144 V | 0.106 V | 0.176 V |
-| Sampler slope A_s | 0.324 V/rad | 0.229 V/rad | 0.371 V/rad |
+| Lock code and vtune for 16 GHz (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 6, 1.314 V | 3, near 1.42 V (8 ns run) | 10, 1.301 V |
+| Kvco at the lock code (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 417 MHz/V | | 385 MHz/V |
+| Base amplitude a side at the lock code (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 0.143 V | 0.105 V (8 ns run) | 0.175 V |
+| Tail over its critical current at code 15 (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 2.32 | 1.11 | 3.75 |
+| Sampler slope A_s at the IP's base amplitude (aaf41c4) | 0.186 V/rad | 0.104 V/rad | 0.253 V/rad |
 | Pump window | 1.016 ns | 1.026 ns | 1.008 ns |
 | gmpump gm | 24.5 uS | 20.9 uS | 28.2 uS |
 | Loop filter R1, C1, C2 | 4.00 kohm, 29.9 pF, 1.81 pF | 4.46 kohm, 32.9 pF, 1.99 pF | 3.59 kohm, 26.9 pF, 1.63 pF |
 
-Kss from the detector bench at tt is 4.53 uA/rad, 37 % above the value that the filter was sized for. The gm figures were measured before the last sampler change, which raised the held level and with it the effective gm.
+Kss from the detector bench at tt, at the IP's own base amplitude, is 2.58 uA/rad, 22 % below the value that the filter was sized for. At slow the oscillator is not yet twice its critical current, and most of its codes do not settle within the vco bench's 3 ns, so the bank rows fail there. The gm figures were measured before the last sampler change, which raised the held level and with it the effective gm.
 
 ## Registers
 

@@ -4,7 +4,7 @@ The vco bench now starts every code and vtune point from a kick of 0.4 fC, about
 
 The pair's negative conductance saturates with the tail current, because the base drive comes through the coupling capacitor and the diffusion capacitance grows with the current. A first version of the bench took the loss from the full and the half tail alone and read 2.7 at tt; the run at 2 % shows the loss to be about twice as large.
 
-Figures of the vco bench on commit f728dbe (signoff sim, schematic):
+Figures of the vco bench (signoff sim, schematic, tt on commit 4888f66, slow and fast on f728dbe):
 
 | Corner | Tail over critical, code 15 at 0.5 V | at 2.0 V | Points not settled in 3 ns |
 | --- | --- | --- | --- |
