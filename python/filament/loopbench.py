@@ -36,14 +36,13 @@ KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
 FILTER_CAPACITANCE = 46.8e-12  # C1 and C2 of the loop filter, nominal
 
 # PRESETS
-# Band code that the band search leaves at each corner and the vtune for 16 GHz there, from the vco
-# bench. The passes find the exact vtune at the loop's own step.
-BAND = {"tt": (6, 1.358), "slow": (3, 1.487), "fast": (10, 1.344)}
+# Band code that the band search leaves at each corner and the vtune of the operating point, the last
+# found by this bench's passes at that corner. The passes find the exact vtune at the loop's own step.
+BAND = {"tt": (6, 1.361), "slow": (3, 1.434), "fast": (10, 1.346)}
 
-# Reference edge minus the falling tank crossing that it locks to, measured on transistors. tt and fast
-# are the static phase errors of the runs at those corners; slow takes the model bench's lock phase
-# there less the 3.4 to 4.3 ps by which the model bench read tt and fast early.
-LOCK_OFFSET_PS = {"tt": -13.8, "slow": -19.5, "fast": -11.6}
+# Reference edge minus the falling tank crossing that it locks to: the static phase error of this
+# bench's last run at each corner.
+LOCK_OFFSET_PS = {"tt": -13.7, "slow": -14.2, "fast": -11.6}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
