@@ -121,13 +121,13 @@ The first loop's netlists, benches, logs and measurement code were read against 
    * - FL2
      - The loop passes seeded every node by .nodeset from one instant of a running power-up, and Newton converged at some presets only.
      - serious
-     - No .nodeset. vtune, the filter, the lsup outputs, the tank nodes (10 mV apart) and the base nodes are held by .ic at the design's DC values with ss_en high. The operating point converged at tt from vtune 1.31 to 1.41 V, and the holds are never refined, because refined values failed (see the failure note on the held operating point).
-     - Row lock_tt through the loop bench. Starts at slow and fast and from a preset 50 mV off are pending.
+     - No .nodeset. The operating point holds the tank nodes (10 mV apart), the base nodes, the lsup outputs and the filter at the design's DC values with ss_en high, under ``.option rshunt=1e9``, which gives the latches and dynamic nodes of the 1.2 V dividers and the pfd a DC path. It is always found at the corner's vtune preset, and a bench current pulse in the first half nanosecond moves the filter to each pass's vtune (failure note on the held operating point).
+     - The loop bench starts at tt, slow and fast. The bench takes ``--preset-offset-mv`` for a start 50 mV off, which has not been run.
    * - FL3
      - The sub-sampling loop pulls in over about 9 MHz, and the runs started 30 to 100 MHz off. Trap at 1.25 ps reads the tank lower than the vco bench's 1 ps step.
      - serious
-     - The loop bench finds vtune by free-running passes at its own step until the tank is within 0.5 MHz of 16 GHz, then presets the reference 8 ps from the lock point on the falling tank crossing.
-     - Row lock_tt. The bench prints the free-running error and the start error.
+     - The loop bench finds vtune by free-running passes at its own step until the tank is within 0.5 MHz of 16 GHz, then presets the reference 6 ps from the lock point of that corner on the falling tank crossing.
+     - Rows lock_tt and lock. The bench prints the free-running error, the start error and the vtune at the first reference edge.
    * - FL4
      - Block benches drive the sampler at 0.25 V a side, above the IP's 0.114 to 0.186 V, so Kss reads high.
      - serious
@@ -136,8 +136,8 @@ The first loop's netlists, benches, logs and measurement code were read against 
    * - FL5
      - The behavioural pump has the opposite sign to the transistor pump, so the two loops lock half a tank period apart.
      - serious
-     - The behavioural pump takes the transistor sign and the detector bench's gain and lock phase.
-     - Pending with the model and row agreement.
+     - The real-number gmpump of the logic bench and the behavioural gmpump of the design-aid loop pump charge into vtune for a positive held difference, as the transistor gmpump does, and the model bench fits Kss and the lock phase at the IP's own amplitude.
+     - Row agreement: the loop bench compares its transistor settling with the loop model started from the same error.
    * - FL6
      - The oscillator amplitude spreads -25 % and +22 % over corners, and the vco bench only asks for an amplitude above zero after a large kick.
      - serious
@@ -147,7 +147,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - vtune fell 26 mV in 60 ns, about 10 uA from a path other than the sub-sampling pump.
      - serious
      - Find and remove the path, and account for every current into vtune with both pumps idle.
-     - Pending: a hold bench at every corner, at most 1 mV of drift over 100 ns.
+     - The hold bench (benches/hold.sp) at every corner, with a stretch row and a goal on each figure: drift 0.22, 0.33 and 0.18 mV, enable step 0.56, 0.83 and 0.82 mV at tt, slow and fast. The 10 uA was the old gmpump's enable edge (failure note on the vtune leak).
    * - FL8
      - The loop bench driver had no tests, and 16 of 47 slips in copies of the measurement code passed the tests.
      - serious
@@ -181,18 +181,18 @@ The first loop's netlists, benches, logs and measurement code were read against 
    * - FL14
      - 35 cycles from a 10 ps start leave the last ten spanning 1.3 ps at nominal gain.
      - serious
-     - The run lasts 50 cycles from an 8 ps start, and prints its cycle count and CPU.
+     - The run lasts 50 cycles from a 6 ps start against the corner's lock point, and prints its cycle count and CPU.
      - Row lock_tt.
    * - FL15
      - In the two-run arrangement a preset within 2 MHz drifts 1.7 to 1.9 ps over ten cycles, so a reversed pump could pass.
      - serious
      - Preset within 0.3 MHz, run ten cycles twice, in lock and 1 ps from it.
-     - Pending, only where a corner needs over 30 CPU-min.
+     - Not built. Every corner's single run came to 20 to 34 CPU-min, so the bench prints that one run made both figures. A corner over 30 CPU-min on a loaded machine is the open case.
    * - FL16
      - The plan switched to two runs at 25 CPU-min, where the specification allows them only above 30.
      - serious
      - The switch is at 30 CPU-min, and the bench prints which arrangement made each figure.
-     - Row agreement, pending.
+     - Row agreement. The loop bench prints the arrangement beside step_error_pct.
    * - FL17
      - The vco bench, power and the loop at three corners come to well over 150 CPU-min.
      - serious
@@ -201,10 +201,10 @@ The first loop's netlists, benches, logs and measurement code were read against 
    * - FL18
      - The measured amplitude spread puts the gain product at 0.61 to 1.48 and the -3 dB point outside the bandwidth row.
      - serious
-     - The model judges the row with the measured factors, and a digital amplitude trim follows on a miss.
-     - Pending with the model.
+     - The model judges the row with the factors measured at each corner. A digital amplitude trim (tail DAC, peak detector, a sequencer step in BIAS) was designed and simulated but is not part of the design yet, because its trip level does not track the corner and the slow corner still does not settle in the vco bench at its highest tail code (failure note on the slow bandwidth).
+     - Rows bandwidth and phase_margin from the model bench. Slow misses the bandwidth row (failure note on the slow bandwidth).
    * - FL19
      - gmpump collapses its mirrors while ss_en is low and sinks about 0.4 pC from vtune after ss_en rises, so a run enabled at 2 ns slipped a cycle.
      - serious
-     - The loop bench holds ss_en high through its operating point. The gmpump rework that keeps its mirrors biased is pending.
-     - Row lock_tt starts with ss_en high. The enable bench is pending.
+     - gmpump keeps its bias and mirrors on whenever its bias current is there, and ss_en gates only the window. Two weak switches hold the degeneration midpoints, so no node is held only by a resistor and an off switch, and the output mirrors are cascoded.
+     - The hold bench's enable figure at every corner (at most 0.83 mV against 2 mV) and rows lock_tt and lock.

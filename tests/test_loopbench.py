@@ -223,3 +223,39 @@ def test_step_agreement_catches_a_reversed_response():
 def test_step_agreement_needs_a_step():
     with pytest.raises(BenchError):
         loopbench.step_agreement(np.full(51, -13.8 * PS), -13.8 * PS, nominal_loop())
+
+
+# OPERATING POINT
+
+def test_first_pass_walks_out_to_a_converging_operating_point(monkeypatch, tmp_path):
+    tried = []
+
+    def phase_pass(folder, name, parameters):
+        tried.append(round(parameters["vtune0"], 4))
+        if len(tried) < 3:
+            raise BenchError("ngspice failed in pass phase0 (exit 1, Error: Transient op failed, timestep too small)")
+        return (np.array([1e-9]), 0.18e-9), 1.0
+
+    monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
+    parameters, _ = loopbench.first_phase_pass(tmp_path, 10, 1.346, 2.625, 1.350)
+    assert tried == [1.346, 1.344, 1.348]
+    assert parameters["vtune0"] == pytest.approx(1.348)
+    assert loopbench.target_vtune(parameters) == pytest.approx(1.350)
+
+
+def test_first_pass_passes_other_failures_on(monkeypatch, tmp_path):
+    def phase_pass(folder, name, parameters):
+        raise BenchError("fewer than 10 falling tank crossings before the reference edge")
+
+    monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
+    with pytest.raises(BenchError, match="falling tank crossings"):
+        loopbench.first_phase_pass(tmp_path, 10, 1.346, 2.625, 1.350)
+
+
+def test_first_pass_fails_when_no_operating_point_converges(monkeypatch, tmp_path):
+    def phase_pass(folder, name, parameters):
+        raise BenchError("Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
+    with pytest.raises(BenchError, match="every vtune tried"):
+        loopbench.first_phase_pass(tmp_path, 10, 1.346, 2.625, 1.350)

@@ -35,10 +35,14 @@ PASSES = 6
 KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
 FILTER_CAPACITANCE = 46.8e-12  # C1 and C2 of the loop filter, nominal
 
+# The whole IP's operating point still fails at some vtune values at fast (1.346 V, where 1.344 V
+# converged), so the first pass walks out from the preset in these steps until one converges.
+OPERATING_POINTS = (0.0, -2e-3, 2e-3, -4e-3, 4e-3, -6e-3, 6e-3)
+
 # PRESETS
 # Band code that the band search leaves at each corner and the vtune of the operating point, the last
 # found by this bench's passes at that corner. The passes find the exact vtune at the loop's own step.
-BAND = {"tt": (6, 1.361), "slow": (3, 1.434), "fast": (10, 1.346)}
+BAND = {"tt": (6, 1.361), "slow": (3, 1.434), "fast": (10, 1.344)}
 
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
 # bench's last run at each corner.
@@ -172,13 +176,33 @@ def phase_pass(folder, name, parameters):
     return phase_start(vectors, PHASE_EDGE), seconds
 
 
+def first_phase_pass(folder, code, vtune, corner_vdd, target):
+    """The first phase pass, from the first operating-point vtune of OPERATING_POINTS about the preset
+    at which the operating point converges. Every later pass and the loop run keep that vtune and move
+    the filter by charge, so they meet the same operating point."""
+    tried = []
+    for shift in OPERATING_POINTS:
+        parameters = moved(start_state(code, vtune + shift, corner_vdd), target)
+        try:
+            return parameters, phase_pass(folder, "phase0", parameters)
+        except BenchError as failure:
+            if "op failed" not in str(failure) and "operating point" not in str(failure):
+                raise
+            tried.append(f"{vtune + shift:.4f}")
+            print(f"operating point failed at vtune {vtune + shift:.4f} V", file=sys.stderr)
+    raise BenchError(f"the operating point failed at every vtune tried ({', '.join(tried)} V)")
+
+
 def find_vtune(folder, code, vtune, corner_vdd, offset, first=0.0):
     """Phase and free-running passes at the loop's own step until the tank is within TOLERANCE of
     TARGET. Returns the last phase pass too, which the loop run repeats up to its first edge."""
-    parameters = moved(start_state(code, vtune, corner_vdd), vtune + first)
+    parameters, first_pass = first_phase_pass(folder, code, vtune, corner_vdd, vtune + first)
     points, cpu = [], 0.0
     for number in range(PASSES):
-        (tank_edges, buffer_delay), seconds = phase_pass(folder, f"phase{number}", parameters)
+        if number == 0:
+            (tank_edges, buffer_delay), seconds = first_pass
+        else:
+            (tank_edges, buffer_delay), seconds = phase_pass(folder, f"phase{number}", parameters)
         tdel = reference_delay(tank_edges, buffer_delay, offset)
         vectors, more = simulate(folder, f"free{number}", parameters | {"tdel": tdel}, tdel + FREE_CYCLE)
         cpu += seconds + more
