@@ -1,6 +1,6 @@
 * fll testbench: pfd, dzpump and loop filter, pump charge against the ref to fb offset
 
-.param offset=0
+.param offset=0 fb_period=2n
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -11,7 +11,7 @@ Vss vss 0 0
 * The lagging input starts one period late, so the pfd settles with the leading input owning the pulse.
 Vref sref 0 pulse(0 {vdig} {4n + (offset < 0 ? 2n : 0)} 50p 50p 0.95n 2n)
 Rref sref ref 200
-Vfb sfb 0 pulse(0 {vdig} {4n + offset + (offset > 0 ? 2n : 0)} 50p 50p 0.95n 2n)
+Vfb sfb 0 pulse(0 {vdig} {4n + offset + (offset > 0 ? 2n : 0)} 50p 50p {fb_period/2 - 50p} {fb_period})
 Rfb sfb fb 200
 
 * FREQUENCY DETECTOR AND PUMP
@@ -65,6 +65,45 @@ foreach label m1800p m1650p m1500p m1350p m1200p m1050p m900p m750p m600p m450p 
   let k = k + 1
 end
 
+* FREQUENCY ERROR
+* fb runs about 5 % slow, then 5 % fast, and the charge per reference cycle is read over two beats
+let fb_periods = vector(2)
+let fb_periods[0] = 2.1n
+let fb_periods[1] = 1.9n
+let beat_charge = vector(2)
+alterparam offset = 0
+let k = 0
+while k < 2
+  let value = fb_periods[k]
+  alterparam fb_period = $&value
+  reset
+  let window = 2*value*2n/abs(value - 2n)
+  let t1 = 10n + window
+  tran 5p $&t1 0 5p
+  let q = 1
+  meas tran q integ i(Vmeter) from=10n to=$&t1
+  if abs(q) > 1n
+    set failed = 1
+  end
+  let beat_charge[k] = q*2n/window
+  destroy all
+  let k = k + 1
+end
+let fb_slow_fc = beat_charge[0]/1f
+let fb_fast_fc = beat_charge[1]/1f
+echo "fb_slow_fc = $&fb_slow_fc"
+echo "fb_fast_fc = $&fb_fast_fc"
+
+* INPUT CHECK
+let complete = 0
+let complete = length(charge) = count
+if complete = 0
+  set failed = 1
+end
+if maximum(abs(charge)) > 1n
+  set failed = 1
+end
+
 * SIGN ERROR
 * The largest charge against the sign of the offset, and the offset where it falls
 let sign_error = 0
@@ -88,7 +127,7 @@ end
 * DEAD ZONE AND REACH
 * Dead zone is the offset where the charge first passes 20 fC. Reach is the last offset before the
 * charge falls back under 20 fC or stops growing.
-let middle = 12
+let middle = (count - 1)/2
 let dz_lead = 0
 let dz_lag = 0
 let reach_lead = 0
