@@ -18,14 +18,16 @@ def figures_section():
     return text[start:end]
 
 
-def run_figures(folder, charge, count=25):
+def run_figures(folder, charge, count=25, lowest=None, highest=None):
     """Runs the figures part of the fll bench on given charges and returns its exit code and figures."""
     lines = ["* figures of the fll bench on known charges", "r1 a 0 1", "v1 a 0 1", ".control", "set num_threads=1", "set failed = 0",
-             f"let count = {count}", "let offsets = vector(count)", "let spread = 0*vector(count)", "let k = 0",
+             f"let count = {count}", "let offsets = vector(count)", "let k = 0",
              "while k < count", "  let offsets[k] = -1.8n + 0.15n*k", "  let k = k + 1", "end"]
     if charge is not None:
-        lines.append(f"let charge = vector({len(charge)})")
-        lines += [f"let charge[{index}] = {value:.6e}" for index, value in enumerate(charge)]
+        for name, values in (("charge", charge), ("lowest", charge if lowest is None else lowest),
+                             ("highest", charge if highest is None else highest)):
+            lines.append(f"let {name} = vector({len(values)})")
+            lines += [f"let {name}[{index}] = {value:.6e}" for index, value in enumerate(values)]
     lines += [figures_section(), "quit 0", ".endc", ".end"]
     (folder / "figures.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "figures.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
@@ -86,6 +88,18 @@ def test_larger_wrong_charge_is_the_sign_error(tmp_path, lead, lag, worst, where
     assert figures["reach_lead_ns"] == pytest.approx(1.05)
 
 
+@pytest.mark.parametrize("lead, lag, worst, spread", [(-40, 70, 70, 215), (-70, 40, 70, 245)])
+def test_larger_wrong_cycle_is_the_cycle_sign_error(tmp_path, lead, lag, worst, spread):
+    lowest, highest = ideal(), ideal()
+    lowest[np.isclose(OFFSETS, 1.2 * NS, rtol=0, atol=1e-13)] = lead * FC
+    highest[np.isclose(OFFSETS, -0.9 * NS, rtol=0, atol=1e-13)] = lag * FC
+    code, figures = run_figures(tmp_path, ideal(), lowest=lowest, highest=highest)
+    assert code == 0
+    assert figures["sign_error_fc"] == 0
+    assert figures["cycle_sign_error_fc"] == pytest.approx(worst, abs=0.01)
+    assert figures["worst_spread_fc"] == pytest.approx(spread, abs=0.01)
+
+
 # BAD INPUT
 
 def test_missing_charge_fails(tmp_path):
@@ -95,6 +109,11 @@ def test_missing_charge_fails(tmp_path):
 
 def test_short_charge_fails(tmp_path):
     code, _ = run_figures(tmp_path, ideal()[:-1])
+    assert code != 0
+
+
+def test_missing_cycle_extremes_fail(tmp_path):
+    code, _ = run_figures(tmp_path, ideal(), lowest=ideal()[:-2])
     assert code != 0
 
 

@@ -109,6 +109,7 @@ C {lab_pin.sym} 2020 30 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2020 0 0 1 {name=l64 lab=vss}
 T {2u output} 2040 -10 0 0 0.2 0.2 {}
 T {Reset} 0 200 0 0 0.3 0.3 {}
+T {Reset is taken from the NOR with no delay after it, because an inverter pair there added 160 ps of blind time at slow. The stage whose input is still high keeps its arm low until that input falls, so it needs no longer pulse.} 0 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MPR1 l=0.13u w=4u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l65 lab=reset_mid}
 C {lab_pin.sym} -20 300 0 0 {name=l66 lab=up_n}

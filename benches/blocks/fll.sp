@@ -35,7 +35,8 @@ set failed = 0
 let count = 25
 let offsets = vector(count)
 let charge = vector(count)
-let spread = vector(count)
+let lowest = vector(count)
+let highest = vector(count)
 let k = 0
 foreach label m1800p m1650p m1500p m1350p m1200p m1050p m900p m750p m600p m450p m300p m150p p0p p150p p300p p450p p600p p750p p900p p1050p p1200p p1350p p1500p p1650p p1800p
   let offsets[k] = -1.8n + 0.15n*k
@@ -57,9 +58,10 @@ foreach label m1800p m1650p m1500p m1350p m1200p m1050p m900p m750p m600p m450p 
     let cycle = cycle + 1
   end
   let charge[k] = mean(cycles)
-  let spread[k] = maximum(cycles) - minimum(cycles)
+  let lowest[k] = minimum(cycles)
+  let highest[k] = maximum(cycles)
   let qf = charge[k]/1f
-  let sf = spread[k]/1f
+  let sf = (highest[k] - lowest[k])/1f
   echo "q_$label = $&qf fC, spread $&sf fC"
   destroy all
   let k = k + 1
@@ -103,23 +105,37 @@ end
 if maximum(abs(charge)) > 1n
   set failed = 1
 end
+let complete = 0
+let complete = length(lowest) = count
+let complete = complete * (length(highest) = count)
+if complete = 0
+  set failed = 1
+end
 
 * SIGN ERROR
-* The largest charge against the sign of the offset, and the offset where it falls
+* The largest mean charge against the sign of the offset and the offset where it falls, then the
+* same for single cycles
 let sign_error = 0
 let sign_error_at = 0
+let cycle_sign_error = 0
 let k = 0
 while k < count
   let wrong = 0
+  let wrong_cycle = 0
   if offsets[k] > 1p
     let wrong = -charge[k]
+    let wrong_cycle = -lowest[k]
   end
   if offsets[k] < -1p
     let wrong = charge[k]
+    let wrong_cycle = highest[k]
   end
   if wrong > sign_error
     let sign_error = wrong
     let sign_error_at = offsets[k]
+  end
+  if wrong_cycle > cycle_sign_error
+    let cycle_sign_error = wrong_cycle
   end
   let k = k + 1
 end
@@ -171,9 +187,11 @@ let dz_lead_ps = dz_lead/1p
 let dz_lag_ps = dz_lag/1p
 let reach_lead_ns = reach_lead/1n
 let reach_lag_ns = reach_lag/1n
-let worst_spread_fc = maximum(spread)/1f
+let worst_spread_fc = maximum(highest - lowest)/1f
+let cycle_sign_error_fc = cycle_sign_error/1f
 echo "sign_error_fc = $&sign_error_fc"
 echo "sign_error_at_ns = $&sign_error_at_ns"
+echo "cycle_sign_error_fc = $&cycle_sign_error_fc"
 echo "dz_lead_ps = $&dz_lead_ps"
 echo "dz_lag_ps = $&dz_lag_ps"
 echo "reach_lead_ns = $&reach_lead_ns"
