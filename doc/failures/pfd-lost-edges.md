@@ -27,6 +27,15 @@ A probe deck, a copy of the fll testbench run by hand on the schematic of commit
 | ramp of dzpump when UP falls | 0.24 V | 0.31 V |
 | UP and DN peak at zero offset | 1.13 and 1.11 V | 1.26 and 1.25 V |
 
+The pfd testbench at tt, run by hand on the schematics of commits 4da60ce and 2845680, gives:
+
+| Figure | kit flip-flops | dynamic stages |
+|---|---|---|
+| UP and DN width at zero offset | 428 ps | 155 ps |
+| UP minus DN width at 300 ps of lead | 301 ps | 303 ps |
+| DN minus UP width at 300 ps of lag | 301 ps | 301 ps |
+| vdig current at 500 MHz | 99 uA | 78 uA |
+
 With ref running and fb held low for 52 ns in the same deck at slow, UP stayed above 1.136 V and up_n below 24 mV. Each dynamic node is driven during one half of every cycle of its input, so its leakage at 125 C does not matter while the input runs.
 
 ## Figures
