@@ -145,11 +145,10 @@ The project is signed off with `signoff`, a tool that the project needs and does
 - sspd samples with thin-oxide switches on a 0.2 V level behind its emitter followers, driven at 1.2 V, and only the pump window goes through its fast level shifter. dzpump decides the dead zone at 1.2 V and crosses to 2.5 V as currents, with no voltage level shifter.
 - A handover that ends without lock counts as a failed attempt at that code, and a second one steps the code like two missed short windows, so a target just beyond the bank ends in FAIL (failure note on the handover loop). bias_en stays high while the reference is lost, since the watchdog runs on the oscillator.
 - div8 and div4 are ripples of TSPC stages instead of kit flip-flops, and lsup drives its output from the latch node, to keep the closed-loop deck affordable (see doc/failures/loop-simulation-cost.md).
-- pfd is built from its own dynamic flip-flops instead of kit flip-flops, and its reset comes from a NOR of the two inner nodes with no delay after it. Its blind time must stay below the dead zone of dzpump at every corner, because an edge lost in the reset then leaves an offset inside the dead zone instead of one that pumps the wrong way (failure note "pfd: reference edges lost in the reset").
 
 ## Block benches
 
-The block benches are plain ngspice decks, run by hand from their folder with the kit's `.spiceinit` beside them and `PDK=ihp-sg13g2`. Each loads its block with the next stage of txpll. `sh benches/blocks/run.sh DECK CORNER` (tt, slow or fast) puts the corner's models, temperature, vdd and vdig, the kit's standard cells and every netlist of build/xschem in front of a deck, runs it in build/blocks/DECK/CORNER and prints its figures and CPU seconds.
+The block benches are plain ngspice decks, run by hand from their folder with the kit's `.spiceinit` beside them and `PDK=ihp-sg13g2`. Each loads its block with the next stage of txpll.
 
 | Bench | Measures |
 |---|---|
@@ -162,7 +161,7 @@ The block benches are plain ngspice decks, run by hand from their folder with th
 | lpf.sp | filter impedance against the ideal network |
 | pfd.sp | UP and DN pulse widths against the reference to fb offset |
 | dzpump.sp | pump currents, dead zone, hold divider and off leakage |
-| fll.sp | pfd, dzpump and filter, charge per cycle from -1.8 to 1.8 ns of offset and with fb 5 % off frequency, sign error, dead zone and reach |
+| fll.sp | pfd, dzpump and filter, pump charge against the offset |
 | iqdiv.sp | I and Q from a 16 GHz base-node clock, clock-pair headroom |
 | cmlbuf.sp | 8 GHz buffer into the serializer's clock pin |
 | cmldiv2.sp | 8 GHz divide-by-two into a second cmldiv2 |
