@@ -1,0 +1,7 @@
+# pfd: dynamic flip-flops break the whole IP's operating point
+
+The pfd loses reference edges once the offset passes its blind time after the lagging edge (0.95 to 1.1 ns at tt, 1.25 to 1.4 ns at slow, 0.65 to 0.8 ns at fast), and the frequency pump then pumps the wrong way (failure note on lost edges at slow, in the model bench). A pfd of its own dynamic flip-flops, eight lv devices each and reset by a NOR of their inner nodes with no delay, fixed that on the fll block bench: no wrong-sign charge at any corner, the charge rising up to 1.65 ns at tt and fast and 1.5 ns at slow, and a dead zone of 470 to 574 ps.
+
+In the whole IP, though, the operating point with the tank, base and lsup nodes held and rshunt at 1 GOhm failed at tt at every vtune from 1.355 to 1.369 V in 2 mV steps, and the power bench failed at tt and fast, where the kit flip-flop pfd converged at 1.361 V. Only slow converged (power 36.9 mW). The dynamic nodes of the new flip-flops have no DC value of their own, and rshunt alone does not settle Newton there.
+
+The design therefore keeps the kit flip-flop pfd for now, and the frequency pump at slow stays open. The dynamic pfd needs its inner nodes given a DC path (a weak keeper) or a held start state in the loop bench before it can go in.
