@@ -28,10 +28,13 @@ Every figure is from the transistor schematics (leaf cells with junction areas a
 | Bank high end (GHz) | at least 16.4 | 17.46 | no figure | 18.23 | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
 | Band overlap (MHz) | at least 0 | 229.5 | no figure | 302.7 | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
 | Power (mW) | at most 60 | 45.0 | | | power bench, signoff sim, aa63f02 |
-| Lock drift (ps) | at most 1 | 0.219 | start fails | start fails | loop bench, signoff sim |
-| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 7.78 | 3.32 | 9.74 | model bench, signoff sim, 06f9b9b (model) |
-| Phase margin (deg) | at least 55 | 54.3 | 51.8 | 53.5 | model bench, signoff sim, 06f9b9b (model) |
-| Cold start (us) | at most 20 | 12.81 | not run | 12.81 | logic bench by hand on the model bench's figures (model) |
+| Lock drift (ps) | at most 1 | 0.201 | 0.886 | LOCK_FAST | loop bench, signoff sim, tt on f7b072e, slow on face61d, fast on da1b380 |
+| Phase-step error against the model (%) | at most 20 | 16.8 | 15.4 | STEP_FAST | loop bench, signoff sim, same runs (transistors against model) |
+| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.00 | 3.76 | 9.78 | model bench, signoff sim, tt on f7b072e, fast on face61d, slow on ad44025 (model; see below) |
+| Phase margin (deg) | at least 55 | 58.7 | 59.7 | 58.4 | model bench, same runs (model) |
+| Cold start (us) | at most 20 | 12.81 | not run | 12.82 | model bench through the logic bench, same runs (model) |
+| Logic bench failures, cases | 0, at least 3 | 0, 6 | | | logic bench, make logic-bench, 374c3f3 (RTL on the block models) |
+| Unknown outputs after reset | 0 | 0 | | | reset test, make logic-reset, 374c3f3 (RTL) |
 
 Other figures of the same runs, at tt unless given:
 
@@ -47,9 +50,11 @@ Other figures of the same runs, at tt unless given:
 | Sampler slope A_s | 0.186 V/rad (slow 0.104, fast 0.253) | sspd block bench by hand, aaf41c4 |
 | Kss | 2.58 uA/rad | detector block bench by hand, aaf41c4 |
 | Pump window (reference high phase) | 1.016 ns (slow 1.026, fast 1.008) | sspd block bench by hand |
-| Loop start at tt | code 6, vtune 1.3613 V, free-running 6 kHz from 16 GHz at the loop's step, reference 7 ps from the settled lock point | loop bench, signoff sim |
-| Lock point at tt | reference edge 13.8 ps before the falling tank crossing, tank at 16.000 GHz, vtune 1.3649 V after 50 cycles | loop bench, signoff sim |
-| CPU of the loop bench at tt | 19.3 CPU-min in all, 16.4 for the 50 cycles (81,876 points, 12.0 ms a point) and 2.9 for the four passes | loop bench, signoff sim |
+| Loop start | vtune 1.3610 V at tt (slow 1.4340, fast 1.3457 V by filter charge), free-running within 0.11 MHz of 16 GHz at the loop's step, reference 6.0 ps from the lock point | loop bench, signoff sim, same runs |
+| Lock point, reference edge minus falling tank crossing | -13.5 ps at tt (slow -13.5 ps, fast SPE_FAST) | loop bench, signoff sim, same runs |
+| Loop gains at the lock code | Kvco 425 MHz/V, Kss 2.85 uA/rad, A_s 0.180 V/rad, base amplitude 0.144 V a side at tt (slow 361, 1.48, 0.104, 0.107; fast 400, 4.00, 0.238, 0.176) | model bench, signoff sim, same runs |
+| Pump settling pole | 35.9 MHz at tt (fast 44.4) | model bench, signoff sim, same runs |
+| CPU of the loop bench | 24.4 CPU-min at tt in all (20.4 for 50 cycles, 81,887 points at 15.0 ms, 1.5 for one pass, 2.4 for the loop gains) on a machine running five to seven other simulations | loop bench, signoff sim, f7b072e |
 | CPU of the power bench at tt | 4.3 min (17,735 points) | power bench, signoff sim, aa63f02 |
 | vtune drift over 100 ns with both pumps idle, worse of handover and lock (goal at most 1 mV) | 0.22 mV (slow 0.33, fast 0.18) | hold bench, signoff sim, 7268836 |
 | Largest vtune step within 100 ns of ss_en rising (goal at most 2 mV) | 0.56 mV (slow 0.83, fast 0.82) | hold bench, signoff sim, 7268836 |
@@ -87,17 +92,17 @@ It then runs the logic bench with these figures as plusargs for its normal case.
 
 The margin misses 55 degrees at every corner, by 0.7 degrees at tt, and no loop gain raises it above 54.4 degrees at tt, so the amplitude trim alone can't meet the row while the pump pole stays where it is. At slow the bandwidth misses by 2.3 MHz. Kss falls by 48 % against tt (base amplitude -25 %, A_s -41 %) and Kvco by 27 %, and a gain 1.75 times higher would be needed for 5.6 MHz. At slow the bench also stops, because the pfd loses reference edges from 0.75 ns of offset and the frequency pump can't be fitted (failure note "pfd: reference edges lost at slow from 0.75 ns of offset"). Every corner stops at the cold start while the logic bench is not in this tree. The cold start above is the logic bench of the model and logic sources run by hand with the figures of the tt and fast runs.
 
-The sspd, detector, iqdiv and divider-chain benches drive the base nodes at the IP's own base amplitude at each corner. There Kss is 2.58 uA/rad at tt, 22 % below the 3.3 uA/rad that the loop was sized for, and A_s falls by 44 % at slow and rises by 36 % at fast. The bandwidth and phase margin rows wait for the loop model, which will take these gains.
+The sspd, detector, iqdiv and divider-chain benches drive the base nodes at the IP's own base amplitude at each corner. There Kss is 2.58 uA/rad at tt, 22 % below the 3.3 uA/rad that the loop was sized for, and A_s falls by 44 % at slow and rises by 36 % at fast.
 
 The vco bench starts every point from about 1 mV across the tank and gives no figures when a point has not settled after 3 ns. At slow 31 of its 34 points are still growing then, and the tail is only 1.11 times its critical current at code 15, so the bank rows fail at slow (failure note "vco_core: tail under twice its critical current at the slow corner").
 
-The loop locks on transistors at tt, every block as its schematic, in the loop bench that CI runs. The bench finds the operating point with vtune, the filter, the lsup outputs and the tank and base nodes held by .ic at the design's DC values and ss_en high, so no .nodeset is used and no pump enable transient enters the run. Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz. They run with the reference edges placed at the lock point, where the pump is idle, because the tank runs about 8 MHz faster once the sampler samples than while it tracks (doc/failures/loop-sampler-pulling.md). A short pass then gives the tank crossings before the first reference edge, and the loop run starts 8 ps from the expected lock point and runs 50 reference cycles. Its last ten cycles drift by 0.219 ps, against the 1 ps of row lock_tt. The bench costs 19.3 CPU-min at tt, under the 30 min a corner above which the specification asks for the two-run arrangement, so the lock rows run whole.
+The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs and the tank and base nodes by .ic at the design's DC values with ss_en high, and `.option rshunt=1e9` gives the latches and dynamic nodes of the 1.2 V dividers and the pfd a DC path, without which it failed at slow and fast at every vtune tried. The operating point is always found at the corner's vtune preset (the first pass walks out in 2 mV steps if it fails there), and a bench current pulse in the first half nanosecond, split between C1 and C2, moves the filter to each pass's vtune (failure note "Operating point with the tank and base nodes held"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, with the reference edges at the lock point, because the tank runs about 8 MHz faster once the sampler samples (failure note "Free-running passes with the sampler tracking"). The loop run starts 6 ps from the corner's lock point and runs 50 reference cycles. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. One run makes both figures at every corner, since no corner needs more than 30 CPU-min on an idle machine.
 
-The loop figures are those of the run that drew doc/plots/lock_transient.png, on the sources of commit 1496d43, and the CI run repeated them to the last digit, at 12.6 ms of CPU a point and 20.5 CPU-min in all. A first run with the lock point at the plan's estimate (9 ps before the crossing) also locked, from 13.9 ps, with 0.374 ps of drift over its last ten cycles and the reference settling 14.8 ps before the crossing.
+The loop filter's C1 is 45 pF, half again the plan's 30 pF. The pump's charge settles by about 0.64 a cycle, a pole near 36 MHz that the plan did not have, and with 30 pF the margin was 54.3, 51.8 and 53.5 degrees at tt, slow and fast. The lower zero brings it to 58.4 to 59.7 degrees at every corner ("Loop: phase margin short at every corner").
 
-At slow and fast the held operating point fails at the vco bench's vtune for 16 GHz (1.487 V and 1.344 V), as it failed at tt outside 1.31 to 1.41 V (doc/failures/loop-operating-point-holds.md), so row lock stands pending at those corners. The behavioural loop locked first, with 0.92 ps of drift over its last 10 cycles (make loop-behavioural at an earlier calibration of the behavioural core).
+At slow the closed-loop bandwidth is 3.76 MHz against 5.6 MHz. Kss and Kvco both fall there, and no gain common to every corner can meet the row while fast is at 9.8 MHz. An amplitude trim of the oscillator tail was designed and simulated, but its detector did not track the corner and is not in the design ("Loop: closed-loop bandwidth short at slow"). The model bench at slow also stops at the frequency pump, because the pfd loses reference edges from 0.75 ns of offset there, so no cold start is run at slow. A pfd of dynamic flip-flops mended that on its block bench but broke the whole IP's operating point at tt and fast ("pfd: dynamic flip-flops break the whole IP's operating point"). The slow bandwidth and phase margin above come from a model bench run with that pfd, whose loop gains do not pass through the pfd.
 
-Plots: doc/plots/tuning_curves.png, the 16 bands at tt, drawn by `python -m filament.vco --plot` from the vco bench run above (`make tuning-curves` redraws it), and doc/plots/lock_transient.png, the edge error of the loop run above (`make loop` redraws it).
+Plots: doc/plots/tuning_curves.png, the 16 bands at tt, drawn by `python -m filament.vco --plot` from the vco bench run above (`make tuning-curves` redraws it), and doc/plots/lock_transient.png, the edge error of the loop run at tt above (schematic, f7b072e; `make loop` redraws it).
 
 ## Use
 
@@ -144,7 +149,7 @@ The project is signed off with `signoff`, a tool that the project needs and does
 - The oscillator tail is 2.3 mA, not about 4 mA, because a larger tail takes the pair past Vce 1.6 V or Vbc 0.4 V at the fast corner.
 - sspd samples with thin-oxide switches on a 0.2 V level behind its emitter followers, driven at 1.2 V, and only the pump window goes through its fast level shifter. dzpump decides the dead zone at 1.2 V and crosses to 2.5 V as currents, with no voltage level shifter.
 - A handover that ends without lock counts as a failed attempt at that code, and a second one steps the code like two missed short windows, so a target just beyond the bank ends in FAIL (failure note on the handover loop). bias_en stays high while the reference is lost, since the watchdog runs on the oscillator.
-- div8 and div4 are ripples of TSPC stages instead of kit flip-flops, and lsup drives its output from the latch node, to keep the closed-loop deck affordable (see doc/failures/loop-simulation-cost.md).
+- div8 and div4 are ripples of TSPC stages instead of kit flip-flops, and lsup drives its output from the latch node, to keep the closed-loop deck affordable (failure note "Closed-loop simulation cost").
 
 ## Block benches
 

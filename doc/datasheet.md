@@ -32,15 +32,17 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 | Bank high end | at least 16.4 GHz | 17.46 GHz | no figure | 18.23 GHz | vco bench (signoff sim, tt on 4888f66, slow and fast on f728dbe) | fails at slow |
 | Band overlap | at least 0 MHz | 229.5 MHz | no figure | 302.7 MHz | vco bench (signoff sim, tt on 4888f66, slow and fast on f728dbe) | fails at slow |
 | Power | at most 60 mW | 45.0 mW | | | power bench (signoff sim, aa63f02) | met |
-| Lock drift at tt | at most 1 ps | 0.219 ps | | | loop bench (signoff sim) | met |
-| Lock drift, every corner | at most 1 ps | 0.219 ps | start fails | start fails | loop bench (signoff sim) | pending |
-| Bandwidth | 5.6 to 10.4 MHz | 7.78 MHz | 3.32 MHz | 9.74 MHz | model bench (signoff sim, 06f9b9b), model | missed at slow |
-| Phase margin | at least 55 deg | 54.3 deg | 51.8 deg | 53.5 deg | model bench (signoff sim, 06f9b9b), model | missed |
-| Model agreement | within 20 % | | | | model and loop bench, not built | pending |
+| Lock drift at tt | at most 1 ps | 0.201 ps | | | loop bench (signoff sim, f7b072e), schematic | met |
+| Lock drift, every corner | at most 1 ps | 0.201 ps | 0.886 ps | LOCK_FAST | loop bench (signoff sim, tt on f7b072e, slow on face61d, fast on da1b380), schematic | LOCK_STATUS |
+| Bandwidth | 5.6 to 10.4 MHz | 8.00 MHz | 3.76 MHz | 9.78 MHz | model bench (signoff sim, tt on f7b072e, fast on face61d, slow on ad44025), model | missed at slow |
+| Phase margin | at least 55 deg | 58.7 deg | 59.7 deg | 58.4 deg | model bench (same runs), model | met at tt and fast, slow not run in the design's own tree |
+| Model agreement | within 20 % | 16.8 % | 15.4 % | STEP_FAST | loop bench against the loop model (same runs as the lock drift) | STEP_STATUS |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
 | I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |
-| Cold start | at most 20 us | 12.81 us | | 12.81 us | logic bench by hand on the model bench's figures, model | pending |
+| Cold start | at most 20 us | 12.81 us | not run | 12.82 us | model bench through the logic bench (signoff sim, tt on f7b072e, fast on face61d), model | met at tt and fast |
+| Logic bench, failures and cases | 0 and at least 3 | 0, 6 | | | logic bench (make logic-bench, 374c3f3), RTL on the block models | met |
+| Unknown outputs after reset | 0 | 0 | | | reset test (make logic-reset, 374c3f3), RTL | met |
 
 Block figures behind the loop gain, from the block benches run by hand:
 
@@ -53,7 +55,7 @@ Block figures behind the loop gain, from the block benches run by hand:
 | Sampler slope A_s at the IP's base amplitude (aaf41c4) | 0.186 V/rad | 0.104 V/rad | 0.253 V/rad |
 | Pump window | 1.016 ns | 1.026 ns | 1.008 ns |
 | gmpump gm at vtune 1.25 V (gmpump bench, by hand, 7268836) | 24.2 uS | 20.7 uS | 27.7 uS |
-| Loop filter R1, C1, C2 | 4.00 kohm, 29.9 pF, 1.81 pF | 4.46 kohm, 32.9 pF, 1.99 pF | 3.59 kohm, 26.9 pF, 1.63 pF |
+| Loop filter R1, C1, C2 (model bench, signoff sim, tt on f7b072e, fast on face61d) | 4.00 kohm, 44.8 pF, 1.81 pF | | 3.59 kohm, 40.3 pF, 1.63 pF |
 
 Kss from the detector bench at tt, at the IP's own base amplitude, is 2.58 uA/rad, 22 % below the value that the filter was sized for. At slow the oscillator is not yet twice its critical current, and most of its codes do not settle within the vco bench's 3 ns, so the bank rows fail there. The gm figures were measured before the last sampler change, which raised the held level and with it the effective gm.
 Kss from the detector bench by hand on 7268836 is 4.59 uA/rad at tt, 39 % above the value that the filter was sized for (slow 2.82, fast 5.39 uA/rad). The gmpump bench holds its input common mode at 0.3 V.
