@@ -33,10 +33,10 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 | Band overlap | at least 0 MHz | 229.5 MHz | no figure | 302.7 MHz | vco bench (signoff sim, tt on 4888f66, slow and fast on f728dbe) | fails at slow |
 | Power | at most 60 mW | 45.0 mW | | | power bench (signoff sim, aa63f02) | met |
 | Lock drift at tt | at most 1 ps | 0.201 ps | | | loop bench (signoff sim, f7b072e), schematic | met |
-| Lock drift, every corner | at most 1 ps | 0.201 ps | 0.886 ps | LOCK_FAST | loop bench (signoff sim, tt on f7b072e, slow on face61d, fast on da1b380), schematic | LOCK_STATUS |
+| Lock drift, every corner | at most 1 ps | 0.201 ps | 0.886 ps | 0.486 ps | loop bench (signoff sim, tt on f7b072e, slow on face61d, fast on da1b380), schematic | met |
 | Bandwidth | 5.6 to 10.4 MHz | 8.00 MHz | 3.76 MHz | 9.78 MHz | model bench (signoff sim, tt on f7b072e, fast on face61d, slow on ad44025), model | missed at slow |
 | Phase margin | at least 55 deg | 58.7 deg | 59.7 deg | 58.4 deg | model bench (same runs), model | met at tt and fast, slow not run in the design's own tree |
-| Model agreement | within 20 % | 16.8 % | 15.4 % | STEP_FAST | loop bench against the loop model (same runs as the lock drift) | STEP_STATUS |
+| Model agreement | within 20 % | 16.8 % | 15.4 % | 19.5 % | loop bench against the loop model (same runs as the lock drift) | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
 | I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |
