@@ -251,9 +251,11 @@ while const.run < const.runs
     let t_whole = 0
     meas tran t_first when vd=0 rise=1 td=$&from
     meas tran t_second when vd=0 rise=2 td=$&from
+    * One period is left out, because the first period is only an estimate and the last crossing it
+    * predicts can fall past the end of the run, where the measure fails.
     let periods = 0
     if t_second > t_first
-      let periods = floor((from + const.window - t_first) / (t_second - t_first))
+      let periods = floor((from + const.window - t_first) / (t_second - t_first)) - 1
     end
     if periods >= 1
       let rises = periods + 1

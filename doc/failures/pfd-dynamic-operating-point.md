@@ -5,3 +5,6 @@ The pfd loses reference edges once the offset passes its blind time after the la
 In the whole IP, though, the operating point with the tank, base and lsup nodes held and rshunt at 1 GOhm failed at tt at every vtune from 1.355 to 1.369 V in 2 mV steps, and the power bench failed at tt and fast, where the kit flip-flop pfd converged at 1.361 V. Only slow converged (power 36.9 mW). The dynamic nodes of the new flip-flops have no DC value of their own, and rshunt alone does not settle Newton there.
 
 The design therefore keeps the kit flip-flop pfd for now, and the frequency pump at slow stays open. The dynamic pfd needs its inner nodes given a DC path (a weak keeper) or a held start state in the loop bench before it can go in.
+
+With the idle state of the dynamic pfd held by .ic in the whole-IP stimulus, the operating point converged at tt, slow and fast (power bench 45.08, 36.93 and 54.18 mW), and the model bench ran whole at slow (frequency pump 202.5 uA, dead zone 504 ps, cold start 12.83 us). A full CI run of that design, though, gave a lock drift of 1.244 ps at slow (0.886 ps with the kit flip-flop pfd) and a phase-step error of 118.7 % there, against 0.248 and 0.556 ps and 17.2 and 19.9 % at tt and fast. The dynamic pfd toggles on every reference and feedback edge while fll_en is low, and that disturbs the slow loop, whose bandwidth is 3.8 MHz. The kit flip-flop pfd therefore stays until the disturbance is traced.
+
