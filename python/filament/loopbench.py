@@ -78,21 +78,30 @@ def deck(name, parameters, analysis, saved=SAVED):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, parameters, stop, saved=SAVED):
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(folder, name, text, kind="pass"):
+    """Writes NAME.sp, runs it in ngspice and keeps its log; a failed run raises. Returns its CPU-s."""
     path = folder / f"{name}.sp"
-    path.write_text(deck(name, parameters, f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", saved))
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    path.write_text(text)
+    before = children_cpu()
     done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    seconds = children_cpu() - before
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     found = ERROR_LINE.search(log)
     if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed in pass {name} (exit {done.returncode}"
+        raise BenchError(f"ngspice failed in {kind} {name} (exit {done.returncode}"
                          f"{', ' + log[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
-    vectors = rawfile.read(folder / f"{name}.raw")
-    seconds = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
-    return vectors, seconds
+    return seconds
+
+
+def simulate(folder, name, parameters, stop, saved=SAVED):
+    seconds = run_deck(folder, name, deck(name, parameters, f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", saved))
+    return rawfile.read(folder / f"{name}.raw"), seconds
 
 
 def tank(vectors):

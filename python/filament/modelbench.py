@@ -1,7 +1,6 @@
 import argparse
 import os
 import re
-import resource
 import subprocess
 import sys
 from dataclasses import replace
@@ -12,7 +11,7 @@ import numpy as np
 from filament import rawfile
 from filament.fits import (cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, sampler,
                            settling_time, steady_value, trap_corrected, values_after, wrapped_time)
-from filament.loopbench import BAND, ERROR_LINE, STEP
+from filament.loopbench import BAND, STEP, BenchError, children_cpu, run_deck
 from filament.measure import MeasurementError, crossings, edges_in_window, frequency
 from filament.model import REFERENCE_PERIOD, RATIO, LoopParameters, ModelError, loop_figures
 
@@ -51,10 +50,6 @@ BIAS_OUTPUTS = 12
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.M)
 
 
-class BenchError(RuntimeError):
-    pass
-
-
 # DECKS
 
 def deck(body, control):
@@ -73,17 +68,7 @@ def deck(body, control):
 
 
 def run(folder, name, text):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    before = children_cpu()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    print(f"deck {name}: {children_cpu() - before:.1f} CPU-s", file=sys.stderr)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    found = ERROR_LINE.search(log)
-    if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed in deck {name} (exit {done.returncode}"
-                         f"{', ' + log[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
+    print(f"deck {name}: {run_deck(folder, name, text, 'deck'):.1f} CPU-s", file=sys.stderr)
 
 
 def sweep(name, points, setup, analysis, saved):
@@ -408,11 +393,6 @@ def arguments(argv):
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl")
     parser.add_argument("--models", type=Path, default=ROOT / "models")
     return parser.parse_args(argv)
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
 
 
 def main(argv=None):
