@@ -5,8 +5,8 @@ import numpy as np
 import pytest
 
 from filament import loopbench
-from filament.loopbench import (SOURCE_DELAY, BenchError, free_running, mean_power, phase_start, reference_delay,
-                                secant, simulate)
+from filament.loopbench import (SOURCE_DELAY, BenchError, OperatingPointError, free_running, mean_power, phase_start,
+                                reference_delay, secant, simulate)
 
 PS = 1e-12
 NS = 1e-9
@@ -171,6 +171,23 @@ def test_failed_simulation_raises(bench_environment, monkeypatch, body, message)
         simulate(work, "free0", {"code": 6, "vtune0": 1.35}, 3 * NS)
 
 
+def test_operating_point_failure_has_its_own_error(bench_environment, monkeypatch):
+    tmp_path, work = bench_environment
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, 'echo Error: Transient op failed, timestep too small')}"
+                               f"{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(OperatingPointError):
+        simulate(work, "phase0", {"code": 6, "vtune0": 1.35}, 3 * NS)
+
+
+def test_other_simulation_failure_is_not_an_operating_point_error(bench_environment, monkeypatch):
+    tmp_path, work = bench_environment
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, 'echo doAnalyses: TRAN:  Timestep too small')}"
+                               f"{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError) as raised:
+        simulate(work, "free0", {"code": 6, "vtune0": 1.35}, 3 * NS)
+    assert not isinstance(raised.value, OperatingPointError)
+
+
 def test_missing_raw_file_fails(bench_environment, monkeypatch):
     tmp_path, work = bench_environment
     monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, 'exit 0')}{os.pathsep}{os.environ['PATH']}")
@@ -233,7 +250,7 @@ def test_first_pass_walks_out_to_a_converging_operating_point(monkeypatch, tmp_p
     def phase_pass(folder, name, parameters):
         tried.append(round(parameters["vtune0"], 4))
         if len(tried) < 3:
-            raise BenchError("ngspice failed in pass phase0 (exit 1, Error: Transient op failed, timestep too small)")
+            raise OperatingPointError("ngspice failed in pass phase0 (exit 1, Error: Transient op failed, timestep too small)")
         return (np.array([1e-9]), 0.18e-9), 1.0
 
     monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
@@ -254,7 +271,7 @@ def test_first_pass_passes_other_failures_on(monkeypatch, tmp_path):
 
 def test_first_pass_fails_when_no_operating_point_converges(monkeypatch, tmp_path):
     def phase_pass(folder, name, parameters):
-        raise BenchError("Error: Transient op failed, timestep too small")
+        raise OperatingPointError("Error: Transient op failed, timestep too small")
 
     monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
     with pytest.raises(BenchError, match="every vtune tried"):

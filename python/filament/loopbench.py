@@ -50,9 +50,14 @@ LOCK_OFFSET_PS = {"tt": -13.7, "slow": -14.2, "fast": -11.9}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
+OPERATING_POINT_LINE = re.compile(r"op failed|operating point", re.I)
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class OperatingPointError(BenchError):
     pass
 
 
@@ -94,7 +99,8 @@ def run_deck(folder, name, text, kind="pass"):
     (folder / f"{name}.log").write_text(log)
     found = ERROR_LINE.search(log)
     if done.returncode != 0 or found:
-        raise BenchError(f"ngspice failed in {kind} {name} (exit {done.returncode}"
+        failure = OperatingPointError if OPERATING_POINT_LINE.search(log) else BenchError
+        raise failure(f"ngspice failed in {kind} {name} (exit {done.returncode}"
                          f"{', ' + log[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
     return seconds
 
@@ -194,9 +200,7 @@ def first_phase_pass(folder, code, vtune, corner_vdd, target):
         parameters = moved(start_state(code, vtune + shift, corner_vdd), target)
         try:
             return parameters, phase_pass(folder, "phase0", parameters)
-        except BenchError as failure:
-            if "op failed" not in str(failure) and "operating point" not in str(failure):
-                raise
+        except OperatingPointError:
             tried.append(f"{vtune + shift:.4f}")
             print(f"operating point failed at vtune {vtune + shift:.4f} V", file=sys.stderr)
     raise BenchError(f"the operating point failed at every vtune tried ({', '.join(tried)} V)")
