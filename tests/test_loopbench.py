@@ -62,23 +62,17 @@ def test_tank_polarity_sets_the_falling_crossings():
     assert abs(swapped[0] - edges[0]) == pytest.approx(half, abs=0.05 * PS)
 
 
-def test_stopped_tank_fails():
+@pytest.mark.parametrize("flat, message", [
+    (("v(xpll.tank_p)", "v(xpll.tank_n)"), "did not start"),
+    (("v(xpll.ref)",), "no reference edge"),
+])
+@pytest.mark.parametrize("measure", [lambda vectors: phase_start(vectors, TDEL), free_running])
+def test_flat_signal_fails(flat, message, measure):
     vectors = free_pass()
-    vectors["v(xpll.tank_p)"] = np.zeros_like(vectors["time"])
-    vectors["v(xpll.tank_n)"] = np.zeros_like(vectors["time"])
-    with pytest.raises(BenchError, match="did not start"):
-        phase_start(vectors, TDEL)
-    with pytest.raises(BenchError, match="did not start"):
-        free_running(vectors)
-
-
-def test_missing_reference_edge_fails():
-    vectors = free_pass()
-    vectors["v(xpll.ref)"] = np.zeros_like(vectors["time"])
-    with pytest.raises(BenchError, match="no reference edge"):
-        phase_start(vectors, TDEL)
-    with pytest.raises(BenchError, match="no reference edge"):
-        free_running(vectors)
+    for name in flat:
+        vectors[name] = np.zeros_like(vectors["time"])
+    with pytest.raises(BenchError, match=message):
+        measure(vectors)
 
 
 # VTUNE SEARCH
