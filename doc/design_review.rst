@@ -122,7 +122,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - The loop passes seeded every node by .nodeset from one instant of a running power-up, and Newton converged at some presets only.
      - serious
      - No .nodeset. The operating point holds the tank nodes (10 mV apart), the base nodes, the lsup outputs and the filter at the design's DC values with ss_en high, under ``.option rshunt=1e9``, which gives the latches and dynamic nodes of the 1.2 V dividers and the pfd a DC path. It is always found at the corner's vtune preset, and a bench current pulse in the first half nanosecond moves the filter to each pass's vtune (failure note on the held operating point).
-     - The loop bench starts at tt, slow and fast. The bench takes ``--preset-offset-mv`` for a start 50 mV off, which has not been run.
+     - The loop bench starts at tt, slow and fast. From a preset 50 mV off and a -6 ps start at tt, three free-running passes brought the tank to 16.00005 GHz and the loop locked at 0.369 ps, but the step error was 23.0 % (failure note on the held-out start). Slow and fast have not been run from that start.
    * - FL3
      - The sub-sampling loop pulls in over about 9 MHz, and the runs started 30 to 100 MHz off. Trap at 1.25 ps reads the tank lower than the vco bench's 1 ps step.
      - serious
