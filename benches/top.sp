@@ -56,3 +56,5 @@ ipulse_tune 0 xpll.vtune pwl(0 0 100p 0 120p {charge_tune/400p} 500p {charge_tun
 .ic v(xpll.base_p)={base0} v(xpll.base_n)={base0}
 .ic v(xpll.band3_h)={bit3*vdd} v(xpll.band2_h)={bit2*vdd} v(xpll.band1_h)={bit1*vdd} v(xpll.band0_h)={bit0*vdd}
 .ic v(xpll.bias_en_h)={vdd} v(xpll.vtune_hold_h)=0 v(xpll.fll_en_h)=0 v(xpll.ss_en_h)={vdd}
+* The pfd's dynamic flip-flops keep their idle state on nodes with no DC path, so it is held too.
+.ic v(xpll.xpfd.up_n)={vdig} v(xpll.xpfd.dn_n)={vdig} v(xpll.up)=0 v(xpll.dn)=0 v(xpll.xpfd.reset)=0

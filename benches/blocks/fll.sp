@@ -1,6 +1,6 @@
 * fll testbench: pfd, dzpump and loop filter, pump charge against the ref to fb offset
 
-.param offset=0
+.param offset=0 fb_period=2n
 
 * SUPPLIES
 Vdda vdda 0 {vdd}
@@ -11,7 +11,7 @@ Vss vss 0 0
 * The lagging input starts one period late, so the pfd settles with the leading input owning the pulse.
 Vref sref 0 pulse(0 {vdig} {4n + (offset < 0 ? 2n : 0)} 50p 50p 0.95n 2n)
 Rref sref ref 200
-Vfb sfb 0 pulse(0 {vdig} {4n + offset + (offset > 0 ? 2n : 0)} 50p 50p 0.95n 2n)
+Vfb sfb 0 pulse(0 {vdig} {4n + offset + (offset > 0 ? 2n : 0)} 50p 50p {fb_period/2 - 50p} {fb_period})
 Rfb sfb fb 200
 
 * FREQUENCY DETECTOR AND PUMP
@@ -26,273 +26,177 @@ Xlpf vtune vss lpf
 
 .control
 set num_threads=1
-* A failed meas keeps its old value, so each one starts from a value the check rejects
 set failed = 0
 
-* charge per reference cycle over three cycles in steady state
-alterparam offset=-1.9n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
+* OFFSET SWEEP
+* Four cycles after four of settling are read one by one, so a pfd that changes state every
+* other cycle shows as a spread. A failed meas keeps its old value, so each starts from a value
+* the check rejects.
+let count = 25
+let offsets = vector(count)
+let charge = vector(count)
+let lowest = vector(count)
+let highest = vector(count)
+let k = 0
+foreach label m1800p m1650p m1500p m1350p m1200p m1050p m900p m750p m600p m450p m300p m150p p0p p150p p300p p450p p600p p750p p900p p1050p p1200p p1350p p1500p p1650p p1800p
+  let offsets[k] = -1.8n + 0.15n*k
+  let value = offsets[k]
+  alterparam offset = $&value
+  reset
+  tran 5p 20n 0 5p
+  let cycles = vector(4)
+  let cycle = 0
+  while cycle < 4
+    let t0 = 12n + 2n*cycle
+    let t1 = t0 + 2n
+    let q = 1
+    meas tran q integ i(Vmeter) from=$&t0 to=$&t1
+    if abs(q) > 1n
+      set failed = 1
+    end
+    let cycles[cycle] = q
+    let cycle = cycle + 1
+  end
+  let charge[k] = mean(cycles)
+  let lowest[k] = minimum(cycles)
+  let highest[k] = maximum(cycles)
+  let qf = charge[k]/1f
+  let sf = (highest[k] - lowest[k])/1f
+  echo "q_$label = $&qf fC, spread $&sf fC"
+  destroy all
+  let k = k + 1
+end
+
+* FREQUENCY ERROR
+* fb runs about 5 % slow, then 5 % fast, and the charge per reference cycle is read over two beats
+let fb_periods = vector(2)
+let fb_periods[0] = 2.1n
+let fb_periods[1] = 1.9n
+let beat_charge = vector(2)
+alterparam offset = 0
+let k = 0
+while k < 2
+  let value = fb_periods[k]
+  alterparam fb_period = $&value
+  reset
+  let window = 2*value*2n/abs(value - 2n)
+  let t1 = 10n + window
+  tran 5p $&t1 0 5p
+  let q = 1
+  meas tran q integ i(Vmeter) from=10n to=$&t1
+  if abs(q) > 1n
+    set failed = 1
+  end
+  let beat_charge[k] = q*2n/window
+  destroy all
+  let k = k + 1
+end
+let fb_slow_fc = beat_charge[0]/1f
+let fb_fast_fc = beat_charge[1]/1f
+echo "fb_slow_fc = $&fb_slow_fc"
+echo "fb_fast_fc = $&fb_fast_fc"
+
+* INPUT CHECK
+let complete = 0
+let complete = length(charge) = count
+if complete = 0
   set failed = 1
 end
-let q_m1900p = q/3
-echo "q_m1900p = $&q_m1900p"
-set q_m1900p = "$&q_m1900p"
-
-alterparam offset=-1.5n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
+if maximum(abs(charge)) > 1n
   set failed = 1
 end
-let q_m1500p = q/3
-echo "q_m1500p = $&q_m1500p"
-set q_m1500p = "$&q_m1500p"
-
-alterparam offset=-1n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
+let complete = 0
+let complete = length(lowest) = count
+let complete = complete * (length(highest) = count)
+if complete = 0
   set failed = 1
 end
-let q_m1000p = q/3
-echo "q_m1000p = $&q_m1000p"
-set q_m1000p = "$&q_m1000p"
 
-alterparam offset=-0.75n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
+* SIGN ERROR
+* The largest mean charge against the sign of the offset and the offset where it falls, then the
+* same for single cycles
+let sign_error = 0
+let sign_error_at = 0
+let cycle_sign_error = 0
+let k = 0
+while k < count
+  let wrong = 0
+  let wrong_cycle = 0
+  if offsets[k] > 1p
+    let wrong = -charge[k]
+    let wrong_cycle = -lowest[k]
+  end
+  if offsets[k] < -1p
+    let wrong = charge[k]
+    let wrong_cycle = highest[k]
+  end
+  if wrong > sign_error
+    let sign_error = wrong
+    let sign_error_at = offsets[k]
+  end
+  if wrong_cycle > cycle_sign_error
+    let cycle_sign_error = wrong_cycle
+  end
+  let k = k + 1
 end
-let q_m750p = q/3
-echo "q_m750p = $&q_m750p"
-set q_m750p = "$&q_m750p"
 
-alterparam offset=-0.6n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_m600p = q/3
-echo "q_m600p = $&q_m600p"
-set q_m600p = "$&q_m600p"
-
-alterparam offset=-0.5n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_m500p = q/3
-echo "q_m500p = $&q_m500p"
-set q_m500p = "$&q_m500p"
-
-alterparam offset=-0.4n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_m400p = q/3
-echo "q_m400p = $&q_m400p"
-set q_m400p = "$&q_m400p"
-
-alterparam offset=-0.25n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_m250p = q/3
-echo "q_m250p = $&q_m250p"
-set q_m250p = "$&q_m250p"
-
-alterparam offset=0n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_p0p = q/3
-echo "q_p0p = $&q_p0p"
-set q_p0p = "$&q_p0p"
-
-alterparam offset=0.25n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_p250p = q/3
-echo "q_p250p = $&q_p250p"
-set q_p250p = "$&q_p250p"
-
-alterparam offset=0.4n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_p400p = q/3
-echo "q_p400p = $&q_p400p"
-set q_p400p = "$&q_p400p"
-
-alterparam offset=0.5n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_p500p = q/3
-echo "q_p500p = $&q_p500p"
-set q_p500p = "$&q_p500p"
-
-alterparam offset=0.6n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_p600p = q/3
-echo "q_p600p = $&q_p600p"
-set q_p600p = "$&q_p600p"
-
-alterparam offset=0.75n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_p750p = q/3
-echo "q_p750p = $&q_p750p"
-set q_p750p = "$&q_p750p"
-
-alterparam offset=1n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_p1000p = q/3
-echo "q_p1000p = $&q_p1000p"
-set q_p1000p = "$&q_p1000p"
-
-alterparam offset=1.5n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_p1500p = q/3
-echo "q_p1500p = $&q_p1500p"
-set q_p1500p = "$&q_p1500p"
-
-alterparam offset=1.9n
-reset
-tran 5p 16n 0 10p
-let q = 1
-meas tran q integ i(Vmeter) from=9.6n to=15.6n
-if abs(q) > 1n
-  set failed = 1
-end
-let q_p1900p = q/3
-echo "q_p1900p = $&q_p1900p"
-set q_p1900p = "$&q_p1900p"
-
-* dead zone: the offsets either side of zero where the charge first exceeds 20 fC
-let offsets = vector(17)
-let charge = vector(17)
-let offsets[0] = -1.9n
-let charge[0] = $q_m1900p
-let offsets[1] = -1.5n
-let charge[1] = $q_m1500p
-let offsets[2] = -1n
-let charge[2] = $q_m1000p
-let offsets[3] = -0.75n
-let charge[3] = $q_m750p
-let offsets[4] = -0.6n
-let charge[4] = $q_m600p
-let offsets[5] = -0.5n
-let charge[5] = $q_m500p
-let offsets[6] = -0.4n
-let charge[6] = $q_m400p
-let offsets[7] = -0.25n
-let charge[7] = $q_m250p
-let offsets[8] = 0n
-let charge[8] = $q_p0p
-let offsets[9] = 0.25n
-let charge[9] = $q_p250p
-let offsets[10] = 0.4n
-let charge[10] = $q_p400p
-let offsets[11] = 0.5n
-let charge[11] = $q_p500p
-let offsets[12] = 0.6n
-let charge[12] = $q_p600p
-let offsets[13] = 0.75n
-let charge[13] = $q_p750p
-let offsets[14] = 1n
-let charge[14] = $q_p1000p
-let offsets[15] = 1.5n
-let charge[15] = $q_p1500p
-let offsets[16] = 1.9n
-let charge[16] = $q_p1900p
+* DEAD ZONE AND REACH
+* Dead zone is the offset where the charge first passes 20 fC. Reach is the last offset before the
+* charge falls back under 20 fC or stops growing.
+let middle = (count - 1)/2
 let dz_lead = 0
 let dz_lag = 0
-let k = 9
-while k < 17
+let reach_lead = 0
+let reach_lag = 0
+let k = middle + 1
+while k < count
   if dz_lead = 0
     if charge[k] > 20f
       let dz_lead = offsets[k-1] + (offsets[k] - offsets[k-1])*(20f - charge[k-1])/(charge[k] - charge[k-1])
+      let reach_lead = offsets[k]
+    end
+  else
+    if reach_lead = offsets[k-1]
+      if charge[k] > charge[k-1]
+        let reach_lead = offsets[k]
+      end
     end
   end
   let k = k + 1
 end
-let k = 7
+let k = middle - 1
 while k >= 0
   if dz_lag = 0
     if charge[k] < -20f
       let dz_lag = -offsets[k+1] + (offsets[k+1] - offsets[k])*(20f + charge[k+1])/(charge[k+1] - charge[k])
+      let reach_lag = -offsets[k]
+    end
+  else
+    if reach_lag = -offsets[k+1]
+      if charge[k] < charge[k+1]
+        let reach_lag = -offsets[k]
+      end
     end
   end
   let k = k - 1
 end
-echo "dz_lead = $&dz_lead"
-echo "dz_lag = $&dz_lag"
+
+let sign_error_fc = sign_error/1f
+let sign_error_at_ns = sign_error_at/1n
+let dz_lead_ps = dz_lead/1p
+let dz_lag_ps = dz_lag/1p
+let reach_lead_ns = reach_lead/1n
+let reach_lag_ns = reach_lag/1n
+let worst_spread_fc = maximum(highest - lowest)/1f
+let cycle_sign_error_fc = cycle_sign_error/1f
+echo "sign_error_fc = $&sign_error_fc"
+echo "sign_error_at_ns = $&sign_error_at_ns"
+echo "cycle_sign_error_fc = $&cycle_sign_error_fc"
+echo "dz_lead_ps = $&dz_lead_ps"
+echo "dz_lag_ps = $&dz_lag_ps"
+echo "reach_lead_ns = $&reach_lead_ns"
+echo "reach_lag_ns = $&reach_lag_ns"
+echo "worst_spread_fc = $&worst_spread_fc"
 
 if $failed
   echo "error: a measurement failed"
