@@ -67,12 +67,19 @@ C {lab_pin.sym} 620 270 0 1 {name=l37 lab=ramp}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=dn}
 C {lab_pin.sym} 620 330 0 1 {name=l39 lab=rs}
 C {lab_pin.sym} 620 300 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 450 0 0 {name=MNRM l=1u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 450 0 0 {name=MNRE l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 420 0 1 {name=l41 lab=rs}
-C {lab_pin.sym} 380 450 0 0 {name=l42 lab=ibias}
-C {lab_pin.sym} 420 480 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 420 450 0 1 {name=l44 lab=vss}
-T {two mirror units, 100 uA ramp current} 440 440 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 450 0 0 {name=l137 lab=fll_en}
+C {lab_pin.sym} 420 480 0 1 {name=l138 lab=rm}
+C {lab_pin.sym} 420 450 0 1 {name=l139 lab=vss}
+T {4u fll_en gate} 440 440 0 0 0.2 0.2 {}
+T {The ramp sink is switched off with fll_en, so in lock the pump switches never close and their gate edges leave no charge on vtune. A wider gate shortens the dead zone.} 440 505 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MNRM l=1u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 570 0 1 {name=l140 lab=rm}
+C {lab_pin.sym} 380 600 0 0 {name=l42 lab=ibias}
+C {lab_pin.sym} 420 630 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 420 600 0 1 {name=l44 lab=vss}
+T {two mirror units, 100 uA ramp current} 440 590 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MNCR l=1.6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 880 300 0 0 {name=l46 lab=ramp}
