@@ -67,19 +67,12 @@ C {lab_pin.sym} 620 270 0 1 {name=l37 lab=ramp}
 C {lab_pin.sym} 580 300 0 0 {name=l38 lab=dn}
 C {lab_pin.sym} 620 330 0 1 {name=l39 lab=rs}
 C {lab_pin.sym} 620 300 0 1 {name=l40 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 450 0 0 {name=MNRE l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 450 0 0 {name=MNRM l=1u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 420 0 1 {name=l41 lab=rs}
-C {lab_pin.sym} 380 450 0 0 {name=l137 lab=fll_en}
-C {lab_pin.sym} 420 480 0 1 {name=l138 lab=rm}
-C {lab_pin.sym} 420 450 0 1 {name=l139 lab=vss}
-T {4u fll_en gate} 440 440 0 0 0.2 0.2 {}
-T {The ramp sink is switched off with fll_en, so in lock the pump switches never close and their gate edges leave no charge on vtune. A wider gate shortens the dead zone.} 440 505 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 600 0 0 {name=MNRM l=1u w=20u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 570 0 1 {name=l140 lab=rm}
-C {lab_pin.sym} 380 600 0 0 {name=l42 lab=ibias}
-C {lab_pin.sym} 420 630 0 1 {name=l43 lab=vss}
-C {lab_pin.sym} 420 600 0 1 {name=l44 lab=vss}
-T {two mirror units, 100 uA ramp current} 440 590 0 0 0.2 0.2 {}
+C {lab_pin.sym} 380 450 0 0 {name=l42 lab=ibias}
+C {lab_pin.sym} 420 480 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 420 450 0 1 {name=l44 lab=vss}
+T {two mirror units, 100 uA ramp current} 440 440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=MNCR l=1.6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 920 270 0 1 {name=l45 lab=vss}
 C {lab_pin.sym} 880 300 0 0 {name=l46 lab=ramp}
@@ -190,6 +183,24 @@ C {lab_pin.sym} 1880 2000 0 0 {name=l118 lab=vtune_hold}
 C {lab_pin.sym} 1920 2030 0 1 {name=l119 lab=vss}
 C {lab_pin.sym} 1920 2000 0 1 {name=l120 lab=vss}
 T {24u: small beside RH2} 1940 1990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 1500 0 0 {name=MPFI l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 1530 0 1 {name=l137 lab=fll_n}
+C {lab_pin.sym} 1080 1500 0 0 {name=l138 lab=fll_en}
+C {lab_pin.sym} 1120 1470 0 1 {name=l139 lab=vdda}
+C {lab_pin.sym} 1120 1500 0 1 {name=l140 lab=vdda}
+T {minimum size, static control} 1140 1490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 1650 0 0 {name=MNFI l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 1620 0 1 {name=l141 lab=fll_n}
+C {lab_pin.sym} 1080 1650 0 0 {name=l142 lab=fll_en}
+C {lab_pin.sym} 1120 1680 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 1120 1650 0 1 {name=l144 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 1350 0 0 {name=MNFC l=0.45u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1320 0 1 {name=l145 lab=ibias}
+C {lab_pin.sym} 2380 1350 0 0 {name=l146 lab=fll_n}
+C {lab_pin.sym} 2420 1380 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 2420 1350 0 1 {name=l148 lab=vss}
+T {4u ibias clamp} 2440 1340 0 0 0.2 0.2 {}
+T {With fll_en low the clamp holds ibias near vss, so the ramp never falls and the pump switches never close. Their gate edges then leave no charge on vtune in lock, whatever the ref to fb offset. A switch in the ramp path did the same but moved the dead zone.} 2440 1400 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 0 2300 0 0 {name=C1 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 0 2270 0 0 {name=l121 lab=up}
 C {lab_pin.sym} 0 2330 0 0 {name=l122 lab=vss}

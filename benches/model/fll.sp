@@ -36,3 +36,8 @@ rfb fb_src fb 200
 xpfd ref fb up dn vdig 0 pfd
 xdz up dn fll_en vtune_hold vtune ib_dz vdda vdig 0 dzpump
 vpump vtune 0 {vdd/2}
+
+* START STATE
+* The pfd's dynamic nodes have no DC path, so its idle state is held through the operating point, as in
+* the whole-IP stimulus. Without it Newton failed at fast.
+.ic v(xpfd.up_n)={vdig} v(xpfd.dn_n)={vdig} v(up)=0 v(dn)=0 v(xpfd.reset)=0
