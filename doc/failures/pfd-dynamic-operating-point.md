@@ -8,3 +8,15 @@ The design therefore keeps the kit flip-flop pfd for now, and the frequency pump
 
 With the idle state of the dynamic pfd held by .ic in the whole-IP stimulus, the operating point converged at tt, slow and fast (power bench 45.08, 36.93 and 54.18 mW), and the model bench ran whole at slow (frequency pump 202.5 uA, dead zone 504 ps, cold start 12.83 us). A full CI run of that design, though, gave a lock drift of 1.244 ps at slow (0.886 ps with the kit flip-flop pfd) and a phase-step error of 118.7 % there, against 0.248 and 0.556 ps and 17.2 and 19.9 % at tt and fast. The dynamic pfd toggles on every reference and feedback edge while fll_en is low, and that disturbs the slow loop, whose bandwidth is 3.8 MHz. The kit flip-flop pfd therefore stays until the disturbance is traced.
 
+
+The disturbance was not the pfd's own toggling. In the loop bench the frequency loop never runs, and at slow fb starts 1.42 ns behind the reference. The dynamic pfd keeps that state, so dzpump sees an UP pulse far beyond its dead zone every cycle, and with fll_en low its pump switches still toggled and left about 2 fC a cycle on vtune, enough to move the slow lock point by about 6 ps (note "dzpump: pump switches toggle in lock with fll_en low"). The kit flip-flop pfd loses the edge there and settles near the dead zone, so it left less charge, of the other sign. dzpump now clamps its ibias while fll_en is low. The runs on commit b8fdd20 (schematic) give:
+
+| Run | tt | slow | fast |
+|---|---|---|---|
+| power bench, total (mW) | 45.00 | | 54.08 |
+| model bench, bandwidth (MHz) | | 3.77 | |
+| model bench, phase margin (deg) | | 59.7 | |
+| model bench, cold start (us) | | 12.83 | |
+| model bench, frequency pump (uA) and dead zone (ps) | | 201.4 and 503 | |
+| loop bench, lock drift (ps) | | 1.018 | |
+| loop bench, phase-step error (%) | | 17.5 | |
