@@ -46,7 +46,7 @@ BAND = {"tt": (6, 1.361), "slow": (3, 1.434), "fast": (10, 1.344)}
 
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
 # bench's last run at each corner.
-LOCK_OFFSET_PS = {"tt": -13.7, "slow": -14.2, "fast": -11.9}
+LOCK_OFFSET_PS = {"tt": -13.7, "slow": -14.2, "fast": -14.0}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)

@@ -4,7 +4,7 @@ With the dynamic pfd of commit b639cc5, the full CI run of commit 2a1d4e7, which
 
 ## Cause
 
-We ran a copy of the loop deck by hand at slow on the schematics, with 0 V ammeters in the outputs of dzpump and gmpump and the pfd and dzpump nodes saved, for 25 ns from the same start as the loop bench. The table gives the mean over reference cycles 1 to 10, with the charge into vtune positive:
+We ran a copy of the loop deck by hand at slow on the schematics, with 0 V ammeters in the outputs of dzpump and gmpump and the pfd and dzpump nodes saved, for 25 ns from the same start as the loop bench. The table gives figures of reference cycles 1 to 10, with the charge into vtune positive:
 
 | Figure | dynamic pfd (b639cc5) | kit flip-flop pfd (20cd269) |
 |---|---|---|
@@ -18,7 +18,9 @@ We ran a copy of the loop deck by hand at slow on the schematics, with 0 V ammet
 
 In the loop bench the divider starts from its operating point and the frequency loop never runs, so fb lands wherever the divider's start state and delay put it. At slow that is 1.42 ns behind the reference. The dynamic pfd keeps that state and gives an UP pulse of 1.42 ns every cycle, far beyond the dead zone, so the ramp falls to ground and the pump node rises each cycle. fll_en only cuts the shared sink, so the switch nodes float, and the edges of the pump node couple through the pump switches into xu and xd. The cascodes refill those nodes from vbp, which the UP mirror copies into vtune, and from vtune itself. The net is about 2 fC a cycle into vtune, decaying slowly as the floating nodes settle. The kit flip-flop pfd loses the reference edge in its blind time and settles with fb ahead by 0.58 ns, close to the dead zone, so its pump node only half rises and the charge is smaller and of the other sign.
 
-At slow the sub-sampling loop answers 0.30 fC a cycle for each picosecond of phase error (Kss 1.48 uA/rad), so 2 fC a cycle moves its lock point by about 6 ps. The drifting lock point in a loop of 3.8 MHz bandwidth is what the lock drift and the phase-step error measured. The stale LOCK_OFFSET_PS was not the cause, since the static phase error of -9.67 ps belonged to a lock point that was still moving.
+The same probe at the other corners, 11 ns each on the schematics of commit b639cc5, put fb 0.22 ns behind the reference at tt and 0.35 ns ahead of it at fast, both inside the dead zone. At tt the pump node peaked at 0.07 V and dzpump left 0.07 fC a cycle. At fast the ramp fell to 0.56 V, the pump node reached 0.30 V, and dzpump removed 10 fC in the first cycle and then 1.3, 0.8 and 0.6 fC a cycle, where the loop answers 0.83 fC a cycle for each picosecond. Only slow put the pfd outside its dead zone.
+
+At slow the sub-sampling loop answers 0.30 fC a cycle for each picosecond of phase error (Kss 1.48 uA/rad), so 2 fC a cycle moves its lock point by about 6 ps. The drifting lock point in a loop of 3.8 MHz bandwidth is what the lock drift and the phase-step error measured. LOCK_OFFSET_PS was not the cause, since the static phase error of -9.67 ps belonged to a lock point that was still moving.
 
 ## Fix
 
@@ -36,3 +38,16 @@ The same probe on commit b8fdd20 (schematic, dynamic pfd, clamp) at slow:
 | dzpump charge a cycle, cycles 6 to 10 | +0.026 fC (13 nA, falling) |
 
 The remaining current is the settling of the pump's switch nodes from their operating point, about 0.1 ps of lock point at slow.
+
+The hold testbench at slow (signoff sim on commit b8fdd20, schematic) gives a locked drift of 0.133 mV and an enable step of 0.527 mV, against 0.14 and 0.53 mV on commit ca32ceb.
+
+The fll testbench and the model bench's fll deck give the dead zone of commit b639cc5 within a picosecond, since fll_en is high in both. The loop bench on commit b8fdd20 (schematic) gives:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| lock drift (ps) | 0.248 | 1.018 | 0.763 |
+| phase-step error (%) | 17.2 | 17.5 | 20.25 |
+| static phase error (ps) | -13.86 | -12.97 | -13.98 |
+| CPU of the loop run, and of the bench (s) | 756 and 931 | 858 and 1015 | 1102 and 1422 |
+
+The phase-step error at slow is back within the specification's 20 %. The lock drift there misses its 1.0 ps by 0.018 ps for another reason (note "Loop: lock drift at slow just over its limit within 50 cycles"). At fast the quiet pump moved the lock point by about 2 ps, which left the bench's lock offset stale (note "Loop: lock offset at fast stale once the frequency pump was quiet").

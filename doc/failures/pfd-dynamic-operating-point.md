@@ -13,10 +13,13 @@ The disturbance was not the pfd's own toggling. In the loop bench the frequency 
 
 | Run | tt | slow | fast |
 |---|---|---|---|
-| power bench, total (mW) | 45.00 | | 54.08 |
-| model bench, bandwidth (MHz) | | 3.77 | |
-| model bench, phase margin (deg) | | 59.7 | |
-| model bench, cold start (us) | | 12.83 | |
-| model bench, frequency pump (uA) and dead zone (ps) | | 201.4 and 503 | |
-| loop bench, lock drift (ps) | | 1.018 | |
-| loop bench, phase-step error (%) | | 17.5 | |
+| power bench, total (mW) | 45.00 | 36.88 | 54.08 |
+| model bench, bandwidth (MHz) | 8.00 | 3.77 | 9.80 |
+| model bench, phase margin (deg) | 58.7 | 59.7 | 58.4 |
+| model bench, cold start (us) | 12.81 | 12.83 | 12.82 |
+| model bench, frequency pump (uA) | 289 | 201 | 331 |
+| model bench, dead zone (ps) | 440 | 503 | 316 |
+| loop bench, lock drift (ps) | 0.248 | 1.018 | 0.763 |
+| loop bench, phase-step error (%) | 17.2 | 17.5 | 20.25 |
+
+The operating point converged at every corner in the power bench, and the model bench now runs whole at every corner (its fll deck holds the pfd idle state too, note "pfd: model bench operating point failed at fast"). The lock drift at slow is the loop's own settling within 50 cycles and no longer a disturbance (note "Loop: lock drift at slow just over its limit within 50 cycles"). The phase-step error at fast came from a lock offset left stale by the quiet pump (note "Loop: lock offset at fast stale once the frequency pump was quiet").
