@@ -8,10 +8,16 @@ Before the clamp, dzpump removed charge from vtune at fast while fll_en was low 
 
 The phase-step error at fast is marginal on every design so far (19.5 % with the kit flip-flop pfd, 19.9 % with the dynamic pfd). The model keeps an overshoot of about 15 % of the start to the 50th cycle, while the transistor loop returns to its lock point by then, and the largest difference falls at the end of the run.
 
-## Fix
+## Fix tried
 
-LOCK_OFFSET_PS at fast is now -14.0 ps, the static phase error of that run, as the constant defines.
+LOCK_OFFSET_PS at fast is now -14.0 ps, the static phase error of that run, as the constant defines. The start is then 6 ps from the lock point again, but the agreement did not come back. The loop bench at fast (signoff sim, schematic, the netlists of commit b8fdd20):
 
-## Figures
+| Figure | offset -11.9 ps | offset -14.0 ps |
+|---|---|---|
+| start from the lock point (ps) | 8.08 | 6.00 |
+| lock drift (ps) | 0.763 | 0.715 |
+| static phase error (ps) | -13.98 | -13.63 |
+| phase-step error (%) | 20.25 | 22.01 |
+| CPU of the loop run, and of the bench (s) | 1102 and 1422 | 862 and 1151 |
 
-RERUN
+The error is still rising by about 0.07 ps a cycle over the last ten cycles, so the static phase error taken from them sits a few tenths of a picosecond off the lock point, and that share weighs more against a 6 ps start than against 8 ps. The agreement row at fast stays open. It needs either a run long enough to settle at fast or the model's overshoot at fast traced against the transistor loop.

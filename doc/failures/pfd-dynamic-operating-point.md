@@ -22,4 +22,4 @@ The disturbance was not the pfd's own toggling. In the loop bench the frequency 
 | loop bench, lock drift (ps) | 0.248 | 1.018 | 0.763 |
 | loop bench, phase-step error (%) | 17.2 | 17.5 | 20.25 |
 
-The operating point converged at every corner in the power bench, and the model bench now runs whole at every corner (its fll deck holds the pfd idle state too, note "pfd: model bench operating point failed at fast"). The lock drift at slow is the loop's own settling within 50 cycles and no longer a disturbance (note "Loop: lock drift at slow just over its limit within 50 cycles"). The phase-step error at fast came from a lock offset left stale by the quiet pump (note "Loop: lock offset at fast stale once the frequency pump was quiet").
+The operating point converged at every corner in the power bench, and the model bench now runs whole at every corner (its fll deck holds the pfd idle state too, note "pfd: model bench operating point failed at fast"). The lock drift at slow is the loop's own settling within 50 cycles and no longer a disturbance (note "Loop: lock drift at slow just over its limit within 50 cycles"). The phase-step error at fast is marginal on every design, and the quiet pump left the lock offset there stale by 2 ps. With the offset updated it reads 22.0 % (note "Loop: lock offset at fast stale once the frequency pump was quiet").
