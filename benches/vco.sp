@@ -97,14 +97,19 @@ let step = 1.25p
 let step_ps = step * 1e12
 echo "step_ps = $&step_ps"
 
+* 16 GHz as trap reads it at this step, about 21 MHz low. The lock code is picked on the raw readings,
+* and the post finds the lock point on the corrected ones.
+let target = atan(pi * 16e9 * step) / (pi * step) * 1e-9
+
 * TRANSIENT LENGTH
-* A transient stops once the tank amplitude changes by less than 1 % between its last two windows,
-* checked every 0.1 ns from 1.2 ns. Growth from the kick takes 1.3 to 2.2 ns at tt and fast, and the
-* tank frequency moves by up to 150 MHz while the amplitude settles.
+* A transient stops once the tank amplitude changes by less than 1 % and the frequency by less than
+* 2.5 MHz between its last two windows, checked every 0.1 ns from 1.2 ns. The post allows 5 MHz, so a
+* point that stops here is never rejected for a frequency that still moves.
 let window = 0.25n
 let first_check = 1.2n
 let chunk = 0.1n
-let cap = 3n
+let cap = 4n
+let drift_ghz = 2.5e-3
 
 * START-UP MARGIN
 * The tank conductance of code 15, the highest loss, at resonance with the full tail, half of it and
@@ -197,7 +202,37 @@ while const.run < const.runs
     let tank_peak = -1
     meas tran prior_peak max vd from=$&begin to=$&split
     meas tran tank_peak max vd from=$&split to=$&now
-    if abs(tank_peak - prior_peak) < 0.01 * tank_peak
+
+    * Whole periods from the first rising crossing of each window
+    let window_freq = vector(2)
+    let span = 0
+    while span < 2
+      let from = now - (2 - span) * const.window
+      let t_first = 0
+      let t_second = 0
+      let t_whole = 0
+      meas tran t_first when vd=0 rise=1 td=$&from
+      meas tran t_second when vd=0 rise=2 td=$&from
+      * One period is left out, because the first period is only an estimate and the last crossing it
+      * predicts can fall past the end of the run, where the measure fails.
+      let periods = 0
+      if t_second > t_first
+        let periods = floor((from + const.window - t_first) / (t_second - t_first)) - 1
+      end
+      if periods >= 1
+        let rises = periods + 1
+        meas tran t_whole when vd=0 rise=$&rises td=$&from
+        if t_whole > t_first
+          let window_freq[span] = periods / (t_whole - t_first) * 1e-9
+        end
+      end
+      let span = span + 1
+    end
+
+    * A point at code 0 can hold its amplitude to 1 % while its frequency still pulls by 5 MHz, so
+    * both have to settle before the run stops.
+    let drift = abs(window_freq[1] - window_freq[0])
+    if abs(tank_peak - prior_peak) < 0.01 * tank_peak and window_freq[0] > 0 and drift < const.drift_ghz
       let const.settled = 1
     end
     if now >= const.cap - 1p
@@ -216,14 +251,11 @@ while const.run < const.runs
 
   * MEASURES
   * A failed meas keeps an old value, so every figure is preset to one the post rejects.
-  let vd = v(tank_p) - v(tank_n)
   let vbd = v(base_p) - v(base_n)
   let vce_a = v(tank_p) - v(xvco.tail)
   let vce_b = v(tank_n) - v(xvco.tail)
   let vbc_a = v(base_n) - v(tank_p)
   let vbc_b = v(base_p) - v(tank_n)
-  let now = time[length(time) - 1]
-  let split = now - const.window
   let kick_peak = -1
   let base_peak = -1
   let supply = 0
@@ -240,32 +272,6 @@ while const.run < const.runs
   meas tran vbc_b_max max vbc_b from=$&split to=$&now
   meas tran supply avg i(vsense) from=$&split to=$&now
   meas tran vtune_set avg v(vtune) from=$&split to=$&now
-
-  * Whole periods from the first rising crossing of each window
-  let window_freq = vector(2)
-  let span = 0
-  while span < 2
-    let from = now - (2 - span) * const.window
-    let t_first = 0
-    let t_second = 0
-    let t_whole = 0
-    meas tran t_first when vd=0 rise=1 td=$&from
-    meas tran t_second when vd=0 rise=2 td=$&from
-    * One period is left out, because the first period is only an estimate and the last crossing it
-    * predicts can fall past the end of the run, where the measure fails.
-    let periods = 0
-    if t_second > t_first
-      let periods = floor((from + const.window - t_first) / (t_second - t_first)) - 1
-    end
-    if periods >= 1
-      let rises = periods + 1
-      meas tran t_whole when vd=0 rise=$&rises td=$&from
-      if t_whole > t_first
-        let window_freq[span] = periods / (t_whole - t_first) * 1e-9
-      end
-    end
-    let span = span + 1
-  end
   let prior_freq = window_freq[0]
   let freq_ghz = window_freq[1]
   let kick_amp = kick_peak / 2
@@ -303,8 +309,8 @@ while const.run < const.runs
   if const.point = 3 and const.run < 32
     let f0 = const.f_low[const.code]
     let f3 = const.f_high[const.code]
-    if f0 > 1 and f3 > f0 and f0 <= 16 and f3 >= 16
-      let crossing = 0.5 + 1.5 * (16 - f0) / (f3 - f0)
+    if f0 > 1 and f3 > f0 and f0 <= const.target and f3 >= const.target
+      let crossing = 0.5 + 1.5 * (const.target - f0) / (f3 - f0)
       if abs(crossing - 1.25) < const.lock_distance
         let const.lock_distance = abs(crossing - 1.25)
         let const.lock_code = const.code

@@ -286,3 +286,19 @@ def test_ngspice_error_fails():
     text = text_of() + "Error: no such vector vd\n"
     with pytest.raises(vco.LogError, match="no such vector"):
         vco.read_points(text, 3)
+
+
+# RUN LENGTH
+
+@pytest.mark.parametrize("position", ["t0_length_ns_c00", "t3_length_ns_c02"])
+def test_longest_run_in_both_orders(position):
+    line = next(line for line in text_of().splitlines() if line.startswith(position))
+    assert figures_of(text_of().replace(line, f"{position} = 3.4"))["length_max_ns"] == pytest.approx(3.4)
+    assert figures_of(text_of())["length_max_ns"] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("value", ["-1", "x"])
+def test_garbled_run_length_fails(value):
+    text = text_of().replace("t1_length_ns_c01 = 2.0", f"t1_length_ns_c01 = {value}")
+    with pytest.raises(vco.LogError, match="length_ns"):
+        vco.read_points(text, 3)

@@ -260,6 +260,7 @@ def figures(table):
         "tank_amp_min_v": np.nanmin(table["tank_amp_v"]),
         "tank_amp_max_v": np.nanmax(table["tank_amp_v"]),
         "supply_max_ma": np.nanmax(table["supply_ma"]),
+        "length_max_ns": np.nanmax(table["length_ns"]),
     }
 
 
