@@ -242,15 +242,16 @@ def test_first_pass_walks_out_to_a_converging_operating_point(monkeypatch, tmp_p
     tried = []
 
     def phase_pass(folder, name, parameters):
-        tried.append(round(parameters["vtune0"], 4))
-        if len(tried) < 3:
+        tried.append((round(parameters["vtune0"], 4), round(parameters["base0"], 3)))
+        if len(tried) < 4:
             raise OperatingPointError("ngspice failed in pass phase0 (exit 1, Error: Transient op failed, timestep too small)")
         return (np.array([1e-9]), 0.18e-9), 1.0
 
     monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
     parameters, _ = loopbench.first_phase_pass(tmp_path, 10, 1.346, 2.625, 1.350)
-    assert tried == [1.346, 1.344, 1.348]
-    assert parameters["vtune0"] == pytest.approx(1.348)
+    assert tried == [(1.346, 1.675), (1.346, 1.625), (1.344, 1.675), (1.344, 1.625)]
+    assert parameters["vtune0"] == pytest.approx(1.344)
+    assert parameters["base0"] == pytest.approx(1.625)
     assert loopbench.target_vtune(parameters) == pytest.approx(1.350)
 
 
@@ -270,3 +271,29 @@ def test_first_pass_fails_when_no_operating_point_converges(monkeypatch, tmp_pat
     monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
     with pytest.raises(BenchError, match="every vtune tried"):
         loopbench.first_phase_pass(tmp_path, 10, 1.346, 2.625, 1.350)
+
+
+def test_power_walks_out_to_a_converging_operating_point(monkeypatch, tmp_path, capsys):
+    tried = []
+
+    def simulate(folder, name, parameters, stop, saved):
+        tried.append(parameters["base0"])
+        if len(tried) < 2:
+            raise OperatingPointError("Error: Transient op failed, timestep too small")
+        time = np.linspace(0, stop, 4001)
+        return {"time": time, "v(vdda)": np.full_like(time, 2.625), "i(vdda)": np.full_like(time, -20e-3),
+                "v(vdig)": np.full_like(time, 1.26), "i(vdig)": np.full_like(time, -1e-3)}, 1.0
+
+    monkeypatch.setattr(loopbench, "simulate", simulate)
+    loopbench.power(tmp_path, 12, 1.444, 2.625)
+    assert tried == pytest.approx([1.675, 1.625])
+    assert "total_mw = 53.76" in capsys.readouterr().out
+
+
+def test_power_fails_when_no_operating_point_converges(monkeypatch, tmp_path):
+    def simulate(folder, name, parameters, stop, saved):
+        raise OperatingPointError("Error: Transient op failed, timestep too small")
+
+    monkeypatch.setattr(loopbench, "simulate", simulate)
+    with pytest.raises(BenchError, match="every held start"):
+        loopbench.power(tmp_path, 12, 1.444, 2.625)

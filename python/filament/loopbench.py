@@ -39,6 +39,10 @@ FILTER_CAPACITANCE = 46.8e-12  # C1 and C2 of the loop filter, nominal
 # converged), so the first pass walks out from the preset in these steps until one converges.
 OPERATING_POINTS = (0.0, -2e-3, 2e-3, -4e-3, 4e-3, -6e-3, 6e-3)
 
+# Base hold below vdda. The revised core's operating point failed at fast at every vtune above with
+# the base nodes held 0.95 V down and converged with them 1.0 V down, so each vtune tries both.
+BASE_DROPS = (0.95, 1.0)
+
 # PRESETS
 # Band code that the band search leaves at each corner and the vtune of the operating point, the last
 # found by this bench's passes at that corner. The passes find the exact vtune at the loop's own step.
@@ -124,12 +128,17 @@ def reference_edges(vectors):
 
 # START STATE
 
-def start_state(code, vtune, corner_vdd):
+def start_state(code, vtune, corner_vdd, base_drop=BASE_DROPS[0]):
     """Preset band and vtune, and the tank and base nodes held at the DC values of the design, the
-    centre tap 0.5 V and the base bias 0.95 V below vdda. The whole IP's operating point converged
+    centre tap 0.5 V and the base bias base_drop below vdda. The whole IP's operating point converged
     from these round values over vtune 1.31 to 1.41 V at tt, and failed from the settled means of a
     running tank (1.992 V and 1.548 V) at every vtune tried, so the values are not refined."""
-    return {"code": code, "vtune0": vtune, "tank0": corner_vdd - 0.5, "base0": corner_vdd - 0.95, "charge": 0.0}
+    return {"code": code, "vtune0": vtune, "tank0": corner_vdd - 0.5, "base0": corner_vdd - base_drop, "charge": 0.0}
+
+
+def start_states(code, vtune, corner_vdd):
+    """Every held start that the operating point is tried from, in order."""
+    return [start_state(code, vtune + shift, corner_vdd, drop) for shift in OPERATING_POINTS for drop in BASE_DROPS]
 
 
 def moved(parameters, vtune):
@@ -192,18 +201,18 @@ def phase_pass(folder, name, parameters):
 
 
 def first_phase_pass(folder, code, vtune, corner_vdd, target):
-    """The first phase pass, from the first operating-point vtune of OPERATING_POINTS about the preset
-    at which the operating point converges. Every later pass and the loop run keep that vtune and move
-    the filter by charge, so they meet the same operating point."""
+    """The first phase pass, from the first held start of start_states at which the operating point
+    converges. Every later pass and the loop run keep that start and move the filter by charge, so
+    they meet the same operating point."""
     tried = []
-    for shift in OPERATING_POINTS:
-        parameters = moved(start_state(code, vtune + shift, corner_vdd), target)
+    for state in start_states(code, vtune, corner_vdd):
+        parameters = moved(state, target)
         try:
             return parameters, phase_pass(folder, "phase0", parameters)
         except OperatingPointError:
-            tried.append(f"{vtune + shift:.4f}")
-            print(f"operating point failed at vtune {vtune + shift:.4f} V", file=sys.stderr)
-    raise BenchError(f"the operating point failed at every vtune tried ({', '.join(tried)} V)")
+            tried.append(f"{state['vtune0']:.4f} V with the base at {state['base0']:.3f} V")
+            print(f"operating point failed at vtune {tried[-1]}", file=sys.stderr)
+    raise BenchError(f"the operating point failed at every vtune tried ({', '.join(tried)})")
 
 
 def find_vtune(folder, code, vtune, corner_vdd, offset, first=0.0):
@@ -278,9 +287,19 @@ def mean_power(vectors, supply, window):
 
 
 def power(folder, code, vtune, corner_vdd):
-    """Both supplies over 20 ns with the reference running, from the preset band and vtune."""
-    parameters = start_state(code, vtune, corner_vdd) | {"tdel": 2e-9}
-    vectors, _ = simulate(folder, "power", parameters, parameters["tdel"] + 20e-9, saved="v(vdda) v(vdig) i(vdda) i(vdig)")
+    """Both supplies over 20 ns with the reference running, from the preset band and the first held
+    start at which the operating point converges."""
+    for state in start_states(code, vtune, corner_vdd):
+        parameters = state | {"tdel": 2e-9}
+        try:
+            vectors, _ = simulate(folder, "power", parameters, parameters["tdel"] + 20e-9,
+                                  saved="v(vdda) v(vdig) i(vdda) i(vdig)")
+            break
+        except OperatingPointError:
+            print(f"operating point failed at vtune {state['vtune0']:.4f} V with the base at {state['base0']:.3f} V",
+                  file=sys.stderr)
+    else:
+        raise BenchError("the operating point failed at every held start tried")
     window = vectors["time"] >= parameters["tdel"]
     if window.sum() < 1000:
         raise BenchError(f"only {window.sum()} points in the power window")
