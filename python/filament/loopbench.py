@@ -17,7 +17,9 @@ REFERENCE_PERIOD = 2e-9
 STEP = 1.25e-12
 TARGET = 16e9
 TOLERANCE = 0.5e6
-CYCLES = 50
+# Reference cycles of the lock run. The slow loop (3.8 MHz) still settles from its 6 ps start over the
+# last ten of 50 cycles, so slow runs 80.
+CYCLES = {"tt": 50, "slow": 80, "fast": 50}
 ENABLE = 1e-9
 REFERENCE_LEVEL = 0.6
 SOURCE_DELAY = 50e-12  # reference source midpoint after tdel, half its 100 ps edge
@@ -39,8 +41,8 @@ FILTER_CAPACITANCE = 46.8e-12  # C1 and C2 of the loop filter, nominal
 # converged), so the first pass walks out from the preset in these steps until one converges.
 OPERATING_POINTS = (0.0, -2e-3, 2e-3, -4e-3, 4e-3, -6e-3, 6e-3)
 
-# Base hold below vdda. The revised core's operating point failed at fast at every vtune above with
-# the base nodes held 0.95 V down and converged with them 1.0 V down, so each vtune tries both.
+# Base hold below vdda. An operating point that fails with the base nodes held 0.95 V down can converge
+# from 1.0 V down (fast, on a core with a pair of Nx 4), so each vtune tries both.
 BASE_DROPS = (0.95, 1.0)
 
 # PRESETS
@@ -315,7 +317,7 @@ def arguments(argv):
     parser = argparse.ArgumentParser(prog="filament.loopbench", description="Closed-loop lock on transistors.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--error-ps", type=float, default=6.0, help="start phase error against the lock point")
-    parser.add_argument("--cycles", type=int, default=CYCLES, help="reference cycles after the first edge")
+    parser.add_argument("--cycles", type=int, help="reference cycles after the first edge (default by corner)")
     parser.add_argument("--preset-offset-mv", type=float, default=0.0, help="moves the first free-running pass off the vtune preset by filter charge")
     parser.add_argument("--power", action="store_true", help="supply power over 20 ns in place of the loop run")
     return parser.parse_args(argv)
@@ -323,6 +325,8 @@ def arguments(argv):
 
 def main(argv=None):
     options = arguments(argv)
+    if options.cycles is None:
+        options.cycles = CYCLES[options.corner]
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if name not in os.environ:
             sys.exit(f"filament.loopbench: {name} is not set; run it through signoff")
