@@ -56,7 +56,7 @@ logic-synth:
 # Outputs after reset, printed as the one figure reset_unknown_outputs
 logic-reset:
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/reset_tb.vvp benches/logic/reset_tb.sv $(LOGIC_RTL)
+	iverilog -g2012 -Ibenches/logic -o build/logic/reset_tb.vvp benches/logic/reset_tb.sv $(LOGIC_RTL)
 	vvp -n build/logic/reset_tb.vvp
 
 # Short testbenches of the logic blocks
@@ -64,7 +64,7 @@ LOGIC_UNITS := watchdog_tb sequence_tb
 logic-unit:
 	@mkdir -p build/logic
 	@for bench in $(LOGIC_UNITS); do \
-	    iverilog -g2012 -o build/logic/$$bench.vvp benches/logic/$$bench.sv $(LOGIC_RTL) && \
+	    iverilog -g2012 -Ibenches/logic -o build/logic/$$bench.vvp benches/logic/$$bench.sv $(LOGIC_RTL) && \
 	    vvp -n build/logic/$$bench.vvp || exit 1; \
 	done
 
@@ -76,7 +76,7 @@ LOGIC_CASE ?= all
 LOGIC_ARGS ?=
 logic-bench:
 	@mkdir -p $(LOGIC_OUT)
-	iverilog -g2012 -o $(LOGIC_OUT)/logic_tb.vvp -s logic_tb $(LOGIC_MODELS) $(LOGIC_RTL) benches/logic/logic_tb.sv
+	iverilog -g2012 -Ibenches/logic -o $(LOGIC_OUT)/logic_tb.vvp -s logic_tb $(LOGIC_MODELS) $(LOGIC_RTL) benches/logic/logic_tb.sv
 	cd $(LOGIC_OUT) && vvp -n logic_tb.vvp +case=$(LOGIC_CASE) $(LOGIC_ARGS)
 
 clean:

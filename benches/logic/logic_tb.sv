@@ -51,13 +51,7 @@ module logic_tb;
 
   logic        rst_n, presetn;
   logic        pclk = 1'b0;
-  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-  logic [3:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready, pslverr, bias_en, vtune_hold, fll_en, ss_en, lock, fail, ref_lost;
-  logic [3:0]  band;
-  logic [2:0]  state;
+  `include "txpll_logic_signals.svh"
 
   always #(PCLK_PS / 2.0) pclk = ~pclk;
 
@@ -129,11 +123,10 @@ module logic_tb;
       $display("miss in %s at %0.3f us: %s", current_case, now_us(), message);
   endtask
 
-  // Tank frequency at a code, vtune at vdda/2
+  `include "bank.svh"
+
   function automatic real code_ghz(input int code);
-    real bank_step;
-    bank_step = ((f_code0_ghz / f_code15_ghz) ** 2 - 1.0) / 15.0;
-    return f_code0_ghz / $sqrt(1.0 + bank_step * code);
+    return bank_ghz(f_code0_ghz, f_code15_ghz, code);
   endfunction
 
   // Reach of the varactor inside the pump compliance (0.5 V from each rail)
@@ -142,33 +135,7 @@ module logic_tb;
   endfunction
 
   // APB
-  task automatic apb_write(input logic [3:0] address, input logic [31:0] data);
-    @(posedge pclk);
-    psel   <= 1'b1;
-    pwrite <= 1'b1;
-    paddr  <= address;
-    pwdata <= data;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(posedge pclk);
-    psel    <= 1'b0;
-    penable <= 1'b0;
-    pwrite  <= 1'b0;
-  endtask
-
-  task automatic apb_read(input logic [3:0] address, output logic [31:0] data);
-    @(posedge pclk);
-    psel   <= 1'b1;
-    pwrite <= 1'b0;
-    paddr  <= address;
-    @(posedge pclk);
-    penable <= 1'b1;
-    @(negedge pclk);
-    data = prdata;
-    @(posedge pclk);
-    psel    <= 1'b0;
-    penable <= 1'b0;
-  endtask
+  `include "apb_master.svh"
 
   // TIME IN EACH STATE
   real        state_ps [0:7];

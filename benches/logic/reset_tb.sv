@@ -4,13 +4,7 @@ module reset_tb;
 
   logic        clk_logic = 1'b0, clk_count = 1'b0, pclk = 1'b0;
   logic        rst_n = 1'b0, presetn = 1'b0;
-  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-  logic [3:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready, pslverr, bias_en, vtune_hold, fll_en, ss_en, lock, fail, ref_lost;
-  logic [3:0]  band;
-  logic [2:0]  state;
+  `include "txpll_logic_signals.svh"
   int          unknown = 0;
 
   txpll_logic dut (.*);

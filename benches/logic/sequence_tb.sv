@@ -7,13 +7,7 @@ module sequence_tb;
 
   logic        clk_logic = 1'b0, clk_count = 1'b0, pclk = 1'b0;
   logic        rst_n = 1'b0, presetn = 1'b0;
-  logic        psel = 1'b0, penable = 1'b0, pwrite = 1'b0;
-  logic [3:0]  paddr = '0;
-  logic [31:0] pwdata = '0;
-  logic [31:0] prdata;
-  logic        pready, pslverr, bias_en, vtune_hold, fll_en, ss_en, lock, fail, ref_lost;
-  logic [3:0]  band;
-  logic [2:0]  state;
+  `include "txpll_logic_signals.svh"
 
   int          passed = 0, failed = 0, violations = 0;
   int          beyond[3] = '{160, 100, 144};   // count targets that no code reaches
@@ -31,10 +25,10 @@ module sequence_tb;
   real pull = 0.0, drift = 0.0;
   int  broken_code = -1;
 
+  `include "bank.svh"
+
   function automatic real tank(input int code);
-    real a;
-    a = ((f_code0 / f_code15) ** 2 - 1.0) / 15.0;
-    return f_code0 / $sqrt(1.0 + a * code);
+    return bank_ghz(f_code0, f_code15, code);
   endfunction
 
   function automatic real frequency();
@@ -95,24 +89,7 @@ module sequence_tb;
   end
 
   // APB
-  task automatic apb_write(input logic [3:0] address, input logic [31:0] data);
-    @(negedge pclk);
-    {psel, penable, pwrite, paddr, pwdata} = {3'b101, address, data};
-    @(negedge pclk);
-    penable = 1'b1;
-    @(negedge pclk);
-    {psel, penable, pwrite} = 3'b000;
-  endtask
-
-  task automatic apb_read(input logic [3:0] address, output logic [31:0] data);
-    @(negedge pclk);
-    {psel, penable, pwrite, paddr} = {3'b100, address};
-    @(negedge pclk);
-    penable = 1'b1;
-    #1 data = prdata;
-    @(negedge pclk);
-    {psel, penable} = 2'b00;
-  endtask
+  `include "apb_master.svh"
 
   // Waits up to max_us for a state, polling every clk_logic period
   task automatic wait_state(input int wanted, input real max_us, output bit reached);

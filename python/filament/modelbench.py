@@ -346,7 +346,8 @@ def logic_sources(bench, rtl, models):
 def cold_start(folder, arguments, bench, rtl, models):
     compiled = folder / "logic_tb.vvp"
     sources = logic_sources(bench, rtl, models)
-    steps = (["iverilog", "-g2012", "-s", "logic_tb", "-o", str(compiled), *map(str, sources)],
+    steps = (["iverilog", "-g2012", "-I", str(Path(bench).parent), "-s", "logic_tb", "-o", str(compiled),
+              *map(str, sources)],
              ["vvp", "-n", str(compiled), *arguments])
     for name, command in zip(("compile", "run"), steps):
         try:
