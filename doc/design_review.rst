@@ -142,7 +142,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - The oscillator amplitude spreads -25 % and +22 % over corners, and the vco bench only asks for an amplitude above zero after a large kick.
      - serious
      - The vco bench starts from about 1 mV and requires growth at every code and corner, and an AC run checks the tail at twice its critical current at slow. An amplitude trim follows if the model misses the bandwidth row.
-     - vco bench at every corner. It starts every point from 0.4 fC, runs until the amplitude settles (3 ns at most) and prints startup_margin_min. At slow the tail is 1.11 times its critical current and 31 of 34 points do not settle, so the bank rows fail there (see the failure note on the slow start-up). The trim is pending.
+     - vco bench at every corner. It starts every point from 0.4 fC, runs until the amplitude changes by under 1 % and the frequency by under 2.5 MHz between its last two windows (4 ns at most) and prints startup_margin_min. The bank rows are met at tt and fast. At slow the tail is 1.11 times its critical current, the points do not settle, and the bank rows fail there (failure note on the slow start-up). A revised core with the trim reached 2.12 at slow and met the bank rows at every corner, but did not hold lock in the loop bench, so it is not in the design (failure note on the revised core's drift).
    * - FL7
      - vtune fell 26 mV in 60 ns, about 10 uA from a path other than the sub-sampling pump.
      - serious
@@ -201,8 +201,8 @@ The first loop's netlists, benches, logs and measurement code were read against 
    * - FL18
      - The measured amplitude spread puts the gain product at 0.61 to 1.48 and the -3 dB point outside the bandwidth row.
      - serious
-     - The model judges the row with the factors measured at each corner. A digital amplitude trim (tail DAC, peak detector, a sequencer step in BIAS) was designed and simulated but is not part of the design yet, because its trip level does not track the corner and the slow corner still does not settle in the vco bench at its highest tail code (failure note on the slow bandwidth).
-     - Rows bandwidth and phase_margin from the model bench. Slow misses the bandwidth row (failure note on the slow bandwidth).
+     - The model judges the row with the factors measured at each corner. A digital amplitude trim (tail DAC, a peak detector that tracks the corner, a sequencer step in BIAS) was built on a revised core and gave 8.85, 6.95 and 9.43 MHz in the model bench, but that design drifted after the loop bench's start and did not hold lock at tt and slow, so it is not part of the design (failure notes on the slow bandwidth and on the revised core's drift).
+     - Rows bandwidth and phase_margin from the model bench, which runs whole at every corner with the dynamic pfd. Slow misses the bandwidth row at 3.77 MHz (failure note on the slow bandwidth).
    * - FL19
      - gmpump collapses its mirrors while ss_en is low and sinks about 0.4 pC from vtune after ss_en rises, so a run enabled at 2 ns slipped a cycle.
      - serious
