@@ -197,7 +197,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - The vco bench, power and the loop at three corners come to well over 150 CPU-min.
      - serious
      - Each bench has a CPU share and faults are aimed at block benches.
-     - ``.ci/run``'s printed totals. The vco bench runs the window ends of every code and the inner points of the lock code alone, and each point only until it settles, which keeps tt and fast near their share while every point now grows from 1 mV. Slow, where the points do not settle, runs each to 3 ns.
+     - ``.ci/run``'s printed totals. The vco bench runs the window ends of every code and the inner points of the lock code alone, and each point only until it settles, which keeps tt and fast near their share while every point now grows from 1 mV. Slow, where the points do not settle, runs each to its 4 ns cap.
    * - FL18
      - The measured amplitude spread puts the gain product at 0.61 to 1.48 and the -3 dB point outside the bandwidth row.
      - serious
