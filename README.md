@@ -20,31 +20,31 @@ filament-lock is the transmit clock IP of a 32 Gb/s quarter-rate serializer on I
 
 ## Results
 
-Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model), except the bandwidth, phase margin and cold start, which come from the loop model and the logic bench fitted to block runs at the corner. Nothing is extracted yet. Figures marked signoff sim come from `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the netlists of the commit named, one bench at a time on an 8-core machine. `.ci/run` on a clean clone of commit 2dbc6c6 gave the same values for every row in the first table, ended SIGNOFF OPEN after 21 min of wall time on 8 cores, and spent 51.7 CPU-min (vco bench 25.1, loop bench 21.3 with 20.4 at tt, power bench 4.6). Figures marked by hand come from the block benches under `benches/blocks`, run on the netlists of commit ef516b0. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model), except the bandwidth, phase margin and cold start, which come from the loop model and the logic bench fitted to block runs at the corner. Nothing is extracted yet. Figures marked signoff sim come from `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the netlists of the commit named, one bench at a time on an 8-core machine. Figures marked by hand come from the block benches under `benches/blocks`, run on the netlists of commit ef516b0. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
 | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|
-| Bank low end (GHz) | at most 15.6 | 14.32 | no figure | 15.03 | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
-| Bank high end (GHz) | at least 16.4 | 17.46 | no figure | 18.23 | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
-| Band overlap (MHz) | at least 0 | 229.5 | no figure | 302.7 | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
-| Power (mW) | at most 60 | 45.0 | | | power bench, signoff sim, aa63f02 |
-| Lock drift (ps) | at most 1 | 0.201 | 0.886 | 0.486 | loop bench, signoff sim, tt on f7b072e, slow on face61d, fast on da1b380 |
-| Phase-step error against the model (%) | at most 20 | 16.8 | 15.4 | 19.5 | loop bench, signoff sim, same runs (transistors against model) |
-| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.00 | 3.76 | 9.78 | model bench, signoff sim, tt on f7b072e, fast on face61d, slow on ad44025 (model; see below) |
+| Bank low end (GHz) | at most 15.6 | 14.32 | no figure | 15.03 | vco bench, signoff sim, 76bb0f8 |
+| Bank high end (GHz) | at least 16.4 | 17.46 | no figure | 18.23 | vco bench, signoff sim, 76bb0f8 |
+| Band overlap (MHz) | at least 0 | 229.4 | no figure | 301.8 | vco bench, signoff sim, 76bb0f8 |
+| Power (mW) | at most 60 | 45.00 | 36.88 | 54.08 | power bench, signoff sim, b8fdd20 |
+| Lock drift (ps) | at most 1 | 0.248 | SLOW_LOCK | FAST_LOCK | loop bench, signoff sim, tt on 76bb0f8, slow on 76bb0f8 (80 cycles), fast on 5f8c6e0 |
+| Phase-step error against the model (%) | at most 20 | 17.2 | SLOW_STEP | FAST_STEP | loop bench, signoff sim, same runs (transistors against model) |
+| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.00 | 3.77 | 9.80 | model bench, signoff sim, tt and fast on b8fdd20, slow on 76bb0f8 (model) |
 | Phase margin (deg) | at least 55 | 58.7 | 59.7 | 58.4 | model bench, same runs (model) |
-| Cold start (us) | at most 20 | 12.81 | not run | 12.82 | model bench through the logic bench, same runs (model) |
-| Logic bench failures, cases | 0, at least 3 | 0, 6 | | | logic bench, make logic-bench, 374c3f3 (RTL on the block models) |
-| Unknown outputs after reset | 0 | 0 | | | reset test, make logic-reset, 374c3f3 (RTL) |
+| Cold start (us) | at most 20 | 12.81 | 12.83 | 12.82 | model bench through the logic bench, same runs (model) |
+| Logic bench failures, cases | 0, at least 3 | 0, 6 | | | logic bench, make logic-bench, 02b3020 (RTL on the block models) |
+| Unknown outputs after reset | 0 | 0 | | | reset test, make logic-reset, 02b3020 (RTL) |
 
 Other figures of the same runs, at tt unless given:
 
 | Figure | Value | Run |
 |---|---|---|
-| Lock code, vtune for 16 GHz | 6, 1.314 V (fast 10, 1.301 V; slow code 3 near 1.42 V from an 8 ns run of that point by hand) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
-| Kvco at the lock code | 417 MHz/V (fast 385) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
-| Base amplitude a side at the lock code | 0.143 V (slow 0.105 V from the same 8 ns run, fast 0.175 V) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
-| Oscillator pair, largest Vce and Vbc | 1.52 V and 0.11 V (fast 1.57 V and 0.28 V) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
-| Tail over its critical current, code 15 | 2.32 (slow 1.11, fast 3.75) | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
+| Lock code, vtune for 16 GHz | 6, 1.314 V (fast 10, 1.301 V; slow code 3 near 1.42 V from an 8 ns run of that point by hand on f728dbe) | vco bench, signoff sim, 76bb0f8 |
+| Kvco at the lock code | 418 MHz/V (fast 386) | vco bench, signoff sim, 76bb0f8 |
+| Base amplitude a side at the lock code | 0.143 V (slow 0.105 V from the same 8 ns run, fast 0.175 V) | vco bench, signoff sim, 76bb0f8 |
+| Oscillator pair, largest Vce and Vbc | 1.52 V and 0.11 V (fast 1.57 V and 0.28 V) | vco bench, signoff sim, 76bb0f8 |
+| Tail over its critical current, code 15 | 2.32 (slow 1.11 on f728dbe, fast 3.75) | vco bench, signoff sim, 76bb0f8 |
 | CPU of the vco bench | 8.9 min (slow 16.7, fast 9.4) on a machine running six to eight other simulations, for 54,404 time steps (slow 80,480, fast 39,203) against 64,000 of the former bench at every corner | vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe |
 | iqdiv clock pair, least Vce | 0.58 V (0.57 V at ss, 2.375 V, -40 C) | iqdiv block bench by hand |
 | Sampler slope A_s | 0.186 V/rad (slow 0.104, fast 0.253) | sspd block bench by hand, aaf41c4 |
@@ -72,35 +72,38 @@ The model bench (`python -m filament.modelbench`, bench model of the configurati
 - pfd and dzpump fed by the bias block at offsets of 0.3 to 0.9 ns (pump current and dead zone);
 - bias from bias_en through lsup (start time to 5 % of every output).
 
-It then runs the logic bench with these figures as plusargs for its normal case. The pump's charge settles by a ratio of 0.57 to 0.66 a cycle, a pole at 33 to 44 MHz that the plan did not have. It costs about 7 degrees at tt and is part of the margin printed. Runs at commit 06f9b9b, signoff sim, one corner at a time on a loaded 8-core machine:
+It then runs the logic bench with these figures as plusargs for its normal case. The pump's charge settles by a ratio of 0.58 to 0.72 a cycle, a pole at 26 to 44 MHz that the plan did not have, and it is part of the margin printed. Runs of signoff sim, one corner at a time on a loaded 8-core machine: tt from the CI run of a clean clone of fda5b06 (kit flip-flop pfd, so its pump and dead zone are those of the old pfd), fast on b8fdd20 and slow on 76bb0f8 (dynamic pfd):
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Kvco at the lock code, +-0.1 V (MHz/V) | 424 | 312 | 400 |
-| Base amplitude a side (V) | 0.144 | 0.108 | 0.176 |
-| A_s (V/rad) | 0.179 | 0.106 | 0.238 |
-| Kss (uA/rad) | 2.74 | 1.42 | 4.00 |
-| Lock phase, reference edge minus falling tank crossing (ps) | -10.4 | -15.6 | -7.3 |
-| Pump settling a cycle, pole (MHz) | 0.62, 38.2 | 0.66, 32.7 | 0.57, 44.4 |
-| R1 (kohm), C1 (pF), C2 (pF) | 4.00, 29.9, 1.81 | 4.46, 32.9, 1.99 | 3.59, 26.9, 1.63 |
-| dzpump current (uA), dead zone (ps) | 327, 460 | not fitted | 351, 327 |
+| Kvco at the lock code, +-0.1 V (MHz/V) | 425 | 361 | 400 |
+| Base amplitude a side (V) | 0.144 | 0.107 | 0.176 |
+| A_s (V/rad) | 0.180 | 0.104 | 0.239 |
+| Kss (uA/rad) | 2.85 | 1.48 | 4.10 |
+| Lock phase, reference edge minus falling tank crossing (ps) | -10.7 | -15.6 | -7.9 |
+| Pump settling a cycle, pole (MHz) | 0.64, 35.9 | 0.72, 26.1 | 0.58, 43.8 |
+| R1 (kohm), C1 (pF), C2 (pF) | 4.00, 44.8, 1.81 | 4.46, 49.3, 1.99 | 3.59, 40.3, 1.63 |
+| dzpump current (uA), dead zone (ps) | 327, 460 | 201, 503 | 331, 316 |
 | Bias start (ns) | 24.9 | 37.7 | 16.8 |
 | Tank at codes 0 and 15, vtune 1.25 V (GHz) | 17.22, 14.53 | 16.58, 13.85 | 17.91, 15.26 |
-| Crossover (MHz) | 4.46 | 2.08 | 5.51 |
-| Bandwidth and margin without the pump pole | 6.92 MHz, 61.0 deg | 3.13 MHz, 55.5 deg | 8.62 MHz, 60.6 deg |
-| CPU of the bench (s) | 230 | 236 | 314 |
+| Crossover (MHz) | 4.61 | 2.37 | 5.62 |
+| Bandwidth and margin without the pump pole | 6.94 MHz, 66.0 deg | 3.41 MHz, 65.0 deg | 8.51 MHz, 65.7 deg |
+| Bandwidth, phase margin, cold start | 8.00 MHz, 58.7 deg, 12.81 us | 3.77 MHz, 59.7 deg, 12.83 us | 9.80 MHz, 58.4 deg, 12.82 us |
+| CPU of the simulations (s) | 190 | 152 | 160 |
 
-The margin misses 55 degrees at every corner, by 0.7 degrees at tt, and no loop gain raises it above 54.4 degrees at tt, so the amplitude trim alone can't meet the row while the pump pole stays where it is. At slow the bandwidth misses by 2.3 MHz. Kss falls by 48 % against tt (base amplitude -25 %, A_s -41 %) and Kvco by 27 %, and a gain 1.75 times higher would be needed for 5.6 MHz. At slow the bench also stops, because the pfd loses reference edges from 0.75 ns of offset and the frequency pump can't be fitted (failure note "pfd: reference edges lost at slow from 0.75 ns of offset"). Every corner stops at the cold start while the logic bench is not in this tree. The cold start above is the logic bench of the model and logic sources run by hand with the figures of the tt and fast runs.
+At slow the bandwidth misses by 1.8 MHz. Kss falls by 48 % against tt (base amplitude -26 %, A_s -42 %) and Kvco by 15 %.
 
 The sspd, detector, iqdiv and divider-chain benches drive the base nodes at the IP's own base amplitude at each corner. There Kss is 2.58 uA/rad at tt, 22 % below the 3.3 uA/rad that the loop was sized for, and A_s falls by 44 % at slow and rises by 36 % at fast.
 
-The vco bench starts every point from about 1 mV across the tank and gives no figures when a point has not settled after 3 ns. At slow 31 of its 34 points are still growing then, and the tail is only 1.11 times its critical current at code 15, so the bank rows fail at slow (failure note "vco_core: tail under twice its critical current at the slow corner").
+The vco bench starts every point from about 1 mV across the tank and runs it until its amplitude changes by less than 1 % and its frequency by less than 2.5 MHz between the last two 0.25 ns windows, 4 ns at most. It gives no figures when a point has not settled. At slow 21 of its 34 points are still growing at 4 ns, and the tail is only 1.11 times its critical current at code 15, so the bank rows fail at slow (failure note "vco_core: tail under twice its critical current at the slow corner").
 
-The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs and the tank and base nodes by .ic at the design's DC values with ss_en high, and `.option rshunt=1e9` gives the latches and dynamic nodes of the 1.2 V dividers and the pfd a DC path, without which it failed at slow and fast at every vtune tried. The operating point is always found at the corner's vtune preset (the first pass walks out in 2 mV steps if it fails there), and a bench current pulse in the first half nanosecond, split between C1 and C2, moves the filter to each pass's vtune (failure note "Operating point with the tank and base nodes held"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, with the reference edges at the lock point, because the tank runs about 8 MHz faster once the sampler samples (failure note "Free-running passes with the sampler tracking"). The loop run starts 6 ps from the corner's lock point and runs 50 reference cycles. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. One run makes both figures at every corner: the three corners took 24.4, 24.1 and 29.7 CPU-min on a machine running five to seven other simulations, under the 30 CPU-min a corner above which the specification asks for two runs.
+The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs and the tank and base nodes by .ic at the design's DC values with ss_en high, and `.option rshunt=1e9` gives the latches and dynamic nodes of the 1.2 V dividers and the pfd a DC path, without which it failed at slow and fast at every vtune tried. The operating point is always found at the corner's vtune preset (the first pass walks out in 2 mV steps if it fails there), and a bench current pulse in the first half nanosecond, split between C1 and C2, moves the filter to each pass's vtune (failure note "Operating point with the tank and base nodes held"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, with the reference edges at the lock point, because the tank runs about 8 MHz faster once the sampler samples (failure note "Free-running passes with the sampler tracking"). The loop run starts 6 ps from the corner's lock point and runs 50 reference cycles, 80 at slow, where the loop is still settling over the last ten of 50. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. One run makes both figures at every corner: the three corners took 24.4, 24.1 and 29.7 CPU-min on a machine running five to seven other simulations, under the 30 CPU-min a corner above which the specification asks for two runs.
 
 The loop filter's C1 is 45 pF, half again the plan's 30 pF. The pump's charge settles by about 0.64 a cycle, a pole near 36 MHz that the plan did not have, and with 30 pF the margin was 54.3, 51.8 and 53.5 degrees at tt, slow and fast. The lower zero brings it to 58.4 to 59.7 degrees at every corner ("Loop: phase margin short at every corner").
 
-At slow the closed-loop bandwidth is 3.76 MHz against 5.6 MHz. Kss and Kvco both fall there, and no gain common to every corner can meet the row while fast is at 9.8 MHz. An amplitude trim of the oscillator tail was designed and simulated, but its detector did not track the corner and is not in the design ("Loop: closed-loop bandwidth short at slow"). The model bench at slow also stops at the frequency pump, because the pfd loses reference edges from 0.75 ns of offset there, so no cold start is run at slow. A pfd of dynamic flip-flops mended that on its block bench but broke the whole IP's operating point at tt and fast ("pfd: dynamic flip-flops break the whole IP's operating point"). The slow bandwidth and phase margin above come from a model bench run with that pfd, whose loop gains do not pass through the pfd.
+At slow the closed-loop bandwidth is 3.77 MHz against 5.6 MHz. Kss and Kvco both fall there, and no gain common to every corner can meet the row while fast is at 9.8 MHz. A revised core with the amplitude trim of the plan (a tail DAC, a peak detector that tracks the corner and a sequencer step in BIAS) brought the model to 8.85, 6.95 and 9.43 MHz and met the bank rows at every corner, but it drifted after the loop bench's start and did not hold lock at tt and slow, so it is not in the design ("Loop: the revised core with the amplitude trim drifts after start and loses lock at slow").
+
+The pfd is built of its own dynamic flip-flops, because the kit flip-flops lost reference edges from 0.75 ns of offset at slow. Its idle state is held by .ic through the operating point. dzpump clamps its bias while fll_en is low, since the loop bench never runs the frequency loop and the pfd otherwise kept an UP pulse far beyond the dead zone that left charge on vtune ("pfd: dynamic flip-flops break the whole IP's operating point", "dzpump: pump switches toggle in lock with fll_en low").
 
 Plots: doc/plots/tuning_curves.png, the 16 bands at tt, drawn by `python -m filament.vco --plot` from the vco bench run above (`make tuning-curves` redraws it), and doc/plots/lock_transient.png, the edge error of the loop run at tt above (schematic, f7b072e; `make loop` redraws it).
 

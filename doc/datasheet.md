@@ -28,43 +28,43 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Bank low end | at most 15.6 GHz | 14.32 GHz | no figure | 15.03 GHz | vco bench (signoff sim, tt on 4888f66, slow and fast on f728dbe) | fails at slow |
-| Bank high end | at least 16.4 GHz | 17.46 GHz | no figure | 18.23 GHz | vco bench (signoff sim, tt on 4888f66, slow and fast on f728dbe) | fails at slow |
-| Band overlap | at least 0 MHz | 229.5 MHz | no figure | 302.7 MHz | vco bench (signoff sim, tt on 4888f66, slow and fast on f728dbe) | fails at slow |
-| Power | at most 60 mW | 45.0 mW | | | power bench (signoff sim, aa63f02) | met |
-| Lock drift at tt | at most 1 ps | 0.201 ps | | | loop bench (signoff sim, f7b072e), schematic | met |
-| Lock drift, every corner | at most 1 ps | 0.201 ps | 0.886 ps | 0.486 ps | loop bench (signoff sim, tt on f7b072e, slow on face61d, fast on da1b380), schematic | met |
-| Bandwidth | 5.6 to 10.4 MHz | 8.00 MHz | 3.76 MHz | 9.78 MHz | model bench (signoff sim, tt on f7b072e, fast on face61d, slow on ad44025), model | missed at slow |
-| Phase margin | at least 55 deg | 58.7 deg | 59.7 deg | 58.4 deg | model bench (same runs), model | met at tt and fast, slow not run in the design's own tree |
-| Model agreement | within 20 % | 16.8 % | 15.4 % | 19.5 % | loop bench against the loop model (same runs as the lock drift) | met |
+| Bank low end | at most 15.6 GHz | 14.32 GHz | no figure | 15.03 GHz | vco bench (signoff sim, 76bb0f8) | fails at slow |
+| Bank high end | at least 16.4 GHz | 17.46 GHz | no figure | 18.23 GHz | vco bench (signoff sim, 76bb0f8) | fails at slow |
+| Band overlap | at least 0 MHz | 229.4 MHz | no figure | 301.8 MHz | vco bench (signoff sim, 76bb0f8) | fails at slow |
+| Power | at most 60 mW | 45.00 mW | 36.88 mW | 54.08 mW | power bench (signoff sim, b8fdd20) | met |
+| Lock drift at tt | at most 1 ps | 0.248 ps | | | loop bench (signoff sim, 76bb0f8), schematic | met |
+| Lock drift, every corner | at most 1 ps | 0.248 ps | SLOW_LOCK | FAST_LOCK | loop bench (signoff sim, tt and slow on 76bb0f8, fast on 5f8c6e0), schematic | LOCK_STATUS |
+| Bandwidth | 5.6 to 10.4 MHz | 8.00 MHz | 3.77 MHz | 9.80 MHz | model bench (signoff sim, tt on fda5b06, fast on b8fdd20, slow on 76bb0f8), model | missed at slow |
+| Phase margin | at least 55 deg | 58.7 deg | 59.7 deg | 58.4 deg | model bench (same runs), model | met |
+| Model agreement | within 20 % | 17.2 % | SLOW_STEP | FAST_STEP | loop bench against the loop model (same runs as the lock drift) | STEP_STATUS |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
 | I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |
-| Cold start | at most 20 us | 12.81 us | not run | 12.82 us | model bench through the logic bench (signoff sim, tt on f7b072e, fast on face61d), model | met at tt and fast |
-| Logic bench, failures and cases | 0 and at least 3 | 0, 6 | | | logic bench (make logic-bench, 374c3f3), RTL on the block models | met |
-| Unknown outputs after reset | 0 | 0 | | | reset test (make logic-reset, 374c3f3), RTL | met |
+| Cold start | at most 20 us | 12.81 us | 12.83 us | 12.82 us | model bench through the logic bench (same runs as the bandwidth), model | met |
+| Logic bench, failures and cases | 0 and at least 3 | 0, 6 | | | logic bench (make logic-bench, 02b3020), RTL on the block models | met |
+| Unknown outputs after reset | 0 | 0 | | | reset test (make logic-reset, 02b3020), RTL | met |
 
 Block figures behind the loop gain, from the block benches run by hand:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lock code and vtune for 16 GHz (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 6, 1.314 V | 3, near 1.42 V (8 ns run) | 10, 1.301 V |
+| Lock code and vtune for 16 GHz (vco bench, signoff sim, 76bb0f8) | 6, 1.314 V | 3, near 1.42 V (8 ns run by hand on f728dbe) | 10, 1.301 V |
 | Kvco at the lock code (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 417 MHz/V | | 385 MHz/V |
 | Base amplitude a side at the lock code (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 0.143 V | 0.105 V (8 ns run) | 0.175 V |
-| Tail over its critical current at code 15 (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 2.32 | 1.11 | 3.75 |
+| Tail over its critical current at code 15 (vco bench, signoff sim, tt and fast on 76bb0f8, slow on f728dbe) | 2.32 | 1.11 | 3.75 |
 | Sampler slope A_s at the IP's base amplitude (aaf41c4) | 0.186 V/rad | 0.104 V/rad | 0.253 V/rad |
 | Pump window | 1.016 ns | 1.026 ns | 1.008 ns |
 | gmpump gm at vtune 1.25 V (gmpump bench, by hand, 7268836) | 24.2 uS | 20.7 uS | 27.7 uS |
 | Loop filter R1, C1, C2 (model bench, signoff sim, tt on f7b072e, fast on face61d) | 4.00 kohm, 44.8 pF, 1.81 pF | | 3.59 kohm, 40.3 pF, 1.63 pF |
 
-Kss from the detector bench at tt, at the IP's own base amplitude, is 2.58 uA/rad, 22 % below the value that the filter was sized for. At slow the oscillator is not yet twice its critical current, and most of its codes do not settle within the vco bench's 3 ns, so the bank rows fail there. The gm figures were measured before the last sampler change, which raised the held level and with it the effective gm.
+Kss from the detector bench at tt, at the IP's own base amplitude, is 2.58 uA/rad, 22 % below the value that the filter was sized for. At slow the oscillator is not yet twice its critical current, and 21 of its 34 points do not settle within the vco bench's 4 ns, so the bank rows fail there. The gm figures were measured before the last sampler change, which raised the held level and with it the effective gm.
 Kss from the detector bench by hand on 7268836 is 4.59 uA/rad at tt, 39 % above the value that the filter was sized for (slow 2.82, fast 5.39 uA/rad). The gmpump bench holds its input common mode at 0.3 V.
 
-The model bench measures the same gains at the IP's own base amplitude (signoff sim, 06f9b9b). Kss is 2.74 uA/rad at tt, 1.42 at slow and 4.00 at fast, Kvco at the lock code 424, 312 and 400 MHz/V, and A_s 0.179, 0.106 and 0.238 V/rad. The pump's charge settles by 0.62 a cycle at tt, a pole at 38 MHz (33 at slow, 44 at fast), which takes about 7 degrees from the margin. The project README lists every figure of those runs under Loop model.
+The model bench measures the same gains at the IP's own base amplitude (signoff sim, tt on fda5b06, slow on 76bb0f8, fast on b8fdd20). Kss is 2.85 uA/rad at tt, 1.48 at slow and 4.10 at fast, Kvco at the lock code 425, 361 and 400 MHz/V, and A_s 0.180, 0.104 and 0.239 V/rad. The pump's charge settles by 0.64 a cycle at tt, a pole at 36 MHz (26 at slow, 44 at fast), which takes about 7 degrees from the margin. The project README lists every figure of those runs under Loop model.
 
 ## Registers
 
-The APB block runs on its own PCLK. Quasi-static control fields cross into clk_logic through two-flop synchronisers. lock, lol, fail and ref_lost cross into PCLK through two flip-flops each, with lock gated by ref_lost, so STATUS shows a lost reference even while clk_logic is stopped. state, band and COUNT cross by a toggle handshake. The register block is not built yet.
+The APB block runs on its own PCLK. Quasi-static control fields cross into clk_logic through two-flop synchronisers. lock, lol, fail and ref_lost cross into PCLK through two flip-flops each, with lock gated by ref_lost, so STATUS shows a lost reference even while clk_logic is stopped. state, band and COUNT cross by a toggle handshake. The register block is txpll_apb of the start-up logic (doc/logic.md).
 
 | Address | Register | Fields |
 |---|---|---|
