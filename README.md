@@ -28,8 +28,8 @@ Every figure is from the transistor schematics (leaf cells with junction areas a
 | Bank high end (GHz) | at least 16.4 | 17.46 | no figure | 18.23 | vco bench, signoff sim, 76bb0f8 |
 | Band overlap (MHz) | at least 0 | 229.4 | no figure | 301.8 | vco bench, signoff sim, 76bb0f8 |
 | Power (mW) | at most 60 | 45.00 | 36.88 | 54.08 | power bench, signoff sim, b8fdd20 |
-| Lock drift (ps) | at most 1 | 0.248 | SLOW_LOCK | FAST_LOCK | loop bench, signoff sim, tt on 76bb0f8, slow on 76bb0f8 (80 cycles), fast on 5f8c6e0 |
-| Phase-step error against the model (%) | at most 20 | 17.2 | SLOW_STEP | FAST_STEP | loop bench, signoff sim, same runs (transistors against model) |
+| Lock drift (ps) | at most 1 | 0.248 | 0.454 | 0.715 | loop bench, signoff sim, 76bb0f8 (80 cycles at slow) |
+| Phase-step error against the model (%) | at most 20 | 17.2 | 17.5 | 22.0 | loop bench, signoff sim, same runs (transistors against model) |
 | Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.00 | 3.77 | 9.80 | model bench, signoff sim, tt and fast on b8fdd20, slow on 76bb0f8 (model) |
 | Phase margin (deg) | at least 55 | 58.7 | 59.7 | 58.4 | model bench, same runs (model) |
 | Cold start (us) | at most 20 | 12.81 | 12.83 | 12.82 | model bench through the logic bench, same runs (model) |
@@ -50,11 +50,11 @@ Other figures of the same runs, at tt unless given:
 | Sampler slope A_s | 0.186 V/rad (slow 0.104, fast 0.253) | sspd block bench by hand, aaf41c4 |
 | Kss | 2.58 uA/rad | detector block bench by hand, aaf41c4 |
 | Pump window (reference high phase) | 1.016 ns (slow 1.026, fast 1.008) | sspd block bench by hand |
-| Loop start | vtune 1.3610 V at tt (slow 1.4340, fast 1.3457 V by filter charge), free-running within 0.11 MHz of 16 GHz at the loop's step, reference 6.0 ps from the lock point | loop bench, signoff sim, same runs |
-| Lock point, reference edge minus falling tank crossing | -13.5 ps at tt (slow -13.5 ps, fast -11.9 ps) | loop bench, signoff sim, same runs |
-| Loop gains at the lock code | Kvco 425 MHz/V, Kss 2.85 uA/rad, A_s 0.180 V/rad, base amplitude 0.144 V a side at tt (slow 361, 1.48, 0.104, 0.107; fast 400, 4.00, 0.238, 0.176) | model bench, signoff sim, same runs |
-| Pump settling pole | 35.9 MHz at tt (fast 44.4) | model bench, signoff sim, same runs |
-| CPU of the loop bench | 24.4 CPU-min at tt in all (20.4 for 50 cycles, 81,887 points at 15.0 ms, 1.5 for one pass, 2.4 for the loop gains) on a machine running five to seven other simulations | loop bench, signoff sim, f7b072e |
+| Loop start | vtune 1.3618 V at tt (slow 1.4346, fast 1.3434 V at the first reference edge), free-running within 0.1 MHz of 16 GHz at the loop's step, reference 6.0 ps from the lock point | loop bench, signoff sim, 76bb0f8 |
+| Lock point, reference edge minus falling tank crossing | -13.9 ps at tt (slow -14.9 ps, fast -13.6 ps) | loop bench, signoff sim, 76bb0f8 |
+| Loop gains at the lock code | Kvco 425 MHz/V, Kss 2.85 uA/rad, A_s 0.180 V/rad, base amplitude 0.144 V a side at tt (slow 361, 1.48, 0.104, 0.107; fast 400, 4.10, 0.239, 0.176) | model bench, signoff sim, as in the Loop model table |
+| Pump settling pole | 35.9 MHz at tt (slow 26.1, fast 43.8) | model bench, signoff sim, as in the Loop model table |
+| CPU of the loop bench | 19.3, 26.9 and 27.2 CPU-min at tt, slow and fast in all (16.3, 23.9 and 20.9 for the lock run of 50, 80 and 50 cycles) on a machine running six to eight other simulations | loop bench, signoff sim, 76bb0f8 |
 | CPU of the power bench at tt | 4.3 min (17,735 points) | power bench, signoff sim, aa63f02 |
 | vtune drift over 100 ns with both pumps idle, worse of handover and lock (goal at most 1 mV) | 0.22 mV (slow 0.33, fast 0.18) | hold bench, signoff sim, 7268836 |
 | Largest vtune step within 100 ns of ss_en rising (goal at most 2 mV) | 0.56 mV (slow 0.83, fast 0.82) | hold bench, signoff sim, 7268836 |
@@ -97,7 +97,7 @@ The sspd, detector, iqdiv and divider-chain benches drive the base nodes at the 
 
 The vco bench starts every point from about 1 mV across the tank and runs it until its amplitude changes by less than 1 % and its frequency by less than 2.5 MHz between the last two 0.25 ns windows, 4 ns at most. It gives no figures when a point has not settled. At slow 21 of its 34 points are still growing at 4 ns, and the tail is only 1.11 times its critical current at code 15, so the bank rows fail at slow (failure note "vco_core: tail under twice its critical current at the slow corner").
 
-The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs and the tank and base nodes by .ic at the design's DC values with ss_en high, and `.option rshunt=1e9` gives the latches and dynamic nodes of the 1.2 V dividers and the pfd a DC path, without which it failed at slow and fast at every vtune tried. The operating point is always found at the corner's vtune preset (the first pass walks out in 2 mV steps if it fails there), and a bench current pulse in the first half nanosecond, split between C1 and C2, moves the filter to each pass's vtune (failure note "Operating point with the tank and base nodes held"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, with the reference edges at the lock point, because the tank runs about 8 MHz faster once the sampler samples (failure note "Free-running passes with the sampler tracking"). The loop run starts 6 ps from the corner's lock point and runs 50 reference cycles, 80 at slow, where the loop is still settling over the last ten of 50. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. One run makes both figures at every corner: the three corners took 24.4, 24.1 and 29.7 CPU-min on a machine running five to seven other simulations, under the 30 CPU-min a corner above which the specification asks for two runs.
+The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs and the tank and base nodes by .ic at the design's DC values with ss_en high, and `.option rshunt=1e9` gives the latches and dynamic nodes of the 1.2 V dividers and the pfd a DC path, without which it failed at slow and fast at every vtune tried. The operating point is always found at the corner's vtune preset (the first pass walks out in 2 mV steps if it fails there), and a bench current pulse in the first half nanosecond, split between C1 and C2, moves the filter to each pass's vtune (failure note "Operating point with the tank and base nodes held"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, with the reference edges at the lock point, because the tank runs about 8 MHz faster once the sampler samples (failure note "Free-running passes with the sampler tracking"). The loop run starts 6 ps from the corner's lock point and runs 50 reference cycles, 80 at slow, where the loop is still settling over the last ten of 50. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. One run makes both figures at every corner: the three corners took 19.3, 26.9 and 27.2 CPU-min on a machine running six to eight other simulations, under the 30 CPU-min a corner above which the specification asks for two runs.
 
 The loop filter's C1 is 45 pF, half again the plan's 30 pF. The pump's charge settles by about 0.64 a cycle, a pole near 36 MHz that the plan did not have, and with 30 pF the margin was 54.3, 51.8 and 53.5 degrees at tt, slow and fast. The lower zero brings it to 58.4 to 59.7 degrees at every corner ("Loop: phase margin short at every corner").
 

@@ -33,10 +33,10 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 | Band overlap | at least 0 MHz | 229.4 MHz | no figure | 301.8 MHz | vco bench (signoff sim, 76bb0f8) | fails at slow |
 | Power | at most 60 mW | 45.00 mW | 36.88 mW | 54.08 mW | power bench (signoff sim, b8fdd20) | met |
 | Lock drift at tt | at most 1 ps | 0.248 ps | | | loop bench (signoff sim, 76bb0f8), schematic | met |
-| Lock drift, every corner | at most 1 ps | 0.248 ps | SLOW_LOCK | FAST_LOCK | loop bench (signoff sim, tt and slow on 76bb0f8, fast on 5f8c6e0), schematic | LOCK_STATUS |
+| Lock drift, every corner | at most 1 ps | 0.248 ps | 0.454 ps | 0.715 ps | loop bench (signoff sim, 76bb0f8, 80 cycles at slow), schematic | met |
 | Bandwidth | 5.6 to 10.4 MHz | 8.00 MHz | 3.77 MHz | 9.80 MHz | model bench (signoff sim, tt on fda5b06, fast on b8fdd20, slow on 76bb0f8), model | missed at slow |
 | Phase margin | at least 55 deg | 58.7 deg | 59.7 deg | 58.4 deg | model bench (same runs), model | met |
-| Model agreement | within 20 % | 17.2 % | SLOW_STEP | FAST_STEP | loop bench against the loop model (same runs as the lock drift) | STEP_STATUS |
+| Model agreement | within 20 % | 17.2 % | 17.5 % | 22.0 % | loop bench against the loop model (same runs as the lock drift) | missed at fast |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
 | I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |

@@ -19,3 +19,5 @@ The kit flip-flop pfd's run of 0.886 ps had a frequency pump that removed about 
 ## Status
 
 The lock row at slow stays open. Either the slow bandwidth is raised, or the lock drift is taken from a run started in lock, as the plan's two-run arrangement describes for a corner that can't settle within its CPU share.
+
+Fix: the loop bench runs 80 reference cycles at slow. On commit 76bb0f8 (signoff sim, schematic) the slow run gave a lock drift of 0.454 ps and a phase-step error of 17.5 %, with a static phase error of -14.94 ps, in 1432 CPU-s for the lock run and 1611 CPU-s in all.
