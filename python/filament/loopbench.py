@@ -143,6 +143,19 @@ def start_states(code, vtune, corner_vdd):
     return [start_state(code, vtune + shift, corner_vdd, drop) for shift in OPERATING_POINTS for drop in BASE_DROPS]
 
 
+def first_converging(code, vtune, corner_vdd, run):
+    """run(state) for each held start of start_states in turn, until one gets past its operating point."""
+    tried = []
+    for state in start_states(code, vtune, corner_vdd):
+        try:
+            return run(state)
+        except OperatingPointError:
+            tried.append(f"{state['vtune0']:.4f} V with the base at {state['base0']:.3f} V")
+            print(f"operating point failed at vtune {tried[-1]}", file=sys.stderr)
+    raise BenchError(f"the operating point failed at every held start tried, that is at every vtune tried "
+                     f"with each base hold ({', '.join(tried)})")
+
+
 def moved(parameters, vtune):
     """The filter charge that takes vtune from the operating point's preset to vtune. The operating
     point itself stays at the preset, where it converged, because at fast it failed 1.7 mV away."""
@@ -206,15 +219,11 @@ def first_phase_pass(folder, code, vtune, corner_vdd, target):
     """The first phase pass, from the first held start of start_states at which the operating point
     converges. Every later pass and the loop run keep that start and move the filter by charge, so
     they meet the same operating point."""
-    tried = []
-    for state in start_states(code, vtune, corner_vdd):
+    def run(state):
         parameters = moved(state, target)
-        try:
-            return parameters, phase_pass(folder, "phase0", parameters)
-        except OperatingPointError:
-            tried.append(f"{state['vtune0']:.4f} V with the base at {state['base0']:.3f} V")
-            print(f"operating point failed at vtune {tried[-1]}", file=sys.stderr)
-    raise BenchError(f"the operating point failed at every vtune tried ({', '.join(tried)})")
+        return parameters, phase_pass(folder, "phase0", parameters)
+
+    return first_converging(code, vtune, corner_vdd, run)
 
 
 def find_vtune(folder, code, vtune, corner_vdd, offset, first=0.0):
@@ -291,17 +300,13 @@ def mean_power(vectors, supply, window):
 def power(folder, code, vtune, corner_vdd):
     """Both supplies over 20 ns with the reference running, from the preset band and the first held
     start at which the operating point converges."""
-    for state in start_states(code, vtune, corner_vdd):
+    def run(state):
         parameters = state | {"tdel": 2e-9}
-        try:
-            vectors, _ = simulate(folder, "power", parameters, parameters["tdel"] + 20e-9,
-                                  saved="v(vdda) v(vdig) i(vdda) i(vdig)")
-            break
-        except OperatingPointError:
-            print(f"operating point failed at vtune {state['vtune0']:.4f} V with the base at {state['base0']:.3f} V",
-                  file=sys.stderr)
-    else:
-        raise BenchError("the operating point failed at every held start tried")
+        vectors, _ = simulate(folder, "power", parameters, parameters["tdel"] + 20e-9,
+                              saved="v(vdda) v(vdig) i(vdda) i(vdig)")
+        return parameters, vectors
+
+    parameters, vectors = first_converging(code, vtune, corner_vdd, run)
     window = vectors["time"] >= parameters["tdel"]
     if window.sum() < 1000:
         raise BenchError(f"only {window.sum()} points in the power window")
