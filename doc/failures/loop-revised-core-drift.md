@@ -15,7 +15,7 @@ On the blocks and the model it met every row it was aimed at (schematic, signoff
 | Cold start (us) | 13.44 | 13.46 | 13.44 | model bench, f126760 |
 | Power (mW) | | | 54.0 | power bench, ad787d8 |
 
-The loop bench did not hold it, though:
+The loop bench's operating point at fast failed on that core at every vtune from 1.438 to 1.450 V with the base nodes held 0.95 V below vdda, and a scan of the held start converged with them 1.0 V down at every tank hold tried, so the loop and power benches now try both base holds at each vtune. The loop bench did not hold the design, though:
 
 | Corner | Commit | lock_drift_ps | Static phase error (ps) | Assumed lock point (ps) | vtune start, end (V) |
 | --- | --- | --- | --- | --- | --- |
