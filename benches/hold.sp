@@ -28,7 +28,7 @@ xls_fll fll_en fll_en_h vdig vdda 0 lsup
 xls_ss ss_en ss_en_h vdig vdda 0 lsup
 
 * BIAS
-xbias bias_en_h vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm vdda 0 bias
+xbias bias_en_h vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm ib_pk vdda 0 bias
 
 * BASE NODES AT REST
 * The base bias network of vco_core with the tank stopped, so the sampler holds no difference.

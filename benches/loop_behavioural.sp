@@ -23,7 +23,7 @@ vdig vdig 0 {vdig}
 vsrc ref_src 0 pulse(0 {vdig} {tdel} 100p 100p 0.9n 2n)
 rsrc ref_src ref_in 50
 ven bias_en 0 {vdd}
-xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm vdda 0 bias
+xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm ib_pk vdda 0 bias
 vss_en ss_en 0 pwl(0 0 6n 0 6.1n {vdd})
 vb3 band3 0 0
 vb2 band2 0 {vdd}
@@ -32,7 +32,7 @@ vb0 band0 0 0
 
 xrefbuf ref_in ref vdig 0 refbuf
 xcoil tank_p tank_n ct 0 coil
-xvco tank_p tank_n ct base_p base_n vb vtune band3 band2 band1 band0 ib_vco vdda 0 vco_core_behavioural
+xvco tank_p tank_n ct base_p base_n vb vtune band3 band2 band1 band0 0 0 0 0 ib_vco vdda 0 vco_core_behavioural
 xsspd ref base_p base_n hold_p hold_n pulse ib_sspd vdda vdig 0 sspd_behavioural
 xgm hold_p hold_n pulse ss_en vtune ib_gm vdda 0 gmpump_behavioural
 xlpf vtune 0 lpf

@@ -1,7 +1,8 @@
 * Whole IP at a preset band, vtune and reference phase, with its supplies, controls and loads
 
-.param tdel=2n vtune0=1.25 code=8 tank0=2.0 base0=1.55 kick=10m charge=0
+.param tdel=2n vtune0=1.25 code=8 trim=8 tank0=2.0 base0=1.55 kick=10m charge=0
 .param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
+.param tbit3='floor(trim/8)' tbit2='floor(trim/4)-2*floor(trim/8)' tbit1='floor(trim/2)-2*floor(trim/4)' tbit0='trim-2*floor(trim/2)'
 
 * SUPPLIES
 vdda vdda 0 {vdd}
@@ -14,18 +15,22 @@ vsrc ref_src 0 pulse(0 {vdig} {tdel} 100p 100p 0.9n 2n)
 rsrc ref_src ref_in 50
 
 * CONTROLS
-* Locked state: bias on, band preset, frequency loop off and the sampler enabled from the start, so no
+* Locked state: bias on, band and trim preset, frequency loop off and the sampler enabled from the start, so no
 * pump enable transient enters the run.
 vb3 band3 0 {bit3*vdig}
 vb2 band2 0 {bit2*vdig}
 vb1 band1 0 {bit1*vdig}
 vb0 band0 0 {bit0*vdig}
+vt3 trim3 0 {tbit3*vdig}
+vt2 trim2 0 {tbit2*vdig}
+vt1 trim1 0 {tbit1*vdig}
+vt0 trim0 0 {tbit0*vdig}
 ven bias_en 0 {vdig}
 vhold vtune_hold 0 0
 vfll fll_en 0 0
 vss_en ss_en 0 {vdig}
 
-xpll ref_in i_p i_n q_p q_n fb clk_count clk_logic band3 band2 band1 band0 bias_en vtune_hold fll_en ss_en vdda vdig 0 txpll
+xpll ref_in i_p i_n q_p q_n fb clk_count clk_logic amp_high band3 band2 band1 band0 trim3 trim2 trim1 trim0 bias_en vtune_hold fll_en ss_en vdda vdig 0 txpll
 
 * SERIALIZER LOAD
 * 50 fF clock input behind 200 um of wire on each pin
@@ -39,6 +44,7 @@ xpin_qp q_p 0 cparasitic c=50f
 xpin_qn q_n 0 cparasitic c=50f
 xload_count clk_count 0 cparasitic c=10f
 xload_logic clk_logic 0 cparasitic c=10f
+xload_amp amp_high 0 cparasitic c=10f
 
 * FILTER CHARGE
 * A bench current pulse in the first half nanosecond moves the filter from the vtune of the operating
@@ -55,6 +61,7 @@ ipulse_tune 0 xpll.vtune pwl(0 0 100p 0 120p {charge_tune/400p} 500p {charge_tun
 .ic v(xpll.tank_p)={tank0+kick/2} v(xpll.tank_n)={tank0-kick/2}
 .ic v(xpll.base_p)={base0} v(xpll.base_n)={base0}
 .ic v(xpll.band3_h)={bit3*vdd} v(xpll.band2_h)={bit2*vdd} v(xpll.band1_h)={bit1*vdd} v(xpll.band0_h)={bit0*vdd}
+.ic v(xpll.trim3_h)={tbit3*vdd} v(xpll.trim2_h)={tbit2*vdd} v(xpll.trim1_h)={tbit1*vdd} v(xpll.trim0_h)={tbit0*vdd}
 .ic v(xpll.bias_en_h)={vdd} v(xpll.vtune_hold_h)=0 v(xpll.fll_en_h)=0 v(xpll.ss_en_h)={vdd}
 * The pfd's dynamic flip-flops keep their idle state on nodes with no DC path, so it is held too.
 .ic v(xpll.xpfd.up_n)={vdig} v(xpll.xpfd.dn_n)={vdig} v(xpll.up)=0 v(xpll.dn)=0 v(xpll.xpfd.reset)=0

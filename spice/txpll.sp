@@ -1,23 +1,30 @@
 * Transmit clock PLL: the leaf cells joined, with the coil model and estimated wire loads between blocks
 
-.subckt txpll ref_in i_p i_n q_p q_n fb clk_count clk_logic band3 band2 band1 band0 bias_en vtune_hold fll_en ss_en vdda vdig vss
+.subckt txpll ref_in i_p i_n q_p q_n fb clk_count clk_logic amp_high band3 band2 band1 band0 trim3 trim2 trim1 trim0 bias_en vtune_hold fll_en ss_en vdda vdig vss
 
 * CONTROLS TO 2.5 V
 xls_band3 band3 band3_h vdig vdda vss lsup
 xls_band2 band2 band2_h vdig vdda vss lsup
 xls_band1 band1 band1_h vdig vdda vss lsup
 xls_band0 band0 band0_h vdig vdda vss lsup
+xls_trim3 trim3 trim3_h vdig vdda vss lsup
+xls_trim2 trim2 trim2_h vdig vdda vss lsup
+xls_trim1 trim1 trim1_h vdig vdda vss lsup
+xls_trim0 trim0 trim0_h vdig vdda vss lsup
 xls_bias bias_en bias_en_h vdig vdda vss lsup
 xls_hold vtune_hold vtune_hold_h vdig vdda vss lsup
 xls_fll fll_en fll_en_h vdig vdda vss lsup
 xls_ss ss_en ss_en_h vdig vdda vss lsup
 
 * BIAS
-xbias bias_en_h vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm vdda vss bias
+xbias bias_en_h vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm ib_pk vdda vss bias
 
 * OSCILLATOR
 xcoil tank_p tank_n ct vss coil
-xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h ib_vco vdda vss vco_core
+xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h trim3_h trim2_h trim1_h trim0_h ib_vco vdda vss vco_core
+
+* AMPLITUDE DETECTOR
+xpk base_p base_n amp_high ib_pk vdda vdig vss peakdet
 
 * QUADRATURE AND OUTPUT BUFFERS
 xiq base_p base_n iq_ip iq_in iq_qp iq_qn ib_iqdiv vdda vss iqdiv

@@ -8,7 +8,7 @@ vdig vdig 0 {vdig}
 ven bias_en 0 {vdd}
 
 * BIAS
-xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm vdda 0 bias
+xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm ib_pk vdda 0 bias
 xd1 ib_vco ib_vco 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd2 ib_iqdiv ib_iqdiv 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd3 ib_bufi ib_bufi 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
@@ -19,6 +19,7 @@ xd7 ib_div3 ib_div3 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd8 ib_divq ib_divq 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd9 ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd10 ib_dz ib_dz 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+xd13 ib_pk ib_pk 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 
 * BASE NODES
 * The amplitude that the oscillator runs measure, about vb, through 100 ohm

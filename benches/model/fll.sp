@@ -9,7 +9,7 @@ ven fll_en 0 {vdd}
 vhold vtune_hold 0 0
 
 * BIAS
-xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm vdda 0 bias
+xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm ib_pk vdda 0 bias
 vbias bias_en 0 {vdd}
 xd1 ib_vco ib_vco 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd2 ib_iqdiv ib_iqdiv 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
@@ -22,6 +22,7 @@ xd8 ib_divq ib_divq 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd9 ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd11 ib_sspd ib_sspd 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd12 ib_gm ib_gm 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+xd13 ib_pk ib_pk 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 
 * REF AND FB
 * 500 MHz at 1.2 V with 50 ps edges through 200 ohm, as refbuf and tspc2 drive them. The lagging

@@ -1,6 +1,7 @@
 * model bench oscillator: vco_core loaded as in txpll, with the reference path and both pumps
 
-.param vt=1.25 b3=0 b2=0 b1=0 b0=0 tdel=1n
+.param vt=1.25 b3=0 b2=0 b1=0 b0=0 trim=8 tdel=1n
+.param t3='floor(trim/8)' t2='floor(trim/4)-2*floor(trim/8)' t1='floor(trim/2)-2*floor(trim/4)' t0='trim-2*floor(trim/2)'
 
 * SUPPLIES
 vdd vdda 0 {vdd}
@@ -8,11 +9,11 @@ vdig vdig 0 {vdig}
 ven bias_en 0 {vdd}
 
 * BIAS
-xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm vdda 0 bias
+xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm ib_pk vdda 0 bias
 xd3 ib_div3 ib_div3 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd4 ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 
-* BANK CONTROLS
+* BANK AND TRIM CONTROLS
 vband3 band3 0 {b3*vdig}
 vband2 band2 0 {b2*vdig}
 vband1 band1 0 {b1*vdig}
@@ -21,6 +22,14 @@ xls_band3 band3 band3_h vdig vdda 0 lsup
 xls_band2 band2 band2_h vdig vdda 0 lsup
 xls_band1 band1 band1_h vdig vdda 0 lsup
 xls_band0 band0 band0_h vdig vdda 0 lsup
+vtrim3 trim3 0 {t3*vdig}
+vtrim2 trim2 0 {t2*vdig}
+vtrim1 trim1 0 {t1*vdig}
+vtrim0 trim0 0 {t0*vdig}
+xls_trim3 trim3 trim3_h vdig vdda 0 lsup
+xls_trim2 trim2 trim2_h vdig vdda 0 lsup
+xls_trim1 trim1 trim1_h vdig vdda 0 lsup
+xls_trim0 trim0 trim0_h vdig vdda 0 lsup
 
 * OSCILLATOR
 * The pumps drive a source of their own at the vtune level, since with them on the vtune source the
@@ -28,12 +37,14 @@ xls_band0 band0 band0_h vdig vdda 0 lsup
 vtune vtune 0 {vt}
 vpump pump 0 {vt}
 xcoil tank_p tank_n ct 0 coil
-xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h ib_vco vdda 0 vco_core
+xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h trim3_h trim2_h trim1_h trim0_h ib_vco vdda 0 vco_core
 
 * Charge of 75 fC across the tank starts the oscillation near its final amplitude.
 ikick tank_p tank_n pulse(0 3m 0 5p 5p 20p 1)
 
 * BASE-NODE LOADS
+xpk base_p base_n amp_high ib_pk vdda vdig 0 peakdet
+xload_amp amp_high 0 cparasitic c=10f
 xiq base_p base_n iq_ip iq_in iq_qp iq_qn ib_iqdiv vdda 0 iqdiv
 xbufi iq_ip iq_in out_ip out_in ib_bufi vdda 0 cmlbuf
 xbufq iq_qp iq_qn out_qp out_qn ib_bufq vdda 0 cmlbuf

@@ -45,7 +45,7 @@ FLL_OFFSETS = np.array([-0.9, -0.75, -0.6, -0.3, 0.3, 0.6, 0.75, 0.9]) * 1e-9
 FLL_WINDOW = (5.6e-9, 9.6e-9)  # two reference cycles in steady state
 
 BIAS_TOLERANCE = 0.05
-BIAS_OUTPUTS = 12
+BIAS_OUTPUTS = 13
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.M)
 

@@ -2,7 +2,7 @@
 * The real coil model closes the tank. The core adds the fixed and tuning capacitance, a limiting
 * negative conductance and the base nodes as scaled copies of the tank voltage.
 
-.subckt vco_core_behavioural tank_p tank_n ct base_p base_n vb vtune band3 band2 band1 band0 ibias vdda vss
+.subckt vco_core_behavioural tank_p tank_n ct base_p base_n vb vtune band3 band2 band1 band0 trim3 trim2 trim1 trim0 ibias vdda vss
 .param cfix=194.8f cband=3f kvar=11f vmid=1.25 gneg=4m vlim=0.3 abase=0.5
 
 * CENTRE TAP
