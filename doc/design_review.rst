@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan followed later. Each fault below was shown with a failing case. The table keeps the case, its severity, the fix that the design carries, and the test or run that covers it now. Where that test or run does not exist yet, the entry says pending, and the item stands in ``signoff/pending``.
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan followed later, and two more reviews read the built design, after the first loop and at the corners. Each fault below was shown with a failing case. The table keeps the case, its severity, the fix that the design carries, and the test or run that covers it now. Where that test or run does not exist yet, the entry says pending, and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -77,12 +77,12 @@ Second review
      - In LOCKED with fll_en low, a supply step knocks the oscillator 100 MHz off. A long window then reads 128 or 129 and passes, so loss of lock is never seen below 250 MHz of error, and lock may even be asserted without phase lock.
      - serious
      - Count over back-to-back windows without restarting and accumulate the error. When the total leaves 2 counts, clear lock, set lol and return to the frequency loop with fll_en high.
-     - Pending with the logic: a bench case that steps the model oscillator by 100 MHz in lock.
+     - Pending. The RTL does not carry it, since ``rtl/txpll_sequencer.sv`` judges each long window in LOCKED on its own (CR5 below). A logic bench case that steps the model oscillator by 100 MHz in lock is planned.
    * - R2
      - A target just beyond the bank, or a code that can no longer reach the target after a temperature change, passes the short windows and fails the long one for ever, and fail is never raised.
      - serious
-     - Until lock is asserted, a long window outside 1 count counts as two failed short windows, so the code steps towards the target or FAIL is entered.
-     - Pending with the logic: the beyond-the-bank case with a top code ending 230 MHz short of the target.
+     - Until lock is asserted, a handover whose first long window is not within 1 count is a failed attempt at that code. A second failed attempt steps the code towards the target, as two missed short windows do, and a step beyond code 0 or 15 enters FAIL (failure note on the handover loop).
+     - ``rtl/txpll_sequencer.sv`` carries it (the unconfirmed flag and the code step in LOCKED). The logic bench's beyond case (TARGET 144) ends in FAIL without lock and locks after a restart at 128, and the sequence testbench reaches FAIL at both ends of the bank. The logic bench passed all six cases (02b3020, RTL on the block models). A target closer to the bank is SR-B below.
    * - R3
      - Nothing in the detector makes a 250 ps pump window accurate to 3 %, and even 20 % breaks the bandwidth budget.
      - serious
@@ -91,8 +91,8 @@ Second review
    * - R4
      - When the reference stops, clk_logic stops with it, the status handshake sends nothing, and software reads lock = 1 and ref_lost = 0 for the whole outage.
      - serious
-     - lock, lol, fail and ref_lost cross into PCLK through two flip-flops each, and lock is gated by ref_lost. The handshake carries state, band and COUNT only.
-     - Pending with the logic: the reference-loss case reads STATUS during the outage.
+     - ref_lost crosses into PCLK through two flip-flops, and lol as a toggle through two flip-flops. While ref_lost is high, STATUS reads lock, fail, state and band as their reset values, because the copy that the status handshake took from the stopped clk_logic domain is stale. lock and fail stay in that handshake with state, band and COUNT.
+     - ``rtl/txpll_apb.sv`` carries the synchroniser and the gate, and ``rtl/txpll_watchdog.sv`` raises ref_lost on clk_count, which runs from the oscillator. The logic bench's ref_lost case reads STATUS during the outage and requires ref_lost set and lock clear (passed on 02b3020).
    * - R5
      - AC coupling keeps the tank's DC level off the lv varactor, but not vtune, which the frequency loop can rail to 0 or 2.625 V. With the RF swing the oxide sees up to 1.56 V, for as long as FAIL holds.
      - serious
@@ -208,3 +208,87 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - serious
      - gmpump keeps its bias and mirrors on whenever its bias current is there, and ss_en gates only the window. Two weak switches hold the degeneration midpoints, so no node is held only by a resistor and an off switch, and the output mirrors are cascoded.
      - The hold bench's enable figure at every corner (at most 0.83 mV against 2 mV) and rows lock_tt and lock.
+
+Review of the corners
+---------------------
+
+The design on main at commit 59d9ff6 was read against the requirements: its netlists, the pending list, the failure notes, the README and the start-up logic. CI was run on a clean clone of it with an empty HOME. One more reader, who had no part in the plan, read the requirements and the plan as revised for the amplitude trim, and worked cases by hand from the plan's own numbers (SR-A to SR-E). The model's bandwidth and margin at tt were recomputed by hand from the gains that the model bench prints, and agree with it (6.94 MHz and 66.0 deg without the pump pole, 8.00 MHz and 58.7 deg with it). Every figure below comes from the schematics or the loop model, and none from an extracted layout.
+
+At 59d9ff6 none of the fixes of CR1, CR2, CR3, SR-A and SR-C is built. The revised core with a 4-bit tail trim, peakdet, the TRIM state of the sequencer, a loop start from the core's own DC values and a faster gmpump are in work, so their tests are marked pending with the run that will cover them. CR4 to CR8, SR-B and SR-E are later work. The bank rows, the bandwidth row and the agreement row stand in ``signoff/pending``. The other pending items belong to no row of the specification and are kept in this table only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - CR1
+     - At slow the oscillator tail is 1.11 times its critical current at code 15 (vco bench, schematic, f728dbe). 21 of the vco bench's 34 points are still growing at its 4 ns cap, and the bank rows give no figure there (vco bench, schematic, slow, 76bb0f8).
+     - serious
+     - The revised core of the plan (pair Nx 4, coupling capacitors of about 96 fF, wider bank switches, no fixed tank capacitor) with the amplitude trim (peakdet, a tail DAC of 1, 2, 4 and 8 units, the TRIM state). A first build met the bank rows at every corner with start-up margins of 3.04, 2.12 and 4.59 at tt, slow and fast (vco bench, schematic, ad787d8), but that commit never reached main, so the core is rebuilt from its failure note ("Loop: the revised core with the amplitude trim drifts after start and loses lock at slow").
+     - Pending: the vco bench at every corner and at the crossings on the revised core, with the bank rows met, a start-up margin of at least 2 at code 15, and the trim code and base amplitude printed.
+   * - CR2
+     - At slow the model gives a closed-loop bandwidth of 3.77 MHz against the 5.6 MHz floor of the bandwidth row, with Kss 48 % and Kvco 15 % below tt (model bench, slow, 76bb0f8).
+     - serious
+     - The amplitude trim of CR1, which gave 6.95 MHz at slow on the first build of the revised core (model bench, f126760). The filter stays one design for every corner.
+     - Pending: row bandwidth at every corner from the model bench on the revised core.
+   * - CR3
+     - In the loop bench the first build of the revised core drifted about 10 MHz over 15 ns after the start (16.002 to 15.991 GHz at a steady vtune, tt, f126760). It missed the lock row at tt (2.33 ps) and slipped at slow. The bench held the tank at vdda - 0.5 V, while that core's centre tap sits 80 to 200 mV lower, and the varactor gates then settle through taps of 83 kohm and 150 fF after the release.
+     - serious
+     - The start holds the tank and base nodes at the core's own DC values at the corner and trim code, read from an operating point of vco_core alone. If the varactor gate network is made faster as well, its loss counts in the start-up margin and its noise in the budget.
+     - Pending: a free-running run of 15 ns at fixed vtune in the loop bench at every corner, which must drift by at most 1 MHz after its first 2 ns, and rows lock and lock_tt on the revised core.
+   * - CR4
+     - From the opposite start (-6 ps, vtune preset 50 mV off) the loop locks at 0.369 ps at tt, but agreement reads 23.0 % against 20 % (loop bench, schematic, 20cd269). On 59d9ff6 the same start gives 14.0 % at slow and 46.8 % at fast, with lock at 0.257 and 0.888 ps. The lock point is the mean of the last ten of 50 cycles, while the filter zero (0.9 MHz) still leaves about 15 % of the start, and the linear model sees a start of about 47 deg of the tank, where the sampled sine has 0.68 of its slope. At fast vtune rises 13 mV in 32 ns and ends about 8 mV above the vtune of the free-running passes, so the run is a phase step and a 3 MHz frequency step together, which the model started from rest does not see. Worked by hand on CI's tt run, the sine term moves the figure by 0.2 points, and a lock point 0.64 ps lower gives 5.9 %.
+     - serious
+     - The lock point must not depend on the start, and the row must judge a phase step alone, for example a step applied to a loop already in lock whose lock point is measured before the step. The model keeps the detector's measured large-signal characteristic.
+     - Pending: the loop bench from a start of either sign and a preset 50 mV off at every corner, as a make target whose results are recorded, and row agreement in CI.
+   * - CR5
+     - The logic has no summed loss-of-lock windows (R1 above), so with the oscillator 100 MHz off in LOCKED every long window reads 128 or 129 and lock stays asserted. This document marked R2 and R4 pending at 59d9ff6, although the RTL carries both.
+     - serious
+     - Long windows in LOCKED follow each other without a lost count and their errors are summed. Lock clears when the sum leaves 2 counts either way, within four windows for 100 MHz (SR-E). The marks of R1, R2 and R4 are renewed.
+     - Pending: a logic bench case that steps the model oscillator by 100 MHz in lock and requires lol within four windows. The marks of R2 and R4 above are corrected from a reading of the RTL.
+   * - CR6
+     - On a fresh machine ``make test`` fails with "No module named pytest". Only ``.ci/run`` installs requirements.txt, so the commands that the README gives do not set up what they use.
+     - serious
+     - The README's commands install what they use, for example every make target installs requirements.txt with pip first.
+     - Pending: the README's commands alone, in a fresh clone with an empty HOME and no Python packages.
+   * - CR7
+     - The README's table of logic cases reports false locks in code0 and edge from commit 4c3720f, while the logic bench of today passes all six cases.
+     - minor
+     - Every table is renewed from the run that it names.
+     - Pending: reading the README at each review.
+   * - CR8
+     - ``.ci/run`` takes each bench's CPU from every simulator process on the machine, read from /proc, so other runs appear in its table. Its xschem calls print Tcl errors about another kit's files because PDK is not set.
+     - minor
+     - Each bench's CPU is taken from its own child processes, and the kit's variables are set before netlisting.
+     - Pending: the CI log.
+   * - SR-A
+     - The first plan's tail DAC (3 bits of 2, 4 and 8 units) moved the tail 10 to 12 % a step near the fast corner's code. Its search stopped at the first code under the trip and ran at band 8 rather than at the lock code. With peakdet's spread, A_s could land 16 % under a tt part, and with the other factors at their shares the -3 dB point falls near 5.2 MHz (by hand).
+     - serious
+     - A 4-bit DAC of one-unit steps (3 to 7 % of the amplitude), a trip half a step above the target, and a second check at the band code that BAND leaves.
+     - Pending: the vco bench at fast and slow prints the base amplitude at each trim code, at band 8 and at the lock band, and row bandwidth at every corner from the model bench.
+   * - SR-B
+     - A target whose harmonic lies just beyond the bank passes the short windows and fails the long one, so the sequencer can cycle between FLL and LOCKED without raising fail. The RTL already counts a handover that ends without lock as a failed attempt (failure note on the handover loop), but the plan did not say so, and the logic bench tries only a target more than 2 counts beyond the bank (TARGET 144).
+     - serious
+     - The plan states the rule, and FAIL holds vtune.
+     - Pending: a logic bench case with TARGET on the first harmonic beyond the reach of code 0 (140 at tt), which must end in FAIL within 25 us with lock never asserted, or with lock cleared within the bound of the summed windows.
+   * - SR-C
+     - The plan allowed a gain product of 0.75 to 1.31. With the hold delay and a 26 MHz pump pole the margin falls under 55 deg above 1.1, and the -3 dB point passes 10.4 MHz above 1.25 (loop model, by hand). The model bench gives the pump pole as 35.9, 26.1 and 43.8 MHz at tt, slow and fast today (tt on fda5b06, slow on 76bb0f8, fast on b8fdd20).
+     - serious
+     - The window is 0.73 to 1.2, with the pump pole at or above 35 MHz at every corner (a carry of at most 0.64 a cycle), which needs the faster gmpump.
+     - Pending: the model bench prints the pump pole and rows bandwidth and phase_margin at every corner and at the crossings.
+   * - SR-D
+     - The plan costed the loop bench at an idle machine's rate, and the reader's estimate of the whole run was 182 CPU-min.
+     - minor
+     - The CI run of the clean clone bears the budget out. Its loop bench took 13.8, 20.3 and 19.9 CPU-min at tt, slow and fast, and the whole run 88.9 CPU-min, under the 150 CPU-min budget. The revised core is costed again when it is built, and the two-run arrangement takes over at any corner past 30 CPU-min.
+     - ``.ci/run``'s printed CPU, by bench and in all.
+   * - SR-E
+     - For 100 MHz of error three summed windows read 2.4 counts, which the counter can round to 2, so the loss is certain only in the fourth window.
+     - minor
+     - Four windows (8.2 us), and the datasheet states the bound of 2/e + 1 windows for an error of e counts a window.
+     - Pending: the logic bench case of CR5.
+
+SR-D's estimate was not borne out by the measured run, so it is kept as minor.
