@@ -19,17 +19,17 @@ First review
      - A heartbeat toggling every clk_logic cycle is a 62.5 MHz square wave. In lock, clk_count is also 62.5 MHz, samples it at a fixed phase, and the watchdog raises ref_lost about 1 us after lock.
      - serious
      - The heartbeat toggles every 8th clk_logic cycle and crosses into clk_count through two flip-flops. The timeout stays at 64 clk_count cycles.
-     - Pending: the logic bench, normal start holding lock for 50 us with the model oscillator exactly at 16 GHz.
+     - The logic bench's normal case holds lock for 25,000 reference cycles (50 us) and asserts ref_lost low throughout, and the watchdog testbench sees no ref_lost over 50 us with clk_count at exactly half of clk_logic at nine fixed phases. The logic bench passed all six cases (02b3020, RTL on the block models).
    * - DR2
      - Four long windows in band search, two in the frequency loop and four to confirm lock add up to 21.5 us, over the 20 us cold-start limit.
      - serious
      - Short windows of 64 clk_logic cycles in the frequency loop, one passing window moves on, and one long window confirms lock. Budget 12.3 us, or 14.3 us with one code step.
-     - Pending: row cold_start at every corner, and the time per state printed by the logic bench.
+     - Row cold_start at every corner, from the model bench through the logic bench, which prints the time per state: 12.81, 12.83 and 12.82 us at tt, slow and fast (model, tt on fda5b06, slow on 76bb0f8, fast on b8fdd20).
    * - DR3
      - The loop was sized for a 7.6 MHz crossover, which puts the closed-loop -3 dB point at 12.1 MHz, and the spread of the gain factors was wider than the bandwidth row allows.
      - serious
      - R1 4 kohm, C1 30 pF and C2 1.8 pF with Kss near 3.3 uA/rad give a 5 MHz crossover and a 7.7 MHz closed-loop bandwidth by the plan's hand calculation. The pump window is the reference high phase (see R3 below), gm is set by rppd degeneration, and the varactor is split into four groups biased at different points.
-     - The lpf schematic carries the values (its block bench gives 4.00 kohm, 29.9 pF and 1.81 pF at tt). The detector bench now gives Kss = 4.53 uA/rad at tt, 37 % high, and A_s falls 29 % at slow, so the gain spread is not yet inside the budget. Rows bandwidth, phase_margin and agreement are pending with the model.
+     - The lpf schematic carries R1 and C2, and C1 is now 45 pF to buy back the margin that the pump's settling pole takes (failure note "Loop: phase margin short at every corner"). The model bench gives 8.00, 3.77 and 9.80 MHz and 58.7, 59.7 and 58.4 deg at tt, slow and fast (model, same runs as cold_start), so the bandwidth row misses at slow (CR2). Row agreement reads 17.2, 17.5 and 22.0 % (loop bench, schematic, 76bb0f8) and misses at fast.
    * - DR4
      - With the base bias at two Vbe, the iqdiv clock pair saturates at 2.375 V and -40 C, and the oscillator pair's DC Vce exceeded the model's 1.6 V.
      - serious
@@ -39,7 +39,7 @@ First review
      - The 4-bit search can leave the tank 315 MHz from the target, beyond the varactor's reach, and the sequencer then hangs with the frequency loop railed. Code 0 was never measured.
      - serious
      - The frequency loop times out after two short windows, steps the code towards the target and retries. FAIL is raised when a step would leave codes 0 to 15.
-     - Pending: logic bench cases for a target beyond the bank, a target in code 0 and a target on a band edge.
+     - The logic bench's cases beyond, code0 and edge (passed on 02b3020).
    * - DR6
      - Only I drove the feedback divider, which delays I by 2 to 3 ps (6 to 8 degrees at 8 GHz) before any mismatch.
      - serious
@@ -54,12 +54,12 @@ First review
      - The frequency loop parks anywhere in its dead zone, so a later drift of the divider delay could restart it against the sub-sampling loop.
      - minor
      - The sequencer drops fll_en once lock is confirmed and raises it again on loss of lock.
-     - The transistor loop bench runs with fll_en low in lock. The logic bench assertion and the model case with a 100 ps divider drift are pending.
+     - The transistor loop bench runs with fll_en low in lock. The logic bench asserts at every clk_logic cycle that lock is never asserted with fll_en, and its drift case raises the divider delay by 100 ps after lock and keeps lock with fll_en low (passed on 02b3020).
    * - DR9
      - A 1.2 V sampling edge cannot open the sampler switches, whose sources sit near one Vbe, and 1.2 V UP and DN cannot open switches referred to vdda.
      - serious
      - sspd moves the sampling level down instead: its emitter followers feed thin-oxide switches on a 0.2 V level, driven at 1.2 V, and only the pump window crosses to 2.5 V through a fast shifter of its own. dzpump decides its dead zone at 1.2 V and crosses to 2.5 V as currents.
-     - The sspd block bench measures the sample delay (23, 33 and 17 ps at tt, slow and fast) and A_s, and the dzpump bench the pump currents and dead zone at every corner. The model bench at every corner is pending.
+     - The sspd block bench measures the sample delay (23, 33 and 17 ps at tt, slow and fast) and A_s, and the dzpump bench the pump currents and dead zone at every corner. The model bench measures A_s, the pump charge and the dzpump current at every corner (A_s 0.180, 0.104 and 0.239 V/rad, same runs as cold_start). The spur bench is pending.
 
 Second review
 -------------
@@ -87,7 +87,7 @@ Second review
      - Nothing in the detector makes a 250 ps pump window accurate to 3 %, and even 20 % breaks the bandwidth budget.
      - serious
      - The pump window is the reference high phase (tau = 1 ns, set by the reference duty cycle) and gm is near 16 uS, which keeps Kss near 3.2 uA/rad.
-     - The sspd and gmpump schematics carry it, and the datasheet gives the reference duty cycle (50 +- 1.5 %). The sspd bench measures the window as 1.016, 1.026 and 1.008 ns at tt, slow and fast. The charge that gmpump delivers in it corresponds to 1.12 ns at tt and moves by -5 % and +2 % over the corners (gmpump bench), which is still outside 3 % and is part of the gain spread that the pending bandwidth row will judge.
+     - The sspd and gmpump schematics carry it, and the datasheet gives the reference duty cycle (50 +- 1.5 %). The sspd bench measures the window as 1.016, 1.026 and 1.008 ns at tt, slow and fast. The charge that gmpump delivers in it corresponds to 1.12 ns at tt and moves by -5 % and +2 % over the corners (gmpump bench), which is still outside 3 % and is part of the gain spread that the bandwidth row judges (CR2).
    * - R4
      - When the reference stops, clk_logic stops with it, the status handshake sends nothing, and software reads lock = 1 and ref_lost = 0 for the whole outage.
      - serious
@@ -97,7 +97,7 @@ Second review
      - AC coupling keeps the tank's DC level off the lv varactor, but not vtune, which the frequency loop can rail to 0 or 2.625 V. With the RF swing the oxide sees up to 1.56 V, for as long as FAIL holds.
      - serious
      - The varactor is built of sg13_hv_nmos, whose oxide stands the whole vtune range. FAIL asserts vtune_hold.
-     - The vco_core schematic carries four sg13_hv_nmos varactor groups, and the vco bench sweeps vtune from 0.5 to 2.0 V at every corner. The oxide voltage at the rails of vtune was not simulated. The FAIL assertion is pending with the logic.
+     - The vco_core schematic carries four sg13_hv_nmos varactor groups, and the vco bench sweeps vtune from 0.5 to 2.0 V at every corner. The oxide voltage at the rails of vtune was not simulated. The sequencer raises vtune_hold on every entry to FAIL, and the logic bench asserts it high in FAIL at every clk_logic cycle.
 
 Review of the first loop
 ------------------------
@@ -122,7 +122,7 @@ The first loop's netlists, benches, logs and measurement code were read against 
      - The loop passes seeded every node by .nodeset from one instant of a running power-up, and Newton converged at some presets only.
      - serious
      - No .nodeset. The operating point holds the tank nodes (10 mV apart), the base nodes, the lsup outputs and the filter at the design's DC values with ss_en high, under ``.option rshunt=1e9``, which gives the latches and dynamic nodes of the 1.2 V dividers and the pfd a DC path. It is always found at the corner's vtune preset, and a bench current pulse in the first half nanosecond moves the filter to each pass's vtune (failure note on the held operating point).
-     - The loop bench starts at tt, slow and fast. From a preset 50 mV off and a -6 ps start at tt, three free-running passes brought the tank to 16.00005 GHz and the loop locked at 0.369 ps, but the step error was 23.0 % (failure note on the held-out start). Slow and fast have not been run from that start.
+     - The loop bench starts at tt, slow and fast. From a preset 50 mV off and a -6 ps start at tt, three free-running passes brought the tank to 16.00005 GHz and the loop locked at 0.369 ps, but the step error was 23.0 % (failure note on the held-out start). The same start on 59d9ff6 gives 14.0 % at slow and 46.8 % at fast (CR4).
    * - FL3
      - The sub-sampling loop pulls in over about 9 MHz, and the runs started 30 to 100 MHz off. Trap at 1.25 ps reads the tank lower than the vco bench's 1 ps step.
      - serious
