@@ -14,6 +14,7 @@ module txpll_apb (
   input  logic        status_fail,
   input  logic [2:0]  status_state,
   input  logic [3:0]  status_band,
+  input  logic [3:0]  status_trim,
   input  logic [9:0]  status_count,
   input  logic        lol_toggle,      // on clk_logic
   input  logic        ref_lost,        // on clk_count
@@ -21,6 +22,8 @@ module txpll_apb (
   output logic        restart_toggle,
   output logic        band_force,
   output logic [3:0]  band_value,
+  output logic        trim_force,
+  output logic [3:0]  trim_value,
   output logic [9:0]  target
 );
 
@@ -43,6 +46,8 @@ module txpll_apb (
       restart_toggle <= 1'b0;
       band_force     <= 1'b0;
       band_value     <= '0;
+      trim_force     <= 1'b0;
+      trim_value     <= '0;
       target         <= 10'd128;
     end else if (write) begin
       case (paddr)
@@ -51,6 +56,8 @@ module txpll_apb (
           restart_toggle <= restart_toggle ^ pwdata[1];
           band_force     <= pwdata[2];
           band_value     <= pwdata[7:4];
+          trim_force     <= pwdata[8];
+          trim_value     <= pwdata[15:12];
         end
         TARGET: target <= pwdata[9:0];
         default: ;
@@ -77,13 +84,14 @@ module txpll_apb (
   // READ BACK
   // The sequencer sits in reset while the reference is lost and its own clock
   // has stopped, so the status copied from it is stale and reads as reset.
+  // The trim code is held through the loss and reads as it is.
   always_comb begin
     prdata = '0;
     if (psel && !pwrite)
       case (paddr)
-        CTRL:   prdata[7:0] = {band_value, 1'b0, band_force, 1'b0, enable};
+        CTRL:   prdata[15:0] = {trim_value, 3'b000, trim_force, band_value, 1'b0, band_force, 1'b0, enable};
         TARGET: prdata[9:0] = target;
-        STATUS: prdata[11:0] = {lost ? 4'd0 : status_band, 1'b0, lost ? 3'd0 : status_state,
+        STATUS: prdata[15:0] = {status_trim, lost ? 4'd0 : status_band, 1'b0, lost ? 3'd0 : status_state,
                                 lost, status_fail && !lost, lol, status_lock && !lost};
         COUNT:  prdata[9:0] = status_count;
         default: ;

@@ -3,6 +3,7 @@ module txpll_logic (
   input  logic        clk_logic,       // reference / 4, 125 MHz
   input  logic        clk_count,       // feedback / 8, 62.5 MHz (free-running VCO / 256)
   input  logic        rst_n,           // power-on reset, asynchronous assert
+  input  logic        amp_high,        // peakdet, asynchronous
   input  logic        pclk,
   input  logic        presetn,
   input  logic        psel,
@@ -13,30 +14,32 @@ module txpll_logic (
   output logic [31:0] prdata,
   output logic        pready,
   output logic        pslverr,
-  output logic        bias_en,         // the five controls, to lsup at 1.2 V levels
+  output logic        bias_en,         // the controls, to lsup at 1.2 V levels
   output logic        vtune_hold,
   output logic        fll_en,
   output logic        ss_en,
   output logic [3:0]  band,
+  output logic [3:0]  trim,
   output logic        lock,            // status, also readable in STATUS
   output logic        fail,
   output logic        ref_lost,
-  output logic [2:0]  state            // RESET 0, BIAS 1, BAND 2, FLL 3, HANDOVER 4, LOCKED 5, FAIL 6
+  output logic [2:0]  state            // RESET 0, BIAS 1, BAND 2, FLL 3, HANDOVER 4, LOCKED 5, FAIL 6, TRIM 7
 );
 
   logic       rst_logic_n, rst_count_n, rst_seq_n;
-  logic       enable_pclk, restart_pclk, band_force_pclk;
-  logic [3:0] band_value_pclk;
+  logic       enable_pclk, restart_pclk, band_force_pclk, trim_force_pclk;
+  logic [3:0] band_value_pclk, trim_value_pclk;
   logic [9:0] target_pclk;
-  logic       enable, restart_sync, restart_last, restart, band_force;
-  logic [3:0] band_value;
+  logic       enable, restart_sync, restart_last, restart, band_force, trim_force;
+  logic [3:0] band_value, trim_value;
+  logic       amp_high_sync;
   logic [9:0] target;
   logic       window_start, window_long, window_idle, window_done;
   logic [9:0] window_count;
   logic       lol_event, lol_toggle;
   logic       status_lock, status_fail;
   logic [2:0] status_state;
-  logic [3:0] status_band;
+  logic [3:0] status_band, status_trim;
   logic [9:0] status_count;
 
   // RESETS
@@ -58,10 +61,15 @@ module txpll_logic (
   txpll_sync #(.WIDTH(1)) restart_toggle_sync (
     .clk(clk_logic), .rst_n(rst_logic_n), .in(restart_pclk), .out(restart_sync)
   );
-  txpll_sync #(.WIDTH(15), .RESET_VALUE({1'b0, 4'd0, 10'd128})) field_sync (
+  txpll_sync #(.WIDTH(20), .RESET_VALUE({1'b0, 4'd0, 1'b0, 4'd0, 10'd128})) field_sync (
     .clk(clk_logic), .rst_n(rst_logic_n),
-    .in({band_force_pclk, band_value_pclk, target_pclk}),
-    .out({band_force, band_value, target})
+    .in({trim_force_pclk, trim_value_pclk, band_force_pclk, band_value_pclk, target_pclk}),
+    .out({trim_force, trim_value, band_force, band_value, target})
+  );
+
+  // AMPLITUDE DETECTOR
+  txpll_sync #(.WIDTH(1)) amp_high_sync_flops (
+    .clk(clk_logic), .rst_n(rst_logic_n), .in(amp_high), .out(amp_high_sync)
   );
 
   always_ff @(posedge clk_logic or negedge rst_logic_n)
@@ -86,9 +94,10 @@ module txpll_logic (
 
   // SEQUENCER
   txpll_sequencer sequencer (
-    .clk_logic, .rst_seq_n, .enable, .restart, .band_force, .band_value, .target,
+    .clk_logic, .rst_logic_n, .rst_seq_n, .enable, .restart, .band_force, .band_value,
+    .trim_force, .trim_value, .target, .amp_high(amp_high_sync),
     .window_idle, .window_done, .window_count, .window_start, .window_long,
-    .vtune_hold, .fll_en, .ss_en, .band, .lock, .fail, .lol_event, .state
+    .vtune_hold, .fll_en, .ss_en, .band, .trim, .lock, .fail, .lol_event, .state
   );
 
   always_ff @(posedge clk_logic or negedge rst_logic_n)
@@ -96,20 +105,21 @@ module txpll_logic (
     else if (lol_event) lol_toggle <= ~lol_toggle;
 
   // STATUS INTO PCLK
-  txpll_handshake #(.WIDTH(19)) status_handshake (
+  txpll_handshake #(.WIDTH(23)) status_handshake (
     .source_clk(clk_logic), .source_rst_n(rst_logic_n),
-    .source_data({window_count, band, state, fail, lock}),
+    .source_data({window_count, trim, band, state, fail, lock}),
     .target_clk(pclk), .target_rst_n(presetn),
-    .target_data({status_count, status_band, status_state, status_fail, status_lock})
+    .target_data({status_count, status_trim, status_band, status_state, status_fail, status_lock})
   );
 
   // REGISTERS
   txpll_apb registers (
     .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready, .pslverr,
-    .status_lock, .status_fail, .status_state, .status_band, .status_count,
+    .status_lock, .status_fail, .status_state, .status_band, .status_trim, .status_count,
     .lol_toggle, .ref_lost,
     .enable(enable_pclk), .restart_toggle(restart_pclk), .band_force(band_force_pclk),
-    .band_value(band_value_pclk), .target(target_pclk)
+    .band_value(band_value_pclk), .trim_force(trim_force_pclk), .trim_value(trim_value_pclk),
+    .target(target_pclk)
   );
 
 endmodule

@@ -1,14 +1,20 @@
-// Start-up sequencer with band search, frequency lock and lock detection.
+// Start-up sequencer with amplitude trim, band search, frequency lock and lock detection.
 module txpll_sequencer #(
-  parameter int SETTLE = 64            // clk_logic cycles of BIAS, FLL settling, HANDOVER and band holds
+  parameter int SETTLE     = 64,       // clk_logic cycles of BIAS, FLL settling, HANDOVER and band holds
+  parameter int TRIM_STEP  = 16,       // clk_logic cycles a trim code is held before amp_high is read
+  parameter int TRIM_MOVES = 3         // one-unit moves of the trim check
 ) (
   input  logic       clk_logic,
+  input  logic       rst_logic_n,
   input  logic       rst_seq_n,
   input  logic       enable,
   input  logic       restart,
   input  logic       band_force,
   input  logic [3:0] band_value,
+  input  logic       trim_force,
+  input  logic [3:0] trim_value,
   input  logic [9:0] target,
+  input  logic       amp_high,         // synchronised to clk_logic
   input  logic       window_idle,
   input  logic       window_done,
   input  logic [9:0] window_count,
@@ -18,6 +24,7 @@ module txpll_sequencer #(
   output logic       fll_en,
   output logic       ss_en,
   output logic [3:0] band,
+  output logic [3:0] trim,
   output logic       lock,
   output logic       fail,
   output logic       lol_event,
@@ -31,7 +38,8 @@ module txpll_sequencer #(
     FLL      = 3'd3,
     HANDOVER = 3'd4,
     LOCKED   = 3'd5,
-    FAIL     = 3'd6
+    FAIL     = 3'd6,
+    TRIM     = 3'd7
   } state_t;
 
   state_t      current;
@@ -45,6 +53,12 @@ module txpll_sequencer #(
   logic [10:0] long_error, short_error;
   logic        long_within_1, long_beyond_2, long_slow, short_within_1, short_slow;
   logic        step, step_down;
+  logic        trim_check;             // TRIM walks from the present code after BAND
+  logic [3:0]  trim_probe;             // search bit under test, or 0 once the walk has a direction
+  logic        trim_rising;
+  logic [$clog2(TRIM_MOVES + 1) - 1:0] trim_moves;
+  logic        trim_read, trim_done, trim_load;
+  logic [3:0]  trim_next;
 
   assign state   = current;
   assign settled = (timer == 7'(SETTLE - 1));
@@ -80,6 +94,52 @@ module txpll_sequencer #(
       endcase
   end
 
+  // TRIM CODE
+  // A code whose amplitude trips is too large. The search clears such a bit.
+  // The check after BAND walks one unit at a time until amp_high changes and
+  // ends on the last code that did not trip, within 0 to 15 and TRIM_MOVES.
+  assign trim_read = current == TRIM && timer == 7'(TRIM_STEP - 1);
+
+  always_comb begin
+    trim_load = 1'b0;
+    trim_next = trim;
+    trim_done = 1'b0;
+    if (enable && !restart)
+      case (current)
+        RESET: begin
+          trim_load = 1'b1;
+          trim_next = trim_force ? trim_value : 4'd15;
+        end
+        BIAS:
+          if (settled && !trim_force) begin
+            trim_load = 1'b1;
+            trim_next = 4'b1000;
+          end
+        TRIM:
+          if (trim_read) begin
+            trim_load = 1'b1;
+            if (!trim_check) begin
+              trim_next = (amp_high ? trim & ~trim_probe : trim) | (trim_probe >> 1);
+              trim_done = trim_probe == 4'b0001;
+            end else if (trim_moves != 0 && amp_high == trim_rising) begin
+              trim_next = trim_rising ? trim - 4'd1 : trim;
+              trim_done = 1'b1;
+            end else if (trim_moves == TRIM_MOVES || (amp_high ? trim == 4'd0 : trim == 4'd15)) begin
+              trim_done = 1'b1;
+            end else begin
+              trim_next = amp_high ? trim - 4'd1 : trim + 4'd1;
+            end
+          end
+        default: ;
+      endcase
+  end
+
+  // The trim stays out of the ref_lost reset, as bias_en does, so the
+  // oscillator that clocks the watchdog keeps its amplitude.
+  always_ff @(posedge clk_logic or negedge rst_logic_n)
+    if (!rst_logic_n)   trim <= 4'd15;
+    else if (trim_load) trim <= trim_next;
+
   // STATE MACHINE
   always_ff @(posedge clk_logic or negedge rst_seq_n)
     if (!rst_seq_n) begin
@@ -88,6 +148,10 @@ module txpll_sequencer #(
       measuring    <= 1'b0;
       retune       <= 1'b0;
       probe        <= '0;
+      trim_check   <= 1'b0;
+      trim_probe   <= '0;
+      trim_rising  <= 1'b0;
+      trim_moves   <= '0;
       missed       <= 1'b0;
       unconfirmed  <= 1'b0;
       window_start <= 1'b0;
@@ -133,14 +197,41 @@ module txpll_sequencer #(
           timer   <= '0;
         end
 
+        // The trim search runs with the bank at the first code of the band
+        // search.
         BIAS:
           if (settled) begin
-            current     <= BAND;
+            current     <= TRIM;
             timer       <= '0;
+            trim_check  <= 1'b0;
+            trim_probe  <= 4'b1000;
             retune      <= band_force;
-            band        <= band_force ? band_value : 4'b1000;
+            band        <= band_force && trim_force ? band_value : 4'b1000;
             probe       <= 4'b1000;
             unconfirmed <= 1'b0;
+            if (trim_force) current <= BAND;
+          end
+
+        // AMPLITUDE TRIM
+        TRIM:
+          if (trim_read) begin
+            timer      <= '0;
+            trim_probe <= trim_probe >> 1;
+            if (trim_check) begin
+              trim_moves <= trim_moves + 1'b1;
+              if (trim_moves == 0) trim_rising <= !amp_high;
+            end
+            if (trim_done) begin
+              if (trim_check) begin
+                current    <= FLL;
+                missed     <= 1'b0;
+                vtune_hold <= 1'b0;
+                fll_en     <= 1'b1;
+              end else begin
+                current <= BAND;
+                band    <= band_force ? band_value : band;
+              end
+            end
           end
 
         // BAND SEARCH
@@ -152,11 +243,17 @@ module txpll_sequencer #(
             probe <= probe >> 1;
           end
           if (retune ? settled : measuring && window_done && probe[0]) begin
-            current    <= FLL;
-            timer      <= '0;
-            missed     <= 1'b0;
-            vtune_hold <= 1'b0;
-            fll_en     <= 1'b1;
+            timer <= '0;
+            if (trim_force) begin
+              current    <= FLL;
+              missed     <= 1'b0;
+              vtune_hold <= 1'b0;
+              fll_en     <= 1'b1;
+            end else begin
+              current    <= TRIM;
+              trim_check <= 1'b1;
+              trim_moves <= '0;
+            end
           end
         end
 

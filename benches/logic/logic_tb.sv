@@ -10,7 +10,7 @@ module logic_tb;
   localparam int  HOLD_CYCLES = 2500;    // lock held in every case but normal, at least 1500 + 1000
 
   localparam logic [2:0] RESET = 3'd0, BIAS = 3'd1, BAND = 3'd2, FLL = 3'd3,
-                         HANDOVER = 3'd4, LOCKED = 3'd5, FAIL = 3'd6;
+                         HANDOVER = 3'd4, LOCKED = 3'd5, FAIL = 3'd6, TRIM = 3'd7;
 
   localparam logic [3:0] CTRL = 4'h0, TARGET = 4'h4, STATUS = 4'h8, COUNT = 4'hC;
 
@@ -28,6 +28,14 @@ module logic_tb;
   real bias_start_ns    = 200.0;
   real vdda_v           = 2.5;
   real divider_delay_ps = 250.0;
+
+  // Provisional amplitude and trip at tt, to be replaced by the fit of the vco bench's trim sweep
+  real amp_trim0_band8_v  = 0.120;
+  real amp_slope_per_trim = 0.045;
+  real amp_slope_per_band = -0.01;
+  real amp_trip_v         = 0.155;
+  real peakdet_settle_ns  = 40.0;
+
   string case_name      = "all";
 
   // BENCH STATE
@@ -40,6 +48,8 @@ module logic_tb;
   int    target_count;
   bit    expect_locked;      // lock must hold from here on
   bit    expect_reference;   // ref_lost must stay low
+  bit    trim_forced;        // CTRL forces the trim code
+  int    trim_forced_value;
 
   // NETS
   logic        ref_run = 1'b0;
@@ -48,6 +58,9 @@ module logic_tb;
   logic        ref_clk, clk_logic, clk_count, fb, fb_raw, count_raw;
   logic        bias_good, up, dn, pulse;
   real         vtune, phase, phase_time_ps, frequency_ghz, hold, charge_fll, charge_ss;
+  real         case_amp_v;   // amplitude at trim 0 and band 8 in the present case
+  real         amplitude_v;
+  logic        amp_high;
 
   logic        rst_n, presetn;
   logic        pclk = 1'b0;
@@ -57,9 +70,9 @@ module logic_tb;
 
   // DESIGN
   txpll_logic dut (
-    .clk_logic, .clk_count, .rst_n, .pclk, .presetn, .psel, .penable, .pwrite, .paddr, .pwdata,
-    .prdata, .pready, .pslverr, .bias_en, .vtune_hold, .fll_en, .ss_en, .band, .lock, .fail,
-    .ref_lost, .state
+    .clk_logic, .clk_count, .rst_n, .amp_high, .pclk, .presetn, .psel, .penable, .pwrite, .paddr,
+    .pwdata, .prdata, .pready, .pslverr, .bias_en, .vtune_hold, .fll_en, .ss_en, .band, .trim,
+    .lock, .fail, .ref_lost, .state
   );
 
   // BLOCK MODELS
@@ -70,9 +83,12 @@ module logic_tb;
   bias_rnm bias (.bias_en, .bias_start_ns, .bias_good);
 
   vco_rnm #(.STEP_PS(STEP_PS)) vco (
-    .bias_good, .band, .vtune, .vdda(vdda_v), .f_code0_ghz, .f_code15_ghz, .kvco_mhz_per_v,
-    .phase, .phase_time_ps, .frequency_ghz, .fb_raw, .count_raw
+    .bias_good, .band, .trim, .vtune, .vdda(vdda_v), .f_code0_ghz, .f_code15_ghz, .kvco_mhz_per_v,
+    .amp_trim0_band8_v(case_amp_v), .amp_slope_per_trim, .amp_slope_per_band,
+    .phase, .phase_time_ps, .frequency_ghz, .amplitude_v, .fb_raw, .count_raw
   );
+
+  peakdet_rnm peakdet (.amplitude_v, .trip_v(amp_trip_v), .settle_ns(peakdet_settle_ns), .amp_high);
 
   divchain_rnm divchain (.fb_in(fb_raw), .count_in(count_raw), .delay_ps, .fb, .clk_count);
 
@@ -107,6 +123,7 @@ module logic_tb;
       HANDOVER: return "HANDOVER";
       LOCKED:   return "LOCKED";
       FAIL:     return "FAIL";
+      TRIM:     return "TRIM";
       default:  return "UNKNOWN";
     endcase
   endfunction
@@ -134,12 +151,24 @@ module logic_tb;
     return kvco_mhz_per_v * 1.0e-3 * (vdda_v / 2.0 - 0.5);
   endfunction
 
+  // Largest trim code whose amplitude at a band code does not trip peakdet, or 0 if every code trips
+  function automatic int expected_trim(input int code);
+    real amplitude;
+    expected_trim = 0;
+    for (int trial = 0; trial < 16; trial++) begin
+      amplitude = case_amp_v * (1.0 + amp_slope_per_trim * trial) * (1.0 + amp_slope_per_band * (code - 8));
+      if (amplitude <= amp_trip_v)
+        expected_trim = trial;
+    end
+  endfunction
+
   // APB
   `include "apb_master.svh"
 
   // TIME IN EACH STATE
   real        state_ps [0:7];
   real        state_since_ps;
+  logic [2:0] sequence_order [8] = '{RESET, BIAS, TRIM, BAND, FLL, HANDOVER, LOCKED, FAIL};
   logic [2:0] state_last;
 
   always @(state) begin
@@ -160,9 +189,10 @@ module logic_tb;
     if ((^state_last) !== 1'bx)
       state_ps[state_last] += $realtime - state_since_ps;
     state_since_ps = $realtime;
-    for (int code = 0; code < 7; code++)
-      if (state_ps[code] > 0.0)
-        $display("state %s %0.2f us", state_name(3'(code)), state_ps[code] * 1.0e-6);
+    foreach (sequence_order[index])
+      if (state_ps[sequence_order[index]] > 0.0)
+        $display("state %s %0.2f us", state_name(sequence_order[index]),
+                 state_ps[sequence_order[index]] * 1.0e-6);
   endtask
 
   // CLK_COUNT EDGES PER CLK_LOGIC CYCLE
@@ -197,18 +227,18 @@ module logic_tb;
   // Checked half a clk_logic cycle after each edge, where state and controls have settled.
   logic ss_en_last = 1'b0;
   logic [2:0] state_before = RESET;
+  logic [3:0] trim_last = 4'd15;
 
   always @(negedge clk_logic) if (rst_n) begin
-    assert ((^{state, lock, fail, vtune_hold, fll_en, ss_en, band, ref_lost}) !== 1'bx)
-      else miss($sformatf("unknown output, state %b lock %b fail %b vtune_hold %b fll_en %b ss_en %b band %b ref_lost %b",
-                          state, lock, fail, vtune_hold, fll_en, ss_en, band, ref_lost));
-    assert (state <= FAIL) else miss("state code out of range");
+    assert ((^{state, lock, fail, vtune_hold, fll_en, ss_en, band, trim, ref_lost}) !== 1'bx)
+      else miss($sformatf("unknown output, state %b lock %b fail %b vtune_hold %b fll_en %b ss_en %b band %b trim %b ref_lost %b",
+                          state, lock, fail, vtune_hold, fll_en, ss_en, band, trim, ref_lost));
     assert (!lock || state == LOCKED) else miss($sformatf("lock in %s", state_name(state)));
     assert (!lock || !fll_en) else miss("fll_en high with lock");
     assert (!fail || state == FAIL) else miss($sformatf("fail in %s", state_name(state)));
     assert (!vtune_hold || !(state == FLL || state == HANDOVER || state == LOCKED))
       else miss($sformatf("vtune_hold high in %s", state_name(state)));
-    assert (vtune_hold || !(state == BAND || state == FAIL))
+    assert (vtune_hold || !(state == TRIM || state == BAND || state == FAIL))
       else miss($sformatf("vtune_hold low in %s", state_name(state)));
     assert (!fll_en || state == FLL || state == HANDOVER || state == LOCKED)
       else miss($sformatf("fll_en high in %s", state_name(state)));
@@ -228,9 +258,18 @@ module logic_tb;
     if (expect_reference)
       assert (!ref_lost) else miss("ref_lost with the reference running");
 
+    // The trim moves the amplitude and with it the detector gain, so it stays put in lock
+    if (trim !== trim_last)
+      assert (!ss_en && !ss_en_last)
+        else miss($sformatf("trim moved from %0d to %0d with ss_en high", trim_last, trim));
+
+    trim_last = trim;
     ss_en_last = ss_en;
     if (state != state_before && (^state) !== 1'bx)
       state_before = state;
+  end else begin
+    trim_last = trim;
+    ss_en_last = ss_en;
   end
 
   always @(posedge lock) lock_rise_ps = $realtime;
@@ -256,11 +295,13 @@ module logic_tb;
   end
 
   // CASE STEPS
-  task automatic start_case(input string name, input real period_ps, input int target);
+  task automatic start_case(input string name, input real period_ps, input int target,
+                            input real amplitude_scale = 1.0);
     current_case = name;
     case_failures = 0;
     expect_locked = 1'b0;
     expect_reference = 1'b0;
+    trim_forced = 1'b0;
     target_count = target;
     $display("case %s", name);
 
@@ -280,6 +321,7 @@ module logic_tb;
     pfd.preset();
     lpf.preset(0.0);
     ref_period_ps = period_ps;
+    case_amp_v = amplitude_scale * amp_trim0_band8_v;
     ref_run = 1'b1;
     #(100000.0);
 
@@ -333,6 +375,7 @@ module logic_tb;
   // to 1 in 128, so a tank that pulls in later than that is counted as a false lock.
   task automatic hold_lock(input int cycles, output bit phase_locked);
     logic [31:0] status;
+    int          wanted;
 
     expect_locked = 1'b1;
     expect_reference = 1'b1;
@@ -351,10 +394,15 @@ module logic_tb;
     phase_locked = phase_lock_ps >= 0.0 && phase_lock_ps - lock_rise_ps <= 1500.0 * ref_period_ps;
     assert (phase_locked) else miss("false lock, no phase lock from 1500 reference cycles after lock");
 
+    wanted = trim_forced ? trim_forced_value : expected_trim(band);
+    $display("trim %0d, amplitude %0.4f V against a trip of %0.4f V, %0d expected",
+             trim, amplitude_v, amp_trip_v, wanted);
+    assert (trim == wanted) else miss($sformatf("trim %0d in lock, %0d expected", trim, wanted));
+
     apb_read(STATUS, status);
     assert (status[0] && !status[1] && !status[2] && !status[3] && status[6:4] == LOCKED
-            && status[11:8] == band)
-      else miss($sformatf("STATUS reads %03h in lock", status[11:0]));
+            && status[11:8] == band && status[15:12] == trim)
+      else miss($sformatf("STATUS reads %04h in lock", status[15:0]));
     apb_read(COUNT, status);
     assert (status[9:0] + 1 >= target_count && status[9:0] <= target_count + 1)
       else miss($sformatf("COUNT reads %0d in lock", status[9:0]));
@@ -496,6 +544,44 @@ module logic_tb;
     end_case();
   endtask
 
+  // The trim must settle on the largest code that does not trip at the band of lock. The tt
+  // amplitude puts the search and the check on different codes, a lower one (as at slow) asks for a
+  // higher code, and the lowest leaves the walk at its bound of 15. The first case then forces a
+  // code through CTRL, where neither the search nor the check may run.
+  task automatic case_trim(input string name, input real amplitude_scale, input bit forcing);
+    bit locked, phase_locked, searched;
+    start_case(name, REF_PS, 128, amplitude_scale);
+    $display("amplitude at trim 0 and band 8 %0.4f V, trip %0.4f V, search at band 8 expects %0d",
+             case_amp_v, amp_trip_v, expected_trim(8));
+    wait_lock(LOCK_CYCLES, locked);
+    if (locked) begin
+      hold_lock(HOLD_CYCLES, phase_locked);
+      if (forcing) begin
+        trim_forced = 1'b1;
+        trim_forced_value = (expected_trim(band) + 8) % 16;
+        apb_write(CTRL, 32'h103 | (32'(trim_forced_value) << 12));
+        #(100000.0);
+        searched = 1'b0;
+        fork
+          begin
+            wait (state == TRIM);
+            searched = 1'b1;
+          end
+          wait_lock(LOCK_CYCLES, locked);
+        join_any
+        disable fork;
+        assert (!searched) else miss("TRIM entered with the trim forced");
+        if (locked && !searched) begin
+          assert (trim == trim_forced_value)
+            else miss($sformatf("trim %0d with %0d forced", trim, trim_forced_value));
+          hold_lock(HOLD_CYCLES, phase_locked);
+        end
+        apb_write(CTRL, 32'h1);
+      end
+    end
+    end_case();
+  endtask
+
   // MAIN
   initial begin
     void'($value$plusargs("f_code0_ghz=%f", f_code0_ghz));
@@ -511,6 +597,11 @@ module logic_tb;
     void'($value$plusargs("bias_start_ns=%f", bias_start_ns));
     void'($value$plusargs("vdda_v=%f", vdda_v));
     void'($value$plusargs("divider_delay_ps=%f", divider_delay_ps));
+    void'($value$plusargs("amp_trim0_band8_v=%f", amp_trim0_band8_v));
+    void'($value$plusargs("amp_slope_per_trim=%f", amp_slope_per_trim));
+    void'($value$plusargs("amp_slope_per_band=%f", amp_slope_per_band));
+    void'($value$plusargs("amp_trip_v=%f", amp_trip_v));
+    void'($value$plusargs("peakdet_settle_ns=%f", peakdet_settle_ns));
     void'($value$plusargs("case=%s", case_name));
     delay_ps = divider_delay_ps;
 
@@ -520,6 +611,9 @@ module logic_tb;
     if (case_name == "code0" || case_name == "all") case_code0();
     if (case_name == "edge" || case_name == "all") case_edge();
     if (case_name == "drift" || case_name == "all") case_drift();
+    if (case_name == "trim" || case_name == "all") case_trim("trim", 1.0, 1'b1);
+    if (case_name == "trim_low" || case_name == "all") case_trim("trim_low", 0.8, 1'b0);
+    if (case_name == "trim_top" || case_name == "all") case_trim("trim_top", 0.6, 1'b0);
     if (cases == 0) begin
       $display("no case named %s", case_name);
       failures++;
