@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 
-BENCH_LOG = "case normal\ncold_start_us = 12.8\ncase normal passed\nfailures = 0\ncases = 6\n"
+BENCH_LOG = "case normal\ncold_start_us = 13.6\ncase normal passed\nfailures = 0\ncases = 9\n"
 RESET_LOG = "reset_unknown_outputs = 0\n"
 
 
@@ -42,16 +42,19 @@ def test_script_prints_the_three_figures(tmp_path):
     done = run_script(tmp_path, BENCH_LOG, RESET_LOG)
     assert done.returncode == 0, done.stderr
     figures = [line for line in done.stdout.splitlines() if " = " in line]
-    assert figures == ["failures = 0", "cases = 6", "reset_unknown_outputs = 0"]
+    assert figures == ["failures = 0", "cases = 9", "reset_unknown_outputs = 0"]
 
 
 @pytest.mark.parametrize("bench_log, reset_log, bench_status", [
     (BENCH_LOG.replace("failures = 0\n", ""), RESET_LOG, 0),
-    (BENCH_LOG.replace("cases = 6\n", ""), RESET_LOG, 0),
+    (BENCH_LOG.replace("cases = 9\n", ""), RESET_LOG, 0),
     (BENCH_LOG.replace("failures = 0", "failures = x"), RESET_LOG, 0),
     (BENCH_LOG.replace("failures = 0", "failures = "), RESET_LOG, 0),
+    (BENCH_LOG.replace("cases = 9", "cases = nine"), RESET_LOG, 0),
+    (BENCH_LOG, RESET_LOG.replace("= 0", "= x"), 0),
     (BENCH_LOG, "", 0),
     (BENCH_LOG, RESET_LOG, 2),
-], ids=["no failures", "no cases", "garbled failures", "empty failures", "no reset figure", "bench crashed"])
+], ids=["no failures", "no cases", "garbled failures", "empty failures", "garbled cases", "garbled reset figure",
+         "no reset figure", "bench crashed"])
 def test_script_fails_on_a_missing_figure_or_a_crash(tmp_path, bench_log, reset_log, bench_status):
     assert run_script(tmp_path, bench_log, reset_log, bench_status).returncode != 0

@@ -227,7 +227,14 @@ module logic_tb;
   // Checked half a clk_logic cycle after each edge, where state and controls have settled.
   logic ss_en_last = 1'b0;
   logic [2:0] state_before = RESET;
-  logic [3:0] trim_last = 4'd15;
+  logic [3:0] trim_before = 4'd15;
+  logic       ss_en_before = 1'b0;
+
+  // trim and ss_en as they were before each rising edge, read ahead of the design's flip-flops
+  always @(posedge clk_logic) begin
+    trim_before = trim;
+    ss_en_before = ss_en;
+  end
 
   always @(negedge clk_logic) if (rst_n) begin
     assert ((^{state, lock, fail, vtune_hold, fll_en, ss_en, band, trim, ref_lost}) !== 1'bx)
@@ -259,17 +266,13 @@ module logic_tb;
       assert (!ref_lost) else miss("ref_lost with the reference running");
 
     // The trim moves the amplitude and with it the detector gain, so it stays put in lock
-    if (trim !== trim_last)
-      assert (!ss_en && !ss_en_last)
-        else miss($sformatf("trim moved from %0d to %0d with ss_en high", trim_last, trim));
+    if (trim !== trim_before)
+      assert (!ss_en && !ss_en_before)
+        else miss($sformatf("trim moved from %0d to %0d with ss_en high", trim_before, trim));
 
-    trim_last = trim;
     ss_en_last = ss_en;
     if (state != state_before && (^state) !== 1'bx)
       state_before = state;
-  end else begin
-    trim_last = trim;
-    ss_en_last = ss_en;
   end
 
   always @(posedge lock) lock_rise_ps = $realtime;

@@ -19,15 +19,31 @@ module models_tb;
   // OSCILLATOR AND DIVIDER CHAIN
   logic       bias_good = 1'b0;
   logic [3:0] band = 4'd0;
+  logic [3:0] trim = 4'd0;
   real        vtune = 1.25;
-  real        phase, phase_time_ps, frequency_ghz;
+  real        phase, phase_time_ps, frequency_ghz, amplitude_v;
   real        delay_ps = 250.0;
   logic       fb_raw, count_raw, fb, clk_count;
 
   vco_rnm #(.STEP_PS(STEP_PS)) vco (
-    .bias_good, .band, .vtune, .vdda(VDDA), .f_code0_ghz(17.2), .f_code15_ghz(14.5),
-    .kvco_mhz_per_v(400.0), .phase, .phase_time_ps, .frequency_ghz, .fb_raw, .count_raw
+    .bias_good, .band, .trim, .vtune, .vdda(VDDA), .f_code0_ghz(17.2), .f_code15_ghz(14.5),
+    .kvco_mhz_per_v(400.0), .amp_trim0_band8_v(0.12), .amp_slope_per_trim(0.05),
+    .amp_slope_per_band(-0.01), .phase, .phase_time_ps, .frequency_ghz, .amplitude_v, .fb_raw,
+    .count_raw
   );
+
+  // PEAK DETECTOR
+  real  peak_v = 0.1;
+  logic amp_high;
+  int   amp_high_edges = 0;
+  real  amp_high_change_ps;
+
+  peakdet_rnm peakdet (.amplitude_v(peak_v), .trip_v(0.15), .settle_ns(40.0), .amp_high);
+
+  always @(amp_high) begin
+    amp_high_edges++;
+    amp_high_change_ps = $realtime;
+  end
 
   divchain_rnm divchain (.fb_in(fb_raw), .count_in(count_raw), .delay_ps, .fb, .clk_count);
 
@@ -135,6 +151,44 @@ module models_tb;
     expect_near("code 15 at 1.35 V, GHz", frequency_ghz, 14.54, 1.0e-9);
     band = 4'd6;
     vtune = 1.25;
+
+    // Amplitude by trim and band code, and none without bias
+    trim = 4'd10;
+    #(1.0);
+    expect_near("amplitude at trim 10 and band 6, V", amplitude_v, 0.12 * 1.5 * 1.02, 1.0e-9);
+    band = 4'd15;
+    trim = 4'd0;
+    #(1.0);
+    expect_near("amplitude at trim 0 and band 15, V", amplitude_v, 0.12 * 0.93, 1.0e-9);
+    bias_good = 1'b0;
+    #(1.0);
+    expect_near("amplitude without bias, V", amplitude_v, 0.0, 0.0);
+    bias_good = 1'b1;
+    band = 4'd6;
+
+    // Peak detector settles without a pulse
+    start_ps = $realtime;
+    amp_high_edges = 0;
+    peak_v = 0.16;
+    #(39000.0);
+    expect_near("amp_high 39 ns after the trip is crossed", amp_high, 0.0, 0.0);
+    #(2000.0);
+    expect_near("amp_high 41 ns after the trip is crossed", amp_high, 1.0, 0.0);
+    expect_near("amp_high delay, ns", (amp_high_change_ps - start_ps) * 1.0e-3, 40.0, 0.01);
+    peak_v = 0.14;
+    #(20000.0);
+    peak_v = 0.16;
+    #(100000.0);
+    peak_v = 0.149;
+    #(30000.0);
+    peak_v = 0.151;
+    #(100000.0);
+    expect_near("amp_high edges over a rise and two short dips", amp_high_edges, 1.0, 0.0);
+    start_ps = $realtime;
+    peak_v = 0.1;
+    #(100000.0);
+    expect_near("amp_high after the amplitude falls", amp_high, 0.0, 0.0);
+    expect_near("amp_high fall delay, ns", (amp_high_change_ps - start_ps) * 1.0e-3, 40.0, 0.01);
 
     // Divided clocks from the phase
     @(posedge fb);

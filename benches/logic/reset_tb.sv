@@ -4,6 +4,7 @@ module reset_tb;
 
   logic        clk_logic = 1'b0, clk_count = 1'b0, pclk = 1'b0;
   logic        rst_n = 1'b0, presetn = 1'b0;
+  logic        amp_high = 1'b0;
   `include "txpll_logic_signals.svh"
   int          unknown = 0;
 
@@ -13,15 +14,15 @@ module reset_tb;
   always #8   clk_count = ~clk_count;
   always #5   pclk      = ~pclk;
 
-  function automatic int unknown_bits(input logic [47:0] bits);
+  function automatic int unknown_bits(input logic [51:0] bits);
     int n = 0;
-    for (int i = 0; i < 48; i++)
+    for (int i = 0; i < 52; i++)
       if (bits[i] !== 1'b0 && bits[i] !== 1'b1) n++;
     return n;
   endfunction
 
-  function automatic logic [47:0] outputs();
-    return {prdata, pready, pslverr, bias_en, vtune_hold, fll_en, ss_en, band, lock, fail, ref_lost, state};
+  function automatic logic [51:0] outputs();
+    return {prdata, pready, pslverr, bias_en, vtune_hold, fll_en, ss_en, band, trim, lock, fail, ref_lost, state};
   endfunction
 
   initial #10000 $fatal(1, "reset test did not finish");

@@ -3,10 +3,11 @@
 module sequence_tb;
 
   localparam logic [3:0] CTRL = 4'h0, TARGET = 4'h4, STATUS = 4'h8, COUNT = 4'hC;
-  localparam int RESET = 0, BIAS = 1, BAND = 2, FLL = 3, HANDOVER = 4, LOCKED = 5, FAIL = 6;
+  localparam int RESET = 0, BIAS = 1, BAND = 2, FLL = 3, HANDOVER = 4, LOCKED = 5, FAIL = 6, TRIM = 7;
 
   logic        clk_logic = 1'b0, clk_count = 1'b0, pclk = 1'b0;
   logic        rst_n = 1'b0, presetn = 1'b0;
+  logic        amp_high;
   `include "txpll_logic_signals.svh"
 
   int          passed = 0, failed = 0, violations = 0;
@@ -45,6 +46,20 @@ module sequence_tb;
     return 8.0 * tank(code);
   endfunction
 
+  // AMPLITUDE MODEL
+  // Codes above trim_room trip at band 8. A lower band code has the larger amplitude and
+  // trips one code lower every three codes.
+  int trim_room = 7;
+
+  function automatic int trim_top(input int code);
+    int top;
+    top = trim_room + (code - 8) / 3;
+    return top < 0 ? 0 : top > 15 ? 15 : top;
+  endfunction
+
+  always @(trim or band or trim_room or bias_en)
+    amp_high = bias_en && int'(trim) > trim_room + (int'(band) - 8) / 3;
+
   // CLOCKS
   // clk_count is the oscillator over 256 and stops without bias.
   always begin
@@ -71,17 +86,27 @@ module sequence_tb;
     end
   endtask
 
-  // Rules that hold in every state
+  // Rules that hold in every state. trim and ss_en are also read at each rising edge, before the
+  // design's flip-flops update, so a trim step on the edge where ss_en rises or falls is caught.
+  logic [3:0] trim_before = 4'd15;
+  logic       ss_en_before = 1'b0;
+
+  always @(posedge clk_logic) begin
+    trim_before  = trim;
+    ss_en_before = ss_en;
+  end
+
   always @(negedge clk_logic) if (rst_n) begin
     string broken;
     broken = "";
     if (ss_en && state != HANDOVER && state != LOCKED) broken = "ss_en outside HANDOVER and LOCKED";
     if (lock && state != LOCKED)                       broken = "lock outside LOCKED";
     if (lock && fll_en)                                broken = "fll_en high with lock";
-    if (vtune_hold != (state <= BAND || state == FAIL)) broken = "vtune_hold against state";
+    if (vtune_hold != (state <= BAND || state == FAIL || state == TRIM)) broken = "vtune_hold against state";
     if (!lock && fll_en != (state >= FLL && state <= LOCKED)) broken = "fll_en against state";
     if (fail != (state == FAIL))                       broken = "fail against state";
     if (pready !== 1'b1 || pslverr !== 1'b0)           broken = "APB response";
+    if (trim != trim_before && (ss_en || ss_en_before)) broken = "trim moved with ss_en high";
     if (broken != "") begin
       violations++;
       if (violations <= 5) $display("FAIL %s, state %0d (at %.2f us)", broken, state, $realtime / 1000.0);
@@ -136,17 +161,26 @@ module sequence_tb;
     check($sformatf("COUNT reset %0d", data), data == 0);
 
     // normal start
-    wait_state(FLL, 15.0, reached);
+    wait_state(BIAS, 1.0, reached);
+    check($sformatf("trim %0d in BIAS", trim), reached && trim == 15);
+    wait_state(TRIM, 1.0, reached);
+    check($sformatf("TRIM after BIAS at band %0d", band), reached && band == 8 && vtune_hold);
+    wait_state(BAND, 1.0, reached);
+    check($sformatf("trim search ends on %0d", trim), reached && trim == trim_top(8));
+    wait_state(TRIM, 10.0, reached);
     code = band;
     check($sformatf("band search for 128 ends on code %0d", code),
           reached && held_count(code) >= 127.0 && (code == 15 || held_count(code + 1) <= 129.0));
+    wait_state(FLL, 1.0, reached);
+    check($sformatf("trim check at code %0d ends on %0d", code, trim), reached && trim == trim_top(code));
     wait_lock(20.0, reached);
     stop = $realtime;
     $display("cold start to lock %.2f us", (stop - start) / 1000.0);
     check($sformatf("lock %.2f us after reset", (stop - start) / 1000.0), reached && stop - start < 14300.0);
     check("controls in lock", !fll_en && ss_en && !vtune_hold && bias_en && band == code);
     read_status(data);
-    check($sformatf("STATUS in lock 0x%0h", data), data == {20'd0, 4'(code), 4'(LOCKED), 4'b0001});
+    check($sformatf("STATUS in lock 0x%0h", data),
+          data == {16'd0, 4'(trim_top(code)), 4'(code), 4'(LOCKED), 4'b0001});
     apb_read(COUNT, data);
     check($sformatf("COUNT in lock %0d", data), data >= 127 && data <= 129);
 
@@ -184,7 +218,7 @@ module sequence_tb;
     #1 check("reset while the reference is lost",
              state == RESET && vtune_hold && !fll_en && !ss_en && !lock && bias_en);
     read_status(data);
-    check($sformatf("STATUS with the reference lost 0x%0h", data), data == 32'h8);
+    check($sformatf("STATUS with the reference lost 0x%0h", data), data == {16'd0, 4'(trim_top(code)), 12'h008});
     #2000 reference_on = 1'b1;
     start = $realtime;
     wait_lock(20.0, reached);
@@ -196,7 +230,7 @@ module sequence_tb;
     for (int count_target = 112; count_target <= 144; count_target += 4) begin
       restart_with(10'(count_target));
       wait_state(BAND, 2.0, reached);
-      wait_state(FLL, 12.0, reached);
+      wait_state(FLL, 13.0, reached);
       code = band;
       check($sformatf("band search for %0d ends on code %0d", count_target, code),
             reached && (code == 0 || held_count(code) >= count_target - 1)
@@ -206,12 +240,14 @@ module sequence_tb;
     // code step when vtune cannot reach
     restart_with(10'd128);
     wait_state(BAND, 2.0, reached);
-    wait_state(FLL, 12.0, reached);
+    wait_state(FLL, 13.0, reached);
     code        = band;
     broken_code = code;
     pull        = -1.2;
     wait_state(BAND, 5.0, reached);
     check($sformatf("code %0d steps to %0d", code, band), reached && band == code - 1 && vtune_hold);
+    wait_state(FLL, 2.0, reached);
+    check($sformatf("trim checked again at code %0d, %0d", band, trim), reached && trim == trim_top(code - 1));
     wait_lock(10.0, reached);
     check("lock after a code step", reached && band == code - 1);
     broken_code = -1;
@@ -238,13 +274,45 @@ module sequence_tb;
     apb_write(CTRL, 32'h67);
     wait_state(BAND, 2.0, reached);
     start = $realtime;
-    wait_state(FLL, 2.0, reached);
+    wait_state(TRIM, 2.0, reached);
     check($sformatf("forced band 6 held %.2f us", ($realtime - start) / 1000.0),
           reached && band == 6 && $realtime - start < 600.0);
+    wait_state(FLL, 1.0, reached);
+    check($sformatf("trim check on the forced band ends on %0d", trim), reached && trim == trim_top(6));
     wait_lock(10.0, reached);
     check("lock on the forced band", reached && band == 6);
     apb_read(CTRL, data);
     check($sformatf("CTRL forced 0x%0h", data), data == 32'h65);
+
+    // trim at its bounds
+    trim_room = 20;
+    restart_with(10'd128);
+    wait_state(BIAS, 1.0, reached);
+    wait_state(FLL, 13.0, reached);
+    check($sformatf("trim %0d with no code tripping", trim), reached && trim == 15);
+    trim_room = -5;
+    restart_with(10'd128);
+    wait_state(BIAS, 1.0, reached);
+    wait_state(FLL, 13.0, reached);
+    check($sformatf("trim %0d with every code tripping", trim), reached && trim == 0);
+    trim_room = 7;
+
+    // forced trim
+    apb_write(CTRL, 32'hB103);
+    #100 wait_state(BIAS, 1.0, reached);
+    check($sformatf("forced trim %0d in BIAS", trim), reached && trim == 11);
+    edges = 0;
+    while (state != FLL && edges < 2000) begin
+      #8 edges++;
+      if (state == TRIM) break;
+    end
+    check($sformatf("forced trim skips TRIM, %0d at FLL", trim), state == FLL && trim == 11);
+    wait_lock(10.0, reached);
+    read_status(data);
+    check($sformatf("STATUS with the trim forced 0x%0h", data), reached && data[15:12] == 11);
+    apb_read(CTRL, data);
+    check($sformatf("CTRL trim forced 0x%0h", data), data == 32'hB101);
+    restart_with(10'd128);
 
     // disable and enable
     apb_write(CTRL, 32'h0);
@@ -263,7 +331,7 @@ module sequence_tb;
     check($sformatf("COUNT read only %0d", data), data <= 129);
     apb_write(CTRL, 32'hFFFF_FFFF);
     apb_read(CTRL, data);
-    check($sformatf("CTRL fields 0x%0h", data), data == 32'hF5);
+    check($sformatf("CTRL fields 0x%0h", data), data == 32'hF1F5);
     apb_write(CTRL, 32'h1);
 
     check($sformatf("%0d rule violations", violations), violations == 0);
