@@ -1,11 +1,11 @@
 # Start-up logic
 
-txpll_logic sequences the start-up of the PLL, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. The generic Yosys synthesis of commit 118e773 has 217 flip-flops and 843 cells, with no latch and no multiple driver.
+txpll_logic sequences the start-up of the PLL, trims the oscillator amplitude, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. amp_high from peakdet is asynchronous to all three. The generic Yosys synthesis of commit 6e4b3e1 has 259 flip-flops and 1053 cells, with no latch and no multiple driver.
 
 | File | Module | Domain |
 |---|---|---|
 | rtl/txpll_logic.sv | top, reset synchronisers, control crossings, bias_en | all |
-| rtl/txpll_sequencer.sv | states, band search, FLL code steps, lock detection | clk_logic |
+| rtl/txpll_sequencer.sv | states, amplitude trim, band search, FLL code steps, lock detection | clk_logic |
 | rtl/txpll_window.sv | window gate, edge counter and its result handshake | clk_logic, clk_count |
 | rtl/txpll_watchdog.sv | heartbeat and reference timeout | clk_logic, clk_count |
 | rtl/txpll_apb.sv | registers, lol, ref_lost synchroniser | pclk |
@@ -21,25 +21,39 @@ After reset the sequencer runs through the states below, one long window being 2
 |---|---|---|---|---|---|---|
 | RESET | 0 | one cycle | 1 | 0 | 0 | enable high |
 | BIAS | 1 | 64 cycles | 1 | 0 | 0 | timer |
+| TRIM | 7 | four steps of 16 cycles | 1 | 0 | 0 | last trim bit decided |
 | BAND | 2 | four long windows | 1 | 0 | 0 | last search bit decided |
+| TRIM | 7 | one to four steps of 16 cycles | 1 | 0 | 0 | amp_high changed, a bound, or three moves |
 | FLL | 3 | 64 cycles, then short windows | 0 | 1 | 0 | a short window within 1 |
 | HANDOVER | 4 | 64 cycles | 0 | 1 | 1 | timer |
 | LOCKED | 5 | long windows | 0 | 1, 0 once lock | 1 | see below |
 | FAIL | 6 | until restart | 1 | 0 | 0 | restart, enable low or reset |
 
-The search tries codes from the top bit down and keeps a bit while the count still reaches TARGET, because a higher code lowers the tank. It ends on the highest code whose tank, with vtune held at vdda/2, is at or above the target. Each window takes about 12 clk_logic cycles more than its length for the count to come back, so a cold start with no code step takes 12.81 us in the sequence testbench (commit 118e773, counter model).
+TRIM keeps code 7 so that the codes of the other states stay as they were. The band search tries codes from the top bit down and keeps a bit while the count still reaches TARGET, because a higher code lowers the tank. It ends on the highest code whose tank, with vtune held at vdda/2, is at or above the target. Each window takes about 12 clk_logic cycles more than its length for the count to come back. A cold start with no code step takes 13.58 us in the sequence testbench (commit b94f10d, counter model, a search of 512 ns and a check of 256 ns), against 12.81 us before the trim (commit 118e773).
 
 In LOCKED the first long window within 1 of TARGET asserts lock and drops fll_en. Later windows keep watching, and one more than 2 off clears lock, sets lol and returns to FLL with fll_en high.
 
+## Amplitude trim
+
+trim[3:0] sets the tail DAC of vco_core, and peakdet raises amp_high while the base amplitude a side is above its trip. amp_high crosses into clk_logic through two flip-flops. A code whose amplitude trips is too large.
+
+- trim is 15, the largest code, from reset through BIAS, so the oscillator starts at every corner.
+- The search runs after BIAS with the bank at 8 and vtune held. It is a successive approximation from the top bit down, and each trial code is held for 16 clk_logic cycles (128 ns). A bit is cleared when amp_high is high at the end of its step. The search ends on the largest code that does not trip at band 8, or on 0.
+- The check runs after every exit from BAND, the end of the search and each retune after a code step alike, so the amplitude is trimmed at the code that the loop locks on. It reads amp_high after 16 cycles at the present code and then moves one unit at a time, up while amp_high is low and down while it is high, 16 cycles a move. It stops when amp_high changes, keeping the last code that did not trip (a move up that trips is undone at once). It also stops at 0 or 15, which it never passes, and after three moves. The check therefore takes 128 to 512 ns.
+
+trim moves only in RESET, at the end of BIAS and in TRIM, all with ss_en low, so it never changes in lock. It stays out of the ref_lost reset, like bias_en, because the oscillator that clocks the watchdog needs its amplitude, and RESET sets it back to 15 once the reference returns.
+
+With trim_force set in CTRL, RESET loads trim_value, and both the search and the check are skipped. Like band_force, trim_force and trim_value take effect at the next pass through RESET, so they are normally written with restart.
+
 ## Code steps and FAIL
 
-Two short windows in a row outside 1 of TARGET/4 step the code by one towards the target, lower when the count is slow. The sequencer then goes back to BAND for 64 cycles with vtune held, without searching, and restarts FLL. A short window resolves 500 MHz a count, so it can pass a tank that the varactor cannot bring within the long window's reach. We therefore also count a handover that ends without lock (the first long window in LOCKED not within 1) as a failed attempt, and a second failed attempt at the same code steps the code in the same way (failure note on the handover loop). A step that would leave codes 0 to 15 enters FAIL. With band_force set the code is never stepped and FLL keeps trying.
+Two short windows in a row outside 1 of TARGET/4 step the code by one towards the target, lower when the count is slow. The sequencer then goes back to BAND for 64 cycles with vtune held, without searching, checks the trim at the new code and restarts FLL. A short window resolves 500 MHz a count, so it can pass a tank that the varactor cannot bring within the long window's reach. We therefore also count a handover that ends without lock (the first long window in LOCKED not within 1) as a failed attempt, and a second failed attempt at the same code steps the code in the same way (failure note on the handover loop). A step that would leave codes 0 to 15 enters FAIL. With band_force set the code is never stepped and FLL keeps trying.
 
 ## Loss of reference
 
 clk_logic stops with the reference, so the watchdog runs on clk_count. A heartbeat toggles every 8th clk_logic cycle and crosses into clk_count through two flip-flops. After 64 clk_count cycles without an edge, ref_lost rises and resets the sequencer and the window gate asynchronously into RESET, where vtune is held and lock, fll_en and ss_en are low. The reset is released on clk_logic two cycles after the watchdog sees the heartbeat again, and the sequence starts from BIAS.
 
-The heartbeat, bias_en, the lol toggle and the receiving ends of every handshake are reset by rst_n alone. bias_en in particular must stay high through a loss of reference, because the oscillator that clocks the watchdog needs its bias to see the reference return.
+The heartbeat, bias_en, trim, the lol toggle and the receiving ends of every handshake are reset by rst_n alone. bias_en in particular must stay high through a loss of reference, because the oscillator that clocks the watchdog needs its bias to see the reference return.
 
 ## Registers
 
@@ -47,12 +61,12 @@ pready is always high and pslverr always low. Reads outside an access return 0.
 
 | Address | Register | Bits | Reset | Access |
 |---|---|---|---|---|
-| 0x0 | CTRL | 0 enable, 1 restart, 2 band_force, 7:4 band_value | 0x1 | read and write, restart reads 0 |
+| 0x0 | CTRL | 0 enable, 1 restart, 2 band_force, 7:4 band_value, 8 trim_force, 15:12 trim_value | 0x1 | read and write, restart reads 0 |
 | 0x4 | TARGET | 9:0 count per long window | 128 | read and write |
-| 0x8 | STATUS | 0 lock, 1 lol, 2 fail, 3 ref_lost, 6:4 state, 11:8 band | 0 | read, write 1 to bit 1 clears lol |
+| 0x8 | STATUS | 0 lock, 1 lol, 2 fail, 3 ref_lost, 6:4 state, 11:8 band, 15:12 trim | 0 | read, write 1 to bit 1 clears lol |
 | 0xC | COUNT | 9:0 count of the last window, long or short | 0 | read |
 
-lol is set only when a confirmed lock is lost. While ref_lost is high, STATUS reads lock, fail, state and band as their reset values, since the copy from the stopped clk_logic domain is stale. A write of band_force or band_value takes effect at the next pass through BIAS, so it is normally written with restart.
+lol is set only when a confirmed lock is lost. While ref_lost is high, STATUS reads lock, fail, state and band as their reset values, since the copy from the stopped clk_logic domain is stale. The trim is held through the loss, so STATUS.trim keeps reading the code in use. STATUS.trim reads 0 after presetn until the first copy arrives, a few clk_logic cycles later. A write of band_force, band_value, trim_force or trim_value takes effect at the next pass through RESET and BIAS, so it is normally written with restart.
 
 ## Clock crossings
 
@@ -60,12 +74,13 @@ lol is set only when a confirmed lock is lost. While ref_lost is high, STATUS re
 |---|---|---|
 | rst_n | any, each clock | reset synchroniser |
 | enable, restart toggle | pclk, clk_logic | two flip-flops, edge detect for restart |
-| band_force, band_value, TARGET | pclk, clk_logic | two flip-flops, taken after two equal samples |
+| band_force, band_value, trim_force, trim_value, TARGET | pclk, clk_logic | two flip-flops, taken after two equal samples |
+| amp_high | peakdet, clk_logic | two flip-flops |
 | window gate | clk_logic, clk_count | two flip-flops |
 | window count | clk_count, clk_logic | toggle handshake, zero counts after 32 cycles without a result |
 | heartbeat | clk_logic, clk_count | two flip-flops |
 | ref_lost | clk_count, clk_logic and pclk | asynchronous reset with synchronous release, two flip-flops |
-| lock, fail, state, band, count | clk_logic, pclk | toggle handshake |
+| lock, fail, state, band, trim, count | clk_logic, pclk | toggle handshake |
 | lol event | clk_logic, pclk | toggle through two flip-flops |
 
 The data of both handshakes (window held to count, status snapshot to its pclk copy) is sampled only after its toggle has passed two flip-flops, so those paths are false paths for the flow's timing, as are the first stages of the synchronisers.
@@ -77,6 +92,33 @@ The data of both handshakes (window held to count, status snapshot to its pclk c
 | make logic-synth | Yosys read_slang and generic synth | no latch, no multiple driver, log in build/logic/synth.log |
 | make logic-reset | benches/logic/reset_tb.sv | prints reset_unknown_outputs, the output bits still x or z after reset, at rest and while each register is read |
 | make logic-unit | benches/logic/watchdog_tb.sv | no ref_lost over 50 us with clk_count at exactly half of clk_logic, at nine fixed phases, and ref_lost 64 clk_count cycles after the last heartbeat edge is seen |
-| | benches/logic/sequence_tb.sv | band search for nine targets, cold start, lock held 50 us, lol and its clearing, loss and return of the reference, a code step, FAIL at both ends of the bank, band_force, enable, register fields |
+| | benches/logic/sequence_tb.sv | trim search and check, band search for nine targets, cold start, lock held 50 us, lol and its clearing, loss and return of the reference, a code step and the check after it, FAIL at both ends of the bank, band_force, trim at 0 and 15, trim_force, enable, register fields, no trim move with ss_en high |
+| make logic-bench | benches/logic/logic_tb.sv | the closed loop on the block models, every case below, printed as failures and cases |
 
 make logic-unit runs as part of make test. Both testbenches print each failure and exit non-zero on any.
+
+## Trim in the logic bench
+
+The logic bench drives amp_high from two real-number models. vco_rnm gives the base amplitude a side as
+
+amplitude = amp_trim0_band8_v (1 + amp_slope_per_trim trim) (1 + amp_slope_per_band (band - 8))
+
+and 0 without bias, and peakdet_rnm raises amp_high once the amplitude has been above amp_trip_v for peakdet_settle_ns, so a crossing shorter than that leaves no pulse. The defaults below are provisional tt values, to be replaced by the fit of the vco bench's trim sweep at each corner, which passes them as plusargs like the other model figures.
+
+| Plusarg | Default | Meaning |
+|---|---|---|
+| amp_trim0_band8_v | 0.120 | base amplitude a side at trim 0 and band 8, V |
+| amp_slope_per_trim | 0.045 | relative amplitude rise per trim unit |
+| amp_slope_per_band | -0.01 | relative amplitude change per band code from 8 |
+| amp_trip_v | 0.155 | peakdet trip, V |
+| peakdet_settle_ns | 40 | peakdet settling |
+
+Every case that locks asserts, at the end of its hold, that the trim output and STATUS.trim equal the largest code whose amplitude at the band of lock does not exceed the trip (0 if every code trips). At every clk_logic cycle the bench also asserts that trim never changes on an edge where ss_en is high before or after. Three cases aim at the trim. They differ from the normal start only in the amplitude and the hold of 2,500 reference cycles.
+
+| Case | Amplitude at trim 0 and band 8 | Search at band 8 | Lock |
+|---|---|---|---|
+| trim | the plusarg (0.120 V) | 6 | band 6, trim 5, then a restart with trim_force and trim_value 13, which must lock on 13 without entering TRIM |
+| trim_low | 0.8 of the plusarg, as at slow | 13 | band 6, trim 12 |
+| trim_top | 0.6 of the plusarg | 15 | band 6, trim 15, the check held at its bound |
+
+On commit b94f10d with the defaults, all nine cases passed (failures 0, cases 9) and the reset test read 0 unknown outputs. The normal case locked 13.567 us after reset release, against 12.815 us on commit 59d9ff6 before the trim, within the 20 us of the cold start budget. In code0 the check moved from 6 down to 4 on band 0, and in edge it moved from 6 up to 9 on band 15 and undid the last move, ending on 8. These figures come from the models, with a provisional amplitude fit.
