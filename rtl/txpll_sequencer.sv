@@ -2,7 +2,7 @@
 module txpll_sequencer #(
   parameter int SETTLE     = 64,       // clk_logic cycles of BIAS, FLL settling, HANDOVER and band holds
   parameter int TRIM_STEP  = 16,       // clk_logic cycles a trim code is held before amp_high is read
-  parameter int TRIM_MOVES = 3         // one-unit moves of the trim check
+  parameter int TRIM_MOVES = 3         // most one-unit moves of the trim check
 ) (
   input  logic       clk_logic,
   input  logic       rst_logic_n,
@@ -54,7 +54,7 @@ module txpll_sequencer #(
   logic        long_within_1, long_beyond_2, long_slow, short_within_1, short_slow;
   logic        step, step_down;
   logic        trim_check;             // TRIM walks from the present code after BAND
-  logic [3:0]  trim_probe;             // search bit under test, or 0 once the walk has a direction
+  logic [3:0]  trim_probe;             // search bit under test
   logic        trim_rising;
   logic [$clog2(TRIM_MOVES + 1) - 1:0] trim_moves;
   logic        trim_read, trim_done, trim_load;
