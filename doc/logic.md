@@ -1,6 +1,6 @@
 # Start-up logic
 
-txpll_logic sequences the start-up of the PLL, trims the oscillator amplitude, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. amp_high from peakdet is asynchronous to all three. The generic Yosys synthesis of commit 6e4b3e1 has 259 flip-flops and 1053 cells, with no latch and no multiple driver.
+txpll_logic sequences the start-up of the PLL, trims the oscillator amplitude, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. amp_high from peakdet is asynchronous to all three. The generic Yosys synthesis of commit bb27780 has 259 flip-flops and 1059 cells, with no latch and no multiple driver.
 
 | File | Module | Domain |
 |---|---|---|
@@ -29,7 +29,7 @@ After reset the sequencer runs through the states below, one long window being 2
 | LOCKED | 5 | long windows | 0 | 1, 0 once lock | 1 | see below |
 | FAIL | 6 | until restart | 1 | 0 | 0 | restart, enable low or reset |
 
-TRIM keeps code 7 so that the codes of the other states stay as they were. The band search tries codes from the top bit down and keeps a bit while the count still reaches TARGET, because a higher code lowers the tank. It ends on the highest code whose tank, with vtune held at vdda/2, is at or above the target. Each window takes about 12 clk_logic cycles more than its length for the count to come back. A cold start with no code step takes 13.58 us in the sequence testbench (commit b94f10d, counter model, a search of 512 ns and a check of 256 ns), against 12.81 us before the trim (commit 118e773).
+TRIM keeps code 7 so that the codes of the other states stay as they were. The band search tries codes from the top bit down and keeps a bit while the count still reaches TARGET, because a higher code lowers the tank. It ends on the highest code whose tank, with vtune held at vdda/2, is at or above the target. Each window takes about 12 clk_logic cycles more than its length for the count to come back. A cold start with no code step takes 13.58 us in the sequence testbench (commit bb27780, counter model, a search of 512 ns and a check of 256 ns), against 12.81 us before the trim (commit 118e773).
 
 In LOCKED the first long window within 1 of TARGET asserts lock and drops fll_en. Later windows keep watching, and one more than 2 off clears lock, sets lol and returns to FLL with fll_en high.
 
@@ -121,4 +121,4 @@ Every case that locks asserts, at the end of its hold, that the trim output and 
 | trim_low | 0.8 of the plusarg, as at slow | 13 | band 6, trim 12 |
 | trim_top | 0.6 of the plusarg | 15 | band 6, trim 15, the check held at its bound |
 
-On commit b94f10d with the defaults, all nine cases passed (failures 0, cases 9) and the reset test read 0 unknown outputs. The normal case locked 13.567 us after reset release, against 12.815 us on commit 59d9ff6 before the trim, within the 20 us of the cold start budget. In code0 the check moved from 6 down to 4 on band 0, and in edge it moved from 6 up to 9 on band 15 and undid the last move, ending on 8. These figures come from the models, with a provisional amplitude fit.
+On commit bb27780 with the defaults, all nine cases passed (failures 0, cases 9) and the reset test read 0 unknown outputs. The normal case locked 13.567 us after reset release, against 12.815 us on commit 59d9ff6 before the trim, within the 20 us of the cold start budget. In code0 the check moved from 6 down to 4 on band 0, and in edge it moved from 6 up to 9 on band 15 and undid the last move, ending on 8. These figures come from the models, with a provisional amplitude fit.
