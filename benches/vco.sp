@@ -2,7 +2,15 @@
 
 .include ../spice/wires.sp
 
-.param vt=1.25 b3=0 b2=0 b1=0 b0=0 trim=0
+.param vt=1.25 b3=0 b2=0 b1=0 b0=0 cut=0
+
+* TRIM PRESETS
+* The trim code that the sequencer holds at each corner, picked by the supply of the header: the largest
+* code whose base amplitude a side at the lock band stays under the comparator trip, taken as 0.155 V.
+.param trim_tt=8 trim_slow=15 trim_fast=4
+.param trim_code={vdd < 2.44 ? trim_slow : (vdd > 2.56 ? trim_fast : trim_tt)}
+.param t3={floor(trim_code / 8)} t2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+.param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)} t0={trim_code - 2 * floor(trim_code / 2)}
 
 * SUPPLIES
 vdd vdda 0 {vdd}
@@ -17,9 +25,9 @@ xd4 ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd5 ib_dz ib_dz 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 
 * TAIL REFERENCE
-* itrim takes part of the bias current away from the tail mirror in the start-up margin runs only.
+* icut takes part of the bias current away from the tail mirror in the start-up margin runs only.
 vtail_ref ib_vco ib_core 0
-itrim ib_core 0 {trim}
+icut ib_core 0 {cut}
 
 * BANK CONTROLS
 * The bank gates are driven through lsup as in txpll, because the tank frequency depends on the
@@ -33,10 +41,21 @@ xls_band2 band2 band2_h vdig vdda 0 lsup
 xls_band1 band1 band1_h vdig vdda 0 lsup
 xls_band0 band0 band0_h vdig vdda 0 lsup
 
+* TRIM CONTROLS
+vtrim3 trim3 0 {t3*vdig}
+vtrim2 trim2 0 {t2*vdig}
+vtrim1 trim1 0 {t1*vdig}
+vtrim0 trim0 0 {t0*vdig}
+xls_trim3 trim3 trim3_h vdig vdda 0 lsup
+xls_trim2 trim2 trim2_h vdig vdda 0 lsup
+xls_trim1 trim1 trim1_h vdig vdda 0 lsup
+xls_trim0 trim0 trim0_h vdig vdda 0 lsup
+
 * OSCILLATOR
 vtune vtune 0 {vt}
 xcoil tank_p tank_n ct 0 coil
-xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h ib_core vdda_core 0 vco_core
+xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h trim3_h trim2_h trim1_h trim0_h ib_core
++ vdda_core 0 vco_core
 
 * KICK AND PROBE
 * 0.4 fC puts about 1 mV across the tank, so every point has to grow to its amplitude on its own.

@@ -15,26 +15,30 @@ C {iopin.sym} -600 -590 0 0 {name=p8 lab=band3}
 C {iopin.sym} -600 -560 0 0 {name=p9 lab=band2}
 C {iopin.sym} -600 -530 0 0 {name=p10 lab=band1}
 C {iopin.sym} -600 -500 0 0 {name=p11 lab=band0}
-C {iopin.sym} -600 -470 0 0 {name=p12 lab=ibias}
-C {iopin.sym} -600 -440 0 0 {name=p13 lab=vdda}
-C {iopin.sym} -600 -410 0 0 {name=p14 lab=vss}
+C {iopin.sym} -600 -470 0 0 {name=p12 lab=trim3}
+C {iopin.sym} -600 -440 0 0 {name=p13 lab=trim2}
+C {iopin.sym} -600 -410 0 0 {name=p14 lab=trim1}
+C {iopin.sym} -600 -380 0 0 {name=p15 lab=trim0}
+C {iopin.sym} -600 -350 0 0 {name=p16 lab=ibias}
+C {iopin.sym} -600 -320 0 0 {name=p17 lab=vdda}
+C {iopin.sym} -600 -290 0 0 {name=p18 lab=vss}
 T {CROSS-COUPLED PAIR} -300 -1000 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} -300 -900 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} -300 -900 0 0 {name=QA model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} -280 -930 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} -320 -900 0 0 {name=l2 lab=base_n}
 C {lab_pin.sym} -280 -870 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} -280 -900 0 0 {name=l4 lab=vss}
-T {Nx=2, 1.15 mA per emitter at the crest of the 2.3 mA tail} -260 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/npn13G2.sym} 0 -900 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=2}
+T {Nx 4, gm for start-up at the slow corner} -260 -925 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 0 -900 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 -930 0 0 {name=l5 lab=tank_n}
 C {lab_pin.sym} -20 -900 0 0 {name=l6 lab=base_p}
 C {lab_pin.sym} 20 -870 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 -900 0 0 {name=l8 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 250 -900 0 0 {name=CCA model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 250 -900 0 0 {name=CCA model=cap_cmim w=7.95e-6 l=7.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 250 -930 0 0 {name=l9 lab=tank_p}
 C {lab_pin.sym} 250 -870 0 0 {name=l10 lab=base_p}
-T {60 fF, base swing about 0.55 of the tank swing} 270 -925 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 450 -900 0 0 {name=CCB model=cap_cmim w=6.3e-6 l=6.3e-6 m=1 spiceprefix=X}
+T {96 fF coupling} 270 -925 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 450 -900 0 0 {name=CCB model=cap_cmim w=7.95e-6 l=7.95e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 450 -930 0 0 {name=l11 lab=tank_n}
 C {lab_pin.sym} 450 -870 0 0 {name=l12 lab=base_n}
 C {sg13g2_pr/rppd.sym} 650 -900 0 0 {name=RBA w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -55,6 +59,50 @@ T {base route inside the cell, about 40 um} 1270 -925 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1400 -900 0 0 {name=CWBN model=cparasitic C=3f spiceprefix=X}
 C {lab_pin.sym} 1400 -930 0 0 {name=l21 lab=base_n}
 C {lab_pin.sym} 1400 -870 0 0 {name=l22 lab=vss}
+T {TAIL DAC} -300 -1300 0 0 0.2 0.2 {}
+T {The switches sit in the drains, so the mirror gates never move and a code change settles at once.} -300 -1275 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -1100 0 0 {name=MTD0 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -1130 0 0 {name=ld0a lab=dac0}
+C {lab_pin.sym} -280 -1070 0 0 {name=ld0b lab=vss}
+C {lab_pin.sym} -320 -1100 0 0 {name=ld0c lab=ibias}
+C {lab_pin.sym} -280 -1100 0 0 {name=ld0d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -1200 0 0 {name=MTS0 l=0.45u w=8u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} -280 -1230 0 0 {name=ld0e lab=tail}
+C {lab_pin.sym} -280 -1170 0 0 {name=ld0f lab=dac0}
+C {lab_pin.sym} -320 -1200 0 0 {name=ld0g lab=trim0}
+C {lab_pin.sym} -280 -1200 0 0 {name=ld0h lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1100 0 0 {name=MTD1 l=0.5u w=10u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -1130 0 0 {name=ld1a lab=dac1}
+C {lab_pin.sym} 20 -1070 0 0 {name=ld1b lab=vss}
+C {lab_pin.sym} -20 -1100 0 0 {name=ld1c lab=ibias}
+C {lab_pin.sym} 20 -1100 0 0 {name=ld1d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -1200 0 0 {name=MTS1 l=0.45u w=8u ng=2 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -1230 0 0 {name=ld1e lab=tail}
+C {lab_pin.sym} 20 -1170 0 0 {name=ld1f lab=dac1}
+C {lab_pin.sym} -20 -1200 0 0 {name=ld1g lab=trim1}
+C {lab_pin.sym} 20 -1200 0 0 {name=ld1h lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -1100 0 0 {name=MTD2 l=0.5u w=10u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -1130 0 0 {name=ld2a lab=dac2}
+C {lab_pin.sym} 320 -1070 0 0 {name=ld2b lab=vss}
+C {lab_pin.sym} 280 -1100 0 0 {name=ld2c lab=ibias}
+C {lab_pin.sym} 320 -1100 0 0 {name=ld2d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -1200 0 0 {name=MTS2 l=0.45u w=8u ng=2 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 -1230 0 0 {name=ld2e lab=tail}
+C {lab_pin.sym} 320 -1170 0 0 {name=ld2f lab=dac2}
+C {lab_pin.sym} 280 -1200 0 0 {name=ld2g lab=trim2}
+C {lab_pin.sym} 320 -1200 0 0 {name=ld2h lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -1100 0 0 {name=MTD3 l=0.5u w=10u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -1130 0 0 {name=ld3a lab=dac3}
+C {lab_pin.sym} 620 -1070 0 0 {name=ld3b lab=vss}
+C {lab_pin.sym} 580 -1100 0 0 {name=ld3c lab=ibias}
+C {lab_pin.sym} 620 -1100 0 0 {name=ld3d lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -1200 0 0 {name=MTS3 l=0.45u w=8u ng=2 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 -1230 0 0 {name=ld3e lab=tail}
+C {lab_pin.sym} 620 -1170 0 0 {name=ld3f lab=dac3}
+C {lab_pin.sym} 580 -1200 0 0 {name=ld3g lab=trim3}
+C {lab_pin.sym} 620 -1200 0 0 {name=ld3h lab=vss}
+T {1, 2, 4 and 8 units} -260 -1095 0 0 0.2 0.2 {}
+T {8 um a unit, about 30 mV at 100 uA} -260 -1195 0 0 0.2 0.2 {}
 T {TAIL AND CENTRE TAP} -300 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -680 0 0 {name=MD l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -710 0 0 {name=l23 lab=ibias}
@@ -62,12 +110,12 @@ C {lab_pin.sym} -280 -650 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} -320 -680 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} -280 -680 0 0 {name=l26 lab=vss}
 T {diode of the 100 uA input, W/L 20 keeps Vgs low} -260 -705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -680 0 0 {name=MT l=0.5u w=10u ng=2 m=23 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -680 0 0 {name=MT l=0.5u w=10u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 20 -650 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} -20 -680 0 0 {name=l29 lab=ibias}
 C {lab_pin.sym} 20 -680 0 0 {name=l30 lab=vss}
-T {23 units, 2.3 mA, set by the crest Vbc at the fast corner, about 0.2 V of compliance} 40 -705 0 0 0.2 0.2 {}
+T {15 fixed units, 1.5 mA} 40 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 250 -680 0 0 {name=CWT model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 250 -710 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 250 -650 0 0 {name=l32 lab=vss}
@@ -75,7 +123,7 @@ T {emitter and tail wiring} 270 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 450 -680 0 0 {name=RCT w=10e-6 l=8.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -710 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 450 -650 0 0 {name=l34 lab=ct}
-T {about 220 ohm, 0.51 V drop at 2.3 mA, balances crest Vce and Vbc} 470 -705 0 0 0.2 0.2 {}
+T {about 220 ohm, 0.5 V drop at mid code} 470 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -680 0 0 {name=CCT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -710 0 0 {name=l35 lab=ct}
 C {lab_pin.sym} 650 -650 0 0 {name=l36 lab=vss}
@@ -84,10 +132,6 @@ C {sg13g2_pr/cap_cpara.sym} 850 -680 0 0 {name=CWCT model=cparasitic C=5f spicep
 C {lab_pin.sym} 850 -710 0 0 {name=l37 lab=ct}
 C {lab_pin.sym} 850 -650 0 0 {name=l38 lab=vss}
 T {route to the coil centre tap} 870 -705 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1050 -680 0 0 {name=CF model=cap_cmim w=4.6e-6 l=4.6e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1050 -710 0 0 {name=l39 lab=tank_p}
-C {lab_pin.sym} 1050 -650 0 0 {name=l40 lab=tank_n}
-T {33 fF fixed, brings the 450 pH tank to 17.4 GHz at code 0} 1070 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1250 -680 0 0 {name=CWTP model=cparasitic C=10f spiceprefix=X}
 C {lab_pin.sym} 1250 -710 0 0 {name=l41 lab=tank_p}
 C {lab_pin.sym} 1250 -650 0 0 {name=l42 lab=vss}
@@ -96,19 +140,19 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -680 0 0 {name=CWTN model=cparasitic C=10f spic
 C {lab_pin.sym} 1400 -710 0 0 {name=l43 lab=tank_n}
 C {lab_pin.sym} 1400 -650 0 0 {name=l44 lab=vss}
 T {CAPACITOR BANK} -300 -540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -300 -460 0 0 {name=CBP0 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} -300 -460 0 0 {name=CBP0 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -300 -490 0 0 {name=l45 lab=tank_p}
 C {lab_pin.sym} -300 -430 0 0 {name=l46 lab=sp0}
-T {24 fF per unit, one unit is the LSB (about 5 fF differential step)} -280 -485 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} -220 -460 0 0 {name=CBN0 model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {26 fF unit} -280 -485 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -220 -460 0 0 {name=CBN0 model=cap_cmim w=4.15e-6 l=4.15e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -220 -490 0 0 {name=l47 lab=tank_n}
 C {lab_pin.sym} -220 -430 0 0 {name=l48 lab=sn0}
-C {sg13g2_pr/sg13_hv_nmos.sym} -300 -340 0 0 {name=MSW0 l=0.45u w=108u ng=36 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} -300 -340 0 0 {name=MSW0 l=0.45u w=162u ng=54 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -370 0 0 {name=l49 lab=sp0}
 C {lab_pin.sym} -280 -310 0 0 {name=l50 lab=sn0}
 C {lab_pin.sym} -320 -340 0 0 {name=l51 lab=band0}
 C {lab_pin.sym} -280 -340 0 0 {name=l52 lab=vss}
-T {108 um per unit, about 15 ohm on, Q of the unit near 29 at the slow corner, hv oxide for the 0 to vdda gate} -260 -365 0 0 0.2 0.2 {}
+T {162 um a unit, so the loss of code 15 does not set the start-up margin, hv oxide for the 0 to vdda gate} -260 -365 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -220 0 0 {name=MDP0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -250 0 0 {name=l53 lab=sp0}
 C {lab_pin.sym} -280 -190 0 0 {name=l54 lab=vss}
@@ -131,13 +175,13 @@ C {lab_pin.sym} -160 -130 0 0 {name=l65 lab=vdda}
 C {lab_pin.sym} -160 -70 0 0 {name=l66 lab=sn0}
 C {lab_pin.sym} -200 -100 0 0 {name=l67 lab=band0}
 C {lab_pin.sym} -160 -100 0 0 {name=l68 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 150 -460 0 0 {name=CBP1 model=cap_cmim w=4e-6 l=4e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 150 -460 0 0 {name=CBP1 model=cap_cmim w=4.15e-6 l=4.15e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 150 -490 0 0 {name=l69 lab=tank_p}
 C {lab_pin.sym} 150 -430 0 0 {name=l70 lab=sp1}
-C {sg13g2_pr/cap_cmim.sym} 230 -460 0 0 {name=CBN1 model=cap_cmim w=4e-6 l=4e-6 m=2 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 230 -460 0 0 {name=CBN1 model=cap_cmim w=4.15e-6 l=4.15e-6 m=2 spiceprefix=X}
 C {lab_pin.sym} 230 -490 0 0 {name=l71 lab=tank_n}
 C {lab_pin.sym} 230 -430 0 0 {name=l72 lab=sn1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 -340 0 0 {name=MSW1 l=0.45u w=108u ng=36 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 -340 0 0 {name=MSW1 l=0.45u w=162u ng=54 m=2 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 -370 0 0 {name=l73 lab=sp1}
 C {lab_pin.sym} 170 -310 0 0 {name=l74 lab=sn1}
 C {lab_pin.sym} 130 -340 0 0 {name=l75 lab=band1}
@@ -162,13 +206,13 @@ C {lab_pin.sym} 290 -130 0 0 {name=l89 lab=vdda}
 C {lab_pin.sym} 290 -70 0 0 {name=l90 lab=sn1}
 C {lab_pin.sym} 250 -100 0 0 {name=l91 lab=band1}
 C {lab_pin.sym} 290 -100 0 0 {name=l92 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 600 -460 0 0 {name=CBP2 model=cap_cmim w=4e-6 l=4e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 600 -460 0 0 {name=CBP2 model=cap_cmim w=4.15e-6 l=4.15e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 600 -490 0 0 {name=l93 lab=tank_p}
 C {lab_pin.sym} 600 -430 0 0 {name=l94 lab=sp2}
-C {sg13g2_pr/cap_cmim.sym} 680 -460 0 0 {name=CBN2 model=cap_cmim w=4e-6 l=4e-6 m=4 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 680 -460 0 0 {name=CBN2 model=cap_cmim w=4.15e-6 l=4.15e-6 m=4 spiceprefix=X}
 C {lab_pin.sym} 680 -490 0 0 {name=l95 lab=tank_n}
 C {lab_pin.sym} 680 -430 0 0 {name=l96 lab=sn2}
-C {sg13g2_pr/sg13_hv_nmos.sym} 600 -340 0 0 {name=MSW2 l=0.45u w=108u ng=36 m=4 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 -340 0 0 {name=MSW2 l=0.45u w=162u ng=54 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 620 -370 0 0 {name=l97 lab=sp2}
 C {lab_pin.sym} 620 -310 0 0 {name=l98 lab=sn2}
 C {lab_pin.sym} 580 -340 0 0 {name=l99 lab=band2}
@@ -193,13 +237,13 @@ C {lab_pin.sym} 740 -130 0 0 {name=l113 lab=vdda}
 C {lab_pin.sym} 740 -70 0 0 {name=l114 lab=sn2}
 C {lab_pin.sym} 700 -100 0 0 {name=l115 lab=band2}
 C {lab_pin.sym} 740 -100 0 0 {name=l116 lab=vdda}
-C {sg13g2_pr/cap_cmim.sym} 1050 -460 0 0 {name=CBP3 model=cap_cmim w=4e-6 l=4e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1050 -460 0 0 {name=CBP3 model=cap_cmim w=4.15e-6 l=4.15e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1050 -490 0 0 {name=l117 lab=tank_p}
 C {lab_pin.sym} 1050 -430 0 0 {name=l118 lab=sp3}
-C {sg13g2_pr/cap_cmim.sym} 1130 -460 0 0 {name=CBN3 model=cap_cmim w=4e-6 l=4e-6 m=8 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1130 -460 0 0 {name=CBN3 model=cap_cmim w=4.15e-6 l=4.15e-6 m=8 spiceprefix=X}
 C {lab_pin.sym} 1130 -490 0 0 {name=l119 lab=tank_n}
 C {lab_pin.sym} 1130 -430 0 0 {name=l120 lab=sn3}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -340 0 0 {name=MSW3 l=0.45u w=108u ng=36 m=8 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1050 -340 0 0 {name=MSW3 l=0.45u w=162u ng=54 m=8 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1070 -370 0 0 {name=l121 lab=sp3}
 C {lab_pin.sym} 1070 -310 0 0 {name=l122 lab=sn3}
 C {lab_pin.sym} 1030 -340 0 0 {name=l123 lab=band3}
@@ -234,11 +278,11 @@ T {88 fF, about five times the inverted varactor} -280 125 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} -220 150 0 0 {name=CVN0 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} -220 120 0 0 {name=l143 lab=tank_n}
 C {lab_pin.sym} -220 180 0 0 {name=l144 lab=gn0}
-C {sg13g2_pr/rppd.sym} -300 270 0 0 {name=RGP0 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 270 0 0 {name=RGP0 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 240 0 0 {name=l145 lab=vg1}
 C {lab_pin.sym} -300 300 0 0 {name=l146 lab=gp0}
-T {about 10k, gate bias, Q above 50 at the gate} -280 245 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -220 270 0 0 {name=RGN0 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {about 3k, gate bias} -280 245 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -220 270 0 0 {name=RGN0 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -220 240 0 0 {name=l147 lab=vg1}
 C {lab_pin.sym} -220 300 0 0 {name=l148 lab=gn0}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} -300 400 0 0 {name=MVP0 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X rfmode=1}
@@ -258,10 +302,10 @@ C {lab_pin.sym} 150 180 0 0 {name=l158 lab=gp1}
 C {sg13g2_pr/cap_cmim.sym} 230 150 0 0 {name=CVN1 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 230 120 0 0 {name=l159 lab=tank_n}
 C {lab_pin.sym} 230 180 0 0 {name=l160 lab=gn1}
-C {sg13g2_pr/rppd.sym} 150 270 0 0 {name=RGP1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 270 0 0 {name=RGP1 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 240 0 0 {name=l161 lab=vg2}
 C {lab_pin.sym} 150 300 0 0 {name=l162 lab=gp1}
-C {sg13g2_pr/rppd.sym} 230 270 0 0 {name=RGN1 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 230 270 0 0 {name=RGN1 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 230 240 0 0 {name=l163 lab=vg2}
 C {lab_pin.sym} 230 300 0 0 {name=l164 lab=gn1}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} 150 400 0 0 {name=MVP1 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X rfmode=1}
@@ -280,10 +324,10 @@ C {lab_pin.sym} 600 180 0 0 {name=l174 lab=gp2}
 C {sg13g2_pr/cap_cmim.sym} 680 150 0 0 {name=CVN2 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 680 120 0 0 {name=l175 lab=tank_n}
 C {lab_pin.sym} 680 180 0 0 {name=l176 lab=gn2}
-C {sg13g2_pr/rppd.sym} 600 270 0 0 {name=RGP2 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 600 270 0 0 {name=RGP2 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 240 0 0 {name=l177 lab=vg3}
 C {lab_pin.sym} 600 300 0 0 {name=l178 lab=gp2}
-C {sg13g2_pr/rppd.sym} 680 270 0 0 {name=RGN2 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 680 270 0 0 {name=RGN2 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 680 240 0 0 {name=l179 lab=vg3}
 C {lab_pin.sym} 680 300 0 0 {name=l180 lab=gn2}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} 600 400 0 0 {name=MVP2 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X rfmode=1}
@@ -302,10 +346,10 @@ C {lab_pin.sym} 1050 180 0 0 {name=l190 lab=gp3}
 C {sg13g2_pr/cap_cmim.sym} 1130 150 0 0 {name=CVN3 model=cap_cmim w=7.6e-6 l=7.6e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1130 120 0 0 {name=l191 lab=tank_n}
 C {lab_pin.sym} 1130 180 0 0 {name=l192 lab=gn3}
-C {sg13g2_pr/rppd.sym} 1050 270 0 0 {name=RGP3 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1050 270 0 0 {name=RGP3 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1050 240 0 0 {name=l193 lab=vdda}
 C {lab_pin.sym} 1050 300 0 0 {name=l194 lab=gp3}
-C {sg13g2_pr/rppd.sym} 1130 270 0 0 {name=RGN3 w=0.5e-6 l=20e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1130 270 0 0 {name=RGN3 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1130 240 0 0 {name=l195 lab=vdda}
 C {lab_pin.sym} 1130 300 0 0 {name=l196 lab=gn3}
 C {sg13g2_pr/sg13_hv_rf_nmos.sym} 1050 400 0 0 {name=MVP3 l=0.45u w=6u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X rfmode=1}
@@ -319,29 +363,19 @@ C {lab_pin.sym} 1190 430 0 0 {name=l202 lab=vtune}
 C {lab_pin.sym} 1150 400 0 0 {name=l203 lab=gn3}
 C {lab_pin.sym} 1190 400 0 0 {name=l204 lab=vss}
 T {VARACTOR GATE TAPS} -300 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -300 580 0 0 {name=RD1 w=0.5e-6 l=19.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -300 580 0 0 {name=RD1 w=1e-6 l=1.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 550 0 0 {name=l205 lab=vdda}
 C {lab_pin.sym} -300 610 0 0 {name=l206 lab=vg3}
-T {string of 83k, 30 uA, taps at 0.88, 0.74 and 0.60 of vdda} -280 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -150 580 0 0 {name=RD2 w=0.5e-6 l=22.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {A string of about 4 kohm with no tap capacitors, so the gates settle within 2 ns of a step of the tank's common mode. Taps at 0.88, 0.74 and 0.60 of vdda.} -280 555 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -150 580 0 0 {name=RD2 w=1e-6 l=2.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 550 0 0 {name=l207 lab=vg3}
 C {lab_pin.sym} -150 610 0 0 {name=l208 lab=vg2}
-C {sg13g2_pr/rppd.sym} 0 580 0 0 {name=RD3 w=0.5e-6 l=22.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 580 0 0 {name=RD3 w=1e-6 l=2.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 550 0 0 {name=l209 lab=vg2}
 C {lab_pin.sym} 0 610 0 0 {name=l210 lab=vg1}
-C {sg13g2_pr/rppd.sym} 150 580 0 0 {name=RD4 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 150 580 0 0 {name=RD4 w=1e-6 l=9.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 150 550 0 0 {name=l211 lab=vg1}
 C {lab_pin.sym} 150 610 0 0 {name=l212 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 350 580 0 0 {name=CD1 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 350 550 0 0 {name=l213 lab=vg1}
-C {lab_pin.sym} 350 610 0 0 {name=l214 lab=vss}
-T {150 fF, filters the string noise} 370 555 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 580 0 0 {name=CD2 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 500 550 0 0 {name=l215 lab=vg2}
-C {lab_pin.sym} 500 610 0 0 {name=l216 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 650 580 0 0 {name=CD3 model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 650 550 0 0 {name=l217 lab=vg3}
-C {lab_pin.sym} 650 610 0 0 {name=l218 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 850 580 0 0 {name=CWVT model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 850 550 0 0 {name=l219 lab=vtune}
 C {lab_pin.sym} 850 610 0 0 {name=l220 lab=vss}
