@@ -3,7 +3,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists test loop model tuning-curves loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
+.PHONY: all netlists test loop model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
 
 all: netlists logic-synth
 
@@ -34,6 +34,34 @@ tuning-curves: netlists
 	signoff sim signoff/txpll.toml vco --corner tt
 	@mkdir -p doc/plots
 	PYTHONPATH=python $(PYTHON) -m filament.vco build/signoff/txpll.sim.vco/spec/vco/tt/run.log --plot doc/plots/tuning_curves.png
+
+# Every trim code at vdda/2 at band 8 and at the band that a search at vdda/2 settles on, one run of the
+# vco bench with -D trim_sweep a corner (outside CI, about 10 CPU-min a corner)
+TRIM_CORNERS ?= tt slow fast
+TRIM_SWEEP := build/trim_sweep
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+trim-sweep: netlists
+	@for corner in $(TRIM_CORNERS); do \
+	    case $$corner in \
+	        tt)   set -- tt typ typ typ tt 27 2.5 1.2 ;; \
+	        slow) set -- ss wcs wcs wcs ss 125 2.375 1.14 ;; \
+	        fast) set -- ff bcs bcs bcs ff -40 2.625 1.26 ;; \
+	        *) echo "unknown corner $$corner"; exit 2 ;; \
+	    esac; \
+	    run=$(TRIM_SWEEP)/$$corner; mkdir -p $$run; \
+	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/; \
+	    { head -n 1 benches/vco.sp; \
+	      echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$1"; echo ".lib $(MODELS)/cornerMOShv.lib mos_$$1"; \
+	      echo ".lib $(MODELS)/cornerRES.lib res_$$2"; echo ".lib $(MODELS)/cornerCAP.lib cap_$$3"; \
+	      echo ".lib $(MODELS)/cornerHBT.lib hbt_$$4"; echo ".lib $(MODELS)/cornerDIO.lib dio_$$5"; \
+	      echo ".option seed=1"; echo ".temp $$6"; echo ".param vdd=$$7"; echo ".param vdig=$$8"; \
+	      echo ".include $(CURDIR)/spice/coil.lib"; \
+	      for netlist in $(CURDIR)/build/xschem/*.spice; do echo ".include $$netlist"; done; \
+	      tail -n +2 benches/vco.sp | sed 's#\.\./spice/#$(CURDIR)/spice/#'; } > $$run/run.sp; \
+	    ( cd $$run && /usr/bin/time -o cpu.txt -f "%U %S" env PDK=ihp-sg13g2 ngspice -D trim_sweep -b run.sp > run.log 2>&1 ) || \
+	        { tail -n 20 $$run/run.log; exit 1; }; \
+	done
+	PYTHONPATH=python $(PYTHON) -m filament.vco --sweep $(foreach corner,$(TRIM_CORNERS),$(TRIM_SWEEP)/$(corner)/run.log)
 
 # Design aid: the loop on behavioural oscillator, detector and pump at tt, with SWAP naming the blocks
 # that run as transistors

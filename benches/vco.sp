@@ -1,4 +1,4 @@
-* vco testbench: start-up margin and bank codes over the vtune window, with bias, coil and the real base-node loads
+* vco testbench: start-up margin, bank codes and base amplitude at the trim code, with bias, coil and the real base-node loads
 
 .include ../spice/wires.sp
 
@@ -106,9 +106,14 @@ let tail_now = 0
 let removed = vector(3)
 let removed[1] = 0.5
 let removed[2] = 0.98
-let trim_now = 0
+let cut_now = 0
+let held_trim = 0
+let half_supply = 0
+let sweep = 0
+let kind = 0
 let pass = 0
 let code = 15
+let trim = 0
 let point = 0
 let check = 0
 let settled = 0
@@ -130,9 +135,29 @@ let chunk = 0.1n
 let cap = 4n
 let drift_ghz = 2.5e-3
 
+* TRIM CODE
+* Read back from the preset's bit sources, so the runs below know the code the header picked.
+op
+let const.held_trim = floor((8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(vdig) + 0.5)
+let const.half_supply = v(vdda) / 2
+echo "trim_code = $&const.held_trim"
+destroy all
+
+* RUN LIST
+* The bench proper runs the margin, then the window ends of every code and 1.0 and 1.5 V for the lock
+* code, all at the held trim code, then the held code and one code either side at vdda/2 at band 8 and
+* at the lock code. With -D trim_sweep it runs every trim code at vdda/2 at band 8 and at the band that
+* a search at vdda/2 settles on, instead.
+if $?trim_sweep
+  let const.sweep = 1
+  let const.runs = 4
+  let const.lock_code = 0
+end
+
 * START-UP MARGIN
 * The tank conductance of code 15, the highest loss, at resonance with the full tail, half of it and
-* 2 % of it. The pair is not switched off entirely, because itrim would then pull ib_core below ground.
+* 2 % of it. The pair is not switched off entirely, because icut would then pull ib_core below ground.
+let const.point = 4 * const.sweep
 while const.point < 4
   let volts = 0.5 + 0.5 * const.point
   alterparam b3 = 1
@@ -140,10 +165,10 @@ while const.point < 4
   alterparam b1 = 1
   alterparam b0 = 1
   alterparam vt = $&volts
-  let const.trim_now = 0
+  let const.cut_now = 0
   let const.pass = 0
   while const.pass < 3
-    alterparam trim = $&const.trim_now
+    alterparam cut = $&const.cut_now
     reset
     op
     let const.tail_now = i(vtail_ref)
@@ -160,7 +185,7 @@ while const.point < 4
     meas ac g_res find conductance at=f_res
     let f_res_ghz = f_res * 1e-9
     let g_res_ms = g_res * 1e3
-    let ratio = (const.tail_now - const.trim_now) / const.tail_full
+    let ratio = (const.tail_now - const.cut_now) / const.tail_full
     let p = const.point
     set pt = $&p
     if const.pass = 0
@@ -178,32 +203,74 @@ while const.point < 4
     destroy all
     let const.pass = const.pass + 1
     if const.pass < 3
-      let const.trim_now = const.tail_full * const.removed[const.pass]
+      let const.cut_now = const.tail_full * const.removed[const.pass]
     end
   end
   let const.point = const.point + 3
 end
-alterparam trim = 0
+alterparam cut = 0
 
-* BANK SWEEP
-* Window ends of every code, then 1.0 and 1.5 V for the code that reaches 16 GHz nearest mid-window
+* TRANSIENTS
 while const.run < const.runs
-  if const.run < 32
+  let const.kind = 0
+  let const.trim = const.held_trim
+  let volts = const.half_supply
+  if const.sweep = 0 and const.run < 32
     let const.code = floor(const.run / 2)
     let const.point = 3 * (const.run - 2 * const.code)
-  else
+    let volts = 0.5 + 0.5 * const.point
+  end
+  if const.sweep = 0 and const.run >= 32 and const.run < 34
     let const.code = const.lock_code
     let const.point = const.run - 31
+    let volts = 0.5 + 0.5 * const.point
   end
+  if const.sweep = 0 and const.run >= 34
+    let const.kind = 1
+    let const.point = const.run - 34
+    let const.code = 8
+    if const.point >= 3
+      let const.code = const.lock_code
+    end
+    let const.trim = const.held_trim + const.point - 3 * floor(const.point / 3) - 1
+  end
+
+  * Band search at vdda/2 as the sequencer runs it: a bit stays set while the tank is still above 16 GHz.
+  if const.sweep = 1 and const.run < 4
+    let const.kind = 2
+    let const.point = const.run
+    let const.code = const.lock_code + 2 ^ (3 - const.run)
+  end
+  if const.sweep = 1 and const.run >= 4
+    let const.kind = 3
+    let const.point = floor((const.run - 4) / 16)
+    let const.trim = const.run - 4 - 16 * const.point
+    let const.code = 8
+    if const.point = 1
+      let const.code = const.lock_code
+    end
+  end
+  if const.trim < 0 or const.trim > 15
+    let const.run = const.run + 1
+    continue
+  end
+
   let bit3 = floor(const.code / 8)
   let bit2 = floor((const.code - 8 * bit3) / 4)
   let bit1 = floor((const.code - 8 * bit3 - 4 * bit2) / 2)
   let bit0 = const.code - 8 * bit3 - 4 * bit2 - 2 * bit1
-  let volts = 0.5 + 0.5 * const.point
+  let trim3 = floor(const.trim / 8)
+  let trim2 = floor((const.trim - 8 * trim3) / 4)
+  let trim1 = floor((const.trim - 8 * trim3 - 4 * trim2) / 2)
+  let trim0 = const.trim - 8 * trim3 - 4 * trim2 - 2 * trim1
   alterparam b3 = $&bit3
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
+  alterparam t3 = $&trim3
+  alterparam t2 = $&trim2
+  alterparam t1 = $&trim1
+  alterparam t0 = $&trim0
   alterparam vt = $&volts
   reset
 
@@ -301,31 +368,51 @@ while const.run < const.runs
   let vbc_max = (vbc_a_max + vbc_b_max) / 2 + abs(vbc_a_max - vbc_b_max) / 2
   let supply_ma = supply * 1e3
   let length_ns = now * 1e9
+
+  * Bank points are named by vtune point and band code, amplitude points (u) by their place around the
+  * held trim code and by trim code, search points (b) by step and band code, sweep points (w) by band
+  * (0 for band 8) and trim code.
   let p = const.point
   let c = const.code
+  if const.kind = 1 or const.kind = 3
+    let c = const.trim
+  end
   set pt = $&p
-  echo "t$pt[0]_vtune_v_c$&c = $&vtune_set"
-  echo "t$pt[0]_freq_ghz_c$&c = $&freq_ghz"
-  echo "t$pt[0]_prior_freq_ghz_c$&c = $&prior_freq"
-  echo "t$pt[0]_kick_amp_v_c$&c = $&kick_amp"
-  echo "t$pt[0]_prior_amp_v_c$&c = $&prior_amp"
-  echo "t$pt[0]_tank_amp_v_c$&c = $&tank_amp"
-  echo "t$pt[0]_base_amp_v_c$&c = $&base_amp"
-  echo "t$pt[0]_vce_max_v_c$&c = $&vce_max"
-  echo "t$pt[0]_vbc_max_v_c$&c = $&vbc_max"
-  echo "t$pt[0]_supply_ma_c$&c = $&supply_ma"
-  echo "t$pt[0]_length_ns_c$&c = $&length_ns"
-  if const.point = 0
+  set prefix = t
+  if const.kind = 1
+    set prefix = u
+  end
+  if const.kind = 2
+    set prefix = b
+  end
+  if const.kind = 3
+    set prefix = w
+  end
+  echo "$prefix$pt[0]_vtune_v_c$&c = $&vtune_set"
+  echo "$prefix$pt[0]_freq_ghz_c$&c = $&freq_ghz"
+  echo "$prefix$pt[0]_prior_freq_ghz_c$&c = $&prior_freq"
+  echo "$prefix$pt[0]_kick_amp_v_c$&c = $&kick_amp"
+  echo "$prefix$pt[0]_prior_amp_v_c$&c = $&prior_amp"
+  echo "$prefix$pt[0]_tank_amp_v_c$&c = $&tank_amp"
+  echo "$prefix$pt[0]_base_amp_v_c$&c = $&base_amp"
+  echo "$prefix$pt[0]_vce_max_v_c$&c = $&vce_max"
+  echo "$prefix$pt[0]_vbc_max_v_c$&c = $&vbc_max"
+  echo "$prefix$pt[0]_supply_ma_c$&c = $&supply_ma"
+  echo "$prefix$pt[0]_length_ns_c$&c = $&length_ns"
+  if const.kind = 0 and const.point = 0
     let const.f_low[const.code] = freq_ghz
   end
-  if const.point = 3
+  if const.kind = 0 and const.point = 3
     let const.f_high[const.code] = freq_ghz
+  end
+  if const.kind = 2 and freq_ghz > const.target
+    let const.lock_code = const.code
   end
   destroy all
 
   * LOCK CODE
   * Chosen from the window ends alone. The post finds the lock point again from the whole curve.
-  if const.point = 3 and const.run < 32
+  if const.kind = 0 and const.point = 3 and const.run < 32
     let f0 = const.f_low[const.code]
     let f3 = const.f_high[const.code]
     if f0 > 1 and f3 > f0 and f0 <= const.target and f3 >= const.target
@@ -336,8 +423,12 @@ while const.run < const.runs
       end
     end
   end
-  if const.run = 31 and const.lock_code >= 0
-    let const.runs = 34
+  if const.sweep = 0 and const.run = 31 and const.lock_code >= 0
+    let const.runs = 40
+  end
+  if const.kind = 2 and const.run = 3
+    echo "lock_band = $&const.lock_code"
+    let const.runs = 36
   end
   let const.run = const.run + 1
 end

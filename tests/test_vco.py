@@ -302,3 +302,171 @@ def test_garbled_run_length_fails(value):
     text = text_of().replace("t1_length_ns_c01 = 2.0", f"t1_length_ns_c01 = {value}")
     with pytest.raises(vco.LogError, match="length_ns"):
         vco.read_points(text, 3)
+
+
+# AMPLITUDE AT THE TRIM CODE
+
+def test_amplitude_around_the_held_code():
+    result = run("vco_overlap_second.log")
+    assert result["trim_code"] == 7
+    assert result["base_amp_band8_down_v"] == pytest.approx(0.140)
+    assert result["base_amp_band8_v"] == pytest.approx(0.148)
+    assert result["base_amp_band8_up_v"] == pytest.approx(0.157)
+    assert result["base_amp_lock_band_down_v"] == pytest.approx(0.142)
+    assert result["base_amp_lock_band_v"] == pytest.approx(0.150)
+    assert result["base_amp_lock_band_up_v"] == pytest.approx(0.160)
+    assert result["amp_step_min_pct"] == pytest.approx((0.150 / 0.142 - 1) * 100)
+    assert result["amp_step_max_pct"] == pytest.approx((0.160 / 0.150 - 1) * 100)
+    assert result["trip_margin_held_mv"] == pytest.approx(5.0)
+    assert result["trip_margin_up_mv"] == pytest.approx(5.0)
+
+
+@pytest.mark.parametrize("first, second", [("u0_base_amp_v_c06 = 0.14", "u1_base_amp_v_c07 = 0.148"),
+                                           ("u4_base_amp_v_c07 = 0.15", "u5_base_amp_v_c08 = 0.16")])
+def test_unit_step_extremes_in_both_orders(first, second):
+    key_first, key_second = first.split(" =")[0], second.split(" =")[0]
+    text = text_of().replace(first, f"{key_first} = 0.10").replace(second, f"{key_second} = 0.20")
+    result = figures_of(text)
+    assert result["amp_step_max_pct"] == pytest.approx(100.0)
+    text = text_of().replace(first, f"{key_first} = 0.145").replace(second, f"{key_second} = 0.145")
+    assert figures_of(text)["amp_step_min_pct"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("key, rest", [("u0_vce_max_v_c06", 1.423), ("u5_vce_max_v_c08", 1.423),
+                                       ("t0_vce_max_v_c00", 1.423), ("t3_vce_max_v_c02", 1.422)])
+def test_crest_over_the_bank_and_the_codes_around_in_both_orders(key, rest):
+    line = next(line for line in text_of().splitlines() if line.startswith(key))
+    assert figures_of(text_of().replace(line, f"{key} = 1.7"))["vce_max_v"] == pytest.approx(1.7)
+    assert figures_of(text_of().replace(line, f"{key} = 1.1"))["vce_max_v"] == pytest.approx(rest)
+
+
+@pytest.mark.parametrize("key", ["u2_vbc_max_v_c08", "u3_vbc_max_v_c06"])
+def test_base_collector_crest_of_the_codes_around(key):
+    line = next(line for line in text_of().splitlines() if line.startswith(key))
+    assert figures_of(text_of().replace(line, f"{key} = 0.45"))["vbc_max_v"] == pytest.approx(0.45)
+
+
+def with_trim_code(code):
+    """The second case with its amplitude runs moved to another held code, leaving out runs past 0 or 15."""
+    lines = []
+    for line in text_of().splitlines():
+        if line.startswith("trim_code"):
+            line = f"trim_code = {code}"
+        elif line.startswith("u"):
+            key, value = line.split(" = ")
+            point = int(key[1])
+            trim = code + point % 3 - 1
+            if not 0 <= trim <= 15:
+                continue
+            line = f"{key.rsplit('_c', 1)[0]}_c{trim:02d} = {value}"
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def test_top_trim_code_has_no_run_above():
+    result = figures_of(with_trim_code(15))
+    assert result["trim_code"] == 15
+    assert "base_amp_band8_up_v" not in result and "trip_margin_up_mv" not in result
+    assert result["amp_step_max_pct"] == pytest.approx((0.148 / 0.140 - 1) * 100)
+    assert result["amp_step_min_pct"] == pytest.approx((0.150 / 0.142 - 1) * 100)
+
+
+def test_bottom_trim_code_has_no_run_below():
+    result = figures_of(with_trim_code(0))
+    assert "base_amp_lock_band_down_v" not in result
+    assert result["amp_step_min_pct"] == pytest.approx((0.157 / 0.148 - 1) * 100)
+
+
+def test_missing_trim_code_fails():
+    text = "\n".join(line for line in text_of().splitlines() if not line.startswith("trim_code"))
+    with pytest.raises(vco.LogError, match="trim code"):
+        vco.read_points(text, 3)
+
+
+@pytest.mark.parametrize("value", ["", "7.5", "x"])
+def test_garbled_trim_code_fails(value):
+    with pytest.raises(vco.LogError, match="trim_code"):
+        vco.read_points(text_of().replace("trim_code = 7", f"trim_code = {value}"), 3)
+
+
+def test_missing_amplitude_run_fails():
+    text = "\n".join(line for line in text_of().splitlines() if not line.startswith("u4_base_amp_v"))
+    with pytest.raises(vco.LogError, match="lock band .*missing"):
+        vco.read_points(text, 3)
+
+
+def test_garbled_amplitude_value_fails():
+    with pytest.raises(vco.LogError, match="not a number"):
+        vco.read_points(text_of().replace("u1_base_amp_v_c07 = 0.148", "u1_base_amp_v_c07 = 0.1x"), 3)
+
+
+def test_amplitude_run_at_another_trim_code_fails():
+    with pytest.raises(vco.LogError, match="trim code 9, not 8"):
+        vco.read_points(text_of().replace("u2_base_amp_v_c08 = 0.157", "u2_base_amp_v_c09 = 0.157"), 3)
+
+
+def test_failed_amplitude_measure_fails():
+    with pytest.raises(vco.LogError, match="base_amp_v"):
+        vco.read_points(text_of().replace("u1_base_amp_v_c07 = 0.148", "u1_base_amp_v_c07 = -0.5"), 3)
+
+
+def test_amplitude_run_still_growing_fails():
+    text = text_of().replace("u4_prior_amp_v_c07 = 0.25", "u4_prior_amp_v_c07 = 0.2")
+    with pytest.raises(vco.LogError, match="trim code 7 at lock band"):
+        figures_of(text)
+
+
+# TRIM SWEEP
+
+def sweep_log(amplitudes=None, band=5, drop=None):
+    amplitudes = amplitudes or [0.10 + 0.005 * code for code in range(16)]
+    lines = ["step_ps = 0.001", "trim_code = 8", f"lock_band = {band}"]
+    for index in range(2):
+        for trim, amplitude in enumerate(amplitudes):
+            values = {"vtune_v": 1.25, "freq_ghz": 16.0 + 0.1 * index, "prior_freq_ghz": 16.0 + 0.1 * index,
+                      "kick_amp_v": 0.001, "prior_amp_v": 0.25, "tank_amp_v": 0.25,
+                      "base_amp_v": amplitude + 0.002 * index, "vce_max_v": 1.3, "vbc_max_v": 0.1,
+                      "supply_ma": 2.0 + 0.1 * trim, "length_ns": 2.0}
+            lines += [f"w{index}_{quantity}_c{trim:02d} = {value}" for quantity, value in values.items()
+                      if f"w{index}_{quantity}_c{trim:02d}" != drop]
+    return "\n".join(lines) + "\n"
+
+
+def test_sweep_known_answer():
+    band, preset, runs = vco.read_sweep(sweep_log())
+    assert (band, preset) == (5, 8)
+    assert runs[(1, 3)]["base_amp_v"] == pytest.approx(0.117)
+    assert runs[(0, 15)]["supply_ma"] == pytest.approx(3.5)
+    assert vco.held_code([runs[(0, trim)]["base_amp_v"] for trim in range(16)]) == 10
+    assert vco.held_code([runs[(1, trim)]["base_amp_v"] for trim in range(16)]) == 10
+
+
+def test_held_code_is_the_largest_under_the_trip_in_both_orders():
+    assert vco.held_code([0.14, 0.16, 0.15]) == 2
+    assert vco.held_code([0.15, 0.16, 0.14]) == 2
+    assert vco.held_code([0.16, 0.15, 0.17]) == 1
+    assert vco.held_code([0.156, 0.16]) is None
+
+
+def test_sweep_missing_value_fails():
+    with pytest.raises(vco.LogError, match="trim code 4 at band index 1 missing"):
+        vco.read_sweep(sweep_log(drop="w1_tank_amp_v_c04"))
+
+
+def test_sweep_without_band_fails():
+    text = "\n".join(line for line in sweep_log().splitlines() if not line.startswith("lock_band"))
+    with pytest.raises(vco.LogError, match="lock_band"):
+        vco.read_sweep(text)
+
+
+def test_sweep_report_names_the_corner(tmp_path):
+    log = tmp_path / "slow" / "run.log"
+    log.parent.mkdir()
+    log.write_text(sweep_log())
+    report = vco.sweep_report([log])
+    assert "| slow | 8 | 10 |" in report and "| slow | 5 | 10 |" in report
+    broken = tmp_path / "fast" / "run.log"
+    broken.parent.mkdir()
+    broken.write_text(sweep_log().replace("w0_base_amp_v_c02 = 0.11", "w0_base_amp_v_c02 = nan"))
+    with pytest.raises(vco.LogError, match="base_amp_v"):
+        vco.sweep_report([log, broken])

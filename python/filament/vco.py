@@ -13,11 +13,17 @@ GROWTH = 20  # least tank amplitude at the end over that just after the kick
 SETTLED = 0.01  # largest change of the amplitude between the last two windows
 SETTLED_MHZ = 5  # largest change of the frequency between them
 KICK_MAX_V = 0.01
+TRIP_V = 0.155  # peakdet's trip a side, half a DAC step above the 0.15 V target
+TRIM_CODES = 16
+SEARCH_BAND = 8  # band of the sequencer's first trim search
 QUANTITIES = ("vtune_v", "freq_ghz", "prior_freq_ghz", "kick_amp_v", "prior_amp_v", "tank_amp_v", "base_amp_v",
               "vce_max_v", "vbc_max_v", "supply_ma", "length_ns")
 MARGIN_QUANTITIES = ("fres_ghz", "gfull_ms", "ghalf_ms", "half_ratio", "gcut_ms", "cut_ratio")
-LINE = re.compile(r"^([ta])(\d+)_([a-z_]+)_c(\d+)\s*=\s*(\S*)\s*$")
+LINE = re.compile(r"^([tauwb])(\d+)_([a-z_]+)_c(\d+)\s*=\s*(\S*)\s*$")
 STEP = re.compile(r"^step_ps\s*=\s*(\S+)\s*$")
+CODE = re.compile(r"^(trim_code|lock_band)\s*=\s*(\S*)\s*$")
+AMPLITUDE_POINTS = ("band 8, one code down", "band 8", "band 8, one code up",
+                    "lock band, one code down", "lock band", "lock band, one code up")
 NAN_MESSAGE = "The temperature limiting function received NaN"
 ERROR = re.compile(r"^(Error|ERROR)\b|simulation\(s\) aborted|Transient solution failed|timestep too small")
 
@@ -44,13 +50,16 @@ def nan_position(text):
     for line in after.splitlines():
         match = LINE.match(line.strip())
         if match:
-            kind = "margin run" if match[1] == "a" else "transient"
+            kind = {"a": "margin run", "t": "transient", "u": "amplitude run", "w": "sweep run",
+                    "b": "band search run"}[match[1]]
             return f"before the {kind} of code {int(match[4])} at point {match[2]}"
     return "after the last point"
 
 
-def parse(text, codes):
-    sweep, margin, step = {}, {}, None
+def scan(text, codes):
+    """Every figure line of a log, by kind, with the step and the printed codes."""
+    lines = {kind: {} for kind in "tauwb"}
+    step, printed = None, {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
         if ERROR.search(stripped):
@@ -59,23 +68,37 @@ def parse(text, codes):
         if step_match:
             step = number_of(step_match[1], number, "step_ps")
             continue
+        code_match = CODE.match(stripped)
+        if code_match:
+            value = number_of(code_match[2], number, code_match[1])
+            if value != int(value) or not 0 <= value < max(codes, TRIM_CODES):
+                raise LogError(f"line {number}: {code_match[1]} is {code_match[2]}, not a code")
+            printed[code_match[1]] = int(value)
+            continue
         match = LINE.match(stripped)
         if not match:
             continue
         kind, point, quantity, code = match[1], int(match[2]), match[3], int(match[4])
-        known = QUANTITIES if kind == "t" else MARGIN_QUANTITIES
+        known = MARGIN_QUANTITIES if kind == "a" else QUANTITIES
         if quantity not in known:
             raise LogError(f"line {number}: unknown quantity {quantity}")
-        if code >= codes:
-            raise LogError(f"line {number}: code {code} is beyond the {codes} codes expected")
-        if point >= POINTS:
-            raise LogError(f"line {number}: point {point} is beyond the {POINTS} vtune points")
-        value = number_of(match[5], number, f"{quantity} of code {code}")
-        (sweep if kind == "t" else margin)[(quantity, code, point)] = value
-    if not sweep:
-        raise LogError("the log holds no sweep points")
+        limit = TRIM_CODES if kind in "uw" else codes
+        if code >= limit:
+            raise LogError(f"line {number}: code {code} is beyond the {limit} codes expected")
+        points = {"u": len(AMPLITUDE_POINTS), "w": 2, "b": 4}.get(kind, POINTS)
+        if point >= points:
+            raise LogError(f"line {number}: point {point} is beyond the {points} points of its kind")
+        lines[kind][(quantity, code, point)] = number_of(match[5], number, f"{quantity} of code {code}")
     if step is None or not 0 < step < 10:
         raise LogError("the log gives no transient step (step_ps)")
+    return lines, step, printed
+
+
+def parse(text, codes):
+    lines, step, printed = scan(text, codes)
+    sweep, margin = lines["t"], lines["a"]
+    if not sweep:
+        raise LogError("the log holds no sweep points")
 
     measured = np.zeros((codes, POINTS), dtype=bool)
     for _, code, point in sweep:
@@ -100,8 +123,34 @@ def parse(text, codes):
         quantity, code, point = absent[0]
         raise LogError(f"{len(absent)} margin values missing from the log, first a{point}_{quantity}_c{code:02d}")
     table["margin"] = {key: [margin[(quantity, *key)] for quantity in MARGIN_QUANTITIES] for key in margin_points}
+
+    if "trim_code" not in printed:
+        raise LogError("the log gives no trim code (trim_code)")
+    table["trim_code"] = printed["trim_code"]
+    table["amplitude"] = amplitude_points(lines["u"], printed["trim_code"], step)
     check_sweep(table)
     return table
+
+
+def amplitude_points(lines, trim, step):
+    """The runs at vdda/2 around the held trim code, each as its trim code and values, None past code 0 or 15."""
+    points = {}
+    for point, name in enumerate(AMPLITUDE_POINTS):
+        code = trim + point % 3 - 1
+        found = {quantity: lines.get((quantity, code, point)) for quantity in QUANTITIES}
+        stray = [key for key in lines if key[2] == point and key[1] != code]
+        if stray:
+            raise LogError(f"the run at {name} is at trim code {stray[0][1]}, not {code}")
+        if not 0 <= code < TRIM_CODES:
+            points[point] = None
+            continue
+        absent = [quantity for quantity, value in found.items() if value is None]
+        if absent:
+            raise LogError(f"{len(absent)} values of the run at {name} (trim code {code}) missing from the log, "
+                           f"first u{point}_{absent[0]}_c{code:02d}")
+        found["freq_ghz"], found["prior_freq_ghz"] = trap_corrected([found["freq_ghz"], found["prior_freq_ghz"]], step)
+        points[point] = (code, found)
+    return points
 
 
 def number_of(text, line, name):
@@ -142,20 +191,46 @@ def check_sweep(table):
         if not 0.4 < half < 0.6 or not 0 < cut < 0.1:
             raise LogError(f"the tail of code {code} at point {point} was cut to {half:g} and {cut:g} of its "
                            "current, not to about a half and near 0")
+    for point in table["amplitude"].values():
+        if point is not None:
+            check_run(f"the run at trim code {point[0]}", point[1])
+
+
+def check_run(name, values):
+    """The checks of the sweep table on the values of one run at vdda/2."""
+    if not 1 < values["freq_ghz"] < 100 or not 1 < values["prior_freq_ghz"] < 100:
+        raise LogError(f"{name}: freq_ghz lies outside 1 to 100 GHz, the bench did not oscillate")
+    for quantity in ("vtune_v", "kick_amp_v", "prior_amp_v", "tank_amp_v", "base_amp_v", "supply_ma", "length_ns"):
+        if values[quantity] <= 0:
+            raise LogError(f"{name}: {quantity} is not positive, its measurement failed")
+    for quantity in ("vce_max_v", "vbc_max_v"):
+        if abs(values[quantity]) >= 5:
+            raise LogError(f"{name}: {quantity} lies beyond 5 V, its measurement failed")
+    if values["kick_amp_v"] > KICK_MAX_V:
+        raise LogError(f"{name}: the tank starts above {KICK_MAX_V * 1e3:g} mV a side, so the kick is not a small one")
+
+
+def settle_failure(values):
+    """Why one run did not grow from the kick to a settled amplitude and frequency, or None."""
+    kick, prior, final = values["kick_amp_v"], values["prior_amp_v"], values["tank_amp_v"]
+    drift = (values["freq_ghz"] - values["prior_freq_ghz"]) * 1e3
+    if final < GROWTH * kick or abs(final - prior) > SETTLED * final or abs(drift) > SETTLED_MHZ:
+        return (f"{kick * 1e3:.3g} mV after the kick, {prior * 1e3:.3g} then {final * 1e3:.3g} mV "
+                f"at {values['length_ns']:.3g} ns, frequency moving {drift:.1f} MHz")
+    return None
 
 
 def growth_failures(table):
     """Points whose tank did not grow from the kick to a settled amplitude."""
     failures = []
     for code, point in zip(*np.nonzero(~np.isnan(table["vtune_v"]))):
-        kick = table["kick_amp_v"][code, point]
-        prior = table["prior_amp_v"][code, point]
-        final = table["tank_amp_v"][code, point]
-        drift = (table["freq_ghz"][code, point] - table["prior_freq_ghz"][code, point]) * 1e3
-        if final < GROWTH * kick or abs(final - prior) > SETTLED * final or abs(drift) > SETTLED_MHZ:
-            failures.append(f"code {code} at {table['vtune_v'][code, point]:g} V "
-                            f"({kick * 1e3:.3g} mV after the kick, {prior * 1e3:.3g} then {final * 1e3:.3g} mV "
-                            f"at {table['length_ns'][code, point]:.3g} ns, frequency moving {drift:.1f} MHz)")
+        reason = settle_failure({quantity: table[quantity][code, point] for quantity in QUANTITIES})
+        if reason:
+            failures.append(f"code {code} at {table['vtune_v'][code, point]:g} V ({reason})")
+    for point, run in table["amplitude"].items():
+        reason = run and settle_failure(run[1])
+        if reason:
+            failures.append(f"trim code {run[0]} at {AMPLITUDE_POINTS[point]} ({reason})")
     return failures
 
 
@@ -243,7 +318,10 @@ def figures(table):
     measured = ~np.isnan(vtune[code])
     margins = [startup_margin(*values[1:]) for values in table["margin"].values()]
     growth = table["tank_amp_v"] / table["kick_amp_v"]
+    around = [run[1] for run in table["amplitude"].values() if run is not None]
     return {
+        "trim_code": table["trim_code"],
+        **amplitude_figures(table["amplitude"]),
         "f_min_ghz": low[order[0]],
         "f_max_ghz": high[order[-1]],
         "overlap_min_mhz": overlaps(low, high).min(),
@@ -252,8 +330,8 @@ def figures(table):
         "vtune_lock_v": crossing,
         "startup_margin_min": min(margins),
         "growth_min": np.nanmin(growth),
-        "vce_max_v": np.nanmax(table["vce_max_v"]),
-        "vbc_max_v": np.nanmax(table["vbc_max_v"]),
+        "vce_max_v": max([np.nanmax(table["vce_max_v"])] + [run["vce_max_v"] for run in around]),
+        "vbc_max_v": max([np.nanmax(table["vbc_max_v"])] + [run["vbc_max_v"] for run in around]),
         "base_amp_min_v": np.nanmin(table["base_amp_v"]),
         "base_amp_max_v": np.nanmax(table["base_amp_v"]),
         "base_amp_lock_v": np.interp(crossing, vtune[code][measured], table["base_amp_v"][code][measured]),
@@ -262,6 +340,26 @@ def figures(table):
         "supply_max_ma": np.nanmax(table["supply_ma"]),
         "length_max_ns": np.nanmax(table["length_ns"]),
     }
+
+
+def amplitude_figures(points):
+    """Base amplitude a side at the held trim code and one code either side, the step of one DAC unit, and
+    the distance of the held code and the next one up from the comparator trip at the lock band."""
+    names = ("base_amp_band8_down_v", "base_amp_band8_v", "base_amp_band8_up_v",
+             "base_amp_lock_band_down_v", "base_amp_lock_band_v", "base_amp_lock_band_up_v")
+    found = {name: run[1]["base_amp_v"] for name, run in zip(names, points.values()) if run is not None}
+    steps = []
+    for first in (0, 3):
+        amplitudes = [points[point][1]["base_amp_v"] for point in range(first, first + 3) if points[point]]
+        steps += [(upper / lower - 1) * 100 for lower, upper in zip(amplitudes, amplitudes[1:])]
+    if not steps:
+        raise LogError("no run one trim code from the held one, so the step of a DAC unit is unknown")
+    found["amp_step_min_pct"] = min(steps)
+    found["amp_step_max_pct"] = max(steps)
+    found["trip_margin_held_mv"] = (TRIP_V - found["base_amp_lock_band_v"]) * 1e3
+    if "base_amp_lock_band_up_v" in found:
+        found["trip_margin_up_mv"] = (found["base_amp_lock_band_up_v"] - TRIP_V) * 1e3
+    return found
 
 
 def code_table(table):
@@ -275,6 +373,60 @@ def code_table(table):
     rows += [f"{code:4d}  {table['vtune_v'][code, point]:7.2f}  {values[0]:8.3f}  {startup_margin(*values[1:]):6.2f}"
              for (code, point), values in table["margin"].items()]
     return "\n".join(rows)
+
+
+# TRIM SWEEP
+
+def read_sweep(text):
+    """Every trim code at band 8 and at the searched band, from a log of the bench run with -D trim_sweep."""
+    lines, step, printed = scan(text, CODES)
+    if "lock_band" not in printed:
+        raise LogError("the sweep log gives no band from its search (lock_band)")
+    runs = {}
+    for band in range(2):
+        for trim in range(TRIM_CODES):
+            values = {quantity: lines["w"].get((quantity, trim, band)) for quantity in QUANTITIES}
+            absent = [quantity for quantity, value in values.items() if value is None]
+            if absent:
+                raise LogError(f"{len(absent)} values of trim code {trim} at band index {band} missing from the "
+                               f"sweep log, first w{band}_{absent[0]}_c{trim:02d}")
+            values["freq_ghz"], values["prior_freq_ghz"] = trap_corrected(
+                [values["freq_ghz"], values["prior_freq_ghz"]], step)
+            check_run(f"trim code {trim} at band index {band}", values)
+            runs[(band, trim)] = values
+    return printed["lock_band"], printed.get("trim_code"), runs
+
+
+def held_code(amplitudes, trip=TRIP_V):
+    """Largest trim code whose base amplitude stays under the trip, or None when code 0 trips already."""
+    under = [code for code, amplitude in enumerate(amplitudes) if amplitude < trip]
+    return max(under) if under else None
+
+
+def sweep_report(logs):
+    """Markdown tables of the sweep at each corner and the codes the sequencer holds."""
+    rows, summary = [], []
+    for path in logs:
+        corner = path.parent.name
+        band, preset, runs = read_sweep(path.read_text(errors="replace"))
+        for index, name in ((0, str(SEARCH_BAND)), (1, str(band))):
+            amplitudes = [runs[(index, trim)]["base_amp_v"] for trim in range(TRIM_CODES)]
+            held = held_code(amplitudes)
+            steps = [(upper / lower - 1) * 100 for lower, upper in zip(amplitudes, amplitudes[1:])]
+            summary.append(f"| {corner} | {name} | {'none' if held is None else held} | "
+                           f"{min(steps):.1f} to {max(steps):.1f} |")
+            rows.append(f"\n{corner}, band {name} (trim preset of the run {preset})\n")
+            rows.append("| Trim | Base amplitude (V) | Tank amplitude (V) | Frequency (GHz) | Crest Vce (V) | "
+                        "Crest Vbc (V) | Supply (mA) | Settled |")
+            rows.append("| --- | --- | --- | --- | --- | --- | --- | --- |")
+            for trim in range(TRIM_CODES):
+                run = runs[(index, trim)]
+                rows.append(f"| {trim} | {run['base_amp_v']:.4f} | {run['tank_amp_v']:.4f} | {run['freq_ghz']:.3f} | "
+                            f"{run['vce_max_v']:.3f} | {run['vbc_max_v']:.3f} | {run['supply_ma']:.3f} | "
+                            f"{'no' if settle_failure(run) else 'yes'} |")
+    head = [f"Codes held with the trip at {TRIP_V} V a side", "",
+            "| Corner | Band | Largest code under the trip | Step of one unit (%) |", "| --- | --- | --- | --- |"]
+    return "\n".join(head + summary + rows)
 
 
 def plot_curves(table, path, title):
@@ -301,13 +453,24 @@ def plot_curves(table, path, title):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Bank coverage, overlap, Kvco and start-up from the VCO bench log")
-    parser.add_argument("log", type=Path)
+    parser.add_argument("log", type=Path, nargs="+", help="one log, or one a corner with --sweep")
     parser.add_argument("--codes", type=int, default=CODES)
     parser.add_argument("--table", action="store_true", help="also print the range of every code")
     parser.add_argument("--plot", type=Path, help="draw the tuning curves to this PNG")
+    parser.add_argument("--sweep", action="store_true", help="tables of trim sweep logs (make trim-sweep)")
     arguments = parser.parse_args(argv)
+    if arguments.sweep:
+        try:
+            print(sweep_report(arguments.log))
+        except (OSError, LogError) as error:
+            print(f"vco: {error}", file=sys.stderr)
+            return 1
+        return 0
+    if len(arguments.log) != 1:
+        parser.error("one log, unless --sweep")
+    log = arguments.log[0]
     try:
-        table = read_points(arguments.log.read_text(errors="replace"), arguments.codes)
+        table = read_points(log.read_text(errors="replace"), arguments.codes)
         if arguments.table:
             print(code_table(table))
         results = figures(table)
@@ -317,7 +480,7 @@ def main(argv=None):
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
     if arguments.plot:
-        plot_curves(table, arguments.plot, f"tuning curves of the 16 codes, {arguments.log.parent.name}")
+        plot_curves(table, arguments.plot, f"tuning curves of the 16 codes, {log.parent.name}")
     return 0
 
 
