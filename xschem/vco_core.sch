@@ -60,7 +60,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -900 0 0 {name=CWBN model=cparasitic C=3f spice
 C {lab_pin.sym} 1400 -930 0 0 {name=l21 lab=base_n}
 C {lab_pin.sym} 1400 -870 0 0 {name=l22 lab=vss}
 T {TAIL DAC} -300 -1300 0 0 0.2 0.2 {}
-T {The switches sit in the drains, so the mirror gates never move and a code change settles at once.} -300 -1275 0 0 0.2 0.2 {}
+T {Each unit is steered into the tail or into the centre tap, so the centre tap carries all 30 units at every code. Its drop, which sets the crest voltages, then does not move with the trim, and the mirror never turns off.} -300 -1275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -1100 0 0 {name=MTD0 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -1130 0 0 {name=ld0a lab=dac0}
 C {lab_pin.sym} -280 -1070 0 0 {name=ld0b lab=vss}
@@ -103,6 +103,27 @@ C {lab_pin.sym} 580 -1200 0 0 {name=ld3g lab=trim3}
 C {lab_pin.sym} 620 -1200 0 0 {name=ld3h lab=vss}
 T {1, 2, 4 and 8 units} -260 -1095 0 0 0.2 0.2 {}
 T {8 um a unit, about 30 mV at 100 uA} -260 -1195 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 -1400 0 0 {name=MTP0 l=0.45u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -280 -1430 0 0 {name=ld0i lab=ct}
+C {lab_pin.sym} -280 -1370 0 0 {name=ld0j lab=dac0}
+C {lab_pin.sym} -320 -1400 0 0 {name=ld0k lab=trim0}
+C {lab_pin.sym} -280 -1400 0 0 {name=ld0l lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -1400 0 0 {name=MTP1 l=0.45u w=4u ng=1 m=2 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -1430 0 0 {name=ld1i lab=ct}
+C {lab_pin.sym} 20 -1370 0 0 {name=ld1j lab=dac1}
+C {lab_pin.sym} -20 -1400 0 0 {name=ld1k lab=trim1}
+C {lab_pin.sym} 20 -1400 0 0 {name=ld1l lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -1400 0 0 {name=MTP2 l=0.45u w=4u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -1430 0 0 {name=ld2i lab=ct}
+C {lab_pin.sym} 320 -1370 0 0 {name=ld2j lab=dac2}
+C {lab_pin.sym} 280 -1400 0 0 {name=ld2k lab=trim2}
+C {lab_pin.sym} 320 -1400 0 0 {name=ld2l lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 600 -1400 0 0 {name=MTP3 l=0.45u w=4u ng=1 m=8 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 620 -1430 0 0 {name=ld3i lab=ct}
+C {lab_pin.sym} 620 -1370 0 0 {name=ld3j lab=dac3}
+C {lab_pin.sym} 580 -1400 0 0 {name=ld3k lab=trim3}
+C {lab_pin.sym} 620 -1400 0 0 {name=ld3l lab=vdda}
+T {on while the bit is low} -260 -1395 0 0 0.2 0.2 {}
 T {TAIL AND CENTRE TAP} -300 -760 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -680 0 0 {name=MD l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -710 0 0 {name=l23 lab=ibias}
@@ -120,10 +141,10 @@ C {sg13g2_pr/cap_cpara.sym} 250 -680 0 0 {name=CWT model=cparasitic C=5f spicepr
 C {lab_pin.sym} 250 -710 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 250 -650 0 0 {name=l32 lab=vss}
 T {emitter and tail wiring} 270 -705 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 450 -680 0 0 {name=RCT w=10e-6 l=8.4e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 -680 0 0 {name=RCT w=10e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -710 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 450 -650 0 0 {name=l34 lab=ct}
-T {about 220 ohm, 0.5 V drop at mid code} 470 -705 0 0 0.2 0.2 {}
+T {about 170 ohm, 0.5 V drop at 3 mA} 470 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -680 0 0 {name=CCT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -710 0 0 {name=l35 lab=ct}
 C {lab_pin.sym} 650 -650 0 0 {name=l36 lab=vss}
@@ -366,7 +387,7 @@ T {VARACTOR GATE TAPS} -300 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -300 580 0 0 {name=RD1 w=1e-6 l=1.92e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 550 0 0 {name=l205 lab=vdda}
 C {lab_pin.sym} -300 610 0 0 {name=l206 lab=vg3}
-T {A string of about 4 kohm with no tap capacitors, so the gates settle within 2 ns of a step of the tank's common mode. Taps at 0.88, 0.74 and 0.60 of vdda.} -280 555 0 0 0.2 0.2 {}
+T {A string of about 4.4 kohm with no tap capacitors, so the gates settle within 2 ns of a step of the tank's common mode. Taps at 0.87, 0.72 and 0.58 of vdda.} -280 555 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -150 580 0 0 {name=RD2 w=1e-6 l=2.24e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 550 0 0 {name=l207 lab=vg3}
 C {lab_pin.sym} -150 610 0 0 {name=l208 lab=vg2}
