@@ -464,7 +464,8 @@ def test_sweep_report_names_the_corner(tmp_path):
     log.parent.mkdir()
     log.write_text(sweep_log())
     report = vco.sweep_report([log])
-    assert "| slow | 8 | 10 |" in report and "| slow | 5 | 10 |" in report
+    assert "| slow | 8 | 10 | 0.1500 | 3.3 | 1.300, 0.100 | none |" in report
+    assert "| slow | 5 | 10 | 0.1520 | 3.3 |" in report
     broken = tmp_path / "fast" / "run.log"
     broken.parent.mkdir()
     broken.write_text(sweep_log().replace("w0_base_amp_v_c02 = 0.11", "w0_base_amp_v_c02 = nan"))

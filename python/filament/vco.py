@@ -412,10 +412,18 @@ def sweep_report(logs):
         for index, name in ((0, str(SEARCH_BAND)), (1, str(band))):
             amplitudes = [runs[(index, trim)]["base_amp_v"] for trim in range(TRIM_CODES)]
             held = held_code(amplitudes)
-            steps = [(upper / lower - 1) * 100 for lower, upper in zip(amplitudes, amplitudes[1:])]
-            summary.append(f"| {corner} | {name} | {'none' if held is None else held} | "
-                           f"{min(steps):.1f} to {max(steps):.1f} |")
-            rows.append(f"\n{corner}, band {name} (trim preset of the run {preset})\n")
+            crest = [max(runs[(index, trim)][quantity] for trim in range(TRIM_CODES))
+                     for quantity in ("vce_max_v", "vbc_max_v")]
+            unsettled = [str(trim) for trim in range(TRIM_CODES) if settle_failure(runs[(index, trim)])]
+            if held is None:
+                at_held = "none | |"
+            else:
+                step = (f"{(amplitudes[held + 1] / amplitudes[held] - 1) * 100:.1f}" if held + 1 < TRIM_CODES
+                        else "")
+                at_held = f"{held} | {amplitudes[held]:.4f} | {step} |"
+            summary.append(f"| {corner} | {name} | {at_held} {crest[0]:.3f}, {crest[1]:.3f} | "
+                           f"{', '.join(unsettled) or 'none'} |")
+            rows.append(f"\n{corner}, band {name} (band search at trim code {preset})\n")
             rows.append("| Trim | Base amplitude (V) | Tank amplitude (V) | Frequency (GHz) | Crest Vce (V) | "
                         "Crest Vbc (V) | Supply (mA) | Settled |")
             rows.append("| --- | --- | --- | --- | --- | --- | --- | --- |")
@@ -425,7 +433,9 @@ def sweep_report(logs):
                             f"{run['vce_max_v']:.3f} | {run['vbc_max_v']:.3f} | {run['supply_ma']:.3f} | "
                             f"{'no' if settle_failure(run) else 'yes'} |")
     head = [f"Codes held with the trip at {TRIP_V} V a side", "",
-            "| Corner | Band | Largest code under the trip | Step of one unit (%) |", "| --- | --- | --- | --- |"]
+            "| Corner | Band | Largest code under the trip | Base amplitude there (V) | Step to the next code (%) | "
+            "Largest crest Vce, Vbc over the 16 codes (V) | Codes not settled |",
+            "| --- | --- | --- | --- | --- | --- | --- |"]
     return "\n".join(head + summary + rows)
 
 
