@@ -28,7 +28,7 @@ C {lab_pin.sym} -280 -930 0 0 {name=l1 lab=tank_p}
 C {lab_pin.sym} -320 -900 0 0 {name=l2 lab=base_n}
 C {lab_pin.sym} -280 -870 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} -280 -900 0 0 {name=l4 lab=vss}
-T {Nx 4, gm for start-up at the slow corner} -260 -925 0 0 0.2 0.2 {}
+T {Nx 4} -260 -925 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 0 -900 0 0 {name=QB model=npn13G2 spiceprefix=X Nx=4}
 C {lab_pin.sym} 20 -930 0 0 {name=l5 lab=tank_n}
 C {lab_pin.sym} -20 -900 0 0 {name=l6 lab=base_p}
@@ -44,7 +44,7 @@ C {lab_pin.sym} 450 -870 0 0 {name=l12 lab=base_n}
 C {sg13g2_pr/rppd.sym} 650 -900 0 0 {name=RBA w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 650 -930 0 0 {name=l13 lab=vb}
 C {lab_pin.sym} 650 -870 0 0 {name=l14 lab=base_p}
-T {about 4k, small beside the base-node reactance, so little tank loss} 670 -925 0 0 0.2 0.2 {}
+T {base bias} 670 -925 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 850 -900 0 0 {name=RBB w=0.5e-6 l=7.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 850 -930 0 0 {name=l15 lab=vb}
 C {lab_pin.sym} 850 -870 0 0 {name=l16 lab=base_n}
@@ -130,7 +130,7 @@ C {lab_pin.sym} -280 -710 0 0 {name=l23 lab=ibias}
 C {lab_pin.sym} -280 -650 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} -320 -680 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} -280 -680 0 0 {name=l26 lab=vss}
-T {diode of the 100 uA input, W/L 20 keeps Vgs low} -260 -705 0 0 0.2 0.2 {}
+T {input diode, 100 uA} -260 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 -680 0 0 {name=MT l=0.5u w=10u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 20 -650 0 0 {name=l28 lab=vss}
@@ -148,7 +148,7 @@ T {about 170 ohm, 0.5 V drop at 3 mA} 470 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -680 0 0 {name=CCT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -710 0 0 {name=l35 lab=ct}
 C {lab_pin.sym} 650 -650 0 0 {name=l36 lab=vss}
-T {1.9 pF, holds ct quiet against the second harmonic} 670 -705 0 0 0.2 0.2 {}
+T {centre-tap decoupling, 1.9 pF} 670 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 850 -680 0 0 {name=CWCT model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 850 -710 0 0 {name=l37 lab=ct}
 C {lab_pin.sym} 850 -650 0 0 {name=l38 lab=vss}
@@ -173,7 +173,7 @@ C {lab_pin.sym} -280 -370 0 0 {name=l49 lab=sp0}
 C {lab_pin.sym} -280 -310 0 0 {name=l50 lab=sn0}
 C {lab_pin.sym} -320 -340 0 0 {name=l51 lab=band0}
 C {lab_pin.sym} -280 -340 0 0 {name=l52 lab=vss}
-T {162 um a unit, so the loss of code 15 does not set the start-up margin, hv oxide for the 0 to vdda gate} -260 -365 0 0 0.2 0.2 {}
+T {162 um a unit. Wider switches pull the top band at slow under 16.4 GHz with their off capacitance. hv oxide for the 0 to vdda gate.} -260 -365 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -220 0 0 {name=MDP0 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -250 0 0 {name=l53 lab=sp0}
 C {lab_pin.sym} -280 -190 0 0 {name=l54 lab=vss}
@@ -302,7 +302,7 @@ C {lab_pin.sym} -220 180 0 0 {name=l144 lab=gn0}
 C {sg13g2_pr/rppd.sym} -300 270 0 0 {name=RGP0 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -300 240 0 0 {name=l145 lab=vg1}
 C {lab_pin.sym} -300 300 0 0 {name=l146 lab=gp0}
-T {about 3k, gate bias} -280 245 0 0 0.2 0.2 {}
+T {gate bias, about 3 kohm} -280 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -220 270 0 0 {name=RGN0 w=0.5e-6 l=6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -220 240 0 0 {name=l147 lab=vg1}
 C {lab_pin.sym} -220 300 0 0 {name=l148 lab=gn0}
