@@ -19,7 +19,7 @@ A change that lowers the loss of every band raises the amplitude at the lock ban
 | pair Nx 3, Nx 5 | 1.980, 1.919 at 0.5 V | |
 | varactor with four fingers | 1.980, 2.038 | |
 
-Only the wider bank switches act on code 15 alone, and their off capacitance pulls the top band at slow under 16.4 GHz (the bench reads 16.81 GHz with 162 um). The coupling capacitor and the gate resistors raise the amplitude at the lock band as much as they lower the critical current, so the held code falls by about the same ratio.
+Only the wider bank switches act on code 15 alone, and their off capacitance pulls the top band at slow under 16.4 GHz (the bench reads 16.81 GHz with 162 um). The coupling capacitor and the gate resistors raise the amplitude at the lock band as much as they lower the critical current, so the held code falls by about the same ratio. A 3 ns transient at band 3, code 13 and vdda/2, by hand on the same variants, gave 0.157 V a side with the 4.2 kohm gate resistors against 0.149 V as built, so that change would hold code 12 and lower the margin.
 
 ## Status
 
