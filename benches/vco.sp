@@ -1,8 +1,17 @@
-* vco testbench: start-up margin and bank codes over the vtune window, with bias, coil and the real base-node loads
+* vco testbench: start-up margin, bank codes and base amplitude at the trim code, with bias, coil and the real base-node loads
 
 .include ../spice/wires.sp
 
-.param vt=1.25 b3=0 b2=0 b1=0 b0=0 trim=0
+.param vt=1.25 b3=0 b2=0 b1=0 b0=0 cut=0
+
+* TRIM PRESETS
+* The trim code that the sequencer holds at each corner, picked by the supply of the header: the largest
+* code whose base amplitude a side at the lock band stays under the comparator trip, taken as 0.155 V.
+* tt 8 (band 7), slow 13 (band 3) and fast 4 (band 12) from make trim-sweep on 9d47223, schematic
+.param trim_tt=8 trim_slow=13 trim_fast=4
+.param trim_code={vdd < 2.44 ? trim_slow : (vdd > 2.56 ? trim_fast : trim_tt)}
+.param t3={floor(trim_code / 8)} t2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
+.param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)} t0={trim_code - 2 * floor(trim_code / 2)}
 
 * SUPPLIES
 vdd vdda 0 {vdd}
@@ -17,9 +26,9 @@ xd4 ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd5 ib_dz ib_dz 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 
 * TAIL REFERENCE
-* itrim takes part of the bias current away from the tail mirror in the start-up margin runs only.
+* icut takes part of the bias current away from the tail mirror in the start-up margin runs only.
 vtail_ref ib_vco ib_core 0
-itrim ib_core 0 {trim}
+icut ib_core 0 {cut}
 
 * BANK CONTROLS
 * The bank gates are driven through lsup as in txpll, because the tank frequency depends on the
@@ -33,10 +42,21 @@ xls_band2 band2 band2_h vdig vdda 0 lsup
 xls_band1 band1 band1_h vdig vdda 0 lsup
 xls_band0 band0 band0_h vdig vdda 0 lsup
 
+* TRIM CONTROLS
+vtrim3 trim3 0 {t3*vdig}
+vtrim2 trim2 0 {t2*vdig}
+vtrim1 trim1 0 {t1*vdig}
+vtrim0 trim0 0 {t0*vdig}
+xls_trim3 trim3 trim3_h vdig vdda 0 lsup
+xls_trim2 trim2 trim2_h vdig vdda 0 lsup
+xls_trim1 trim1 trim1_h vdig vdda 0 lsup
+xls_trim0 trim0 trim0_h vdig vdda 0 lsup
+
 * OSCILLATOR
 vtune vtune 0 {vt}
 xcoil tank_p tank_n ct 0 coil
-xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h ib_core vdda_core 0 vco_core
+xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h trim3_h trim2_h trim1_h trim0_h ib_core
++ vdda_core 0 vco_core
 
 * KICK AND PROBE
 * 0.4 fC puts about 1 mV across the tank, so every point has to grow to its amplitude on its own.
@@ -87,9 +107,14 @@ let tail_now = 0
 let removed = vector(3)
 let removed[1] = 0.5
 let removed[2] = 0.98
-let trim_now = 0
+let cut_now = 0
+let held_trim = 0
+let half_supply = 0
+let sweep = 0
+let kind = 0
 let pass = 0
 let code = 15
+let trim = 0
 let point = 0
 let check = 0
 let settled = 0
@@ -111,9 +136,29 @@ let chunk = 0.1n
 let cap = 4n
 let drift_ghz = 2.5e-3
 
+* TRIM CODE
+* Read back from the preset's bit sources, so the runs below know the code the header picked.
+op
+let const.held_trim = floor((8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(vdig) + 0.5)
+let const.half_supply = v(vdda) / 2
+echo "trim_code = $&const.held_trim"
+destroy all
+
+* RUN LIST
+* The bench proper runs the margin, then the window ends of every code and 1.0 and 1.5 V for the lock
+* code, all at the held trim code, then the held code and one code either side at vdda/2 at band 8 and
+* at the lock code. With -D trim_sweep it runs every trim code at vdda/2 at band 8 and at the band that
+* a search at vdda/2 settles on, instead.
+if $?trim_sweep
+  let const.sweep = 1
+  let const.runs = 4
+  let const.lock_code = 0
+end
+
 * START-UP MARGIN
 * The tank conductance of code 15, the highest loss, at resonance with the full tail, half of it and
-* 2 % of it. The pair is not switched off entirely, because itrim would then pull ib_core below ground.
+* 2 % of it. The pair is not switched off entirely, because icut would then pull ib_core below ground.
+let const.point = 4 * const.sweep
 while const.point < 4
   let volts = 0.5 + 0.5 * const.point
   alterparam b3 = 1
@@ -121,10 +166,10 @@ while const.point < 4
   alterparam b1 = 1
   alterparam b0 = 1
   alterparam vt = $&volts
-  let const.trim_now = 0
+  let const.cut_now = 0
   let const.pass = 0
   while const.pass < 3
-    alterparam trim = $&const.trim_now
+    alterparam cut = $&const.cut_now
     reset
     op
     let const.tail_now = i(vtail_ref)
@@ -141,7 +186,7 @@ while const.point < 4
     meas ac g_res find conductance at=f_res
     let f_res_ghz = f_res * 1e-9
     let g_res_ms = g_res * 1e3
-    let ratio = (const.tail_now - const.trim_now) / const.tail_full
+    let ratio = (const.tail_now - const.cut_now) / const.tail_full
     let p = const.point
     set pt = $&p
     if const.pass = 0
@@ -159,32 +204,74 @@ while const.point < 4
     destroy all
     let const.pass = const.pass + 1
     if const.pass < 3
-      let const.trim_now = const.tail_full * const.removed[const.pass]
+      let const.cut_now = const.tail_full * const.removed[const.pass]
     end
   end
   let const.point = const.point + 3
 end
-alterparam trim = 0
+alterparam cut = 0
 
-* BANK SWEEP
-* Window ends of every code, then 1.0 and 1.5 V for the code that reaches 16 GHz nearest mid-window
+* TRANSIENTS
 while const.run < const.runs
-  if const.run < 32
+  let const.kind = 0
+  let const.trim = const.held_trim
+  let volts = const.half_supply
+  if const.sweep = 0 and const.run < 32
     let const.code = floor(const.run / 2)
     let const.point = 3 * (const.run - 2 * const.code)
-  else
+    let volts = 0.5 + 0.5 * const.point
+  end
+  if const.sweep = 0 and const.run >= 32 and const.run < 34
     let const.code = const.lock_code
     let const.point = const.run - 31
+    let volts = 0.5 + 0.5 * const.point
   end
+  if const.sweep = 0 and const.run >= 34
+    let const.kind = 1
+    let const.point = const.run - 34
+    let const.code = 8
+    if const.point >= 3
+      let const.code = const.lock_code
+    end
+    let const.trim = const.held_trim + const.point - 3 * floor(const.point / 3) - 1
+  end
+
+  * Band search at vdda/2 as the sequencer runs it: a bit stays set while the tank is still above 16 GHz.
+  if const.sweep = 1 and const.run < 4
+    let const.kind = 2
+    let const.point = const.run
+    let const.code = const.lock_code + 2 ^ (3 - const.run)
+  end
+  if const.sweep = 1 and const.run >= 4
+    let const.kind = 3
+    let const.point = floor((const.run - 4) / 16)
+    let const.trim = const.run - 4 - 16 * const.point
+    let const.code = 8
+    if const.point = 1
+      let const.code = const.lock_code
+    end
+  end
+  if const.trim < 0 or const.trim > 15
+    let const.run = const.run + 1
+    continue
+  end
+
   let bit3 = floor(const.code / 8)
   let bit2 = floor((const.code - 8 * bit3) / 4)
   let bit1 = floor((const.code - 8 * bit3 - 4 * bit2) / 2)
   let bit0 = const.code - 8 * bit3 - 4 * bit2 - 2 * bit1
-  let volts = 0.5 + 0.5 * const.point
+  let trim3 = floor(const.trim / 8)
+  let trim2 = floor((const.trim - 8 * trim3) / 4)
+  let trim1 = floor((const.trim - 8 * trim3 - 4 * trim2) / 2)
+  let trim0 = const.trim - 8 * trim3 - 4 * trim2 - 2 * trim1
   alterparam b3 = $&bit3
   alterparam b2 = $&bit2
   alterparam b1 = $&bit1
   alterparam b0 = $&bit0
+  alterparam t3 = $&trim3
+  alterparam t2 = $&trim2
+  alterparam t1 = $&trim1
+  alterparam t0 = $&trim0
   alterparam vt = $&volts
   reset
 
@@ -282,31 +369,51 @@ while const.run < const.runs
   let vbc_max = (vbc_a_max + vbc_b_max) / 2 + abs(vbc_a_max - vbc_b_max) / 2
   let supply_ma = supply * 1e3
   let length_ns = now * 1e9
+
+  * Bank points are named by vtune point and band code, amplitude points (u) by their place around the
+  * held trim code and by trim code, search points (b) by step and band code, sweep points (w) by band
+  * (0 for band 8) and trim code.
   let p = const.point
   let c = const.code
+  if const.kind = 1 or const.kind = 3
+    let c = const.trim
+  end
   set pt = $&p
-  echo "t$pt[0]_vtune_v_c$&c = $&vtune_set"
-  echo "t$pt[0]_freq_ghz_c$&c = $&freq_ghz"
-  echo "t$pt[0]_prior_freq_ghz_c$&c = $&prior_freq"
-  echo "t$pt[0]_kick_amp_v_c$&c = $&kick_amp"
-  echo "t$pt[0]_prior_amp_v_c$&c = $&prior_amp"
-  echo "t$pt[0]_tank_amp_v_c$&c = $&tank_amp"
-  echo "t$pt[0]_base_amp_v_c$&c = $&base_amp"
-  echo "t$pt[0]_vce_max_v_c$&c = $&vce_max"
-  echo "t$pt[0]_vbc_max_v_c$&c = $&vbc_max"
-  echo "t$pt[0]_supply_ma_c$&c = $&supply_ma"
-  echo "t$pt[0]_length_ns_c$&c = $&length_ns"
-  if const.point = 0
+  set prefix = t
+  if const.kind = 1
+    set prefix = u
+  end
+  if const.kind = 2
+    set prefix = b
+  end
+  if const.kind = 3
+    set prefix = w
+  end
+  echo "$prefix$pt[0]_vtune_v_c$&c = $&vtune_set"
+  echo "$prefix$pt[0]_freq_ghz_c$&c = $&freq_ghz"
+  echo "$prefix$pt[0]_prior_freq_ghz_c$&c = $&prior_freq"
+  echo "$prefix$pt[0]_kick_amp_v_c$&c = $&kick_amp"
+  echo "$prefix$pt[0]_prior_amp_v_c$&c = $&prior_amp"
+  echo "$prefix$pt[0]_tank_amp_v_c$&c = $&tank_amp"
+  echo "$prefix$pt[0]_base_amp_v_c$&c = $&base_amp"
+  echo "$prefix$pt[0]_vce_max_v_c$&c = $&vce_max"
+  echo "$prefix$pt[0]_vbc_max_v_c$&c = $&vbc_max"
+  echo "$prefix$pt[0]_supply_ma_c$&c = $&supply_ma"
+  echo "$prefix$pt[0]_length_ns_c$&c = $&length_ns"
+  if const.kind = 0 and const.point = 0
     let const.f_low[const.code] = freq_ghz
   end
-  if const.point = 3
+  if const.kind = 0 and const.point = 3
     let const.f_high[const.code] = freq_ghz
+  end
+  if const.kind = 2 and freq_ghz > const.target
+    let const.lock_code = const.code
   end
   destroy all
 
   * LOCK CODE
   * Chosen from the window ends alone. The post finds the lock point again from the whole curve.
-  if const.point = 3 and const.run < 32
+  if const.kind = 0 and const.point = 3 and const.run < 32
     let f0 = const.f_low[const.code]
     let f3 = const.f_high[const.code]
     if f0 > 1 and f3 > f0 and f0 <= const.target and f3 >= const.target
@@ -317,8 +424,12 @@ while const.run < const.runs
       end
     end
   end
-  if const.run = 31 and const.lock_code >= 0
-    let const.runs = 34
+  if const.sweep = 0 and const.run = 31 and const.lock_code >= 0
+    let const.runs = 40
+  end
+  if const.kind = 2 and const.run = 3
+    echo "lock_band = $&const.lock_code"
+    let const.runs = 36
   end
   let const.run = const.run + 1
 end
