@@ -18,8 +18,9 @@ C {iopin.sym} -600 -500 0 0 {name=p11 lab=ib_c2c}
 C {iopin.sym} -600 -470 0 0 {name=p12 lab=ib_dz}
 C {iopin.sym} -600 -440 0 0 {name=p13 lab=ib_sspd}
 C {iopin.sym} -600 -410 0 0 {name=p14 lab=ib_gm}
-C {iopin.sym} -600 -380 0 0 {name=p15 lab=vdda}
-C {iopin.sym} -600 -350 0 0 {name=p16 lab=vss}
+C {iopin.sym} -600 -380 0 0 {name=p15 lab=ib_pk}
+C {iopin.sym} -600 -350 0 0 {name=p16 lab=vdda}
+C {iopin.sym} -600 -320 0 0 {name=p17 lab=vss}
 T {ENABLE} -400 -1000 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -400 -920 0 0 {name=MINVP l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -950 0 0 {name=l1 lab=vdda}
@@ -207,6 +208,15 @@ C {lab_pin.sym} 720 -320 0 0 {name=l126 lab=vdda}
 C {sg13g2_pr/cap_cpara.sym} 800 -250 0 0 {name=CW11 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} 800 -280 0 0 {name=l127 lab=ib_gm}
 C {lab_pin.sym} 800 -220 0 0 {name=l128 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 920 -320 0 0 {name=MO12 l=0.5u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 940 -350 0 0 {name=l167 lab=vdda}
+C {lab_pin.sym} 940 -290 0 0 {name=l168 lab=ib_pk}
+C {lab_pin.sym} 900 -320 0 0 {name=l169 lab=pg}
+C {lab_pin.sym} 940 -320 0 0 {name=l170 lab=vdda}
+T {one unit, 25 uA, peakdet runs on a 0.5 mW budget} 960 -345 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1020 -250 0 0 {name=CW12 model=cparasitic C=8f spiceprefix=X}
+C {lab_pin.sym} 1020 -280 0 0 {name=l171 lab=ib_pk}
+C {lab_pin.sym} 1020 -220 0 0 {name=l172 lab=vss}
 T {VB FOLLOWER} -400 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} -150 40 0 0 {name=R2 w=0.5e-6 l=83.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 10 0 0 {name=l129 lab=vdda}

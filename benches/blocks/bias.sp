@@ -5,7 +5,7 @@ vdd vdda 0 {vdd}
 ven bias_en 0 {vdd}
 
 * DEVICE UNDER TEST
-xbias bias_en vb o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 vdda 0 bias
+xbias bias_en vb o1 o2 o3 o4 o5 o6 o7 o8 o9 o10 o11 o12 o13 vdda 0 bias
 
 * CONSUMER DIODES
 * Each output sinks into an nMOS diode like the ones the consumers mirror from.
@@ -21,6 +21,7 @@ v9 o9 d9 0
 v10 o10 d10 0
 v11 o11 d11 0
 v12 o12 d12 0
+v13 o13 d13 0
 xd1 d1 d1 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd2 d2 d2 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd3 d3 d3 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
@@ -33,6 +34,7 @@ xd9 d9 d9 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd10 d10 d10 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd11 d11 d11 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd12 d12 d12 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+xd13 d13 d13 0 0 sg13_hv_nmos w=2.5u l=1u ng=1 m=1
 
 * VB LOAD
 * Base currents of the VCO and iqdiv pairs, then a 20 uA step, into the VCO decoupling.
@@ -56,6 +58,7 @@ let ib_c2c_ua = i(v9) * 1e6
 let ib_dz_ua = i(v10) * 1e6
 let ib_sspd_ua = i(v11) * 1e6
 let ib_gm_ua = i(v12) * 1e6
+let ib_pk_ua = i(v13) * 1e6
 let vb_v = v(vb)
 let vb_drop_v = v(vdda) - v(vb)
 let supply_ma = -i(vdd) * 1e3
@@ -72,6 +75,7 @@ echo "ib_c2c_ua = $&ib_c2c_ua"
 echo "ib_dz_ua = $&ib_dz_ua"
 echo "ib_sspd_ua = $&ib_sspd_ua"
 echo "ib_gm_ua = $&ib_gm_ua"
+echo "ib_pk_ua = $&ib_pk_ua"
 echo "vb_v = $&vb_v"
 echo "vb_drop_v = $&vb_drop_v"
 echo "supply_ma = $&supply_ma"

@@ -1,5 +1,5 @@
 #!/bin/sh
-# Run one block bench at one corner: sh benches/blocks/run.sh DECK CORNER (tt, slow or fast)
+# Run one block bench at one corner: sh benches/blocks/run.sh DECK CORNER (tt, slow, fast, slowcold or fasthot)
 set -eu
 
 deck=$1
@@ -13,6 +13,8 @@ case $corner in
     tt)   mos=mos_tt; res=res_typ; cap=cap_typ; hbt=hbt_typ; dio=dio_tt; temp=27;  vdd=2.5;   vdig=1.2 ;;
     slow) mos=mos_ss; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ss; temp=125; vdd=2.375; vdig=1.14 ;;
     fast) mos=mos_ff; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ff; temp=-40; vdd=2.625; vdig=1.26 ;;
+    slowcold) mos=mos_ss; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ss; temp=-40; vdd=2.375; vdig=1.14 ;;
+    fasthot)  mos=mos_ff; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ff; temp=125; vdd=2.375; vdig=1.14 ;;
     *) echo "unknown corner $corner" >&2; exit 2 ;;
 esac
 
