@@ -236,48 +236,213 @@ def test_step_agreement_needs_a_step():
         loopbench.step_agreement(np.full(51, -13.8 * PS), -13.8 * PS, nominal_loop())
 
 
-# OPERATING POINT
+# CORE OPERATING POINT
 
-def test_first_pass_walks_out_to_a_converging_operating_point(monkeypatch, tmp_path):
+CORE_LOG = """Doing analysis at TEMP = 27.000000 and TNOM = 27.000000
+
+No. of Data Rows : 1
+v(tank_p) = 1.9967833939e+00
+v(tank_n) = 1.9967833979e+00
+v(base_p) = 1.5345294867e+00
+v(base_n) = 1.5345294867e+00
+"""
+
+
+def test_core_values_are_the_means_of_each_pair():
+    values = loopbench.core_values(CORE_LOG, 2.5)
+    assert values["tank"] == pytest.approx(1.99678339590, abs=1e-9)
+    assert values["base"] == pytest.approx(1.5345294867, abs=1e-9)
+
+
+@pytest.mark.parametrize("log, message", [
+    (CORE_LOG.replace("v(base_n) = 1.5345294867e+00\n", ""), "printed no v\\(base_n\\)"),
+    (CORE_LOG.replace("1.9967833979e+00", "nan"), "outside the supply"),
+    (CORE_LOG.replace("1.9967833979e+00", "1.99678-3"), "not a number"),
+    (CORE_LOG.replace("1.5345294867e+00", "-4.2e+00", 1), "outside the supply"),
+    (CORE_LOG.replace("1.9967833979e+00", "1.2e+00"), "latched"),
+    ("", "printed no"),
+])
+def test_missing_or_garbled_core_values_fail(log, message):
+    with pytest.raises(BenchError, match=message):
+        loopbench.core_values(log, 2.5)
+
+
+def test_core_deck_runs_an_operating_point_at_the_preset(bench_environment):
+    text = loopbench.core_deck({"code": 6, "trim": 8, "vtune0": 1.361})
+    assert ".param code=6 trim=8 vtune0=1.361" in text
+    assert "core_op.sp" in text
+    assert "\nop\n" in text and "tran" not in text
+    assert "set num_threads=1" in text
+
+
+def test_core_operating_point_that_prints_nothing_fails(bench_environment, monkeypatch):
+    tmp_path, work = bench_environment
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, 'echo op simulation done')}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError, match="printed no"):
+        loopbench.core_operating_point(work, 6, 8, 1.361, 2.5)
+
+
+def test_core_operating_point_reads_its_own_log(bench_environment, monkeypatch):
+    tmp_path, work = bench_environment
+    body = "cat <<'LOG'\n" + CORE_LOG + "LOG"
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, body)}{os.pathsep}{os.environ['PATH']}")
+    values, _ = loopbench.core_operating_point(work, 6, 8, 1.361, 2.5)
+    assert values["tank"] == pytest.approx(1.9967834, abs=1e-6)
+
+
+def test_band_keeps_code_and_vtune_of_the_preset():
+    for corner, (code, trim, vtune) in loopbench.PRESET.items():
+        assert loopbench.BAND[corner] == (code, vtune)
+        assert 0 <= trim <= 15
+
+
+# START STATE
+
+CORE = {"tank": 1.9377, "base": 1.4411}
+
+
+def test_start_state_holds_the_core_values():
+    state = loopbench.start_state(10, 5, 1.344, CORE)
+    assert state["tank0"] == CORE["tank"] and state["base0"] == CORE["base"]
+    assert state["code"] == 10 and state["trim"] == 5 and state["vtune0"] == 1.344 and state["charge"] == 0
+
+
+def test_start_states_walk_vtune_alone():
+    states = loopbench.start_states(loopbench.start_state(10, 5, 1.346, CORE))
+    assert [round(state["vtune0"], 4) for state in states][:3] == [1.346, 1.344, 1.348]
+    assert {(state["tank0"], state["base0"], state["trim"]) for state in states} == {(1.9377, 1.4411, 5)}
+
+
+# DRIFT RUN
+
+def crossings_at(frequencies, durations, start=0.0):
+    # falling crossings of a tank that runs at each frequency for each duration in turn
+    edges, time = [], start
+    for frequency, duration in zip(frequencies, durations):
+        count = int(round(duration * frequency))
+        edges.append(time + np.arange(count) / frequency)
+        time += count / frequency
+    return np.concatenate(edges + [[time]])
+
+
+def test_window_frequencies_of_a_frequency_step():
+    edges = crossings_at([16.002e9, 15.999e9], [6 * NS, 9 * NS])
+    starts, frequencies = loopbench.window_frequencies(edges)
+    assert starts[0] >= 2 * NS and np.all(np.diff(starts) > 0)
+    assert frequencies.max() == pytest.approx(16.002e9, abs=1e3)
+    assert frequencies.min() == pytest.approx(15.999e9, abs=1e3)
+    assert len(frequencies) == (len(edges[edges >= 2 * NS]) - 1) // 32
+
+
+def test_window_frequencies_leave_out_the_first_two_nanoseconds():
+    edges = crossings_at([15.95e9, 16.001e9], [2 * NS, 13 * NS])
+    _, frequencies = loopbench.window_frequencies(edges)
+    assert np.ptp(frequencies) == pytest.approx(0, abs=1e3)
+
+
+def test_window_frequencies_need_two_windows():
+    with pytest.raises(BenchError, match="two windows"):
+        loopbench.window_frequencies(crossings_at([16e9], [4 * NS]))
+
+
+def drift_pass(drop=3e6, ramp=0.4e-3, step=0.5 * PS, stop=15 * NS):
+    # tank at 16 GHz that falls by drop between 4 and 8 ns, vtune ramping by ramp over the run
+    time = np.arange(0, stop + step / 2, step)
+    frequency = 16e9 - drop * np.clip((time - 4 * NS) / (4 * NS), 0, 1)
+    angle = 2 * np.pi * np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
+    wave = 0.4 * np.sin(angle + 0.3)
+    return {"time": time, "v(xpll.tank_p)": wave / 2, "v(xpll.tank_n)": -wave / 2, "v(xpll.ref)": np.zeros_like(time),
+            "v(xpll.vtune)": 1.361 + ramp * time / stop}
+
+
+def test_free_drift_of_a_falling_tank():
+    figures = loopbench.free_drift(drift_pass())
+    assert figures["free_drift_mhz"] == pytest.approx(3.0, abs=0.05)
+    assert figures["free_trend_mhz"] == pytest.approx(-3.0, abs=0.05)
+    assert figures["free_settled_ghz"] == pytest.approx(15.997, abs=1e-4)
+    assert figures["vtune_drift_mv"] == pytest.approx(0.4, abs=1e-3)
+
+
+def test_free_drift_of_a_rising_tank_has_its_sign():
+    figures = loopbench.free_drift(drift_pass(drop=-1.5e6))
+    assert figures["free_drift_mhz"] == pytest.approx(1.5, abs=0.05)
+    assert figures["free_trend_mhz"] == pytest.approx(1.5, abs=0.05)
+
+
+def test_free_drift_of_a_dead_tank_fails():
+    vectors = drift_pass()
+    vectors["v(xpll.tank_p)"] = vectors["v(xpll.tank_n)"] = np.full_like(vectors["time"], 1.99)
+    with pytest.raises(BenchError, match="did not start"):
+        loopbench.free_drift(vectors)
+
+
+def fake_drift(tried, failures=0):
+    def simulate(folder, name, parameters, stop, saved=loopbench.SAVED):
+        tried.append(parameters)
+        if len(tried) <= failures:
+            raise OperatingPointError("Error: Transient op failed, timestep too small")
+        assert name == "drift" and stop == pytest.approx(15 * NS) and parameters["tdel"] > stop
+        return drift_pass(drop=0.2e6, step=1.25 * PS), 1.0
+    return simulate
+
+
+def test_drift_run_walks_out_to_a_converging_operating_point(monkeypatch, tmp_path):
     tried = []
-
-    def phase_pass(folder, name, parameters):
-        tried.append((round(parameters["vtune0"], 4), round(parameters["base0"], 3)))
-        if len(tried) < 4:
-            raise OperatingPointError("ngspice failed in pass phase0 (exit 1, Error: Transient op failed, timestep too small)")
-        return (np.array([1e-9]), 0.18e-9), 1.0
-
-    monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
-    parameters, _ = loopbench.first_phase_pass(tmp_path, 10, 1.346, 2.625, 1.350)
-    assert tried == [(1.346, 1.675), (1.346, 1.625), (1.344, 1.675), (1.344, 1.625)]
-    assert parameters["vtune0"] == pytest.approx(1.344)
-    assert parameters["base0"] == pytest.approx(1.625)
-    assert loopbench.target_vtune(parameters) == pytest.approx(1.350)
+    monkeypatch.setattr(loopbench, "simulate", fake_drift(tried, failures=2))
+    state, figures, _ = loopbench.drift_run(tmp_path, loopbench.start_state(10, 8, 1.346, CORE))
+    assert [round(parameters["vtune0"], 4) for parameters in tried] == [1.346, 1.344, 1.348]
+    assert state["vtune0"] == pytest.approx(1.348)
+    assert figures["free_drift_mhz"] == pytest.approx(0.2, abs=0.05)
 
 
-def test_first_pass_passes_other_failures_on(monkeypatch, tmp_path):
-    def phase_pass(folder, name, parameters):
-        raise BenchError("fewer than 10 falling tank crossings before the reference edge")
-
-    monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
-    with pytest.raises(BenchError, match="falling tank crossings"):
-        loopbench.first_phase_pass(tmp_path, 10, 1.346, 2.625, 1.350)
-
-
-def test_first_pass_fails_when_no_operating_point_converges(monkeypatch, tmp_path):
-    def phase_pass(folder, name, parameters):
-        raise OperatingPointError("Error: Transient op failed, timestep too small")
-
-    monkeypatch.setattr(loopbench, "phase_pass", phase_pass)
+def test_drift_run_fails_when_no_operating_point_converges(monkeypatch, tmp_path):
+    tried = []
+    monkeypatch.setattr(loopbench, "simulate", fake_drift(tried, failures=100))
     with pytest.raises(BenchError, match="every vtune tried"):
-        loopbench.first_phase_pass(tmp_path, 10, 1.346, 2.625, 1.350)
+        loopbench.drift_run(tmp_path, loopbench.start_state(10, 8, 1.346, CORE))
+    assert len(tried) == len(loopbench.OPERATING_POINTS)
 
+
+def test_drift_only_holds_the_core_values(bench_environment, monkeypatch, capsys):
+    tmp_path, work = bench_environment
+    for name, value in (("SIGNOFF_DIR", work), ("SIGNOFF_VDD", "2.5"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    tried = []
+    monkeypatch.setattr(loopbench, "core_operating_point", lambda folder, code, trim, vtune, vdd: (CORE, 0.5))
+    monkeypatch.setattr(loopbench, "simulate", fake_drift(tried))
+    assert loopbench.main(["--drift-only"]) == 0
+    assert tried[0]["tank0"] == CORE["tank"] and tried[0]["base0"] == CORE["base"]
+    assert tried[0]["tank0"] != pytest.approx(2.5 - 0.5)
+    assert (tried[0]["code"], tried[0]["trim"]) == loopbench.PRESET["tt"][:2]
+    printed = capsys.readouterr().out
+    assert "core_tank_v = 1.9377" in printed
+    assert "free_drift_mhz = " in printed and "vtune_drift_mv = " in printed
+
+
+def test_failed_drift_measure_fails_the_bench(bench_environment, monkeypatch):
+    tmp_path, work = bench_environment
+    for name, value in (("SIGNOFF_DIR", work), ("SIGNOFF_VDD", "2.5"), ("SIGNOFF_CORNER", "tt")):
+        monkeypatch.setenv(name, str(value))
+    monkeypatch.setattr(loopbench, "core_operating_point", lambda folder, code, trim, vtune, vdd: (CORE, 0.5))
+
+    def dead(folder, name, parameters, stop, saved=loopbench.SAVED):
+        vectors = drift_pass(step=1.25 * PS)
+        vectors["v(xpll.tank_p)"] = vectors["v(xpll.tank_n)"] = np.full_like(vectors["time"], 1.99)
+        return vectors, 1.0
+
+    monkeypatch.setattr(loopbench, "simulate", dead)
+    with pytest.raises(SystemExit) as raised:
+        loopbench.main(["--drift-only"])
+    assert "did not start" in str(raised.value.code)
+
+
+# POWER
 
 def test_power_walks_out_to_a_converging_operating_point(monkeypatch, tmp_path, capsys):
     tried = []
 
     def simulate(folder, name, parameters, stop, saved):
-        tried.append(parameters["base0"])
+        tried.append(parameters)
         if len(tried) < 2:
             raise OperatingPointError("Error: Transient op failed, timestep too small")
         time = np.linspace(0, stop, 4001)
@@ -285,8 +450,9 @@ def test_power_walks_out_to_a_converging_operating_point(monkeypatch, tmp_path, 
                 "v(vdig)": np.full_like(time, 1.26), "i(vdig)": np.full_like(time, -1e-3)}, 1.0
 
     monkeypatch.setattr(loopbench, "simulate", simulate)
-    loopbench.power(tmp_path, 12, 1.444, 2.625)
-    assert tried == pytest.approx([1.675, 1.625])
+    loopbench.power(tmp_path, loopbench.start_state(12, 8, 1.444, CORE))
+    assert [parameters["vtune0"] for parameters in tried] == pytest.approx([1.444, 1.442])
+    assert {parameters["tank0"] for parameters in tried} == {CORE["tank"]}
     assert "total_mw = 53.76" in capsys.readouterr().out
 
 
@@ -295,5 +461,5 @@ def test_power_fails_when_no_operating_point_converges(monkeypatch, tmp_path):
         raise OperatingPointError("Error: Transient op failed, timestep too small")
 
     monkeypatch.setattr(loopbench, "simulate", simulate)
-    with pytest.raises(BenchError, match="every held start"):
-        loopbench.power(tmp_path, 12, 1.444, 2.625)
+    with pytest.raises(BenchError, match="every vtune tried"):
+        loopbench.power(tmp_path, loopbench.start_state(12, 8, 1.444, CORE))

@@ -38,17 +38,29 @@ KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
 FILTER_CAPACITANCE = 46.8e-12  # C1 and C2 of the loop filter, nominal
 
 # The whole IP's operating point still fails at some vtune values at fast (1.346 V, where 1.344 V
-# converged), so the first pass walks out from the preset in these steps until one converges.
+# converged), so the first run walks out from the preset in these steps until one converges.
 OPERATING_POINTS = (0.0, -2e-3, 2e-3, -4e-3, 4e-3, -6e-3, 6e-3)
 
-# Base hold below vdda. An operating point that fails with the base nodes held 0.95 V down can converge
-# from 1.0 V down (fast, on a core with a pair of Nx 4), so each vtune tries both.
-BASE_DROPS = (0.95, 1.0)
+# CORE AT REST
+# The tank and base nodes are held at the DC values of vco_core alone at the corner, band and trim. A
+# hold off the centre tap steps the tank's common mode on release, and the varactor gates then settle
+# for nanoseconds through their bias resistors and move the tank.
+CORE_NODES = ("tank_p", "tank_n", "base_p", "base_n")
+CORE_LINE = re.compile(r"^v\((\w+)\)\s*=\s*(\S+)\s*$", re.M)
+BALANCE = 1e-3  # V across either pair at rest; more is a latched solution
+
+# DRIFT RUN
+# Free-running with the reference held low, so neither pump moves vtune
+DRIFT_STOP = 15e-9
+DRIFT_SETTLE = 2e-9
+DRIFT_WINDOW = 32  # falling crossings a window
 
 # PRESETS
-# Band code that the band search leaves at each corner and the vtune of the operating point, the last
-# found by this bench's passes at that corner. The passes find the exact vtune at the loop's own step.
-BAND = {"tt": (6, 1.361), "slow": (3, 1.434), "fast": (10, 1.344)}
+# Band code that the band search leaves at each corner, tail trim code and the vtune of the operating
+# point, the last found by this bench's passes at that corner. The passes find the exact vtune at the
+# loop's own step. The core has no tail trim yet, so its code is a placeholder at mid-range.
+PRESET = {"tt": (6, 8, 1.361), "slow": (3, 8, 1.434), "fast": (10, 8, 1.344)}
+BAND = {corner: (code, vtune) for corner, (code, _, vtune) in PRESET.items()}  # band and vtune alone
 
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
 # bench's last run at each corner.
@@ -128,32 +140,75 @@ def reference_edges(vectors):
     return crossings(vectors["time"], vectors["v(xpll.ref)"], REFERENCE_LEVEL, "rising")
 
 
+# CORE OPERATING POINT
+
+def core_deck(parameters):
+    lines = ["* loop bench core operating point",
+             f'.include "{os.environ["SIGNOFF_HEADER"]}"',
+             f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
+             f'.include "{ROOT / "spice" / "wires.sp"}"',
+             f'.include "{ROOT / "benches" / "core_op.sp"}"',
+             ".param " + " ".join(f"{key}={value:.12g}" for key, value in parameters.items()),
+             ".option rshunt=1e9",
+             ".control",
+             "set num_threads=1",
+             "op",
+             "print " + " ".join(f"v({node})" for node in CORE_NODES),
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def core_values(log, corner_vdd):
+    """Mean tank and base DC values from the printed operating point of the core."""
+    printed = dict(CORE_LINE.findall(log))
+    values = {}
+    for node in CORE_NODES:
+        if node not in printed:
+            raise BenchError(f"the core's operating point printed no v({node})")
+        try:
+            values[node] = float(printed[node])
+        except ValueError:
+            raise BenchError(f"the core's operating point printed v({node}) = {printed[node]}, not a number") from None
+        if not 0 < values[node] < corner_vdd:
+            raise BenchError(f"the core's operating point put {node} at {values[node]:.4f} V, outside the supply")
+    for positive_node, negative_node in (("tank_p", "tank_n"), ("base_p", "base_n")):
+        if abs(values[positive_node] - values[negative_node]) > BALANCE:
+            raise BenchError(f"the core's operating point is latched, {positive_node} {values[positive_node]:.4f} V "
+                             f"and {negative_node} {values[negative_node]:.4f} V")
+    return {"tank": (values["tank_p"] + values["tank_n"]) / 2, "base": (values["base_p"] + values["base_n"]) / 2}
+
+
+def core_operating_point(folder, code, trim, vtune, corner_vdd):
+    """Tank and base DC values of vco_core alone at the preset, and the CPU-s of the run."""
+    seconds = run_deck(folder, "core_op", core_deck({"code": code, "trim": trim, "vtune0": vtune}),
+                       kind="core operating point")
+    return core_values((folder / "core_op.log").read_text(), corner_vdd), seconds
+
+
 # START STATE
 
-def start_state(code, vtune, corner_vdd, base_drop=BASE_DROPS[0]):
-    """Preset band and vtune, and the tank and base nodes held at the DC values of the design, the
-    centre tap 0.5 V and the base bias base_drop below vdda. The whole IP's operating point converged
-    from these round values over vtune 1.31 to 1.41 V at tt, and failed from the settled means of a
-    running tank (1.992 V and 1.548 V) at every vtune tried, so the values are not refined."""
-    return {"code": code, "vtune0": vtune, "tank0": corner_vdd - 0.5, "base0": corner_vdd - base_drop, "charge": 0.0}
+def start_state(code, trim, vtune, core):
+    """Preset band, trim and vtune, with the tank and base nodes held at the core's own DC values."""
+    return {"code": code, "trim": trim, "vtune0": vtune, "tank0": core["tank"], "base0": core["base"], "charge": 0.0}
 
 
-def start_states(code, vtune, corner_vdd):
-    """Every held start that the operating point is tried from, in order."""
-    return [start_state(code, vtune + shift, corner_vdd, drop) for shift in OPERATING_POINTS for drop in BASE_DROPS]
+def start_states(start):
+    """Every held start that the operating point is tried from, in order: the preset, then vtune walked out."""
+    return [start | {"vtune0": start["vtune0"] + shift} for shift in OPERATING_POINTS]
 
 
-def first_converging(code, vtune, corner_vdd, run):
+def first_converging(start, run):
     """run(state) for each held start of start_states in turn, until one gets past its operating point."""
     tried = []
-    for state in start_states(code, vtune, corner_vdd):
+    for state in start_states(start):
         try:
             return run(state)
         except OperatingPointError:
-            tried.append(f"{state['vtune0']:.4f} V with the base at {state['base0']:.3f} V")
+            tried.append(f"{state['vtune0']:.4f} V")
             print(f"operating point failed at vtune {tried[-1]}", file=sys.stderr)
-    raise BenchError(f"the operating point failed at every held start tried, that is at every vtune tried "
-                     f"with each base hold ({', '.join(tried)})")
+    raise BenchError(f"the operating point failed at every vtune tried ({', '.join(tried)}) with the tank held at "
+                     f"{start['tank0']:.4f} V and the base nodes at {start['base0']:.4f} V")
 
 
 def moved(parameters, vtune):
@@ -215,27 +270,15 @@ def phase_pass(folder, name, parameters):
     return phase_start(vectors, PHASE_EDGE), seconds
 
 
-def first_phase_pass(folder, code, vtune, corner_vdd, target):
-    """The first phase pass, from the first held start of start_states at which the operating point
-    converges. Every later pass and the loop run keep that start and move the filter by charge, so
-    they meet the same operating point."""
-    def run(state):
-        parameters = moved(state, target)
-        return parameters, phase_pass(folder, "phase0", parameters)
-
-    return first_converging(code, vtune, corner_vdd, run)
-
-
-def find_vtune(folder, code, vtune, corner_vdd, offset, first=0.0):
+def find_vtune(folder, start, target, offset):
     """Phase and free-running passes at the loop's own step until the tank is within TOLERANCE of
-    TARGET. Returns the last phase pass too, which the loop run repeats up to its first edge."""
-    parameters, first_pass = first_phase_pass(folder, code, vtune, corner_vdd, vtune + first)
+    TARGET, starting with the filter moved to vtune target. Every pass keeps the held start at which
+    the drift run converged and moves the filter by charge, so it meets the same operating point.
+    Returns the last phase pass too, which the loop run repeats up to its first edge."""
+    parameters = moved(start, target)
     points, cpu = [], 0.0
     for number in range(PASSES):
-        if number == 0:
-            (tank_edges, buffer_delay), seconds = first_pass
-        else:
-            (tank_edges, buffer_delay), seconds = phase_pass(folder, f"phase{number}", parameters)
+        (tank_edges, buffer_delay), seconds = phase_pass(folder, f"phase{number}", parameters)
         tdel = reference_delay(tank_edges, buffer_delay, offset)
         vectors, more = simulate(folder, f"free{number}", parameters | {"tdel": tdel}, tdel + FREE_CYCLE)
         cpu += seconds + more
@@ -262,6 +305,45 @@ def reference_delay(tank_edges, buffer_delay, offset, before=PHASE_EDGE, enable=
     target = enable + SOURCE_DELAY + buffer_delay
     crossing = candidates[np.argmin(np.abs(candidates + offset - target))]
     return crossing + offset - buffer_delay - SOURCE_DELAY
+
+
+# DRIFT RUN
+
+def window_frequencies(tank_edges, start=DRIFT_SETTLE, window=DRIFT_WINDOW):
+    """Tank frequency over consecutive windows of window falling crossings from start, with the time
+    at which each window begins."""
+    edges = np.asarray(tank_edges)
+    edges = edges[edges >= start]
+    count = (len(edges) - 1) // window
+    if count < 2:
+        raise BenchError(f"only {len(edges)} falling tank crossings after {start * 1e9:g} ns, at least "
+                         f"{2 * window + 1} are needed for two windows; the oscillator did not start or the run is short")
+    first = edges[0:count * window:window]
+    last = edges[window:count * window + 1:window]
+    return first, window / (last - first)
+
+
+def free_drift(vectors):
+    """Spread of the window frequencies after DRIFT_SETTLE, and of vtune over the whole run."""
+    starts, frequencies = window_frequencies(falling_crossings(vectors))
+    vtune = vectors["v(xpll.vtune)"]
+    for begin, frequency in zip(starts, frequencies):
+        print(f"drift window at {begin * 1e9:.3f} ns: {frequency * 1e-9:.6f} GHz", file=sys.stderr)
+    return {"free_drift_mhz": float(frequencies.max() - frequencies.min()) * 1e-6,
+            "free_trend_mhz": float(frequencies[-1] - frequencies[0]) * 1e-6,
+            "free_settled_ghz": float(frequencies[-1]) * 1e-9,
+            "vtune_drift_mv": float(vtune.max() - vtune.min()) * 1e3}
+
+
+def drift_run(folder, start):
+    """DRIFT_STOP of free running at the preset vtune, from the first held start whose operating point
+    converges. Returns that start, the drift figures and the CPU-s of the run."""
+    def run(state):
+        vectors, seconds = simulate(folder, "drift", state | {"tdel": DRIFT_STOP + REFERENCE_PERIOD}, DRIFT_STOP)
+        return state, vectors, seconds
+
+    state, vectors, seconds = first_converging(start, run)
+    return state, free_drift(vectors), seconds
 
 
 # PHASE STEP AGAINST THE MODEL
@@ -297,16 +379,16 @@ def mean_power(vectors, supply, window):
     return np.trapezoid(watts, time) / (time[-1] - time[0])
 
 
-def power(folder, code, vtune, corner_vdd):
-    """Both supplies over 20 ns with the reference running, from the preset band and the first held
-    start at which the operating point converges."""
+def power(folder, start):
+    """Both supplies over 20 ns with the reference running, from the preset and the first held start
+    at which the operating point converges."""
     def run(state):
         parameters = state | {"tdel": 2e-9}
         vectors, _ = simulate(folder, "power", parameters, parameters["tdel"] + 20e-9,
                               saved="v(vdda) v(vdig) i(vdda) i(vdig)")
         return parameters, vectors
 
-    parameters, vectors = first_converging(code, vtune, corner_vdd, run)
+    parameters, vectors = first_converging(start, run)
     window = vectors["time"] >= parameters["tdel"]
     if window.sum() < 1000:
         raise BenchError(f"only {window.sum()} points in the power window")
@@ -325,6 +407,7 @@ def arguments(argv):
     parser.add_argument("--cycles", type=int, help="reference cycles after the first edge (default by corner)")
     parser.add_argument("--preset-offset-mv", type=float, default=0.0, help="moves the first free-running pass off the vtune preset by filter charge")
     parser.add_argument("--power", action="store_true", help="supply power over 20 ns in place of the loop run")
+    parser.add_argument("--drift-only", action="store_true", help="the core operating point and the drift run alone")
     return parser.parse_args(argv)
 
 
@@ -337,14 +420,26 @@ def main(argv=None):
             sys.exit(f"filament.loopbench: {name} is not set; run it through signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    code, vtune = BAND[options.corner]
+    code, trim, vtune = PRESET[options.corner]
     offset = LOCK_OFFSET_PS[options.corner] * 1e-12
 
     try:
+        core, core_seconds = core_operating_point(folder, code, trim, vtune, corner_vdd)
+        preset = start_state(code, trim, vtune, core)
+        print(f"core_tank_v = {core['tank']:.6g}")
+        print(f"core_base_v = {core['base']:.6g}")
+        print(f"core_cpu_seconds = {core_seconds:.6g}")
         if options.power:
-            return power(folder, code, vtune, corner_vdd)
+            return power(folder, preset)
+        start, drift, drift_seconds = drift_run(folder, preset)
+        drift |= {"drift_vtune_v": start["vtune0"], "drift_cpu_seconds": drift_seconds}
+        for name, value in drift.items():
+            print(f"{name} = {value:.6g}")
+        sys.stdout.flush()
+        if options.drift_only:
+            return 0
         parameters, free_frequency, tank_edges, buffer_delay, passes, search_seconds = find_vtune(
-            folder, code, vtune, corner_vdd, offset, options.preset_offset_mv * 1e-3)
+            folder, start, vtune + options.preset_offset_mv * 1e-3, offset)
         tdel = reference_delay(tank_edges, buffer_delay, offset + options.error_ps * 1e-12)
         stop = tdel + SOURCE_DELAY + options.cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
         vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel}, stop)
@@ -354,7 +449,7 @@ def main(argv=None):
         sys.exit(f"filament.loopbench: {failure}")
 
     points = len(vectors["time"])
-    figures |= {"band_code": code, "vtune_preset_v": parameters["vtune0"], "vtune_target_v": target_vtune(parameters),
+    figures |= {"band_code": code, "trim_code": trim, "vtune_preset_v": parameters["vtune0"], "vtune_target_v": target_vtune(parameters),
                 "vtune_start_v": start_vtune(vectors), "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
                 "free_running_error_mhz": (free_frequency - TARGET) * 1e-6, "free_passes": passes,
                 "lock_offset_ps": offset * 1e12, "start_error_ps": float(error[0]) * 1e12 - offset * 1e12,
