@@ -345,35 +345,45 @@ def test_window_frequencies_need_two_windows():
         loopbench.window_frequencies(crossings_at([16e9], [4 * NS]))
 
 
-def drift_pass(drop=3e6, ramp=0.4e-3, step=0.5 * PS, stop=15 * NS):
-    # tank at 16 GHz that falls by drop between 4 and 8 ns, vtune ramping by ramp over the run
+def drift_pass(drop=3e6, step=0.5 * PS, stop=15 * NS):
+    # tank at 16 GHz that falls by drop between 4 and 8 ns, vtune rising 1 mV over the same time under
+    # a 20 mV ripple at twice the tank frequency
     time = np.arange(0, stop + step / 2, step)
-    frequency = 16e9 - drop * np.clip((time - 4 * NS) / (4 * NS), 0, 1)
+    ramp = np.clip((time - 4 * NS) / (4 * NS), 0, 1)
+    frequency = 16e9 - drop * ramp
     angle = 2 * np.pi * np.concatenate([[0.0], np.cumsum((frequency[1:] + frequency[:-1]) / 2 * np.diff(time))])
     wave = 0.4 * np.sin(angle + 0.3)
     return {"time": time, "v(xpll.tank_p)": wave / 2, "v(xpll.tank_n)": -wave / 2, "v(xpll.ref)": np.zeros_like(time),
-            "v(xpll.vtune)": 1.361 + ramp * time / stop}
+            "v(xpll.vtune)": 1.3615 + 1e-3 * ramp + 10e-3 * np.cos(2 * angle)}
 
 
 def test_free_drift_of_a_falling_tank():
-    figures = loopbench.free_drift(drift_pass())
+    figures = loopbench.free_drift(drift_pass(), 1.361)
     assert figures["free_drift_mhz"] == pytest.approx(3.0, abs=0.05)
     assert figures["free_trend_mhz"] == pytest.approx(-3.0, abs=0.05)
     assert figures["free_settled_ghz"] == pytest.approx(15.997, abs=1e-4)
-    assert figures["vtune_drift_mv"] == pytest.approx(0.4, abs=1e-3)
+    assert figures["vtune_drift_mv"] == pytest.approx(1.0, abs=0.02)
+    assert figures["vtune_shift_mv"] == pytest.approx(1.5, abs=0.02)
 
 
 def test_free_drift_of_a_rising_tank_has_its_sign():
-    figures = loopbench.free_drift(drift_pass(drop=-1.5e6))
+    figures = loopbench.free_drift(drift_pass(drop=-1.5e6), 1.3625)
     assert figures["free_drift_mhz"] == pytest.approx(1.5, abs=0.05)
     assert figures["free_trend_mhz"] == pytest.approx(1.5, abs=0.05)
+    assert figures["vtune_shift_mv"] == pytest.approx(0.0, abs=0.02)
+
+
+def test_window_means_of_a_ramp():
+    time = np.linspace(0, 10 * NS, 8001)
+    means = loopbench.window_means(time, 2 * time / NS, np.array([1.0, 4.0]) * NS, np.array([3.0, 4.5]) * NS)
+    assert means == pytest.approx([4.0, 8.5])
 
 
 def test_free_drift_of_a_dead_tank_fails():
     vectors = drift_pass()
     vectors["v(xpll.tank_p)"] = vectors["v(xpll.tank_n)"] = np.full_like(vectors["time"], 1.99)
     with pytest.raises(BenchError, match="did not start"):
-        loopbench.free_drift(vectors)
+        loopbench.free_drift(vectors, 1.361)
 
 
 def fake_drift(tried, failures=0):

@@ -323,16 +323,30 @@ def window_frequencies(tank_edges, start=DRIFT_SETTLE, window=DRIFT_WINDOW):
     return first, window / (last - first)
 
 
-def free_drift(vectors):
-    """Spread of the window frequencies after DRIFT_SETTLE, and of vtune over the whole run."""
+def window_means(time, signal, starts, ends):
+    """Time average of signal over each window."""
+    means = []
+    for begin, end in zip(starts, ends):
+        inside = (time > begin) & (time < end)
+        points = np.concatenate([[begin], time[inside], [end]])
+        values = np.interp(points, time, signal)
+        means.append(np.trapezoid(values, points) / (end - begin))
+    return np.array(means)
+
+
+def free_drift(vectors, vtune0):
+    """Spread of the window frequencies after DRIFT_SETTLE, and of vtune averaged over the same
+    windows. vtune carries the tank's ripple through the varactors, so its samples are not compared."""
     starts, frequencies = window_frequencies(falling_crossings(vectors))
-    vtune = vectors["v(xpll.vtune)"]
-    for begin, frequency in zip(starts, frequencies):
-        print(f"drift window at {begin * 1e9:.3f} ns: {frequency * 1e-9:.6f} GHz", file=sys.stderr)
+    ends = starts + DRIFT_WINDOW / frequencies
+    vtune = window_means(vectors["time"], vectors["v(xpll.vtune)"], starts, ends)
+    for begin, frequency, level in zip(starts, frequencies, vtune):
+        print(f"drift window at {begin * 1e9:.3f} ns: {frequency * 1e-9:.6f} GHz, vtune {level:.5f} V", file=sys.stderr)
     return {"free_drift_mhz": float(frequencies.max() - frequencies.min()) * 1e-6,
             "free_trend_mhz": float(frequencies[-1] - frequencies[0]) * 1e-6,
             "free_settled_ghz": float(frequencies[-1]) * 1e-9,
-            "vtune_drift_mv": float(vtune.max() - vtune.min()) * 1e3}
+            "vtune_drift_mv": float(vtune.max() - vtune.min()) * 1e3,
+            "vtune_shift_mv": float(vtune[-1] - vtune0) * 1e3}
 
 
 def drift_run(folder, start):
@@ -343,7 +357,7 @@ def drift_run(folder, start):
         return state, vectors, seconds
 
     state, vectors, seconds = first_converging(start, run)
-    return state, free_drift(vectors), seconds
+    return state, free_drift(vectors, state["vtune0"]), seconds
 
 
 # PHASE STEP AGAINST THE MODEL
