@@ -13,7 +13,7 @@ On the design's core (circuits of 59d9ff6, schematic) the drift-only mode of the
 | Settled tank, reference low (GHz) | 15.9910 | 15.9897 | 15.9921 |
 | CPU of the drift run (s) | 149 | 151 | 203 |
 
-Every corner is inside the 1 MHz that the plan expects. In each run the first window after 2 ns is the highest and the later ones agree within 0.1 MHz.
+Every corner is inside the 1 MHz that the plan expects. In each run the first window after 2 ns is the highest and the later ones agree within 0.1 MHz. The whole loop bench at tt from that start locked with lock_drift_ps 0.323 and step_error_pct 17.7 in one free-running pass, at 22.9 CPU-min in all, of which the drift run took 2.4.
 
 The core with the tail trim of 0ef05a2 (pair Nx 4, first sizes) failed that figure. It was run in a stand-in of the IP, the txpll and top decks of 974ab22 without peakdet (not yet in the library) and without the bias block's ib_pk output, at tt with code 6 and vtune 1.361 V, using the loop bench of dfb6543 with the trim ports added on the core instance of core_op.sp.
 
@@ -23,11 +23,12 @@ The core with the tail trim of 0ef05a2 (pair Nx 4, first sizes) failed that figu
 | Core at rest | 15 | 1.8438 | 1.5329 | 1.62 | 1.62 |
 | vdda - 0.5 V and vdda - 0.95 V | 15 | 2.0 | 1.55 | 1.11 | 0.37 |
 | Core at rest, 0.7 V across the tank | 15 | 1.8438 | 1.5329 | 7.15 | -7.15 |
+| Core at rest, 150 fC kick across the tank | 15 | 1.8438 | 1.5329 | 1.58 | 1.58 |
 
 That core's tank sits at 2.169, 1.995 and 1.844 V at rest at trim 0, 8 and 15 at tt (2.057, 1.891 and 1.746 V at slow, 2.288, 2.111 and 1.956 V at fast), while its base nodes move by less than 11 mV, so a hold at vdda - 0.5 V is up to 170 mV off the centre tap.
 
 Cause: at trim 15 the hold is right, and what remains is the oscillator's own settling after its 10 mV start. Averaged over each window, the tank amplitude overshoots to 0.775 V in the first 2 ns and settles at 0.733 V within about 5 ns, while the tank's common mode dips to 1.813 V and settles at 1.833 V, 11 mV below its value at rest. The tank frequency rises with both, by 1.6 MHz after the first 2 ns. With the larger tail the overshoot is larger, so trim 8 drifts less. From the old hold the common mode falls from above and partly cancels that rise, which is why its figure reads lower although its start is 156 mV off.
 
-A larger start across the tank does not help. The .ic hold puts the difference across the coil during the operating point, so 0.7 V drives a DC current through its 2 ohm halves and the tank starts at 2.4 V of amplitude. The bench keeps the 10 mV start.
+A larger start does not help either. The .ic hold puts its difference across the coil during the operating point, so 0.7 V drives a DC current through the 2 ohm halves and the tank starts at 2.4 V of amplitude. A charge kick of 150 fC across the tank after the operating point (a 6 mA, 25 ps pulse in a copy of top.sp outside the project) starts it at 0.79 V, yet the common mode still dips to 1.811 V and settles over the same 5 ns, and the drift reads 1.58 MHz. The bench keeps the 10 mV start.
 
-Fix: none yet, and the design keeps its core. The next step is a start near the final amplitude that does not pass through the coil, for example a charge kick across the tank after the operating point as the model bench's oscillator deck uses (75 fC), and a new run once peakdet is in the library and the trim preset is the code that the sequencer settles on.
+Fix: none yet, and the design keeps its core. The remaining term is the common mode of the running tank settling towards its own value, which the core sets (its centre tap network and tail) and a start held at rest cannot anticipate. The next step is on the core, or a run once peakdet is in the library and the trim preset is the code that the sequencer settles on, since trim 8 already meets the figure.
