@@ -73,37 +73,37 @@ C {lab_pin.sym} 1580 220 0 0 {name=l42 lab=en_b}
 C {lab_pin.sym} 1620 190 0 0 {name=l43 lab=mid_p}
 C {lab_pin.sym} 1620 220 0 0 {name=l44 lab=vdda}
 T {pMOS half of the transmission gate, mid nodes sit near 1.2 V} 1660 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M11 l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 440 0 0 {name=M11 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 0 {name=l45 lab=dp_low}
 C {lab_pin.sym} -20 440 0 0 {name=l46 lab=dp}
 C {lab_pin.sym} 20 470 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 20 440 0 0 {name=l48 lab=vss}
 T {wide and long, gate at the top of its cascode} 60 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 320 440 0 0 {name=M12 l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 440 0 0 {name=M12 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 410 0 0 {name=l49 lab=dn_low}
 C {lab_pin.sym} 300 440 0 0 {name=l50 lab=dn}
 C {lab_pin.sym} 340 470 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 340 440 0 0 {name=l52 lab=vss}
 T {matched diode} 380 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 640 440 0 0 {name=M13 l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 640 440 0 0 {name=M13 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 410 0 0 {name=l53 lab=sink_low}
 C {lab_pin.sym} 620 440 0 0 {name=l54 lab=dp}
 C {lab_pin.sym} 660 470 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 660 440 0 0 {name=l56 lab=vss}
 T {sinks I0 - i} 700 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 960 440 0 0 {name=M14 l=2u w=32u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 960 440 0 0 {name=M14 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 410 0 0 {name=l57 lab=pm_low}
 C {lab_pin.sym} 940 440 0 0 {name=l58 lab=dn}
 C {lab_pin.sym} 980 470 0 0 {name=l59 lab=vss}
 C {lab_pin.sym} 980 440 0 0 {name=l60 lab=vss}
 T {mirror of dn into the pMOS mirror} 1020 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1280 440 0 0 {name=M15 l=2u w=64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1280 440 0 0 {name=M15 l=1u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 470 0 0 {name=l61 lab=pm_high}
 C {lab_pin.sym} 1260 440 0 0 {name=l62 lab=pm}
 C {lab_pin.sym} 1300 410 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 1300 440 0 0 {name=l64 lab=vdda}
 T {pMOS diode, wide for low Vsd at 2.0 V out} 1340 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1600 440 0 0 {name=M16 l=2u w=64u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1600 440 0 0 {name=M16 l=1u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 0 {name=l65 lab=source_high}
 C {lab_pin.sym} 1580 440 0 0 {name=l66 lab=pm}
 C {lab_pin.sym} 1620 410 0 0 {name=l67 lab=vdda}
