@@ -54,11 +54,11 @@ C {lab_pin.sym} 300 220 0 0 {name=l30 lab=hold_n}
 C {lab_pin.sym} 340 190 0 0 {name=l31 lab=src_n}
 C {lab_pin.sym} 340 220 0 0 {name=l32 lab=src_n}
 T {matched pair} 380 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 220 0 0 {name=R1 w=0.5e-6 l=67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 220 0 0 {name=R1 w=0.5e-6 l=63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 190 0 0 {name=l33 lab=src_p}
 C {lab_pin.sym} 640 250 0 0 {name=l34 lab=mid_p}
-T {two halves of 35 kOhm in 0.5 um rppd, gm = 2/(Rdeg + 2/gm_pair) tracks the lpf resistor} 700 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 220 0 0 {name=R2 w=0.5e-6 l=67e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {two halves of 32 kOhm in 0.5 um rppd, gm = 2/(Rdeg + 2/gm_pair) tracks the lpf resistor} 700 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 220 0 0 {name=R2 w=0.5e-6 l=63e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 190 0 0 {name=l35 lab=mid_n}
 C {lab_pin.sym} 960 250 0 0 {name=l36 lab=src_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 220 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -78,7 +78,7 @@ C {lab_pin.sym} 20 410 0 0 {name=l45 lab=dp_low}
 C {lab_pin.sym} -20 440 0 0 {name=l46 lab=dp}
 C {lab_pin.sym} 20 470 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 20 440 0 0 {name=l48 lab=vss}
-T {wide and long, gate at the top of its cascode} 60 480 0 0 0.2 0.2 {}
+T {gate at the top of its cascode, 1 um long so dp settles within a cycle} 60 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 320 440 0 0 {name=M12 l=1u w=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 410 0 0 {name=l49 lab=dn_low}
 C {lab_pin.sym} 300 440 0 0 {name=l50 lab=dn}
@@ -102,7 +102,7 @@ C {lab_pin.sym} 1300 470 0 0 {name=l61 lab=pm_high}
 C {lab_pin.sym} 1260 440 0 0 {name=l62 lab=pm}
 C {lab_pin.sym} 1300 410 0 0 {name=l63 lab=vdda}
 C {lab_pin.sym} 1300 440 0 0 {name=l64 lab=vdda}
-T {pMOS diode, wide for low Vsd at 2.0 V out} 1340 480 0 0 0.2 0.2 {}
+T {pMOS diode, wide for low Vsd at 2.0 V out, 1 um long so pm settles within a cycle} 1340 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1600 440 0 0 {name=M16 l=1u w=32u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 470 0 0 {name=l65 lab=source_high}
 C {lab_pin.sym} 1580 440 0 0 {name=l66 lab=pm}
