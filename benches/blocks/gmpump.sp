@@ -1,13 +1,14 @@
 * gmpump testbench: transconductance, offset, leakage and charge per window
 
-.param hold_cm=0.3 vd_dc=0 window_low={vdd} en_level={vdd}
+.param hold_cm=0.3 vd_dc=0 vd_step=0 window_low={vdd} en_level={vdd}
 
 * SUPPLIES AND BIAS
 Vdda vdda 0 {vdd}
 Ibias vdda ibias 100u
 
 * HELD DIFFERENTIAL INPUT
-Vd vd 0 {vd_dc}
+Vd vd_dc 0 {vd_dc}
+Vstep vd vd_dc pwl(0 0 2.5n 0 2.51n {vd_step})
 Ehp hold_p 0 vol='hold_cm+v(vd)/2'
 Ehn hold_n 0 vol='hold_cm-v(vd)/2'
 
@@ -34,6 +35,8 @@ let leak_disabled = vector(3)
 let q_plus = 0
 let pump_vdda_ma = 0
 let q_minus = 0
+let carry = vector(5)
+let polarity = 0
 
 * GM AND ZERO-INPUT CURRENT AT 0.5, 1.25 AND 2.0 V
 dc Vd -0.05 0.05 0.05 Vvtune 0.5 2.0 0.75
@@ -88,6 +91,33 @@ if idda = 1
 end
 let const.pump_vdda_ma = -idda * 1e3
 
+* CARRY FROM ONE WINDOW INTO THE NEXT
+* The held difference steps by +-0.1 V between windows, and the charge of the five cycles that follow
+* settles geometrically. The ratio is read from the last three, as the model bench reads it.
+alterparam vd_dc = 0
+foreach step 0.1 -0.1
+  alterparam vd_step = $step
+  reset
+  tran 2p 13n 0 2p
+  let cycle = 0
+  while cycle < 5
+    let from = 2.5n + 2n * cycle
+    let to = from + 2n
+    let qc = 1
+    meas tran qc integ i(vvtune) from=$&from to=$&to
+    if qc = 1
+      let const.failures = const.failures + 1
+    end
+    if const.polarity = 0
+      let const.carry[cycle] = qc
+    else
+      let const.carry[cycle] = const.carry[cycle] - qc
+    end
+    let cycle = cycle + 1
+  end
+  let const.polarity = 1
+end
+
 setplot const
 let gm_0v5 = gm[0]
 let gm_1v25 = gm[1]
@@ -113,6 +143,12 @@ echo "q_minus_0v1 = $&q_minus"
 echo "q_signal = $&q_signal"
 echo "tau_eff = $&tau_eff"
 echo "pump_vdda_ma = $&pump_vdda_ma"
+let q_cycle_1 = carry[0] / 2
+let q_cycle_5 = carry[4] / 2
+let carry_ratio = (carry[4] - carry[3]) / (carry[3] - carry[2])
+echo "q_cycle_1 = $&q_cycle_1"
+echo "q_cycle_5 = $&q_cycle_5"
+echo "carry_ratio = $&carry_ratio"
 echo "meas_failures = $&failures"
 .endc
 .end
