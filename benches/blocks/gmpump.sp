@@ -1,4 +1,4 @@
-* gmpump testbench: transconductance, offset, leakage and charge per window
+* gmpump testbench: transconductance, offset, leakage, charge per window and its carry into later cycles
 
 .param hold_cm=0.3 vd_dc=0 vd_step=0 window_low={vdd} en_level={vdd}
 
@@ -93,7 +93,8 @@ let const.pump_vdda_ma = -idda * 1e3
 
 * CARRY FROM ONE WINDOW INTO THE NEXT
 * The held difference steps by +-0.1 V between windows, and the charge of the five cycles that follow
-* settles geometrically. The ratio is read from the last three, as the model bench reads it.
+* settles geometrically. The ratio is read from the last three, as the model bench reads it, and is zero
+* once the last step is under 0.1 % of the charge.
 alterparam vd_dc = 0
 foreach step 0.1 -0.1
   alterparam vd_step = $step
@@ -145,7 +146,10 @@ echo "tau_eff = $&tau_eff"
 echo "pump_vdda_ma = $&pump_vdda_ma"
 let q_cycle_1 = carry[0] / 2
 let q_cycle_5 = carry[4] / 2
-let carry_ratio = (carry[4] - carry[3]) / (carry[3] - carry[2])
+let carry_ratio = 0
+if abs(carry[4] - carry[3]) > 1e-3 * abs(carry[4])
+  let carry_ratio = (carry[4] - carry[3]) / (carry[3] - carry[2])
+end
 echo "q_cycle_1 = $&q_cycle_1"
 echo "q_cycle_5 = $&q_cycle_5"
 echo "carry_ratio = $&carry_ratio"
