@@ -10,4 +10,38 @@ The model bench holds the reference at two phases an eighth of a tank period eit
 
 The figures are from the model bench at commit 06f9b9b (signoff sim, schematic). With the pole the margin misses 55 degrees at every corner. At tt no change of the loop gain lifts it above 54.4 degrees, because the crossover then moves either towards the pump pole or towards the filter zero, so the amplitude trim can't recover it.
 
-The settling lies inside gmpump, after the held nodes. The output mirrors (32 um by 2 um nMOS and 64 um by 2 um pMOS) carry a few microamperes of signal and are the likely cause, but they have not been probed. No fix has been tried.
+## Cause
+
+We probed the pump inside the model bench's own detector deck, run by hand at tt on 59d9ff6 (schematic) with the two phases, base amplitude and vtune of that corner's model run, and compared each internal node of the two runs 0.5 ns after each reference edge. The gate node of the pMOS source mirror (pm) was the slow one. Its difference grew by 3.2, 2.4, 1.7 and 1.0 mV over cycles 2 to 5, a ratio near 0.65, while dp and dn had settled to within 0.3 mV by the third cycle. A ratio of 0.64 over a 2 ns cycle is a time constant of 4.4 ns. The operating point at tt gives pm two 64 um by 2 um gates of 0.39 pF each on the 167 uS of its diode, which is 4.7 ns.
+
+## Fix
+
+The four nMOS mirror devices are now 16 um by 1 um and the two pMOS 32 um by 1 um, with W/L unchanged, so Vgs, gm, the cascode bias and the current are as before while the gate area drops to a quarter (ae261c7). The steady charge of the two pump runs then fell from 8.33 to 8.02 fC at tt and Kss to 2.74 uA/rad (model bench at tt on ae261c7, carry 0.165), although gm at DC was unchanged at 24.2 uS in the block bench. The degeneration halves were therefore shortened from 67 to 63 um (34.2 to 32.1 kOhm at tt). That brings Kss back to 2.84 uA/rad (991ae9c). The halves are still 0.5 um rppd like R1 of the filter.
+
+Model bench, signoff sim, schematic. Before: tt on 59d9ff6, slow on 76bb0f8 and fast on b8fdd20 (the last two from the Loop model section of the README, with the same gmpump, sspd and core). After: 991ae9c at every corner.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+| --- | --- | --- | --- | --- | --- | --- |
+| Carry a cycle | 0.637 | 0.147 | 0.72 | 0.090 | 0.58 | 0.404 |
+| Pump pole (MHz) | 35.9 | 153 | 26.1 | 191 | 43.8 | 72.1 |
+| Kss (uA/rad) | 2.85 | 2.84 | 1.48 | 1.46 | 4.10 | 4.15 |
+| Bandwidth (MHz) | 8.00 | 7.20 | 3.77 | 3.40 | 9.80 | 9.47 |
+| Phase margin (deg) | 58.7 | 64.3 | 59.7 | 64.1 | 58.4 | 61.1 |
+
+The bandwidth falls with the pole, because the pole's peaking had lifted the -3 dB point. At slow it was already short of the 5.6 MHz row and is now further short.
+
+At fast the carry that is left is not the pump's. The held difference of the two runs, read 0.9 ns after each edge as the model bench reads it, grows by 7.0, 3.7 and 1.9 mV over cycles 3 to 5 (ratio 0.52), and the pump's charge follows it. The held difference creeps by the same amount with the old pump (250.8 to 270.6 mV over five cycles at tt), so the creep lies at the hold nodes or in sspd, ahead of the mirrors. Its source has not been probed. The bench reads the whole charge as settling by the ratio of its last three cycles, so a tail of a few percent counts as a full pole.
+
+The gmpump block bench now also steps the held difference by 0.1 V between two windows and reads the charge of the next five cycles (by hand, schematic, 100 uA of ideal bias):
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+| --- | --- | --- | --- | --- | --- | --- |
+| carry_ratio | 0.630 | 0 | 0.698 | 0.175 | 0.578 | 0 |
+| Charge of the first cycle, of the fifth (fC) | 0.37, 2.87 | 1.41, 3.43 | 0.22, 2.26 | 0.91, 2.92 | 0.50, 3.37 | 1.84, 3.87 |
+| gm at vtune 1.25 V (uS) | 24.2 | 25.5 | 20.7 | 21.6 | 27.7 | 29.2 |
+| Idle current at vtune 0.5 and 1.25 V (nA) | 128, 41 | 213, 69 | 137, 37 | 209, 57 | 148, 56 | 250, 97 |
+| Supply current, bias included (mA) | 0.251 | 0.251 | 0.246 | 0.246 | 0.257 | 0.257 |
+
+"Before" is the gmpump of 59d9ff6 and "after" that of 35e3b2f (the circuit of 991ae9c). A ratio of 0 means that the last step is under 0.1 % of the charge. The first window after the step still carries well under the steady charge, also with the fast mirrors. Part of that charge flows while the window is shut, when the pair's source nodes follow the step. It acts as a delay of about one nanosecond, not as a carry, and the model's pump pole does not contain it.
+
+The hold testbench (signoff sim on 991ae9c, schematic) gives vtune_drift_mv of 0.116, 0.059 and 0.175 and enable_step_mv of 0.832, 0.752 and 0.926 at tt, slow and fast. The shorter mirrors raise the idle current, but the drift stays well under 1 mV.
