@@ -42,6 +42,6 @@ The gmpump block bench now also steps the held difference by 0.1 V between two w
 | Idle current at vtune 0.5 and 1.25 V (nA) | 128, 41 | 213, 69 | 137, 37 | 209, 57 | 148, 56 | 250, 97 |
 | Supply current, bias included (mA) | 0.251 | 0.251 | 0.246 | 0.246 | 0.257 | 0.257 |
 
-"Before" is the gmpump of 59d9ff6 and "after" that of 35e3b2f (the circuit of 991ae9c). A ratio of 0 means that the last step is under 0.1 % of the charge. The first window after the step still carries well under the steady charge, also with the fast mirrors. Part of that charge flows while the window is shut, when the pair's source nodes follow the step. It acts as a delay of about one nanosecond, not as a carry, and the model's pump pole does not contain it.
+"Before" is the gmpump of 59d9ff6 and "after" that of 35e3b2f (the circuit of 991ae9c). A ratio of 0 means that the last step is under 0.1 % of the charge. The first window after the step still carries well under the steady charge, also with the fast mirrors, and part of the shortfall flows while the window is still shut, when the pair's source nodes follow the step. Summed over the five cycles, the shortfall against the fifth cycle is that of a delay of 1.34, 1.76 and 1.12 ns at tt, slow and fast. The model's pump pole stands for 1.04, 0.83 and 2.21 ns (1/(2 pi f)), so at the crossover the model is short by at most 0.8 degrees (slow) and is pessimistic at fast.
 
 The hold testbench (signoff sim on 991ae9c, schematic) gives vtune_drift_mv of 0.116, 0.059 and 0.175 and enable_step_mv of 0.832, 0.752 and 0.926 at tt, slow and fast. The shorter mirrors raise the idle current, but the drift stays well under 1 mV.
