@@ -30,7 +30,7 @@ Model bench, signoff sim, schematic. Before: tt on 59d9ff6, slow on 76bb0f8 and 
 
 The bandwidth falls with the pole, because the pole's peaking had lifted the -3 dB point. At slow it was already short of the 5.6 MHz row and is now further short.
 
-At fast the carry that is left is not the pump's. The held difference of the two runs, read 0.9 ns after each edge as the model bench reads it, grows by 7.0, 3.7 and 1.9 mV over cycles 3 to 5 (ratio 0.52), and the pump's charge follows it. The held difference creeps by the same amount with the old pump (250.8 to 270.6 mV over five cycles at tt), so the creep lies at the hold nodes or in sspd, ahead of the mirrors. Its source has not been probed. The bench reads the whole charge as settling by the ratio of its last three cycles, so a tail of a few percent counts as a full pole.
+At fast the carry that is left is not the pump's. The held difference of the two runs, read 0.9 ns after each edge as the model bench reads it, grows by 7.0, 3.7 and 1.9 mV over cycles 3 to 5 (ratio 0.52), and the pump's charge follows it. The held difference creeps by the same amount with the old pump (250.8 to 270.6 mV over five cycles at tt), so the creep lies ahead of the mirrors. It follows the 20 kOhm resistors that set sspd's sampling level behind its coupling capacitors. With those halved, in a copy of the deck run by hand at fast, the held difference grew by 4.7, 1.2 and 0.3 mV over cycles 3 to 5, and the charge settled within three cycles. The bench reads the whole charge as settling by the ratio of its last three cycles, so a tail of a few percent counts as a full pole. In that copy the last two steps of the charge had opposite signs, which the bench's fit rejects as not geometric.
 
 The gmpump block bench now also steps the held difference by 0.1 V between two windows and reads the charge of the next five cycles (by hand, schematic, 100 uA of ideal bias):
 
