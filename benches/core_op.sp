@@ -10,7 +10,7 @@ vdig vdig 0 {vdig}
 
 * BIAS
 ven bias_en_h 0 {vdd}
-xbias bias_en_h vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm vdda 0 bias
+xbias bias_en_h vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm ib_pk vdda 0 bias
 xd3 ib_div3 ib_div3 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd4 ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd5 ib_dz ib_dz 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
@@ -27,13 +27,13 @@ vt1 trim1_h 0 {trim1*vdd}
 vt0 trim0_h 0 {trim0*vdd}
 
 * OSCILLATOR
-* The core with the tail trim takes trim3_h trim2_h trim1_h trim0_h after band0_h on this line.
 vtune vtune 0 {vtune0}
 xcoil tank_p tank_n ct 0 coil
-xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h ib_vco vdda 0 vco_core
+xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h trim3_h trim2_h trim1_h trim0_h ib_vco vdda 0 vco_core
 
 * BASE-NODE LOADS
-* iqdiv and the sspd followers draw base current through the core's base resistors.
+* iqdiv, peakdet and the sspd followers draw base current through the core's base resistors.
+xpk base_p base_n amp_high ib_pk vdda vdig 0 peakdet
 xiq base_p base_n iq_ip iq_in iq_qp iq_qn ib_iqdiv vdda 0 iqdiv
 xbufi iq_ip iq_in out_ip out_in ib_bufi vdda 0 cmlbuf
 xbufq iq_qp iq_qn out_qp out_qn ib_bufq vdda 0 cmlbuf

@@ -20,7 +20,7 @@ vdig vdig 0 {vdig}
 ven bias_en 0 {vdd}
 
 * BIAS
-xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm vdda 0 bias
+xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq ib_c2c ib_dz ib_sspd ib_gm ib_pk vdda 0 bias
 xd3 ib_div3 ib_div3 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd4 ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd5 ib_dz ib_dz 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
@@ -77,6 +77,8 @@ xwire_in out_in 0 cparasitic c=20f
 xwire_qp out_qp 0 cparasitic c=20f
 xwire_qn out_qn 0 cparasitic c=20f
 xdiv2 div1_p div1_n div2_p div2_n ib_div2 vdda 0 cmldiv2
+xpk base_p base_n amp_high ib_pk vdda vdig 0 peakdet
+xload_amp amp_high 0 cparasitic c=10f
 
 * SAMPLER AND PUMP
 * The reference is held low, so the sampler tracks the base nodes through its followers, with gmpump

@@ -56,10 +56,10 @@ DRIFT_SETTLE = 2e-9
 DRIFT_WINDOW = 32  # falling crossings a window
 
 # PRESETS
-# Band code that the band search leaves at each corner, tail trim code and the vtune of the operating
-# point, the last found by this bench's passes at that corner. The passes find the exact vtune at the
-# loop's own step. The core has no tail trim yet, so its code is a placeholder at mid-range.
-PRESET = {"tt": (6, 8, 1.361), "slow": (3, 8, 1.434), "fast": (10, 8, 1.344)}
+# Band code that the band search leaves at each corner, the trim code that the sequencer holds there
+# and the vtune of the operating point. Codes and vtune come from the vco bench's trim sweep; vtune is
+# moved up by trap's 21 MHz at 1.25 ps over Kvco, and the passes find the exact vtune at the loop's step.
+PRESET = {"tt": (7, 8, 1.280), "slow": (3, 13, 1.157), "fast": (12, 4, 1.358)}
 BAND = {corner: (code, vtune) for corner, (code, _, vtune) in PRESET.items()}  # band and vtune alone
 
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
@@ -375,13 +375,13 @@ def step_agreement(error, lock_point, parameters):
     return 100 * float(np.max(np.abs(measured - predicted))) / abs(start), predicted
 
 
-def model_gains(folder, code, vtune, corner_vdd):
+def model_gains(folder, code, trim, vtune, corner_vdd):
     """Loop gains at the corner from the model bench's own block runs, in a folder of their own."""
     from filament import modelbench
 
     folder.mkdir(exist_ok=True)
     vdig = float(os.environ["SIGNOFF_VDIG"])
-    figures = modelbench.loop_gains(folder, code, vtune, corner_vdd, vdig) | modelbench.filter_values(folder)
+    figures = modelbench.loop_gains(folder, code, trim, vtune, corner_vdd, vdig) | modelbench.filter_values(folder)
     return figures, modelbench.loop_parameters(figures)
 
 
@@ -478,7 +478,7 @@ def main(argv=None):
     # The settling of this one run is the transistor step response, so one arrangement makes both rows.
     print("arrangement: lock drift and phase step from one transistor run of the whole IP, settling from its preset")
     try:
-        gains, loop_parameters = model_gains(folder / "gains", code, target_vtune(parameters), corner_vdd)
+        gains, loop_parameters = model_gains(folder / "gains", code, trim, target_vtune(parameters), corner_vdd)
         lock_point = figures["static_phase_error_ps"] * 1e-12
         step_error, predicted = step_agreement(error, lock_point, loop_parameters)
     except (OSError, KeyError, ValueError, BenchError, MeasurementError) as failure:

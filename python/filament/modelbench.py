@@ -11,7 +11,7 @@ import numpy as np
 from filament import rawfile
 from filament.fits import (cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, sampler,
                            settling_time, steady_value, trap_corrected, values_after, wrapped_time)
-from filament.loopbench import BAND, STEP, BenchError, children_cpu, run_deck
+from filament.loopbench import PRESET, STEP, BenchError, children_cpu, run_deck
 from filament.measure import MeasurementError, crossings, edges_in_window, frequency
 from filament.model import REFERENCE_PERIOD, RATIO, LoopParameters, ModelError, loop_figures
 
@@ -22,8 +22,11 @@ LOGIC_TIMEOUT = 600  # s, a hung logic run fails the bench
 # OSCILLATOR RUNS
 # Kvco from two runs SWING either side of the lock vtune, and the tank at codes 0 and 15 at vdda/2,
 # each over one reference cycle with the sampler sampling, since sampling pulls the tank. Every run
-# ends 0.45 ns after its last reference edge is due, because refbuf takes 0.24 ns at slow.
+# ends 0.45 ns after its last reference edge is due, because refbuf takes 0.24 ns at slow. Two more
+# runs at band 8, one trim code either side of the held one, give the amplitude model of the logic
+# bench its slope with the trim code and with the band.
 SWING = 0.1
+SEARCH_BAND = 8
 REFERENCE_START = 0.5e-9
 TANK_PERIOD = REFERENCE_PERIOD / RATIO
 
@@ -91,19 +94,30 @@ def compose(name, values):
 
 # OSCILLATOR
 
-def oscillator_points(code, vtune, corner_vdd):
+def trim_neighbours(trim):
+    """Trim codes one either side of the held one, kept within the DAC."""
+    low, high = max(trim - 1, 0), min(trim + 1, 15)
+    return (low, low + 1) if high == low else (low, high)
+
+
+def oscillator_points(code, trim, vtune, corner_vdd):
     stop = REFERENCE_START + REFERENCE_PERIOD + 0.45e-9
-    return [(code, vtune - SWING, stop), (code, vtune + SWING, stop), (0, corner_vdd / 2, stop), (15, corner_vdd / 2, stop)]
+    low, high = trim_neighbours(trim)
+    return [(code, trim, vtune - SWING, stop), (code, trim, vtune + SWING, stop), (0, trim, corner_vdd / 2, stop),
+            (15, trim, corner_vdd / 2, stop), (SEARCH_BAND, low, corner_vdd / 2, stop),
+            (SEARCH_BAND, high, corner_vdd / 2, stop)]
 
 
 def oscillator_deck(points):
-    codes, volts, stops = zip(*points)
+    codes, trims, volts, stops = zip(*points)
     analysis = ["let c = const.codes[$point]",
                 "let bit3 = floor(c / 8)",
                 "let bit2 = floor((c - 8 * bit3) / 4)",
                 "let bit1 = floor((c - 8 * bit3 - 4 * bit2) / 2)",
                 "let bit0 = c - 8 * bit3 - 4 * bit2 - 2 * bit1",
                 "alterparam b3 = $&bit3", "alterparam b2 = $&bit2", "alterparam b1 = $&bit1", "alterparam b0 = $&bit0",
+                "let code_trim = const.trims[$point]",
+                "alterparam trim = $&code_trim",
                 "let level = const.volts[$point]",
                 "alterparam vt = $&level",
                 f"alterparam tdel = {REFERENCE_START:.6g}",
@@ -111,7 +125,8 @@ def oscillator_deck(points):
                 "let stop = const.stops[$point]",
                 f"tran {STEP:.6g} $&stop 0 {STEP:.6g}"]
     saved = "v(tank_p) v(tank_n) v(base_p) v(base_n) v(ref)"
-    setup = ["option method=trap", compose("codes", codes), compose("volts", volts), compose("stops", stops)]
+    setup = ["option method=trap", compose("codes", codes), compose("trims", trims), compose("volts", volts),
+             compose("stops", stops)]
     return deck("oscillator", sweep("osc", len(points), setup, analysis, saved))
 
 
@@ -160,7 +175,27 @@ def oscillator_figures(runs, vdig):
             "f_code0_ghz": frequencies[2] * 1e-9,
             "f_code15_ghz": frequencies[3] * 1e-9,
             "f_swing_low_ghz": frequencies[0] * 1e-9,
-            "f_swing_high_ghz": frequencies[1] * 1e-9}
+            "f_swing_high_ghz": frequencies[1] * 1e-9,
+            "base_amp_trim_low_v": base_amplitude(runs[4]),
+            "base_amp_trim_high_v": base_amplitude(runs[5])}
+
+
+def amplitude_model(code, trim, held, low, high):
+    """Amplitude of the logic bench's oscillator model, a0 (1 + s trim) (1 + b (band - 8)), from the
+    amplitude at band 8 at the trim codes low and high and the held amplitude at the lock code.
+
+    low and high are (trim code, amplitude) pairs."""
+    (trim_low, amp_low), (trim_high, amp_high) = low, high
+    if trim_high <= trim_low or amp_low <= 0 or amp_high <= 0 or held <= 0:
+        raise MeasurementError(f"no amplitude model from {amp_low:g} V at trim {trim_low} and {amp_high:g} V at "
+                               f"trim {trim_high}, {held:g} V held")
+    ratio = amp_high / amp_low
+    slope = (ratio - 1) / (trim_high - ratio * trim_low)
+    base = amp_low / (1 + slope * trim_low)
+    if base <= 0 or 1 + slope * trim <= 0:
+        raise MeasurementError(f"the amplitude model's fit gives {base:g} V at trim 0 and a slope of {slope:g} a unit")
+    band_slope = 0.0 if code == SEARCH_BAND else (held / (base * (1 + slope * trim)) - 1) / (code - SEARCH_BAND)
+    return {"amp_trim0_band8_v": base, "amp_slope_per_trim": slope, "amp_slope_per_band": band_slope}
 
 
 # DETECTOR AND PUMP
@@ -365,11 +400,14 @@ def cold_start(folder, arguments, bench, rtl, models):
 # LOOP GAINS
 # The loop bench measures the same gains at its corner for its phase-step comparison.
 
-def loop_gains(folder, code, vtune, corner_vdd, vdig):
+def loop_gains(folder, code, trim, vtune, corner_vdd, vdig):
     """Oscillator, sampler and pump at the IP's own base amplitude at the corner."""
-    points = oscillator_points(code, vtune, corner_vdd)
+    points = oscillator_points(code, trim, vtune, corner_vdd)
     run(folder, "oscillator", oscillator_deck(points))
     found = oscillator_figures(read_points(folder, "osc", len(points)), vdig)
+    low, high = trim_neighbours(trim)
+    found |= amplitude_model(code, trim, found["base_amp_v"], (low, found["base_amp_trim_low_v"]),
+                             (high, found["base_amp_trim_high_v"]))
     run(folder, "sampler", sampler_deck(found["base_amp_v"], vtune))
     fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "sampler_0.raw"), vdig)
     run(folder, "pump", pump_deck(found["base_amp_v"], vtune, pump_delays(fit, lag, buffer_delay)))
@@ -401,15 +439,15 @@ def main(argv=None):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDIG"):
         if name not in os.environ:
             sys.exit(f"filament.modelbench: {name} is not set; run it through signoff")
-    if options.corner not in BAND:
+    if options.corner not in PRESET:
         sys.exit(f"filament.modelbench: no band preset for corner {options.corner}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     vdig = float(os.environ["SIGNOFF_VDIG"])
-    code, vtune = BAND[options.corner]
+    code, trim, vtune = PRESET[options.corner]
 
     def loop():
-        return loop_gains(folder, code, vtune, corner_vdd, vdig)
+        return loop_gains(folder, code, trim, vtune, corner_vdd, vdig)
 
     def filter_run():
         return filter_values(folder)
@@ -423,7 +461,7 @@ def main(argv=None):
         return fll_figures(read_points(folder, "fll", len(FLL_OFFSETS)))
 
     # Every part runs even after one has failed, so that a failed corner still shows what it measured
-    figures, failures = {"band_code": code, "vtune_lock_v": vtune}, []
+    figures, failures = {"band_code": code, "trim_code": trim, "vtune_lock_v": vtune}, []
     for name, part in (("oscillator and detector", loop), ("loop filter", filter_run), ("bias start", bias_run),
                        ("frequency pump", fll_run)):
         try:
