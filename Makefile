@@ -36,7 +36,7 @@ tuning-curves: netlists
 	PYTHONPATH=python $(PYTHON) -m filament.vco build/signoff/txpll.sim.vco/spec/vco/tt/run.log --plot doc/plots/tuning_curves.png
 
 # Every trim code at vdda/2 at band 8 and at the band that a search at vdda/2 settles on, one run of the
-# vco bench with -D trim_sweep a corner (outside CI, about 10 CPU-min a corner)
+# vco bench with -D trim_sweep a corner (outside CI, 7 to 12 CPU-min a corner)
 TRIM_CORNERS ?= tt slow fast
 TRIM_SWEEP := build/trim_sweep
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
