@@ -5,7 +5,7 @@ from filament import modelbench
 from filament.measure import MeasurementError
 from filament.fits import falling_zero
 from filament.modelbench import (DETECTOR_START, SOURCE_DELAY, TANK_PERIOD, BenchError, base_lag, cold_start, compose,
-                                 logic_figures, logic_sources, plusargs, pump_delays, tank_frequency, window_charge)
+                                 amplitude_model, logic_figures, logic_sources, logic_trim, plusargs, pump_delays, tank_frequency, window_charge)
 
 PS = 1e-12
 NS = 1e-9
@@ -13,7 +13,8 @@ STEP = 1.25 * PS
 
 FIGURES = {"f_code0_ghz": 17.44, "f_code15_ghz": 14.3, "kvco_mhz_per_v": 417.0, "kss_ua_per_rad": 3.3,
            "lock_phase_ps": -9.0, "r1_kohm": 4.0, "c1_pf": 30.0, "c2_pf": 1.8, "dz_pump_ua": 300.0,
-           "dead_zone_ps": 480.0, "bias_start_ns": 25.0}
+           "dead_zone_ps": 480.0, "bias_start_ns": 25.0, "amp_trim0_band8_v": 0.12, "amp_slope_per_trim": 0.045,
+           "amp_slope_per_band": -0.01, "amp_trip_v": 0.155}
 
 
 # OSCILLATOR RUNS
@@ -165,3 +166,40 @@ def test_corner_without_band_preset_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(SystemExit, match="no band preset"):
         modelbench.main(["--corner", "slow_cold"])
+
+
+# AMPLITUDE MODEL
+
+def amplitude(trim, band, base=0.12, slope=0.045, band_slope=-0.01):
+    return base * (1 + slope * trim) * (1 + band_slope * (band - 8))
+
+
+@pytest.mark.parametrize("code, trim", [(3, 13), (12, 4), (8, 8)])
+def test_amplitude_model_returns_its_own_factors(code, trim):
+    fit = amplitude_model(code, trim, amplitude(trim, code), (trim - 1, amplitude(trim - 1, 8)),
+                          (trim + 1, amplitude(trim + 1, 8)))
+    assert fit["amp_trim0_band8_v"] == pytest.approx(0.12)
+    assert fit["amp_slope_per_trim"] == pytest.approx(0.045)
+    assert fit["amp_slope_per_band"] == pytest.approx(0.0 if code == 8 else -0.01)
+
+
+def test_amplitude_model_with_the_trim_codes_swapped_fails():
+    with pytest.raises(MeasurementError):
+        amplitude_model(7, 8, 0.15, (9, 0.16), (7, 0.14))
+
+
+def test_amplitude_model_without_an_amplitude_fails():
+    with pytest.raises(MeasurementError):
+        amplitude_model(7, 8, 0.15, (7, 0.0), (9, 0.16))
+
+
+def test_logic_trim_reads_the_held_code():
+    text = "phase lock 2.234 us before lock\ntrim 5, amplitude 0.1499 V against a trip of 0.1550 V, 5 expected\n"
+    assert logic_trim(text) == 5
+
+
+@pytest.mark.parametrize("text", ["cold_start_us = 13.5\n", "trim five, amplitude 0.15 V\n",
+                                  "trim 5, amplitude 0.15 V\ntrim 6, amplitude 0.16 V\n"])
+def test_logic_trim_missing_or_garbled_fails(text):
+    with pytest.raises(BenchError):
+        logic_trim(text)

@@ -51,6 +51,7 @@ BIAS_TOLERANCE = 0.05
 BIAS_OUTPUTS = 13
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.M)
+TRIM_LINE = re.compile(r"^trim (\d+), amplitude", re.M)
 
 
 # DECKS
@@ -343,7 +344,8 @@ def bias_figures(vectors, vdig):
 
 def plusargs(figures, corner_vdd):
     names = ("f_code0_ghz", "f_code15_ghz", "kvco_mhz_per_v", "kss_ua_per_rad", "lock_phase_ps", "r1_kohm",
-             "c1_pf", "c2_pf", "dz_pump_ua", "dead_zone_ps", "bias_start_ns")
+             "c1_pf", "c2_pf", "dz_pump_ua", "dead_zone_ps", "bias_start_ns", "amp_trim0_band8_v",
+             "amp_slope_per_trim", "amp_slope_per_band", "amp_trip_v")
     return [f"+{name}={figures[name]:.6g}" for name in names] + [f"+vdda_v={corner_vdd:.6g}", "+case=normal"]
 
 
@@ -367,6 +369,14 @@ def logic_figures(text):
     if found["cold_start_us"] <= 0:
         raise BenchError(f"the logic bench gives a cold start of {found['cold_start_us']:g} us")
     return found["cold_start_us"]
+
+
+def logic_trim(text):
+    """Trim code that the sequencer holds in lock, from the logic bench's report of its normal case."""
+    found = TRIM_LINE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the logic bench reported the held trim code {len(found)} times, once is expected")
+    return int(found[0])
 
 
 def logic_sources(bench, rtl, models):
@@ -491,6 +501,10 @@ def main(argv=None):
     except (OSError, BenchError, MeasurementError) as failure:
         sys.exit(f"filament.modelbench: {failure}")
     print(f"cold_start_us = {figures['cold_start_us']:.6g}")
+    try:
+        print(f"trim_code_logic = {logic_trim((folder / 'logic_run.log').read_text())}")
+    except (OSError, BenchError) as failure:
+        sys.exit(f"filament.modelbench: {failure}")
     return 0
 
 
