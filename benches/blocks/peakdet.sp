@@ -69,7 +69,7 @@ let try = (lo + hi) / 2
 alter venv dc = $&lo
 let tnext = 20n
 stop when time = $&tnext
-tran 1.25p 390n 0 1.25p
+tran 1.25p 420n 0 1.25p
 while const.pass < 8
   let try = const.try
   alter venv dc = $&try
@@ -125,20 +125,20 @@ let const.base_na = ibase * 1e9
 let const.power_mw = ((-idda + ib) * @vdda[dc] - idig * @vdig[dc]) * 1e3
 
 * STEP ACROSS THE TRIP, ONE DAC UNIT EITHER SIDE
-* 25 ns below, 40 ns above, 40 ns below.
+* 40 ns below, 45 ns above, 45 ns below.
 let level = const.trip_src * 0.95
 alter venv dc = $&level
-let tstep = const.tnext + 25n
+let tstep = const.tnext + 40n
 stop when time = $&tstep
 resume
 let level = const.trip_src * 1.05
 alter venv dc = $&level
-let tback = tstep + 40n
+let tback = tstep + 45n
 stop when time = $&tback
 resume
 let level = const.trip_src * 0.95
 alter venv dc = $&level
-let tend = tback + 40n
+let tend = tback + 45n
 stop when time = $&tend
 resume
 let t0 = tstep - 2n
