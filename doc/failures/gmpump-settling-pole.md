@@ -18,7 +18,7 @@ We probed the pump inside the model bench's own detector deck, run by hand at tt
 
 The four nMOS mirror devices are now 16 um by 1 um and the two pMOS 32 um by 1 um, with W/L unchanged, so Vgs, gm, the cascode bias and the current are as before while the gate area drops to a quarter (ae261c7). The steady charge of the two pump runs then fell from 8.33 to 8.02 fC at tt and Kss to 2.74 uA/rad (model bench at tt on ae261c7, carry 0.165), although gm at DC was unchanged at 24.2 uS in the block bench. The degeneration halves were therefore shortened from 67 to 63 um (34.2 to 32.1 kOhm at tt). That brings Kss back to 2.84 uA/rad (991ae9c). The halves are still 0.5 um rppd like R1 of the filter.
 
-Model bench, signoff sim, schematic. Before: tt on 59d9ff6, slow on 76bb0f8 and fast on b8fdd20 (the last two from the Loop model section of the README, with the same gmpump, sspd and core). After: 991ae9c at every corner.
+Model bench, signoff sim, schematic. Before: tt on 59d9ff6, slow on 76bb0f8 and fast on b8fdd20 (the last two from the Loop model section of the README, with the same gmpump, sspd and core). After: tt on 991ae9c, slow and fast on f4023da, which has the same circuits.
 
 | Figure | tt before | tt after | slow before | slow after | fast before | fast after |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -32,7 +32,7 @@ The bandwidth falls with the pole, because the pole's peaking had lifted the -3 
 
 At fast the carry that is left is not the pump's. The held difference of the two runs, read 0.9 ns after each edge as the model bench reads it, grows by 7.0, 3.7 and 1.9 mV over cycles 3 to 5 (ratio 0.52), and the pump's charge follows it. The held difference creeps by the same amount with the old pump (250.8 to 270.6 mV over five cycles at tt), so the creep lies ahead of the mirrors. It follows the 20 kOhm resistors that set sspd's sampling level behind its coupling capacitors. With those halved, in a copy of the deck run by hand at fast, the held difference grew by 4.7, 1.2 and 0.3 mV over cycles 3 to 5, and the charge settled within three cycles. The bench reads the whole charge as settling by the ratio of its last three cycles, so a tail of a few percent counts as a full pole. In that copy the last two steps of the charge had opposite signs, which the bench's fit rejects as not geometric.
 
-The gmpump block bench now also steps the held difference by 0.1 V between two windows and reads the charge of the next five cycles (by hand, schematic, 100 uA of ideal bias):
+The gmpump block bench now also steps the held difference by 0.1 V between two windows and reads the charge of the next five cycles (the bench of 35e3b2f by hand, schematic, 100 uA of ideal bias):
 
 | Figure | tt before | tt after | slow before | slow after | fast before | fast after |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -42,6 +42,6 @@ The gmpump block bench now also steps the held difference by 0.1 V between two w
 | Idle current at vtune 0.5 and 1.25 V (nA) | 128, 41 | 213, 69 | 137, 37 | 209, 57 | 148, 56 | 250, 97 |
 | Supply current, bias included (mA) | 0.251 | 0.251 | 0.246 | 0.246 | 0.257 | 0.257 |
 
-"Before" is the gmpump of 59d9ff6 and "after" that of 35e3b2f (the circuit of 991ae9c). A ratio of 0 means that the last step is under 0.1 % of the charge. The first window after the step still carries well under the steady charge, also with the fast mirrors, and part of the shortfall flows while the window is still shut, when the pair's source nodes follow the step. Summed over the five cycles, the shortfall against the fifth cycle is that of a delay of 1.34, 1.76 and 1.12 ns at tt, slow and fast. The model's pump pole stands for 1.04, 0.83 and 2.21 ns (1/(2 pi f)), so at the crossover the model is short by at most 0.8 degrees (slow) and is pessimistic at fast.
+"Before" is the gmpump of 59d9ff6 and "after" that of 991ae9c. A ratio of 0 means that the last step is under 0.1 % of the charge. The first window after the step still carries well under the steady charge, also with the fast mirrors, and part of the shortfall flows while the window is still shut, when the pair's source nodes follow the step. Summed over the five cycles, the shortfall against the fifth cycle is that of a delay of 1.34, 1.76 and 1.12 ns at tt, slow and fast. The model's pump pole stands for 1.04, 0.83 and 2.21 ns (1/(2 pi f)), so at the crossover the model is short by at most 0.8 degrees (slow) and is pessimistic at fast.
 
-The hold testbench (signoff sim on 991ae9c, schematic) gives vtune_drift_mv of 0.116, 0.059 and 0.175 and enable_step_mv of 0.832, 0.752 and 0.926 at tt, slow and fast. The shorter mirrors raise the idle current, but the drift stays well under 1 mV.
+The hold testbench (signoff sim on f4023da, schematic) gives vtune_drift_mv of 0.116, 0.059 and 0.175 and enable_step_mv of 0.832, 0.752 and 0.926 at tt, slow and fast. The shorter mirrors raise the idle current, but the drift stays well under 1 mV.
