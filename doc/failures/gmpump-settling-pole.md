@@ -45,3 +45,12 @@ The gmpump block bench now also steps the held difference by 0.1 V between two w
 "Before" is the gmpump of 59d9ff6 and "after" that of 991ae9c. A ratio of 0 means that the last step is under 0.1 % of the charge. The first window after the step still carries well under the steady charge, also with the fast mirrors, and part of the shortfall flows while the window is still shut, when the pair's source nodes follow the step. Summed over the five cycles, the shortfall against the fifth cycle is that of a delay of 1.34, 1.76 and 1.12 ns at tt, slow and fast. The model's pump pole stands for 1.04, 0.83 and 2.21 ns (1/(2 pi f)), so at the crossover the model is short by at most 0.8 degrees (slow) and is pessimistic at fast.
 
 The hold testbench (signoff sim on f4023da, schematic) gives vtune_drift_mv of 0.116, 0.059 and 0.175 and enable_step_mv of 0.832, 0.752 and 0.926 at tt, slow and fast. The shorter mirrors raise the idle current, but the drift stays well under 1 mV.
+
+The loop bench locks at every corner with the new pump (signoff sim, schematic, tt and fast on 0524eb3, slow on 5ec87f5, each with the circuits of 991ae9c). Before is the loop bench on 76bb0f8.
+
+| Figure | tt before | tt after | slow before | slow after | fast before | fast after |
+| --- | --- | --- | --- | --- | --- | --- |
+| Lock drift over the last ten cycles (ps) | 0.248 | 0.162 | 0.454 | 0.445 | 0.715 | 0.593 |
+| step_error_pct | 17.2 | 13.9 | 17.5 | 14.6 | 22.0 | 20.08 |
+
+The agreement at fast still misses 20 % by a small amount. Recomputed from the same run's step.csv with the model's pump pole moved from 72 to 142 MHz, which is the step delay of the block bench at fast, it is 19.58 %, and 19.38 % with no pump pole, so the pump pole is not the main part of the difference at fast.
