@@ -1,6 +1,7 @@
 * Whole IP at a preset band, vtune and reference phase, with its supplies, controls and loads
 
 .param tdel=2n vtune0=1.25 code=8 trim=8 tank0=2.0 base0=1.55 kick=10m charge=0
+.param pk_pr=1.45 pk_c1=1.44 pk_x=0.71 pk_nd=0.89 pk_e=0.81 pk_u=0.72 pk_t=0.83 pk_cm=1.53
 .param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
 .param tbit3='floor(trim/8)' tbit2='floor(trim/4)-2*floor(trim/8)' tbit1='floor(trim/2)-2*floor(trim/4)' tbit0='trim-2*floor(trim/2)'
 
@@ -65,3 +66,7 @@ ipulse_tune 0 xpll.vtune pwl(0 0 100p 0 120p {charge_tune/400p} 500p {charge_tun
 .ic v(xpll.bias_en_h)={vdd} v(xpll.vtune_hold_h)=0 v(xpll.fll_en_h)=0 v(xpll.ss_en_h)={vdd}
 * The pfd's dynamic flip-flops keep their idle state on nodes with no DC path, so it is held too.
 .ic v(xpll.xpfd.up_n)={vdig} v(xpll.xpfd.dn_n)={vdig} v(xpll.up)=0 v(xpll.dn)=0 v(xpll.xpfd.reset)=0
+* peakdet's replica loop and rectifier have a zero-current state, so they are held at the values of the
+* core's own operating point.
+.ic v(xpll.xpk.pr)={pk_pr} v(xpll.xpk.c1)={pk_c1} v(xpll.xpk.x)={pk_x} v(xpll.xpk.nd)={pk_nd}
+.ic v(xpll.xpk.e)={pk_e} v(xpll.xpk.u)={pk_u} v(xpll.xpk.t)={pk_t} v(xpll.xpk.cm)={pk_cm}

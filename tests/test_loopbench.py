@@ -245,6 +245,14 @@ v(tank_p) = 1.9967833939e+00
 v(tank_n) = 1.9967833979e+00
 v(base_p) = 1.5345294867e+00
 v(base_n) = 1.5345294867e+00
+v(xpk.pr) = 1.450501e+00
+v(xpk.c1) = 1.437329e+00
+v(xpk.x) = 7.142438e-01
+v(xpk.nd) = 8.945453e-01
+v(xpk.e) = 8.118855e-01
+v(xpk.u) = 7.203676e-01
+v(xpk.t) = 8.258310e-01
+v(xpk.cm) = 1.534858e+00
 """
 
 
@@ -252,6 +260,20 @@ def test_core_values_are_the_means_of_each_pair():
     values = loopbench.core_values(CORE_LOG, 2.5)
     assert values["tank"] == pytest.approx(1.99678339590, abs=1e-9)
     assert values["base"] == pytest.approx(1.5345294867, abs=1e-9)
+
+
+def test_core_values_carry_the_detector_nodes_into_the_start():
+    values = loopbench.core_values(CORE_LOG, 2.5)
+    assert values["pk_x"] == pytest.approx(0.7142438)
+    assert values["pk_cm"] == pytest.approx(1.534858)
+    state = loopbench.start_state(6, 8, 1.361, values)
+    assert state["pk_pr"] == pytest.approx(1.450501) and state["pk_u"] == pytest.approx(0.7203676)
+    assert state["tank0"] == pytest.approx(1.99678339590, abs=1e-9)
+
+
+def test_core_values_without_a_detector_node_fail():
+    with pytest.raises(BenchError, match="printed no v\\(xpk.nd\\)"):
+        loopbench.core_values(CORE_LOG.replace("v(xpk.nd) = 8.945453e-01\n", ""), 2.5)
 
 
 @pytest.mark.parametrize("log, message", [

@@ -46,7 +46,11 @@ OPERATING_POINTS = (0.0, -2e-3, 2e-3, -4e-3, 4e-3, -6e-3, 6e-3)
 # hold off the centre tap steps the tank's common mode on release, and the varactor gates then settle
 # for nanoseconds through their bias resistors and move the tank.
 CORE_NODES = ("tank_p", "tank_n", "base_p", "base_n")
-CORE_LINE = re.compile(r"^v\((\w+)\)\s*=\s*(\S+)\s*$", re.M)
+CORE_LINE = re.compile(r"^v\(([\w.]+)\)\s*=\s*(\S+)\s*$", re.M)
+
+# The whole IP's operating point failed at tt with peakdet free, whose replica loop and rectifier have
+# a zero-current state, so those nodes are held at the core deck's values too.
+DETECTOR_NODES = ("pr", "c1", "x", "nd", "e", "u", "t", "cm")
 BALANCE = 1e-3  # V across either pair at rest; more is a latched solution
 
 # DRIFT RUN
@@ -154,6 +158,7 @@ def core_deck(parameters):
              "set num_threads=1",
              "op",
              "print " + " ".join(f"v({node})" for node in CORE_NODES),
+             "print " + " ".join(f"v(xpk.{node})" for node in DETECTOR_NODES),
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
@@ -163,7 +168,7 @@ def core_values(log, corner_vdd):
     """Mean tank and base DC values from the printed operating point of the core."""
     printed = dict(CORE_LINE.findall(log))
     values = {}
-    for node in CORE_NODES:
+    for node in CORE_NODES + tuple(f"xpk.{node}" for node in DETECTOR_NODES):
         if node not in printed:
             raise BenchError(f"the core's operating point printed no v({node})")
         try:
@@ -176,7 +181,8 @@ def core_values(log, corner_vdd):
         if abs(values[positive_node] - values[negative_node]) > BALANCE:
             raise BenchError(f"the core's operating point is latched, {positive_node} {values[positive_node]:.4f} V "
                              f"and {negative_node} {values[negative_node]:.4f} V")
-    return {"tank": (values["tank_p"] + values["tank_n"]) / 2, "base": (values["base_p"] + values["base_n"]) / 2}
+    detector = {f"pk_{node}": values[f"xpk.{node}"] for node in DETECTOR_NODES}
+    return {"tank": (values["tank_p"] + values["tank_n"]) / 2, "base": (values["base_p"] + values["base_n"]) / 2} | detector
 
 
 def core_operating_point(folder, code, trim, vtune, corner_vdd):
@@ -190,7 +196,8 @@ def core_operating_point(folder, code, trim, vtune, corner_vdd):
 
 def start_state(code, trim, vtune, core):
     """Preset band, trim and vtune, with the tank and base nodes held at the core's own DC values."""
-    return {"code": code, "trim": trim, "vtune0": vtune, "tank0": core["tank"], "base0": core["base"], "charge": 0.0}
+    detector = {name: value for name, value in core.items() if name.startswith("pk_")}
+    return {"code": code, "trim": trim, "vtune0": vtune, "tank0": core["tank"], "base0": core["base"], "charge": 0.0} | detector
 
 
 def start_states(start):
