@@ -203,3 +203,23 @@ def test_logic_trim_reads_the_held_code():
 def test_logic_trim_missing_or_garbled_fails(text):
     with pytest.raises(BenchError):
         logic_trim(text)
+
+
+# AMPLITUDE TRIP
+
+def test_peakdet_figures_read_the_trip():
+    assert modelbench.peakdet_figures("swing = 6.2e-01\ntrip_v = 0.155963\n") == {"amp_trip_v": 0.155963}
+
+
+@pytest.mark.parametrize("log", ["swing = 6.2e-01\n", "trip_v = -0.25\n", "trip_v = 0.31\n", "trip_v = 0.15x\n"])
+def test_peakdet_figures_missing_failed_or_garbled_fail(log):
+    with pytest.raises(MeasurementError):
+        modelbench.peakdet_figures(log)
+
+
+def test_peakdet_deck_decides_at_the_comparator_midpoint(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    text = modelbench.peakdet_deck(1.14)
+    assert "if out > 0.57" in text
+    assert text.count("resume") == 3

@@ -47,6 +47,15 @@ SOURCE_DELAY = 50e-12  # reference source midpoint after tdel
 FLL_OFFSETS = np.array([-0.9, -0.75, -0.6, -0.3, 0.3, 0.6, 0.75, 0.9]) * 1e-9
 FLL_WINDOW = (5.6e-9, 9.6e-9)  # two reference cycles in steady state
 
+# PEAKDET RUN
+# Bisection of the trip in one transient: each pass holds the amplitude under test, then drops to 0.8 of
+# it, so every decision is taken rising from below as the sequencer takes it after a trim step.
+TRIP_BOUNDS = (0.140, 0.172)  # V a side
+TRIP_PASSES = 5
+TRIP_START = 12e-9
+TRIP_HOLD = 16e-9
+TRIP_DROP = 6e-9
+
 BIAS_TOLERANCE = 0.05
 BIAS_OUTPUTS = 13
 
@@ -326,6 +335,61 @@ def fll_figures(runs):
 
 # BIAS START
 
+def peakdet_deck(vdig):
+    low, high = TRIP_BOUNDS
+    stop = TRIP_START + (TRIP_PASSES + 1) * (TRIP_HOLD + TRIP_DROP)
+    control = ["option method=trap",
+               f"let low = {low}", f"let high = {high}", "let pass = 0", f"let next = {TRIP_START:.6g}",
+               "let trip = -1", "let failures = 0",
+               f"alter venv dc = {low}",
+               "stop when time = $&next",
+               f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+               f"while const.pass < {TRIP_PASSES}",
+               "  let try = (const.low + const.high) / 2",
+               "  alter venv dc = $&try",
+               f"  let const.next = const.next + {TRIP_HOLD:.6g}",
+               "  let next = const.next",
+               "  stop when time = $&next",
+               "  resume",
+               "  let out = v(amp_high)[length(time) - 1]",
+               f"  if out > {vdig / 2:.6g}",
+               "    let const.high = try",
+               "  else",
+               "    let const.low = try",
+               "  end",
+               "  let below = 0.8 * try",
+               "  alter venv dc = $&below",
+               f"  let const.next = const.next + {TRIP_DROP:.6g}",
+               "  let next = const.next",
+               "  stop when time = $&next",
+               "  resume",
+               "  let const.pass = const.pass + 1",
+               "end",
+               "",
+               "* The base amplitude itself, behind the sources' 100 ohm and peakdet's input, at the midpoint",
+               "let try = (const.low + const.high) / 2",
+               "alter venv dc = $&try",
+               f"let const.next = const.next + {TRIP_HOLD:.6g}",
+               "let next = const.next",
+               "stop when time = $&next",
+               "resume",
+               "let from = next - 4n",
+               "let difference = v(base_p) - v(base_n)",
+               "let swing = -1",
+               "meas tran swing pp difference from=$&from to=$&next",
+               "let trip_v = swing / 4",
+               'echo "trip_v = $&trip_v"']
+    return deck("peakdet", control)
+
+
+def peakdet_figures(log):
+    found = parse_figures(log).get("trip_v")
+    low, high = TRIP_BOUNDS
+    if found is None or not low * 0.9 < found < high * 1.1:
+        raise MeasurementError(f"peakdet's trip run gave {found}, outside {low:g} to {high:g} V")
+    return {"amp_trip_v": found}
+
+
 def bias_deck():
     saved = " ".join(["v(bias_en)", "v(vb)", *(f"i(v{index})" for index in range(1, BIAS_OUTPUTS + 1))])
     return deck("bias", ["tran 1n 1.5u 0 1n", f"write bias.raw {saved}"])
@@ -466,6 +530,10 @@ def main(argv=None):
         run(folder, "bias", bias_deck())
         return bias_figures(rawfile.read(folder / "bias.raw"), vdig)
 
+    def peakdet_run():
+        run(folder, "peakdet", peakdet_deck(vdig))
+        return peakdet_figures((folder / "peakdet.log").read_text())
+
     def fll_run():
         run(folder, "fll", fll_deck())
         return fll_figures(read_points(folder, "fll", len(FLL_OFFSETS)))
@@ -473,7 +541,7 @@ def main(argv=None):
     # Every part runs even after one has failed, so that a failed corner still shows what it measured
     figures, failures = {"band_code": code, "trim_code": trim, "vtune_lock_v": vtune}, []
     for name, part in (("oscillator and detector", loop), ("loop filter", filter_run), ("bias start", bias_run),
-                       ("frequency pump", fll_run)):
+                       ("frequency pump", fll_run), ("amplitude trip", peakdet_run)):
         try:
             figures |= part()
         except (OSError, KeyError, ValueError, BenchError, MeasurementError) as failure:
