@@ -63,7 +63,7 @@ DRIFT_WINDOW = 32  # falling crossings a window
 # Band code that the band search leaves at each corner, the trim code that the sequencer holds there
 # and the vtune of the operating point. Codes and vtune come from the vco bench's trim sweep; vtune is
 # moved up by trap's 21 MHz at 1.25 ps over Kvco, and the passes find the exact vtune at the loop's step.
-PRESET = {"tt": (7, 8, 1.280), "slow": (3, 13, 1.157), "fast": (12, 4, 1.358)}
+PRESET = {"tt": (7, 8, 1.420), "slow": (3, 13, 1.157), "fast": (12, 4, 1.358)}
 BAND = {corner: (code, vtune) for corner, (code, _, vtune) in PRESET.items()}  # band and vtune alone
 
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
@@ -277,15 +277,28 @@ def phase_pass(folder, name, parameters):
     return phase_start(vectors, PHASE_EDGE), seconds
 
 
+def first_phase_pass(folder, start, target):
+    """The first phase pass, from the first held start of start_states whose operating point converges,
+    with the filter moved to vtune target. Returns its parameters, its result and its CPU-s."""
+    def run(state):
+        parameters = moved(state, target)
+        return parameters, *phase_pass(folder, "phase0", parameters)
+
+    return first_converging(start, run)
+
+
 def find_vtune(folder, start, target, offset):
     """Phase and free-running passes at the loop's own step until the tank is within TOLERANCE of
     TARGET, starting with the filter moved to vtune target. Every pass keeps the held start at which
-    the drift run converged and moves the filter by charge, so it meets the same operating point.
-    Returns the last phase pass too, which the loop run repeats up to its first edge."""
-    parameters = moved(start, target)
+    the first phase pass converged and moves the filter by charge, so it meets the same operating
+    point. Returns the last phase pass too, which the loop run repeats up to its first edge."""
+    parameters, first, first_seconds = first_phase_pass(folder, start, target)
     points, cpu = [], 0.0
     for number in range(PASSES):
-        (tank_edges, buffer_delay), seconds = phase_pass(folder, f"phase{number}", parameters)
+        if number == 0:
+            (tank_edges, buffer_delay), seconds = first, first_seconds
+        else:
+            (tank_edges, buffer_delay), seconds = phase_pass(folder, f"phase{number}", parameters)
         tdel = reference_delay(tank_edges, buffer_delay, offset)
         vectors, more = simulate(folder, f"free{number}", parameters | {"tdel": tdel}, tdel + FREE_CYCLE)
         cpu += seconds + more
@@ -428,7 +441,8 @@ def arguments(argv):
     parser.add_argument("--cycles", type=int, help="reference cycles after the first edge (default by corner)")
     parser.add_argument("--preset-offset-mv", type=float, default=0.0, help="moves the first free-running pass off the vtune preset by filter charge")
     parser.add_argument("--power", action="store_true", help="supply power over 20 ns in place of the loop run")
-    parser.add_argument("--drift-only", action="store_true", help="the core operating point and the drift run alone")
+    parser.add_argument("--drift-only", action="store_true", help="the core operating point and the drift run alone, "
+                        "which bench drift runs; the loop run leaves it out to stay under 30 CPU-min a corner")
     return parser.parse_args(argv)
 
 
@@ -452,15 +466,14 @@ def main(argv=None):
         print(f"core_cpu_seconds = {core_seconds:.6g}")
         if options.power:
             return power(folder, preset)
-        start, drift, drift_seconds = drift_run(folder, preset)
-        drift |= {"drift_vtune_v": start["vtune0"], "drift_cpu_seconds": drift_seconds}
-        for name, value in drift.items():
-            print(f"{name} = {value:.6g}")
-        sys.stdout.flush()
         if options.drift_only:
+            start, drift, drift_seconds = drift_run(folder, preset)
+            drift |= {"drift_vtune_v": start["vtune0"], "drift_cpu_seconds": drift_seconds}
+            for name, value in drift.items():
+                print(f"{name} = {value:.6g}")
             return 0
         parameters, free_frequency, tank_edges, buffer_delay, passes, search_seconds = find_vtune(
-            folder, start, vtune + options.preset_offset_mv * 1e-3, offset)
+            folder, preset, vtune + options.preset_offset_mv * 1e-3, offset)
         tdel = reference_delay(tank_edges, buffer_delay, offset + options.error_ps * 1e-12)
         stop = tdel + SOURCE_DELAY + options.cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
         vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel}, stop)
