@@ -6,9 +6,10 @@
 
 * TRIM PRESETS
 * The trim code that the sequencer holds at each corner, picked by the supply of the header: the largest
-* code whose base amplitude a side at the lock band stays under the comparator trip, taken as 0.155 V.
-* tt 8 (band 7), slow 13 (band 3) and fast 4 (band 12) from make trim-sweep on 9d47223, schematic
-.param trim_tt=8 trim_slow=13 trim_fast=4
+* code whose base amplitude a side at the lock band stays under peakdet's trip (0.155, 0.156 and 0.153 V
+* at tt, slow and fast, peakdet block bench on 8327728). Read from this bench's amplitude around the
+* former presets with peakdet on the base nodes, signoff sim on 9e8d152, schematic.
+.param trim_tt=9 trim_slow=15 trim_fast=5
 .param trim_code={vdd < 2.44 ? trim_slow : (vdd > 2.56 ? trim_fast : trim_tt)}
 .param t3={floor(trim_code / 8)} t2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)} t0={trim_code - 2 * floor(trim_code / 2)}
