@@ -392,7 +392,8 @@ def peakdet_figures(log):
 
 def bias_deck():
     saved = " ".join(["v(bias_en)", "v(vb)", *(f"i(v{index})" for index in range(1, BIAS_OUTPUTS + 1))])
-    return deck("bias", ["tran 1n 1.5u 0 1n", f"write bias.raw {saved}"])
+    # 3 us, because peakdet's 25 uA output still moved by 2.5 % over the last tenth of 1.5 us at fast.
+    return deck("bias", ["tran 1n 3u 0 1n", f"write bias.raw {saved}"])
 
 
 def bias_figures(vectors, vdig):
