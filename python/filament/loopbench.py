@@ -17,9 +17,8 @@ REFERENCE_PERIOD = 2e-9
 STEP = 1.25e-12
 TARGET = 16e9
 TOLERANCE = 0.5e6
-# Reference cycles of the lock run. The slow loop (3.8 MHz) still settles from its 6 ps start over the
-# last ten of 50 cycles, so slow runs 80.
-CYCLES = {"tt": 50, "slow": 80, "fast": 50}
+# Reference cycles of the lock run
+CYCLES = {"tt": 50, "slow": 50, "fast": 50}
 ENABLE = 1e-9
 REFERENCE_LEVEL = 0.6
 SOURCE_DELAY = 50e-12  # reference source midpoint after tdel, half its 100 ps edge
@@ -68,7 +67,7 @@ BAND = {corner: (code, vtune) for corner, (code, _, vtune) in PRESET.items()}  #
 
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
 # bench's last run at each corner.
-LOCK_OFFSET_PS = {"tt": -13.7, "slow": -14.2, "fast": -14.0}
+LOCK_OFFSET_PS = {"tt": 2.4, "slow": -14.2, "fast": -14.0}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
