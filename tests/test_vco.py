@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from filament import coil, vco
@@ -471,3 +472,15 @@ def test_sweep_report_names_the_corner(tmp_path):
     broken.write_text(sweep_log().replace("w0_base_amp_v_c02 = 0.11", "w0_base_amp_v_c02 = nan"))
     with pytest.raises(vco.LogError, match="base_amp_v"):
         vco.sweep_report([log, broken])
+
+
+def test_lock_point_takes_a_near_tie_as_the_deck_picked_it():
+    vtune = np.array([[0.5, 1.0, 1.5, 2.0], [0.5, np.nan, np.nan, 2.0]])
+    # Code 0 crosses 16 GHz at 1.00 V on its whole curve, code 1 at 1.48 V on its window ends: 0.25 and
+    # 0.23 V from mid-window, within the tie.
+    frequency = np.array([[15.75, 16.0, 16.2, 16.4], [15.6, np.nan, np.nan, 16.21]])
+    code, crossing, _ = vco.lock_point(vtune, frequency)
+    assert code == 0 and crossing == pytest.approx(1.0)
+    frequency[1] = [15.7, np.nan, np.nan, 16.3]  # 1.25 V, well inside the tie margin the other way
+    with pytest.raises(vco.LogError, match="only its window ends"):
+        vco.lock_point(vtune, frequency)

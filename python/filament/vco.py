@@ -9,6 +9,9 @@ CODES = 16
 POINTS = 4
 WINDOW = (0.5, 2.0)  # volts, the pumps' compliance
 TARGET_GHZ = 16.0
+# The deck picks the lock code from straight lines between the window ends, so a code whose crossing
+# on those lines lies within LOCK_TIE of another's is a tie, and the deck's pick stands.
+LOCK_TIE = 0.05  # V
 GROWTH = 20  # least tank amplitude at the end over that just after the kick
 SETTLED = 0.01  # largest change of the amplitude between the last two windows
 SETTLED_MHZ = 5  # largest change of the frequency between them
@@ -300,7 +303,7 @@ def lock_point(vtune, frequency, target=TARGET_GHZ):
                 nearest_end = (code, crossing)
     if best is None:
         raise LogError(f"no code with a whole curve reaches {target} GHz inside the vtune window")
-    if nearest_end is not None and abs(nearest_end[1] - middle) < abs(best[1] - middle):
+    if nearest_end is not None and abs(nearest_end[1] - middle) < abs(best[1] - middle) - LOCK_TIE:
         raise LogError(f"code {nearest_end[0]} reaches {target} GHz nearer mid-window than code {best[0]}, "
                        "but only its window ends were run")
     return best
