@@ -103,7 +103,7 @@ The logic bench drives amp_high from two real-number models. vco_rnm gives the b
 
 amplitude = amp_trim0_band8_v (1 + amp_slope_per_trim trim) (1 + amp_slope_per_band (band - 8))
 
-and 0 without bias, and peakdet_rnm raises amp_high once the amplitude has been above amp_trip_v for peakdet_settle_ns, so a crossing shorter than that leaves no pulse. The defaults below are provisional tt values, to be replaced by the fit of the vco bench's trim sweep at each corner, which passes them as plusargs like the other model figures.
+and 0 without bias, and peakdet_rnm raises amp_high once the amplitude has been above amp_trip_v for peakdet_settle_ns, so a crossing shorter than that leaves no pulse. The defaults below are provisional tt values and are what `make logic-bench` uses. The model bench fits the first four at its corner from its own runs (the amplitude at the lock band and at band 8 one trim code either side of the held one, and peakdet's trip by bisection) and passes them as plusargs with the other model figures. At tt on 7876dfd it gave 0.0784 V, 0.0978, -0.0342 and 0.1560 V, and the sequencer held trim 9.
 
 | Plusarg | Default | Meaning |
 |---|---|---|

@@ -20,3 +20,5 @@ Fast also went past 30 CPU-min, and its agreement of 21.5 % misses the 20 % row 
 Cause: the drift run costs 2.4 to 3.2 CPU-min at the loop's step. Slow spends 25 CPU-min on its 80 reference cycles, and fast needed two passes at 14.9 ms a point.
 
 Fix: not made here. The plan lets the two-run arrangement take over at a corner past 30 CPU-min, or the drift run can leave the loop bench for a make target that runs `--drift-only` at every corner and records its figures, which keeps the bench at its earlier cost.
+
+Fix: the drift run is now a bench of its own, `drift` in signoff/txpll.toml (`python -m filament.loopbench --drift-only`), with a stretch row free_drift of at most 1 MHz that gates nothing. The loop bench walks out from its preset on its first phase pass, and with the trimmed core's higher bandwidth at slow it runs 50 cycles there instead of 80.

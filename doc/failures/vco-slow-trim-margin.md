@@ -24,3 +24,5 @@ Only the wider bank switches act on code 15 alone, and their off capacitance pul
 ## Status
 
 Open. The start-up margin row at slow misses by 1.3 %. Codes under 13 are never held at slow, and the sequencer starts from code 15, where the margin is 2.11 by the same critical current. Ways forward are a bank switch with less off capacitance for its on-resistance, or a bank centred so that slow locks on a band with more capacitance.
+
+With peakdet on the base nodes (about 7 fF and a resistive load a side, and 2 fF more of base wiring) the amplitude fell by about 5 % at every corner, the bank by 70 to 90 MHz, and the sequencer now holds code 15 at slow, the top of the DAC. The vco bench at slow on the sources of c42bf02 gives 1.972 at code 15 and 0.5 V, so the margin still misses 2 by 1.4 %, and the slow corner has no trim code left above the one it holds. The figure is printed by the vco bench at every corner and is not a row.
