@@ -13,7 +13,9 @@ Every figure below names the run that made it and its source: schematic (transis
 | fb | out | 0 to vdig | 500 MHz feedback clock (oscillator / 32) |
 | clk_count | out | 0 to vdig | fb / 8, 62.5 MHz, the band-search counter clock |
 | clk_logic | out | 0 to vdig | ref / 4, 125 MHz, the logic clock |
+| amp_high | out | 0 to vdig | high while the oscillator's base amplitude a side is above peakdet's trip (about 0.155 V) |
 | band3 to band0 | in | 0 to vdig | capacitor bank code, code 0 is the highest band |
+| trim3 to trim0 | in | 0 to vdig | oscillator tail trim, 15 units plus the code, 100 uA a unit |
 | bias_en | in | 0 to vdig | bias on |
 | vtune_hold | in | 0 to vdig | holds vtune at vdda/2 |
 | fll_en | in | 0 to vdig | frequency loop pump on |
@@ -28,39 +30,36 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Bank low end | at most 15.6 GHz | 14.32 GHz | no figure | 15.03 GHz | vco bench (signoff sim, 76bb0f8) | fails at slow |
-| Bank high end | at least 16.4 GHz | 17.46 GHz | no figure | 18.23 GHz | vco bench (signoff sim, 76bb0f8) | fails at slow |
-| Band overlap | at least 0 MHz | 229.4 MHz | no figure | 301.8 MHz | vco bench (signoff sim, 76bb0f8) | fails at slow |
-| Power | at most 60 mW | 45.00 mW | 36.88 mW | 54.08 mW | power bench (signoff sim, b8fdd20) | met |
-| Lock drift at tt | at most 1 ps | 0.248 ps | | | loop bench (signoff sim, 76bb0f8), schematic | met |
-| Lock drift, every corner | at most 1 ps | 0.248 ps | 0.454 ps | 0.715 ps | loop bench (signoff sim, 76bb0f8, 80 cycles at slow), schematic | met |
-| Bandwidth | 5.6 to 10.4 MHz | 8.00 MHz | 3.77 MHz | 9.80 MHz | model bench (signoff sim, tt on fda5b06, fast on b8fdd20, slow on 76bb0f8), model | missed at slow |
-| Phase margin | at least 55 deg | 58.7 deg | 59.7 deg | 58.4 deg | model bench (same runs), model | met |
-| Model agreement | within 20 % | 17.2 % | 17.5 % | 22.0 % | loop bench against the loop model (same runs as the lock drift) | missed at fast |
+| Bank low end | at most 15.6 GHz | 14.58 GHz | 13.93 GHz | 15.32 GHz | vco bench (signoff sim, c42bf02), schematic | met |
+| Bank high end | at least 16.4 GHz | 17.47 GHz | 16.75 GHz | 18.26 GHz | vco bench (signoff sim, c42bf02), schematic | met |
+| Band overlap | at least 0 MHz | 244.4 MHz | 174.1 MHz | 323.1 MHz | vco bench (signoff sim, c42bf02), schematic | met |
+| Power | at most 60 mW | 48.72 mW | | | power bench (signoff sim, c42bf02), schematic | met |
+| Lock drift at tt | at most 1 ps | LOOP_LOCK_TT ps | | | loop bench (signoff sim, LOOP_COMMIT), schematic | LOOP_STATUS_TT |
+| Lock drift, every corner | at most 1 ps | LOOP_LOCK_TT ps | LOOP_LOCK_SLOW ps | LOOP_LOCK_FAST ps | loop bench (signoff sim, LOOP_COMMIT), schematic | LOOP_STATUS_LOCK |
+| Bandwidth | 5.6 to 10.4 MHz | 8.69 MHz | 6.30 MHz | 10.02 MHz | model bench (signoff sim, 7876dfd), model | met |
+| Phase margin | at least 55 deg | 65.2 deg | 66.0 deg | 60.9 deg | model bench (same runs), model | met |
+| Model agreement | within 20 % | LOOP_STEP_TT % | LOOP_STEP_SLOW % | LOOP_STEP_FAST % | loop bench against the loop model (same runs as the lock drift) | LOOP_STATUS_STEP |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
 | I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |
-| Cold start | at most 20 us | 12.81 us | 12.83 us | 12.82 us | model bench through the logic bench (same runs as the bandwidth), model | met |
-| Logic bench, failures and cases | 0 and at least 3 | 0, 6 | | | logic bench (make logic-bench, 02b3020), RTL on the block models | met |
-| Unknown outputs after reset | 0 | 0 | | | reset test (make logic-reset, 02b3020), RTL | met |
+| Cold start | at most 20 us | 13.56 us | 13.44 us | 13.70 us | model bench through the logic bench (same runs as the bandwidth), model | met |
+| Logic bench, failures and cases | 0 and at least 3 | 0, 9 | | | logic bench (make logic-bench, bb27780), RTL on the block models | met |
+| Unknown outputs after reset | 0 | 0 | | | reset test (make logic-reset, bb27780), RTL | met |
 
-Block figures behind the loop gain, from the block benches run by hand:
+Figures behind the loop gain and the trim, from the same runs:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Lock code and vtune for 16 GHz (vco bench, signoff sim, 76bb0f8) | 6, 1.314 V | 3, near 1.42 V (8 ns run by hand on f728dbe) | 10, 1.301 V |
-| Kvco at the lock code (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 417 MHz/V | | 385 MHz/V |
-| Base amplitude a side at the lock code (vco bench, signoff sim, tt on 4888f66, slow and fast on f728dbe) | 0.143 V | 0.105 V (8 ns run) | 0.175 V |
-| Tail over its critical current at code 15 (vco bench, signoff sim, tt and fast on 76bb0f8, slow on f728dbe) | 2.32 | 1.11 | 3.75 |
-| Sampler slope A_s at the IP's base amplitude (aaf41c4) | 0.186 V/rad | 0.104 V/rad | 0.253 V/rad |
-| Pump window | 1.016 ns | 1.026 ns | 1.008 ns |
-| gmpump gm at vtune 1.25 V (gmpump bench, by hand, 7268836) | 24.2 uS | 20.7 uS | 27.7 uS |
-| Loop filter R1, C1, C2 (model bench, signoff sim, tt on f7b072e, fast on face61d) | 4.00 kohm, 44.8 pF, 1.81 pF | | 3.59 kohm, 40.3 pF, 1.63 pF |
+| Trim code that the sequencer holds, band preset | 9, 7 | 15, 3 | 5, 12 |
+| peakdet trip, base amplitude a side (model bench, 7876dfd) | 0.156 V | 0.158 V | 0.154 V |
+| Base amplitude a side at the lock code (model bench) | 0.152 V | 0.156 V | 0.148 V |
+| Kvco at the lock code (model bench) | 416 MHz/V | 406 MHz/V | 411 MHz/V |
+| Kss (model bench) | 3.58 uA/rad | 2.43 uA/rad | 4.25 uA/rad |
+| Tail over its critical current at code 15 and the held trim (vco bench, c42bf02, goal 2) | 2.80 | 1.97 | 3.86 |
+| Largest crest Vce and Vbc of the oscillator pair (vco bench, c42bf02) | 1.461 V, 0.097 V | 1.428 V, 0.062 V | 1.464 V, 0.127 V |
+| Free-running drift after 2 ns of 15 ns (drift bench, c42bf02, slow on ab1c202, goal 1 MHz) | 0.76 MHz | 1.15 MHz | 0.49 MHz |
 
-Kss from the detector bench at tt, at the IP's own base amplitude, is 2.58 uA/rad, 22 % below the value that the filter was sized for. At slow the oscillator is not yet twice its critical current, and 21 of its 34 points do not settle within the vco bench's 4 ns, so the bank rows fail there. The gm figures were measured before the last sampler change, which raised the held level and with it the effective gm.
-Kss from the detector bench by hand on 7268836 is 4.59 uA/rad at tt, 39 % above the value that the filter was sized for (slow 2.82, fast 5.39 uA/rad). The gmpump bench holds its input common mode at 0.3 V.
-
-The model bench measures the same gains at the IP's own base amplitude (signoff sim, tt on fda5b06, slow on 76bb0f8, fast on b8fdd20). Kss is 2.85 uA/rad at tt, 1.48 at slow and 4.10 at fast, Kvco at the lock code 425, 361 and 400 MHz/V, and A_s 0.180, 0.104 and 0.239 V/rad. The pump's charge settles by 0.64 a cycle at tt, a pole at 36 MHz (26 at slow, 44 at fast), which takes about 7 degrees from the margin. The project README lists every figure of those runs under Loop model.
+The start-up margin at slow misses its goal of 2 by 1.4 %, and the sequencer holds the top trim code there, so the slow corner has no amplitude in reserve (failure note "vco_core: start-up margin at slow just under 2 at the held trim code").
 
 ## Registers
 
@@ -68,18 +67,19 @@ The APB block runs on its own PCLK. Quasi-static control fields cross into clk_l
 
 | Address | Register | Fields |
 |---|---|---|
-| 0x00 | CTRL | enable, restart (self-clearing), band_force, band_value[3:0] |
+| 0x00 | CTRL | 0 enable, 1 restart (self-clearing), 2 band_force, 7:4 band_value, 8 trim_force, 15:12 trim_value |
 | 0x04 | TARGET | count target per long window, reset 128 |
-| 0x08 | STATUS | lock, lol (sticky, write 1 to clear), fail, ref_lost, state[2:0], band[3:0] |
+| 0x08 | STATUS | 0 lock, 1 lol (sticky, write 1 to clear), 2 fail, 3 ref_lost, 6:4 state, 11:8 band, 15:12 trim |
 | 0x0C | COUNT | last window count |
 
 ## Bring-up
 
 1. Apply vdda and vdig, then the reference.
-2. Set CTRL.enable. The sequencer raises bias_en and waits 0.5 us for the bias.
-3. Band search holds vtune at vdda/2 and runs a 4-bit successive approximation of the bank code, counting clk_count over long windows of 256 clk_logic cycles against TARGET.
-4. The frequency loop releases vtune with fll_en high, checks short windows of 64 clk_logic cycles, and steps the code towards the target after two failed windows. A step that would leave codes 0 to 15 enters FAIL, which holds vtune at vdda/2 until restart.
-5. Handover raises ss_en. One long window within 1 count asserts lock and drops fll_en.
-6. In lock the count is accumulated over back-to-back long windows. When the total leaves 2 counts, lock clears, lol is set and the frequency loop restarts.
+2. Set CTRL.enable. The sequencer raises bias_en with the trim at 15, the largest tail, and waits 0.5 us for the bias.
+3. TRIM holds vtune and the bank at code 8 and runs a 4-bit successive approximation of trim[3:0] on amp_high, 128 ns a step. A code whose amplitude trips is too large.
+4. Band search holds vtune at vdda/2 and runs a 4-bit successive approximation of the bank code, counting clk_count over long windows of 256 clk_logic cycles against TARGET. The trim is then checked at the code found, one unit at a time, so the amplitude that sets the loop gain is trimmed at the lock band.
+5. The frequency loop releases vtune with fll_en high, checks short windows of 64 clk_logic cycles, and steps the code towards the target after two failed windows. A step that would leave codes 0 to 15 enters FAIL, which holds vtune at vdda/2 until restart.
+6. Handover raises ss_en. One long window within 1 count asserts lock and drops fll_en.
+7. In lock a long window off by more than 2 counts sets lol and returns to the frequency loop.
 
-Steps 2 to 6 belong to the logic, which is not built yet. The transistor loop bench starts at step 5 with a preset code and vtune, and at tt it locks within 50 reference cycles from 7 ps off, with the reference settling 13.8 ps before the falling tank crossing.
+CTRL.trim_force with trim_value skips steps 3 and the check of step 4, like band_force for the bank. The model bench runs these steps in the logic bench on the block models fitted at each corner, and the cold start is 13.4 to 13.7 us. The transistor loop bench starts at step 6 with a preset band, trim and vtune.
