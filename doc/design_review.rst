@@ -214,7 +214,7 @@ Review of the corners
 
 The design on main at commit 59d9ff6 was read against the requirements: its netlists, the pending list, the failure notes, the README and the start-up logic. CI was run on a clean clone of it with an empty HOME. One more reader, who had no part in the plan, read the requirements and the plan as revised for the amplitude trim, and worked cases by hand from the plan's own numbers (SR-A to SR-E). The model's bandwidth and margin at tt were recomputed by hand from the gains that the model bench prints, and agree with it (6.94 MHz and 66.0 deg without the pump pole, 8.00 MHz and 58.7 deg with it). Every figure below comes from the schematics or the loop model, and none from an extracted layout.
 
-At 59d9ff6 none of the fixes of CR1, CR2, CR3, SR-A and SR-C is built. The revised core with a 4-bit tail trim, peakdet, the TRIM state of the sequencer, a loop start from the core's own DC values and a faster gmpump are in work, so their tests are marked pending with the run that will cover them. CR4 to CR8, SR-B and SR-E are later work. The bank rows, the bandwidth row and the agreement row stand in ``signoff/pending``. The other pending items belong to no row of the specification and are kept in this table only.
+The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-bit tail trim, peakdet, the TRIM state of the sequencer, a loop start from the core's own DC values and a faster gmpump. Their tests below name the runs that cover them. CR4 to CR8, SR-B and SR-E are later work and stay pending. Items that belong to no row of the specification are kept in this table only.
 
 .. list-table::
    :header-rows: 1
@@ -229,17 +229,17 @@ At 59d9ff6 none of the fixes of CR1, CR2, CR3, SR-A and SR-C is built. The revis
      - At slow the oscillator tail is 1.11 times its critical current at code 15 (vco bench, schematic, f728dbe). 21 of the vco bench's 34 points are still growing at its 4 ns cap, and the bank rows give no figure there (vco bench, schematic, slow, 76bb0f8).
      - serious
      - The revised core of the plan (pair Nx 4, coupling capacitors of about 96 fF, wider bank switches, no fixed tank capacitor) with the amplitude trim (peakdet, a tail DAC of 1, 2, 4 and 8 units, the TRIM state). A first build met the bank rows at every corner with start-up margins of 3.04, 2.12 and 4.59 at tt, slow and fast (vco bench, schematic, ad787d8), but that commit never reached main, so the core is rebuilt from its failure note ("Loop: the revised core with the amplitude trim drifts after start and loses lock at slow").
-     - Pending: the vco bench at every corner and at the crossings on the revised core, with the bank rows met, a start-up margin of at least 2 at code 15, and the trim code and base amplitude printed.
+     - Existing in part: the vco bench at every corner on the revised core (signoff sim, schematic, c42bf02) meets the bank rows (14.58 to 17.47, 13.93 to 16.75 and 15.32 to 18.26 GHz, overlap at least 174 MHz) and prints the trim code, the base amplitude and the start-up margin. The margin at code 15 is 2.80, 1.97 and 3.86 at tt, slow and fast, so slow misses its goal of 2 by 1.4 % (failure note "vco_core: start-up margin at slow just under 2 at the held trim code"). The crossings were not run on the revised core.
    * - CR2
      - At slow the model gives a closed-loop bandwidth of 3.77 MHz against the 5.6 MHz floor of the bandwidth row, with Kss 48 % and Kvco 15 % below tt (model bench, slow, 76bb0f8).
      - serious
      - The amplitude trim of CR1, which gave 6.95 MHz at slow on the first build of the revised core (model bench, f126760). The filter stays one design for every corner.
-     - Pending: row bandwidth at every corner from the model bench on the revised core.
+     - Existing: row bandwidth at every corner from the model bench (signoff sim, model, 7876dfd): 8.69, 6.30 and 10.02 MHz at tt, slow and fast, with the trim holding the base amplitude within 3 % of tt and gmpump's degeneration shortened for about 20 % more Kss. The filter is unchanged.
    * - CR3
      - In the loop bench the first build of the revised core drifted about 10 MHz over 15 ns after the start (16.002 to 15.991 GHz at a steady vtune, tt, f126760). It missed the lock row at tt (2.33 ps) and slipped at slow. The bench held the tank at vdda - 0.5 V, while that core's centre tap sits 80 to 200 mV lower, and the varactor gates then settle through taps of 83 kohm and 150 fF after the release.
      - serious
      - The start holds the tank and base nodes at the core's own DC values at the corner and trim code, read from an operating point of vco_core alone. If the varactor gate network is made faster as well, its loss counts in the start-up margin and its noise in the budget.
-     - Pending: a free-running run of 15 ns at fixed vtune in the loop bench at every corner, which must drift by at most 1 MHz after its first 2 ns, and rows lock and lock_tt on the revised core.
+     - Existing: the drift bench (the loop bench's held start, 15 ns free-running, stretch row free_drift) gives 0.76, 1.15 and 0.49 MHz at tt, slow and fast (signoff sim, schematic, c42bf02, slow on ab1c202), so slow misses the 1 MHz goal. The start's tank and base values come from benches/core_op.sp. Rows lock and lock_tt on the revised core: LOOP_REVIEW.
    * - CR4
      - From the opposite start (-6 ps, vtune preset 50 mV off) the loop locks at 0.369 ps at tt, but agreement reads 23.0 % against 20 % (loop bench, schematic, 20cd269). On 59d9ff6 the same start gives 14.0 % at slow and 46.8 % at fast, with lock at 0.257 and 0.888 ps. The lock point is the mean of the last ten of 50 cycles, while the filter zero (0.9 MHz) still leaves about 15 % of the start, and the linear model sees a start of about 47 deg of the tank, where the sampled sine has 0.68 of its slope. At fast vtune rises 13 mV in 32 ns and ends about 8 mV above the vtune of the free-running passes, so the run is a phase step and a 3 MHz frequency step together, which the model started from rest does not see. Worked by hand on CI's tt run, the sine term moves the figure by 0.2 points, and a lock point 0.64 ps lower gives 5.9 %.
      - serious
@@ -269,7 +269,7 @@ At 59d9ff6 none of the fixes of CR1, CR2, CR3, SR-A and SR-C is built. The revis
      - The first plan's tail DAC (3 bits of 2, 4 and 8 units) moved the tail 10 to 12 % a step near the fast corner's code. Its search stopped at the first code under the trip and ran at band 8 rather than at the lock code. With peakdet's spread, A_s could land 16 % under a tt part, and with the other factors at their shares the -3 dB point falls near 5.2 MHz (by hand).
      - serious
      - A 4-bit DAC of one-unit steps (3 to 7 % of the amplitude), a trip half a step above the target, and a second check at the band code that BAND leaves.
-     - Pending: the vco bench at fast and slow prints the base amplitude at each trim code, at band 8 and at the lock band, and row bandwidth at every corner from the model bench.
+     - Existing: the vco bench prints the base amplitude at the held code and one either side, at band 8 and at the lock band, at every corner (one unit moves it by 5.2 to 5.5 % at tt, 4.5 to 4.7 % at slow and 6.0 to 6.5 % at fast, c42bf02), make trim-sweep records every code (doc/trim_sweep.md), and row bandwidth is met at every corner (7876dfd).
    * - SR-B
      - A target whose harmonic lies just beyond the bank passes the short windows and fails the long one, so the sequencer can cycle between FLL and LOCKED without raising fail. The RTL already counts a handover that ends without lock as a failed attempt (failure note on the handover loop), but the plan did not say so, and the logic bench tries only a target more than 2 counts beyond the bank (TARGET 144).
      - serious
@@ -279,7 +279,7 @@ At 59d9ff6 none of the fixes of CR1, CR2, CR3, SR-A and SR-C is built. The revis
      - The plan allowed a gain product of 0.75 to 1.31. With the hold delay and a 26 MHz pump pole the margin falls under 55 deg above 1.1, and the -3 dB point passes 10.4 MHz above 1.25 (loop model, by hand). The model bench gives the pump pole as 35.9, 26.1 and 43.8 MHz at tt, slow and fast today (tt on fda5b06, slow on 76bb0f8, fast on b8fdd20).
      - serious
      - The window is 0.73 to 1.2, with the pump pole at or above 35 MHz at every corner (a carry of at most 0.64 a cycle), which needs the faster gmpump.
-     - Pending: the model bench prints the pump pole and rows bandwidth and phase_margin at every corner and at the crossings.
+     - Existing at the corners: the model bench prints the pump's carry and pole (none left at tt and slow, 0.39 and 74.7 MHz at fast, 7876dfd) with rows bandwidth and phase_margin (65.2, 66.0 and 60.9 deg). The crossings were not run.
    * - SR-D
      - The plan costed the loop bench at an idle machine's rate, and the reader's estimate of the whole run was 182 CPU-min.
      - minor

@@ -67,7 +67,7 @@ BAND = {corner: (code, vtune) for corner, (code, _, vtune) in PRESET.items()}  #
 
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
 # bench's last run at each corner.
-LOCK_OFFSET_PS = {"tt": 2.4, "slow": 1.9, "fast": -9.7}
+LOCK_OFFSET_PS = {"tt": 2.4, "slow": -17.9, "fast": -9.7}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)

@@ -4,6 +4,8 @@ The tail of vco_core is 15 fixed units of 100 uA and a DAC of 1, 2, 4 and 8 unit
 
 We take the trip as 0.155 V a side at every corner, half a DAC step above the 0.15 V target, until peakdet's own trip is measured. The codes below are the presets of the vco bench.
 
+The sweep below was run before peakdet sat on the base nodes. peakdet's load (about 7 fF and a resistive load a side) and 2 fF more of base wiring lower the amplitude by about 5 % and the bank by 70 to 90 MHz, so with peakdet's measured trip (0.156, 0.158 and 0.154 V in the model bench at tt, slow and fast, 7876dfd) the sequencer holds codes 9, 15 and 5. Those are now the presets, and the vco bench at them is in the README. The sweep has not been run again with peakdet.
+
 ## Sweep
 
 `make trim-sweep` runs the vco bench with `-D trim_sweep` at each corner of TRIM_CORNERS. With vtune at vdda/2 the bench first searches the band as BAND does, four steps in which a bit stays set while the tank is still above 16 GHz as trap reads it at 1.25 ps, and then runs every trim code at band 8 and at the band found. Each run starts from a kick of about 1 mV across the tank and stops once its amplitude changes by less than 1 % and its frequency by less than 2.5 MHz between its last two 0.25 ns windows, at 4 ns at the latest. The band search uses the bench's preset trim code of the corner. `python -m filament.vco --sweep` prints the tables.
