@@ -239,7 +239,7 @@ The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-b
      - In the loop bench the first build of the revised core drifted about 10 MHz over 15 ns after the start (16.002 to 15.991 GHz at a steady vtune, tt, f126760). It missed the lock row at tt (2.33 ps) and slipped at slow. The bench held the tank at vdda - 0.5 V, while that core's centre tap sits 80 to 200 mV lower, and the varactor gates then settle through taps of 83 kohm and 150 fF after the release.
      - serious
      - The start holds the tank and base nodes at the core's own DC values at the corner and trim code, read from an operating point of vco_core alone. If the varactor gate network is made faster as well, its loss counts in the start-up margin and its noise in the budget.
-     - Existing: the drift bench (the loop bench's held start, 15 ns free-running, stretch row free_drift) gives 0.76, 1.15 and 0.49 MHz at tt, slow and fast (signoff sim, schematic, c42bf02, slow on ab1c202), so slow misses the 1 MHz goal. The start's tank and base values come from benches/core_op.sp. Rows lock and lock_tt on the revised core: LOOP_REVIEW.
+     - Existing: the drift bench (the loop bench's held start, 15 ns free-running, stretch row free_drift) gives 0.76, 1.15 and 0.49 MHz at tt, slow and fast (signoff sim, schematic, c42bf02, slow on ab1c202), so slow misses the 1 MHz goal. The start's tank and base values come from benches/core_op.sp. Rows lock and lock_tt on the revised core: met at every corner on e0e5502 (lock drift 0.211, 0.158 and 0.139 ps, agreement 14.3, 11.3 and 14.8 %).
    * - CR4
      - From the opposite start (-6 ps, vtune preset 50 mV off) the loop locks at 0.369 ps at tt, but agreement reads 23.0 % against 20 % (loop bench, schematic, 20cd269). On 59d9ff6 the same start gives 14.0 % at slow and 46.8 % at fast, with lock at 0.257 and 0.888 ps. The lock point is the mean of the last ten of 50 cycles, while the filter zero (0.9 MHz) still leaves about 15 % of the start, and the linear model sees a start of about 47 deg of the tank, where the sampled sine has 0.68 of its slope. At fast vtune rises 13 mV in 32 ns and ends about 8 mV above the vtune of the free-running passes, so the run is a phase step and a 3 MHz frequency step together, which the model started from rest does not see. Worked by hand on CI's tt run, the sine term moves the figure by 0.2 points, and a lock point 0.64 ps lower gives 5.9 %.
      - serious

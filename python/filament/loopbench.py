@@ -66,8 +66,8 @@ PRESET = {"tt": (7, 9, 1.420), "slow": (3, 15, 1.310), "fast": (12, 5, 1.500)}
 BAND = {corner: (code, vtune) for corner, (code, _, vtune) in PRESET.items()}  # band and vtune alone
 
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
-# bench's last run on the trimmed core at each corner (tt on c42bf02, slow and fast on ab1c202).
-LOCK_OFFSET_PS = {"tt": -13.4, "slow": -17.9, "fast": -9.7}
+# bench's runs on e0e5502 at each corner.
+LOCK_OFFSET_PS = {"tt": -12.2, "slow": -17.7, "fast": -10.1}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)

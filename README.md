@@ -31,8 +31,8 @@ Every figure is from the transistor schematics (leaf cells with junction areas a
 | Bank high end (GHz) | at least 16.4 | 17.47 | 16.75 | 18.26 | vco bench, same runs |
 | Band overlap (MHz) | at least 0 | 244.4 | 174.1 | 323.1 | vco bench, same runs |
 | Power (mW) | at most 60 | 48.72 | | | power bench, signoff sim, c42bf02 |
-| Lock drift (ps) | at most 1 | LOOP_LOCK_TT | LOOP_LOCK_SLOW | LOOP_LOCK_FAST | loop bench, signoff sim, LOOP_COMMIT |
-| Phase-step error against the model (%) | at most 20 | LOOP_STEP_TT | LOOP_STEP_SLOW | LOOP_STEP_FAST | loop bench, same runs (transistors against model) |
+| Lock drift (ps) | at most 1 | 0.211 | 0.158 | 0.139 | loop bench, signoff sim, e0e5502 |
+| Phase-step error against the model (%) | at most 20 | 14.3 | 11.3 | 14.8 | loop bench, same runs (transistors against model) |
 | Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.69 | 6.30 | 10.02 | model bench, signoff sim, 7876dfd (model) |
 | Phase margin (deg) | at least 55 | 65.2 | 66.0 | 60.9 | model bench, same runs (model) |
 | Cold start (us) | at most 20 | 13.56 | 13.44 | 13.70 | model bench through the logic bench, same runs (model) |
@@ -90,11 +90,11 @@ With the trim the base amplitude stays within 3 % of tt at every corner, where t
 
 gmpump's charge used to carry 0.64 to 0.72 of a cycle into the next, a pole at 26 to 36 MHz, because its pMOS output mirror gates took 4.4 ns to settle. Shorter mirrors (a quarter of the gate area at the same W/L) settle within a cycle at tt and slow and leave 0.39 at fast, where the held difference itself creeps through sspd's sampling-level resistors (failure note "gmpump: charge settles over several cycles"). Without the pole's peaking the bandwidth fell to 7.4 MHz at tt and 5.4 MHz at slow, so the degeneration halves went from 63 to 46 um for about 20 % more Kss. The filter is unchanged.
 
-The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs, the pfd's idle state and the tank and base nodes by .ic, with ss_en high. The tank and base values come from an operating point of vco_core alone at the corner, band and trim code (benches/core_op.sp), never from an offset below vdda, because a hold off the core's centre tap steps the tank's common mode on release (failure note "Loop: the revised core with the amplitude trim drifts after start and loses lock at slow"). peakdet's replica loop and rectifier nodes are held at that deck's values too, since the whole IP's operating point failed with them free (failure note "peakdet: the whole IP's operating point fails with the detector free"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, and the loop run starts 6 ps from the corner's lock point and runs 50 reference cycles. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. LOOP_CPU_SENTENCE
+The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs, the pfd's idle state and the tank and base nodes by .ic, with ss_en high. The tank and base values come from an operating point of vco_core alone at the corner, band and trim code (benches/core_op.sp), never from an offset below vdda, because a hold off the core's centre tap steps the tank's common mode on release (failure note "Loop: the revised core with the amplitude trim drifts after start and loses lock at slow"). peakdet's replica loop and rectifier nodes are held at that deck's values too, since the whole IP's operating point failed with them free (failure note "peakdet: the whole IP's operating point fails with the detector free"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, and the loop run starts 6 ps from the corner's lock point and runs 50 reference cycles. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. The three corners took 19.3, 21.4 and 28.5 CPU-min in all on a machine running five to eight other simulations, under the 30 CPU-min a corner above which the specification asks for two runs, and the loop settled at -12.2, -17.7 and -10.1 ps from the falling tank crossing.
 
 The drift bench runs the same held start free for 15 ns with the reference held low and prints the tank's drift after the first 2 ns. It is a bench of its own because it took the loop bench past 30 CPU-min at slow and fast (failure note "Loop: the drift run takes the slow and fast corners past 30 CPU-min").
 
-Plots: doc/plots/tuning_curves.png, the 16 bands at tt on the revised core before peakdet loaded the base nodes (`make tuning-curves`), and doc/plots/lock_transient.png, the edge error of a loop run at tt (schematic, f7b072e; `make loop` redraws it).
+Plots: doc/plots/tuning_curves.png, the 16 bands at tt on the revised core before peakdet loaded the base nodes (`make tuning-curves`), and doc/plots/lock_transient.png, the edge error of the loop run at tt above (schematic, e0e5502; `make loop` redraws it).
 
 ## Use
 

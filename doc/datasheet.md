@@ -34,11 +34,11 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 | Bank high end | at least 16.4 GHz | 17.47 GHz | 16.75 GHz | 18.26 GHz | vco bench (signoff sim, c42bf02), schematic | met |
 | Band overlap | at least 0 MHz | 244.4 MHz | 174.1 MHz | 323.1 MHz | vco bench (signoff sim, c42bf02), schematic | met |
 | Power | at most 60 mW | 48.72 mW | | | power bench (signoff sim, c42bf02), schematic | met |
-| Lock drift at tt | at most 1 ps | LOOP_LOCK_TT ps | | | loop bench (signoff sim, LOOP_COMMIT), schematic | LOOP_STATUS_TT |
-| Lock drift, every corner | at most 1 ps | LOOP_LOCK_TT ps | LOOP_LOCK_SLOW ps | LOOP_LOCK_FAST ps | loop bench (signoff sim, LOOP_COMMIT), schematic | LOOP_STATUS_LOCK |
+| Lock drift at tt | at most 1 ps | 0.211 ps | | | loop bench (signoff sim, e0e5502), schematic | met |
+| Lock drift, every corner | at most 1 ps | 0.211 ps | 0.158 ps | 0.139 ps | loop bench (signoff sim, e0e5502), schematic | met |
 | Bandwidth | 5.6 to 10.4 MHz | 8.69 MHz | 6.30 MHz | 10.02 MHz | model bench (signoff sim, 7876dfd), model | met |
 | Phase margin | at least 55 deg | 65.2 deg | 66.0 deg | 60.9 deg | model bench (same runs), model | met |
-| Model agreement | within 20 % | LOOP_STEP_TT % | LOOP_STEP_SLOW % | LOOP_STEP_FAST % | loop bench against the loop model (same runs as the lock drift) | LOOP_STATUS_STEP |
+| Model agreement | within 20 % | 14.3 % | 11.3 % | 14.8 % | loop bench against the loop model (same runs as the lock drift) | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
 | I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |
