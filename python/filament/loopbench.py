@@ -63,7 +63,6 @@ DRIFT_WINDOW = 32  # falling crossings a window
 # and the vtune of the operating point. Codes and vtune come from the vco bench's trim sweep; vtune is
 # moved up by trap's 21 MHz at 1.25 ps over Kvco, and the passes find the exact vtune at the loop's step.
 PRESET = {"tt": (7, 9, 1.420), "slow": (3, 15, 1.310), "fast": (12, 5, 1.500)}
-BAND = {corner: (code, vtune) for corner, (code, _, vtune) in PRESET.items()}  # band and vtune alone
 
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
 # bench's runs on e0e5502 at each corner.

@@ -14,6 +14,7 @@ from filament.fits import (cycle_charges, dead_zone, detector, edge_phases, fall
 from filament.loopbench import PRESET, STEP, BenchError, children_cpu, run_deck
 from filament.measure import MeasurementError, crossings, edges_in_window, frequency
 from filament.model import REFERENCE_PERIOD, RATIO, LoopParameters, ModelError, loop_figures
+from filament.vco import SEARCH_BAND
 
 ROOT = Path(__file__).resolve().parents[2]
 BODIES = ROOT / "benches" / "model"
@@ -26,7 +27,6 @@ LOGIC_TIMEOUT = 600  # s, a hung logic run fails the bench
 # runs at band 8, one trim code either side of the held one, give the amplitude model of the logic
 # bench its slope with the trim code and with the band.
 SWING = 0.1
-SEARCH_BAND = 8
 REFERENCE_START = 0.5e-9
 TANK_PERIOD = REFERENCE_PERIOD / RATIO
 
@@ -340,7 +340,6 @@ def peakdet_deck(vdig):
     stop = TRIP_START + (TRIP_PASSES + 1) * (TRIP_HOLD + TRIP_DROP)
     control = ["option method=trap",
                f"let low = {low}", f"let high = {high}", "let pass = 0", f"let next = {TRIP_START:.6g}",
-               "let trip = -1", "let failures = 0",
                f"alter venv dc = {low}",
                "stop when time = $&next",
                f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
