@@ -4,7 +4,7 @@ import stat
 import numpy as np
 import pytest
 
-from filament import loopbench
+from filament import loopbench, spicerun
 from filament.loopbench import (SOURCE_DELAY, BenchError, OperatingPointError, free_running, mean_power, phase_start,
                                 reference_delay, secant, simulate)
 
@@ -194,7 +194,7 @@ def test_deck_holds_the_step_and_the_start_state(bench_environment):
     assert "set num_threads=1" in text
     assert ".param code=6 vtune0=1.379 tdel=2.001e-09" in text
     assert "tran 1.25e-12 1e-07 0 1.25e-12" in text
-    assert loopbench.STEP <= 1.25e-12
+    assert spicerun.STEP <= 1.25e-12
 
 
 # PHASE STEP AGAINST THE MODEL
@@ -313,7 +313,7 @@ def test_core_operating_point_reads_its_own_log(bench_environment, monkeypatch):
 
 
 def test_presets_hold_codes_of_the_bank_and_the_dac():
-    for corner, (code, trim, vtune) in loopbench.PRESET.items():
+    for corner, (code, trim, vtune) in spicerun.PRESET.items():
         assert 0 <= code <= 15
         assert 0 <= trim <= 15
 
@@ -445,7 +445,7 @@ def test_drift_only_holds_the_core_values(bench_environment, monkeypatch, capsys
     assert loopbench.main(["--drift-only"]) == 0
     assert tried[0]["tank0"] == CORE["tank"] and tried[0]["base0"] == CORE["base"]
     assert tried[0]["tank0"] != pytest.approx(2.5 - 0.5)
-    assert (tried[0]["code"], tried[0]["trim"]) == loopbench.PRESET["tt"][:2]
+    assert (tried[0]["code"], tried[0]["trim"]) == spicerun.PRESET["tt"][:2]
     printed = capsys.readouterr().out
     assert "core_tank_v = 1.9377" in printed
     assert "free_drift_mhz = " in printed and "vtune_drift_mv = " in printed

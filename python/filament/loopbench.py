@@ -2,7 +2,6 @@ import argparse
 import os
 import re
 import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -11,17 +10,16 @@ import numpy as np
 from filament import rawfile
 from filament.loop import lock_figures, plot_errors, write_csv
 from filament.measure import MeasurementError, crossings, frequency
+from filament.spicerun import (PRESET, REFERENCE_PERIOD, SOURCE_DELAY, STEP, BenchError, OperatingPointError,
+                               run_deck)
 
 ROOT = Path(__file__).resolve().parents[2]
-REFERENCE_PERIOD = 2e-9
-STEP = 1.25e-12
 TARGET = 16e9
 TOLERANCE = 0.5e6
 # Reference cycles of the lock run
 CYCLES = {"tt": 50, "slow": 50, "fast": 50}
 ENABLE = 1e-9
 REFERENCE_LEVEL = 0.6
-SOURCE_DELAY = 50e-12  # reference source midpoint after tdel, half its 100 ps edge
 
 # FREE-RUNNING PASSES
 # The tank runs measurably faster while the sampler samples than while it tracks, so vtune is found
@@ -58,29 +56,11 @@ DRIFT_STOP = 15e-9
 DRIFT_SETTLE = 2e-9
 DRIFT_WINDOW = 32  # falling crossings a window
 
-# PRESETS
-# Band code that the band search leaves at each corner, the trim code that the sequencer holds there
-# and the vtune of the operating point. Codes and vtune come from the vco bench's trim sweep; vtune is
-# moved up by trap's 21 MHz at 1.25 ps over Kvco, and the passes find the exact vtune at the loop's step.
-PRESET = {"tt": (7, 9, 1.420), "slow": (3, 15, 1.310), "fast": (12, 5, 1.500)}
-
 # Reference edge minus the falling tank crossing that it locks to: the static phase error of this
 # bench's runs on e0e5502 at each corner.
 LOCK_OFFSET_PS = {"tt": -12.2, "slow": -17.7, "fast": -10.1}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
-ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
-OPERATING_POINT_LINE = re.compile(r"op failed|operating point", re.I)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-class OperatingPointError(BenchError):
-    pass
-
-
 # DECK
 
 def deck(name, parameters, analysis, saved=SAVED):
@@ -101,28 +81,6 @@ def deck(name, parameters, analysis, saved=SAVED):
              ".endc",
              ".end"]
     return "\n".join(lines) + "\n"
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def run_deck(folder, name, text, kind="pass"):
-    """Writes NAME.sp, runs it in ngspice and keeps its log; a failed run raises. Returns its CPU-s."""
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    before = children_cpu()
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    seconds = children_cpu() - before
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    found = ERROR_LINE.search(log)
-    if done.returncode != 0 or found:
-        failure = OperatingPointError if OPERATING_POINT_LINE.search(log) else BenchError
-        raise failure(f"ngspice failed in {kind} {name} (exit {done.returncode}"
-                         f"{', ' + log[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
-    return seconds
 
 
 def simulate(folder, name, parameters, stop, saved=SAVED):

@@ -11,9 +11,9 @@ import numpy as np
 from filament import rawfile
 from filament.fits import (cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, sampler,
                            settling_time, steady_value, trap_corrected, values_after, wrapped_time)
-from filament.loopbench import PRESET, STEP, BenchError, children_cpu, run_deck
 from filament.measure import MeasurementError, crossings, edges_in_window, frequency
-from filament.model import REFERENCE_PERIOD, RATIO, LoopParameters, ModelError, loop_figures
+from filament.model import RATIO, LoopParameters, ModelError, loop_figures
+from filament.spicerun import PRESET, REFERENCE_PERIOD, SOURCE_DELAY, STEP, BenchError, children_cpu, run_deck
 from filament.vco import SEARCH_BAND
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -39,7 +39,6 @@ DETECTOR_START = 0.3e-9
 DETECTOR_STEP = 2e-12
 PUMP_CYCLES = 5
 HOLD_SAMPLE = 0.9e-9  # after the edge, before the track phase
-SOURCE_DELAY = 50e-12  # reference source midpoint after tdel
 
 # FLL RUNS
 # The pump turns the wrong way with the reference 1.2 ns ahead of fb at tt, so the offsets stay

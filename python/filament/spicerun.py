@@ -1,0 +1,48 @@
+import re
+import resource
+import subprocess
+
+# LOOP CONSTANTS
+REFERENCE_PERIOD = 2e-9
+STEP = 1.25e-12  # the loop's own time step, which every oscillator figure is taken at
+SOURCE_DELAY = 50e-12  # reference source midpoint after tdel, half its 100 ps edge
+
+# PRESETS
+# Band code that the band search leaves at each corner, the trim code that the sequencer holds there
+# and the vtune of the operating point. Codes and vtune come from the vco bench's trim sweep; vtune is
+# moved up by trap's 21 MHz at 1.25 ps over Kvco, and the loop bench's passes find the exact vtune at
+# the loop's step.
+PRESET = {"tt": (7, 9, 1.420), "slow": (3, 15, 1.310), "fast": (12, 5, 1.500)}
+
+ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
+OPERATING_POINT_LINE = re.compile(r"op failed|operating point", re.I)
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+class OperatingPointError(BenchError):
+    pass
+
+
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def run_deck(folder, name, text, kind="pass"):
+    """Writes NAME.sp, runs it in ngspice and keeps its log; a failed run raises. Returns its CPU-s."""
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    before = children_cpu()
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    seconds = children_cpu() - before
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    found = ERROR_LINE.search(log)
+    if done.returncode != 0 or found:
+        failure = OperatingPointError if OPERATING_POINT_LINE.search(log) else BenchError
+        raise failure(f"ngspice failed in {kind} {name} (exit {done.returncode}"
+                      f"{', ' + log[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
+    return seconds
