@@ -3,7 +3,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists test loop model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
+.PHONY: all netlists test loop loop-starts model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
 
 all: netlists logic-synth
 
@@ -24,6 +24,23 @@ loop: netlists
 	signoff sim signoff/txpll.toml loop --corner tt
 	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock.png doc/plots/lock_transient.png
+
+# The loop bench from the opposite start at every corner: -6 ps from the lock offset with the first
+# free-running pass 50 mV off the preset, and 100 cycles to settle before the same phase step as in CI
+# (outside CI, results in doc/loop_starts.md). make -j3 runs the corners side by side.
+STARTS_CORNERS ?= tt slow fast
+STARTS_OPTIONS ?= --start-ps -6 --preset-offset-mv 50 --settle 100
+STARTS := build/loop_starts
+STARTS_FIGURES := lock_drift_ps|step_error_pct|lock_point_ps|settle_drift_ps|start_error_ps|static_phase_error_ps|vtune_target_v|vtune_final_v|filter_split_mv|total_cpu_seconds
+loop-starts: $(addprefix loop-start-,$(STARTS_CORNERS))
+	@for corner in $(STARTS_CORNERS); do \
+	    echo "$$corner:"; grep -E '^ *($(STARTS_FIGURES)) = ' $(STARTS)/$$corner.log || exit 1; \
+	done
+
+loop-start-%: netlists
+	@mkdir -p $(STARTS)
+	LOOP_BENCH_OPTIONS="$(STARTS_OPTIONS)" signoff sim signoff/txpll.toml loop --corner $* --out $(STARTS)/$* \
+	    > $(STARTS)/$*.log 2>&1 || { tail -n 20 $(STARTS)/$*.log; exit 1; }
 
 # Loop gains measured at tt and the loop model's bandwidth, margin and cold start
 model: netlists

@@ -1,6 +1,6 @@
 * Whole IP at a preset band, vtune and reference phase, with its supplies, controls and loads
 
-.param tdel=2n vtune0=1.25 code=8 trim=8 tank0=2.0 base0=1.55 kick=10m charge=0
+.param tdel=2n vtune0=1.25 code=8 trim=8 tank0=2.0 base0=1.55 kick=10m charge_mid=0 charge_tune=0
 .param pk_pr=1.45 pk_c1=1.44 pk_x=0.71 pk_nd=0.89 pk_e=0.81 pk_u=0.72 pk_t=0.83 pk_cm=1.53
 .param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
 .param tbit3='floor(trim/8)' tbit2='floor(trim/4)-2*floor(trim/8)' tbit1='floor(trim/2)-2*floor(trim/4)' tbit0='trim-2*floor(trim/2)'
@@ -11,8 +11,12 @@ vdig vdig 0 {vdig}
 
 * REFERENCE
 * 50 ohm source with 100 ps edges, high for exactly half the period. The phase pass puts tdel past the
-* tank crossings that it measures.
-vsrc ref_src 0 pulse(0 {vdig} {tdel} 100p 100p 0.9n 2n)
+* tank crossings that it measures. From edge step_edge on, the edges come shift later, and the source
+* changes over in the low phase before that edge, where both trains are low.
+.param step_edge=1e6 shift=0
+vearly ref_early 0 pulse(0 {vdig} {tdel} 100p 100p 0.9n 2n)
+vlate ref_late 0 pulse(0 {vdig} {tdel+step_edge*2n+shift} 100p 100p 0.9n 2n)
+bsrc ref_src 0 v = time < {tdel+step_edge*2n-0.5n} ? v(ref_early) : v(ref_late)
 rsrc ref_src ref_in 50
 
 * CONTROLS
@@ -49,8 +53,8 @@ xload_amp amp_high 0 cparasitic c=10f
 
 * FILTER CHARGE
 * A bench current pulse in the first half nanosecond moves the filter from the vtune of the operating
-* point. It is split between C1 and C2 in the ratio of their areas, so R1 carries no current at its end.
-.param charge_mid='charge*29822/(29822+1197)' charge_tune='charge*1197/(29822+1197)'
+* point. The bench sizes the charge into C1 and into vtune apart, from what each node took in the
+* pass before, so both land on the same voltage and R1 carries no current at the end.
 ipulse_mid 0 xpll.xlpf.mid pwl(0 0 100p 0 120p {charge_mid/400p} 500p {charge_mid/400p} 520p 0)
 ipulse_tune 0 xpll.vtune pwl(0 0 100p 0 120p {charge_tune/400p} 500p {charge_tune/400p} 520p 0)
 

@@ -95,6 +95,50 @@ def test_secant_on_a_flat_tank_fails():
         secant([(1.2, 16.01e9), (1.3, 16.01e9)])
 
 
+def test_secant_passes_over_a_pass_at_the_same_vtune():
+    def tank(vtune):
+        return 15.5e9 + 0.43e9 * vtune
+    points = [(1.2, tank(1.2)), (1.3, tank(1.3)), (1.3003, tank(1.3) + 0.2e6)]
+    slope = (tank(1.3) + 0.2e6 - tank(1.2)) / 0.1003
+    assert secant(points, target=16e9) == pytest.approx(1.3003 + (16e9 - tank(1.3) - 0.2e6) / slope)
+    assert secant(points[1:], target=16e9, slope=0.4e9) == pytest.approx(1.3003 + (16e9 - tank(1.3) - 0.2e6) / 0.4e9)
+
+
+# FILTER CHARGE
+
+def test_moved_charges_both_nodes_to_the_same_voltage():
+    parameters = loopbench.moved({"vtune0": 1.31}, 1.26, capacitance=(49e-12, 2.2e-12))
+    assert parameters["charge_mid"] == pytest.approx(-0.05 * 49e-12)
+    assert parameters["charge_tune"] == pytest.approx(-0.05 * 2.2e-12)
+    assert loopbench.target_vtune(parameters, (49e-12, 2.2e-12)) == pytest.approx(1.26)
+
+
+def test_learned_capacitance_of_each_node():
+    parameters = {"vtune0": 1.31, "charge_mid": -2.1551e-12, "charge_tune": -86.5e-15}
+    c1, tune = loopbench.learned(parameters, (1.26628, 1.27093), loopbench.FILTER_CAPACITANCE)
+    assert c1 == pytest.approx(2.1551e-12 / 43.72e-3)
+    assert tune == pytest.approx(86.5e-15 / 39.07e-3)
+
+
+def test_small_moves_keep_the_capacitance():
+    parameters = {"vtune0": 1.42, "charge_mid": -0.1e-12, "charge_tune": -4e-15}
+    assert loopbench.learned(parameters, (1.4178, 1.4181), (1.0, 2.0)) == (1.0, 2.0)
+
+
+def test_a_node_that_moves_against_its_charge_fails():
+    parameters = {"vtune0": 1.31, "charge_mid": -2e-12, "charge_tune": -80e-15}
+    with pytest.raises(BenchError, match="against its charge"):
+        loopbench.learned(parameters, (1.26, 1.33), loopbench.FILTER_CAPACITANCE)
+
+
+def test_landing_reads_both_nodes_at_the_end_of_the_pulse():
+    time = np.linspace(0, 1e-9, 101)
+    vectors = {"time": time, "v(xpll.xlpf.mid)": 1.3 - 0.01 * time / 1e-9, "v(xpll.vtune)": 1.3 + 0.02 * time / 1e-9}
+    middle, tune = loopbench.landing(vectors)
+    assert middle == pytest.approx(1.3 - 0.0052)
+    assert tune == pytest.approx(1.3 + 0.0104)
+
+
 # PHASE PRESET
 
 @pytest.mark.parametrize("offset", [-1 * PS, 8 * PS, -17 * PS])
@@ -207,17 +251,25 @@ def nominal_loop():
 def test_step_agreement_is_zero_for_the_model_itself():
     from filament.model import step_response
     lock = -13.8 * PS
-    error = lock + step_response(nominal_loop(), 50, 6 * PS)
-    percent, predicted = loopbench.step_agreement(error, lock, nominal_loop())
+    error = lock + step_response(nominal_loop(), 35, 6 * PS, linear=False)
+    percent, predicted = loopbench.step_agreement(error, lock, nominal_loop(), 6 * PS)
     assert percent == pytest.approx(0, abs=1e-9)
     assert predicted[0] == pytest.approx(6 * PS)
 
 
-def test_step_agreement_measures_a_slower_loop_against_the_start():
+def test_step_agreement_uses_the_detector_sine():
+    from filament.model import step_response
+    lock = -13.8 * PS
+    linear = lock + step_response(nominal_loop(), 35, -8 * PS)
+    percent, _ = loopbench.step_agreement(linear, lock, nominal_loop(), -8 * PS)
+    assert percent > 1
+
+
+def test_step_agreement_measures_a_slower_loop_against_the_step():
     from filament.model import step_response, with_factors
     lock = -13.8 * PS
-    slow = step_response(with_factors(nominal_loop(), kss=0.5), 50, 6 * PS)
-    percent, predicted = loopbench.step_agreement(lock + slow, lock, nominal_loop())
+    slow = step_response(with_factors(nominal_loop(), kss=0.5), 35, 6 * PS, linear=False)
+    percent, predicted = loopbench.step_agreement(lock + slow, lock, nominal_loop(), 6 * PS)
     assert percent == pytest.approx(100 * np.max(np.abs(slow - predicted)) / (6 * PS))
     assert 5 < percent < 100
 
@@ -225,15 +277,46 @@ def test_step_agreement_measures_a_slower_loop_against_the_start():
 def test_step_agreement_catches_a_reversed_response():
     from filament.model import step_response
     lock = -13.8 * PS
-    model = step_response(nominal_loop(), 50, 6 * PS)
+    model = step_response(nominal_loop(), 35, 6 * PS, linear=False)
     reversed_run = lock + 6 * PS + (6 * PS - model)  # moves away from the lock point
-    percent, _ = loopbench.step_agreement(reversed_run, lock, nominal_loop())
+    percent, _ = loopbench.step_agreement(reversed_run, lock, nominal_loop(), 6 * PS)
     assert percent > 100
+
+
+def test_step_agreement_catches_a_wrong_lock_point():
+    from filament.model import step_response
+    lock = -13.8 * PS
+    error = lock + step_response(nominal_loop(), 35, 6 * PS, linear=False)
+    percent, _ = loopbench.step_agreement(error, lock - 0.6 * PS, nominal_loop(), 6 * PS)
+    assert percent == pytest.approx(10, rel=0.01)
 
 
 def test_step_agreement_needs_a_step():
     with pytest.raises(BenchError):
-        loopbench.step_agreement(np.full(51, -13.8 * PS), -13.8 * PS, nominal_loop())
+        loopbench.step_agreement(np.full(36, -13.8 * PS), -13.8 * PS, nominal_loop(), 0.0)
+
+
+# LOCK POINT BEFORE THE STEP
+
+def test_lock_point_is_the_mean_of_the_ten_cycles_before_the_step():
+    error = np.concatenate([np.linspace(-20, -13, 4), np.full(11, -13.0), [-7.0, -8.0]]) * PS
+    error[10] = -12.0 * PS
+    lock, spread = loopbench.lock_point(error, 15)
+    assert lock == pytest.approx((-13.0 * 10 - 12.0) / 11 * PS)
+    assert spread == pytest.approx(1.0 * PS)
+
+
+def test_lock_point_leaves_out_the_step_edge():
+    error = np.concatenate([np.full(15, -13.0), np.full(5, -7.0)]) * PS
+    lock, spread = loopbench.lock_point(error, 15)
+    assert lock == pytest.approx(-13.0 * PS)
+    assert spread == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("edges, step_edge", [(40, 10), (12, 15), (15, 15)])
+def test_lock_point_needs_ten_cycles_before_the_step_and_the_step_itself(edges, step_edge):
+    with pytest.raises(BenchError):
+        loopbench.lock_point(np.zeros(edges), step_edge)
 
 
 # CORE OPERATING POINT
@@ -326,7 +409,7 @@ CORE = {"tank": 1.9377, "base": 1.4411}
 def test_start_state_holds_the_core_values():
     state = loopbench.start_state(10, 5, 1.344, CORE)
     assert state["tank0"] == CORE["tank"] and state["base0"] == CORE["base"]
-    assert state["code"] == 10 and state["trim"] == 5 and state["vtune0"] == 1.344 and state["charge"] == 0
+    assert state["code"] == 10 and state["trim"] == 5 and state["vtune0"] == 1.344 and state["charge_mid"] == 0 and state["charge_tune"] == 0
 
 
 def test_start_states_walk_vtune_alone():

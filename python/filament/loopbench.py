@@ -2,6 +2,7 @@ import argparse
 import os
 import re
 import resource
+import shlex
 import sys
 from pathlib import Path
 
@@ -15,9 +16,14 @@ from filament.spicerun import (PRESET, REFERENCE_PERIOD, SOURCE_DELAY, STEP, Ben
 
 ROOT = Path(__file__).resolve().parents[2]
 TARGET = 16e9
-TOLERANCE = 0.5e6
-# Reference cycles of the lock run
-CYCLES = {"tt": 50, "slow": 50, "fast": 50}
+TOLERANCE = 0.2e6
+# LOCK RUN
+# The run settles SETTLE reference cycles from its start, and the reference then steps by the phase step
+# and the run goes on for CYCLES cycles. The lock point is the mean error of the last ten cycles before
+# the step, so it does not carry the tail of the step that the agreement row judges.
+SETTLE = {"tt": 15, "slow": 15, "fast": 15}
+CYCLES = {"tt": 35, "slow": 35, "fast": 35}
+LOCK_CYCLES = 10
 ENABLE = 1e-9
 REFERENCE_LEVEL = 0.6
 
@@ -30,9 +36,19 @@ REFERENCE_LEVEL = 0.6
 PHASE_EDGE = 1.6e-9
 PHASE_STOP = 2.1e-9
 FREE_CYCLE = 2.5e-9
-PASSES = 6
+PASSES = 8
 KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
-FILTER_CAPACITANCE = 46.8e-12  # C1 and C2 of the loop filter, nominal
+
+# FILTER CHARGE
+# vtune carries the varactor network and the pump outputs beside C2, and C1 moves with the cap corner,
+# so a charge split by the capacitors' areas left vtune 9 mV off C1 at slow, which R1 then evened out
+# over tens of nanoseconds, a frequency step of about 2 MHz. Each pass that moves both nodes by more
+# than LEARN therefore gives the capacitance that each presented, and the search only ends on a pass
+# whose nodes landed within SPLIT of each other.
+FILTER_CAPACITANCE = (46.8e-12 * 29822 / 31019, 46.8e-12 * 1197 / 31019)  # C1 and C2 by area, nominal
+PULSE_END = 0.52e-9
+LEARN = 5e-3
+SPLIT = 1e-3
 
 # The whole IP's operating point still fails at some vtune values at fast (1.346 V, where 1.344 V
 # converged), so the first run walks out from the preset in these steps until one converges.
@@ -60,7 +76,7 @@ DRIFT_WINDOW = 32  # falling crossings a window
 # bench's runs on e0e5502 at each corner.
 LOCK_OFFSET_PS = {"tt": -12.2, "slow": -17.7, "fast": -10.1}
 
-SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune)"
+SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune) v(xpll.xlpf.mid)"
 # DECK
 
 def deck(name, parameters, analysis, saved=SAVED):
@@ -153,7 +169,8 @@ def core_operating_point(folder, code, trim, vtune, corner_vdd):
 def start_state(code, trim, vtune, core):
     """Preset band, trim and vtune, with the tank and base nodes held at the core's own DC values."""
     detector = {name: value for name, value in core.items() if name.startswith("pk_")}
-    return {"code": code, "trim": trim, "vtune0": vtune, "tank0": core["tank"], "base0": core["base"], "charge": 0.0} | detector
+    return {"code": code, "trim": trim, "vtune0": vtune, "tank0": core["tank"], "base0": core["base"], "charge_mid": 0.0,
+            "charge_tune": 0.0} | detector
 
 
 def start_states(start):
@@ -174,14 +191,34 @@ def first_converging(start, run):
                      f"{start['tank0']:.4f} V and the base nodes at {start['base0']:.4f} V")
 
 
-def moved(parameters, vtune):
-    """The filter charge that takes vtune from the operating point's preset to vtune. The operating
-    point itself stays at the preset, where it converged, because at fast it failed 1.7 mV away."""
-    return parameters | {"charge": (vtune - parameters["vtune0"]) * FILTER_CAPACITANCE}
+def moved(parameters, vtune, capacitance=FILTER_CAPACITANCE):
+    """The filter charges that take C1 and vtune from the operating point's preset to vtune. The
+    operating point itself stays at the preset, where it converged, because at fast it failed 1.7 mV away."""
+    shift = vtune - parameters["vtune0"]
+    return parameters | {"charge_mid": shift * capacitance[0], "charge_tune": shift * capacitance[1]}
 
 
-def target_vtune(parameters):
-    return parameters["vtune0"] + parameters["charge"] / FILTER_CAPACITANCE
+def target_vtune(parameters, capacitance=FILTER_CAPACITANCE):
+    return parameters["vtune0"] + parameters["charge_mid"] / capacitance[0]
+
+
+def landing(vectors):
+    """C1 and vtune at the end of the charge pulse."""
+    return tuple(float(np.interp(PULSE_END, vectors["time"], vectors[name]))
+                 for name in ("v(xpll.xlpf.mid)", "v(xpll.vtune)"))
+
+
+def learned(parameters, landed, capacitance):
+    """The capacitance that each node presented to its charge in the pass, where it moved far enough."""
+    shifts = [level - parameters["vtune0"] for level in landed]
+    if min(abs(shift) for shift in shifts) < LEARN:
+        return capacitance
+    charges = (parameters["charge_mid"], parameters["charge_tune"])
+    values = tuple(charge / shift for charge, shift in zip(charges, shifts))
+    if min(values) <= 0:
+        raise BenchError(f"the filter moved against its charge ({shifts[0] * 1e3:.2f} and {shifts[1] * 1e3:.2f} mV "
+                         f"for {charges[0] * 1e12:.4f} and {charges[1] * 1e12:.4f} pC)")
+    return values
 
 
 # FREE-RUNNING MEASURES
@@ -217,12 +254,14 @@ def phase_start(vectors, tdel):
     return tank_edges, edge - tdel - SOURCE_DELAY
 
 
-def secant(points, target=TARGET, slope=KVCO_GUESS):
-    """Next vtune from the (vtune, frequency) pairs measured so far."""
-    (v1, f1), *rest = points[-2:]
-    if not rest:
-        return v1 + (target - f1) / slope
-    v2, f2 = rest[0]
+def secant(points, target=TARGET, slope=KVCO_GUESS, spacing=1e-3):
+    """Next vtune from the (vtune, frequency) pairs measured so far, through the last pair and the latest
+    one at least spacing away from it, or with the gain guess where there is none."""
+    v2, f2 = points[-1]
+    earlier = [(v1, f1) for v1, f1 in points[:-1] if abs(v1 - v2) >= spacing]
+    if not earlier:
+        return v2 + (target - f2) / slope
+    v1, f1 = earlier[-1]
     if f2 == f1:
         raise BenchError(f"the tank frequency did not move between vtune {v1:.4f} and {v2:.4f} V")
     return v2 + (target - f2) * (v2 - v1) / (f2 - f1)
@@ -245,10 +284,12 @@ def first_phase_pass(folder, start, target):
 
 def find_vtune(folder, start, target, offset):
     """Phase and free-running passes at the loop's own step until the tank is within TOLERANCE of
-    TARGET, starting with the filter moved to vtune target. Every pass keeps the held start at which
-    the first phase pass converged and moves the filter by charge, so it meets the same operating
-    point. Returns the last phase pass too, which the loop run repeats up to its first edge."""
+    TARGET with C1 and vtune within SPLIT of each other, starting with the filter moved to vtune
+    target. Every pass keeps the held start at which the first phase pass converged and moves the
+    filter by charge, so it meets the same operating point. Returns the last phase pass too, which the
+    loop run repeats up to its first edge, and the capacitances that the charges were sized with."""
     parameters, first, first_seconds = first_phase_pass(folder, start, target)
+    capacitance = FILTER_CAPACITANCE
     points, cpu = [], 0.0
     for number in range(PASSES):
         if number == 0:
@@ -259,14 +300,18 @@ def find_vtune(folder, start, target, offset):
         vectors, more = simulate(folder, f"free{number}", parameters | {"tdel": tdel}, tdel + FREE_CYCLE)
         cpu += seconds + more
         tank_frequency = free_running(vectors)
-        points.append((target_vtune(parameters), tank_frequency))
-        print(f"free pass {number}: vtune {target_vtune(parameters):.5f} V by charge, {start_vtune(vectors):.5f} V at the "
-              f"first reference edge, {tank_frequency * 1e-9:.5f} GHz", file=sys.stderr)
-        if abs(tank_frequency - TARGET) <= TOLERANCE:
-            return parameters, tank_frequency, tank_edges, buffer_delay, number + 1, cpu
-        parameters = moved(parameters, secant(points))
-    raise BenchError(f"{PASSES} free-running passes left the tank at {points[-1][1] * 1e-9:.5f} GHz, "
-                     f"over {TOLERANCE * 1e-6:g} MHz from {TARGET * 1e-9:g} GHz")
+        middle, tune = landing(vectors)
+        points.append((tune, tank_frequency))
+        print(f"free pass {number}: C1 {middle:.5f} V and vtune {tune:.5f} V after the charge, {start_vtune(vectors):.5f} V "
+              f"at the first reference edge, {tank_frequency * 1e-9:.5f} GHz", file=sys.stderr)
+        if abs(tank_frequency - TARGET) <= TOLERANCE and abs(middle - tune) <= SPLIT:
+            return parameters, capacitance, tank_frequency, tank_edges, buffer_delay, number + 1, cpu
+        capacitance = learned(parameters, (middle, tune), capacitance)
+        next_vtune = secant(points) if abs(tank_frequency - TARGET) > TOLERANCE else tune
+        parameters = moved(parameters, next_vtune, capacitance)
+    raise BenchError(f"{PASSES} free-running passes left the tank at {points[-1][1] * 1e-9:.5f} GHz "
+                     f"with C1 and vtune {1e3 * (points[-1][0] - landing(vectors)[0]):+.2f} mV apart; the search asks for "
+                     f"{TOLERANCE * 1e-6:g} MHz from {TARGET * 1e-9:g} GHz and {SPLIT * 1e3:g} mV")
 
 
 def reference_delay(tank_edges, buffer_delay, offset, before=PHASE_EDGE, enable=ENABLE):
@@ -338,17 +383,29 @@ def drift_run(folder, start):
 
 # PHASE STEP AGAINST THE MODEL
 
-def step_agreement(error, lock_point, parameters):
-    """Largest difference between the transistor settling and the loop model started from the same
-    error, as a percentage of that start error. error holds reference edge minus tank crossing."""
+def lock_point(error, step_edge, cycles=LOCK_CYCLES):
+    """Mean and spread of the error over the last cycles before the step edge."""
+    if step_edge < cycles + 1:
+        raise BenchError(f"the step comes at edge {step_edge}, after fewer than {cycles + 1} edges to find the lock point on")
+    if len(error) <= step_edge:
+        raise BenchError(f"the run holds {len(error)} reference edges and ends before the step at edge {step_edge}")
+    before = np.asarray(error[step_edge - cycles - 1:step_edge])
+    return float(np.mean(before)), float(np.ptp(before))
+
+
+def step_agreement(error, lock_point, parameters, step):
+    """Largest difference between the transistor settling from the step edge on and the loop model,
+    with the detector's sine, started from the same step, as a percentage of the step. error holds
+    reference edge minus tank crossing from the step edge."""
     from filament.model import step_response
 
+    if abs(step) < 1e-12:
+        raise BenchError(f"a phase step of {step * 1e12:.3f} ps is too small to judge")
+    if len(error) < 2:
+        raise BenchError(f"only {len(error)} reference edges from the step on")
     measured = np.asarray(error) - lock_point
-    start = measured[0]
-    if abs(start) < 1e-12:
-        raise BenchError(f"the run started {start * 1e12:.3f} ps from its lock point, too close for a step")
-    predicted = step_response(parameters, len(measured) - 1, start)
-    return 100 * float(np.max(np.abs(measured - predicted))) / abs(start), predicted
+    predicted = step_response(parameters, len(measured) - 1, step, linear=False)
+    return 100 * float(np.max(np.abs(measured - predicted))) / abs(step), predicted
 
 
 def model_gains(folder, code, trim, vtune, corner_vdd):
@@ -393,8 +450,10 @@ def power(folder, start):
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="filament.loopbench", description="Closed-loop lock on transistors.")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
-    parser.add_argument("--error-ps", type=float, default=6.0, help="start phase error against the lock point")
-    parser.add_argument("--cycles", type=int, help="reference cycles after the first edge (default by corner)")
+    parser.add_argument("--start-ps", type=float, default=0.0, help="start phase error against the corner's lock offset")
+    parser.add_argument("--step-ps", type=float, default=6.0, help="reference phase step after the settling cycles")
+    parser.add_argument("--settle", type=int, help="reference cycles before the step (default by corner)")
+    parser.add_argument("--cycles", type=int, help="reference cycles from the step on (default by corner)")
     parser.add_argument("--preset-offset-mv", type=float, default=0.0, help="moves the first free-running pass off the vtune preset by filter charge")
     parser.add_argument("--power", action="store_true", help="supply power over 20 ns in place of the loop run")
     parser.add_argument("--drift-only", action="store_true", help="the core operating point and the drift run alone, "
@@ -403,9 +462,10 @@ def arguments(argv):
 
 
 def main(argv=None):
-    options = arguments(argv)
-    if options.cycles is None:
-        options.cycles = CYCLES[options.corner]
+    # signoff sim runs the bench's command as written, so a sweep outside CI passes its options here
+    options = arguments((sys.argv[1:] if argv is None else argv) + shlex.split(os.environ.get("LOOP_BENCH_OPTIONS", "")))
+    settle = SETTLE[options.corner] if options.settle is None else options.settle
+    cycles = CYCLES[options.corner] if options.cycles is None else options.cycles
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"):
         if name not in os.environ:
             sys.exit(f"filament.loopbench: {name} is not set; run it through signoff")
@@ -413,6 +473,7 @@ def main(argv=None):
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     code, trim, vtune = PRESET[options.corner]
     offset = LOCK_OFFSET_PS[options.corner] * 1e-12
+    step = options.step_ps * 1e-12
 
     try:
         core, core_seconds = core_operating_point(folder, code, trim, vtune, corner_vdd)
@@ -428,22 +489,30 @@ def main(argv=None):
             for name, value in drift.items():
                 print(f"{name} = {value:.6g}")
             return 0
-        parameters, free_frequency, tank_edges, buffer_delay, passes, search_seconds = find_vtune(
+        parameters, capacitance, free_frequency, tank_edges, buffer_delay, passes, search_seconds = find_vtune(
             folder, preset, vtune + options.preset_offset_mv * 1e-3, offset)
-        tdel = reference_delay(tank_edges, buffer_delay, offset + options.error_ps * 1e-12)
-        stop = tdel + SOURCE_DELAY + options.cycles * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
-        vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel}, stop)
+        tdel = reference_delay(tank_edges, buffer_delay, offset + options.start_ps * 1e-12)
+        stop = tdel + SOURCE_DELAY + (settle + cycles) * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
+        vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel, "step_edge": settle, "shift": step}, stop)
         figures, (reference, paired, error) = lock_figures(reference_edges(vectors), falling_crossings(vectors),
                                                            start=tdel)
+        lock, settle_drift = lock_point(error, settle)
     except (OSError, KeyError, ValueError, BenchError, MeasurementError) as failure:
         sys.exit(f"filament.loopbench: {failure}")
 
     points = len(vectors["time"])
-    figures |= {"band_code": code, "trim_code": trim, "vtune_preset_v": parameters["vtune0"], "vtune_target_v": target_vtune(parameters),
+    first_edge = first_reference_edge(vectors, "loop")
+    figures |= {"band_code": code, "trim_code": trim, "vtune_preset_v": parameters["vtune0"],
+                "vtune_target_v": target_vtune(parameters, capacitance), "filter_c1_pf": capacitance[0] * 1e12,
+                "filter_tune_pf": capacitance[1] * 1e12,
                 "vtune_start_v": start_vtune(vectors), "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
+                "filter_split_mv": 1e3 * float(np.interp(first_edge, vectors["time"],
+                                                         vectors["v(xpll.xlpf.mid)"] - vectors["v(xpll.vtune)"])),
                 "free_running_error_mhz": (free_frequency - TARGET) * 1e-6, "free_passes": passes,
-                "lock_offset_ps": offset * 1e12, "start_error_ps": float(error[0]) * 1e12 - offset * 1e12,
-                "cycles": options.cycles, "time_points": points, "cpu_seconds": seconds,
+                "lock_offset_ps": offset * 1e12, "start_error_ps": float(error[0] - lock) * 1e12,
+                "lock_point_ps": lock * 1e12, "settle_drift_ps": settle_drift * 1e12, "step_ps": step * 1e12,
+                "start_offset_ps": options.start_ps, "preset_offset_mv": options.preset_offset_mv,
+                "step_edge": settle, "cycles": settle + cycles, "time_points": points, "cpu_seconds": seconds,
                 "cpu_ms_per_point": 1e3 * seconds / points, "search_cpu_seconds": search_seconds}
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")
@@ -451,16 +520,17 @@ def main(argv=None):
     write_csv(folder / "lock.csv", reference, paired, error)
     plot_errors(folder / "lock.png", reference, error)
 
-    # The settling of this one run is the transistor step response, so one arrangement makes both rows.
-    print("arrangement: lock drift and phase step from one transistor run of the whole IP, settling from its preset")
+    # One run makes both rows: the lock drift over its last ten cycles, and the step from a loop in lock.
+    print("arrangement: lock drift and phase step from one transistor run of the whole IP, the step applied "
+          f"after {settle} cycles in lock and judged against the lock point measured before it")
     try:
-        gains, loop_parameters = model_gains(folder / "gains", code, trim, target_vtune(parameters), corner_vdd)
-        lock_point = figures["static_phase_error_ps"] * 1e-12
-        step_error, predicted = step_agreement(error, lock_point, loop_parameters)
+        gains, loop_parameters = model_gains(folder / "gains", code, trim, target_vtune(parameters, capacitance), corner_vdd)
+        step_error, predicted = step_agreement(error[settle:], lock, loop_parameters, step)
     except (OSError, KeyError, ValueError, BenchError, MeasurementError) as failure:
         sys.exit(f"filament.loopbench: phase step against the model: {failure}")
-    np.savetxt(folder / "step.csv", np.column_stack([np.arange(len(error)), (error - lock_point) * 1e12, predicted * 1e12]),
-               delimiter=",", fmt=["%d", "%.6f", "%.6f"], header="edge,transistors_ps,model_ps", comments="")
+    measured = error[settle:] - lock
+    np.savetxt(folder / "step.csv", np.column_stack([np.arange(len(measured)), measured * 1e12, predicted * 1e12]),
+               delimiter=",", fmt=["%d", "%.6f", "%.6f"], header="edge_after_step,transistors_ps,model_ps", comments="")
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     for name in ("kvco_mhz_per_v", "kss_ua_per_rad", "c1_pf", "pump_pole_mhz"):
         print(f"model_{name} = {gains[name]:.6g}")
