@@ -110,25 +110,34 @@ def test_moved_charges_both_nodes_to_the_same_voltage():
     parameters = loopbench.moved({"vtune0": 1.31}, 1.26, capacitance=(49e-12, 2.2e-12))
     assert parameters["charge_mid"] == pytest.approx(-0.05 * 49e-12)
     assert parameters["charge_tune"] == pytest.approx(-0.05 * 2.2e-12)
-    assert loopbench.target_vtune(parameters, (49e-12, 2.2e-12)) == pytest.approx(1.26)
 
 
-def test_learned_capacitance_of_each_node():
-    parameters = {"vtune0": 1.31, "charge_mid": -2.1551e-12, "charge_tune": -86.5e-15}
-    c1, tune = loopbench.learned(parameters, (1.26628, 1.27093), loopbench.FILTER_CAPACITANCE)
+def test_recharged_moves_each_node_from_where_it_landed():
+    parameters = {"vtune0": 1.31, "charge_mid": -2.0e-12, "charge_tune": -80e-15}
+    again = loopbench.recharged(parameters, 1.27, (1.2663, 1.2709), (49e-12, 2.2e-12))
+    assert again["charge_mid"] == pytest.approx(-2.0e-12 + 3.7e-3 * 49e-12)
+    assert again["charge_tune"] == pytest.approx(-80e-15 - 0.9e-3 * 2.2e-12)
+
+
+def test_learned_capacitance_of_each_node_between_two_passes():
+    before = ((0.0, 0.0), (1.31, 1.30985))
+    after = ((-2.1551e-12, -86.5e-15), (1.26628, 1.27093))
+    c1, tune = loopbench.learned(before, after, loopbench.FILTER_CAPACITANCE)
     assert c1 == pytest.approx(2.1551e-12 / 43.72e-3)
-    assert tune == pytest.approx(86.5e-15 / 39.07e-3)
+    assert tune == pytest.approx(86.5e-15 / 38.92e-3)
 
 
 def test_small_moves_keep_the_capacitance():
-    parameters = {"vtune0": 1.42, "charge_mid": -0.1e-12, "charge_tune": -4e-15}
-    assert loopbench.learned(parameters, (1.4178, 1.4181), (1.0, 2.0)) == (1.0, 2.0)
+    before = ((0.0, 0.0), (1.42, 1.41983))
+    after = ((-0.05e-12, -2e-15), (1.4189, 1.4188))
+    assert loopbench.learned(before, after, (1.0, 2.0)) == (1.0, 2.0)
 
 
 def test_a_node_that_moves_against_its_charge_fails():
-    parameters = {"vtune0": 1.31, "charge_mid": -2e-12, "charge_tune": -80e-15}
+    before = ((0.0, 0.0), (1.31, 1.31))
+    after = ((-2e-12, -80e-15), (1.26, 1.33))
     with pytest.raises(BenchError, match="against its charge"):
-        loopbench.learned(parameters, (1.26, 1.33), loopbench.FILTER_CAPACITANCE)
+        loopbench.learned(before, after, loopbench.FILTER_CAPACITANCE)
 
 
 def test_landing_reads_both_nodes_at_the_end_of_the_pulse():
@@ -578,3 +587,47 @@ def test_power_fails_when_no_operating_point_converges(monkeypatch, tmp_path):
     monkeypatch.setattr(loopbench, "simulate", simulate)
     with pytest.raises(BenchError, match="every vtune tried"):
         loopbench.power(tmp_path, loopbench.start_state(12, 8, 1.444, CORE))
+
+
+# VTUNE SEARCH WITH THE FILTER NODES
+
+def filter_pass(c1, tune, offset_v=-0.15e-3, kvco=0.43e9, lock_vtune=1.2707):
+    """A fake simulate whose C1 and vtune take their charges on their own capacitances, vtune with an
+    offset of its own, and whose tank runs at 16 GHz at lock_vtune."""
+    passes = []
+
+    def simulate(folder, name, parameters, stop, saved=loopbench.SAVED):
+        passes.append((name, parameters))
+        step = 2.5 * PS
+        time = np.arange(0, stop + step / 2, step)
+        middle = parameters["vtune0"] + parameters["charge_mid"] / c1
+        vtune = parameters["vtune0"] + parameters["charge_tune"] / tune + offset_v
+        wave = np.sin(2 * np.pi * (16e9 + kvco * (vtune - lock_vtune)) * time + 0.4)
+        edge = parameters["tdel"]
+        reference = np.where((time > edge) & (time < edge + 1e-9), 1.2, 0.0)
+        return {"time": time, "v(xpll.tank_p)": wave / 2, "v(xpll.tank_n)": -wave / 2, "v(xpll.ref)": reference,
+                "v(xpll.vtune)": np.full_like(time, vtune), "v(xpll.xlpf.mid)": np.full_like(time, middle)}, 1.0
+    return simulate, passes
+
+
+def test_search_lands_both_filter_nodes_on_the_tank_frequency(monkeypatch, tmp_path):
+    simulate, passes = filter_pass(c1=49e-12, tune=2.2e-12)
+    monkeypatch.setattr(loopbench, "simulate", simulate)
+    start = loopbench.start_state(3, 15, 1.31, CORE)
+    parameters, vtune, frequency, *_ = loopbench.find_vtune(tmp_path, start, 1.31, -17.7 * PS)
+    middle = parameters["vtune0"] + parameters["charge_mid"] / 49e-12
+    assert abs(frequency - 16e9) <= loopbench.TOLERANCE
+    assert vtune == pytest.approx(1.2707, abs=0.2e6 / 0.43e9 + 1e-5)
+    assert abs(middle - vtune) <= loopbench.SPLIT
+
+
+def test_search_that_cannot_bring_the_nodes_together_fails(monkeypatch, tmp_path):
+    simulate, passes = filter_pass(c1=49e-12, tune=2.2e-12, offset_v=5e-3, lock_vtune=1.31 + 5e-3)
+    monkeypatch.setattr(loopbench, "simulate", simulate)
+
+    def stuck(before, after, capacitance):
+        return loopbench.FILTER_CAPACITANCE
+    monkeypatch.setattr(loopbench, "recharged", lambda parameters, vtune, landed, capacitance: parameters)
+    monkeypatch.setattr(loopbench, "learned", stuck)
+    with pytest.raises(BenchError, match="mV off C1"):
+        loopbench.find_vtune(tmp_path, loopbench.start_state(3, 15, 1.31, CORE), 1.31, -17.7 * PS)

@@ -42,13 +42,13 @@ KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
 # FILTER CHARGE
 # vtune carries the varactor network and the pump outputs beside C2, and C1 moves with the cap corner,
 # so a charge split by the capacitors' areas left vtune 9 mV off C1 at slow, which R1 then evened out
-# over tens of nanoseconds, a frequency step of about 2 MHz. Each pass that moves both nodes by more
-# than LEARN therefore gives the capacitance that each presented, and the search only ends on a pass
-# whose nodes landed within SPLIT of each other.
+# over tens of nanoseconds, a frequency step of about 2 MHz. Each pass therefore charges each node from
+# where it landed in the pass before, with the capacitance that it showed between two passes that moved
+# it by more than LEARN, and the search only ends on a pass whose nodes landed within SPLIT of each other.
 FILTER_CAPACITANCE = (46.8e-12 * 29822 / 31019, 46.8e-12 * 1197 / 31019)  # C1 and C2 by area, nominal
 PULSE_END = 0.52e-9
-LEARN = 5e-3
-SPLIT = 1e-3
+LEARN = 2e-3
+SPLIT = 0.3e-3
 
 # The whole IP's operating point still fails at some vtune values at fast (1.346 V, where 1.344 V
 # converged), so the first run walks out from the preset in these steps until one converges.
@@ -198,8 +198,10 @@ def moved(parameters, vtune, capacitance=FILTER_CAPACITANCE):
     return parameters | {"charge_mid": shift * capacitance[0], "charge_tune": shift * capacitance[1]}
 
 
-def target_vtune(parameters, capacitance=FILTER_CAPACITANCE):
-    return parameters["vtune0"] + parameters["charge_mid"] / capacitance[0]
+def recharged(parameters, vtune, landed, capacitance):
+    """The filter charges that take each node from where it landed in the last pass to vtune."""
+    return parameters | {"charge_mid": parameters["charge_mid"] + (vtune - landed[0]) * capacitance[0],
+                         "charge_tune": parameters["charge_tune"] + (vtune - landed[1]) * capacitance[1]}
 
 
 def landing(vectors):
@@ -208,12 +210,14 @@ def landing(vectors):
                  for name in ("v(xpll.xlpf.mid)", "v(xpll.vtune)"))
 
 
-def learned(parameters, landed, capacitance):
-    """The capacitance that each node presented to its charge in the pass, where it moved far enough."""
-    shifts = [level - parameters["vtune0"] for level in landed]
+def learned(before, after, capacitance):
+    """The capacitance that each node showed between two passes, each given as its charges and
+    landing, where both nodes moved by more than LEARN."""
+    (charges_before, landed_before), (charges_after, landed_after) = before, after
+    shifts = [b - a for a, b in zip(landed_before, landed_after)]
     if min(abs(shift) for shift in shifts) < LEARN:
         return capacitance
-    charges = (parameters["charge_mid"], parameters["charge_tune"])
+    charges = [b - a for a, b in zip(charges_before, charges_after)]
     values = tuple(charge / shift for charge, shift in zip(charges, shifts))
     if min(values) <= 0:
         raise BenchError(f"the filter moved against its charge ({shifts[0] * 1e3:.2f} and {shifts[1] * 1e3:.2f} mV "
@@ -287,10 +291,10 @@ def find_vtune(folder, start, target, offset):
     TARGET with C1 and vtune within SPLIT of each other, starting with the filter moved to vtune
     target. Every pass keeps the held start at which the first phase pass converged and moves the
     filter by charge, so it meets the same operating point. Returns the last phase pass too, which the
-    loop run repeats up to its first edge, and the capacitances that the charges were sized with."""
+    loop run repeats up to its first edge, and the vtune that its charge left."""
     parameters, first, first_seconds = first_phase_pass(folder, start, target)
     capacitance = FILTER_CAPACITANCE
-    points, cpu = [], 0.0
+    points, history, cpu = [], [], 0.0
     for number in range(PASSES):
         if number == 0:
             (tank_edges, buffer_delay), seconds = first, first_seconds
@@ -300,17 +304,19 @@ def find_vtune(folder, start, target, offset):
         vectors, more = simulate(folder, f"free{number}", parameters | {"tdel": tdel}, tdel + FREE_CYCLE)
         cpu += seconds + more
         tank_frequency = free_running(vectors)
-        middle, tune = landing(vectors)
-        points.append((tune, tank_frequency))
-        print(f"free pass {number}: C1 {middle:.5f} V and vtune {tune:.5f} V after the charge, {start_vtune(vectors):.5f} V "
-              f"at the first reference edge, {tank_frequency * 1e-9:.5f} GHz", file=sys.stderr)
-        if abs(tank_frequency - TARGET) <= TOLERANCE and abs(middle - tune) <= SPLIT:
-            return parameters, capacitance, tank_frequency, tank_edges, buffer_delay, number + 1, cpu
-        capacitance = learned(parameters, (middle, tune), capacitance)
-        next_vtune = secant(points) if abs(tank_frequency - TARGET) > TOLERANCE else tune
-        parameters = moved(parameters, next_vtune, capacitance)
+        landed = landing(vectors)
+        points.append((landed[1], tank_frequency))
+        history.append(((parameters["charge_mid"], parameters["charge_tune"]), landed))
+        print(f"free pass {number}: C1 {landed[0]:.5f} V and vtune {landed[1]:.5f} V after the charge, "
+              f"{start_vtune(vectors):.5f} V at the first reference edge, {tank_frequency * 1e-9:.5f} GHz", file=sys.stderr)
+        if abs(tank_frequency - TARGET) <= TOLERANCE and abs(landed[0] - landed[1]) <= SPLIT:
+            return parameters, landed[1], tank_frequency, tank_edges, buffer_delay, number + 1, cpu
+        if len(history) > 1:
+            capacitance = learned(history[-2], history[-1], capacitance)
+        next_vtune = secant(points) if abs(tank_frequency - TARGET) > TOLERANCE else landed[1]
+        parameters = recharged(parameters, next_vtune, landed, capacitance)
     raise BenchError(f"{PASSES} free-running passes left the tank at {points[-1][1] * 1e-9:.5f} GHz "
-                     f"with C1 and vtune {1e3 * (points[-1][0] - landing(vectors)[0]):+.2f} mV apart; the search asks for "
+                     f"with vtune {1e3 * (landed[1] - landed[0]):+.2f} mV off C1; the search asks for "
                      f"{TOLERANCE * 1e-6:g} MHz from {TARGET * 1e-9:g} GHz and {SPLIT * 1e3:g} mV")
 
 
@@ -489,7 +495,7 @@ def main(argv=None):
             for name, value in drift.items():
                 print(f"{name} = {value:.6g}")
             return 0
-        parameters, capacitance, free_frequency, tank_edges, buffer_delay, passes, search_seconds = find_vtune(
+        parameters, vtune_landed, free_frequency, tank_edges, buffer_delay, passes, search_seconds = find_vtune(
             folder, preset, vtune + options.preset_offset_mv * 1e-3, offset)
         tdel = reference_delay(tank_edges, buffer_delay, offset + options.start_ps * 1e-12)
         stop = tdel + SOURCE_DELAY + (settle + cycles) * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
@@ -503,8 +509,7 @@ def main(argv=None):
     points = len(vectors["time"])
     first_edge = first_reference_edge(vectors, "loop")
     figures |= {"band_code": code, "trim_code": trim, "vtune_preset_v": parameters["vtune0"],
-                "vtune_target_v": target_vtune(parameters, capacitance), "filter_c1_pf": capacitance[0] * 1e12,
-                "filter_tune_pf": capacitance[1] * 1e12,
+                "vtune_target_v": vtune_landed,
                 "vtune_start_v": start_vtune(vectors), "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
                 "filter_split_mv": 1e3 * float(np.interp(first_edge, vectors["time"],
                                                          vectors["v(xpll.xlpf.mid)"] - vectors["v(xpll.vtune)"])),
@@ -524,7 +529,7 @@ def main(argv=None):
     print("arrangement: lock drift and phase step from one transistor run of the whole IP, the step applied "
           f"after {settle} cycles in lock and judged against the lock point measured before it")
     try:
-        gains, loop_parameters = model_gains(folder / "gains", code, trim, target_vtune(parameters, capacitance), corner_vdd)
+        gains, loop_parameters = model_gains(folder / "gains", code, trim, vtune_landed, corner_vdd)
         step_error, predicted = step_agreement(error[settle:], lock, loop_parameters, step)
     except (OSError, KeyError, ValueError, BenchError, MeasurementError) as failure:
         sys.exit(f"filament.loopbench: phase step against the model: {failure}")
