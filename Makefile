@@ -29,35 +29,54 @@ loop: netlists
 model: netlists
 	signoff sim signoff/txpll.toml model --corner tt
 
-# Tuning curves of the bank at tt, from the vco bench
-tuning-curves: netlists
-	signoff sim signoff/txpll.toml vco --corner tt
+# VCO DECK BY HAND
+# The vco bench deck with the header that signoff writes, from the shell arguments: mos, res, cap, hbt
+# and dio corners, temperature, vdd and vdig.
+MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
+TT_HEADER := tt typ typ typ tt 27 2.5 1.2
+VCO_DECK = { head -n 1 benches/vco.sp; \
+	  echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$1"; echo ".lib $(MODELS)/cornerMOShv.lib mos_$$1"; \
+	  echo ".lib $(MODELS)/cornerRES.lib res_$$2"; echo ".lib $(MODELS)/cornerCAP.lib cap_$$3"; \
+	  echo ".lib $(MODELS)/cornerHBT.lib hbt_$$4"; echo ".lib $(MODELS)/cornerDIO.lib dio_$$5"; \
+	  echo ".option seed=1"; echo ".temp $$6"; echo ".param vdd=$$7"; echo ".param vdig=$$8"; \
+	  echo ".include $(CURDIR)/spice/coil.lib"; \
+	  for netlist in $(CURDIR)/build/xschem/*.spice; do echo ".include $$netlist"; done; \
+	  tail -n +2 benches/vco.sp | sed 's\#\.\./spice/\#$(CURDIR)/spice/\#'; }
+
+# Tuning curves of the bank at tt: nine vtune points at each of the 16 codes at the held trim code, in
+# four runs of the vco bench with -D tuning_sweep that make -j4 runs side by side (outside CI)
+TUNING := build/tuning_curves
+TUNING_PARTS := 0 1 2 3
+TUNING_RUNS := $(addprefix tuning-part-,$(TUNING_PARTS))
+.PHONY: $(TUNING_RUNS)
+tuning-curves: $(TUNING_RUNS)
 	@mkdir -p doc/plots
-	PYTHONPATH=python $(PYTHON) -m filament.vco build/signoff/txpll.sim.vco/spec/vco/tt/run.log --plot doc/plots/tuning_curves.png
+	PYTHONPATH=python $(PYTHON) -m filament.vco --tuning $(foreach part,$(TUNING_PARTS),$(TUNING)/part$(part)/run.log) \
+	    --plot doc/plots/tuning_curves.png --run "make tuning-curves on $$(git describe --always --dirty --abbrev=7)"
+
+$(TUNING_RUNS): tuning-part-%: netlists
+	@set -- $(TT_HEADER); run=$(TUNING)/part$*; rm -rf $$run; mkdir -p $$run; \
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/; \
+	$(VCO_DECK) > $$run/run.sp; \
+	( cd $$run && /usr/bin/time -o cpu.txt -f "%U %S" env PDK=ihp-sg13g2 \
+	    ngspice -D tuning_sweep -D first_code=$$(($* * 4)) -D last_code=$$(($* * 4 + 3)) -b run.sp > run.log 2>&1 ) || \
+	    { tail -n 20 $$run/run.log; exit 1; }
 
 # Every trim code at vdda/2 at band 8 and at the band that a search at vdda/2 settles on, one run of the
 # vco bench with -D trim_sweep a corner (outside CI, 7 to 12 CPU-min a corner)
 TRIM_CORNERS ?= tt slow fast
 TRIM_SWEEP := build/trim_sweep
-MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
 trim-sweep: netlists
 	@for corner in $(TRIM_CORNERS); do \
 	    case $$corner in \
-	        tt)   set -- tt typ typ typ tt 27 2.5 1.2 ;; \
+	        tt)   set -- $(TT_HEADER) ;; \
 	        slow) set -- ss wcs wcs wcs ss 125 2.375 1.14 ;; \
 	        fast) set -- ff bcs bcs bcs ff -40 2.625 1.26 ;; \
 	        *) echo "unknown corner $$corner"; exit 2 ;; \
 	    esac; \
 	    run=$(TRIM_SWEEP)/$$corner; mkdir -p $$run; \
 	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/; \
-	    { head -n 1 benches/vco.sp; \
-	      echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$1"; echo ".lib $(MODELS)/cornerMOShv.lib mos_$$1"; \
-	      echo ".lib $(MODELS)/cornerRES.lib res_$$2"; echo ".lib $(MODELS)/cornerCAP.lib cap_$$3"; \
-	      echo ".lib $(MODELS)/cornerHBT.lib hbt_$$4"; echo ".lib $(MODELS)/cornerDIO.lib dio_$$5"; \
-	      echo ".option seed=1"; echo ".temp $$6"; echo ".param vdd=$$7"; echo ".param vdig=$$8"; \
-	      echo ".include $(CURDIR)/spice/coil.lib"; \
-	      for netlist in $(CURDIR)/build/xschem/*.spice; do echo ".include $$netlist"; done; \
-	      tail -n +2 benches/vco.sp | sed 's#\.\./spice/#$(CURDIR)/spice/#'; } > $$run/run.sp; \
+	    $(VCO_DECK) > $$run/run.sp; \
 	    ( cd $$run && /usr/bin/time -o cpu.txt -f "%U %S" env PDK=ihp-sg13g2 ngspice -D trim_sweep -b run.sp > run.log 2>&1 ) || \
 	        { tail -n 20 $$run/run.log; exit 1; }; \
 	done

@@ -114,6 +114,9 @@ let cut_now = 0
 let held_trim = 0
 let half_supply = 0
 let sweep = 0
+let tuning_points = 9
+let first_code = 0
+let last_code = 15
 let kind = 0
 let pass = 0
 let code = 15
@@ -151,10 +154,22 @@ destroy all
 * The bench proper runs the margin, then the window ends of every code and 1.0 and 1.5 V for the lock
 * code, all at the held trim code, then the held code and one code either side at vdda/2 at band 8 and
 * at the lock code. With -D trim_sweep it runs every trim code at vdda/2 at band 8 and at the band that
-* a search at vdda/2 settles on, instead.
+* a search at vdda/2 settles on, instead. With -D tuning_sweep it runs nine vtune points across the
+* window at each band code from first_code to last_code (0 and 15 unless defined) at the held trim code.
 if $?trim_sweep
   let const.sweep = 1
   let const.runs = 4
+  let const.lock_code = 0
+end
+if $?tuning_sweep
+  let const.sweep = 2
+  if $?first_code
+    let const.first_code = $first_code
+  end
+  if $?last_code
+    let const.last_code = $last_code
+  end
+  let const.runs = (const.last_code - const.first_code + 1) * const.tuning_points
   let const.lock_code = 0
 end
 
@@ -253,6 +268,12 @@ while const.run < const.runs
     if const.point = 1
       let const.code = const.lock_code
     end
+  end
+  if const.sweep = 2
+    let const.kind = 4
+    let const.code = const.first_code + floor(const.run / const.tuning_points)
+    let const.point = const.run - const.tuning_points * floor(const.run / const.tuning_points)
+    let volts = 0.5 + 1.5 * const.point / (const.tuning_points - 1)
   end
   if const.trim < 0 or const.trim > 15
     let const.run = const.run + 1
@@ -375,7 +396,7 @@ while const.run < const.runs
 
   * Bank points are named by vtune point and band code, amplitude points (u) by their place around the
   * held trim code and by trim code, search points (b) by step and band code, sweep points (w) by band
-  * (0 for band 8) and trim code.
+  * (0 for band 8) and trim code, tuning points (v) by vtune point and band code.
   let p = const.point
   let c = const.code
   if const.kind = 1 or const.kind = 3
@@ -391,6 +412,9 @@ while const.run < const.runs
   end
   if const.kind = 3
     set prefix = w
+  end
+  if const.kind = 4
+    set prefix = v
   end
   echo "$prefix$pt[0]_vtune_v_c$&c = $&vtune_set"
   echo "$prefix$pt[0]_freq_ghz_c$&c = $&freq_ghz"

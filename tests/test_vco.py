@@ -484,3 +484,112 @@ def test_lock_point_takes_a_near_tie_as_the_deck_picked_it():
     frequency[1] = [15.7, np.nan, np.nan, 16.3]  # 1.25 V, well inside the tie margin the other way
     with pytest.raises(vco.LogError, match="only its window ends"):
         vco.lock_point(vtune, frequency)
+
+
+# TUNING SWEEP
+
+TUNING_GRID = np.linspace(0.5, 2.0, 9)
+
+
+def tuning_log(codes, trim=9, curve=lambda code, volts: 17.0 - 0.2 * code + 0.4 * (volts - 0.5)):
+    lines = ["Doing analysis at TEMP = 27.000000", "step_ps = 0.001", f"trim_code = {trim}"]
+    for code in codes:
+        for point, volts in enumerate(TUNING_GRID):
+            values = {"vtune_v": volts, "freq_ghz": curve(code, volts), "prior_freq_ghz": curve(code, volts),
+                      "kick_amp_v": 0.001, "prior_amp_v": 0.25, "tank_amp_v": 0.25, "base_amp_v": 0.15,
+                      "vce_max_v": 1.4, "vbc_max_v": 0.05, "supply_ma": 3.7, "length_ns": 1.5}
+            lines += [f"v{point}_{quantity}_c{code} = {value:.9g}" for quantity, value in values.items()]
+    return "\n".join(lines) + "\n"
+
+
+def tuning_logs(**keywords):
+    return [tuning_log(range(first, first + 4), **keywords) for first in (0, 4, 8, 12)]
+
+
+def test_tuning_known_answer():
+    table = vco.tuning_table(tuning_logs())
+    assert table["trim_code"] == 9
+    assert table["freq_ghz"][6, 4] == pytest.approx(16.1, abs=1e-6)
+    assert vco.kvco_points(table["vtune_v"], table["freq_ghz"]) == pytest.approx(np.full((16, 9), 400.0), rel=1e-5)
+    assert vco.search_code(table["vtune_v"], table["freq_ghz"]) == 6
+    ranges = vco.search_ranges(table["vtune_v"], table["freq_ghz"])
+    assert ranges[6]["low_v"] == pytest.approx(0.75, abs=1e-5)
+    assert ranges[15]["low_v"] == pytest.approx(0.5)
+    assert not ranges[6]["clipped"]
+    report = vco.tuning_report(table)
+    assert "search_code = 6" in report
+    assert "vtune_lock_v = 1" in report
+    assert "kvco_lock_mhz_per_v = 400" in report
+
+
+def test_tuning_kvco_follows_a_bent_curve():
+    def bent(code, volts):
+        return 17.0 - 0.2 * code + 0.4 * (volts - 0.5) - 0.1 * (volts - 0.5) ** 2
+    table = vco.tuning_table(tuning_logs(curve=bent))
+    kvco = vco.kvco_points(table["vtune_v"], table["freq_ghz"])
+    assert kvco[3, 1:-1] == pytest.approx(400 - 200 * (TUNING_GRID[1:-1] - 0.5), rel=1e-4)
+    ranges = vco.search_ranges(table["vtune_v"], table["freq_ghz"])
+    assert ranges[3]["kvco_max"] > ranges[3]["kvco_min"]
+    assert ranges[3]["kvco_min"] == pytest.approx(400 - 100 * (1.25 + 1.0625 - 1.0), rel=1e-4)
+
+
+def test_tuning_range_clipped_at_the_window():
+    table = vco.tuning_table(tuning_logs(curve=lambda code, volts: 17.0 - 0.5 * code + 0.2 * (volts - 0.5)))
+    ranges = vco.search_ranges(table["vtune_v"], table["freq_ghz"])
+    assert ranges[4]["clipped"] and ranges[4]["low_v"] == pytest.approx(0.5)
+
+
+def test_tuning_garbled_log_fails():
+    logs = tuning_logs()
+    line = next(line for line in logs[1].splitlines() if line.startswith("v3_freq_ghz_c5 = "))
+    logs[1] = logs[1].replace(line, line + "x")
+    with pytest.raises(vco.LogError, match="not a number"):
+        vco.tuning_table(logs)
+
+
+def test_tuning_truncated_log_fails():
+    logs = tuning_logs()
+    lines = logs[2].splitlines()
+    logs[2] = "\n".join(lines[:len(lines) // 2])
+    with pytest.raises(vco.LogError, match="missing"):
+        vco.tuning_table(logs)
+
+
+def test_tuning_code_twice_or_absent_fails():
+    logs = tuning_logs()
+    with pytest.raises(vco.LogError, match="code 4 is in more than one"):
+        vco.tuning_table(logs + [tuning_log([4])])
+    with pytest.raises(vco.LogError, match="4 codes missing"):
+        vco.tuning_table(logs[:3])
+    with pytest.raises(vco.LogError, match="trim codes"):
+        vco.tuning_table(logs[:3] + [tuning_log(range(12, 16), trim=8)])
+
+
+def test_tuning_ngspice_error_fails():
+    logs = tuning_logs()
+    logs[0] += "Transient solution failed\n"
+    with pytest.raises(vco.LogError, match="ngspice reported"):
+        vco.tuning_table(logs)
+
+
+def test_tuning_command_line(tmp_path):
+    paths = []
+    for part, text in enumerate(tuning_logs()):
+        paths.append(tmp_path / f"part{part}.log")
+        paths[-1].write_text(text)
+    environment = {"PYTHONPATH": str(PYTHON_DIR)}
+    plot = tmp_path / "curves.png"
+    good = subprocess.run([sys.executable, "-m", "filament.vco", "--tuning", *map(str, paths), "--plot", str(plot),
+                           "--run", "synthetic"], capture_output=True, text=True, env=environment)
+    assert good.returncode == 0, good.stderr
+    assert "search_code = 6" in good.stdout
+    assert plot.stat().st_size > 0
+    paths[3].write_text(paths[3].read_text().replace("v2_prior_amp_v_c13 = 0.25", "v2_prior_amp_v_c13 = 0.2"))
+    unsettled = subprocess.run([sys.executable, "-m", "filament.vco", "--tuning", *map(str, paths)],
+                               capture_output=True, text=True, env=environment)
+    assert unsettled.returncode != 0
+    assert "code 13 at 0.875 V" in unsettled.stderr
+    paths[3].write_text("ngspice stopped\n")
+    broken = subprocess.run([sys.executable, "-m", "filament.vco", "--tuning", *map(str, paths)],
+                            capture_output=True, text=True, env=environment)
+    assert broken.returncode != 0

@@ -19,10 +19,12 @@ KICK_MAX_V = 0.01
 TRIP_V = 0.155  # peakdet's trip a side, half a DAC step above the 0.15 V target
 TRIM_CODES = 16
 SEARCH_BAND = 8  # band of the sequencer's first trim search
+TUNING_POINTS = 9  # vtune points a code in the tuning sweep
+SEARCH_VTUNE = 1.25  # V, vdda/2 at tt, where BAND holds vtune
 QUANTITIES = ("vtune_v", "freq_ghz", "prior_freq_ghz", "kick_amp_v", "prior_amp_v", "tank_amp_v", "base_amp_v",
               "vce_max_v", "vbc_max_v", "supply_ma", "length_ns")
 MARGIN_QUANTITIES = ("fres_ghz", "gfull_ms", "ghalf_ms", "half_ratio", "gcut_ms", "cut_ratio")
-LINE = re.compile(r"^([tauwb])(\d+)_([a-z_]+)_c(\d+)\s*=\s*(\S*)\s*$")
+LINE = re.compile(r"^([tauwbv])(\d+)_([a-z_]+)_c(\d+)\s*=\s*(\S*)\s*$")
 STEP = re.compile(r"^step_ps\s*=\s*(\S+)\s*$")
 CODE = re.compile(r"^(trim_code|lock_band)\s*=\s*(\S*)\s*$")
 AMPLITUDE_POINTS = ("band 8, one code down", "band 8", "band 8, one code up",
@@ -54,14 +56,14 @@ def nan_position(text):
         match = LINE.match(line.strip())
         if match:
             kind = {"a": "margin run", "t": "transient", "u": "amplitude run", "w": "sweep run",
-                    "b": "band search run"}[match[1]]
+                    "b": "band search run", "v": "tuning run"}[match[1]]
             return f"before the {kind} of code {int(match[4])} at point {match[2]}"
     return "after the last point"
 
 
 def scan(text, codes):
     """Every figure line of a log, by kind, with the step and the printed codes."""
-    lines = {kind: {} for kind in "tauwb"}
+    lines = {kind: {} for kind in "tauwbv"}
     step, printed = None, {}
     for number, line in enumerate(text.splitlines(), 1):
         stripped = line.strip()
@@ -88,7 +90,7 @@ def scan(text, codes):
         limit = TRIM_CODES if kind in "uw" else codes
         if code >= limit:
             raise LogError(f"line {number}: code {code} is beyond the {limit} codes expected")
-        points = {"u": len(AMPLITUDE_POINTS), "w": 2, "b": 4}.get(kind, POINTS)
+        points = {"u": len(AMPLITUDE_POINTS), "w": 2, "b": 4, "v": TUNING_POINTS}.get(kind, POINTS)
         if point >= points:
             raise LogError(f"line {number}: point {point} is beyond the {points} points of its kind")
         lines[kind][(quantity, code, point)] = number_of(match[5], number, f"{quantity} of code {code}")
@@ -442,23 +444,170 @@ def sweep_report(logs):
     return "\n".join(head + summary + rows)
 
 
-def plot_curves(table, path, title):
+# TUNING SWEEP
+
+def read_tuning(text):
+    """Every tuning point of a log of the bench run with -D tuning_sweep, by band code, with the trim code."""
+    lines, step, printed = scan(text, CODES)
+    if "trim_code" not in printed:
+        raise LogError("the tuning log gives no trim code (trim_code)")
+    if not lines["v"]:
+        raise LogError("the tuning log holds no tuning points")
+    codes = sorted({code for _, code, _ in lines["v"]})
+    curves = {}
+    for code in codes:
+        curve = {}
+        for quantity in QUANTITIES:
+            values = [lines["v"].get((quantity, code, point)) for point in range(TUNING_POINTS)]
+            absent = [point for point, value in enumerate(values) if value is None]
+            if absent:
+                raise LogError(f"{len(absent)} points of {quantity} of code {code} missing from the tuning log, "
+                               f"first v{absent[0]}_{quantity}_c{code:02d}")
+            curve[quantity] = np.array(values)
+        curve["freq_ghz"] = trap_corrected(curve["freq_ghz"], step)
+        curve["prior_freq_ghz"] = trap_corrected(curve["prior_freq_ghz"], step)
+        grid = np.linspace(*WINDOW, TUNING_POINTS)
+        if np.any(np.abs(curve["vtune_v"] - grid) > 1e-3):
+            raise LogError(f"the vtune points of code {code} are not {grid} V")
+        for point in range(TUNING_POINTS):
+            check_run(f"code {code} at {grid[point]:g} V", {quantity: curve[quantity][point]
+                                                            for quantity in QUANTITIES})
+        curves[code] = curve
+    return printed["trim_code"], curves
+
+
+def tuning_table(texts):
+    """The 16 curves of the tuning logs together, each code from exactly one log at one trim code."""
+    curves, trims = {}, set()
+    for text in texts:
+        trim, found = read_tuning(text)
+        trims.add(trim)
+        twice = sorted(set(curves) & set(found))
+        if twice:
+            raise LogError(f"code {twice[0]} is in more than one tuning log")
+        curves.update(found)
+    if len(trims) != 1:
+        raise LogError(f"the tuning logs ran at trim codes {sorted(trims)}, not at one")
+    absent = [code for code in range(CODES) if code not in curves]
+    if absent:
+        raise LogError(f"{len(absent)} codes missing from the tuning logs, first code {absent[0]}")
+    table = {quantity: np.array([curves[code][quantity] for code in range(CODES)]) for quantity in QUANTITIES}
+    table["trim_code"] = trims.pop()
+    return table
+
+
+def kvco_points(vtune, frequency):
+    """Kvco in MHz/V at every point of each curve, central differences inside and one-sided at the ends."""
+    return np.array([np.gradient(frequency[code], vtune[code]) for code in range(len(frequency))]) * 1e3
+
+
+def search_ranges(vtune, frequency, hold=SEARCH_VTUNE):
+    """The vtune range in which each code can lock once BAND has left it, with Kvco's extremes there.
+
+    BAND leaves the largest code whose tank is still above the target at the hold voltage, so the loop
+    then pulls vtune down from the hold voltage until the tank falls to the target, which lies above the
+    next code's frequency at the hold voltage. The lowest band has no next code and can lock anywhere
+    below the hold voltage, and a range that runs out of the window is clipped at its low end.
+    """
+    ranges = []
+    for code in range(len(frequency)):
+        volts, curve = vtune[code], frequency[code]
+        below = volts < hold
+        volts = np.append(volts[below], hold)
+        curve = np.append(curve[below], np.interp(hold, vtune[code], frequency[code]))
+        low, clipped = volts[0], False
+        if code + 1 < len(frequency):
+            floor = np.interp(hold, vtune[code + 1], frequency[code + 1])
+            if floor >= curve[-1]:
+                raise LogError(f"code {code + 1} is not below code {code} at {hold:g} V")
+            clipped = True
+            for segment in range(len(volts) - 2, -1, -1):
+                f0, f1 = curve[segment], curve[segment + 1]
+                if min(f0, f1) <= floor <= max(f0, f1) and f0 != f1:
+                    low = volts[segment] + (floor - f0) * (volts[segment + 1] - volts[segment]) / (f1 - f0)
+                    clipped = False
+                    break
+        slopes = np.diff(curve) / np.diff(volts) * 1e3
+        inside = volts[1:] > low
+        ranges.append({"low_v": low, "high_v": hold, "f_hold_ghz": curve[-1],
+                       "kvco_min": slopes[inside].min(), "kvco_max": slopes[inside].max(), "clipped": clipped})
+    return ranges
+
+
+def search_code(vtune, frequency, hold=SEARCH_VTUNE, target=TARGET_GHZ):
+    """The code that BAND settles on at the hold voltage, or None when even code 0 is at or below the target."""
+    above = [code for code in range(len(frequency)) if np.interp(hold, vtune[code], frequency[code]) > target]
+    return max(above) if above else None
+
+
+def tuning_report(table):
+    """Frequency and Kvco at every code and point, the search ranges and the code that BAND leaves."""
+    vtune, frequency = table["vtune_v"], table["freq_ghz"]
+    kvco = kvco_points(vtune, frequency)
+    grid = vtune[0]
+    rows = [f"trim_code = {table['trim_code']}", "",
+            "code  " + "  ".join(f"f@{volts:.4g}" for volts in grid)]
+    rows += [f"{code:4d}  " + "  ".join(f"{value:7.3f}" for value in frequency[code]) for code in range(CODES)]
+    rows += ["", "code  " + "  ".join(f"K@{volts:.4g}" for volts in grid)]
+    rows += [f"{code:4d}  " + "  ".join(f"{value:7.0f}" for value in kvco[code]) for code in range(CODES)]
+    ranges = search_ranges(vtune, frequency)
+    rows += ["", "code  f_hold_ghz  lock_low_v  lock_high_v  kvco_min  kvco_max"]
+    rows += [f"{code:4d}  {found['f_hold_ghz']:10.3f}  {found['low_v']:10.3f}{'*' if found['clipped'] else ' '} "
+             f"{found['high_v']:11.3f}  {found['kvco_min']:8.0f}  {found['kvco_max']:8.0f}"
+             for code, found in enumerate(ranges)]
+    rows.append("")
+    code = search_code(vtune, frequency)
+    if code is None:
+        rows.append("search_code = none")
+    else:
+        crossings_found = crossings(vtune[code], frequency[code], TARGET_GHZ)
+        rows.append(f"search_code = {code}")
+        for crossing, slope in crossings_found:
+            rows.append(f"vtune_lock_v = {crossing:.4g}")
+            rows.append(f"kvco_lock_mhz_per_v = {slope:.4g}")
+    rows.append(f"kvco_search_min_mhz_per_v = {min(found['kvco_min'] for found in ranges):.4g}")
+    rows.append(f"kvco_search_max_mhz_per_v = {max(found['kvco_max'] for found in ranges):.4g}")
+    rows.append(f"kvco_window_min_mhz_per_v = {kvco.min():.4g}")
+    rows.append(f"kvco_window_max_mhz_per_v = {kvco.max():.4g}")
+    return "\n".join(rows)
+
+
+def tuning_misses(table):
+    """Points that did not settle, by code and vtune."""
+    misses = []
+    for code in range(CODES):
+        for point in range(TUNING_POINTS):
+            reason = settle_failure({quantity: table[quantity][code, point] for quantity in QUANTITIES})
+            if reason:
+                misses.append((code, point, f"code {code} at {table['vtune_v'][code, point]:g} V ({reason})"))
+    return misses
+
+
+def plot_curves(table, path, title, misses=()):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(figsize=(6, 4))
-    for code in range(len(table["freq_ghz"])):
+    figure, axes = plt.subplots(figsize=(6.4, 4.4))
+    codes = len(table["freq_ghz"])
+    colours = plt.cm.viridis
+    for code in range(codes):
         measured = ~np.isnan(table["vtune_v"][code])
-        axes.plot(table["vtune_v"][code][measured], table["freq_ghz"][code][measured], marker=".", linewidth=0.8,
-                  color=plt.cm.viridis(code / max(1, len(table["freq_ghz"]) - 1)))
-    axes.axhspan(15.6, 16.4, color="0.9", zorder=0)
+        axes.plot(table["vtune_v"][code][measured], table["freq_ghz"][code][measured], marker=".", markersize=3,
+                  linewidth=0.8, color=colours(code / max(1, codes - 1)))
+    for code, point, _ in misses:
+        axes.plot(table["vtune_v"][code, point], table["freq_ghz"][code, point], marker="x", color="red")
+    axes.axhspan(15.6, 16.4, color="0.88", zorder=0, label="15.6 to 16.4 GHz")
+    axes.legend(loc="upper left", fontsize=8)
+    scale = plt.cm.ScalarMappable(cmap=colours, norm=matplotlib.colors.Normalize(0, codes - 1))
+    bar = figure.colorbar(scale, ax=axes, ticks=range(0, codes, 3))
+    bar.set_label("band code", fontsize=9)
     axes.set_xlabel("vtune (V)")
     axes.set_ylabel("tank frequency (GHz)")
-    axes.set_title(title, fontsize=9)
+    axes.set_title(title, fontsize=8)
     axes.grid(True, linewidth=0.3)
     figure.tight_layout()
-    figure.savefig(path, dpi=110)
+    figure.savefig(path, dpi=100)
     plt.close(figure)
 
 
@@ -471,7 +620,11 @@ def main(argv=None):
     parser.add_argument("--table", action="store_true", help="also print the range of every code")
     parser.add_argument("--plot", type=Path, help="draw the tuning curves to this PNG")
     parser.add_argument("--sweep", action="store_true", help="tables of trim sweep logs (make trim-sweep)")
+    parser.add_argument("--tuning", action="store_true", help="curves of tuning sweep logs (make tuning-curves)")
+    parser.add_argument("--run", default="", help="the run that made the logs, for the plot's title")
     arguments = parser.parse_args(argv)
+    if arguments.tuning:
+        return tuning_main(arguments)
     if arguments.sweep:
         try:
             print(sweep_report(arguments.log))
@@ -495,6 +648,22 @@ def main(argv=None):
     if arguments.plot:
         plot_curves(table, arguments.plot, f"tuning curves of the 16 codes, {log.parent.name}")
     return 0
+
+
+def tuning_main(arguments):
+    try:
+        table = tuning_table([log.read_text(errors="replace") for log in arguments.log])
+        print(tuning_report(table))
+    except (OSError, LogError) as error:
+        print(f"vco: {error}", file=sys.stderr)
+        return 1
+    misses = tuning_misses(table)
+    if arguments.plot:
+        title = f"tuning curves at tt, trim code {table['trim_code']}, schematic"
+        plot_curves(table, arguments.plot, f"{title}\n{arguments.run}" if arguments.run else title, misses)
+    for _, _, reason in misses:
+        print(f"vco: not settled: {reason}", file=sys.stderr)
+    return 1 if misses else 0
 
 
 if __name__ == "__main__":
