@@ -511,15 +511,18 @@ def test_tuning_known_answer():
     assert table["trim_code"] == 9
     assert table["freq_ghz"][6, 4] == pytest.approx(16.1, abs=1e-6)
     assert vco.kvco_points(table["vtune_v"], table["freq_ghz"]) == pytest.approx(np.full((16, 9), 400.0), rel=1e-5)
-    assert vco.search_code(table["vtune_v"], table["freq_ghz"]) == 6
+    # Code 7 reads 15.9 GHz at 1.25 V, within one count of the target, so the search can leave 6 or 7.
+    assert vco.search_codes(table["vtune_v"], table["freq_ghz"]) == [6, 7]
     ranges = vco.search_ranges(table["vtune_v"], table["freq_ghz"])
     assert ranges[6]["low_v"] == pytest.approx(0.75, abs=1e-5)
+    assert ranges[6]["high_v"] == pytest.approx(1.5625, abs=1e-5)
     assert ranges[15]["low_v"] == pytest.approx(0.5)
-    assert not ranges[6]["clipped"]
+    assert not ranges[6]["low_clipped"] and not ranges[6]["high_clipped"]
     report = vco.tuning_report(table)
-    assert "search_code = 6" in report
-    assert "vtune_lock_v = 1" in report
-    assert "kvco_lock_mhz_per_v = 400" in report
+    assert "search_codes = 6 7" in report
+    assert "lock_c6_vtune_v = 1\n" in report
+    assert "lock_c7_vtune_v = 1.5\n" in report
+    assert "lock_c6_kvco_mhz_per_v = 400" in report
 
 
 def test_tuning_kvco_follows_a_bent_curve():
@@ -529,14 +532,19 @@ def test_tuning_kvco_follows_a_bent_curve():
     kvco = vco.kvco_points(table["vtune_v"], table["freq_ghz"])
     assert kvco[3, 1:-1] == pytest.approx(400 - 200 * (TUNING_GRID[1:-1] - 0.5), rel=1e-4)
     ranges = vco.search_ranges(table["vtune_v"], table["freq_ghz"])
-    assert ranges[3]["kvco_max"] > ranges[3]["kvco_min"]
-    assert ranges[3]["kvco_min"] == pytest.approx(400 - 100 * (1.25 + 1.0625 - 1.0), rel=1e-4)
+    def chord(volts):
+        start = TUNING_GRID[np.searchsorted(TUNING_GRID, volts) - 1]
+        return 400 - 100 * (2 * start + 0.1875 - 1.0)
+    assert ranges[3]["kvco_max"] == pytest.approx(chord(ranges[3]["low_v"]), rel=1e-4)
+    assert ranges[3]["kvco_min"] == pytest.approx(chord(ranges[3]["high_v"]), rel=1e-4)
+    assert ranges[3]["low_v"] < 1.25 < ranges[3]["high_v"]
 
 
 def test_tuning_range_clipped_at_the_window():
     table = vco.tuning_table(tuning_logs(curve=lambda code, volts: 17.0 - 0.5 * code + 0.2 * (volts - 0.5)))
     ranges = vco.search_ranges(table["vtune_v"], table["freq_ghz"])
-    assert ranges[4]["clipped"] and ranges[4]["low_v"] == pytest.approx(0.5)
+    assert ranges[4]["low_clipped"] and ranges[4]["low_v"] == pytest.approx(0.5)
+    assert not ranges[4]["high_clipped"]
 
 
 def test_tuning_garbled_log_fails():
@@ -582,7 +590,7 @@ def test_tuning_command_line(tmp_path):
     good = subprocess.run([sys.executable, "-m", "filament.vco", "--tuning", *map(str, paths), "--plot", str(plot),
                            "--run", "synthetic"], capture_output=True, text=True, env=environment)
     assert good.returncode == 0, good.stderr
-    assert "search_code = 6" in good.stdout
+    assert "search_codes = 6 7" in good.stdout
     assert plot.stat().st_size > 0
     paths[3].write_text(paths[3].read_text().replace("v2_prior_amp_v_c13 = 0.25", "v2_prior_amp_v_c13 = 0.2"))
     unsettled = subprocess.run([sys.executable, "-m", "filament.vco", "--tuning", *map(str, paths)],

@@ -21,6 +21,7 @@ TRIM_CODES = 16
 SEARCH_BAND = 8  # band of the sequencer's first trim search
 TUNING_POINTS = 9  # vtune points a code in the tuning sweep
 SEARCH_VTUNE = 1.25  # V, vdda/2 at tt, where BAND holds vtune
+COUNT_GHZ = 0.125  # one count of BAND's long window
 QUANTITIES = ("vtune_v", "freq_ghz", "prior_freq_ghz", "kick_amp_v", "prior_amp_v", "tank_amp_v", "base_amp_v",
               "vce_max_v", "vbc_max_v", "supply_ma", "length_ns")
 MARGIN_QUANTITIES = ("fres_ghz", "gfull_ms", "ghalf_ms", "half_ratio", "gcut_ms", "cut_ratio")
@@ -501,70 +502,78 @@ def kvco_points(vtune, frequency):
     return np.array([np.gradient(frequency[code], vtune[code]) for code in range(len(frequency))]) * 1e3
 
 
-def search_ranges(vtune, frequency, hold=SEARCH_VTUNE):
+def level_crossing(volts, curve, level, start, upward):
+    """First vtune from start, going up or down the curve, at which it meets level, or None."""
+    order = range(len(volts) - 1) if upward else range(len(volts) - 2, -1, -1)
+    for segment in order:
+        v0, v1, f0, f1 = volts[segment], volts[segment + 1], curve[segment], curve[segment + 1]
+        if (v1 <= start if upward else v0 >= start) or f0 == f1 or not min(f0, f1) <= level <= max(f0, f1):
+            continue
+        crossing = v0 + (level - f0) * (v1 - v0) / (f1 - f0)
+        if (crossing >= start) if upward else (crossing <= start):
+            return crossing
+    return None
+
+
+def search_ranges(vtune, frequency, hold=SEARCH_VTUNE, count=COUNT_GHZ):
     """The vtune range in which each code can lock once BAND has left it, with Kvco's extremes there.
 
-    BAND leaves the largest code whose tank is still above the target at the hold voltage, so the loop
-    then pulls vtune down from the hold voltage until the tank falls to the target, which lies above the
-    next code's frequency at the hold voltage. The lowest band has no next code and can lock anywhere
-    below the hold voltage, and a range that runs out of the window is clipped at its low end.
+    BAND keeps a code while its count at the hold voltage reaches the target, and one count is worth
+    count GHz, so it can leave a code whose tank is up to one count under the target there, as long as
+    the next code reads below the target. The loop then moves vtune from the hold voltage to the target,
+    which lies above the next code's frequency at the hold voltage and at most one count above the code's
+    own. The lowest band has no next code, and a range that runs out of the window is clipped.
     """
     ranges = []
     for code in range(len(frequency)):
         volts, curve = vtune[code], frequency[code]
-        below = volts < hold
-        volts = np.append(volts[below], hold)
-        curve = np.append(curve[below], np.interp(hold, vtune[code], frequency[code]))
-        low, clipped = volts[0], False
+        at_hold = np.interp(hold, volts, curve)
+        low = high = None
         if code + 1 < len(frequency):
             floor = np.interp(hold, vtune[code + 1], frequency[code + 1])
-            if floor >= curve[-1]:
+            if floor >= at_hold:
                 raise LogError(f"code {code + 1} is not below code {code} at {hold:g} V")
-            clipped = True
-            for segment in range(len(volts) - 2, -1, -1):
-                f0, f1 = curve[segment], curve[segment + 1]
-                if min(f0, f1) <= floor <= max(f0, f1) and f0 != f1:
-                    low = volts[segment] + (floor - f0) * (volts[segment + 1] - volts[segment]) / (f1 - f0)
-                    clipped = False
-                    break
+            low = level_crossing(volts, curve, floor, hold, upward=False)
+        high = level_crossing(volts, curve, at_hold + count, hold, upward=True)
+        found = {"f_hold_ghz": at_hold, "low_v": volts[0] if low is None else low,
+                 "high_v": volts[-1] if high is None else high,
+                 "low_clipped": low is None and code + 1 < len(frequency), "high_clipped": high is None}
         slopes = np.diff(curve) / np.diff(volts) * 1e3
-        inside = volts[1:] > low
-        ranges.append({"low_v": low, "high_v": hold, "f_hold_ghz": curve[-1],
-                       "kvco_min": slopes[inside].min(), "kvco_max": slopes[inside].max(), "clipped": clipped})
+        inside = (volts[1:] > found["low_v"]) & (volts[:-1] < found["high_v"])
+        found["kvco_min"], found["kvco_max"] = slopes[inside].min(), slopes[inside].max()
+        ranges.append(found)
     return ranges
 
 
-def search_code(vtune, frequency, hold=SEARCH_VTUNE, target=TARGET_GHZ):
-    """The code that BAND settles on at the hold voltage, or None when even code 0 is at or below the target."""
-    above = [code for code in range(len(frequency)) if np.interp(hold, vtune[code], frequency[code]) > target]
-    return max(above) if above else None
+def search_codes(vtune, frequency, hold=SEARCH_VTUNE, target=TARGET_GHZ, count=COUNT_GHZ):
+    """The codes that BAND can settle on at the hold voltage, with the count's resolution."""
+    at_hold = [np.interp(hold, vtune[code], frequency[code]) for code in range(len(frequency))]
+    return [code for code in range(len(frequency))
+            if at_hold[code] > target - count and (code + 1 == len(frequency) or at_hold[code + 1] < target)]
 
 
 def tuning_report(table):
-    """Frequency and Kvco at every code and point, the search ranges and the code that BAND leaves."""
+    """Frequency and Kvco at every code and point, the search ranges and the codes that BAND can leave."""
     vtune, frequency = table["vtune_v"], table["freq_ghz"]
     kvco = kvco_points(vtune, frequency)
     grid = vtune[0]
     rows = [f"trim_code = {table['trim_code']}", "",
-            "code  " + "  ".join(f"f@{volts:.4g}" for volts in grid)]
+            "code  " + "  ".join(f"f@{volts:<5.4g}" for volts in grid)]
     rows += [f"{code:4d}  " + "  ".join(f"{value:7.3f}" for value in frequency[code]) for code in range(CODES)]
-    rows += ["", "code  " + "  ".join(f"K@{volts:.4g}" for volts in grid)]
+    rows += ["", "code  " + "  ".join(f"K@{volts:<5.4g}" for volts in grid)]
     rows += [f"{code:4d}  " + "  ".join(f"{value:7.0f}" for value in kvco[code]) for code in range(CODES)]
     ranges = search_ranges(vtune, frequency)
     rows += ["", "code  f_hold_ghz  lock_low_v  lock_high_v  kvco_min  kvco_max"]
-    rows += [f"{code:4d}  {found['f_hold_ghz']:10.3f}  {found['low_v']:10.3f}{'*' if found['clipped'] else ' '} "
-             f"{found['high_v']:11.3f}  {found['kvco_min']:8.0f}  {found['kvco_max']:8.0f}"
-             for code, found in enumerate(ranges)]
+    rows += [f"{code:4d}  {found['f_hold_ghz']:10.3f}  {found['low_v']:10.3f}{'*' if found['low_clipped'] else ' '}"
+             f"  {found['high_v']:10.3f}{'*' if found['high_clipped'] else ' '}  {found['kvco_min']:8.0f}  "
+             f"{found['kvco_max']:8.0f}" for code, found in enumerate(ranges)]
     rows.append("")
-    code = search_code(vtune, frequency)
-    if code is None:
-        rows.append("search_code = none")
-    else:
-        crossings_found = crossings(vtune[code], frequency[code], TARGET_GHZ)
-        rows.append(f"search_code = {code}")
-        for crossing, slope in crossings_found:
-            rows.append(f"vtune_lock_v = {crossing:.4g}")
-            rows.append(f"kvco_lock_mhz_per_v = {slope:.4g}")
+    codes = search_codes(vtune, frequency)
+    rows.append(f"search_codes = {' '.join(map(str, codes)) or 'none'}")
+    for code in codes:
+        for crossing, slope in crossings(vtune[code], frequency[code], TARGET_GHZ):
+            rows.append(f"lock_c{code}_vtune_v = {crossing:.4g}")
+            rows.append(f"lock_c{code}_kvco_mhz_per_v = {slope:.4g}")
     rows.append(f"kvco_search_min_mhz_per_v = {min(found['kvco_min'] for found in ranges):.4g}")
     rows.append(f"kvco_search_max_mhz_per_v = {max(found['kvco_max'] for found in ranges):.4g}")
     rows.append(f"kvco_window_min_mhz_per_v = {kvco.min():.4g}")
