@@ -44,7 +44,8 @@ VCO_DECK = { head -n 1 benches/vco.sp; \
 	  tail -n +2 benches/vco.sp | sed 's\#\.\./spice/\#$(CURDIR)/spice/\#'; }
 
 # Tuning curves of the bank at tt: nine vtune points at each of the 16 codes at the held trim code, in
-# four runs of the vco bench with -D tuning_sweep that make -j4 runs side by side (outside CI)
+# four runs of the vco bench with -D tuning_sweep that make -j4 runs side by side (outside CI, 6.6 to
+# 7.7 CPU-min a run and 29 CPU-min in all, about 8 min with -j4)
 TUNING := build/tuning_curves
 TUNING_PARTS := 0 1 2 3
 TUNING_RUNS := $(addprefix tuning-part-,$(TUNING_PARTS))

@@ -61,6 +61,8 @@ Figures behind the loop gain and the trim, from the same runs:
 
 The start-up margin at slow misses its goal of 2 by 1.4 %, and the sequencer holds the top trim code there, so the slow corner has no amplitude in reserve (failure note "vco_core: start-up margin at slow just under 2 at the held trim code").
 
+The tuning curves of the 16 codes at tt, nine vtune points a code at the held trim code, are plotted in doc/plots/tuning_curves.png from one run of `make -j4 tuning-curves` on 8a6adaf (schematic), and the frequency and Kvco at every point are tabled in the note "Tuning curves at tt".
+
 ## Registers
 
 The APB block runs on its own PCLK. Quasi-static control fields cross into clk_logic through two-flop synchronisers. lock, lol, fail and ref_lost cross into PCLK through two flip-flops each, with lock gated by ref_lost, so STATUS shows a lost reference even while clk_logic is stopped. state, band and COUNT cross by a toggle handshake. The register block is txpll_apb of the start-up logic (doc/logic.md).
