@@ -20,6 +20,7 @@ module txpll_sequencer #(
   input  logic [9:0] window_count,
   output logic       window_start,
   output logic       window_long,
+  output logic       window_chain,
   output logic       vtune_hold,
   output logic       fll_en,
   output logic       ss_en,
@@ -52,6 +53,9 @@ module txpll_sequencer #(
   logic        unconfirmed;            // one handover at this code ended without lock
   logic [10:0] long_error, short_error;
   logic        long_within_1, long_beyond_2, long_slow, short_within_1, short_slow;
+  logic [2:0]  error_sum;              // long window errors since lock, -2 to 2
+  logic [10:0] sum_next;
+  logic        sum_beyond_2;
   logic        step, step_down;
   logic        trim_check;             // TRIM walks from the present code after BAND
   logic [3:0]  trim_probe;             // search bit under test
@@ -71,6 +75,14 @@ module txpll_sequencer #(
   assign long_slow      = long_error[10];
   assign short_within_1 = ($signed(short_error) >= -11'sd1) && ($signed(short_error) <= 11'sd1);
   assign short_slow     = short_error[10];
+
+  // SUMMED ERRORS
+  // In LOCKED the windows follow each other without a lost count, so the sum
+  // of their errors is the phase that the tank has gained on the target since
+  // lock, to within one count.
+  assign sum_next     = {{8{error_sum[2]}}, error_sum} + long_error;
+  assign sum_beyond_2 = ($signed(sum_next) < -11'sd2) || ($signed(sum_next) > 11'sd2);
+  assign window_chain = current == LOCKED;
 
   // CODE STEP
   // The search can end a band away from one that vtune reaches, so a second
@@ -154,6 +166,7 @@ module txpll_sequencer #(
       trim_moves   <= '0;
       missed       <= 1'b0;
       unconfirmed  <= 1'b0;
+      error_sum    <= '0;
       window_start <= 1'b0;
       window_long  <= 1'b1;
       vtune_hold   <= 1'b1;
@@ -181,8 +194,9 @@ module txpll_sequencer #(
 
       // Every measuring state starts a window as soon as the counter is free.
       // A late result of a window cut short by restart must not clear the
-      // flag of the window that starts with it.
-      if (window_done) measuring <= 1'b0;
+      // flag of the window that starts with it. In LOCKED the counter chains
+      // its windows, so one start serves the whole state.
+      if (window_done && current != LOCKED) measuring <= 1'b0;
       if (!measuring && window_idle
           && ((current == BAND && !retune) || (current == FLL && settled) || current == LOCKED)) begin
         window_start <= 1'b1;
@@ -275,15 +289,19 @@ module txpll_sequencer #(
         // LOCK DETECTION
         // A wrong harmonic is 4 counts off in a long window and 1 in a short
         // one, so lock is only confirmed on long windows.
+        // Once lock is asserted, a window more than 2 off or a sum of errors
+        // more than 2 off clears it.
         LOCKED:
           if (measuring && window_done) begin
-            if (long_within_1) begin
+            if (lock ? !long_beyond_2 && !sum_beyond_2 : long_within_1) begin
               lock        <= 1'b1;
               fll_en      <= 1'b0;
               unconfirmed <= 1'b0;
-            end else if (lock ? long_beyond_2 : 1'b1) begin
+              error_sum   <= lock ? sum_next[2:0] : 3'd0;
+            end else begin
               current     <= FLL;
               timer       <= '0;
+              measuring   <= 1'b0;
               missed      <= 1'b0;
               unconfirmed <= !lock && !band_force;
               lock        <= 1'b0;
@@ -306,6 +324,7 @@ module txpll_sequencer #(
         end else begin
           current     <= BAND;
           timer       <= '0;
+          measuring   <= 1'b0;
           retune      <= 1'b1;
           band        <= step_down ? band - 4'd1 : band + 4'd1;
           unconfirmed <= 1'b0;

@@ -1,4 +1,4 @@
-// Counts clk_count edges over a window of clk_logic cycles.
+// Counts clk_count edges over a window of clk_logic cycles, or over back-to-back windows.
 module txpll_window #(
   parameter int LONG    = 256,         // clk_logic cycles
   parameter int SHORT   = 64,
@@ -11,15 +11,18 @@ module txpll_window #(
   input  logic       rst_count_n,
   input  logic       start,
   input  logic       long_window,
+  input  logic       chain,            // each window is followed at once by another
   output logic       idle,
   output logic       done,
   output logic [9:0] count
 );
 
-  logic       gate, waiting;
+  logic       gate, chained, waiting;
   logic [7:0] remaining;
-  logic [1:0] gate_sync;
-  logic       gate_last;
+  logic [4:0] patience;
+  logic       mark;                    // toggles at every window edge
+  logic [1:0] mark_sync;
+  logic       mark_last;
   logic [9:0] running, held;
   logic       held_toggle;
   logic [1:0] toggle_sync;
@@ -27,61 +30,85 @@ module txpll_window #(
   logic       result;
 
   // GATE
+  // A window started with chain high closes and opens again on the same edge,
+  // so every clk_count edge falls in exactly one window. It is dropped as soon
+  // as chain falls, while the result of the window before is still awaited.
   always_ff @(posedge clk_logic or negedge rst_seq_n)
     if (!rst_seq_n) begin
       gate      <= 1'b0;
-      waiting   <= 1'b0;
+      chained   <= 1'b0;
       remaining <= '0;
-      done      <= 1'b0;
-      count     <= '0;
+      mark      <= 1'b0;
+    end else if (gate) begin
+      if (chained && !chain) begin
+        gate    <= 1'b0;
+        chained <= 1'b0;
+      end else if (remaining == 0) begin
+        mark      <= ~mark;
+        gate      <= chained;
+        remaining <= 8'(LONG - 1);
+      end else begin
+        remaining <= remaining - 8'd1;
+      end
+    end else if (start && !waiting) begin
+      mark      <= ~mark;
+      gate      <= 1'b1;
+      chained   <= chain;
+      remaining <= long_window ? 8'(LONG - 1) : 8'(SHORT - 1);
+    end
+
+  // RESULT
+  // A stopped oscillator returns no result, so it reads as zero counts.
+  always_ff @(posedge clk_logic or negedge rst_seq_n)
+    if (!rst_seq_n) begin
+      waiting  <= 1'b0;
+      patience <= '0;
+      done     <= 1'b0;
+      count    <= '0;
     end else begin
       done <= 1'b0;
-      if (gate) begin
-        if (remaining == 0) begin
-          gate      <= 1'b0;
-          waiting   <= 1'b1;
-          remaining <= 8'(TIMEOUT - 1);
-        end else begin
-          remaining <= remaining - 8'd1;
-        end
-      end else if (waiting) begin
-        // A stopped oscillator returns no result, so it reads as zero counts.
-        if (result || remaining == 0) begin
+      if (waiting) begin
+        if (result || patience == 0) begin
           waiting <= 1'b0;
           done    <= 1'b1;
           count   <= result ? held : '0;
         end else begin
-          remaining <= remaining - 8'd1;
+          patience <= patience - 5'd1;
         end
-      end else if (start) begin
-        gate      <= 1'b1;
-        remaining <= long_window ? 8'(LONG - 1) : 8'(SHORT - 1);
+      end
+      if (gate && remaining == 0 && !(chained && !chain)) begin
+        waiting  <= 1'b1;
+        patience <= 5'(TIMEOUT - 1);
       end
     end
 
   assign idle = !gate && !waiting;
 
   // COUNTER
+  // Each edge of mark ends one interval and opens the next. The edge that sees
+  // it is the first of the new interval, so no edge is lost between windows.
   always_ff @(posedge clk_count or negedge rst_count_n)
     if (!rst_count_n) begin
-      {gate_last, gate_sync} <= '0;
+      {mark_last, mark_sync} <= '0;
       running     <= '0;
       held        <= '0;
       held_toggle <= 1'b0;
     end else begin
-      {gate_last, gate_sync} <= {gate_sync, gate};
-      if (gate_sync[1]) begin
-        if (running != '1) running <= running + 10'd1;
-      end else if (gate_last) begin
+      {mark_last, mark_sync} <= {mark_sync, mark};
+      if (mark_sync[1] != mark_last) begin
         held        <= running;
         held_toggle <= ~held_toggle;
-        running     <= '0;
+        running     <= 10'd1;
+      end else if (running != '1) begin
+        running <= running + 10'd1;
       end
     end
 
   // RESULT HANDSHAKE
-  // held is read in clk_logic only after held_toggle has passed two flops,
-  // so the paths from held to count are false paths for timing.
+  // held is read in clk_logic only after held_toggle has passed two flops, and
+  // the next mark comes at least a short window later, so the paths from held
+  // to count are false paths for timing. The toggle of a window's opening
+  // edge arrives while nothing is awaited and is passed over.
   always_ff @(posedge clk_logic or negedge rst_logic_n)
     if (!rst_logic_n) {toggle_last, toggle_sync} <= '0;
     else              {toggle_last, toggle_sync} <= {toggle_sync, held_toggle};
