@@ -8,6 +8,7 @@ module logic_tb;
   localparam real REF_PS      = 2000.0;  // 500 MHz
   localparam int  LOCK_CYCLES = 20000;   // reference cycles allowed for a start, 40 us
   localparam int  HOLD_CYCLES = 2500;    // lock held in every case but normal, at least 1500 + 1000
+  localparam real WINDOW_PS   = 1024 * REF_PS;   // long window, 256 clk_logic cycles
 
   localparam logic [2:0] RESET = 3'd0, BIAS = 3'd1, BAND = 3'd2, FLL = 3'd3,
                          HANDOVER = 3'd4, LOCKED = 3'd5, FAIL = 3'd6, TRIM = 3'd7;
@@ -227,14 +228,7 @@ module logic_tb;
   // Checked half a clk_logic cycle after each edge, where state and controls have settled.
   logic ss_en_last = 1'b0;
   logic [2:0] state_before = RESET;
-  logic [3:0] trim_before = 4'd15;
-  logic       ss_en_before = 1'b0;
-
-  // trim and ss_en as they were before each rising edge, read ahead of the design's flip-flops
-  always @(posedge clk_logic) begin
-    trim_before = trim;
-    ss_en_before = ss_en;
-  end
+  `include "trim_sampler.svh"
 
   always @(negedge clk_logic) if (rst_n) begin
     assert ((^{state, lock, fail, vtune_hold, fll_en, ss_en, band, trim, ref_lost}) !== 1'bx)
@@ -276,6 +270,17 @@ module logic_tb;
   end
 
   always @(posedge lock) lock_rise_ps = $realtime;
+
+  // WINDOW EDGES
+  // The design's window counter marks each window edge by a toggle, which places a step in its window
+  real window_edge_ps = 0.0;
+
+  always @(dut.window.mark) window_edge_ps = $realtime;
+
+  // Tank cycles at the present time, from the oscillator's integrated phase
+  function automatic real tank_cycles();
+    return phase + frequency_ghz * 1.0e-3 * ($realtime - phase_time_ps);
+  endfunction
 
   // PHASE LOCK
   // Error of each rising reference edge against the lock point, from the oscillator's own phase
@@ -585,6 +590,130 @@ module logic_tb;
     end_case();
   endtask
 
+  // TARGET is set on the first harmonic above code 0's tank with vtune at vdda/2. The short windows
+  // can pass on code 0 while the long one fails, and the sequencer must end in FAIL within 25 us with
+  // no lock, or clear every lock it asserts within the summed-window bound of 2/e + 1 long windows
+  // for a tank e counts a window off.
+  task automatic case_harmonic;
+    bit   failed;
+    int   harmonic, handovers, locks;
+    real  deadline_ps, rise_ps, rise_cycles, offset_counts, bound_ps;
+    logic [31:0] status;
+
+    harmonic = $rtoi($floor(code_ghz(0) * REF_PS * 1.0e-3)) + 1;
+    start_case("harmonic", REF_PS, 4 * harmonic);
+    $display("target %0d counts, %0.2f GHz, code 0 %0.3f GHz at vdda/2 and %0.3f GHz at the pump compliance",
+             4 * harmonic, harmonic * 1.0e3 / REF_PS, code_ghz(0), code_ghz(0) + reach_ghz());
+    deadline_ps = release_ps + 25.0e6;
+    handovers = 0;
+    locks = 0;
+    fork
+      begin
+        wait (fail === 1'b1 || $realtime >= deadline_ps);
+      end
+      forever @(posedge ss_en) handovers++;
+      forever begin
+        @(posedge lock);
+        rise_ps = $realtime;
+        rise_cycles = tank_cycles();
+        locks++;
+        @(negedge lock);
+        offset_counts = (tank_cycles() - rise_cycles) / ($realtime - rise_ps) * WINDOW_PS / 256.0 - target_count;
+        bound_ps = (2.0 / $abs(offset_counts) + 1.0) * WINDOW_PS;
+        $display("lock held %0.3f us on band %0d, tank %0.3f counts a window from the target, bound %0.3f us",
+                 ($realtime - rise_ps) * 1.0e-6, band, offset_counts, bound_ps * 1.0e-6);
+        assert ($realtime - rise_ps <= bound_ps) else miss("lock held beyond the summed-window bound");
+      end
+      #(40.0e6);
+    join_any
+    disable fork;
+
+    failed = fail === 1'b1;
+    $display("%0d handovers and %0d locks, %s at %0.3f us on band %0d", handovers, locks,
+             state_name(state), ($realtime - release_ps) * 1.0e-6, band);
+    if (lock === 1'b1)
+      miss("lock held at the end of 25 us");
+    else if (!failed && locks == 0)
+      miss("neither FAIL nor a lock within 25 us");
+    if (failed) begin
+      #(HOLD_CYCLES * REF_PS);
+      assert (fail && state == FAIL && vtune_hold && !fll_en && !ss_en && !lock) else miss("FAIL not held");
+      apb_read(STATUS, status);
+      assert (status[2] && !status[0] && status[6:4] == FAIL)
+        else miss($sformatf("STATUS reads %03h in FAIL", status[11:0]));
+    end
+    end_case();
+  endtask
+
+  // The tank of every band code moves by the same share, so the lock code moves by step_mhz at a
+  // fixed vtune
+  task automatic step_tank(input real step_mhz);
+    real scale;
+    scale = 1.0 + step_mhz * 1.0e-3 / code_ghz(band);
+    f_code0_ghz *= scale;
+    f_code15_ghz *= scale;
+  endtask
+
+  // Steps the tank at a place in a long window of LOCKED and asks for lock cleared, lol set and FLL
+  // within four long windows
+  task automatic lose_lock(input real step_mhz, input real place);
+    real step_ps, step_cycles, offset_counts;
+    logic [31:0] status, count;
+
+    @(dut.window.mark);
+    #(place * WINDOW_PS);
+    step_ps = $realtime;
+    step_tank(step_mhz);
+    #(0.001);
+    step_cycles = tank_cycles();
+    while (lock === 1'b1 && $realtime < step_ps + 6.0 * WINDOW_PS)
+      #(1000.0);
+    if (lock === 1'b1) begin
+      miss($sformatf("lock held 6 long windows after a step of %0.0f MHz", step_mhz));
+      return;
+    end
+    offset_counts = (tank_cycles() - step_cycles) / ($realtime - step_ps) * WINDOW_PS / 256.0 - target_count;
+    apb_read(COUNT, count);
+    #(200000.0);
+    apb_read(STATUS, status);
+    $display("step of %0.0f MHz at %0.2f of a window, tank %0.3f counts a window off, last window %0d, lock cleared %0.3f us (%0.2f windows) later",
+             step_mhz, place, offset_counts, count[9:0], ($realtime - 200000.0 - step_ps) * 1.0e-6,
+             ($realtime - 200000.0 - step_ps) / WINDOW_PS);
+    assert ($realtime - 200000.0 - step_ps <= 4.0 * WINDOW_PS)
+      else miss($sformatf("lock cleared %0.2f windows after a step of %0.0f MHz at %0.2f of a window",
+                          ($realtime - 200000.0 - step_ps) / WINDOW_PS, step_mhz, place));
+    assert (status[1] && !status[0] && status[6:4] == FLL && fll_en)
+      else miss($sformatf("STATUS reads %03h and fll_en %b after the loss", status[11:0], fll_en));
+  endtask
+
+  // The model oscillator steps 100 MHz up in lock, as a supply step would move it, which every long
+  // window reads as 128 or 129. The summed windows must clear lock within four windows, and the
+  // sequence must lock again on the moved tank. The step is then undone in lock, and the loss must
+  // be seen again. Each pair of steps lands at another place in its window, because the counter can
+  // lose a count of the sum and the last window before the loss may hold only part of the error.
+  task automatic case_offset;
+    bit  locked, phase_locked;
+    real code0_ghz, code15_ghz;
+    code0_ghz = f_code0_ghz;
+    code15_ghz = f_code15_ghz;
+    start_case("offset", REF_PS, 128);
+    wait_lock(LOCK_CYCLES, locked);
+    if (locked)
+      hold_lock(HOLD_CYCLES, phase_locked);
+    for (int place = 0; place < 4 && locked; place++)
+      for (int sign = 1; sign >= -1 && locked; sign -= 2) begin
+        lose_lock(sign * 100.0, place * 0.25);
+        wait_lock(LOCK_CYCLES, locked);
+        apb_write(STATUS, 32'h2);
+        #(1000 * REF_PS);
+      end
+    if (locked)
+      hold_lock(HOLD_CYCLES, phase_locked);
+    f_code0_ghz = code0_ghz;
+    f_code15_ghz = code15_ghz;
+    end_case();
+  endtask
+
   // MAIN
   initial begin
     void'($value$plusargs("f_code0_ghz=%f", f_code0_ghz));
@@ -611,9 +740,11 @@ module logic_tb;
     if (case_name == "normal" || case_name == "all") case_normal();
     if (case_name == "ref_lost" || case_name == "all") case_ref_lost();
     if (case_name == "beyond" || case_name == "all") case_beyond();
+    if (case_name == "harmonic" || case_name == "all") case_harmonic();
     if (case_name == "code0" || case_name == "all") case_code0();
     if (case_name == "edge" || case_name == "all") case_edge();
     if (case_name == "drift" || case_name == "all") case_drift();
+    if (case_name == "offset" || case_name == "all") case_offset();
     if (case_name == "trim" || case_name == "all") case_trim("trim", 1.0, 1'b1);
     if (case_name == "trim_low" || case_name == "all") case_trim("trim_low", 0.8, 1'b0);
     if (case_name == "trim_top" || case_name == "all") case_trim("trim_top", 0.6, 1'b0);

@@ -86,15 +86,8 @@ module sequence_tb;
     end
   endtask
 
-  // Rules that hold in every state. trim and ss_en are also read at each rising edge, before the
-  // design's flip-flops update, so a trim step on the edge where ss_en rises or falls is caught.
-  logic [3:0] trim_before = 4'd15;
-  logic       ss_en_before = 1'b0;
-
-  always @(posedge clk_logic) begin
-    trim_before  = trim;
-    ss_en_before = ss_en;
-  end
+  // Rules that hold in every state
+  `include "trim_sampler.svh"
 
   always @(negedge clk_logic) if (rst_n) begin
     string broken;
@@ -208,6 +201,29 @@ module sequence_tb;
     apb_write(STATUS, 32'h2);
     apb_read(STATUS, data);
     check("lol cleared on write 1", !data[1] && data[0]);
+
+    // summed windows
+    // 100 MHz is 0.8 counts a long window, so every window passes alone and only the sum can see it.
+    // The counter can lose a count of the sum and the step falls anywhere in a window, so the bound
+    // is 3 / 0.8 + 1 windows and the result's latency.
+    drift = 0.1;
+    start = $realtime;
+    edges = 0;
+    while (lock && $realtime - start < 6 * 2048.0) begin
+      @(posedge dut.window_done);
+      if (dut.window_count < 127 || dut.window_count > 129) edges++;
+      #10;
+    end
+    stop = $realtime;
+    $display("100 MHz off caught %.2f us after the step", (stop - start) / 1000.0);
+    check($sformatf("100 MHz off caught by the summed windows after %.2f us, %0d windows alone outside 1",
+                    (stop - start) / 1000.0, edges),
+          !lock && edges == 0 && stop - start <= 4.75 * 2048.0 + 200.0);
+    drift = 0.0;
+    wait_lock(10.0, reached);
+    apb_write(STATUS, 32'h2);
+    read_status(data);
+    check("lock again after the summed loss", reached && data[1:0] == 2'b01);
 
     // reference lost in lock
     @(negedge clk_logic) reference_on = 1'b0;
