@@ -35,7 +35,9 @@ module txpll_logic (
   logic       amp_high_sync;
   logic [9:0] target;
   logic       window_start, window_long, window_chain, window_idle, window_done;
-  logic [9:0] window_count;
+  logic [9:0] window_count, part_count;
+  logic       part_done;
+  logic [2:0] parts;
   logic       lol_event, lol_toggle;
   logic       status_lock, status_fail;
   logic [2:0] status_state;
@@ -89,14 +91,16 @@ module txpll_logic (
   txpll_window window (
     .clk_logic, .rst_logic_n, .rst_seq_n, .clk_count, .rst_count_n,
     .start(window_start), .long_window(window_long), .chain(window_chain),
-    .idle(window_idle), .done(window_done), .count(window_count)
+    .idle(window_idle), .done(window_done), .count(window_count),
+    .part_done, .parts, .part_count
   );
 
   // SEQUENCER
   txpll_sequencer sequencer (
     .clk_logic, .rst_logic_n, .rst_seq_n, .enable, .restart, .band_force, .band_value,
     .trim_force, .trim_value, .target, .amp_high(amp_high_sync),
-    .window_idle, .window_done, .window_count, .window_start, .window_long, .window_chain,
+    .window_idle, .window_done, .window_count, .part_done, .parts, .part_count,
+    .window_start, .window_long, .window_chain,
     .vtune_hold, .fll_en, .ss_en, .band, .trim, .lock, .fail, .lol_event, .state
   );
 

@@ -18,6 +18,9 @@ module txpll_sequencer #(
   input  logic       window_idle,
   input  logic       window_done,
   input  logic [9:0] window_count,
+  input  logic       part_done,
+  input  logic [2:0] parts,
+  input  logic [9:0] part_count,
   output logic       window_start,
   output logic       window_long,
   output logic       window_chain,
@@ -55,7 +58,9 @@ module txpll_sequencer #(
   logic        long_within_1, long_beyond_2, long_slow, short_within_1, short_slow;
   logic [2:0]  error_sum;              // long window errors since lock, -2 to 2
   logic [10:0] sum_next;
-  logic        sum_beyond_2;
+  logic [12:0] part_target;
+  logic [14:0] part_error;             // eighths of a count
+  logic        sum_beyond_2, part_beyond_2, confirm, leave;
   logic        step, step_down;
   logic        trim_check;             // TRIM walks from the present code after BAND
   logic [3:0]  trim_probe;             // search bit under test
@@ -77,12 +82,24 @@ module txpll_sequencer #(
   assign short_slow     = short_error[10];
 
   // SUMMED ERRORS
-  // In LOCKED the windows follow each other without a lost count, so the sum
-  // of their errors is the phase that the tank has gained on the target since
-  // lock, to within one count.
-  assign sum_next     = {{8{error_sum[2]}}, error_sum} + long_error;
-  assign sum_beyond_2 = ($signed(sum_next) < -11'sd2) || ($signed(sum_next) > 11'sd2);
-  assign window_chain = current == LOCKED;
+  // In LOCKED the long windows follow each other without a lost count, so the
+  // sum of their errors is the phase that the tank has gained on the target
+  // since lock, to within one count. The sum is also checked at every eighth
+  // of a window against the share of TARGET that has passed. Checked only at
+  // window ends, a step of 100 MHz that lands inside a window can take up to
+  // 4.75 windows to clear lock.
+  assign sum_next      = {{8{error_sum[2]}}, error_sum} + long_error;
+  assign sum_beyond_2  = ($signed(sum_next) < -11'sd2) || ($signed(sum_next) > 11'sd2);
+  assign part_target   = {10'd0, parts} * {3'd0, target};
+  assign part_error    = {{9{error_sum[2]}}, error_sum, 3'b000} + {2'b00, part_count, 3'b000} - {2'b00, part_target};
+  assign part_beyond_2 = ($signed(part_error) < -15'sd16) || ($signed(part_error) > 15'sd16);
+  assign window_chain  = current == LOCKED;
+
+  // Lock is confirmed by one long window within 1. Once it is asserted, a
+  // window more than 2 off or a sum more than 2 off clears it.
+  assign confirm = measuring && window_done && !lock && long_within_1;
+  assign leave   = measuring && (lock ? window_done && (long_beyond_2 || sum_beyond_2) || part_done && part_beyond_2
+                                      : window_done && !long_within_1);
 
   // CODE STEP
   // The search can end a band away from one that vtune reaches, so a second
@@ -289,27 +306,26 @@ module txpll_sequencer #(
         // LOCK DETECTION
         // A wrong harmonic is 4 counts off in a long window and 1 in a short
         // one, so lock is only confirmed on long windows.
-        // Once lock is asserted, a window more than 2 off or a sum of errors
-        // more than 2 off clears it.
-        LOCKED:
-          if (measuring && window_done) begin
-            if (lock ? !long_beyond_2 && !sum_beyond_2 : long_within_1) begin
-              lock        <= 1'b1;
-              fll_en      <= 1'b0;
-              unconfirmed <= 1'b0;
-              error_sum   <= lock ? sum_next[2:0] : 3'd0;
-            end else begin
-              current     <= FLL;
-              timer       <= '0;
-              measuring   <= 1'b0;
-              missed      <= 1'b0;
-              unconfirmed <= !lock && !band_force;
-              lock        <= 1'b0;
-              lol_event   <= lock;
-              fll_en      <= 1'b1;
-              ss_en       <= 1'b0;
-            end
+        LOCKED: begin
+          if (measuring && window_done)
+            error_sum <= lock ? sum_next[2:0] : 3'd0;
+          if (confirm) begin
+            lock        <= 1'b1;
+            fll_en      <= 1'b0;
+            unconfirmed <= 1'b0;
           end
+          if (leave) begin
+            current     <= FLL;
+            timer       <= '0;
+            measuring   <= 1'b0;
+            missed      <= 1'b0;
+            unconfirmed <= !lock && !band_force;
+            lock        <= 1'b0;
+            lol_event   <= lock;
+            fll_en      <= 1'b1;
+            ss_en       <= 1'b0;
+          end
+        end
 
         FAIL: ;
 

@@ -1,6 +1,6 @@
-// Counts clk_count edges over a window of clk_logic cycles, or over back-to-back windows.
+// Counts clk_count edges over a window of clk_logic cycles, or over back-to-back long windows.
 module txpll_window #(
-  parameter int LONG    = 256,         // clk_logic cycles
+  parameter int LONG    = 256,         // clk_logic cycles, a multiple of 8
   parameter int SHORT   = 64,
   parameter int TIMEOUT = 32           // clk_logic cycles to wait for a result
 ) (
@@ -11,15 +11,22 @@ module txpll_window #(
   input  logic       rst_count_n,
   input  logic       start,
   input  logic       long_window,
-  input  logic       chain,            // each window is followed at once by another
+  input  logic       chain,            // long windows follow each other with no lost count
   output logic       idle,
   output logic       done,
-  output logic [9:0] count
+  output logic [9:0] count,
+  output logic       part_done,        // an eighth of a chained long window has been counted
+  output logic [2:0] parts,            // eighths counted in the present long window, 1 to 7
+  output logic [9:0] part_count        // count of those eighths
 );
 
-  logic       gate, chained, waiting;
+  localparam int PART = LONG / 8;
+
+  logic       gate, chained, waiting, awaited_chained;
   logic [7:0] remaining;
   logic [4:0] patience;
+  logic [2:0] part, awaited;
+  logic [9:0] counted;
   logic       mark;                    // toggles at every window edge
   logic [1:0] mark_sync;
   logic       mark_last;
@@ -27,17 +34,21 @@ module txpll_window #(
   logic       held_toggle;
   logic [1:0] toggle_sync;
   logic       toggle_last;
-  logic       result;
+  logic       result, closing;
 
   // GATE
-  // A window started with chain high closes and opens again on the same edge,
-  // so every clk_count edge falls in exactly one window. It is dropped as soon
-  // as chain falls, while the result of the window before is still awaited.
+  // A chained long window is counted in eighths, each closing on the edge that
+  // opens the next, so every clk_count edge falls in exactly one of them. The
+  // gate is dropped as soon as chain falls, while a result already due is
+  // still awaited.
+  assign closing = gate && remaining == 0 && !(chained && !chain);
+
   always_ff @(posedge clk_logic or negedge rst_seq_n)
     if (!rst_seq_n) begin
       gate      <= 1'b0;
       chained   <= 1'b0;
       remaining <= '0;
+      part      <= '0;
       mark      <= 1'b0;
     end else if (gate) begin
       if (chained && !chain) begin
@@ -46,7 +57,8 @@ module txpll_window #(
       end else if (remaining == 0) begin
         mark      <= ~mark;
         gate      <= chained;
-        remaining <= 8'(LONG - 1);
+        remaining <= 8'(PART - 1);
+        part      <= part + 3'd1;
       end else begin
         remaining <= remaining - 8'd1;
       end
@@ -54,31 +66,51 @@ module txpll_window #(
       mark      <= ~mark;
       gate      <= 1'b1;
       chained   <= chain;
-      remaining <= long_window ? 8'(LONG - 1) : 8'(SHORT - 1);
+      part      <= '0;
+      remaining <= chain ? 8'(PART - 1) : long_window ? 8'(LONG - 1) : 8'(SHORT - 1);
     end
 
   // RESULT
   // A stopped oscillator returns no result, so it reads as zero counts.
+  assign counted = (awaited == 0 ? 10'd0 : part_count) + (result ? held : 10'd0);
+
   always_ff @(posedge clk_logic or negedge rst_seq_n)
     if (!rst_seq_n) begin
-      waiting  <= 1'b0;
-      patience <= '0;
-      done     <= 1'b0;
-      count    <= '0;
+      waiting         <= 1'b0;
+      awaited_chained <= 1'b0;
+      awaited         <= '0;
+      patience        <= '0;
+      done            <= 1'b0;
+      count           <= '0;
+      part_done       <= 1'b0;
+      parts           <= '0;
+      part_count      <= '0;
     end else begin
-      done <= 1'b0;
+      done      <= 1'b0;
+      part_done <= 1'b0;
       if (waiting) begin
         if (result || patience == 0) begin
           waiting <= 1'b0;
-          done    <= 1'b1;
-          count   <= result ? held : '0;
+          if (!awaited_chained) begin
+            done  <= 1'b1;
+            count <= result ? held : '0;
+          end else if (awaited == 3'd7) begin
+            done  <= 1'b1;
+            count <= counted;
+          end else begin
+            part_done  <= 1'b1;
+            parts      <= awaited + 3'd1;
+            part_count <= counted;
+          end
         end else begin
           patience <= patience - 5'd1;
         end
       end
-      if (gate && remaining == 0 && !(chained && !chain)) begin
-        waiting  <= 1'b1;
-        patience <= 5'(TIMEOUT - 1);
+      if (closing) begin
+        waiting         <= 1'b1;
+        awaited_chained <= chained;
+        awaited         <= part;
+        patience        <= 5'(TIMEOUT - 1);
       end
     end
 
@@ -86,7 +118,7 @@ module txpll_window #(
 
   // COUNTER
   // Each edge of mark ends one interval and opens the next. The edge that sees
-  // it is the first of the new interval, so no edge is lost between windows.
+  // it is the first of the new interval, so no edge is lost between them.
   always_ff @(posedge clk_count or negedge rst_count_n)
     if (!rst_count_n) begin
       {mark_last, mark_sync} <= '0;
@@ -106,9 +138,9 @@ module txpll_window #(
 
   // RESULT HANDSHAKE
   // held is read in clk_logic only after held_toggle has passed two flops, and
-  // the next mark comes at least a short window later, so the paths from held
-  // to count are false paths for timing. The toggle of a window's opening
-  // edge arrives while nothing is awaited and is passed over.
+  // the next mark comes at least an eighth of a long window later, so the
+  // paths from held to count are false paths for timing. The toggle of a
+  // window's opening edge arrives while nothing is awaited and is passed over.
   always_ff @(posedge clk_logic or negedge rst_logic_n)
     if (!rst_logic_n) {toggle_last, toggle_sync} <= '0;
     else              {toggle_last, toggle_sync} <= {toggle_sync, held_toggle};

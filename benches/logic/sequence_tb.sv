@@ -204,21 +204,20 @@ module sequence_tb;
 
     // summed windows
     // 100 MHz is 0.8 counts a long window, so every window passes alone and only the sum can see it.
-    // The counter can lose a count of the sum and the step falls anywhere in a window, so the bound
-    // is 3 / 0.8 + 1 windows and the result's latency.
+    // The counter can lose a count of the sum and the sum is checked every eighth of a window, so the
+    // bound is 3 / 0.8 + 1 / 8 windows and the result's latency.
     drift = 0.1;
     start = $realtime;
     edges = 0;
     while (lock && $realtime - start < 6 * 2048.0) begin
-      @(posedge dut.window_done);
-      if (dut.window_count < 127 || dut.window_count > 129) edges++;
-      #10;
+      @(negedge clk_logic);
+      if (dut.window_done && (dut.window_count < 127 || dut.window_count > 129)) edges++;
     end
     stop = $realtime;
     $display("100 MHz off caught %.2f us after the step", (stop - start) / 1000.0);
     check($sformatf("100 MHz off caught by the summed windows after %.2f us, %0d windows alone outside 1",
                     (stop - start) / 1000.0, edges),
-          !lock && edges == 0 && stop - start <= 4.75 * 2048.0 + 200.0);
+          !lock && edges == 0 && stop - start <= 3.875 * 2048.0 + 200.0);
     drift = 0.0;
     wait_lock(10.0, reached);
     apb_write(STATUS, 32'h2);
