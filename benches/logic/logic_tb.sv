@@ -590,27 +590,22 @@ module logic_tb;
     end_case();
   endtask
 
-  // TARGET is set on the first harmonic above code 0's tank with vtune at vdda/2. The short windows
-  // can pass on code 0 while the long one fails, and the sequencer must end in FAIL within 25 us with
-  // no lock, or clear every lock it asserts within the summed-window bound of 2/e + 1 long windows
-  // for a tank e counts a window off.
-  task automatic case_harmonic;
+  // A start whose target no code can hold must end in FAIL within 25 us with lock never asserted, or
+  // clear every lock that it asserts within the bound of the summed windows, 3/e + 1/8 long windows
+  // and 0.1 us for a tank e counts a window off. A lock still held at 25 us is followed until it
+  // clears, so that its bound is checked.
+  task automatic unreachable_start;
     bit   failed;
-    int   harmonic, handovers, locks;
+    int   handovers, locks;
     real  deadline_ps, rise_ps, rise_cycles, offset_counts, bound_ps;
     logic [31:0] status;
 
-    harmonic = $rtoi($floor(code_ghz(0) * REF_PS * 1.0e-3)) + 1;
-    start_case("harmonic", REF_PS, 4 * harmonic);
-    $display("target %0d counts, %0.2f GHz, code 0 %0.3f GHz at vdda/2 and %0.3f GHz at the pump compliance",
-             4 * harmonic, harmonic * 1.0e3 / REF_PS, code_ghz(0), code_ghz(0) + reach_ghz());
     deadline_ps = release_ps + 25.0e6;
     handovers = 0;
     locks = 0;
     fork
-      begin
-        wait (fail === 1'b1 || $realtime >= deadline_ps);
-      end
+      while (fail !== 1'b1 && ($realtime < deadline_ps || lock === 1'b1) && $realtime < deadline_ps + 25.0e6)
+        #(10000.0);
       forever @(posedge ss_en) handovers++;
       forever begin
         @(posedge lock);
@@ -618,13 +613,12 @@ module logic_tb;
         rise_cycles = tank_cycles();
         locks++;
         @(negedge lock);
-        offset_counts = (tank_cycles() - rise_cycles) / ($realtime - rise_ps) * WINDOW_PS / 256.0 - target_count;
-        bound_ps = (2.0 / $abs(offset_counts) + 1.0) * WINDOW_PS;
+        offset_counts = (tank_cycles() - rise_cycles) / ($realtime - rise_ps) * 4.0 * ref_period_ps - target_count;
+        bound_ps = (3.0 / $abs(offset_counts) + 0.125) * 1024.0 * ref_period_ps + 100000.0;
         $display("lock held %0.3f us on band %0d, tank %0.3f counts a window from the target, bound %0.3f us",
                  ($realtime - rise_ps) * 1.0e-6, band, offset_counts, bound_ps * 1.0e-6);
-        assert ($realtime - rise_ps <= bound_ps) else miss("lock held beyond the summed-window bound");
+        assert ($realtime - rise_ps <= bound_ps) else miss("lock held beyond the bound of the summed windows");
       end
-      #(40.0e6);
     join_any
     disable fork;
 
@@ -632,7 +626,7 @@ module logic_tb;
     $display("%0d handovers and %0d locks, %s at %0.3f us on band %0d", handovers, locks,
              state_name(state), ($realtime - release_ps) * 1.0e-6, band);
     if (lock === 1'b1)
-      miss("lock held at the end of 25 us");
+      miss("lock held 25 us after the end of the case");
     else if (!failed && locks == 0)
       miss("neither FAIL nor a lock within 25 us");
     if (failed) begin
@@ -642,6 +636,30 @@ module logic_tb;
       assert (status[2] && !status[0] && status[6:4] == FAIL)
         else miss($sformatf("STATUS reads %03h in FAIL", status[11:0]));
     end
+  endtask
+
+  // TARGET on the first harmonic above code 0's tank with vtune at vdda/2. The frequency loop still
+  // aims at 32 times the reference, so the tank at code 0 can pass a short window against TARGET/4
+  // and then fail the long one.
+  task automatic case_harmonic;
+    int harmonic;
+    harmonic = $rtoi($floor(code_ghz(0) * REF_PS * 1.0e-3)) + 1;
+    start_case("harmonic", REF_PS, 4 * harmonic);
+    $display("target %0d counts, %0.2f GHz, code 0 %0.3f GHz at vdda/2 and %0.3f GHz at the pump compliance",
+             4 * harmonic, harmonic * 1.0e3 / REF_PS, code_ghz(0), code_ghz(0) + reach_ghz());
+    unreachable_start();
+    end_case();
+  endtask
+
+  // The reference moves until 32 times its frequency lies 30 MHz above what code 0 reaches inside the
+  // pump compliance, 0.24 counts a long window, which a window within 1 accepts. Only the summed
+  // windows can see that the tank never gets there.
+  task automatic case_reach;
+    real wanted_ghz;
+    wanted_ghz = code_ghz(0) + reach_ghz() + 0.03;
+    start_case("reach", 32.0e3 / wanted_ghz, 128);
+    $display("target %0.4f GHz, code 0 reaches %0.4f GHz", wanted_ghz, code_ghz(0) + reach_ghz());
+    unreachable_start();
     end_case();
   endtask
 
@@ -672,7 +690,7 @@ module logic_tb;
       miss($sformatf("lock held 6 long windows after a step of %0.0f MHz", step_mhz));
       return;
     end
-    offset_counts = (tank_cycles() - step_cycles) / ($realtime - step_ps) * WINDOW_PS / 256.0 - target_count;
+    offset_counts = (tank_cycles() - step_cycles) / ($realtime - step_ps) * 4.0 * ref_period_ps - target_count;
     apb_read(COUNT, count);
     #(200000.0);
     apb_read(STATUS, status);
@@ -741,6 +759,7 @@ module logic_tb;
     if (case_name == "ref_lost" || case_name == "all") case_ref_lost();
     if (case_name == "beyond" || case_name == "all") case_beyond();
     if (case_name == "harmonic" || case_name == "all") case_harmonic();
+    if (case_name == "reach" || case_name == "all") case_reach();
     if (case_name == "code0" || case_name == "all") case_code0();
     if (case_name == "edge" || case_name == "all") case_edge();
     if (case_name == "drift" || case_name == "all") case_drift();
