@@ -1,12 +1,12 @@
 # Start-up logic
 
-txpll_logic sequences the start-up of the PLL, trims the oscillator amplitude, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. amp_high from peakdet is asynchronous to all three. The generic Yosys synthesis of commit bb27780 has 259 flip-flops and 1059 cells, with no latch and no multiple driver.
+txpll_logic sequences the start-up of the PLL, trims the oscillator amplitude, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. amp_high from peakdet is asynchronous to all three. The generic Yosys synthesis (`make logic-synth`) of the RTL of commit f9ddd2c has 290 flip-flops and 1494 cells, with no latch and no multiple driver, against 259 and 1059 on commit bb27780 before the summed windows.
 
 | File | Module | Domain |
 |---|---|---|
 | rtl/txpll_logic.sv | top, reset synchronisers, control crossings, bias_en | all |
 | rtl/txpll_sequencer.sv | states, amplitude trim, band search, FLL code steps, lock detection | clk_logic |
-| rtl/txpll_window.sv | window gate, edge counter and its result handshake | clk_logic, clk_count |
+| rtl/txpll_window.sv | window gate, chained long windows in eighths, edge counter and its result handshake | clk_logic, clk_count |
 | rtl/txpll_watchdog.sv | heartbeat and reference timeout | clk_logic, clk_count |
 | rtl/txpll_apb.sv | registers, lol, ref_lost synchroniser | pclk |
 | rtl/txpll_handshake.sv | toggle handshake of the status bus | clk_logic to pclk |
@@ -31,7 +31,18 @@ After reset the sequencer runs through the states below, one long window being 2
 
 TRIM keeps code 7 so that the codes of the other states stay as they were. The band search tries codes from the top bit down and keeps a bit while the count still reaches TARGET, because a higher code lowers the tank. It ends on the highest code whose tank, with vtune held at vdda/2, is at or above the target. Each window takes about 12 clk_logic cycles more than its length for the count to come back. A cold start with no code step takes 13.58 us in the sequence testbench (commit bb27780, counter model, a search of 512 ns and a check of 256 ns), against 12.81 us before the trim (commit 118e773).
 
-In LOCKED the first long window within 1 of TARGET asserts lock and drops fll_en. Later windows keep watching, and one more than 2 off clears lock, sets lol and returns to FLL with fll_en high.
+## Lock and its loss
+
+The window counter toggles a mark at every window edge. On the clk_count side the edge that sees the mark closes one interval and opens the next, so no clk_count edge is lost between two windows that follow each other. In LOCKED the long windows are chained in this way for as long as the state lasts, and each is counted in eighths of 32 clk_logic cycles whose counts add up to the long count that COUNT reports.
+
+- The first long window within 1 of TARGET asserts lock and drops fll_en.
+- From the window after that one, the errors of the long windows (count - TARGET) are summed. Because no count is lost, the sum is the phase that the tank has gained on the target since lock, to within one count.
+- Lock clears, lol is set and FLL resumes with fll_en high when one long window is more than 2 off, or when the sum leaves ±2.
+- The sum is also checked at the end of every eighth, against the share of TARGET that has passed. After k eighths with n counts it is S + n - k TARGET / 8, where S is the sum at the last window end, and it is held in eighths of a count, so an odd TARGET needs no rounding.
+
+A tank e counts a window off (125 MHz a count at 16 GHz) gains e counts a window on the sum. The counter can hide up to one count, so the sum is certain to leave ±2 only once the tank has gained 3 counts, and the next eighth sees it. An error of e counts a window is therefore caught within 3/e + 1/8 long windows of the step, plus under 0.1 us for the last count to come back into clk_logic. 100 MHz is 0.8 counts, which gives 3.9 windows (8.0 us). With the sum checked at window ends alone, as first built, a step inside a window could take up to 3/e + 1 windows, 4.75 for 100 MHz (failure note on the summed windows). The bound 2/e + 1 that the plan gives assumes an exact sum, and it holds here only for errors of 8/7 counts a window or more.
+
+Before lock is first confirmed at a code, a long window outside 1 in LOCKED is a failed attempt at that code (see below). A tank just outside the bank's reach that passes the long window within 1 is therefore confirmed, lost by the sum and confirmed again, and it never ends in FAIL (failure note on the lock that repeats beyond the bank's reach).
 
 ## Amplitude trim
 
@@ -76,7 +87,7 @@ lol is set only when a confirmed lock is lost. While ref_lost is high, STATUS re
 | enable, restart toggle | pclk, clk_logic | two flip-flops, edge detect for restart |
 | band_force, band_value, trim_force, trim_value, TARGET | pclk, clk_logic | two flip-flops, taken after two equal samples |
 | amp_high | peakdet, clk_logic | two flip-flops |
-| window gate | clk_logic, clk_count | two flip-flops |
+| window mark, a toggle at each window edge | clk_logic, clk_count | two flip-flops, edge detect |
 | window count | clk_count, clk_logic | toggle handshake, zero counts after 32 cycles without a result |
 | heartbeat | clk_logic, clk_count | two flip-flops |
 | ref_lost | clk_count, clk_logic and pclk | asynchronous reset with synchronous release, two flip-flops |
@@ -92,7 +103,7 @@ The data of both handshakes (window held to count, status snapshot to its pclk c
 | make logic-synth | Yosys read_slang and generic synth | no latch, no multiple driver, log in build/logic/synth.log |
 | make logic-reset | benches/logic/reset_tb.sv | prints reset_unknown_outputs, the output bits still x or z after reset, at rest and while each register is read |
 | make logic-unit | benches/logic/watchdog_tb.sv | no ref_lost over 50 us with clk_count at exactly half of clk_logic, at nine fixed phases, and ref_lost 64 clk_count cycles after the last heartbeat edge is seen |
-| | benches/logic/sequence_tb.sv | trim search and check, band search for nine targets, cold start, lock held 50 us, lol and its clearing, loss and return of the reference, a code step and the check after it, FAIL at both ends of the bank, band_force, trim at 0 and 15, trim_force, enable, register fields, no trim move with ss_en high |
+| | benches/logic/sequence_tb.sv | trim search and check, band search for nine targets, cold start, lock held 50 us, lol and its clearing, a tank 100 MHz off caught by the summed windows within 3.875 windows and 0.2 us while every long window reads 127 to 129, loss and return of the reference, a code step and the check after it, FAIL at both ends of the bank, band_force, trim at 0 and 15, trim_force, enable, register fields, no trim move with ss_en high |
 | make logic-bench | benches/logic/logic_tb.sv | the closed loop on the block models, every case below, printed as failures and cases |
 
 make logic-unit runs as part of make test. Both testbenches print each failure and exit non-zero on any.
@@ -122,3 +133,23 @@ Every case that locks asserts, at the end of its hold, that the trim output and 
 | trim_top | 0.6 of the plusarg | 15 | band 6, trim 15, the check held at its bound |
 
 On commit bb27780 with the defaults, all nine cases passed (failures 0, cases 9) and the reset test read 0 unknown outputs. The normal case locked 13.567 us after reset release, against 12.815 us on commit 59d9ff6 before the trim, within the 20 us of the cold start budget. In code0 the check moved from 6 down to 4 on band 0, and in edge it moved from 6 up to 9 on band 15 and undid the last move, ending on 8. These figures come from the models, with a provisional amplitude fit.
+
+## Loss of lock and unreachable targets in the logic bench
+
+Three cases aim at the lock detection. They run on the tt defaults like the others.
+
+| Case | Run | Pass |
+|---|---|---|
+| offset | after lock, the tank of every code is moved by one share, 100 MHz at the lock code and fixed vtune, as a supply step would move it, first up and, once lock is back, down again; the pair is repeated with the step at 0, 0.25, 0.5 and 0.75 of a long window after a window edge | lock cleared, lol set and FLL within four long windows (8.19 us) of each step, then lock again, and a hold with phase lock at the end |
+| harmonic | TARGET on the first harmonic above code 0's tank at vdda/2, 140 (17.5 GHz) with the defaults' 17.194 GHz, reference at 500 MHz | FAIL within 25 us of reset release with lock never asserted, or every lock cleared within 3/e + 1/8 long windows and 0.1 us for the tank's own error e, then FAIL held |
+| reach | reference moved until 32 times it lies 30 MHz above what code 0 reaches inside the pump compliance (548.0 MHz, 17.537 GHz against 17.507 GHz), TARGET 128 | as harmonic |
+
+In harmonic the frequency loop still aims at 32 times the reference, so it drives the tank at code 0 down to the compliance (16.88 GHz). A short window can then read 34 against 35 and hand over, and the long window rejects it. With the varactor at the pump compliance code 0 would reach 17.507 GHz, 7 MHz past 17.5 GHz, so with the defaults the first harmonic beyond that reach is 18 GHz, the target of beyond. reach is the case that the summed windows must catch, because a long window within 1 accepts a tank 0.24 counts short.
+
+On commit 07b9918 with the defaults, `signoff sim signoff/txpll.toml logic` and `sh benches/logic/run.sh` gave failures 0 and cases 12, with 0 unknown outputs in the reset test. The normal case locked 13.567 us after reset release, as on bb27780. These figures come from the models.
+
+| Case | Result |
+|---|---|
+| offset | passed. Lock cleared 2.93, 2.81, 3.18 and 2.81 windows after the steps up and 3.30, 3.81, 3.31 and 3.81 windows after the steps down (5.75 to 7.79 us), the tank 0.803 to 0.804 counts a window off, every long window 127 to 129 |
+| harmonic | passed. One handover on code 0, whose long window failed, then two missed short windows stepped the code out of the bank, FAIL 15.96 us after reset release, lock never asserted |
+| reach | passed. Lock asserted on code 0 with the tank 0.245 counts a window short, cleared 19.15 us later against a bound of 23.2 us |
