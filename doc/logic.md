@@ -146,7 +146,7 @@ Three cases aim at the lock detection. They run on the tt defaults like the othe
 
 In harmonic the frequency loop still aims at 32 times the reference, so it drives the tank at code 0 down to the compliance (16.88 GHz). A short window can then read 34 against 35 and hand over, and the long window rejects it. With the varactor at the pump compliance code 0 would reach 17.507 GHz, 7 MHz past 17.5 GHz, so with the defaults the first harmonic beyond that reach is 18 GHz, the target of beyond. reach is the case that the summed windows must catch, because a long window within 1 accepts a tank 0.24 counts short.
 
-On commit 07b9918 with the defaults, `signoff sim signoff/txpll.toml logic` and `sh benches/logic/run.sh` gave failures 0 and cases 12, with 0 unknown outputs in the reset test. The normal case locked 13.567 us after reset release, as on bb27780. These figures come from the models.
+On commit 07b9918 with the defaults, `signoff sim signoff/txpll.toml logic` and `sh benches/logic/run.sh` gave failures 0 and cases 12, with 0 unknown outputs in the reset test. The normal case locked 13.567 us after reset release, as on bb27780. The model bench at tt (`signoff sim signoff/txpll.toml model --corner tt` on the same commit), which runs the normal case with its own fit, gave a cold start of 13.559 us with trim 9, the same as the 13.56 us of 7876dfd. These figures come from the models.
 
 | Case | Result |
 |---|---|
