@@ -274,7 +274,7 @@ The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-b
      - A target whose harmonic lies just beyond the bank passes the short windows and fails the long one, so the sequencer can cycle between FLL and LOCKED without raising fail. The RTL already counts a handover that ends without lock as a failed attempt (failure note on the handover loop), but the plan did not say so, and the logic bench tries only a target more than 2 counts beyond the bank (TARGET 144).
      - serious
      - The plan states the rule, and FAIL holds vtune.
-     - Existing: the logic bench's harmonic case puts TARGET on the first harmonic above code 0 at vdda/2, 140 with the bench's tt values, and its reach case moves the reference until 32 times it lies 30 MHz beyond code 0 at the pump compliance, with TARGET 128. Each must end in FAIL within 25 us with lock never asserted, or clear every lock within the bound of the summed windows. harmonic reached FAIL at 15.96 us with no lock, and reach cleared its lock after 19.15 us against a bound of 23.2 us (signoff sim, 07b9918, model). Left longer, reach locks and loses lock again until restart and never raises fail, so the plan's claim that such a target ends in FAIL holds only for a tank that a long window rejects (failure note "logic: a target just beyond the bank's reach is locked and lost again without end"). The plan states the rule, and FAIL holds vtune, which the logic bench asserts at every clk_logic cycle.
+     - Existing: the logic bench's harmonic case puts TARGET on the first harmonic above code 0 at vdda/2, 140 with the bench's tt values, and its reach case moves the reference until 32 times it lies 30 MHz beyond code 0 at the pump compliance, with TARGET 128. Each must end in FAIL within 25 us with lock never asserted, or clear every lock within the bound of the summed windows. harmonic reached FAIL at 15.96 us with no lock, and reach cleared its lock after 19.15 us against a bound of 23.2 us (signoff sim, 07b9918, model). Watched for 100 us on a copy of the bench, reach locked and lost lock four times and never raised fail, so the plan's claim that such a target ends in FAIL holds only for a tank that a long window rejects (failure note "logic: a target just beyond the bank's reach is locked and lost again without end"). The plan states the rule, and FAIL holds vtune, which the logic bench asserts at every clk_logic cycle.
    * - SR-C
      - The plan allowed a gain product of 0.75 to 1.31. With the hold delay and a 26 MHz pump pole the margin falls under 55 deg above 1.1, and the -3 dB point passes 10.4 MHz above 1.25 (loop model, by hand). The model bench gives the pump pole as 35.9, 26.1 and 43.8 MHz at tt, slow and fast today (tt on fda5b06, slow on 76bb0f8, fast on b8fdd20).
      - serious

@@ -40,7 +40,7 @@ The window counter toggles a mark at every window edge. On the clk_count side th
 - Lock clears, lol is set and FLL resumes with fll_en high when one long window is more than 2 off, or when the sum leaves ±2.
 - The sum is also checked at the end of every eighth, against the share of TARGET that has passed. After k eighths with n counts it is S + n - k TARGET / 8, where S is the sum at the last window end, and it is held in eighths of a count, so an odd TARGET needs no rounding.
 
-A tank e counts a window off (125 MHz a count at 16 GHz) gains e counts a window on the sum. The counter can hide up to one count, so the sum is certain to leave ±2 only once the tank has gained 3 counts, and the next eighth sees it. An error of e counts a window is therefore caught within 3/e + 1/8 long windows of the step, plus under 0.1 us for the last count to come back into clk_logic. 100 MHz is 0.8 counts, which gives 3.9 windows (8.0 us). With the sum checked at window ends alone, as first built, a step inside a window could take up to 3/e + 1 windows, 4.75 for 100 MHz (failure note on the summed windows). The bound 2/e + 1 that the plan gives assumes an exact sum, and it holds here only for errors of 8/7 counts a window or more.
+A tank e counts a window off (125 MHz a count at 16 GHz) gains e counts a window on the sum. The counter can hide up to one count, so the sum is certain to leave ±2 only once the tank has gained 3 counts, and the next eighth sees it. An error of e counts a window is therefore caught within 3/e + 1/8 long windows of the step, plus under 0.1 us for the last count to come back into clk_logic, when the sum reads 0 at the step, as it did at every step of the offset case (read from the design on a copy of the bench). A sum of ±1 left by a pull-in after lock moves the bound by 1/e window, earlier for one sign and later for the other. 100 MHz is 0.8 counts, which gives 3.9 windows (8.0 us). With the sum checked at window ends alone, as first built, a step inside a window could take up to 3/e + 1 windows, 4.75 for 100 MHz (failure note on the summed windows). The bound 2/e + 1 of the architecture (Start-up and logic) assumes an exact sum, and it holds here only for errors of 8/7 counts a window or more.
 
 Before lock is first confirmed at a code, a long window outside 1 in LOCKED is a failed attempt at that code (see below). A tank just outside the bank's reach that passes the long window within 1 is therefore confirmed, lost by the sum and confirmed again, and it never ends in FAIL (failure note on the lock that repeats beyond the bank's reach).
 
