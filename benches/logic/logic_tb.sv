@@ -271,12 +271,6 @@ module logic_tb;
 
   always @(posedge lock) lock_rise_ps = $realtime;
 
-  // WINDOW EDGES
-  // The design's window counter marks each window edge by a toggle, which places a step in its window
-  real window_edge_ps = 0.0;
-
-  always @(dut.window.mark) window_edge_ps = $realtime;
-
   // Tank cycles at the present time, from the oscillator's integrated phase
   function automatic real tank_cycles();
     return phase + frequency_ghz * 1.0e-3 * ($realtime - phase_time_ps);
@@ -675,7 +669,7 @@ module logic_tb;
   // Steps the tank at a place in a long window of LOCKED and asks for lock cleared, lol set and FLL
   // within four long windows
   task automatic lose_lock(input real step_mhz, input real place);
-    real step_ps, step_cycles, offset_counts;
+    real step_ps, step_cycles, loss_ps, offset_counts;
     logic [31:0] status, count;
 
     @(dut.window.mark);
@@ -690,16 +684,16 @@ module logic_tb;
       miss($sformatf("lock held 6 long windows after a step of %0.0f MHz", step_mhz));
       return;
     end
-    offset_counts = (tank_cycles() - step_cycles) / ($realtime - step_ps) * 4.0 * ref_period_ps - target_count;
+    loss_ps = $realtime;
+    offset_counts = (tank_cycles() - step_cycles) / (loss_ps - step_ps) * 4.0 * ref_period_ps - target_count;
     apb_read(COUNT, count);
     #(200000.0);
     apb_read(STATUS, status);
     $display("step of %0.0f MHz at %0.2f of a window, tank %0.3f counts a window off, last window %0d, lock cleared %0.3f us (%0.2f windows) later",
-             step_mhz, place, offset_counts, count[9:0], ($realtime - 200000.0 - step_ps) * 1.0e-6,
-             ($realtime - 200000.0 - step_ps) / WINDOW_PS);
-    assert ($realtime - 200000.0 - step_ps <= 4.0 * WINDOW_PS)
+             step_mhz, place, offset_counts, count[9:0], (loss_ps - step_ps) * 1.0e-6, (loss_ps - step_ps) / WINDOW_PS);
+    assert (loss_ps - step_ps <= 4.0 * WINDOW_PS)
       else miss($sformatf("lock cleared %0.2f windows after a step of %0.0f MHz at %0.2f of a window",
-                          ($realtime - 200000.0 - step_ps) / WINDOW_PS, step_mhz, place));
+                          (loss_ps - step_ps) / WINDOW_PS, step_mhz, place));
     assert (status[1] && !status[0] && status[6:4] == FLL && fll_en)
       else miss($sformatf("STATUS reads %03h and fll_en %b after the loss", status[11:0], fll_en));
   endtask
