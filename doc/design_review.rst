@@ -77,12 +77,12 @@ Second review
      - In LOCKED with fll_en low, a supply step knocks the oscillator 100 MHz off. A long window then reads 128 or 129 and passes, so loss of lock is never seen below 250 MHz of error, and lock may even be asserted without phase lock.
      - serious
      - Count over back-to-back windows without restarting and accumulate the error. When the total leaves 2 counts, clear lock, set lol and return to the frequency loop with fll_en high.
-     - ``rtl/txpll_window.sv`` chains the long windows in LOCKED with no lost count and counts each in eighths, and ``rtl/txpll_sequencer.sv`` sums their errors from the window after lock and clears lock, sets lol and raises fll_en when the sum leaves 2 counts, checked at every eighth (CR5 below). The logic bench's offset case steps the model tank by 100 MHz either way at four places in a window and requires lol within four windows. It passed, caught within 2.81 to 3.81 windows, and its reach case clears a lock asserted 0.245 counts a window short after 19.15 us (signoff sim, 07b9918, RTL on the block models).
+     - ``rtl/txpll_window.sv`` chains the long windows in LOCKED with no lost count and counts each in eighths, and ``rtl/txpll_sequencer.sv`` sums their errors from the window after lock and clears lock, sets lol and raises fll_en when the sum leaves 2 counts, checked at every eighth (CR5 below). The logic bench's offset case steps the model tank by 100 MHz either way at four places in a window and requires lol within four windows. It passed, caught within 2.79 to 3.78 windows, and its reach case clears a lock asserted 0.245 counts a window short after 19.15 us (signoff sim, 9e96d2f, RTL on the block models).
    * - R2
      - A target just beyond the bank, or a code that can no longer reach the target after a temperature change, passes the short windows and fails the long one for ever, and fail is never raised.
      - serious
      - Until lock is asserted, a handover whose first long window is not within 1 count is a failed attempt at that code. A second failed attempt steps the code towards the target, as two missed short windows do, and a step beyond code 0 or 15 enters FAIL (failure note on the handover loop).
-     - ``rtl/txpll_sequencer.sv`` carries it: a long window outside 1 in LOCKED before lock sets the unconfirmed flag and returns to FLL, and a second one at the same code steps the code, or enters FAIL at code 0 or 15. The sequence testbench, whose frequency loop follows TARGET, reaches FAIL at both ends of the bank, 144 through failed handovers (failure note on the handover loop). In the logic bench the frequency loop aims at 32 times the reference, so beyond (TARGET 144) fails on missed short windows, while harmonic (TARGET 140) hands over once on code 0, fails its long window and then steps out of the bank on two missed short windows, FAIL at 15.96 us with no lock (signoff sim, 07b9918). A tank that a long window accepts, within 1 count beyond the reach, is confirmed and lost again without end (SR-B below).
+     - ``rtl/txpll_sequencer.sv`` carries it: a long window outside 1 in LOCKED before lock sets the unconfirmed flag and returns to FLL, and a second one at the same code steps the code, or enters FAIL at code 0 or 15. The sequence testbench, whose frequency loop follows TARGET, reaches FAIL at both ends of the bank, 144 through failed handovers (failure note on the handover loop). In the logic bench the frequency loop aims at 32 times the reference, so beyond (TARGET 144) fails on missed short windows, while harmonic (TARGET 140) hands over once on code 0, fails its long window and then steps out of the bank on two missed short windows, FAIL at 15.96 us with no lock (signoff sim, 9e96d2f). A tank that a long window accepts, within 1 count beyond the reach, is confirmed and lost again without end (SR-B below).
    * - R3
      - Nothing in the detector makes a 250 ps pump window accurate to 3 %, and even 20 % breaks the bandwidth budget.
      - serious
@@ -92,7 +92,7 @@ Second review
      - When the reference stops, clk_logic stops with it, the status handshake sends nothing, and software reads lock = 1 and ref_lost = 0 for the whole outage.
      - serious
      - ref_lost crosses into PCLK through two flip-flops, and lol as a toggle through two flip-flops. While ref_lost is high, STATUS reads lock, fail, state and band as their reset values, because the copy that the status handshake took from the stopped clk_logic domain is stale. lock and fail stay in that handshake with state, band and COUNT.
-     - ``rtl/txpll_apb.sv`` carries it: ref_lost and the lol toggle each pass two flip-flops on pclk, and STATUS reads lock, fail, state and band as 0 while the synchronised ref_lost is high, with lock and fail still in the status handshake. ``rtl/txpll_watchdog.sv`` raises ref_lost on clk_count, which runs from the oscillator. The logic bench's ref_lost case reads STATUS during the outage and requires ref_lost set and lock clear, and the sequence testbench reads STATUS with the reference lost (logic bench passed in signoff sim on 07b9918, sequence testbench in make logic-unit on f9ddd2c).
+     - ``rtl/txpll_apb.sv`` carries it: ref_lost and the lol toggle each pass two flip-flops on pclk, and STATUS reads lock, fail, state and band as 0 while the synchronised ref_lost is high, with lock and fail still in the status handshake. ``rtl/txpll_watchdog.sv`` raises ref_lost on clk_count, which runs from the oscillator. The logic bench's ref_lost case reads STATUS during the outage and requires ref_lost set and lock clear, and the sequence testbench reads STATUS with the reference lost (logic bench passed in signoff sim on 9e96d2f, sequence testbench in make logic-unit on f9ddd2c).
    * - R5
      - AC coupling keeps the tank's DC level off the lv varactor, but not vtune, which the frequency loop can rail to 0 or 2.625 V. With the RF swing the oxide sees up to 1.56 V, for as long as FAIL holds.
      - serious
@@ -249,7 +249,7 @@ The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-b
      - The logic has no summed loss-of-lock windows (R1 above), so with the oscillator 100 MHz off in LOCKED every long window reads 128 or 129 and lock stays asserted. This document marked R2 and R4 pending at 59d9ff6, although the RTL carries both.
      - serious
      - Long windows in LOCKED follow each other without a lost count and their errors are summed. Lock clears when the sum leaves 2 counts either way, within four windows for 100 MHz (SR-E). The marks of R1, R2 and R4 are renewed.
-     - Existing: the logic bench's offset case steps the model tank by 100 MHz up and down at 0, 0.25, 0.5 and 0.75 of a long window and requires lock cleared, lol set and FLL within four windows, then lock again. It passed, with lock cleared 2.81 to 3.81 windows (5.75 to 7.79 us) after each step while every long window read 127 to 129 (signoff sim, 07b9918, RTL on the block models). The sum was first checked at window ends alone and missed two of the steps down (failure note "logic: a step inside a long window escapes the summed windows for more than four windows"), so it is also checked at every eighth of a window. The sequence testbench catches a 100 MHz drift by the sum alone. R1, R2 and R4 above are marked from a reading of the RTL.
+     - Existing: the logic bench's offset case steps the model tank by 100 MHz up and down at 0, 0.25, 0.5 and 0.75 of a long window and requires lock cleared, lol set and FLL within four windows, then lock again. It passed, with lock cleared 2.79 to 3.78 windows (5.70 to 7.74 us) after each step while every long window read 127 to 129 (signoff sim, 9e96d2f, RTL on the block models). The sum was first checked at window ends alone and missed two of the steps down (failure note "logic: a step inside a long window escapes the summed windows for more than four windows"), so it is also checked at every eighth of a window. The sequence testbench catches a 100 MHz drift by the sum alone. R1, R2 and R4 above are marked from a reading of the RTL.
    * - CR6
      - On a fresh machine ``make test`` fails with "No module named pytest". Only ``.ci/run`` installs requirements.txt, so the commands that the README gives do not set up what they use.
      - serious
@@ -274,7 +274,7 @@ The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-b
      - A target whose harmonic lies just beyond the bank passes the short windows and fails the long one, so the sequencer can cycle between FLL and LOCKED without raising fail. The RTL already counts a handover that ends without lock as a failed attempt (failure note on the handover loop), but the plan did not say so, and the logic bench tries only a target more than 2 counts beyond the bank (TARGET 144).
      - serious
      - The plan states the rule, and FAIL holds vtune.
-     - Existing: the logic bench's harmonic case puts TARGET on the first harmonic above code 0 at vdda/2, 140 with the bench's tt values, and its reach case moves the reference until 32 times it lies 30 MHz beyond code 0 at the pump compliance, with TARGET 128. Each must end in FAIL within 25 us with lock never asserted, or clear every lock within the bound of the summed windows. harmonic reached FAIL at 15.96 us with no lock, and reach cleared its lock after 19.15 us against a bound of 23.2 us (signoff sim, 07b9918, model). Watched for 100 us on a copy of the bench, reach locked and lost lock four times and never raised fail, so the plan's claim that such a target ends in FAIL holds only for a tank that a long window rejects (failure note "logic: a target just beyond the bank's reach is locked and lost again without end"). The plan states the rule, and FAIL holds vtune, which the logic bench asserts at every clk_logic cycle.
+     - Existing: the logic bench's harmonic case puts TARGET on the first harmonic above code 0 at vdda/2, 140 with the bench's tt values, and its reach case moves the reference until 32 times it lies 30 MHz beyond code 0 at the pump compliance, with TARGET 128. Each must end in FAIL within 25 us with lock never asserted, or clear every lock within the bound of the summed windows. harmonic reached FAIL at 15.96 us with no lock, and reach cleared its lock after 19.15 us against a bound of 23.2 us (signoff sim, 9e96d2f, model). Watched for 100 us on a copy of the bench, reach locked and lost lock four times and never raised fail, so the plan's claim that such a target ends in FAIL holds only for a tank that a long window rejects (failure note "logic: a target just beyond the bank's reach is locked and lost again without end"). The plan states the rule, and FAIL holds vtune, which the logic bench asserts at every clk_logic cycle.
    * - SR-C
      - The plan allowed a gain product of 0.75 to 1.31. With the hold delay and a 26 MHz pump pole the margin falls under 55 deg above 1.1, and the -3 dB point passes 10.4 MHz above 1.25 (loop model, by hand). The model bench gives the pump pole as 35.9, 26.1 and 43.8 MHz at tt, slow and fast today (tt on fda5b06, slow on 76bb0f8, fast on b8fdd20).
      - serious
@@ -289,6 +289,6 @@ The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-b
      - For 100 MHz of error three summed windows read 2.4 counts, which the counter can round to 2, so the loss is certain only in the fourth window.
      - minor
      - Four windows (8.2 us), and the datasheet states the bound of 2/e + 1 windows for an error of e counts a window.
-     - Existing: the offset case of CR5, every step caught within 3.81 windows, and the datasheet's bring-up states the bound. With the sum checked at every eighth of a window, an error of e counts a window is caught within 3/e + 1/8 windows and under 0.1 us. The bound 2/e + 1 assumes an exact sum: with the counter's lost count and the ±2 of the rule it holds only for errors of 8/7 counts a window or more, so the datasheet gives 3/e + 1/8.
+     - Existing: the offset case of CR5, every step caught within 3.78 windows, and the datasheet's bring-up states the bound. With the sum checked at every eighth of a window, an error of e counts a window is caught within 3/e + 1/8 windows and under 0.1 us. The bound 2/e + 1 assumes an exact sum: with the counter's lost count and the ±2 of the rule it holds only for errors of 8/7 counts a window or more, so the datasheet gives 3/e + 1/8.
 
 SR-D's estimate was not borne out by the measured run, so it is kept as minor.

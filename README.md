@@ -217,9 +217,9 @@ In LOCKED the long windows follow each other with no lost count, and lock also c
 | code0 | passed | lock on code 0 |
 | edge | passed | lock on code 15 |
 | drift | passed | lock held through the drift |
-| offset | passed | lock cleared 2.81 to 3.81 windows (5.75 to 7.79 us) after the eight steps, relock after each |
+| offset | passed | lock cleared 2.79 to 3.78 windows (5.70 to 7.74 us) after the eight steps, relock after each |
 | trim | passed | trim 5, then lock on a forced trim of 13 |
 | trim_low | passed | trim 12 with 0.8 of the amplitude |
 | trim_top | passed | trim 15 with 0.6 of the amplitude, the check held at its bound |
 
-These are the figures of `signoff sim signoff/txpll.toml logic` on commit 07b9918 with the tt defaults (model): failures 0, cases 12, and 0 unknown outputs in the reset test. The amplitude and peakdet plusargs and the three trim cases are described in the start-up logic notes (Start-up logic, Trim in the logic bench).
+These are the figures of `signoff sim signoff/txpll.toml logic` on commit 9e96d2f with the tt defaults (model): failures 0, cases 12, and 0 unknown outputs in the reset test. The amplitude and peakdet plusargs and the three trim cases are described in the start-up logic notes (Start-up logic, Trim in the logic bench).

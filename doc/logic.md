@@ -146,10 +146,10 @@ Three cases aim at the lock detection. They run on the tt defaults like the othe
 
 In harmonic the frequency loop still aims at 32 times the reference, so it drives the tank at code 0 down to the compliance (16.88 GHz). A short window can then read 34 against 35 and hand over, and the long window rejects it. With the varactor at the pump compliance code 0 would reach 17.507 GHz, 7 MHz past 17.5 GHz, so with the defaults the first harmonic beyond that reach is 18 GHz, the target of beyond. reach is the case that the summed windows must catch, because a long window within 1 accepts a tank 0.24 counts short.
 
-On commit 07b9918 with the defaults, `signoff sim signoff/txpll.toml logic` and `sh benches/logic/run.sh` gave failures 0 and cases 12, with 0 unknown outputs in the reset test. The normal case locked 13.567 us after reset release, as on bb27780. The model bench at tt (`signoff sim signoff/txpll.toml model --corner tt` on the same commit), which runs the normal case with its own fit, gave a cold start of 13.559 us with trim 9, the same as the 13.56 us of 7876dfd. These figures come from the models.
+On commit 9e96d2f with the defaults, `signoff sim signoff/txpll.toml logic` gave failures 0 and cases 12, with 0 unknown outputs in the reset test. The normal case locked 13.567 us after reset release, as on bb27780. The model bench at tt (`signoff sim signoff/txpll.toml model --corner tt` on commit 07b9918, whose RTL and normal case are those of 9e96d2f), which runs the normal case with its own fit, gave a cold start of 13.559 us with trim 9, the same as the 13.56 us of 7876dfd. These figures come from the models.
 
 | Case | Result |
 |---|---|
-| offset | passed. Lock cleared 2.93, 2.81, 3.18 and 2.81 windows after the steps up and 3.30, 3.81, 3.31 and 3.81 windows after the steps down (5.75 to 7.79 us), the tank 0.803 to 0.804 counts a window off, every long window 127 to 129 |
+| offset | passed. Lock cleared 2.91, 2.79, 3.16 and 2.79 windows after the steps up and 3.28, 3.78, 3.28 and 3.78 windows after the steps down (5.70 to 7.74 us), the tank 0.803 to 0.804 counts a window off, every long window 127 to 129 |
 | harmonic | passed. One handover on code 0, whose long window failed, then two missed short windows stepped the code out of the bank, FAIL 15.96 us after reset release, lock never asserted |
 | reach | passed. Lock asserted on code 0 with the tank 0.245 counts a window short, cleared 19.15 us later against a bound of 23.2 us |

@@ -6,4 +6,4 @@ Cause: a failed attempt at a code is counted only until lock is first confirmed 
 
 Fix: open. Counting a loss by the summed windows as a failed attempt at the code would end this case in FAIL, but a genuine loss of lock, such as a supply step, would then also step the code, so it is a change of the start-up rules and was not made.
 
-Figures: logic bench, case reach, tt defaults, block models, commit 07b9918, and the copy of its bench with the longer watch on the same RTL.
+Figures: logic bench, case reach, tt defaults, block models, commit 9e96d2f, and the copy of its bench with the longer watch on the same RTL.
