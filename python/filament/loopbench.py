@@ -21,8 +21,8 @@ TOLERANCE = 0.2e6
 # The run settles SETTLE reference cycles from its start, and the reference then steps by the phase step
 # and the run goes on for CYCLES cycles. The lock point is the mean error of the last ten cycles before
 # the step, so it does not carry the tail of the step that the agreement row judges.
-SETTLE = {"tt": 15, "slow": 15, "fast": 15}
-CYCLES = {"tt": 35, "slow": 35, "fast": 35}
+SETTLE = {"tt": 11, "slow": 11, "fast": 11}
+CYCLES = {"tt": 40, "slow": 50, "fast": 35}  # slow has the lowest Kss and settles last
 LOCK_CYCLES = 10
 ENABLE = 1e-9
 REFERENCE_LEVEL = 0.6
