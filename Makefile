@@ -1,3 +1,4 @@
+PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
@@ -7,30 +8,40 @@ PYTHON ?= python3
 
 all: netlists logic-synth
 
+# PYTHON PACKAGES
+# The stamp is kept per interpreter, so that a switch to another venv installs again.
+PYTHON_PREFIX := $(shell $(PYTHON) -c 'import sys; print(sys.prefix)' 2>/dev/null)
+PACKAGES := build/python$(PYTHON_PREFIX)/packages.stamp
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
 netlists: $(NETLISTS)
 
 # Leaf cells as subcircuits; memory undo keeps parallel runs from racing on HOME
+# The kit's rc file takes its kit from PDK, which the machine may set to another kit.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -o build/xschem $<
+	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit written"; rm -f $@; exit 1; }
 
-test: logic-unit
+test: logic-unit $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the closed loop on transistors at tt and its lock transient
 LOOP_RUN := build/signoff/txpll.sim.loop/spec/loop/tt
-loop: netlists
+loop: netlists $(PACKAGES)
 	signoff sim signoff/txpll.toml loop --corner tt
 	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock.png doc/plots/lock_transient.png
 
 # Loop gains measured at tt and the loop model's bandwidth, margin and cold start
-model: netlists
+model: netlists $(PACKAGES)
 	signoff sim signoff/txpll.toml model --corner tt
 
 # Tuning curves of the bank at tt, from the vco bench
-tuning-curves: netlists
+tuning-curves: netlists $(PACKAGES)
 	signoff sim signoff/txpll.toml vco --corner tt
 	@mkdir -p doc/plots
 	PYTHONPATH=python $(PYTHON) -m filament.vco build/signoff/txpll.sim.vco/spec/vco/tt/run.log --plot doc/plots/tuning_curves.png
@@ -40,7 +51,7 @@ tuning-curves: netlists
 TRIM_CORNERS ?= tt slow fast
 TRIM_SWEEP := build/trim_sweep
 MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-trim-sweep: netlists
+trim-sweep: netlists $(PACKAGES)
 	@for corner in $(TRIM_CORNERS); do \
 	    case $$corner in \
 	        tt)   set -- tt typ typ typ tt 27 2.5 1.2 ;; \
@@ -67,7 +78,7 @@ trim-sweep: netlists
 # that run as transistors
 SWAP ?=
 BEHAVIOURAL := build/behavioural/$(subst $(eval) ,-,$(or $(strip $(SWAP)),none))
-loop-behavioural: netlists
+loop-behavioural: netlists $(PACKAGES)
 	@mkdir -p $(BEHAVIOURAL)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BEHAVIOURAL)/
 	sed -e 's#\.\./#../../../#g' $(foreach cell,$(SWAP),-e 's/ $(cell)_behavioural$$/ $(cell)/') benches/loop_behavioural.sp > $(BEHAVIOURAL)/run.sp
