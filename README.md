@@ -39,139 +39,56 @@ Every figure is from the transistor schematics (leaf cells with junction areas a
 | Logic bench failures, cases | 0, at least 3 | 0, 9 | | | logic bench, make logic-bench, bb27780 (RTL on the block models) |
 | Unknown outputs after reset | 0 | 0 | | | reset test, make logic-reset, bb27780 (RTL) |
 
-The tt figures of the vco bench were read by its post again after the post's lock-code tie was mended (commit after c42bf02), from the same run. Other figures of the same runs:
-
-| Figure | tt | slow | fast | Run |
-|---|---|---|---|---|
-| Trim code that the sequencer holds | 9 | 15 | 5 | model bench through the logic bench, 7876dfd, and the vco bench's presets |
-| peakdet trip, base amplitude a side (V) | 0.1560 | 0.1579 | 0.1540 | model bench, 7876dfd |
-| peakdet trip in its block bench (V) | 0.1549 | 0.1561 | 0.1534 | benches/blocks/peakdet.sp by hand, 8327728 (0.1545 slow and cold, 0.1521 fast and hot at low supply) |
-| Base amplitude a side at the lock band, held code and one either side (V) | 0.1449, 0.1528, 0.1607 | 0.1461, 0.1527, none above 15 | 0.1375, 0.1463, 0.1553 | vco bench, as above |
-| Base amplitude a side at band 8, held code and one either side (V) | 0.1389, 0.1465, 0.1542 | 0.1266, 0.1325, none above 15 | 0.1451, 0.1546, 0.1639 | vco bench, as above |
-| Tail over its critical current, code 15 at the held code (goal 2) | 2.80 | 1.97 | 3.86 | vco bench, as above |
-| Oscillator pair, largest crest Vce and Vbc over the held code and one either side (V) | 1.461, 0.097 | 1.428, 0.062 | 1.464, 0.127 | vco bench, as above |
-| Lock code, vtune and Kvco in the vco bench | 6, 0.94 V, 345 MHz/V | 3, 1.24 V, 381 MHz/V | 12, 1.44 V, 354 MHz/V | vco bench, as above |
-| Free-running drift after the first 2 ns of 15 ns (MHz), goal 1 | 0.76 | 1.15 | 0.49 | drift bench, signoff sim, c42bf02 (slow on ab1c202) |
-| vtune drift over 100 ns with both pumps idle, goal 1 mV | 0.16 mV | | | hold bench, signoff sim, c42bf02 |
-| Largest vtune step within 100 ns of ss_en rising, goal 2 mV | 0.84 mV | | | hold bench, signoff sim, c42bf02 |
-
-The trim sweep of every code at band 8 and at the lock band at each corner is in doc/trim_sweep.md (`make trim-sweep`, run on 9d47223 before peakdet loaded the base nodes, so its amplitudes read about 5 % above those of the runs above).
-
-### Loop model
-
-The model bench (`python -m filament.modelbench`, bench model of the configuration) measures every gain of the loop at the corner and evaluates the loop model of `python/filament/model.py`, L(s) = Kss Z(s) Kvco / s with a hold delay of half a reference period and the pump's own pole. It runs six groups of short decks through the corner's header and netlist:
-
-- vco_core loaded as in txpll at the preset band and trim code, with the reference running, 0.1 V either side of the lock vtune (Kvco and the base amplitude), at codes 0 and 15 at vdda/2, and at band 8 one trim code either side of the held one (the amplitude model of the logic bench), each over one reference cycle at the loop's 1.25 ps step, with the trapezoidal frequency error taken out;
-- sspd and gmpump driven at that base amplitude through 100 ohm, once with the base nodes sliding by an eighth of a tank period a cycle (A_s) and twice at fixed phases for five cycles (pump charge, Kss, the lock phase and the pump's settling);
-- lpf in an AC run (R1, C1, C2);
-- pfd and dzpump fed by the bias block at offsets of 0.3 to 0.9 ns (pump current and dead zone);
-- bias from bias_en through lsup (start time to 5 % of every output);
-- peakdet on 16 GHz base nodes, its trip found by a bisection of five steps in one transient.
-
-It then runs the logic bench with these figures as plusargs for its normal case, and prints the cold start and the trim code that the sequencer holds. Runs of signoff sim on 7876dfd, one corner at a time:
-
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| Band and trim preset, lock vtune (V) | 7, 9, 1.42 | 3, 15, 1.31 | 12, 5, 1.50 |
-| Kvco at the lock code, +-0.1 V (MHz/V) | 416 | 406 | 411 |
-| Base amplitude a side (V) | 0.152 | 0.156 | 0.148 |
-| A_s (V/rad) | 0.176 | 0.139 | 0.187 |
-| Kss (uA/rad) | 3.58 | 2.43 | 4.25 |
-| Lock phase of the detector alone (ps) | -10.8 | -15.0 | -8.1 |
-| Pump carry a cycle, pole (MHz) | 0, none | 0, none | 0.39, 74.7 |
-| R1 (kohm), C1 (pF), C2 (pF) | 4.00, 44.8, 1.81 | 4.46, 49.3, 1.99 | 3.59, 40.3, 1.63 |
-| dzpump current (uA), dead zone (ps) | 289, 440 | 201, 503 | 331, 316 |
-| Bias start (ns) | 27.9 | 39.2 | 399 |
-| Crossover (MHz) | 5.64 | 4.19 | 5.98 |
-| Bandwidth, phase margin, cold start | 8.69 MHz, 65.2 deg, 13.56 us | 6.30 MHz, 66.0 deg, 13.44 us | 10.02 MHz, 60.9 deg, 13.70 us |
-| CPU of the simulations (s) | 351 | 389 | 426 |
-
-With the trim the base amplitude stays within 3 % of tt at every corner, where the untrimmed core ran 26 % low at slow and 22 % high at fast. Kss still falls by 32 % at slow, because the sampler's slope falls with temperature, but the row is met with 0.7 MHz to spare. The bias start at fast is set by peakdet's 25 uA output, which settles over 400 ns at -40 C. It still lies inside the 0.5 us of BIAS, and the bias deck runs 3 us so that it can be measured at all.
-
-gmpump's charge used to carry 0.64 to 0.72 of a cycle into the next, a pole at 26 to 36 MHz, because its pMOS output mirror gates took 4.4 ns to settle. Shorter mirrors (a quarter of the gate area at the same W/L) settle within a cycle at tt and slow and leave 0.39 at fast, where the held difference itself creeps through sspd's sampling-level resistors (failure note "gmpump: charge settles over several cycles"). Without the pole's peaking the bandwidth fell to 7.4 MHz at tt and 5.4 MHz at slow, so the degeneration halves went from 63 to 46 um for about 20 % more Kss. The filter is unchanged.
-
-The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs, the pfd's idle state and the tank and base nodes by .ic, with ss_en high. The tank and base values come from an operating point of vco_core alone at the corner, band and trim code (benches/core_op.sp), never from an offset below vdda, because a hold off the core's centre tap steps the tank's common mode on release (failure note "Loop: the revised core with the amplitude trim drifts after start and loses lock at slow"). peakdet's replica loop and rectifier nodes are held at that deck's values too, since the whole IP's operating point failed with them free (failure note "peakdet: the whole IP's operating point fails with the detector free"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, and the loop run starts 6 ps from the corner's lock point and runs 50 reference cycles. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. The three corners took 19.3, 21.4 and 28.5 CPU-min in all on a machine running five to eight other simulations, under the 30 CPU-min a corner above which the specification asks for two runs, and the loop settled at -12.2, -17.7 and -10.1 ps from the falling tank crossing.
-
-The drift bench runs the same held start free for 15 ns with the reference held low and prints the tank's drift after the first 2 ns. It is a bench of its own because it took the loop bench past 30 CPU-min at slow and fast (failure note "Loop: the drift run takes the slow and fast corners past 30 CPU-min").
-
-Plots: doc/plots/tuning_curves.png, the 16 bands at tt on the revised core before peakdet loaded the base nodes (`make tuning-curves`), and doc/plots/lock_transient.png, the edge error of the loop run at tt above (schematic, e0e5502; `make loop` redraws it).
+The tt figures of the vco bench were read by its post again after the post's lock-code tie was mended (commit after c42bf02), from the same run. The figures behind these rows, the loop model's gains at each corner, the loop and drift benches and the plots are in [Results in detail](doc/results.md). Ports, registers and bring-up are in the [datasheet](doc/datasheet.md).
 
 ## Use
 
-The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 50 reference cycles (about 20 min of CPU on one core), and copies its lock transient into doc/plots:
+The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 50 reference cycles (about 20 CPU-min on one core, 19.3 in the loop bench at tt on e0e5502), and copies its lock transient into doc/plots:
 
     make loop
 
-The loop gains measured at tt and the loop model's bandwidth, margin and cold start (about 6 CPU-min):
-
-    make model
-
-Every trim code at band 8 and at the lock band at each corner, recorded in doc/trim_sweep.md (about 27 CPU-min):
-
-    make trim-sweep
-
-The tests of the measurement code and the logic testbenches:
+The tests of the measurement code, the CI's CPU sampler and the logic testbenches:
 
     make test
 
-The logic alone, its generic synthesis (which fails on a latch or a multiple driver), its reset test, and the logic bench closed around the block models (every case in about 15 s of CPU; LOGIC_CASE picks one case, LOGIC_ARGS passes model plusargs fitted at a corner):
+Both targets, like every other target that runs Python, first install requirements.txt with pip into the `python3` on PATH, which is also the Python that the benches of `signoff` run. A stamp under build/python, one for each interpreter, makes the second call quick. Where the system's Python is externally managed, put a venv first on PATH. The project also needs these tools on PATH, none of which it contains:
 
-    make logic-synth logic-reset logic-bench
-
-All but the logic targets need the machine's ngspice, xschem and the IHP SG13G2 PDK under PDK_ROOT, and Python 3 with the packages in requirements.txt. `.ci/run` installs the packages, builds every netlist, runs the tests, runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`.
+| Tool | Used by |
+|---|---|
+| `signoff` | every bench and the verdict |
+| ngspice | the benches and part of the tests |
+| xschem | the netlists of the leaf cells |
+| Icarus Verilog (iverilog, vvp) | the logic testbenches, the reset test and the logic bench |
+| Yosys with read_slang | the generic synthesis of the logic |
+| IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) | the netlists and every SPICE bench |
+| Python 3 with pip, make | the measurement code and the targets |
 
 The project is signed off with `signoff`, a tool that the project needs and does not contain. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands in `signoff/pending`, with its reason.
 
-## Layout of the sources
+Further targets:
 
-| Folder | Contents |
-|---|---|
-| xschem | leaf cells, one xschem schematic a block |
-| spice | the top level txpll, the wire estimates that txpll and the vco bench share, the coil model, and behavioural blocks kept as design aids outside the signed-off netlist |
-| benches | the vco bench, the stimulus of the whole IP that the loop and power benches use, the hold bench of the blocks on vtune, the behavioural loop, the circuits of the model bench under benches/model, and one bench a block under benches/blocks (below) |
-| rtl | the start-up logic txpll_logic in SystemVerilog, one module a file (doc/logic.md) |
-| benches/logic | the reset test, the testbenches of the logic and the logic bench closed around the block models |
-| models | real-number models of the blocks around the start-up logic, one module a file |
-| python/filament | measurement code, the vco bench post-processing, the coil sizing, the driver of the loop and power benches, the loop model and the model bench |
-| tests | tests of the measurement code and the loop bench driver, with their inputs in tests/cases |
-| signoff | the configuration, the locked limits (also those of the drawn iqdiv, whose configuration is not built yet) and the pending list |
-| doc | datasheet, design review, plots and the notes of design failures |
+| Target | Runs | CPU |
+|---|---|---|
+| `make model` | the loop gains measured at tt and the loop model's bandwidth, margin and cold start | about 6 CPU-min (351 s of simulation at tt, model bench, 7876dfd) |
+| `make trim-sweep` | every trim code at band 8 and at the lock band at each corner, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | about 27 CPU-min (9d47223) |
+| `make tuning-curves` | the vco bench at tt and doc/plots/tuning_curves.png | one vco bench run |
+| `make logic-synth` | the generic synthesis of the logic, which fails on a latch or a multiple driver | |
+| `make logic-reset` | the reset test | |
+| `make logic-bench` | the logic bench closed around the block models, every case (LOGIC_CASE picks one case, LOGIC_ARGS passes model plusargs fitted at a corner) | about 19 CPU-s (make logic-bench, cebabb6) |
 
-## Departures from the architecture
+`.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the simulators that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
-- The sub-sampling pump window is the reference high phase (1 ns), not a 250 ps pulse, because no circuit in the detector can hold a short pulse to the 3 % that the loop gain budget needs. gm was scaled for Kss near 3.2 uA/rad (it is now 4.59 uA/rad at tt), and the reference duty cycle must be 50 +- 1.5 %.
-- The varactor is built of sg13_hv_nmos, since vtune itself can reach either rail when the frequency loop rails, which a thin oxide would not stand.
-- Each DAC unit of the oscillator tail is steered into the centre tap while its trim bit is low, so the centre-tap resistor carries 30 units at every code and the pair's crest voltages do not follow the trim (failure note "vco_core: crest Vbc over 0.4 V at the top trim codes at fast").
-- peakdet takes the common mode for its replica from the base nodes through 25 kohm resistors, because it has no vb port, and its bias output ib_pk is one 25 uA unit, not 100 uA.
-- sspd samples with thin-oxide switches on a 0.2 V level behind its emitter followers, driven at 1.2 V, and only the pump window goes through its fast level shifter. dzpump decides the dead zone at 1.2 V and crosses to 2.5 V as currents, with no voltage level shifter.
-- A handover that ends without lock counts as a failed attempt at that code, and a second one steps the code like two missed short windows, so a target just beyond the bank ends in FAIL (failure note on the handover loop). bias_en stays high while the reference is lost, since the watchdog runs on the oscillator.
-- div8 and div4 are ripples of TSPC stages instead of kit flip-flops, and lsup drives its output from the latch node, to keep the closed-loop deck affordable (failure note "Closed-loop simulation cost").
+## Documents
 
-## Block benches
-
-The block benches are plain ngspice decks, run by hand from their folder with the kit's `.spiceinit` beside them and `PDK=ihp-sg13g2`. Each loads its block with the next stage of txpll.
-
-| Bench | Measures |
-|---|---|
-| bias.sp | output currents, vb and its load step |
-| lsup.sp | static level shift, delays and leakage |
-| refbuf.sp | reference edges and duty cycle into the real receivers |
-| sspd.sp | held differential voltage against the reference delay, pump window |
-| gmpump.sp | transconductance, offset, leakage and charge per window |
-| detector.sp | mean pump current against phase, refbuf to lpf (Kss) |
-| lpf.sp | filter impedance against the ideal network |
-| pfd.sp | UP and DN pulse widths against the reference to fb offset |
-| dzpump.sp | pump currents, dead zone, hold divider and off leakage |
-| fll.sp | pfd, dzpump and filter, pump charge against the offset |
-| peakdet.sp | trip amplitude by bisection, settling after a step across it, chatter, base-node load, supply current |
-| iqdiv.sp | I and Q from a 16 GHz base-node clock, clock-pair headroom |
-| cmlbuf.sp | 8 GHz buffer into the serializer's clock pin |
-| cmldiv2.sp | 8 GHz divide-by-two into a second cmldiv2 |
-| divchain.sp | divider chain from the base nodes to the 1 GHz CMOS clock |
-| cml2cmos.sp | 1 GHz conversion into tspc2 |
-| tspc2.sp | 1 and 1.5 GHz clocks divided to fb |
-| div8.sp | clk_count frequency and duty from fb |
-| div4.sp | clk_logic frequency and duty from the reference |
+- [Datasheet](doc/datasheet.md): ports, performance, registers and bring-up
+- [Results in detail](doc/results.md): the figures behind the results, the loop model, the loop and drift benches, plots
+- [Start-up logic](doc/logic.md): txpll_logic, its states and its testbenches
+- [Amplitude trim sweep](doc/trim_sweep.md): every trim code at each corner
+- [Design review](doc/design_review.rst): the faults found in review, their fixes and what covers them
+- [Departures from the architecture](doc/architecture_departures.md)
+- [Source tree](doc/source_tree.md)
+- [Block benches](doc/block_benches.md)
+- doc/failures: one note a design failure, with its cause and fix
 
 ## Logic bench
 

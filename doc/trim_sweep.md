@@ -4,7 +4,7 @@ The tail of vco_core is 15 fixed units of 100 uA and a DAC of 1, 2, 4 and 8 unit
 
 We take the trip as 0.155 V a side at every corner, half a DAC step above the 0.15 V target, until peakdet's own trip is measured. The codes below are the presets of the vco bench.
 
-The sweep below was run before peakdet sat on the base nodes. peakdet's load (about 7 fF and a resistive load a side) and 2 fF more of base wiring lower the amplitude by about 5 % and the bank by 70 to 90 MHz, so with peakdet's measured trip (0.156, 0.158 and 0.154 V in the model bench at tt, slow and fast, 7876dfd) the sequencer holds codes 9, 15 and 5. Those are now the presets, and the vco bench at them is in the README. The sweep has not been run again with peakdet.
+The sweep below was run before peakdet sat on the base nodes. peakdet's load (about 7 fF and a resistive load a side) and 2 fF more of base wiring lower the amplitude by about 5 % and the bank by 70 to 90 MHz, so with peakdet's measured trip (0.156, 0.158 and 0.154 V in the model bench at tt, slow and fast, 7876dfd) the sequencer holds codes 9, 15 and 5. Those are now the presets, and the vco bench at them is in Results in detail. The sweep has not been run again with peakdet.
 
 ## Sweep
 

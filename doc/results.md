@@ -1,0 +1,68 @@
+# Results in detail
+
+These are the figures behind the rows of the README's results, from the same runs. Every figure comes from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model) unless its run says model, and nothing is extracted yet. A run named signoff sim is `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the sources of the commit named.
+
+## Oscillator, trim and hold
+
+The tt figures of the vco bench were read by its post again after the post's lock-code tie was mended (commit after c42bf02), from the same run.
+
+| Figure | tt | slow | fast | Run |
+|---|---|---|---|---|
+| Trim code that the sequencer holds | 9 | 15 | 5 | model bench through the logic bench, 7876dfd, and the vco bench's presets |
+| peakdet trip, base amplitude a side (V) | 0.1560 | 0.1579 | 0.1540 | model bench, 7876dfd |
+| peakdet trip in its block bench (V) | 0.1549 | 0.1561 | 0.1534 | benches/blocks/peakdet.sp by hand, 8327728 (0.1545 slow and cold, 0.1521 fast and hot at low supply) |
+| Base amplitude a side at the lock band, held code and one either side (V) | 0.1449, 0.1528, 0.1607 | 0.1461, 0.1527, none above 15 | 0.1375, 0.1463, 0.1553 | vco bench, as above |
+| Base amplitude a side at band 8, held code and one either side (V) | 0.1389, 0.1465, 0.1542 | 0.1266, 0.1325, none above 15 | 0.1451, 0.1546, 0.1639 | vco bench, as above |
+| Tail over its critical current, code 15 at the held code (goal 2) | 2.80 | 1.97 | 3.86 | vco bench, as above |
+| Oscillator pair, largest crest Vce and Vbc over the held code and one either side (V) | 1.461, 0.097 | 1.428, 0.062 | 1.464, 0.127 | vco bench, as above |
+| Lock code, vtune and Kvco in the vco bench | 6, 0.94 V, 345 MHz/V | 3, 1.24 V, 381 MHz/V | 12, 1.44 V, 354 MHz/V | vco bench, as above |
+| Free-running drift after the first 2 ns of 15 ns (MHz), goal 1 | 0.76 | 1.15 | 0.49 | drift bench, signoff sim, c42bf02 (slow on ab1c202) |
+| vtune drift over 100 ns with both pumps idle, goal 1 mV | 0.16 mV | | | hold bench, signoff sim, c42bf02 |
+| Largest vtune step within 100 ns of ss_en rising, goal 2 mV | 0.84 mV | | | hold bench, signoff sim, c42bf02 |
+
+The trim sweep of every code at band 8 and at the lock band at each corner is in [Amplitude trim sweep](trim_sweep.md) (`make trim-sweep`, run on 9d47223 before peakdet loaded the base nodes, so its amplitudes read about 5 % above those of the runs above).
+
+## Loop model
+
+The model bench (`python -m filament.modelbench`, bench model of the configuration) measures every gain of the loop at the corner and evaluates the loop model of `python/filament/model.py`, L(s) = Kss Z(s) Kvco / s with a hold delay of half a reference period and the pump's own pole. It runs six groups of short decks through the corner's header and netlist:
+
+- vco_core loaded as in txpll at the preset band and trim code, with the reference running, 0.1 V either side of the lock vtune (Kvco and the base amplitude), at codes 0 and 15 at vdda/2, and at band 8 one trim code either side of the held one (the amplitude model of the logic bench), each over one reference cycle at the loop's 1.25 ps step, with the trapezoidal frequency error taken out;
+- sspd and gmpump driven at that base amplitude through 100 ohm, once with the base nodes sliding by an eighth of a tank period a cycle (A_s) and twice at fixed phases for five cycles (pump charge, Kss, the lock phase and the pump's settling);
+- lpf in an AC run (R1, C1, C2);
+- pfd and dzpump fed by the bias block at offsets of 0.3 to 0.9 ns (pump current and dead zone);
+- bias from bias_en through lsup (start time to 5 % of every output);
+- peakdet on 16 GHz base nodes, its trip found by a bisection of five steps in one transient.
+
+It then runs the logic bench with these figures as plusargs for its normal case, and prints the cold start and the trim code that the sequencer holds. Runs of signoff sim on 7876dfd, one corner at a time:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| Band and trim preset, lock vtune (V) | 7, 9, 1.42 | 3, 15, 1.31 | 12, 5, 1.50 |
+| Kvco at the lock code, +-0.1 V (MHz/V) | 416 | 406 | 411 |
+| Base amplitude a side (V) | 0.152 | 0.156 | 0.148 |
+| A_s (V/rad) | 0.176 | 0.139 | 0.187 |
+| Kss (uA/rad) | 3.58 | 2.43 | 4.25 |
+| Lock phase of the detector alone (ps) | -10.8 | -15.0 | -8.1 |
+| Pump carry a cycle, pole (MHz) | 0, none | 0, none | 0.39, 74.7 |
+| R1 (kohm), C1 (pF), C2 (pF) | 4.00, 44.8, 1.81 | 4.46, 49.3, 1.99 | 3.59, 40.3, 1.63 |
+| dzpump current (uA), dead zone (ps) | 289, 440 | 201, 503 | 331, 316 |
+| Bias start (ns) | 27.9 | 39.2 | 399 |
+| Crossover (MHz) | 5.64 | 4.19 | 5.98 |
+| Bandwidth, phase margin, cold start | 8.69 MHz, 65.2 deg, 13.56 us | 6.30 MHz, 66.0 deg, 13.44 us | 10.02 MHz, 60.9 deg, 13.70 us |
+| CPU of the simulations (s) | 351 | 389 | 426 |
+
+With the trim the base amplitude stays within 3 % of tt at every corner, where the untrimmed core ran 26 % low at slow and 22 % high at fast. Kss still falls by 32 % at slow, because the sampler's slope falls with temperature, but the row is met with 0.7 MHz to spare. The bias start at fast is set by peakdet's 25 uA output, which settles over 400 ns at -40 C. It still lies inside the 0.5 us of BIAS, and the bias deck runs 3 us so that it can be measured at all.
+
+gmpump's charge used to carry 0.64 to 0.72 of a cycle into the next, a pole at 26 to 36 MHz, because its pMOS output mirror gates took 4.4 ns to settle. Shorter mirrors (a quarter of the gate area at the same W/L) settle within a cycle at tt and slow and leave 0.39 at fast, where the held difference itself creeps through sspd's sampling-level resistors (failure note "gmpump: charge settles over several cycles"). Without the pole's peaking the bandwidth fell to 7.4 MHz at tt and 5.4 MHz at slow, so the degeneration halves went from 63 to 46 um for about 20 % more Kss. The filter is unchanged.
+
+## Loop bench
+
+The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs, the pfd's idle state and the tank and base nodes by .ic, with ss_en high. The tank and base values come from an operating point of vco_core alone at the corner, band and trim code (benches/core_op.sp), never from an offset below vdda, because a hold off the core's centre tap steps the tank's common mode on release (failure note "Loop: the revised core with the amplitude trim drifts after start and loses lock at slow"). peakdet's replica loop and rectifier nodes are held at that deck's values too, since the whole IP's operating point failed with them free (failure note "peakdet: the whole IP's operating point fails with the detector free"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, and the loop run starts 6 ps from the corner's lock point and runs 50 reference cycles. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. The three corners took 19.3, 21.4 and 28.5 CPU-min in all on a machine running five to eight other simulations, under the 30 CPU-min a corner above which the specification asks for two runs, and the loop settled at -12.2, -17.7 and -10.1 ps from the falling tank crossing.
+
+## Drift bench
+
+The drift bench runs the same held start free for 15 ns with the reference held low and prints the tank's drift after the first 2 ns. It is a bench of its own because it took the loop bench past 30 CPU-min at slow and fast (failure note "Loop: the drift run takes the slow and fast corners past 30 CPU-min").
+
+## Plots
+
+[plots/tuning_curves.png](plots/tuning_curves.png) shows the 16 bands at tt on the revised core before peakdet loaded the base nodes (`make tuning-curves`), and [plots/lock_transient.png](plots/lock_transient.png) the edge error of the loop run at tt above (schematic, e0e5502; `make loop` redraws it).
