@@ -253,18 +253,18 @@ The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-b
    * - CR6
      - On a fresh machine ``make test`` fails with "No module named pytest". Only ``.ci/run`` installs requirements.txt, so the commands that the README gives do not set up what they use.
      - serious
-     - The README's commands install what they use, for example every make target installs requirements.txt with pip first.
-     - Pending: the README's commands alone, in a fresh clone with an empty HOME and no Python packages.
+     - The README's commands install what they use. Every make target that runs Python, ``make test`` and ``make loop`` among them, first installs requirements.txt with pip into the ``python3`` on PATH, behind a stamp under build/python for each interpreter. ``signoff`` itself runs its own Python, so only the benches need the packages.
+     - Existing: a fresh clone of cebabb6 with an empty HOME, PDK_ROOT unset and a new venv without system packages first on PATH. ``make test`` installed the packages and passed 346 tests, and a second call took 12 s. ``make loop`` then met rows lock_tt, lock and agreement at tt in ``signoff sim`` (0.230 ps, 14.0 %, 27.7 CPU-min, schematic). In a second fresh clone and venv, ``make loop`` alone installed the packages and ran its bench into the first free-running pass, where it was stopped. On ed898ac the same ``make test`` fails with "No module named pytest".
    * - CR7
      - The README's table of logic cases reports false locks in code0 and edge from commit 4c3720f, while the logic bench of today passes all six cases.
      - minor
-     - Every table is renewed from the run that it names.
-     - Pending: reading the README at each review.
+     - Every table is renewed from the run that it names. The README opens with the IP, its diagram, its results and its two commands, and the longer notes stand in doc (Results in detail, Departures from the architecture, Source tree, Block benches).
+     - Existing in part: a reading of the README on 2d58c06, where every table of figures names its run and the table of logic cases lists nine cases passed by ``make logic-bench`` on bb27780 (RTL on the block models). The loop figures are renewed after the next full CI run, and the README is read again at each review.
    * - CR8
      - ``.ci/run`` takes each bench's CPU from every simulator process on the machine, read from /proc, so other runs appear in its table. Its xschem calls print Tcl errors about another kit's files because PDK is not set.
      - minor
-     - Each bench's CPU is taken from its own child processes, and the kit's variables are set before netlisting.
-     - Pending: the CI log.
+     - The sampler of ``.ci/run`` takes the PID of ``.ci/run`` and counts only the ngspice and vvp processes whose chain of parents in /proc reaches it, keyed by bench and corner from the run folder as before. The netlisting rule sets PDK=ihp-sg13g2 and PDK_ROOT (default /opt/pdk) for xschem.
+     - Existing in part: tests/test_cpu_by_bench.py finds a simulator of the test's own process counted under its bench and corner and a simulator outside the chain left out. Run on a terminal, ``make -B netlists`` printed 17 Tcl errors of the kit's rc file before the change and none after, with the same netlists. The CI log of the next full run is still to be read.
    * - SR-A
      - The first plan's tail DAC (3 bits of 2, 4 and 8 units) moved the tail 10 to 12 % a step near the fast corner's code. Its search stopped at the first code under the trip and ran at band 8 rather than at the lock code. With peakdet's spread, A_s could land 16 % under a tt part, and with the other factors at their shares the -3 dB point falls near 5.2 MHz (by hand).
      - serious

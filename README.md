@@ -43,7 +43,7 @@ The tt figures of the vco bench were read by its post again after the post's loc
 
 ## Use
 
-The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 50 reference cycles (about 20 CPU-min on one core, 19.3 in the loop bench at tt on e0e5502), and copies its lock transient into doc/plots:
+The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 50 reference cycles (one core, 19.3 CPU-min at tt on e0e5502 and 27.7 in a fresh clone of cebabb6, both on a shared machine), and copies its lock transient into doc/plots:
 
     make loop
 
