@@ -1,3 +1,4 @@
+PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
@@ -7,20 +8,30 @@ PYTHON ?= python3
 
 all: netlists logic-synth
 
+# PYTHON PACKAGES
+# The stamp is kept per interpreter, so that a switch to another venv installs again.
+PYTHON_PREFIX := $(shell $(PYTHON) -c 'import sys; print(sys.prefix)' 2>/dev/null)
+PACKAGES := build/python$(PYTHON_PREFIX)/packages.stamp
+$(PACKAGES): requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@touch $@
+
 netlists: $(NETLISTS)
 
 # Leaf cells as subcircuits; memory undo keeps parallel runs from racing on HOME
+# The kit's rc file takes its kit from PDK, which the machine may set to another kit.
 build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
-	xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -o build/xschem $<
+	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit written"; rm -f $@; exit 1; }
 
-test: logic-unit
+test: logic-unit $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
 
 # Main job: the closed loop on transistors at tt and its lock transient
 LOOP_RUN := build/signoff/txpll.sim.loop/spec/loop/tt
-loop: netlists
+loop: netlists $(PACKAGES)
 	signoff sim signoff/txpll.toml loop --corner tt
 	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock.png doc/plots/lock_transient.png
@@ -37,13 +48,13 @@ loop-starts: $(addprefix loop-start-,$(STARTS_CORNERS))
 	    echo "$$corner:"; grep -E '^ *($(STARTS_FIGURES)) = ' $(STARTS)/$$corner.log || exit 1; \
 	done
 
-loop-start-%: netlists
+loop-start-%: netlists $(PACKAGES)
 	@mkdir -p $(STARTS)
 	LOOP_BENCH_OPTIONS="$(STARTS_OPTIONS)" signoff sim signoff/txpll.toml loop --corner $* --out $(STARTS)/$* \
 	    > $(STARTS)/$*.log 2>&1 || { tail -n 20 $(STARTS)/$*.log; exit 1; }
 
 # Loop gains measured at tt and the loop model's bandwidth, margin and cold start
-model: netlists
+model: netlists $(PACKAGES)
 	signoff sim signoff/txpll.toml model --corner tt
 
 # VCO DECK BY HAND
@@ -67,7 +78,7 @@ TUNING := build/tuning_curves
 TUNING_PARTS := 0 1 2 3
 TUNING_RUNS := $(addprefix tuning-part-,$(TUNING_PARTS))
 .PHONY: $(TUNING_RUNS)
-tuning-curves: $(TUNING_RUNS)
+tuning-curves: $(TUNING_RUNS) $(PACKAGES)
 	@mkdir -p doc/plots
 	PYTHONPATH=python $(PYTHON) -m filament.vco --tuning $(foreach part,$(TUNING_PARTS),$(TUNING)/part$(part)/run.log) \
 	    --plot doc/plots/tuning_curves.png --run "make tuning-curves on $$(git describe --always --dirty --abbrev=7)"
@@ -84,7 +95,7 @@ $(TUNING_RUNS): tuning-part-%: netlists
 # vco bench with -D trim_sweep a corner (outside CI, 7 to 12 CPU-min a corner)
 TRIM_CORNERS ?= tt slow fast
 TRIM_SWEEP := build/trim_sweep
-trim-sweep: netlists
+trim-sweep: netlists $(PACKAGES)
 	@for corner in $(TRIM_CORNERS); do \
 	    case $$corner in \
 	        tt)   set -- $(TT_HEADER) ;; \
@@ -104,7 +115,7 @@ trim-sweep: netlists
 # that run as transistors
 SWAP ?=
 BEHAVIOURAL := build/behavioural/$(subst $(eval) ,-,$(or $(strip $(SWAP)),none))
-loop-behavioural: netlists
+loop-behavioural: netlists $(PACKAGES)
 	@mkdir -p $(BEHAVIOURAL)
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $(BEHAVIOURAL)/
 	sed -e 's#\.\./#../../../#g' $(foreach cell,$(SWAP),-e 's/ $(cell)_behavioural$$/ $(cell)/') benches/loop_behavioural.sp > $(BEHAVIOURAL)/run.sp
