@@ -53,14 +53,16 @@ module txpll_sequencer #(
   logic        retune;                 // BAND holds vtune without searching
   logic [3:0]  probe;                  // search bit under test
   logic        missed;                 // one short window missed at this code
-  logic        unconfirmed;            // one handover at this code ended without lock
+  logic        failed_once;            // one failed attempt at this code
+  logic [4:0]  lock_windows;           // long windows passed in lock, up to 16
+  logic        held;                   // lock has passed 16 long windows
   logic [10:0] long_error, short_error;
   logic        long_within_1, long_beyond_2, long_slow, short_within_1, short_slow;
   logic [2:0]  error_sum;              // long window errors since lock, -2 to 2
   logic [10:0] sum_next;
   logic [12:0] part_target;
   logic [14:0] part_error;             // eighths of a count
-  logic        sum_beyond_2, part_beyond_2, confirm, leave;
+  logic        sum_beyond_2, part_beyond_2, confirm, leave, leave_slow, attempt_failed;
   logic        step, step_down;
   logic        trim_check;             // TRIM walks from the present code after BAND
   logic [3:0]  trim_probe;             // search bit under test
@@ -101,23 +103,32 @@ module txpll_sequencer #(
   assign leave   = measuring && (lock ? window_done && (long_beyond_2 || sum_beyond_2) || part_done && part_beyond_2
                                       : window_done && !long_within_1);
 
+  // FAILED ATTEMPTS
+  // A handover that ends without lock fails its attempt at the code, and so
+  // does a lock lost before it has passed 16 long windows (32.8 us). Without
+  // the second rule a tank just short of the target, which one window within
+  // 1 accepts and the sum then rejects, is locked and lost without end.
+  assign held           = lock_windows[4];
+  assign attempt_failed = leave && !held && !band_force;
+  assign leave_slow     = !lock ? long_slow : !window_done ? part_error[14] : long_beyond_2 ? long_slow : sum_next[10];
+
   // CODE STEP
   // The search can end a band away from one that vtune reaches, so a second
-  // missed short window, or a second handover at this code that ends without
-  // lock, moves the code one step towards the target. A slow count asks for a
-  // lower code, which has less capacitance.
+  // missed short window, or a second failed attempt at this code, moves the
+  // code one step towards the target. A slow count asks for a lower code,
+  // which has less capacitance.
   always_comb begin
     step      = 1'b0;
     step_down = 1'b0;
-    if (measuring && window_done && !band_force)
+    if (!band_force)
       case (current)
         FLL: begin
-          step      = missed && !short_within_1;
+          step      = measuring && window_done && missed && !short_within_1;
           step_down = short_slow;
         end
         LOCKED: begin
-          step      = unconfirmed && !lock && !long_within_1;
-          step_down = long_slow;
+          step      = attempt_failed && failed_once;
+          step_down = leave_slow;
         end
         default: ;
       endcase
@@ -182,7 +193,8 @@ module txpll_sequencer #(
       trim_rising  <= 1'b0;
       trim_moves   <= '0;
       missed       <= 1'b0;
-      unconfirmed  <= 1'b0;
+      failed_once  <= 1'b0;
+      lock_windows <= '0;
       error_sum    <= '0;
       window_start <= 1'b0;
       window_long  <= 1'b1;
@@ -202,6 +214,7 @@ module txpll_sequencer #(
       fll_en       <= 1'b0;
       ss_en        <= 1'b0;
       lock         <= 1'b0;
+      lock_windows <= '0;
       fail         <= 1'b0;
       lol_event    <= 1'b0;
     end else begin
@@ -239,7 +252,7 @@ module txpll_sequencer #(
             retune      <= band_force;
             band        <= band_force && trim_force ? band_value : 4'b1000;
             probe       <= 4'b1000;
-            unconfirmed <= 1'b0;
+            failed_once <= 1'b0;
             if (trim_force) current <= BAND;
           end
 
@@ -307,23 +320,27 @@ module txpll_sequencer #(
         // A wrong harmonic is 4 counts off in a long window and 1 in a short
         // one, so lock is only confirmed on long windows.
         LOCKED: begin
-          if (measuring && window_done)
+          if (measuring && window_done) begin
             error_sum <= lock ? sum_next[2:0] : 3'd0;
-          if (confirm) begin
-            lock        <= 1'b1;
-            fll_en      <= 1'b0;
-            unconfirmed <= 1'b0;
+            if (lock && !held) lock_windows <= lock_windows + 5'd1;
           end
+          if (confirm) begin
+            lock         <= 1'b1;
+            fll_en       <= 1'b0;
+            lock_windows <= '0;
+          end
+          if (held) failed_once <= 1'b0;
           if (leave) begin
-            current     <= FLL;
-            timer       <= '0;
-            measuring   <= 1'b0;
-            missed      <= 1'b0;
-            unconfirmed <= !lock && !band_force;
-            lock        <= 1'b0;
-            lol_event   <= lock;
-            fll_en      <= 1'b1;
-            ss_en       <= 1'b0;
+            current      <= FLL;
+            timer        <= '0;
+            measuring    <= 1'b0;
+            missed       <= 1'b0;
+            failed_once  <= attempt_failed;
+            lock         <= 1'b0;
+            lock_windows <= '0;
+            lol_event    <= lock;
+            fll_en       <= 1'b1;
+            ss_en        <= 1'b0;
           end
         end
 
@@ -343,7 +360,7 @@ module txpll_sequencer #(
           measuring   <= 1'b0;
           retune      <= 1'b1;
           band        <= step_down ? band - 4'd1 : band + 4'd1;
-          unconfirmed <= 1'b0;
+          failed_once <= 1'b0;
         end
         vtune_hold <= 1'b1;
         fll_en     <= 1'b0;

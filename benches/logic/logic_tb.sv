@@ -9,6 +9,14 @@ module logic_tb;
   localparam int  LOCK_CYCLES = 20000;   // reference cycles allowed for a start, 40 us
   localparam int  HOLD_CYCLES = 2500;    // lock held in every case but normal, at least 1500 + 1000
   localparam real WINDOW_PS   = 1024 * REF_PS;   // long window, 256 clk_logic cycles
+  localparam int  HELD_CYCLES = 17 * 1024;      // one long window past the 16 after which a loss is not counted
+
+  // An unreachable start must end in FAIL within this many reference cycles of reset release: 12,500
+  // to the first lock, two locks that the summed windows clear within (3/e + 1/8) long windows and
+  // 0.1 us each (12,983 cycles for e = 0.24, 30 MHz), and a relock of FLL settling, two short windows,
+  // HANDOVER and one long window (2,500 cycles).
+  localparam int  UNREACHABLE_CYCLES = 41000;
+  localparam int  UNREACHABLE_LOCKS  = 2;       // two failed attempts at code 0 leave the bank
 
   localparam logic [2:0] RESET = 3'd0, BIAS = 3'd1, BAND = 3'd2, FLL = 3'd3,
                          HANDOVER = 3'd4, LOCKED = 3'd5, FAIL = 3'd6, TRIM = 3'd7;
@@ -584,21 +592,22 @@ module logic_tb;
     end_case();
   endtask
 
-  // A start whose target no code can hold must end in FAIL within 25 us with lock never asserted, or
-  // clear every lock that it asserts within the bound of the summed windows, 3/e + 1/8 long windows
-  // and 0.1 us for a tank e counts a window off. A lock still held at 25 us is followed until it
-  // clears, so that its bound is checked.
+  // A start whose target no code can hold must end in FAIL within UNREACHABLE_CYCLES reference
+  // cycles, with at most two locks, each cleared within the bound of the summed windows, 3/e + 1/8
+  // long windows and 0.1 us for a tank e counts a window off. A lock still held at the end of the
+  // watch is followed for up to 13,000 more cycles, so that its bound is checked.
   task automatic unreachable_start;
     bit   failed;
     int   handovers, locks;
-    real  deadline_ps, rise_ps, rise_cycles, offset_counts, bound_ps;
+    real  deadline_ps, follow_ps, rise_ps, rise_cycles, offset_counts, bound_ps;
     logic [31:0] status;
 
-    deadline_ps = release_ps + 25.0e6;
+    deadline_ps = release_ps + UNREACHABLE_CYCLES * ref_period_ps;
+    follow_ps = 13000 * ref_period_ps;
     handovers = 0;
     locks = 0;
     fork
-      while (fail !== 1'b1 && ($realtime < deadline_ps || lock === 1'b1) && $realtime < deadline_ps + 25.0e6)
+      while (fail !== 1'b1 && ($realtime < deadline_ps || lock === 1'b1) && $realtime < deadline_ps + follow_ps)
         #(10000.0);
       forever @(posedge ss_en) handovers++;
       forever begin
@@ -609,20 +618,21 @@ module logic_tb;
         @(negedge lock);
         offset_counts = (tank_cycles() - rise_cycles) / ($realtime - rise_ps) * 4.0 * ref_period_ps - target_count;
         bound_ps = (3.0 / $abs(offset_counts) + 0.125) * 1024.0 * ref_period_ps + 100000.0;
-        $display("lock held %0.3f us on band %0d, tank %0.3f counts a window from the target, bound %0.3f us",
-                 ($realtime - rise_ps) * 1.0e-6, band, offset_counts, bound_ps * 1.0e-6);
+        $display("lock held %0.3f us on band %0d, tank %0.3f counts a window from the target, bound %0.3f us, %s after it",
+                 ($realtime - rise_ps) * 1.0e-6, band, offset_counts, bound_ps * 1.0e-6, state_name(state));
         assert ($realtime - rise_ps <= bound_ps) else miss("lock held beyond the bound of the summed windows");
       end
     join_any
     disable fork;
 
     failed = fail === 1'b1;
-    $display("%0d handovers and %0d locks, %s at %0.3f us on band %0d", handovers, locks,
-             state_name(state), ($realtime - release_ps) * 1.0e-6, band);
+    $display("%0d handovers and %0d locks, %s at %0.3f us (%0.0f reference cycles) on band %0d", handovers, locks,
+             state_name(state), ($realtime - release_ps) * 1.0e-6, ($realtime - release_ps) / ref_period_ps, band);
     if (lock === 1'b1)
-      miss("lock held 25 us after the end of the case");
-    else if (!failed && locks == 0)
-      miss("neither FAIL nor a lock within 25 us");
+      miss("lock still held at the end of the watch");
+    else if (!failed)
+      miss($sformatf("no FAIL within %0d reference cycles", UNREACHABLE_CYCLES));
+    assert (locks <= UNREACHABLE_LOCKS) else miss($sformatf("%0d locks before FAIL", locks));
     if (failed) begin
       #(HOLD_CYCLES * REF_PS);
       assert (fail && state == FAIL && vtune_hold && !fll_en && !ss_en && !lock) else miss("FAIL not held");
@@ -703,24 +713,29 @@ module logic_tb;
   // sequence must lock again on the moved tank. The step is then undone in lock, and the loss must
   // be seen again. Each pair of steps lands at another place in its window, because the counter can
   // lose a count of the sum and the last window before the loss may hold only part of the error.
+  // Every step comes after lock has passed 16 long windows, so no loss is a failed attempt at the
+  // code, and each relock must come on the code of the first lock with fail low.
   task automatic case_offset;
-    bit  locked, phase_locked;
-    real code0_ghz, code15_ghz;
+    bit   locked, phase_locked;
+    real  code0_ghz, code15_ghz;
+    logic [3:0] code;
     code0_ghz = f_code0_ghz;
     code15_ghz = f_code15_ghz;
     start_case("offset", REF_PS, 128);
     wait_lock(LOCK_CYCLES, locked);
+    code = band;
     if (locked)
-      hold_lock(HOLD_CYCLES, phase_locked);
+      hold_lock(HELD_CYCLES, phase_locked);
     for (int place = 0; place < 4 && locked; place++)
       for (int sign = 1; sign >= -1 && locked; sign -= 2) begin
         lose_lock(sign * 100.0, place * 0.25);
         wait_lock(LOCK_CYCLES, locked);
-        apb_write(STATUS, 32'h2);
-        #(1000 * REF_PS);
+        if (locked) begin
+          assert (band == code && !fail) else miss($sformatf("relock on band %0d with fail %b, first lock on %0d", band, fail, code));
+          apb_write(STATUS, 32'h2);
+          hold_lock(HELD_CYCLES, phase_locked);
+        end
       end
-    if (locked)
-      hold_lock(HOLD_CYCLES, phase_locked);
     f_code0_ghz = code0_ghz;
     f_code15_ghz = code15_ghz;
     end_case();

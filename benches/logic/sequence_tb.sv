@@ -224,6 +224,34 @@ module sequence_tb;
     read_status(data);
     check("lock again after the summed loss", reached && data[1:0] == 2'b01);
 
+    // failed attempts in lock
+    // The summed loss above came a few microseconds after lock and is one failed attempt at the code.
+    // Lock held for 17 long windows clears it, and a loss after that hold is not counted, so two
+    // further losses after short holds are needed to step the code, up because the tank is fast.
+    edges = 0;
+    repeat (17 * 256) begin
+      #8 if (!lock) edges++;
+    end
+    check($sformatf("lock held 17 long windows (%0d clk_logic cycles lost)", edges), edges == 0);
+    for (int loss = 0; loss < 3; loss++) begin
+      drift = 0.1;
+      wait_state(loss < 2 ? FLL : BAND, 10.0, reached);
+      drift = 0.0;
+      if (loss < 2) begin
+        check($sformatf("loss %0d after %s hold returns to FLL on code %0d", loss, loss == 0 ? "a long" : "a short", band),
+              reached && band == code && !fail);
+        wait_lock(10.0, reached);
+        check($sformatf("lock again on code %0d after loss %0d", band, loss), reached && band == code);
+      end else begin
+        check($sformatf("second short-held loss steps code %0d to %0d", code, band),
+              reached && band == code + 1 && vtune_hold && !fail);
+        wait_lock(10.0, reached);
+        check($sformatf("lock on code %0d after the step", band), reached && band == code + 1);
+        code = band;
+      end
+    end
+    apb_write(STATUS, 32'h2);
+
     // reference lost in lock
     @(negedge clk_logic) reference_on = 1'b0;
     edges = 0;
