@@ -618,8 +618,9 @@ module logic_tb;
         @(negedge lock);
         offset_counts = (tank_cycles() - rise_cycles) / ($realtime - rise_ps) * 4.0 * ref_period_ps - target_count;
         bound_ps = (3.0 / $abs(offset_counts) + 0.125) * 1024.0 * ref_period_ps + 100000.0;
-        $display("lock held %0.3f us on band %0d, tank %0.3f counts a window from the target, bound %0.3f us, %s after it",
-                 ($realtime - rise_ps) * 1.0e-6, band, offset_counts, bound_ps * 1.0e-6, state_name(state));
+        $display("lock at %0.3f us held %0.3f us on band %0d, tank %0.3f counts a window from the target, bound %0.3f us, %s after it",
+                 (rise_ps - release_ps) * 1.0e-6, ($realtime - rise_ps) * 1.0e-6, band, offset_counts, bound_ps * 1.0e-6,
+                 state_name(state));
         assert ($realtime - rise_ps <= bound_ps) else miss("lock held beyond the bound of the summed windows");
       end
     join_any
