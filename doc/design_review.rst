@@ -82,7 +82,7 @@ Second review
      - A target just beyond the bank, or a code that can no longer reach the target after a temperature change, passes the short windows and fails the long one for ever, and fail is never raised.
      - serious
      - Until lock is asserted, a handover whose first long window is not within 1 count is a failed attempt at that code. A second failed attempt steps the code towards the target, as two missed short windows do, and a step beyond code 0 or 15 enters FAIL (failure note on the handover loop).
-     - ``rtl/txpll_sequencer.sv`` carries it: a long window outside 1 in LOCKED before lock sets the unconfirmed flag and returns to FLL, and a second one at the same code steps the code, or enters FAIL at code 0 or 15. The sequence testbench, whose frequency loop follows TARGET, reaches FAIL at both ends of the bank, 144 through failed handovers (failure note on the handover loop). In the logic bench the frequency loop aims at 32 times the reference, so beyond (TARGET 144) fails on missed short windows, while harmonic (TARGET 140) hands over once on code 0, fails its long window and then steps out of the bank on two missed short windows, FAIL at 15.96 us with no lock (signoff sim, 9e96d2f). A tank that a long window accepts, within 1 count beyond the reach, is confirmed and lost again without end (SR-B below).
+     - ``rtl/txpll_sequencer.sv`` carries it: a long window outside 1 in LOCKED before lock, or a loss of lock before lock has passed 16 long windows, is a failed attempt at the code and returns to FLL, and a second one at the same code steps the code, or enters FAIL at code 0 or 15. The sequence testbench, whose frequency loop follows TARGET, reaches FAIL at both ends of the bank, 144 through failed handovers (failure note on the handover loop). In the logic bench the frequency loop aims at 32 times the reference, so beyond (TARGET 144) fails on missed short windows, while harmonic (TARGET 140) hands over once on code 0, fails its long window and then steps out of the bank on two missed short windows, FAIL at 15.96 us with no lock (signoff sim, 3553280). A tank that a long window accepts, within 1 count beyond the reach, is confirmed and lost twice and then enters FAIL (SR-B below).
    * - R3
      - Nothing in the detector makes a 250 ps pump window accurate to 3 %, and even 20 % breaks the bandwidth budget.
      - serious
@@ -274,7 +274,7 @@ The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-b
      - A target whose harmonic lies just beyond the bank passes the short windows and fails the long one, so the sequencer can cycle between FLL and LOCKED without raising fail. The RTL already counts a handover that ends without lock as a failed attempt (failure note on the handover loop), but the plan did not say so, and the logic bench tries only a target more than 2 counts beyond the bank (TARGET 144).
      - serious
      - The plan states the rule, and FAIL holds vtune.
-     - Existing: the logic bench's harmonic case puts TARGET on the first harmonic above code 0 at vdda/2, 140 with the bench's tt values, and its reach case moves the reference until 32 times it lies 30 MHz beyond code 0 at the pump compliance, with TARGET 128. Each must end in FAIL within 25 us with lock never asserted, or clear every lock within the bound of the summed windows. harmonic reached FAIL at 15.96 us with no lock, and reach cleared its lock after 19.15 us against a bound of 23.2 us (signoff sim, 9e96d2f, model). Watched for 100 us on a copy of the bench, reach locked and lost lock four times and never raised fail, so the plan's claim that such a target ends in FAIL holds only for a tank that a long window rejects (failure note "logic: a target just beyond the bank's reach is locked and lost again without end"). The plan states the rule, and FAIL holds vtune, which the logic bench asserts at every clk_logic cycle.
+     - Existing: the logic bench's harmonic case puts TARGET on the first harmonic above code 0 at vdda/2, 140 with the bench's tt values, and its reach case moves the reference until 32 times it lies 30 MHz beyond code 0 at the pump compliance, with TARGET 128. Each must end in FAIL within 41,000 reference cycles after at most two locks, every lock cleared within the bound of the summed windows. Before the fix, reach watched for 100 us on a copy of the bench locked and lost lock four times and never raised fail (9e96d2f), because a loss after confirmation was not counted against the code. A loss before lock has passed 16 long windows now counts as a failed attempt (failure note "logic: a target just beyond the bank's reach is locked and lost again without end"). harmonic reached FAIL at 15.96 us with no lock, and reach cleared its two locks after 19.15 and 19.85 us against a bound of 23.2 us and reached FAIL at 54.94 us (signoff sim, 3553280, model). The plan states the rule, and FAIL holds vtune, which the logic bench asserts at every clk_logic cycle.
    * - SR-C
      - The plan allowed a gain product of 0.75 to 1.31. With the hold delay and a 26 MHz pump pole the margin falls under 55 deg above 1.1, and the -3 dB point passes 10.4 MHz above 1.25 (loop model, by hand). The model bench gives the pump pole as 35.9, 26.1 and 43.8 MHz at tt, slow and fast today (tt on fda5b06, slow on 76bb0f8, fast on b8fdd20).
      - serious

@@ -198,14 +198,14 @@ Each case resets the design and presets the models, so a case run alone repeats 
 | code0 | reference at 543.5 MHz, 17.393 GHz, which only code 0 reaches | lock on code 0 |
 | edge | reference at 445.0 MHz, 14.240 GHz, code 15 with vtune near 0.6 V | lock on code 15 |
 | drift | divider delay up by 100 ps in 1 ps steps after lock | lock held with fll_en low |
-| offset | tank moved 100 MHz up and back down in lock, at 0, 0.25, 0.5 and 0.75 of a long window | lock cleared, lol set and FLL within four long windows (8.19 us) of each step, then lock again |
-| harmonic | TARGET 140 (17.5 GHz), the first harmonic above code 0 at vdda/2 | FAIL within 25 us with lock never asserted, or every lock cleared within the bound of the summed windows, then FAIL held |
+| offset | tank moved 100 MHz up and back down in lock, at 0, 0.25, 0.5 and 0.75 of a long window, every lock held 17 long windows before the next step | lock cleared, lol set and FLL within four long windows (8.19 us) of each step, then lock again on the same code with fail low |
+| harmonic | TARGET 140 (17.5 GHz), the first harmonic above code 0 at vdda/2 | FAIL within 41,000 reference cycles after at most two locks, every lock cleared within the bound of the summed windows, then FAIL held |
 | reach | reference at 548.0 MHz, 17.537 GHz, 30 MHz beyond code 0 at the pump compliance, TARGET 128 | as harmonic |
 | trim, trim_low, trim_top | the amplitude at 1, 0.8 and 0.6 of the plusarg, and in trim a restart with the trim forced | the trim that the sequencer holds |
 
 At every clk_logic cycle the bench asserts that no output is unknown, that lock is asserted only in LOCKED and never with fll_en, that fail is asserted only in FAIL, that vtune_hold is high in BAND and FAIL and low in FLL, HANDOVER and LOCKED, that fll_en is low outside FLL, HANDOVER and LOCKED, and that ss_en is high only in HANDOVER and LOCKED. ss_en may rise only on the step from FLL to HANDOVER, after a 64-cycle window that the bench counts itself within 1 of TARGET/4. The bench prints the time spent in each state of each case, then failures and cases. The command bench logic of signoff/txpll.toml runs every case and the reset test, and the model checks in benches/logic/models_tb.sv (run by the tests) hold each model to known answers.
 
-In LOCKED the long windows follow each other with no lost count, and lock also clears when the sum of their errors leaves ±2 counts. An error of e counts a window (125 MHz a count) is caught within 3/e + 1/8 windows and under 0.1 us (Start-up logic, Lock and its loss).
+In LOCKED the long windows follow each other with no lost count, and lock also clears when the sum of their errors leaves ±2 counts. An error of e counts a window (125 MHz a count) is caught within 3/e + 1/8 windows and under 0.1 us (Start-up logic, Lock and its loss). A loss before lock has passed 16 long windows is a failed attempt at the code, and two failed attempts step the code, so a tank just beyond the bank ends in FAIL (Start-up logic, Code steps and FAIL).
 
 | Case | Result | Lock |
 |---|---|---|
@@ -213,13 +213,13 @@ In LOCKED the long windows follow each other with no lost count, and lock also c
 | ref_lost | passed | relock after the reference returned |
 | beyond | passed | FAIL, then lock after the restart |
 | harmonic | passed | no lock, FAIL 15.96 us after reset release on code 0 |
-| reach | passed | lock on code 0 with the tank 0.245 counts a window short, cleared after 19.15 us against a bound of 23.2 us |
+| reach | passed | two locks on code 0 with the tank 0.245 counts a window short, cleared after 19.15 and 19.85 us against a bound of 23.2 us, FAIL 54.94 us after reset release |
 | code0 | passed | lock on code 0 |
 | edge | passed | lock on code 15 |
 | drift | passed | lock held through the drift |
-| offset | passed | lock cleared 2.79 to 3.78 windows (5.70 to 7.74 us) after the eight steps, relock after each |
+| offset | passed | lock cleared 2.79 to 3.78 windows (5.70 to 7.74 us) after the eight steps, relock on code 6 after each |
 | trim | passed | trim 5, then lock on a forced trim of 13 |
 | trim_low | passed | trim 12 with 0.8 of the amplitude |
 | trim_top | passed | trim 15 with 0.6 of the amplitude, the check held at its bound |
 
-These are the figures of `signoff sim signoff/txpll.toml logic` on commit 9e96d2f with the tt defaults (model): failures 0, cases 12, and 0 unknown outputs in the reset test. The amplitude and peakdet plusargs and the three trim cases are described in the start-up logic notes (Start-up logic, Trim in the logic bench).
+These are the figures of `signoff sim signoff/txpll.toml logic` on commit 3553280 with the tt defaults (model): failures 0, cases 12, and 0 unknown outputs in the reset test. The amplitude and peakdet plusargs and the three trim cases are described in the start-up logic notes (Start-up logic, Trim in the logic bench).

@@ -84,6 +84,6 @@ The APB block runs on its own PCLK. Quasi-static control fields cross into clk_l
 6. Handover raises ss_en. One long window within 1 count asserts lock and drops fll_en.
 7. In lock the long windows follow each other with no lost count and their errors are summed. A window off by more than 2 counts, or a sum that leaves ±2 counts, clears lock, sets lol and returns to the frequency loop.
 
-A count is 125 MHz of tank at 16 GHz. From a steady lock, an error of e counts a window is caught within 3/e + 1/8 long windows of 2.05 us, plus under 0.1 us, because the counter can hide one count of the sum and the sum is checked at every eighth of a window. 100 MHz (0.8 counts a window) is therefore caught within four windows (8.2 us). In the logic bench (signoff sim, 9e96d2f, model) steps of 100 MHz either way at four places in a window were caught within 2.79 to 3.78 windows (5.70 to 7.74 us). A tank just beyond the bank's reach that a single window accepts is locked and lost again until restart, with lol set, and does not raise fail (failure note "logic: a target just beyond the bank's reach is locked and lost again without end").
+A count is 125 MHz of tank at 16 GHz. From a steady lock, an error of e counts a window is caught within 3/e + 1/8 long windows of 2.05 us, plus under 0.1 us, because the counter can hide one count of the sum and the sum is checked at every eighth of a window. 100 MHz (0.8 counts a window) is therefore caught within four windows (8.2 us). In the logic bench (signoff sim, 9e96d2f, model) steps of 100 MHz either way at four places in a window were caught within 2.79 to 3.78 windows (5.70 to 7.74 us). A loss of lock before 16 long windows (32.8 us) have passed since lock is a failed attempt at the code, as is a handover that ends without lock, and two failed attempts step the code like two failed short windows. A tank just beyond the bank's reach that a single window accepts is therefore lost twice and ends in FAIL (55 us after reset release in the logic bench, signoff sim, 3553280, model), while a loss after a longer hold relocks at the same code.
 
 CTRL.trim_force with trim_value skips steps 3 and the check of step 4, like band_force for the bank. The model bench runs these steps in the logic bench on the block models fitted at each corner, and the cold start is 13.4 to 13.7 us. The transistor loop bench starts at step 6 with a preset band, trim and vtune.

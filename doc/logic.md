@@ -1,6 +1,6 @@
 # Start-up logic
 
-txpll_logic sequences the start-up of the PLL, trims the oscillator amplitude, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. amp_high from peakdet is asynchronous to all three. The generic Yosys synthesis (`make logic-synth`) of the RTL of commit f9ddd2c has 290 flip-flops and 1494 cells, with no latch and no multiple driver, against 259 and 1059 on commit bb27780 before the summed windows.
+txpll_logic sequences the start-up of the PLL, trims the oscillator amplitude, searches the capacitor bank, detects lock and its loss, watches the reference and holds the APB registers. It runs in three clock domains: clk_logic (reference / 4, 125 MHz) for the sequencer, clk_count (feedback / 8, 62.5 MHz in lock) for the window counter and the reference watchdog, and pclk for the registers. amp_high from peakdet is asynchronous to all three. The generic Yosys synthesis (`make logic-synth`) of the RTL of commit 3553280 has 295 flip-flops and 1545 cells, with no latch and no multiple driver, against 290 and 1494 on commit cd9dd5b before losses of lock were counted as failed attempts and 259 and 1059 on commit bb27780 before the summed windows.
 
 | File | Module | Domain |
 |---|---|---|
@@ -42,7 +42,7 @@ The window counter toggles a mark at every window edge. On the clk_count side th
 
 A tank e counts a window off (125 MHz a count at 16 GHz) gains e counts a window on the sum. The counter can hide up to one count, so the sum is certain to leave ±2 only once the tank has gained 3 counts, and the next eighth sees it. An error of e counts a window is therefore caught within 3/e + 1/8 long windows of the step, plus under 0.1 us for the last count to come back into clk_logic, when the sum reads 0 at the step, as it did at every step of the offset case (read from the design on a copy of the bench). A sum of ±1 left by a pull-in after lock moves the bound by 1/e window, earlier for one sign and later for the other. 100 MHz is 0.8 counts, which gives 3.9 windows (8.0 us). With the sum checked at window ends alone, as first built, a step inside a window could take up to 3/e + 1 windows, 4.75 for 100 MHz (failure note on the summed windows). The bound 2/e + 1 of the architecture (Start-up and logic) assumes an exact sum, and it holds here only for errors of 8/7 counts a window or more.
 
-Before lock is first confirmed at a code, a long window outside 1 in LOCKED is a failed attempt at that code (see below). A tank just outside the bank's reach that passes the long window within 1 is therefore confirmed, lost by the sum and confirmed again, and it never ends in FAIL (failure note on the lock that repeats beyond the bank's reach).
+A loss of lock, by the sum or by a single window, is a failed attempt at the code unless lock had passed 16 long windows (32.8 us) after its confirmation. A tank just outside the bank's reach that passes the long window within 1 is confirmed and lost by the sum within 3/e + 1/8 windows, about 19 us for the 0.245 counts of the reach case, so two such losses step the code (see below). Without this rule it was confirmed and lost again without end (failure note on the lock that repeats beyond the bank's reach).
 
 ## Amplitude trim
 
@@ -58,7 +58,13 @@ With trim_force set in CTRL, RESET loads trim_value, and both the search and the
 
 ## Code steps and FAIL
 
-Two short windows in a row outside 1 of TARGET/4 step the code by one towards the target, lower when the count is slow. The sequencer then goes back to BAND for 64 cycles with vtune held, without searching, checks the trim at the new code and restarts FLL. A short window resolves 500 MHz a count, so it can pass a tank that the varactor cannot bring within the long window's reach. We therefore also count a handover that ends without lock (the first long window in LOCKED not within 1) as a failed attempt, and a second failed attempt at the same code steps the code in the same way (failure note on the handover loop). A step that would leave codes 0 to 15 enters FAIL. With band_force set the code is never stepped and FLL keeps trying.
+Two short windows in a row outside 1 of TARGET/4 step the code by one towards the target, lower when the count is slow. The sequencer then goes back to BAND for 64 cycles with vtune held, without searching, checks the trim at the new code and restarts FLL. A short window resolves 500 MHz a count, so it can pass a tank that the varactor cannot bring within the long window's reach. We therefore also count failed attempts in LOCKED, and a second failed attempt at the same code steps the code in the same way.
+
+- A handover that ends without lock (the first long window in LOCKED not within 1) is a failed attempt (failure note on the handover loop). The step follows the sign of that window.
+- A loss of lock before 16 long windows have passed since confirmation is a failed attempt. The step follows the sign of the sum, or of the single window if that window was more than 2 off.
+- Once lock has passed 16 long windows, the count of failed attempts at the code is cleared, and a later loss returns to FLL at the same code without counting.
+
+A counter of long windows in lock (5 bits, saturating at 16) gives the 16. Confirmation alone does not clear the count, because a tank just beyond the bank is confirmed on every attempt. A step that would leave codes 0 to 15 enters FAIL. With band_force set the code is never stepped and FLL keeps trying.
 
 ## Loss of reference
 
@@ -103,7 +109,7 @@ The data of both handshakes (window held to count, status snapshot to its pclk c
 | make logic-synth | Yosys read_slang and generic synth | no latch, no multiple driver, log in build/logic/synth.log |
 | make logic-reset | benches/logic/reset_tb.sv | prints reset_unknown_outputs, the output bits still x or z after reset, at rest and while each register is read |
 | make logic-unit | benches/logic/watchdog_tb.sv | no ref_lost over 50 us with clk_count at exactly half of clk_logic, at nine fixed phases, and ref_lost 64 clk_count cycles after the last heartbeat edge is seen |
-| | benches/logic/sequence_tb.sv | trim search and check, band search for nine targets, cold start, lock held 50 us, lol and its clearing, a tank 100 MHz off caught by the summed windows within 3.875 windows and 0.2 us while every long window reads 127 to 129, loss and return of the reference, a code step and the check after it, FAIL at both ends of the bank, band_force, trim at 0 and 15, trim_force, enable, register fields, no trim move with ss_en high |
+| | benches/logic/sequence_tb.sv | trim search and check, band search for nine targets, cold start, lock held 50 us, lol and its clearing, a tank 100 MHz off caught by the summed windows within 3.875 windows and 0.2 us while every long window reads 127 to 129, a loss after 17 long windows in lock that keeps the code and two after short holds that step it, loss and return of the reference, a code step and the check after it, FAIL at both ends of the bank, band_force, trim at 0 and 15, trim_force, enable, register fields, no trim move with ss_en high |
 | make logic-bench | benches/logic/logic_tb.sv | the closed loop on the block models, every case below, printed as failures and cases |
 
 make logic-unit runs as part of make test. Both testbenches print each failure and exit non-zero on any.
@@ -140,16 +146,18 @@ Three cases aim at the lock detection. They run on the tt defaults like the othe
 
 | Case | Run | Pass |
 |---|---|---|
-| offset | after lock, the tank of every code is moved by one share, 100 MHz at the lock code and fixed vtune, as a supply step would move it, first up and, once lock is back, down again; the pair is repeated with the step at 0, 0.25, 0.5 and 0.75 of a long window after a window edge | lock cleared, lol set and FLL within four long windows (8.19 us) of each step, then lock again, and a hold with phase lock at the end |
-| harmonic | TARGET on the first harmonic above code 0's tank at vdda/2, 140 (17.5 GHz) with the defaults' 17.194 GHz, reference at 500 MHz | FAIL within 25 us of reset release with lock never asserted, or every lock cleared within 3/e + 1/8 long windows and 0.1 us for the tank's own error e, then FAIL held |
+| offset | after lock, the tank of every code is moved by one share, 100 MHz at the lock code and fixed vtune, as a supply step would move it, first up and, once lock is back, down again; the pair is repeated with the step at 0, 0.25, 0.5 and 0.75 of a long window after a window edge, and every lock is held for 17 long windows (17,408 reference cycles) before the next step | lock cleared, lol set and FLL within four long windows (8.19 us) of each step, then lock again on the code of the first lock with fail low, and every hold with phase lock |
+| harmonic | TARGET on the first harmonic above code 0's tank at vdda/2, 140 (17.5 GHz) with the defaults' 17.194 GHz, reference at 500 MHz | FAIL within 41,000 reference cycles of reset release after at most two locks, every lock cleared within 3/e + 1/8 long windows and 0.1 us for the tank's own error e, then FAIL held |
 | reach | reference moved until 32 times it lies 30 MHz above what code 0 reaches inside the pump compliance (548.0 MHz, 17.537 GHz against 17.507 GHz), TARGET 128 | as harmonic |
 
-In harmonic the frequency loop still aims at 32 times the reference, so it drives the tank at code 0 down to the compliance (16.88 GHz). A short window can then read 34 against 35 and hand over, and the long window rejects it. With the varactor at the pump compliance code 0 would reach 17.507 GHz, 7 MHz past 17.5 GHz, so with the defaults the first harmonic beyond that reach is 18 GHz, the target of beyond. reach is the case that the summed windows must catch, because a long window within 1 accepts a tank 0.24 counts short.
+In harmonic the frequency loop still aims at 32 times the reference, so it drives the tank at code 0 down to the compliance (16.88 GHz). A short window can then read 34 against 35 and hand over, and the long window rejects it. With the varactor at the pump compliance code 0 would reach 17.507 GHz, 7 MHz past 17.5 GHz, so with the defaults the first harmonic beyond that reach is 18 GHz, the target of beyond. reach is the case that the summed windows must catch, because a long window within 1 accepts a tank 0.24 counts short. Its watch of 41,000 reference cycles follows from the rule. The first lock is allowed 12,500 cycles (25 us at 500 MHz, the watch of the earlier build), each of the two locks at most (3/e + 1/8) long windows and 0.1 us (12,983 cycles for e = 0.24), and the relock between them 2,500 cycles for FLL settling, two short windows, HANDOVER and one long window. The offset case holds each lock for 17 long windows, because a step after a shorter hold is a failed attempt at the code, and two of them would step the code.
 
-On commit 9e96d2f with the defaults, `signoff sim signoff/txpll.toml logic` gave failures 0 and cases 12, with 0 unknown outputs in the reset test. The normal case locked 13.567 us after reset release, as on bb27780. The model bench at tt (`signoff sim signoff/txpll.toml model --corner tt` on commit 07b9918, whose RTL and normal case are those of 9e96d2f), which runs the normal case with its own fit, gave a cold start of 13.559 us with trim 9, the same as the 13.56 us of 7876dfd. These figures come from the models.
+On commit 3553280 with the defaults, `signoff sim signoff/txpll.toml logic` gave failures 0 and cases 12, with 0 unknown outputs in the reset test. The normal case locked 13.567 us after reset release, as on 9e96d2f. The model bench at tt (`signoff sim signoff/txpll.toml model --corner tt` on commit 4ef4975, whose RTL and normal case are those of 3553280), which runs the normal case with its own fit, gave a cold start of 13.559 us with trim 9, the same as on 07b9918. These figures come from the models.
 
 | Case | Result |
 |---|---|
-| offset | passed. Lock cleared 2.91, 2.79, 3.16 and 2.79 windows after the steps up and 3.28, 3.78, 3.28 and 3.78 windows after the steps down (5.70 to 7.74 us), the tank 0.803 to 0.804 counts a window off, every long window 127 to 129 |
-| harmonic | passed. One handover on code 0, whose long window failed, then two missed short windows stepped the code out of the bank, FAIL 15.96 us after reset release, lock never asserted |
-| reach | passed. Lock asserted on code 0 with the tank 0.245 counts a window short, cleared 19.15 us later against a bound of 23.2 us |
+| offset | passed. Lock cleared 2.91, 2.79, 3.16 and 2.79 windows after the steps up and 3.28, 3.78, 3.28 and 3.78 windows after the steps down (5.70 to 7.74 us), the tank 0.803 to 0.804 counts a window off, every long window 127 to 129, every relock on code 6 with fail low |
+| harmonic | passed. One handover on code 0, whose long window failed, then two missed short windows stepped the code out of the bank, FAIL 15.96 us (7,980 reference cycles) after reset release, lock never asserted |
+| reach | passed. Lock on code 0 at 12.52 us with the tank 0.245 counts a window short, cleared 19.15 us later against a bound of 23.2 us. Lock again at 35.08 us, cleared after 19.85 us, which stepped the code out of the bank. FAIL 54.94 us (30,108 reference cycles) after reset release |
+
+With the bench of commit cd9dd5b, whose offset case steps the tank about 2 us after each relock, the RTL of commit 4ef4975 failed 5 checks in offset. The second loss after such a short hold stepped the code off 6, and the last hold, on code 4, was a false lock (failure note on the lock that repeats beyond the bank's reach).
