@@ -37,12 +37,12 @@ The window counter toggles a mark at every window edge. On the clk_count side th
 
 - The first long window within 1 of TARGET asserts lock and drops fll_en.
 - From the window after that one, the errors of the long windows (count - TARGET) are summed. Because no count is lost, the sum is the phase that the tank has gained on the target since lock, to within one count.
-- Lock clears, lol is set and FLL resumes with fll_en high when one long window is more than 2 off, or when the sum leaves ±2.
+- Lock clears, lol is set and FLL resumes with fll_en high when one long window is more than 2 off, or when the sum leaves ±2, unless the loss steps the code (see Code steps and FAIL).
 - The sum is also checked at the end of every eighth, against the share of TARGET that has passed. After k eighths with n counts it is S + n - k TARGET / 8, where S is the sum at the last window end, and it is held in eighths of a count, so an odd TARGET needs no rounding.
 
 A tank e counts a window off (125 MHz a count at 16 GHz) gains e counts a window on the sum. The counter can hide up to one count, so the sum is certain to leave ±2 only once the tank has gained 3 counts, and the next eighth sees it. An error of e counts a window is therefore caught within 3/e + 1/8 long windows of the step, plus under 0.1 us for the last count to come back into clk_logic, when the sum reads 0 at the step, as it did at every step of the offset case (read from the design on a copy of the bench). A sum of ±1 left by a pull-in after lock moves the bound by 1/e window, earlier for one sign and later for the other. 100 MHz is 0.8 counts, which gives 3.9 windows (8.0 us). With the sum checked at window ends alone, as first built, a step inside a window could take up to 3/e + 1 windows, 4.75 for 100 MHz (failure note on the summed windows). The bound 2/e + 1 of the architecture (Start-up and logic) assumes an exact sum, and it holds here only for errors of 8/7 counts a window or more.
 
-A loss of lock, by the sum or by a single window, is a failed attempt at the code unless lock had passed 16 long windows (32.8 us) after its confirmation. A tank just outside the bank's reach that passes the long window within 1 is confirmed and lost by the sum within 3/e + 1/8 windows, about 19 us for the 0.245 counts of the reach case, so two such losses step the code (see below). Without this rule it was confirmed and lost again without end (failure note on the lock that repeats beyond the bank's reach).
+A loss of lock, by the sum or by a single window, is a failed attempt at the code unless lock had passed 16 long windows (32.8 us) after its confirmation. A tank just outside the bank's reach that passes the long window within 1 is confirmed and then lost by the sum, about 19 us later for the 0.245 counts of the reach case (bound 23.2 us), so two such losses step the code (see below). Without this rule it was confirmed and lost again without end (failure note on the lock that repeats beyond the bank's reach).
 
 ## Amplitude trim
 
