@@ -72,9 +72,10 @@ DRIFT_STOP = 15e-9
 DRIFT_SETTLE = 2e-9
 DRIFT_WINDOW = 32  # falling crossings a window
 
-# Reference edge minus the falling tank crossing that it locks to: the static phase error of this
-# bench's runs on e0e5502 at each corner.
-LOCK_OFFSET_PS = {"tt": -12.2, "slow": -17.7, "fast": -10.1}
+# Reference edge minus the falling tank crossing at lock: the level that the transistor settling of the
+# runs on 12f084e approached after the model's own tail at the same edges was taken out. It places the
+# start alone, and the lock point that the rows use is measured in each run before its step.
+LOCK_OFFSET_PS = {"tt": -11.5, "slow": -14.5, "fast": -9.3}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune) v(xpll.xlpf.mid)"
 # DECK
