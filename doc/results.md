@@ -57,7 +57,7 @@ gmpump's charge used to carry 0.64 to 0.72 of a cycle into the next, a pole at 2
 
 ## Loop bench
 
-The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs, the pfd's idle state and the tank and base nodes by .ic, with ss_en high. The tank and base values come from an operating point of vco_core alone at the corner, band and trim code (benches/core_op.sp), never from an offset below vdda, because a hold off the core's centre tap steps the tank's common mode on release (failure note "Loop: the revised core with the amplitude trim drifts after start and loses lock at slow"). peakdet's replica loop and rectifier nodes are held at that deck's values too, since the whole IP's operating point failed with them free (failure note "peakdet: the whole IP's operating point fails with the detector free"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.5 MHz, and the loop run starts 6 ps from the corner's lock point and runs 50 reference cycles. Its settling is the transistor step response, which the bench compares with the loop model started from the same error, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. The three corners took 19.3, 21.4 and 28.5 CPU-min in all on a machine running five to eight other simulations, under the 30 CPU-min a corner above which the specification asks for two runs, and the loop settled at -12.2, -17.7 and -10.1 ps from the falling tank crossing.
+The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs, the pfd's idle state and the tank and base nodes by .ic, with ss_en high. The tank and base values come from an operating point of vco_core alone at the corner, band and trim code (benches/core_op.sp), never from an offset below vdda, because a hold off the core's centre tap steps the tank's common mode on release (failure note "Loop: the revised core with the amplitude trim drifts after start and loses lock at slow"). peakdet's replica loop and rectifier nodes are held at that deck's values too, since the whole IP's operating point failed with them free (failure note "peakdet: the whole IP's operating point fails with the detector free"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.2 MHz. A bench current pulse moves the filter to each pass's vtune, and each pass sizes the charge into C1 and into vtune from what each node took in the pass before, so the two land within 0.3 mV of each other and R1 carries no current (failure note "Loop: the lock point and the phase step depended on the start"). The loop run starts at the corner's lock offset, settles 11 reference cycles, and the reference source then moves every later edge by +6 ps. The lock point is the mean error of the 11 edges before the step, and the settling after it is the transistor step response, which the bench compares with the loop model started from rest with the same 6 ps and the detector's sine, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. The run goes on for 40, 50 and 35 cycles after the step at tt, slow and fast, and the lock row reads the last ten. On f82d4ac (signoff sim, schematic, a machine running six to nine other simulations) the runs met both rows with 8.8, 14.3 and 5.8 % and 0.222, 0.477 and 0.575 ps, and locked at -11.44, -14.45 and -9.27 ps from the falling tank crossing. They took 28.7, 32.3 and 38.8 CPU-min in all on that machine. CI's run is the figure that counts against the 30 CPU-min a corner above which the specification asks for two runs, and is given in the README. The opposite start is recorded in [Loop bench from the opposite start](loop_starts.md).
 
 ## Drift bench
 
@@ -65,4 +65,4 @@ The drift bench runs the same held start free for 15 ns with the reference held 
 
 ## Plots
 
-[plots/tuning_curves.png](plots/tuning_curves.png) shows the 16 bands at tt on the revised core before peakdet loaded the base nodes (`make tuning-curves`), and [plots/lock_transient.png](plots/lock_transient.png) the edge error of the loop run at tt above (schematic, e0e5502; `make loop` redraws it).
+[plots/tuning_curves.png](plots/tuning_curves.png) shows the 16 bands at tt from nine vtune points a code (`make -j4 tuning-curves` on 8a6adaf, schematic, tabled in [Tuning curves at tt](tuning_curves.md)), and [plots/lock_transient.png](plots/lock_transient.png) the edge error of the loop run at tt above, with the 6 ps step after the eleventh edge and the last ten cycles shaded (signoff sim, schematic, f82d4ac; `make loop` redraws it).
