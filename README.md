@@ -43,7 +43,7 @@ The tt figures of the vco bench were read by its post again after the post's loc
 
 ## Use
 
-The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 50 reference cycles (one core, 19.3 CPU-min at tt on e0e5502 and 27.7 in a fresh clone of cebabb6, both on a shared machine), and copies its lock transient into doc/plots:
+The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 51 reference cycles with a 6 ps phase step after the eleventh (one core, 28.7 CPU-min at tt on f82d4ac on a shared machine), and copies its lock transient into doc/plots:
 
     make loop
 

@@ -12,3 +12,5 @@ The lock row holds from both starts. The agreement row misses by 3 points from t
 Two things set the figure. The lock point is the mean error of the last ten of the 50 cycles, and the loop has not settled then: the filter zero at R1 C1 (0.9 MHz) leaves a tail that the loop model puts at 15 % of the start at cycle 50 (-0.9 ps from +6 ps, +1.2 ps from -8 ps). The two starts therefore end 2.0 ps apart in static phase error, and the true lock point lies between them. Measured from the last-ten mean, the start was -8.15 ps rather than -6 ps, about 47 degrees of the tank, where the sampled sine has fallen to 0.68 of its slope at the lock point. The transistors then move 0.06 ps in the first five cycles where the linear model moves 0.75 ps, and the largest difference (1.9 ps at cycles 20 to 30) is 23 % of the start.
 
 A lock point estimated with the model's own tail was tried on the four runs at hand. It brought tt to 9.0 % and 17.4 % and slow to 3.7 %, but fast went from 19.5 % to 22.5 %, so the measure was left as it is. The remedy is a start within 6 ps of the true lock point from either side, which needs that point from a longer run at each corner, and a look at the detector's large-signal slope in the model. Neither has been done. The row agreement stays met in CI from the +6 ps start, and this run is the record of the opposite start.
+
+Later: the step is now applied to a loop already in lock and judged against the lock point measured before it, and the opposite start is run at every corner by `make -j3 loop-starts` (failure note "Loop: the lock point and the phase step depended on the start").

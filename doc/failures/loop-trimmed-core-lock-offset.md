@@ -12,3 +12,5 @@ On the final circuits (c42bf02, trim 9, degeneration at 46 um) the run from +8.4
 The detector alone locks at -10.8 ps in the model bench on both, so the second lock point is the expected one. Why the first run settled 16 ps away, a quarter of a tank period, was not found. The slow and fast runs on the 63 um pump locked at -17.9 and -9.7 ps, close to their detectors' -15.0 and -8.1 ps.
 
 Fix: the tt offset is -13.4 ps and the run is repeated. The start still depends on an offset measured by an earlier run, which is the dependence that the review of the corners asks to remove (CR4).
+
+Later: the offsets now only place the start of a run that measures its own lock point before a phase step (failure note "Loop: the lock point and the phase step depended on the start").
