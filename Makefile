@@ -37,10 +37,10 @@ loop: netlists $(PACKAGES)
 	cp $(LOOP_RUN)/lock.png doc/plots/lock_transient.png
 
 # The loop bench from the opposite start at every corner: -6 ps from the lock offset with the first
-# free-running pass 50 mV off the preset, and 100 cycles to settle before the same phase step as in CI
+# free-running pass 50 mV off the preset, and 60 cycles to settle before the same phase step as in CI
 # (outside CI, results in doc/loop_starts.md). make -j3 runs the corners side by side.
 STARTS_CORNERS ?= tt slow fast
-STARTS_OPTIONS ?= --start-ps -6 --preset-offset-mv 50 --settle 100
+STARTS_OPTIONS ?= --start-ps -6 --preset-offset-mv 50 --settle 60
 STARTS := build/loop_starts
 STARTS_FIGURES := lock_drift_ps|step_error_pct|lock_point_ps|settle_drift_ps|start_error_ps|static_phase_error_ps|vtune_target_v|vtune_final_v|filter_split_mv|total_cpu_seconds
 loop-starts: $(addprefix loop-start-,$(STARTS_CORNERS))
@@ -50,7 +50,7 @@ loop-starts: $(addprefix loop-start-,$(STARTS_CORNERS))
 
 loop-start-%: netlists $(PACKAGES)
 	@mkdir -p $(STARTS)
-	LOOP_BENCH_OPTIONS="$(STARTS_OPTIONS)" signoff sim signoff/txpll.toml loop --corner $* --out $(STARTS)/$* \
+	LOOP_BENCH_OPTIONS="$(STARTS_OPTIONS)" signoff sim benches/loop_starts.toml loop --corner $* --out $(STARTS)/$* \
 	    > $(STARTS)/$*.log 2>&1 || { tail -n 20 $(STARTS)/$*.log; exit 1; }
 
 # Loop gains measured at tt and the loop model's bandwidth, margin and cold start
