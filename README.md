@@ -23,23 +23,23 @@ The oscillator's tail is 15 fixed units of 100 uA and a DAC of 1, 2, 4 and 8 uni
 
 ## Results
 
-Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model), except the bandwidth, phase margin and cold start, which come from the loop model and the logic bench fitted to block runs at the corner. Nothing is extracted yet. Figures marked signoff sim come from `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the sources of the commit named, one bench at a time on an 8-core machine running five to eight other simulations. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model), except the bandwidth, phase margin and cold start, which come from the loop model and the logic bench fitted to block runs at the corner. Nothing is extracted yet. Every figure in the table comes from one run of `.ci/run` on a clean clone of f82d4ac with an empty HOME, which ended SIGNOFF OPEN with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
-| Row | Limit | tt | slow | fast | Run |
+| Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
-| Bank low end (GHz) | at most 15.6 | 14.58 | 13.93 | 15.32 | vco bench, signoff sim, c42bf02 |
-| Bank high end (GHz) | at least 16.4 | 17.47 | 16.75 | 18.26 | vco bench, same runs |
-| Band overlap (MHz) | at least 0 | 244.4 | 174.1 | 323.1 | vco bench, same runs |
-| Power (mW) | at most 60 | 48.72 | | | power bench, signoff sim, c42bf02 |
-| Lock drift (ps) | at most 1 | 0.211 | 0.158 | 0.139 | loop bench, signoff sim, e0e5502 |
-| Phase-step error against the model (%) | at most 20 | 14.3 | 11.3 | 14.8 | loop bench, same runs (transistors against model) |
-| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.69 | 6.30 | 10.02 | model bench, signoff sim, 7876dfd (model) |
-| Phase margin (deg) | at least 55 | 65.2 | 66.0 | 60.9 | model bench, same runs (model) |
-| Cold start (us) | at most 20 | 13.56 | 13.44 | 13.70 | model bench through the logic bench, same runs (model) |
-| Logic bench failures, cases | 0, at least 3 | 0, 9 | | | logic bench, make logic-bench, bb27780 (RTL on the block models) |
-| Unknown outputs after reset | 0 | 0 | | | reset test, make logic-reset, bb27780 (RTL) |
+| Bank low end (GHz) | at most 15.6 | 14.58 | 13.93 | 15.32 | vco |
+| Bank high end (GHz) | at least 16.4 | 17.47 | 16.75 | 18.26 | vco |
+| Band overlap (MHz) | at least 0 | 244.4 | 174.1 | 323.1 | vco |
+| Power (mW) | at most 60 | 48.72 | | | power |
+| Lock drift (ps) | at most 1 | 0.222 | 0.477 | 0.575 | loop |
+| Phase-step error against the model (%) | at most 20 | 8.8 | 14.3 | 5.8 | loop (transistors against model) |
+| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.69 | 6.30 | 10.02 | model (model) |
+| Phase margin (deg) | at least 55 | 65.2 | 66.0 | 60.9 | model (model) |
+| Cold start (us) | at most 20 | 13.56 | 13.44 | 13.70 | model through the logic bench (model) |
+| Logic bench failures, cases | 0, at least 3 | 0, 12 | | | logic (RTL on the block models) |
+| Unknown outputs after reset | 0 | 0 | | | logic, reset test (RTL) |
 
-The tt figures of the vco bench were read by its post again after the post's lock-code tie was mended (commit after c42bf02), from the same run. The figures behind these rows, the loop model's gains at each corner, the loop and drift benches and the plots are in [Results in detail](doc/results.md). Ports, registers and bring-up are in the [datasheet](doc/datasheet.md).
+The figures behind these rows, the loop model's gains at each corner, the loop and drift benches and the plots are in [Results in detail](doc/results.md). Ports, registers and bring-up are in the [datasheet](doc/datasheet.md).
 
 ## Use
 

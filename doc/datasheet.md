@@ -34,17 +34,17 @@ All figures come from the transistor schematics (junction areas, estimated wire 
 | Bank high end | at least 16.4 GHz | 17.47 GHz | 16.75 GHz | 18.26 GHz | vco bench (signoff sim, c42bf02), schematic | met |
 | Band overlap | at least 0 MHz | 244.4 MHz | 174.1 MHz | 323.1 MHz | vco bench (signoff sim, c42bf02), schematic | met |
 | Power | at most 60 mW | 48.72 mW | | | power bench (signoff sim, c42bf02), schematic | met |
-| Lock drift at tt | at most 1 ps | 0.211 ps | | | loop bench (signoff sim, e0e5502), schematic | met |
-| Lock drift, every corner | at most 1 ps | 0.211 ps | 0.158 ps | 0.139 ps | loop bench (signoff sim, e0e5502), schematic | met |
+| Lock drift at tt | at most 1 ps | 0.222 ps | | | loop bench (.ci/run, f82d4ac), schematic | met |
+| Lock drift, every corner | at most 1 ps | 0.222 ps | 0.477 ps | 0.575 ps | loop bench (.ci/run, f82d4ac), schematic | met |
 | Bandwidth | 5.6 to 10.4 MHz | 8.69 MHz | 6.30 MHz | 10.02 MHz | model bench (signoff sim, 7876dfd), model | met |
 | Phase margin | at least 55 deg | 65.2 deg | 66.0 deg | 60.9 deg | model bench (same runs), model | met |
-| Model agreement | within 20 % | 14.3 % | 11.3 % | 14.8 % | loop bench against the loop model (same runs as the lock drift) | met |
+| Model agreement | within 20 % | 8.8 % | 14.3 % | 5.8 % | loop bench, a 6 ps step applied in lock, against the loop model (same runs as the lock drift) | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
 | I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |
 | Cold start | at most 20 us | 13.56 us | 13.44 us | 13.70 us | model bench through the logic bench (same runs as the bandwidth), model | met |
-| Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (signoff sim, 9e96d2f), RTL on the block models | met |
-| Unknown outputs after reset | 0 | 0 | | | reset test (signoff sim, bench logic, 9e96d2f), RTL | met |
+| Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (.ci/run, f82d4ac), RTL on the block models | met |
+| Unknown outputs after reset | 0 | 0 | | | reset test (.ci/run, bench logic, f82d4ac), RTL | met |
 
 Figures behind the loop gain and the trim, from the same runs:
 
