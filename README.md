@@ -79,6 +79,8 @@ Further targets:
 
 `.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the simulators that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
+The run of f82d4ac that the results table quotes took 171.9 CPU-min in all, with the loop bench at 29.3, 32.0 and 33.4 CPU-min at tt, slow and fast, vco 32.9, model 21.5, drift 11.7, power 4.5, hold 3.8 and logic 0.7. Three more loop runs shared its 8 cores, and the benches that did not change took 1.4 to 1.7 times their CPU in the run of ed898ac (119.1 CPU-min in all, loop 19.2, 19.8 and 27.5 at 50 cycles), so that figure is over CI's budget of 150 CPU-min and over the 30 CPU-min a corner at slow and fast, and a run on an unshared machine is the one to judge them by.
+
 ## Documents
 
 - [Datasheet](doc/datasheet.md): ports, performance, registers and bring-up
