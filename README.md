@@ -72,7 +72,7 @@ Further targets:
 | `make model` | the loop gains measured at tt and the loop model's bandwidth, margin and cold start | about 6 CPU-min (351 s of simulation at tt, model bench, 7876dfd) |
 | `make trim-sweep` | every trim code at band 8 and at the lock band at each corner, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | about 27 CPU-min (9d47223) |
 | `make -j4 tuning-curves` | nine vtune points at each of the 16 codes at tt, doc/plots/tuning_curves.png and the tables of [Tuning curves at tt](doc/tuning_curves.md) | 28.6 CPU-min in four runs (8a6adaf) |
-| `make -j3 loop-starts` | the loop bench from the opposite start at every corner, recorded in [Loop bench from the opposite start](doc/loop_starts.md) | LOOP_CPU |
+| `make -j3 loop-starts` | the loop bench from the opposite start at every corner, recorded in [Loop bench from the opposite start](doc/loop_starts.md) | 29.9, 29.9 and 41.0 CPU-min at tt, slow and fast (30f453b) |
 | `make logic-synth` | the generic synthesis of the logic, which fails on a latch or a multiple driver | |
 | `make logic-reset` | the reset test | |
 | `make logic-bench` | the logic bench closed around the block models, every case (LOGIC_CASE picks one case, LOGIC_ARGS passes model plusargs fitted at a corner) | about 19 CPU-s (make logic-bench, cebabb6) |
