@@ -244,7 +244,7 @@ The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-b
      - From the opposite start (-6 ps, vtune preset 50 mV off) the loop locks at 0.369 ps at tt, but agreement reads 23.0 % against 20 % (loop bench, schematic, 20cd269). On 59d9ff6 the same start gives 14.0 % at slow and 46.8 % at fast, with lock at 0.257 and 0.888 ps. The lock point is the mean of the last ten of 50 cycles, while the filter zero (0.9 MHz) still leaves about 15 % of the start, and the linear model sees a start of about 47 deg of the tank, where the sampled sine has 0.68 of its slope. At fast vtune rises 13 mV in 32 ns and ends about 8 mV above the vtune of the free-running passes, so the run is a phase step and a 3 MHz frequency step together, which the model started from rest does not see. Worked by hand on CI's tt run, the sine term moves the figure by 0.2 points, and a lock point 0.64 ps lower gives 5.9 %.
      - serious
      - The lock point must not depend on the start, and the row must judge a phase step alone, for example a step applied to a loop already in lock whose lock point is measured before the step. The model keeps the detector's measured large-signal characteristic.
-     - Existing: the loop bench starts at the corner's lock offset, settles 11 cycles, steps the reference source by +6 ps and judges the step against the lock point of the 11 edges before it, with the model's detector following the sine. The filter charges are sized per node, so vtune and C1 start together. Row agreement reads 8.8, 14.3 and 5.8 % with lock at 0.222, 0.477 and 0.575 ps (loop bench, schematic, f82d4ac), against 16.6, 54.4 and 14.7 % with the stale offsets of 12f084e (failure note "Loop: the lock point and the phase step depended on the start"). ``make -j3 loop-starts`` runs the opposite start at every corner, recorded in "Loop bench from the opposite start".
+     - Existing: the loop bench starts at the corner's lock offset, settles 11 cycles, steps the reference source by +6 ps and judges the step against the lock point of the 11 edges before it, with the model's detector following the sine. The filter charges are sized per node, so vtune and C1 start together. Row agreement reads 8.8, 14.3 and 5.8 % with lock at 0.222, 0.477 and 0.575 ps (loop bench, schematic, f82d4ac), against 16.6, 54.4 and 14.7 % with the stale offsets of 12f084e (failure note "Loop: the lock point and the phase step depended on the start"). ``make -j3 loop-starts`` runs the opposite start (-6 ps, first pass 50 mV off, 60 cycles to settle) at every corner: both rows are met with 11.8, 13.0 and 10.2 % and 0.372, 0.579 and 0.594 ps (30f453b), and the lock point that it measures lies 0.66 to 0.79 ps above the start in lock, the tail of the filter zero after 60 cycles (note "Loop bench from the opposite start").
    * - CR5
      - The logic has no summed loss-of-lock windows (R1 above), so with the oscillator 100 MHz off in LOCKED every long window reads 128 or 129 and lock stays asserted. This document marked R2 and R4 pending at 59d9ff6, although the RTL carries both.
      - serious

@@ -32,4 +32,4 @@ From the third run on, each run starts within 0.06 ps of the lock point that it 
 
 The runs took 28.7, 32.3 and 38.8 CPU-min in all at tt, slow and fast on that loaded machine (loop run 1164, 1381 and 1487 CPU-s, passes 336, 318 and 437 CPU-s), and CI's own run is the figure that counts against the 30 CPU-min a corner.
 
-What is left of the start is the lock offset itself, which places the first edge and is measured by an earlier run. A start that far off shows as a spread before the step (settle_drift_ps), which the bench prints. The opposite start (-6 ps, first pass 50 mV off, 100 cycles to settle) is run at every corner by `make -j3 loop-starts` and recorded in the note "Loop bench from the opposite start".
+What is left of the start is the lock offset itself, which places the first edge and is measured by an earlier run. A start that far off shows as a spread before the step (settle_drift_ps), which the bench prints. The opposite start (-6 ps, first pass 50 mV off, 100 cycles to settle) is run at every corner by `make -j3 loop-starts` and recorded in the note "Loop bench from the opposite start". It meets both rows at every corner (11.8, 13.0 and 10.2 %), but its lock point after 60 cycles still lies 0.66 to 0.79 ps above the start in lock, so a start far from lock still moves the figure by a few points.
