@@ -41,7 +41,7 @@ KVCO_GUESS = 0.42e9  # Hz/V, first secant step only
 
 # FILTER CHARGE
 # vtune carries the varactor network and the pump outputs beside C2, and C1 moves with the cap corner,
-# so a charge split by the capacitors' areas left vtune 9 mV off C1 at slow, which R1 then evened out
+# so a charge split by the capacitors' areas left vtune 4.6 mV off C1 at slow, which R1 then evened out
 # over tens of nanoseconds, a frequency step of about 2 MHz. Each pass therefore charges each node from
 # where it landed in the pass before, with the capacitance that it showed between two passes that moved
 # it by more than LEARN, and the search only ends on a pass whose nodes landed within SPLIT of each other.
@@ -78,6 +78,8 @@ DRIFT_WINDOW = 32  # falling crossings a window
 LOCK_OFFSET_PS = {"tt": -11.5, "slow": -14.5, "fast": -9.3}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune) v(xpll.xlpf.mid)"
+
+
 # DECK
 
 def deck(name, parameters, analysis, saved=SAVED):

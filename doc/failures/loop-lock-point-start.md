@@ -22,7 +22,7 @@ Two other ways were weighed and not taken. A second run without the step, subtra
 
 All runs are `signoff sim signoff/txpll.toml loop --corner CORNER` on the schematics, one corner each, on a machine running six to nine other simulations.
 
-The first run showed two faults of the start. The bench current pulse that moves the filter to the free-running passes' vtune was split between C1 and C2 by their areas. vtune also carries the varactor network and the pump outputs (2.2 pF in all at slow against 1.8 pF of C2), and C1 moves with the cap corner (49.3 pF at slow), so at slow vtune landed 4.5 mV above C1. R1 then evened the two out over tens of nanoseconds, a frequency step of about 2 MHz that the passes, which end 3 ns after the pulse, did not see. Each pass now charges each node from where it landed in the pass before, with the capacitance that it showed between two passes, and the search ends only with both nodes within 0.3 mV and the tank within 0.2 MHz. The slow run also missed the lock row, because 35 cycles after the step are too few for its lowest Kss.
+The first run showed two faults of the start. The bench current pulse that moves the filter to the free-running passes' vtune was split between C1 and C2 by their areas. vtune also carries the varactor network and the pump outputs (2.2 pF in all at slow against 1.8 pF of C2), and C1 moves with the cap corner (49.3 pF at slow), so at slow vtune landed 4.6 mV above C1. R1 then evened the two out over tens of nanoseconds, a frequency step of about 2 MHz that the passes, which end 3 ns after the pulse, did not see. Each pass now charges each node from where it landed in the pass before, with the capacitance that it showed between two passes, and the search ends only with both nodes within 0.3 mV and the tank within 0.2 MHz. The slow run also missed the lock row, because 35 cycles after the step are too few for its lowest Kss.
 
 In the second run the error still rose by about 0.05 ps a cycle before the step at tt and fast, and by 0.11 ps a cycle at slow. The loop was settling from a start 0.6 to 2.8 ps below its own lock point, because the lock offsets had been taken from the last-ten mean of earlier runs, which carries the undershoot that this note is about, and at slow also the frequency step of the old charge split. The offsets were moved to the level that the settling of those runs approached with the model's undershoot at the same edges taken out (-11.5, -14.5 and -9.3 ps). They place the start only, and each run still measures its own lock point before the step.
 
