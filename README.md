@@ -79,7 +79,7 @@ Further targets:
 
 `.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the simulators that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
-The run of f82d4ac that the results table quotes took 171.9 CPU-min in all, with the loop bench at 29.3, 32.0 and 33.4 CPU-min at tt, slow and fast, vco 32.9, model 21.5, drift 11.7, power 4.5, hold 3.8 and logic 0.7. Three more loop runs shared its 8 cores, and the benches that did not change took 1.4 to 1.7 times their CPU in the run of ed898ac (119.1 CPU-min in all, loop 19.2, 19.8 and 27.5 at 50 cycles), so that figure is over CI's budget of 150 CPU-min and over the 30 CPU-min a corner at slow and fast, and a run on an unshared machine is the one to judge them by.
+A run of `.ci/run` alone on a clean clone of 5e4804e (same circuits, benches and figures as f82d4ac, 8 cores, empty HOME) took 110.6 CPU-min in all and about 33 min of wall time: loop 18.5, 20.1 and 24.2 CPU-min at tt, slow and fast, vco 19.5, model 12.8, drift 7.7, power 2.8, hold 2.5 and logic 0.6. That is under CI's budget of 150 CPU-min and under 30 CPU-min a loop corner, so a 2-core machine needs about 55 min by CPU. The run of f82d4ac that the results table quotes shared its cores with three more loop runs and took 171.9 CPU-min for the same work.
 
 ## Documents
 
