@@ -49,13 +49,13 @@ C {sg13g2_pr/rppd.sym} 0 220 0 0 {name=RQ3 w=4e-6 l=2.25e-6 model=rppd body=vss 
 C {lab_pin.sym} 0 190 0 0 {name=l23 lab=tail_q_track}
 C {lab_pin.sym} 0 250 0 0 {name=l24 lab=tail_q_hold}
 T {same as RI3} -60 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 260 220 0 0 {name=QI1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 260 220 0 0 {name=QI1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 280 190 0 0 {name=l25 lab=track_i}
 C {lab_pin.sym} 240 220 0 0 {name=l26 lab=clk_p}
 C {lab_pin.sym} 280 250 0 0 {name=l27 lab=tail_i_track}
 C {lab_pin.sym} 280 220 0 0 {name=l28 lab=vss}
-T {clock pair, Nx=2 lowers Vbe so the tail keeps 0.45 V at -40 C, Vce 0.95 V - A_b at the crest} 200 270 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 520 220 0 0 {name=QI2 model=npn13G2 spiceprefix=X Nx=2}
+T {clock pair, two emitters lower Vbe so the tail keeps 0.45 V at -40 C, Vce 0.95 V - A_b at the crest} 200 270 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 520 220 0 0 {name=QI2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 540 190 0 0 {name=l29 lab=hold_i}
 C {lab_pin.sym} 500 220 0 0 {name=l30 lab=clk_n}
 C {lab_pin.sym} 540 250 0 0 {name=l31 lab=tail_i_hold}
@@ -93,12 +93,12 @@ C {sg13g2_pr/rppd.sym} 520 440 0 0 {name=RI2 w=4e-6 l=2.25e-6 model=rppd body=vs
 C {lab_pin.sym} 520 410 0 0 {name=l51 lab=vdda}
 C {lab_pin.sym} 520 470 0 0 {name=l52 lab=i_n}
 T {same as RI1} 460 490 0 0 0.15 0.15 {}
-C {sg13g2_pr/npn13G2.sym} 780 440 0 0 {name=QQ1 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 780 440 0 0 {name=QQ1 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 800 410 0 0 {name=l53 lab=track_q}
 C {lab_pin.sym} 760 440 0 0 {name=l54 lab=clk_n}
 C {lab_pin.sym} 800 470 0 0 {name=l55 lab=tail_q_track}
 C {lab_pin.sym} 800 440 0 0 {name=l56 lab=vss}
-C {sg13g2_pr/npn13G2.sym} 1040 440 0 0 {name=QQ2 model=npn13G2 spiceprefix=X Nx=2}
+C {sg13g2_pr/npn13G2.sym} 1040 440 0 0 {name=QQ2 model=npn13G2 spiceprefix=X Nx=1}
 C {lab_pin.sym} 1060 410 0 0 {name=l57 lab=hold_q}
 C {lab_pin.sym} 1020 440 0 0 {name=l58 lab=clk_p}
 C {lab_pin.sym} 1060 470 0 0 {name=l59 lab=tail_q_hold}
@@ -131,35 +131,27 @@ C {sg13g2_pr/rppd.sym} 1040 660 0 0 {name=RQ2 w=4e-6 l=2.25e-6 model=rppd body=v
 C {lab_pin.sym} 1040 630 0 0 {name=l79 lab=vdda}
 C {lab_pin.sym} 1040 690 0 0 {name=l80 lab=q_n}
 T {same as RI2} 980 710 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1300 660 0 0 {name=C1 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 1300 630 0 0 {name=l81 lab=i_p}
-C {lab_pin.sym} 1300 690 0 0 {name=l82 lab=vss}
-T {I taps to buffer and divider, 4 fF} 1240 710 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 0 880 0 0 {name=C2 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 0 850 0 0 {name=l83 lab=i_n}
-C {lab_pin.sym} 0 910 0 0 {name=l84 lab=vss}
-T {same as C1} -60 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 260 880 0 0 {name=C3 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 260 850 0 0 {name=l85 lab=q_p}
-C {lab_pin.sym} 260 910 0 0 {name=l86 lab=vss}
-T {Q taps, same wire as I} 200 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 520 880 0 0 {name=C4 model=cparasitic C=4f spiceprefix=X}
-C {lab_pin.sym} 520 850 0 0 {name=l87 lab=q_n}
-C {lab_pin.sym} 520 910 0 0 {name=l88 lab=vss}
-T {same as C3} 460 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 780 880 0 0 {name=C5 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 780 850 0 0 {name=l89 lab=clk_p}
-C {lab_pin.sym} 780 910 0 0 {name=l90 lab=vss}
-T {clock from the VCO base nodes, 3 fF} 720 930 0 0 0.15 0.15 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 880 0 0 {name=C6 model=cparasitic C=3f spiceprefix=X}
-C {lab_pin.sym} 1040 850 0 0 {name=l91 lab=clk_n}
-C {lab_pin.sym} 1040 910 0 0 {name=l92 lab=vss}
-T {same as C5} 980 930 0 0 0.15 0.15 {}
-T {same as MI1} 980 50 0 0 0.15 0.15 {}
-T {same as MI2} 1240 50 0 0 0.15 0.15 {}
-T {same as QI1} 720 490 0 0 0.15 0.15 {}
-T {same as QI2} 980 490 0 0 0.15 0.15 {}
-T {same as QI3} 1240 490 0 0 0.15 0.15 {}
-T {same as QI4} -60 710 0 0 0.15 0.15 {}
-T {same as QI5} 200 710 0 0 0.15 0.15 {}
-T {same as QI6} 460 710 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 0 1100 0 0 {name=QI1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 20 1070 0 0 {name=l201 lab=track_i}
+C {lab_pin.sym} -20 1100 0 0 {name=l202 lab=clk_p}
+C {lab_pin.sym} 20 1130 0 0 {name=l203 lab=tail_i_track}
+C {lab_pin.sym} 20 1100 0 0 {name=l204 lab=vss}
+T {second emitter of QI1} -60 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 260 1100 0 0 {name=QI2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 280 1070 0 0 {name=l205 lab=hold_i}
+C {lab_pin.sym} 240 1100 0 0 {name=l206 lab=clk_n}
+C {lab_pin.sym} 280 1130 0 0 {name=l207 lab=tail_i_hold}
+C {lab_pin.sym} 280 1100 0 0 {name=l208 lab=vss}
+T {second emitter of QI2} 200 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 520 1100 0 0 {name=QQ1B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 540 1070 0 0 {name=l209 lab=track_q}
+C {lab_pin.sym} 500 1100 0 0 {name=l210 lab=clk_n}
+C {lab_pin.sym} 540 1130 0 0 {name=l211 lab=tail_q_track}
+C {lab_pin.sym} 540 1100 0 0 {name=l212 lab=vss}
+T {second emitter of QQ1} 460 1150 0 0 0.15 0.15 {}
+C {sg13g2_pr/npn13G2.sym} 780 1100 0 0 {name=QQ2B model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} 800 1070 0 0 {name=l213 lab=hold_q}
+C {lab_pin.sym} 760 1100 0 0 {name=l214 lab=clk_p}
+C {lab_pin.sym} 800 1130 0 0 {name=l215 lab=tail_q_hold}
+C {lab_pin.sym} 800 1100 0 0 {name=l216 lab=vss}
+T {second emitter of QQ2} 720 1150 0 0 0.15 0.15 {}
