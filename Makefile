@@ -4,9 +4,11 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 PYTHON ?= python3
 
-.PHONY: all netlists test loop loop-starts model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists logic-synth
+.PHONY: all netlists layout test loop loop-starts model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
+
+all: netlists layout logic-synth
 
 # PYTHON PACKAGES
 # The stamp is kept per interpreter, so that a switch to another venv installs again.
@@ -25,6 +27,18 @@ build/xschem/%.spice: xschem/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	PDK=ihp-sg13g2 PDK_ROOT=$(PDK_ROOT) xschem -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -n -s -o build/xschem $<
 	@grep -q '^\.subckt $*' $@ || { echo "$@: no subcircuit written"; rm -f $@; exit 1; }
+
+# Drawn divider. Magic runs in a folder of its own, as it would load a stale iqdiv.mag from its
+# working folder.
+layout: build/gds/iqdiv.gds
+build/gds/iqdiv.gds: layout/iqdiv.tcl layout/add_extblock.py
+	rm -rf build/layout/iqdiv
+	mkdir -p build/layout/iqdiv build/gds
+	cd build/layout/iqdiv && IQDIV_GDS=$(CURDIR)/build/layout/iqdiv/magic.gds PDK_ROOT=$(PDK_ROOT) \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/iqdiv.tcl </dev/null >magic.log 2>&1
+	@! grep -i -E 'error|failed|invalid|unknown' build/layout/iqdiv/magic.log || { echo "magic: see build/layout/iqdiv/magic.log"; exit 1; }
+	@test -s build/layout/iqdiv/magic.gds || { echo "magic wrote no GDS"; exit 1; }
+	klayout -zz -r layout/add_extblock.py -rd source=build/layout/iqdiv/magic.gds -rd target=$@
 
 test: logic-unit $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
