@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout test loop loop-starts model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
+.PHONY: all netlists layout layout-plot test loop loop-starts model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
 
 all: netlists layout logic-synth
 
@@ -39,6 +39,9 @@ build/gds/iqdiv.gds: layout/iqdiv.tcl layout/add_extblock.py
 	@! grep -i -E 'error|failed|invalid|unknown' build/layout/iqdiv/magic.log || { echo "magic: see build/layout/iqdiv/magic.log"; exit 1; }
 	@test -s build/layout/iqdiv/magic.gds || { echo "magic wrote no GDS"; exit 1; }
 	klayout -zz -r layout/add_extblock.py -rd source=build/layout/iqdiv/magic.gds -rd target=$@
+
+layout-plot: build/gds/iqdiv.gds
+	klayout -zz -r layout/plot.py -rd source=$< -rd target=doc/plots/iqdiv_layout.png
 
 test: logic-unit $(PACKAGES)
 	$(PYTHON) -m pytest -q tests
