@@ -1,0 +1,107 @@
+* iqdiv alone at 16 GHz from the tank's base nodes, loaded by its next stages, I/Q phase error at its outputs
+
+* SUPPLIES
+vdut vdda_dut 0 {vdd}
+vload vdda_load 0 {vdd}
+vssx vss 0 0
+
+* BASE AMPLITUDE
+* Base amplitude a side at the lock code, picked by the corner's supply as in benches/blocks/iqdiv.sp.
+.param amp={vdd < 2.44 ? 0.105 : (vdd > 2.56 ? 0.175 : 0.143)}
+
+* VCO BASE NODES, 100 OHM SOURCE AT VB = VDDA - 0.95 V
+vclkp src_p 0 sin({vdd-0.95} {amp} 16g 0 0 0)
+vclkn src_n 0 sin({vdd-0.95} {amp} 16g 0 0 180)
+rclkp src_p clk_p 100
+rclkn src_n clk_n 100
+
+* BIAS
+ibdut vdda_dut ib_dut 100u
+ibbufi vdda_load ib_bufi 100u
+ibbufq vdda_load ib_bufq 100u
+ibdivi vdda_load ib_divi 100u
+ibdivq vdda_load ib_divq 100u
+
+xdut clk_p clk_n i_p i_n q_p q_n ib_dut vdda_dut vss iqdiv
+
+* LOADS
+* I drives its buffer and the feedback divider, Q its buffer and the dummy divider.
+xbufi i_p i_n bi_p bi_n ib_bufi vdda_load vss cmlbuf
+xbufq q_p q_n bq_p bq_n ib_bufq vdda_load vss cmlbuf
+xdivi i_p i_n di_p di_n ib_divi vdda_load vss cmldiv2
+xdivq q_p q_n dq_p dq_n ib_divq vdda_load vss cmldiv2
+
+* SERIALIZER CLOCK PINS, 50 FF BEHIND A 200 UM WIRE PI
+xwi1p bi_p vss cparasitic c=10f
+xwi1n bi_n vss cparasitic c=10f
+rwip bi_p si_p 20
+rwin bi_n si_n 20
+xwi2p si_p vss cparasitic c=60f
+xwi2n si_n vss cparasitic c=60f
+xwq1p bq_p vss cparasitic c=10f
+xwq1n bq_n vss cparasitic c=10f
+rwqp bq_p sq_p 20
+rwqn bq_n sq_n 20
+xwq2p sq_p vss cparasitic c=60f
+xwq2n sq_n vss cparasitic c=60f
+
+.control
+set num_threads=1
+tran 0.5p 2.5n 0 0.5p
+let idiff = v(i_p)-v(i_n)
+let qdiff = v(q_p)-v(q_n)
+
+* SETTLED CYCLES
+* Cycles are counted on the rising crossings of I; the first 8 (1 ns) are start-up.
+let first = 8
+let cycles = 8
+let rise_sum = 0
+let fall_sum = 0
+let k = 0
+while k < cycles
+  let edge = first+k
+  let next = edge+1
+
+  * A failed meas keeps its old value, so each starts from one the check rejects
+  let ti_rise = -1
+  let ti_next = -1
+  let ti_fall = -1
+  let tq_rise = -1
+  let tq_fall = -1
+  meas tran ti_rise when idiff=0 rise=$&edge
+  meas tran ti_next when idiff=0 rise=$&next
+  meas tran ti_fall when idiff=0 fall=1 from=$&ti_rise
+  meas tran tq_rise when qdiff=0 rise=1 from=$&ti_rise
+  meas tran tq_fall when qdiff=0 fall=1 from=$&ti_fall
+  if ti_rise > 0 and ti_next > ti_rise and ti_fall > ti_rise and tq_rise > ti_rise and tq_fall > ti_fall
+    let period = ti_next-ti_rise
+    let rise_sum = rise_sum+360*(tq_rise-ti_rise)/period-90
+    let fall_sum = fall_sum+360*(tq_fall-ti_fall)/period-90
+  else
+    echo "error: a crossing of cycle $&edge was not found"
+    quit 1
+  end
+  let k = k+1
+end
+
+* PHASE ERROR
+let first_rise = -1
+let last_rise = -1
+let last = first+cycles
+meas tran first_rise when idiff=0 rise=$&first
+meas tran last_rise when idiff=0 rise=$&last
+if first_rise > 0 and last_rise > first_rise
+  let freq_ghz = cycles/(last_rise-first_rise)/1e9
+else
+  echo "error: the output period was not found"
+  quit 1
+end
+let rise_error_deg = rise_sum/cycles
+let fall_error_deg = fall_sum/cycles
+let phase_error_deg = abs(rise_error_deg)
+if abs(fall_error_deg) > phase_error_deg
+  let phase_error_deg = abs(fall_error_deg)
+end
+print freq_ghz rise_error_deg fall_error_deg phase_error_deg
+.endc
+.end
