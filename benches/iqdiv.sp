@@ -47,19 +47,22 @@ xwq2n sq_n vss cparasitic c=60f
 
 .control
 set num_threads=1
-tran 0.5p 2.5n 0 0.5p
-let idiff = v(i_p)-v(i_n)
-let qdiff = v(q_p)-v(q_n)
 
 * SETTLED CYCLES
-* Cycles are counted on the rising crossings of I; the first 8 (1 ns) are start-up.
-let first = 8
+* Cycles are counted on the rising crossings of I after 16 clock cycles of start-up, not from time zero:
+* at slow the outputs leave a balanced operating point and cross zero several times before they toggle.
+let settle_cycles = 16
 let cycles = 8
+let settle = settle_cycles/16e9
+let stop = (settle_cycles+2*cycles+4)/16e9
+tran 0.5p $&stop 0 0.5p
+let idiff = v(i_p)-v(i_n)
+let qdiff = v(q_p)-v(q_n)
 let rise_sum = 0
 let fall_sum = 0
 let k = 0
 while k < cycles
-  let edge = first+k
+  let edge = k+1
   let next = edge+1
 
   * A failed meas keeps its old value, so each starts from one the check rejects
@@ -68,8 +71,8 @@ while k < cycles
   let ti_fall = -1
   let tq_rise = -1
   let tq_fall = -1
-  meas tran ti_rise when idiff=0 rise=$&edge
-  meas tran ti_next when idiff=0 rise=$&next
+  meas tran ti_rise when idiff=0 rise=$&edge from=$&settle
+  meas tran ti_next when idiff=0 rise=$&next from=$&settle
   meas tran ti_fall when idiff=0 fall=1 from=$&ti_rise
   meas tran tq_rise when qdiff=0 rise=1 from=$&ti_rise
   meas tran tq_fall when qdiff=0 fall=1 from=$&ti_fall
@@ -87,9 +90,9 @@ end
 * PHASE ERROR
 let first_rise = -1
 let last_rise = -1
-let last = first+cycles
-meas tran first_rise when idiff=0 rise=$&first
-meas tran last_rise when idiff=0 rise=$&last
+let last = cycles+1
+meas tran first_rise when idiff=0 rise=1 from=$&settle
+meas tran last_rise when idiff=0 rise=$&last from=$&settle
 if first_rise > 0 and last_rise > first_rise
   let freq_ghz = cycles/(last_rise-first_rise)/1e9
 else
