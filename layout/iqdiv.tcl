@@ -113,7 +113,7 @@ for {set index 1} {$index <= 8} {incr index} {
     # clock base down to its bus; the I track and Q hold pairs take clk_p
     set clock_y [expr {$index in {1 2 5 6} ? $clock_p_y : $clock_n_y}]
     cut via1 $x [expr {$row_clock - 1.14}] 0.3 0.24
-    vwire metal2 $x [expr {$row_clock - 1.3}] $clock_y
+    vwire metal2 $x [expr {$row_clock - 1.3}] $clock_n_y
     cut via2 $x $clock_y
 }
 
@@ -139,34 +139,45 @@ foreach {left right} {1 2 3 4 5 6 7 8} {
 }
 
 # CROSS-COUPLING
-# Each output reaches the other latch's tracking base on a channel track five columns long. The hold
-# columns 3 to 6 carry an M4 riser from their base to their own bus and down to the track.
+# Each output reaches the other latch's tracking base on a channel track. The hold columns 3 to 6 carry
+# an M4 riser from their base to their own bus and down to the track. Every track spans all eight
+# columns, and every riser and base drop runs to the bottom of the channel, so each output carries the
+# same wire and each p and n pair the same coupling, whichever track it took.
 set tracks {
-    i_p -4.2 3 8 {4 up low} 8
-    i_n -5.0 3 8 {3 up high} 7
-    q_n -5.8 2 7 {5 up low} 2
-    q_p -6.6 1 6 {6 up high} 1
+    i_p -4.2 4 low 8
+    i_n -5.0 3 high 7
+    q_n -6.6 5 low 2
+    q_p -7.4 6 high 1
 }
-foreach {net y from to riser base} $tracks {
-    hwire metal3 [column $from] [column $to] $y
-    lassign $riser riser_column direction bus
+set channel_bottom -7.4
+foreach {net y riser_column bus base} $tracks {
+    hwire metal3 [column 1] [column 8] $y
     set x [column $riser_column]
     set bus_y [expr {$bus eq "low" ? $bus_low : $bus_high}]
     vwire metal2 $x [expr {$row_latch - 1.3}] [expr {$row_latch - 2.0}]
     cut via2 $x [expr {$row_latch - 2.0}] 0.4 0.4
     cut via3 $x [expr {$row_latch - 2.0}]
-    vwire metal4 $x $y $bus_y
+    vwire metal4 $x $channel_bottom $bus_y
     cut via3 $x $bus_y
     cut via3 $x $y
 
     set x [column $base]
-    vwire metal2 $x [expr {$row_latch - 1.3}] $y
+    vwire metal2 $x [expr {$row_latch - 1.3}] $channel_bottom
     cut via2 $x $y
 }
 
+# A vss track between the I and the Q pair, as either output coupled to its neighbour would move the
+# two latches' amplitudes apart.
+set shield_y -5.8
+hwire metal3 -$edge $edge $shield_y
+foreach x [list -$edge $edge] {
+    cut via1 $x $shield_y 0.4 0.4
+    cut via2 $x $shield_y 0.4 0.4
+}
+
 # CLOCK BUSES
-hwire metal3 [column 1] [column 6] $clock_p_y 0.4
-hwire metal3 [column 3] [column 8] $clock_n_y 0.4
+hwire metal3 [column 1] [column 8] $clock_p_y 0.4
+hwire metal3 [column 1] [column 8] $clock_n_y 0.4
 
 # LOADS
 set vdda_bottom [expr {$vdda_y - 0.5}]

@@ -337,6 +337,10 @@ v(tank_p) = 1.9967833939e+00
 v(tank_n) = 1.9967833979e+00
 v(base_p) = 1.5345294867e+00
 v(base_n) = 1.5345294867e+00
+v(iq_ip) = 2.343157e+00
+v(iq_in) = 2.343157e+00
+v(iq_qp) = 2.343163e+00
+v(iq_qn) = 2.343163e+00
 v(xpk.pr) = 1.450501e+00
 v(xpk.c1) = 1.437329e+00
 v(xpk.x) = 7.142438e-01
@@ -346,6 +350,11 @@ v(xpk.u) = 7.203676e-01
 v(xpk.t) = 8.258310e-01
 v(xpk.cm) = 1.534858e+00
 """
+
+
+def test_core_values_hold_the_divider_at_the_mean_of_its_outputs():
+    values = loopbench.core_values(CORE_LOG, 2.5)
+    assert values["divider"] == pytest.approx(2.34316, abs=1e-6)
 
 
 def test_core_values_are_the_means_of_each_pair():
@@ -370,6 +379,7 @@ def test_core_values_without_a_detector_node_fail():
 
 @pytest.mark.parametrize("log, message", [
     (CORE_LOG.replace("v(base_n) = 1.5345294867e+00\n", ""), "printed no v\\(base_n\\)"),
+    (CORE_LOG.replace("v(iq_qn) = 2.343163e+00\n", ""), "printed no v\\(iq_qn\\)"),
     (CORE_LOG.replace("1.9967833979e+00", "nan"), "outside the supply"),
     (CORE_LOG.replace("1.9967833979e+00", "1.99678-3"), "not a number"),
     (CORE_LOG.replace("1.5345294867e+00", "-4.2e+00", 1), "outside the supply"),
@@ -412,12 +422,13 @@ def test_presets_hold_codes_of_the_bank_and_the_dac():
 
 # START STATE
 
-CORE = {"tank": 1.9377, "base": 1.4411}
+CORE = {"tank": 1.9377, "base": 1.4411, "divider": 2.3432}
 
 
 def test_start_state_holds_the_core_values():
     state = loopbench.start_state(10, 5, 1.344, CORE)
     assert state["tank0"] == CORE["tank"] and state["base0"] == CORE["base"]
+    assert state["iq0"] == CORE["divider"]
     assert state["code"] == 10 and state["trim"] == 5 and state["vtune0"] == 1.344 and state["charge_mid"] == 0 and state["charge_tune"] == 0
 
 

@@ -64,6 +64,10 @@ CORE_LINE = re.compile(r"^v\(([\w.]+)\)\s*=\s*(\S+)\s*$", re.M)
 # The whole IP's operating point failed at tt with peakdet free, whose replica loop and rectifier have
 # a zero-current state, so those nodes are held at the core deck's values too.
 DETECTOR_NODES = ("pr", "c1", "x", "nd", "e", "u", "t", "cm")
+
+# The drawn divider's operating point failed at every vtune tried at tt, as its latches regenerate about
+# their balanced point, so its outputs are held at the mean of the core deck's values as well.
+DIVIDER_NODES = ("iq_ip", "iq_in", "iq_qp", "iq_qn")
 BALANCE = 1e-3  # V across either pair at rest; more is a latched solution
 
 # DRIFT RUN
@@ -132,7 +136,7 @@ def core_deck(parameters):
              ".control",
              "set num_threads=1",
              "op",
-             "print " + " ".join(f"v({node})" for node in CORE_NODES),
+             "print " + " ".join(f"v({node})" for node in CORE_NODES + DIVIDER_NODES),
              "print " + " ".join(f"v(xpk.{node})" for node in DETECTOR_NODES),
              ".endc",
              ".end"]
@@ -143,7 +147,7 @@ def core_values(log, corner_vdd):
     """Mean tank and base DC values from the printed operating point of the core."""
     printed = dict(CORE_LINE.findall(log))
     values = {}
-    for node in CORE_NODES + tuple(f"xpk.{node}" for node in DETECTOR_NODES):
+    for node in CORE_NODES + DIVIDER_NODES + tuple(f"xpk.{node}" for node in DETECTOR_NODES):
         if node not in printed:
             raise BenchError(f"the core's operating point printed no v({node})")
         try:
@@ -157,7 +161,9 @@ def core_values(log, corner_vdd):
             raise BenchError(f"the core's operating point is latched, {positive_node} {values[positive_node]:.4f} V "
                              f"and {negative_node} {values[negative_node]:.4f} V")
     detector = {f"pk_{node}": values[f"xpk.{node}"] for node in DETECTOR_NODES}
-    return {"tank": (values["tank_p"] + values["tank_n"]) / 2, "base": (values["base_p"] + values["base_n"]) / 2} | detector
+    divider = sum(values[node] for node in DIVIDER_NODES) / len(DIVIDER_NODES)
+    return {"tank": (values["tank_p"] + values["tank_n"]) / 2, "base": (values["base_p"] + values["base_n"]) / 2,
+            "divider": divider} | detector
 
 
 def core_operating_point(folder, code, trim, vtune, corner_vdd):
@@ -172,7 +178,8 @@ def core_operating_point(folder, code, trim, vtune, corner_vdd):
 def start_state(code, trim, vtune, core):
     """Preset band, trim and vtune, with the tank and base nodes held at the core's own DC values."""
     detector = {name: value for name, value in core.items() if name.startswith("pk_")}
-    return {"code": code, "trim": trim, "vtune0": vtune, "tank0": core["tank"], "base0": core["base"], "charge_mid": 0.0,
+    return {"code": code, "trim": trim, "vtune0": vtune, "tank0": core["tank"], "base0": core["base"],
+            "iq0": core["divider"], "charge_mid": 0.0,
             "charge_tune": 0.0} | detector
 
 
