@@ -4,7 +4,7 @@ iqdiv is the one drawn block of the IP. It is a master-slave CML divide-by-two o
 
 ![iqdiv layout](plots/iqdiv_layout.png)
 
-The picture is drawn from the GDS by `make layout-plot` (KLayout), on the layout of commit 37b00ba.
+The picture is drawn from the GDS by `make layout-plot` (KLayout), on the layout script of commit ea41fa5.
 
 ## Floorplan
 
