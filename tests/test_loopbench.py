@@ -642,3 +642,30 @@ def test_search_that_cannot_bring_the_nodes_together_fails(monkeypatch, tmp_path
     monkeypatch.setattr(loopbench, "learned", stuck)
     with pytest.raises(BenchError, match="mV off C1"):
         loopbench.find_vtune(tmp_path, loopbench.start_state(3, 15, 1.31, CORE), 1.31, -17.7 * PS)
+
+
+# NGSPICE LOG
+
+STEPPING = """Note: Starting dynamic gmin stepping
+Warning: singular matrix:  check nodes q.xpll.xsspd.xq2.qnpn13g2#baseBI and xpll.xsspd.xr7.dt
+
+Note: Dynamic gmin stepping {end}
+"""
+
+
+def test_singular_matrix_inside_a_completed_stepping_passes(tmp_path, monkeypatch):
+    body = "cat <<'LOG'\n" + STEPPING.format(end="completed") + "LOG"
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, body)}{os.pathsep}{os.environ['PATH']}")
+    assert spicerun.run_deck(tmp_path, "phase0", "* deck\n") >= 0
+
+
+@pytest.mark.parametrize("log", [
+    STEPPING.format(end="failed"),
+    "Warning: singular matrix:  check nodes a and b\n",
+    STEPPING.format(end="completed") + "Warning: singular matrix:  check nodes a and b\n",
+])
+def test_singular_matrix_outside_a_completed_stepping_fails(tmp_path, monkeypatch, log):
+    body = "cat <<'LOG'\n" + log + "LOG"
+    monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, body)}{os.pathsep}{os.environ['PATH']}")
+    with pytest.raises(BenchError, match="singular matrix"):
+        spicerun.run_deck(tmp_path, "phase0", "* deck\n")

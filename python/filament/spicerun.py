@@ -17,6 +17,11 @@ PRESET = {"tt": (7, 9, 1.420), "slow": (3, 15, 1.310), "fast": (12, 5, 1.500)}
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
 OPERATING_POINT_LINE = re.compile(r"op failed|operating point", re.I)
 
+# A singular matrix inside a gmin or source stepping that ngspice then completes is a step it retried,
+# not a failed run, so such a stepping block is left out of the search.
+COMPLETED_STEPPING = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping$.*?"
+                                r"^Note: (\1) stepping completed$", re.I | re.M | re.S)
+
 
 class BenchError(RuntimeError):
     pass
@@ -40,9 +45,10 @@ def run_deck(folder, name, text, kind="pass"):
     seconds = children_cpu() - before
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    found = ERROR_LINE.search(log)
+    searched = COMPLETED_STEPPING.sub("", log)
+    found = ERROR_LINE.search(searched)
     if done.returncode != 0 or found:
         failure = OperatingPointError if OPERATING_POINT_LINE.search(log) else BenchError
         raise failure(f"ngspice failed in {kind} {name} (exit {done.returncode}"
-                      f"{', ' + log[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
+                      f"{', ' + searched[found.start():found.start() + 120].strip() if found else ''}); see {folder / name}.log")
     return seconds
