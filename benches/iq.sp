@@ -68,6 +68,8 @@ let idiff = v(ser_ip)-v(ser_in)
 let qdiff = v(ser_qp)-v(ser_qn)
 let rise_sum = 0
 let fall_sum = 0
+let duty_i_sum = 0
+let duty_q_sum = 0
 let k = 0
 while k < cycles
   let edge = k+1
@@ -88,6 +90,8 @@ while k < cycles
     let period = ti_next-ti_rise
     let rise_sum = rise_sum+360*(tq_rise-ti_rise)/period-90
     let fall_sum = fall_sum+360*(tq_fall-ti_fall)/period-90
+    let duty_i_sum = duty_i_sum+100*(ti_fall-ti_rise)/period-50
+    let duty_q_sum = duty_q_sum+100*(tq_fall-tq_rise)/period-50
   else
     echo "error: a crossing of cycle $&edge was not found"
     quit 1
@@ -107,12 +111,13 @@ else
   echo "error: the output period was not found"
   quit 1
 end
+* The quadrature error is the phase of Q's fundamental against I's, the mean of the rising and falling
+* edge errors. Their difference is the duty-cycle error of I and Q, printed apart.
 let rise_error_deg = rise_sum/cycles
 let fall_error_deg = fall_sum/cycles
-let phase_error_deg = abs(rise_error_deg)
-if abs(fall_error_deg) > phase_error_deg
-  let phase_error_deg = abs(fall_error_deg)
-end
-print freq_ghz rise_error_deg fall_error_deg phase_error_deg
+let phase_error_deg = abs((rise_error_deg+fall_error_deg)/2)
+let duty_i_error_pct = duty_i_sum/cycles
+let duty_q_error_pct = duty_q_sum/cycles
+print freq_ghz rise_error_deg fall_error_deg phase_error_deg duty_i_error_pct duty_q_error_pct
 .endc
 .end

@@ -4,14 +4,14 @@ set pitch 9.5
 set row_latch 0
 set row_clock -11
 set row_resistor -20.5
-set row_tail -26
+set row_tail -31.2
 set bus_low 6.0
 set bus_high 7.0
 set clock_p_y -15.5
 set clock_n_y -16.5
 set edge 39
 set vdda_y 15.0
-set vss_y -28.8
+set vss_y -39.5
 
 proc column {index} {
     global pitch
@@ -66,8 +66,11 @@ proc label_pin {name layer x y} {
 gds readonly true
 gds read $env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds
 load iqdiv -silent
-device sg13_hv_nmos iqdiv_tail w 2.5 l 0.45 nf 20 m 1 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
-device sg13_hv_nmos iqdiv_diode w 2.5 l 0.45 nf 2 m 1 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
+set tail_width 12.5
+set tail_fingers 4
+set diode_width 5.0
+device sg13_hv_nmos iqdiv_tail w $tail_width l 0.45 nf $tail_fingers m 1 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
+device sg13_hv_nmos iqdiv_diode w $diode_width l 0.45 nf 1 m 1 guard 0 conn_gates 1 topc 1 botc 0 viagate 0
 device rppd iqdiv_resistor w 4 l 2.25 bar 0 guard 0
 load iqdiv
 box 0 0 0 0
@@ -198,28 +201,25 @@ set tail_track_i [expr {([column 1] + [column 2]) / 2}]
 set tail_hold_i  [expr {([column 3] + [column 4]) / 2}]
 set tail_hold_q  [expr {([column 5] + [column 6]) / 2}]
 set tail_track_q [expr {([column 7] + [column 8]) / 2}]
+set drain_y [expr {$row_tail + 3.0}]
+set source_y [expr {$row_tail - 3.0}]
+set tail_span [expr {$tail_fingers * 0.83 / 2}]
 foreach x [list $tail_track_i $tail_hold_i $tail_hold_q $tail_track_q] {
     place iqdiv_tail $x $row_tail
 
     # drains on the upper strap, sources on the lower one
-    for {set strip 0} {$strip <= 20} {incr strip} {
-        set strip_x [expr {$x - 8.3 + 0.83 * $strip}]
-        if {$strip % 2} {
-            cut via2 $strip_x [expr {$row_tail + 0.55}] 0.2 0.3
-        } else {
-            cut via2 $strip_x [expr {$row_tail - 0.75}] 0.2 0.3
-        }
+    for {set strip 0} {$strip <= $tail_fingers} {incr strip} {
+        set strip_x [expr {$x - $tail_span + 0.83 * $strip}]
+        cut via2 $strip_x [expr {$strip % 2 ? $drain_y : $source_y}] 0.2 0.3
     }
-    hwire metal3 [expr {$x - 7.47}] [expr {$x + 7.47}] [expr {$row_tail + 0.55}] 0.4
-    hwire metal3 [expr {$x - 8.3}] [expr {$x + 8.3}] [expr {$row_tail - 0.75}] 0.4
-    foreach dx {-6.64 0 6.64} {
-        vwire metal3 [expr {$x + $dx}] [expr {$row_tail - 0.75}] $vss_y 0.6
-    }
+    hwire metal3 [expr {$x - $tail_span + 0.83}] [expr {$x + $tail_span - 0.83}] $drain_y 0.4
+    hwire metal3 [expr {$x - $tail_span}] [expr {$x + $tail_span}] $source_y 0.4
+    vwire metal3 $x $source_y $vss_y 1.0
 
     # clock emitters down to the drains
     cut via3 $x $row_clock
-    vwire metal4 $x $row_clock [expr {$row_tail + 0.55}] 0.6
-    cut via3 $x [expr {$row_tail + 0.55}]
+    vwire metal4 $x $row_clock $drain_y 0.6
+    cut via3 $x $drain_y
 }
 
 # split resistors between the track and hold tails
@@ -237,25 +237,26 @@ foreach {resistor_x track hold} [list -19 $tail_track_i $tail_hold_i 19 $tail_tr
 
 # BIAS
 # The tail gates share one M1 line, and the diode's drain strip drops onto it at the centre.
-set gate_y [expr {$row_tail + 1.375}]
-hwire metal1 [expr {$tail_track_i - 8.3}] [expr {$tail_track_q + 8.3}] $gate_y 0.16
+set gate_y [expr {$row_tail + $tail_width / 2 + 0.125}]
+hwire metal1 [expr {$tail_track_i - $tail_span}] [expr {$tail_track_q + $tail_span}] $gate_y 0.16
 place iqdiv_diode 0 $row_resistor
-vwire metal2 0 $gate_y [expr {$row_resistor - 1.0}] 0.2
-rect metal1 -0.2 [expr {$gate_y - 0.18}] 0.2 [expr {$gate_y + 0.18}]
-cut via1 0 $gate_y 0.3 0.26
+set diode_drain -0.415
+set diode_source 0.415
+vwire metal2 $diode_drain $gate_y [expr {$row_resistor - 2.0}] 0.2
+rect metal1 [expr {$diode_drain - 0.2}] [expr {$gate_y - 0.18}] [expr {$diode_drain + 0.2}] [expr {$gate_y + 0.18}]
+cut via1 $diode_drain $gate_y 0.3 0.26
 
 # the diode's gate bar is too narrow for a via, so a patch widens it upwards
-set diode_gate [expr {$row_resistor + 1.295}]
-rect metal1 -0.3 $diode_gate 0.3 [expr {$diode_gate + 0.355}]
-cut via1 0 [expr {$diode_gate + 0.175}] 0.3 0.26
-vwire metal2 0 [expr {$row_resistor + 1.0}] [expr {$diode_gate + 0.2}] 0.2
-foreach strip_x {-0.83 0.83} {
-    cut via2 $strip_x [expr {$row_resistor - 1.0}] 0.2 0.3
-}
-hwire metal3 -0.83 0.83 [expr {$row_resistor - 1.0}]
-cut via3 0.83 [expr {$row_resistor - 1.0}]
-vwire metal4 0.83 [expr {$row_resistor - 1.0}] $vss_y
-cut via3 0.83 $vss_y
+set diode_gate [expr {$row_resistor + $diode_width / 2 + 0.045}]
+rect metal1 [expr {$diode_drain - 0.3}] $diode_gate [expr {$diode_drain + 0.3}] [expr {$diode_gate + 0.355}]
+cut via1 $diode_drain [expr {$diode_gate + 0.175}] 0.3 0.26
+vwire metal2 $diode_drain [expr {$row_resistor + $diode_width / 2 - 0.5}] [expr {$diode_gate + 0.2}] 0.2
+set diode_tap [expr {$row_resistor - 1.0}]
+cut via2 $diode_source $diode_tap 0.2 0.3
+rect metal3 [expr {$diode_source - 0.2}] [expr {$diode_tap - 0.2}] [expr {$diode_source + 0.2}] [expr {$diode_tap + 0.2}]
+cut via3 $diode_source $diode_tap
+vwire metal4 $diode_source $diode_tap $vss_y
+cut via3 $diode_source $vss_y
 
 # VSS RAIL AND TIE
 rect psd -$edge [expr {$vss_y - 1.4}] $edge [expr {$vss_y - 0.6}]
@@ -272,7 +273,7 @@ label_pin i_p metal3 [column 1] $bus_low
 label_pin i_n metal3 [column 1] $bus_high
 label_pin q_p metal3 [column 8] $bus_high
 label_pin q_n metal3 [column 8] $bus_low
-label_pin ibias metal2 0 [expr {$row_tail + 3.0}]
+label_pin ibias metal2 $diode_drain [expr {$gate_y + 0.8}]
 label_pin vdda metal2 0 $vdda_y
 label_pin vss metal3 0 [expr {$vss_y + 0.4}]
 

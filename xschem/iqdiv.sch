@@ -13,19 +13,19 @@ C {iopin.sym} -400 -250 0 0 {name=p6 lab=q_n}
 C {iopin.sym} -400 -220 0 0 {name=p7 lab=ibias}
 C {iopin.sym} -400 -190 0 0 {name=p8 lab=vdda}
 C {iopin.sym} -400 -160 0 0 {name=p9 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=2.5u ng=1 m=2 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ibias}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=vss}
-T {diode of the 100 uA input, two 50 uA units, short and narrow to keep tail drain capacitance low} -60 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MI1 l=0.45u w=2.5u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+T {diode of the 100 uA input, short to keep tail drain capacitance low} -60 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 260 0 0 0 {name=MI1 l=0.45u w=12.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 -30 0 0 {name=l5 lab=tail_i_track}
 C {lab_pin.sym} 240 0 0 0 {name=l6 lab=ibias}
 C {lab_pin.sym} 280 30 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} 280 0 0 0 {name=l8 lab=vss}
-T {split tail, 20 units for 1000 uA a side, runs down to vb - Vbe = 0.45 V} 200 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MI2 l=0.45u w=2.5u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+T {split tail, four 12.5 um fingers for 1000 uA a side, runs down to vb - Vbe = 0.45 V; few wide fingers keep the extracted netlist small} 200 50 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 0 0 0 {name=MI2 l=0.45u w=12.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 -30 0 0 {name=l9 lab=tail_i_hold}
 C {lab_pin.sym} 500 0 0 0 {name=l10 lab=ibias}
 C {lab_pin.sym} 540 30 0 0 {name=l11 lab=vss}
@@ -35,12 +35,12 @@ C {sg13g2_pr/rppd.sym} 780 0 0 0 {name=RI3 w=4e-6 l=2.25e-6 model=rppd body=vss 
 C {lab_pin.sym} 780 -30 0 0 {name=l13 lab=tail_i_track}
 C {lab_pin.sym} 780 30 0 0 {name=l14 lab=tail_i_hold}
 T {same rppd as the load, steers the full current at 0.2 V of clock} 720 50 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MQ1 l=0.45u w=2.5u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 0 0 0 {name=MQ1 l=0.45u w=12.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 -30 0 0 {name=l15 lab=tail_q_track}
 C {lab_pin.sym} 1020 0 0 0 {name=l16 lab=ibias}
 C {lab_pin.sym} 1060 30 0 0 {name=l17 lab=vss}
 C {lab_pin.sym} 1060 0 0 0 {name=l18 lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MQ2 l=0.45u w=2.5u ng=1 m=20 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=MQ2 l=0.45u w=12.5u ng=1 m=4 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 -30 0 0 {name=l19 lab=tail_q_hold}
 C {lab_pin.sym} 1280 0 0 0 {name=l20 lab=ibias}
 C {lab_pin.sym} 1320 30 0 0 {name=l21 lab=vss}
