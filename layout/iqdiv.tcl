@@ -113,7 +113,8 @@ for {set index 1} {$index <= 8} {incr index} {
     # clock emitter
     cut via2 $x $row_clock 0.6 0.6
 
-    # clock base down to its bus; the I track and Q hold pairs take clk_p
+    # clock base down to its bus; the I track and Q hold pairs take clk_p, and every drop runs to the
+    # lower bus so that both clocks carry the same wire
     set clock_y [expr {$index in {1 2 5 6} ? $clock_p_y : $clock_n_y}]
     cut via1 $x [expr {$row_clock - 1.14}] 0.3 0.24
     vwire metal2 $x [expr {$row_clock - 1.3}] $clock_n_y

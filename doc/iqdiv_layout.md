@@ -1,10 +1,10 @@
 # I/Q divider layout
 
-iqdiv is the one drawn block of the IP. It is a master-slave CML divide-by-two of npn13G2, driven straight from the oscillator's base nodes, and its I and Q outputs feed the output buffers, the feedback divider on I and the dummy divider on Q. The layout is 78.6 um by 45.7 um (3594 um2), drawn by the Magic script layout/iqdiv.tcl, which places the kit's devices by coordinates and wires them with straight segments.
+iqdiv is the one drawn block of the IP. It is a master-slave CML divide-by-two of npn13G2, driven straight from the oscillator's base nodes, and its I and Q outputs feed the output buffers, the feedback divider on I and the dummy divider on Q. The layout is 78.6 um by 56.4 um (4435 um2), drawn by the Magic script layout/iqdiv.tcl, which places the kit's devices by coordinates and wires them with straight segments.
 
 ![iqdiv layout](plots/iqdiv_layout.png)
 
-The picture is drawn from the GDS by `make layout-plot` (KLayout), on the layout script of commit ea41fa5.
+The picture is drawn from the GDS by `make layout-plot` (KLayout), on the layout of commit 6bd4078.
 
 ## Floorplan
 
@@ -17,7 +17,7 @@ The I latch takes the four left columns and the Q latch the four right ones, mir
 - the clock row of eight transistors, each clock transistor under the latch pair whose emitters it feeds,
 - the two clock buses, both spanning all eight columns,
 - the two split-tail resistors and the bias diode,
-- the four tail mirrors of 20 fingers, and the vss rail with its substrate tie.
+- the four tail mirrors of four 12.5 um fingers each, and the vss rail with its substrate tie.
 
 Every transistor of a kind has the same orientation, so the clock pairs and their tails differ only in position. The npn13G2 devices are the kit's one-emitter cell from sg13g2_pr.gds, read as read-only GDS, and each two-emitter clock transistor of the plan is drawn as two of them, as the schematic is. The hv nMOS and rppd come from the kit's Magic generators.
 
@@ -28,7 +28,7 @@ A ring of two latches with one inversion cannot be mirrored net for net, because
 - every channel track spans the eight columns, and every riser and tracking-base drop runs to the bottom of the channel, whichever track it serves,
 - the p and n tracks of each output pair are neighbours, and a vss track separates the I pair from the Q pair.
 
-Magic's capacitances of the extracted netlist, all wiring to every other net:
+Magic's capacitances of the extracted netlist (signoff run signoff/iqdiv.toml on 6bd4078), all wiring to every other net:
 
 | Net | I | Q |
 |---|---|---|
@@ -39,7 +39,7 @@ Magic's capacitances of the extracted netlist, all wiring to every other net:
 | hold emitter node | 5.11 fF | 5.11 fF |
 | largest coupling to the other latch's outputs | 0.19 fF | 0.19 fF |
 
-The clock inputs carry 10.46 fF (clk_p) and 10.61 fF (clk_n), and the block's wiring totals 189.8 fF.
+The clock inputs carry 10.46 fF (clk_p) and 10.62 fF (clk_n), and the block's wiring totals 175.9 fF (signoff's iqdiv.wiring_fF).
 
 ## Build and sign-off
 
