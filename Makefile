@@ -48,7 +48,7 @@ test: logic-unit $(PACKAGES)
 
 # Main job: the closed loop on transistors at tt and its lock transient
 LOOP_RUN := build/signoff/txpll.sim.loop/spec/loop/tt
-loop: netlists $(PACKAGES)
+loop: netlists layout $(PACKAGES)
 	signoff sim signoff/txpll.toml loop --corner tt
 	@mkdir -p doc/plots
 	cp $(LOOP_RUN)/lock.png doc/plots/lock_transient.png
@@ -65,13 +65,13 @@ loop-starts: $(addprefix loop-start-,$(STARTS_CORNERS))
 	    echo "$$corner:"; grep -E '^ *($(STARTS_FIGURES)) = ' $(STARTS)/$$corner.log || exit 1; \
 	done
 
-loop-start-%: netlists $(PACKAGES)
+loop-start-%: netlists layout $(PACKAGES)
 	@mkdir -p $(STARTS)
 	LOOP_BENCH_OPTIONS="$(STARTS_OPTIONS)" signoff sim benches/loop_starts.toml loop --corner $* --out $(STARTS)/$* \
 	    > $(STARTS)/$*.log 2>&1 || { tail -n 20 $(STARTS)/$*.log; exit 1; }
 
 # Loop gains measured at tt and the loop model's bandwidth, margin and cold start
-model: netlists $(PACKAGES)
+model: netlists layout $(PACKAGES)
 	signoff sim signoff/txpll.toml model --corner tt
 
 # VCO DECK BY HAND
