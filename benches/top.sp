@@ -65,7 +65,6 @@ ipulse_tune 0 xpll.vtune pwl(0 0 100p 0 120p {charge_tune/400p} 500p {charge_tun
 .ic v(xpll.vtune)={vtune0} v(xpll.xlpf.mid)={vtune0}
 .ic v(xpll.tank_p)={tank0+kick/2} v(xpll.tank_n)={tank0-kick/2}
 .ic v(xpll.base_p)={base0} v(xpll.base_n)={base0}
-.ic v(xpll.iq_ip)={iq0} v(xpll.iq_in)={iq0} v(xpll.iq_qp)={iq0} v(xpll.iq_qn)={iq0}
 .ic v(xpll.band3_h)={bit3*vdd} v(xpll.band2_h)={bit2*vdd} v(xpll.band1_h)={bit1*vdd} v(xpll.band0_h)={bit0*vdd}
 .ic v(xpll.trim3_h)={tbit3*vdd} v(xpll.trim2_h)={tbit2*vdd} v(xpll.trim1_h)={tbit1*vdd} v(xpll.trim0_h)={tbit0*vdd}
 .ic v(xpll.bias_en_h)={vdd} v(xpll.vtune_hold_h)=0 v(xpll.fll_en_h)=0 v(xpll.ss_en_h)={vdd}

@@ -7,8 +7,8 @@ set row_resistor -20.5
 set row_tail -31.2
 set bus_low 6.0
 set bus_high 7.0
-set clock_p_y -15.5
-set clock_n_y -16.5
+set clock_p_y -15.2
+set clock_n_y -17.6
 set edge 39
 set vdda_y 15.0
 set vss_y -39.5
@@ -180,8 +180,11 @@ foreach x [list -$edge $edge] {
 }
 
 # CLOCK BUSES
-hwire metal3 [column 1] [column 8] $clock_p_y 0.4
-hwire metal3 [column 1] [column 8] $clock_n_y 0.4
+# Each bus spans only its own four columns, the two mirror images of each other, and they lie 2.4 um
+# apart, as every femtofarad here loads the oscillator's base nodes and a pair coupled closely counts
+# twice.
+hwire metal3 [column 1] [column 6] $clock_p_y 0.3
+hwire metal3 [column 3] [column 8] $clock_n_y 0.3
 
 # LOADS
 set vdda_bottom [expr {$vdda_y - 0.5}]

@@ -434,8 +434,23 @@ def test_start_state_holds_the_core_values():
 
 def test_start_states_walk_vtune_alone():
     states = loopbench.start_states(loopbench.start_state(10, 5, 1.346, CORE))
-    assert [round(state["vtune0"], 4) for state in states][:3] == [1.346, 1.344, 1.348]
+    assert [round(state["vtune0"], 4) for state in states][:6] == [1.346, 1.346, 1.344, 1.344, 1.348, 1.348]
     assert {(state["tank0"], state["base0"], state["trim"]) for state in states} == {(1.9377, 1.4411, 5)}
+
+
+def test_start_states_try_each_vtune_with_the_divider_free_then_held():
+    states = loopbench.start_states(loopbench.start_state(10, 5, 1.346, CORE))
+    assert len(states) == 2 * len(loopbench.OPERATING_POINTS)
+    assert [state.get("iq0") for state in states[:2]] == [None, CORE["divider"]]
+
+
+def test_divider_hold_reaches_the_deck_only_when_held(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    free, held = loopbench.start_states(loopbench.start_state(10, 5, 1.346, CORE))[:2]
+    assert ".ic v(xpll.iq_ip)={iq0}" not in loopbench.deck("free0", free, "tran 1p 1n")
+    assert ".ic v(xpll.iq_ip)={iq0} v(xpll.iq_in)={iq0} v(xpll.iq_qp)={iq0} v(xpll.iq_qn)={iq0}" in \
+        loopbench.deck("free0", held, "tran 1p 1n")
 
 
 # DRIFT RUN
@@ -525,8 +540,9 @@ def test_drift_run_walks_out_to_a_converging_operating_point(monkeypatch, tmp_pa
     tried = []
     monkeypatch.setattr(loopbench, "simulate", fake_drift(tried, failures=2))
     state, figures, _ = loopbench.drift_run(tmp_path, loopbench.start_state(10, 8, 1.346, CORE))
-    assert [round(parameters["vtune0"], 4) for parameters in tried] == [1.346, 1.344, 1.348]
-    assert state["vtune0"] == pytest.approx(1.348)
+    assert [round(parameters["vtune0"], 4) for parameters in tried] == [1.346, 1.346, 1.344]
+    assert [parameters.get("iq0") for parameters in tried] == [None, CORE["divider"], None]
+    assert state["vtune0"] == pytest.approx(1.344)
     assert figures["free_drift_mhz"] == pytest.approx(0.2, abs=0.05)
 
 
@@ -535,7 +551,7 @@ def test_drift_run_fails_when_no_operating_point_converges(monkeypatch, tmp_path
     monkeypatch.setattr(loopbench, "simulate", fake_drift(tried, failures=100))
     with pytest.raises(BenchError, match="every vtune tried"):
         loopbench.drift_run(tmp_path, loopbench.start_state(10, 8, 1.346, CORE))
-    assert len(tried) == len(loopbench.OPERATING_POINTS)
+    assert len(tried) == 2 * len(loopbench.OPERATING_POINTS)
 
 
 def test_drift_only_holds_the_core_values(bench_environment, monkeypatch, capsys):
@@ -586,7 +602,8 @@ def test_power_walks_out_to_a_converging_operating_point(monkeypatch, tmp_path, 
 
     monkeypatch.setattr(loopbench, "simulate", simulate)
     loopbench.power(tmp_path, loopbench.start_state(12, 8, 1.444, CORE))
-    assert [parameters["vtune0"] for parameters in tried] == pytest.approx([1.444, 1.442])
+    assert [parameters["vtune0"] for parameters in tried] == pytest.approx([1.444, 1.444])
+    assert "iq0" not in tried[0] and tried[1]["iq0"] == CORE["divider"]
     assert {parameters["tank0"] for parameters in tried} == {CORE["tank"]}
     assert "total_mw = 53.76" in capsys.readouterr().out
 

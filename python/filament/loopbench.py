@@ -65,8 +65,9 @@ CORE_LINE = re.compile(r"^v\(([\w.]+)\)\s*=\s*(\S+)\s*$", re.M)
 # a zero-current state, so those nodes are held at the core deck's values too.
 DETECTOR_NODES = ("pr", "c1", "x", "nd", "e", "u", "t", "cm")
 
-# The drawn divider's operating point failed at every vtune tried at tt, as its latches regenerate about
-# their balanced point, so its outputs are held at the mean of the core deck's values as well.
+# The whole IP's operating point with the extracted divider failed at every vtune tried at tt, once with
+# the divider free and, after its tails were redrawn, once with its outputs held at the mean of the core
+# deck's values. Each vtune is therefore tried with the divider free and then held.
 DIVIDER_NODES = ("iq_ip", "iq_in", "iq_qp", "iq_qn")
 BALANCE = 1e-3  # V across either pair at rest; more is a latched solution
 
@@ -94,6 +95,7 @@ def deck(name, parameters, analysis, saved=SAVED):
              f'.include "{ROOT / "spice" / "txpll.sp"}"',
              f'.include "{ROOT / "benches" / "top.sp"}"',
              ".param " + " ".join(f"{key}={value:.12g}" for key, value in parameters.items()),
+             *([".ic " + " ".join(f"v(xpll.{node})={{iq0}}" for node in DIVIDER_NODES)] if "iq0" in parameters else []),
              ".option rshunt=1e9",
              f".save {saved}",
              ".control",
@@ -184,8 +186,10 @@ def start_state(code, trim, vtune, core):
 
 
 def start_states(start):
-    """Every held start that the operating point is tried from, in order: the preset, then vtune walked out."""
-    return [start | {"vtune0": start["vtune0"] + shift} for shift in OPERATING_POINTS]
+    """Every held start that the operating point is tried from, in order: the preset, then vtune walked
+    out, each with the divider free and then with its outputs held."""
+    free = {key: value for key, value in start.items() if key != "iq0"}
+    return [state | {"vtune0": start["vtune0"] + shift} for shift in OPERATING_POINTS for state in (free, start)]
 
 
 def first_converging(start, run):
@@ -195,7 +199,7 @@ def first_converging(start, run):
         try:
             return run(state)
         except OperatingPointError:
-            tried.append(f"{state['vtune0']:.4f} V")
+            tried.append(f"{state['vtune0']:.4f} V" + (" with the divider held" if "iq0" in state else ""))
             print(f"operating point failed at vtune {tried[-1]}", file=sys.stderr)
     raise BenchError(f"the operating point failed at every vtune tried ({', '.join(tried)}) with the tank held at "
                      f"{start['tank0']:.4f} V and the base nodes at {start['base0']:.4f} V")
