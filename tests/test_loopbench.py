@@ -104,6 +104,12 @@ def test_secant_passes_over_a_pass_at_the_same_vtune():
     assert secant(points[1:], target=16e9, slope=0.4e9) == pytest.approx(1.3003 + (16e9 - tank(1.3) - 0.2e6) / 0.4e9)
 
 
+def test_secant_reaches_past_a_pass_too_close_to_read_the_gain():
+    points = [(1.4997, 15.9227e9), (1.6800, 15.9975e9), (1.6852, 15.99751e9)]
+    slope = (15.99751e9 - 15.9227e9) / (1.6852 - 1.4997)
+    assert secant(points, target=16e9) == pytest.approx(1.6852 + (16e9 - 15.99751e9) / slope)
+
+
 # FILTER CHARGE
 
 def test_moved_charges_both_nodes_to_the_same_voltage():
