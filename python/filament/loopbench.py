@@ -276,7 +276,7 @@ def secant(points, target=TARGET, slope=KVCO_GUESS, spacing=10e-3):
     """Next vtune from the (vtune, frequency) pairs measured so far, through the last pair and the latest
     one at least spacing away from it, or with the gain guess where there is none. The spacing is about
     4 MHz of tank, above the pass-to-pass scatter of a free-running figure: at fast two passes 5 mV apart
-    once read the same frequency and sent the next pass to 3.3 V."""
+    once read the same frequency and sent the next pass's vtune to 3.4 V."""
     v2, f2 = points[-1]
     earlier = [(v1, f1) for v1, f1 in points[:-1] if abs(v1 - v2) >= spacing]
     if not earlier:
