@@ -9,3 +9,6 @@ The design departs from the architecture in the points below. Each point gives i
 - sspd samples with thin-oxide switches on a 0.2 V level behind its emitter followers, driven at 1.2 V, and only the pump window goes through its fast level shifter. dzpump decides the dead zone at 1.2 V and crosses to 2.5 V as currents, with no voltage level shifter.
 - A handover that ends without lock counts as a failed attempt at that code, and a second one steps the code like two missed short windows, so a target just beyond the bank ends in FAIL (failure note on the handover loop). bias_en stays high while the reference is lost, since the watchdog runs on the oscillator.
 - div8 and div4 are ripples of TSPC stages instead of kit flip-flops, and lsup drives its output from the latch node, to keep the closed-loop deck affordable (failure note "Closed-loop simulation cost").
+- Each two-emitter clock transistor of iqdiv is two one-emitter npn13G2 devices in parallel, in the schematic and in the layout, because the kit's npn13G2 cell in sg13g2_pr.gds has one emitter and Magic's own npn generator gives GDS that the kit's DRC deck refuses. LVS merges each pair back into one two-emitter device.
+- iqdiv's tail mirrors are four fingers of 12.5 um each and its bias diode one finger of 5 um, where the plan had units of 2.5 um, because Magic extracts every finger as a transistor and twenty fingers a tail made the loop and vco benches a third slower (failure note "Loop: the extracted divider made the loop and vco benches slower").
+- The I/Q phase error is the phase of Q's fundamental against I's, the mean of the rising and falling edge errors. The duty-cycle error of each clock is printed beside it and stays outside the row (failure note "iqdiv layout: systematic I/Q error of the first draw").
