@@ -23,27 +23,32 @@ The oscillator's tail is 15 fixed units of 100 uA and a DAC of 1, 2, 4 and 8 uni
 
 ## Results
 
-Every figure is from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model), except the bandwidth, phase margin and cold start, which come from the loop model and the logic bench fitted to block runs at the corner. Nothing is extracted yet. Every figure in the table comes from one run of `.ci/run` on a clean clone of f82d4ac with an empty HOME, which ended SIGNOFF OPEN with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted netlist (Magic, wire capacitance to every net). Every other block is its transistor schematic (leaf cells with junction areas and estimated wire loads, the coil as its pi model). The Source column says which: "schematic, iqdiv extracted" for a bench of the whole IP or the output path, "extracted" for the divider alone, and "model" for the rows that come from the loop model and the logic bench fitted to block runs at the corner. Every figure in the table comes from one run of `.ci/run` on a clean clone of 01378b2 with an empty HOME, which ended SIGNOFF PASS for signoff/iqdiv.toml and SIGNOFF OPEN for signoff/txpll.toml, with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
-| Row | Limit | tt | slow | fast | Bench |
-|---|---|---|---|---|---|
-| Bank low end (GHz) | at most 15.6 | 14.58 | 13.93 | 15.32 | vco |
-| Bank high end (GHz) | at least 16.4 | 17.47 | 16.75 | 18.26 | vco |
-| Band overlap (MHz) | at least 0 | 244.4 | 174.1 | 323.1 | vco |
-| Power (mW) | at most 60 | 48.72 | | | power |
-| Lock drift (ps) | at most 1 | 0.222 | 0.477 | 0.575 | loop |
-| Phase-step error against the model (%) | at most 20 | 8.8 | 14.3 | 5.8 | loop (transistors against model) |
-| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.69 | 6.30 | 10.02 | model (model) |
-| Phase margin (deg) | at least 55 | 65.2 | 66.0 | 60.9 | model (model) |
-| Cold start (us) | at most 20 | 13.56 | 13.44 | 13.70 | model through the logic bench (model) |
-| Logic bench failures, cases | 0, at least 3 | 0, 12 | | | logic (RTL on the block models) |
-| Unknown outputs after reset | 0 | 0 | | | logic, reset test (RTL) |
+| Row | Limit | tt | slow | fast | Bench | Source |
+|---|---|---|---|---|---|---|
+| Bank low end (GHz) | at most 15.6 | 14.56 | 13.92 | 15.30 | vco | schematic, iqdiv extracted |
+| Bank high end (GHz) | at least 16.4 | 17.45 | 16.73 | 18.23 | vco | schematic, iqdiv extracted |
+| Band overlap (MHz) | at least 0 | 243.7 | 173.7 | 324.1 | vco | schematic, iqdiv extracted |
+| Power (mW) | at most 60 | 47.80 | | | power | schematic, iqdiv extracted |
+| Lock drift (ps) | at most 1 | 0.345 | 0.546 | 0.518 | loop | schematic, iqdiv extracted |
+| Phase-step error against the model (%) | at most 20 | 11.7 | 18.5 | 7.6 | loop | schematic, iqdiv extracted, against the model |
+| I/Q phase error, worst of 20 mismatch samples (deg) | at most 4 | 1.89 | | | iq | schematic, iqdiv extracted |
+| I/Q phase error without mismatch (deg) | at most 4 | 0.036 | 0.046 | 0.029 | iq | schematic, iqdiv extracted |
+| I/Q phase error of the divider alone, worst of 20 samples (deg) | at most 4 | 1.79 | | | iqdiv (signoff/iqdiv.toml) | extracted |
+| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.52 | 6.17 | 9.76 | model | model |
+| Phase margin (deg) | at least 55 | 65.3 | 66.1 | 61.1 | model | model |
+| Cold start (us) | at most 20 | 13.58 | 13.47 | 13.73 | model through the logic bench | model |
+| Logic bench failures, cases | 0, at least 3 | 0, 12 | | | logic | RTL on the block models |
+| Unknown outputs after reset | 0 | 0 | | | logic, reset test | RTL |
+
+The I/Q phase error is the phase of Q's fundamental against I's at the serializer's clock pins. The duty-cycle error of each clock is outside the row and reaches 2.0 % (I) and 2.5 % (Q) over the same 20 samples at tt, so single edges lie up to 5.8 deg from their place. The drawn divider is 78.6 um by 56.4 um, with 172.3 fF of wiring ([I/Q divider layout](doc/iqdiv_layout.md)).
 
 The figures behind these rows, the loop model's gains at each corner, the loop and drift benches and the plots are in [Results in detail](doc/results.md). Ports, registers and bring-up are in the [datasheet](doc/datasheet.md).
 
 ## Use
 
-The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 51 reference cycles with a 6 ps phase step after the eleventh (one core, 28.7 CPU-min at tt on f82d4ac on a shared machine), and copies its lock transient into doc/plots:
+The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 51 reference cycles with a 6 ps phase step after the eleventh (one core, 23.0 CPU-min at tt in the CI run of 01378b2), and copies its lock transient into doc/plots:
 
     make loop
 
@@ -60,6 +65,7 @@ Both targets, like every other target that runs Python, first install requiremen
 | xschem | the netlists of the leaf cells |
 | Icarus Verilog (iverilog, vvp) | the logic testbenches, the reset test and the logic bench |
 | Yosys with read_slang | the generic synthesis of the logic |
+| Magic and KLayout | the layout of iqdiv (`make layout`) and its picture |
 | IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) | the netlists and every SPICE bench |
 | Python 3 with pip, make | the measurement code and the targets |
 
@@ -73,17 +79,20 @@ Further targets:
 | `make trim-sweep` | every trim code at band 8 and at the lock band at each corner, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | about 27 CPU-min (9d47223) |
 | `make -j4 tuning-curves` | nine vtune points at each of the 16 codes at tt, doc/plots/tuning_curves.png and the tables of [Tuning curves at tt](doc/tuning_curves.md) | 28.6 CPU-min in four runs (8a6adaf) |
 | `make -j3 loop-starts` | the loop bench from the opposite start at every corner, recorded in [Loop bench from the opposite start](doc/loop_starts.md) | 29.9, 29.9 and 41.0 CPU-min at tt, slow and fast (30f453b) |
+| `make layout` | the GDS of the drawn iqdiv under build/gds, which signoff checks and extracts | seconds |
+| `make layout-plot` | doc/plots/iqdiv_layout.png from that GDS | seconds |
 | `make logic-synth` | the generic synthesis of the logic, which fails on a latch or a multiple driver | |
 | `make logic-reset` | the reset test | |
 | `make logic-bench` | the logic bench closed around the block models, every case (LOGIC_CASE picks one case, LOGIC_ARGS passes model plusargs fitted at a corner) | about 19 CPU-s (make logic-bench, cebabb6) |
 
 `.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the simulators that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
-A run of `.ci/run` alone on a clean clone of 5e4804e (same circuits, benches and figures as f82d4ac, 8 cores, empty HOME) took 110.6 CPU-min in all and about 33 min of wall time: loop 18.5, 20.1 and 24.2 CPU-min at tt, slow and fast, vco 19.5, model 12.8, drift 7.7, power 2.8, hold 2.5 and logic 0.6. That is under CI's budget of 150 CPU-min and under 30 CPU-min a loop corner, so a 2-core machine needs about 55 min by CPU. The run of f82d4ac that the results table quotes shared its cores with three more loop runs and took 171.9 CPU-min for the same work.
+The CI run of 01378b2 that the results table quotes took 131.4 CPU-min in all and 34 min of wall time on 8 cores: loop 23.0, 23.0 and 28.1 CPU-min at tt, slow and fast, vco 21.9, model 14.2, drift 7.9, power 3.2, hold 2.4, iq 2.2, iqdiv 1.7 and logic 0.5. That is under CI's budget of 150 CPU-min and under 30 CPU-min a loop corner, so a 2-core machine needs about 66 min by CPU. The extracted divider costs 11 to 22 % more CPU in the loop than its schematic did (18.8, 20.7 and 23.6 CPU-min in the CI run of f936f01).
 
 ## Documents
 
 - [Datasheet](doc/datasheet.md): ports, performance, registers and bring-up
+- [I/Q divider layout](doc/iqdiv_layout.md): the drawn iqdiv, its floorplan, symmetry and sign-off
 - [Results in detail](doc/results.md): the figures behind the results, the loop model, the loop and drift benches, plots
 - [Start-up logic](doc/logic.md): txpll_logic, its states and its testbenches
 - [Amplitude trim sweep](doc/trim_sweep.md): every trim code at each corner

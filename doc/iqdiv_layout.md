@@ -4,7 +4,7 @@ iqdiv is the one drawn block of the IP. It is a master-slave CML divide-by-two o
 
 ![iqdiv layout](plots/iqdiv_layout.png)
 
-The picture is drawn from the GDS by `make layout-plot` (KLayout), on the layout of commit 6bd4078.
+The picture is drawn from the GDS by `make layout-plot` (KLayout), on the layout of commit 01378b2.
 
 ## Floorplan
 
@@ -15,7 +15,7 @@ The I latch takes the four left columns and the Q latch the four right ones, mir
 - the latch row of eight transistors (tracking pair at the outer edge, hold pair towards the centre),
 - the cross-coupling channel of four M3 tracks with a vss track between the I pair and the Q pair,
 - the clock row of eight transistors, each clock transistor under the latch pair whose emitters it feeds,
-- the two clock buses, both spanning all eight columns,
+- the two clock buses, each spanning the four columns that it drives, 2.4 um apart,
 - the two split-tail resistors and the bias diode,
 - the four tail mirrors of four 12.5 um fingers each, and the vss rail with its substrate tie.
 
@@ -28,18 +28,18 @@ A ring of two latches with one inversion cannot be mirrored net for net, because
 - every channel track spans the eight columns, and every riser and tracking-base drop runs to the bottom of the channel, whichever track it serves,
 - the p and n tracks of each output pair are neighbours, and a vss track separates the I pair from the Q pair.
 
-Magic's capacitances of the extracted netlist (signoff run signoff/iqdiv.toml on 6bd4078), all wiring to every other net:
+Magic's capacitances of the extracted netlist (signoff/iqdiv.toml in the CI run of 01378b2), all wiring to every other net:
 
 | Net | I | Q |
 |---|---|---|
-| p output | 17.88 fF | 17.83 fF |
+| p output | 17.88 fF | 17.87 fF |
 | n output | 21.78 fF | 21.55 fF |
 | p to n coupling | 7.95 fF | 7.91 fF |
 | tracking emitter node | 6.03 fF | 5.92 fF |
 | hold emitter node | 5.11 fF | 5.11 fF |
 | largest coupling to the other latch's outputs | 0.19 fF | 0.19 fF |
 
-The clock inputs carry 10.46 fF (clk_p) and 10.62 fF (clk_n), and the block's wiring totals 175.9 fF (signoff's iqdiv.wiring_fF).
+The clock inputs carry 6.46 fF (clk_p) and 6.73 fF (clk_n), 0.71 fF of it between the two, and the block's wiring totals 172.3 fF (signoff's iqdiv.wiring_fF). The clock buses first spanned all eight columns at 1 um apart, which put 10.5 fF on each base node of the oscillator, lowered its base amplitude by 8 % and its frequency by about 0.5 %, and sent the loop bench's vtune search at fast past its passes (CI run of 6bd4078's parent). Each bus now spans only the columns it drives, and the two spans are mirror images of each other.
 
 ## Build and sign-off
 
