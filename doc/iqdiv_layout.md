@@ -39,7 +39,7 @@ Magic's capacitances of the extracted netlist (signoff/iqdiv.toml in the CI run 
 | hold emitter node | 5.11 fF | 5.11 fF |
 | largest coupling to the other latch's outputs | 0.19 fF | 0.19 fF |
 
-The clock inputs carry 6.46 fF (clk_p) and 6.73 fF (clk_n), 0.71 fF of it between the two, and the block's wiring totals 172.3 fF (signoff's iqdiv.wiring_fF). The clock buses first spanned all eight columns at 1 um apart, which put 10.5 fF on each base node of the oscillator, lowered its base amplitude by 8 % and its frequency by about 0.5 %, and sent the loop bench's vtune search at fast past its passes (CI run of 6bd4078's parent). Each bus now spans only the columns it drives, and the two spans are mirror images of each other.
+The clock inputs carry 6.46 fF (clk_p) and 6.73 fF (clk_n), 0.71 fF of it between the two, and the block's wiring totals 172.3 fF (signoff's iqdiv.wiring_fF). The clock buses first spanned all eight columns at 1 um apart, which put 10.5 fF on each base node of the oscillator, lowered its base amplitude by 8 % and its frequency by about 0.5 %, and sent the loop bench's vtune search at fast past its passes (CI run of 02576c4). Each bus now spans only the columns it drives, and the two spans are mirror images of each other.
 
 ## Build and sign-off
 
