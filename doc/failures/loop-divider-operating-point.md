@@ -5,3 +5,7 @@ With iqdiv's extracted netlist in txpll, the power bench at tt failed its operat
 Variants of the failing deck were run by hand: without the extracted capacitors, without the floating-net resistors, and without the MOS junction areas, each failed; with the schematic's hv nMOS lines in place of the 82 extracted fingers it converged. The circuit is the same, so this is Newton's path through a deck whose latches regenerate about their balanced point, not a fault of the layout.
 
 Fix: the core deck now prints the four divider outputs, and the loop bench's start holds them at their mean by .ic, as it does the tank, the base nodes and peakdet. The power bench then converged at the first vtune on the extracted divider (48.67 mW at tt).
+
+The hold did not last. After the tail mirrors were redrawn as four wide fingers (17 extracted MOS), the CI run of 02576c4 failed the operating point at tt at every vtune with the outputs held, for the loop, power and drift benches, while the same deck converged by hand with the hold left out, on the extracted and on the schematic divider alike. The deck sits on a knife edge, and which start converges turns on details of the netlist.
+
+Fix: the loop bench now tries each vtune first with the divider free and then with its outputs held, before it walks vtune out, and the .ic line of the hold is written into the deck only for the held starts. In the CI run of 01378b2 every corner of the loop, power and drift benches converged at its first vtune.
