@@ -8,4 +8,4 @@ Fix: the core deck now prints the four divider outputs, and the loop bench's sta
 
 The hold did not last. After the tail mirrors were redrawn as four wide fingers (17 extracted MOS), the CI run of 02576c4 failed the operating point at tt at every vtune with the outputs held, for the loop, power and drift benches, while the same deck converged by hand with the hold left out, on the extracted and on the schematic divider alike. The deck sits on a knife edge, and which start converges turns on details of the netlist.
 
-Fix: the loop bench now tries each vtune first with the divider free and then with its outputs held, before it walks vtune out, and the .ic line of the hold is written into the deck only for the held starts. In the CI run of 01378b2 every corner of the loop, power and drift benches converged at its first vtune.
+Fix: the loop bench now tries each vtune first with the divider free and then with its outputs held, before it walks vtune out, and the .ic line of the hold is written into the deck only for the held starts. In the CI run of 01378b2 every run of the loop, power and drift benches converged at the preset vtune: at tt and slow with the divider free, at fast only once it was held.
