@@ -2,7 +2,7 @@
 
 filament-lock is the transmit clock of a 32 Gb/s quarter-rate serializer on IHP SG13G2. A sub-sampling PLL locks a 16 GHz npn13G2 LC oscillator to a 500 MHz reference (N = 32), and a CML divide-by-two gives the 8 GHz I and Q clocks. In lock the detector samples the tank directly on the reference edge, so no divider sits in the phase path. A frequency-locked helper loop with a dead-zone pump brings the oscillator to the right harmonic and then goes quiet.
 
-Every figure below names the run that made it and its source: schematic (transistors with junction areas and estimated wire loads), model, or extracted layout. Nothing here comes from an extracted layout yet.
+Every figure below names the run that made it and its source: schematic (transistors with junction areas and estimated wire loads), model, or extracted layout. The I/Q divider is the one drawn block, and every run that holds it simulates its extracted layout.
 
 ## Ports
 
@@ -26,40 +26,44 @@ The reference duty cycle sets the sub-sampling pump window (the reference high p
 
 ## Performance
 
-All figures come from the transistor schematics (junction areas, estimated wire loads, the coil as its pi model) unless the source says model. The runs are the benches of `signoff/txpll.toml` and the block benches under `benches/blocks`, as named.
+The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 01378b2 (CI), unless named otherwise. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Bank low end | at most 15.6 GHz | 14.58 GHz | 13.93 GHz | 15.32 GHz | vco bench (signoff sim, c42bf02), schematic | met |
-| Bank high end | at least 16.4 GHz | 17.47 GHz | 16.75 GHz | 18.26 GHz | vco bench (signoff sim, c42bf02), schematic | met |
-| Band overlap | at least 0 MHz | 244.4 MHz | 174.1 MHz | 323.1 MHz | vco bench (signoff sim, c42bf02), schematic | met |
-| Power | at most 60 mW | 48.72 mW | | | power bench (signoff sim, c42bf02), schematic | met |
-| Lock drift at tt | at most 1 ps | 0.222 ps | | | loop bench (.ci/run, f82d4ac), schematic | met |
-| Lock drift, every corner | at most 1 ps | 0.222 ps | 0.477 ps | 0.575 ps | loop bench (.ci/run, f82d4ac), schematic | met |
-| Bandwidth | 5.6 to 10.4 MHz | 8.69 MHz | 6.30 MHz | 10.02 MHz | model bench (signoff sim, 7876dfd), model | met |
-| Phase margin | at least 55 deg | 65.2 deg | 66.0 deg | 60.9 deg | model bench (same runs), model | met |
-| Model agreement | within 20 % | 8.8 % | 14.3 % | 5.8 % | loop bench, a 6 ps step applied in lock, against the loop model (same runs as the lock drift) | met |
+| Bank low end | at most 15.6 GHz | 14.56 GHz | 13.92 GHz | 15.30 GHz | vco bench (CI), schematic, iqdiv extracted | met |
+| Bank high end | at least 16.4 GHz | 17.45 GHz | 16.73 GHz | 18.23 GHz | vco bench (CI), schematic, iqdiv extracted | met |
+| Band overlap | at least 0 MHz | 243.7 MHz | 173.7 MHz | 324.1 MHz | vco bench (CI), schematic, iqdiv extracted | met |
+| Power | at most 60 mW | 47.80 mW | | | power bench (CI), schematic, iqdiv extracted | met |
+| Lock drift at tt | at most 1 ps | 0.345 ps | | | loop bench (CI), schematic, iqdiv extracted | met |
+| Lock drift, every corner | at most 1 ps | 0.345 ps | 0.546 ps | 0.518 ps | loop bench (CI), schematic, iqdiv extracted | met |
+| Bandwidth | 5.6 to 10.4 MHz | 8.52 MHz | 6.17 MHz | 9.76 MHz | model bench (CI), model | met |
+| Phase margin | at least 55 deg | 65.3 deg | 66.1 deg | 61.1 deg | model bench (CI), model | met |
+| Model agreement | within 20 % | 11.7 % | 18.5 % | 7.6 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
-| I/Q phase error | at most 4 deg | | | | iq bench, not built | pending |
-| Cold start | at most 20 us | 13.56 us | 13.44 us | 13.70 us | model bench through the logic bench (same runs as the bandwidth), model | met |
-| Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (.ci/run, f82d4ac), RTL on the block models | met |
-| Unknown outputs after reset | 0 | 0 | | | reset test (.ci/run, bench logic, f82d4ac), RTL | met |
+| I/Q phase error, 20 mismatch samples | at most 4 deg | 1.89 deg | | | iq bench (CI), at the serializer's clock pins, schematic, iqdiv extracted | met |
+| I/Q phase error, no mismatch | at most 4 deg | 0.036 deg | 0.046 deg | 0.029 deg | iq bench (CI), as above | met |
+| I/Q phase error of the divider alone, 20 samples | at most 4 deg | 1.79 deg | | | iqdiv bench (CI, signoff/iqdiv.toml), extracted | met |
+| Cold start | at most 20 us | 13.58 us | 13.47 us | 13.73 us | model bench through the logic bench (CI), model | met |
+| Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (CI), RTL on the block models | met |
+| Unknown outputs after reset | 0 | 0 | | | reset test (CI, bench logic), RTL | met |
 
 Figures behind the loop gain and the trim, from the same runs:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Trim code that the sequencer holds, band preset | 9, 7 | 15, 3 | 5, 12 |
-| peakdet trip, base amplitude a side (model bench, 7876dfd) | 0.156 V | 0.158 V | 0.154 V |
-| Base amplitude a side at the lock code (model bench) | 0.152 V | 0.156 V | 0.148 V |
-| Kvco at the lock code (model bench) | 416 MHz/V | 406 MHz/V | 411 MHz/V |
-| Kss (model bench) | 3.58 uA/rad | 2.43 uA/rad | 4.25 uA/rad |
-| Tail over its critical current at code 15 and the held trim (vco bench, c42bf02, goal 2) | 2.80 | 1.97 | 3.86 |
-| Largest crest Vce and Vbc of the oscillator pair (vco bench, c42bf02) | 1.461 V, 0.097 V | 1.428 V, 0.062 V | 1.464 V, 0.127 V |
-| Free-running drift after 2 ns of 15 ns (drift bench, c42bf02, slow on ab1c202, goal 1 MHz) | 0.76 MHz | 1.15 MHz | 0.49 MHz |
+| Trim code that the sequencer holds in the model bench, band preset | 9, 7 | 15, 3 | 6, 12 |
+| peakdet trip, base amplitude a side (model bench) | 0.156 V | 0.158 V | 0.154 V |
+| Base amplitude a side at the lock code (model bench) | 0.150 V | 0.153 V | 0.144 V |
+| Kvco at the lock code (model bench) | 415 MHz/V | 404 MHz/V | 411 MHz/V |
+| Kss (model bench) | 3.53 uA/rad | 2.39 uA/rad | 4.16 uA/rad |
+| Tail over its critical current at code 15 and the held trim (vco bench, goal 2) | 2.74 | 1.92 | 3.75 |
+| Largest crest Vce and Vbc of the oscillator pair (vco bench) | 1.462 V, 0.093 V | 1.428 V, 0.058 V | 1.466 V, 0.122 V |
+| Free-running drift after 2 ns of 15 ns (drift bench, goal 1 MHz) | 0.75 MHz | 1.11 MHz | 0.48 MHz |
 
-The start-up margin at slow misses its goal of 2 by 1.4 %, and the sequencer holds the top trim code there, so the slow corner has no amplitude in reserve (failure note "vco_core: start-up margin at slow just under 2 at the held trim code").
+The start-up margin at slow misses its goal of 2 by 4 %, and the sequencer holds the top trim code there, so the slow corner has no amplitude in reserve (failure note "vco_core: start-up margin at slow just under 2 at the held trim code"). The extracted divider's clock inputs took it from 1.97 on the schematic to 1.92.
+
+The I/Q phase error is the phase of Q's fundamental against I's. The duty-cycle error of each clock, which no row covers and which the later correction loop is to take out, reaches 2.0 % on I and 2.5 % on Q over the 20 samples at tt (0.07 % and 0.09 % without mismatch), so single edges lie up to 5.8 deg from their place. In a run of 20 samples at slow, where the row does not run (signoff sim on ef89cb8), the quadrature error reached 3.79 deg, the duty-cycle error 4.8 % and a single edge 9.9 deg. The layout of the divider is described in the note "I/Q divider layout" and drawn in doc/plots/iqdiv_layout.png.
 
 The tuning curves of the 16 codes at tt, nine vtune points a code at the held trim code, are plotted in doc/plots/tuning_curves.png from one run of `make -j4 tuning-curves` on 8a6adaf (schematic), and the frequency and Kvco at every point are tabled in the note "Tuning curves at tt".
 

@@ -15,4 +15,4 @@ Tried and not kept: the buffers' input pair as Nx = 2, as Nx = 4, and as two Nx 
 
 The tail mirrors were then redrawn as four 12.5 um fingers each instead of twenty of 2.5 um, to cut the extracted MOS from 82 to 17 (failure note "Loop: the extracted divider made the loop and vco benches slower"). The kit's MOS mismatch scales with 1/sqrt(W L m), so the tails' matching is the same, but the netlist's order of random draws changed, and the next 20-sample run of the edge-by-edge figure gave 5.86°, with 5 of 20 samples over 4°. Split into its parts, that run had a quadrature error (the mean of the rising and falling edge errors) of 1.07° rms and at most 1.96°, while half the difference of the two edges, which is the duty-cycle error of I and Q, was 2.09° rms. The run before it (0.79° and 1.82° rms) had met the row only by the draw.
 
-The benches' figure was the larger of the rising-edge and the falling-edge error, so it carried the duty-cycle error of each clock as well as the phase between them. The figure is now the phase of Q's fundamental against I's, the mean of the two edge errors, and the duty-cycle error of each clock is printed beside it (duty_i_error_pct, duty_q_error_pct). On the same layout the iq bench gives 1.96° worst over the 20 samples at tt (1.84° for iqdiv alone), 0.038° at tt without mismatch, and 3.86° worst over 20 samples at slow, where the row does not run. The edges themselves are up to 5.9° from their place at tt and 10.0° at slow, and the duty-cycle error reaches 2.5 % at tt and 4.8 % at slow. No row of the specification covers the duty cycle, and we list it in the datasheet for the correction loop that is later work.
+The benches' figure was the larger of the rising-edge and the falling-edge error, so it carried the duty-cycle error of each clock as well as the phase between them. The figure is now the phase of Q's fundamental against I's, the mean of the two edge errors, and the duty-cycle error of each clock is printed beside it (duty_i_error_pct, duty_q_error_pct). On the same layout the iq bench gives 1.96° worst over the 20 samples at tt (1.84° for iqdiv alone), 0.038° at tt without mismatch, and 3.86° worst over 20 samples at slow, where the row does not run (3.79° on the later layout with the shorter clock buses). The edges themselves are up to 5.9° from their place at tt and 10.0° at slow, and the duty-cycle error reaches 2.5 % at tt and 4.8 % at slow. No row of the specification covers the duty cycle, and we list it in the datasheet for the correction loop that is later work.
