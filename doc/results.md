@@ -1,6 +1,6 @@
 # Results in detail
 
-These are the figures behind the rows of the README's results, from the same runs. Every figure comes from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model) unless its run says model, and nothing is extracted yet. A run named signoff sim is `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the sources of the commit named.
+These are the figures behind the rows of the README's results. Each table names its run. The tables of the oscillator and of the loop model come from runs on the schematics before iqdiv was drawn, and the datasheet gives the same figures from the CI run of 01378b2, in which iqdiv is its extracted layout (its clock inputs load the base nodes, so the base amplitude reads 2 to 3 % lower there). Every figure comes from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model) unless its run says model or extracted. A run named signoff sim is `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the sources of the commit named.
 
 ## Oscillator, trim and hold
 
@@ -58,6 +58,22 @@ gmpump's charge used to carry 0.64 to 0.72 of a cycle into the next, a pole at 2
 ## Loop bench
 
 The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs, the pfd's idle state and the tank and base nodes by .ic, with ss_en high. The tank and base values come from an operating point of vco_core alone at the corner, band and trim code (benches/core_op.sp), never from an offset below vdda, because a hold off the core's centre tap steps the tank's common mode on release (failure note "Loop: the revised core with the amplitude trim drifts after start and loses lock at slow"). peakdet's replica loop and rectifier nodes are held at that deck's values too, since the whole IP's operating point failed with them free (failure note "peakdet: the whole IP's operating point fails with the detector free"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.2 MHz. A bench current pulse moves the filter to each pass's vtune, and each pass sizes the charge into C1 and into vtune from what each node took in the pass before, so the two land within 0.3 mV of each other and R1 carries no current (failure note "Loop: the lock point and the phase step depended on the start"). The loop run starts at the corner's lock offset, settles 11 reference cycles, and the reference source then moves every later edge by +6 ps. The lock point is the mean error of the 11 edges before the step, and the settling after it is the transistor step response, which the bench compares with the loop model started from rest with the same 6 ps and the detector's sine, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. The run goes on for 40, 50 and 35 cycles after the step at tt, slow and fast, and the lock row reads the last ten. On f82d4ac (signoff sim, schematic, a machine running six to nine other simulations) the runs met both rows with 8.8, 14.3 and 5.8 % and 0.222, 0.477 and 0.575 ps, and locked at -11.44, -14.45 and -9.27 ps from the falling tank crossing. They took 28.7, 32.3 and 38.8 CPU-min in all on that machine. CI's run is the figure that counts against the 30 CPU-min a corner above which the specification asks for two runs, and is given in the README. The opposite start is recorded in [Loop bench from the opposite start](loop_starts.md).
+
+In the CI run of 01378b2, with the extracted divider, the loop met both rows with 11.7, 18.5 and 7.6 % and 0.345, 0.546 and 0.518 ps, locked at -11.38, -14.39 and -9.20 ps from the falling tank crossing, and took 23.0, 23.0 and 28.1 CPU-min. The start tries each vtune with the divider's outputs free and then held at their balanced value (failure note "Loop bench: operating point with the extracted divider").
+
+## I/Q benches
+
+The iq bench drives the output path at 16 GHz from the base-node swing of the corner through 100 ohm: iqdiv, both cmlbuf into the serializer's clock pins behind 200 um of wire, the feedback cmldiv2 pair on I and the dummy cmldiv2 on Q. It counts 8 output cycles after 16 clock cycles of start-up and prints the phase of Q's fundamental against I's (the mean of the rising and falling edge errors), the two edge errors and the duty-cycle error of each clock. The iqdiv bench of signoff/iqdiv.toml does the same at the divider's own outputs. In the CI run of 01378b2:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| I/Q phase error without mismatch, serializer pins (deg) | 0.036 | 0.046 | 0.029 |
+| Rising and falling edge errors without mismatch (deg) | 0.014, -0.086 | 0.075, -0.167 | -0.007, -0.051 |
+| Duty-cycle error of I and Q without mismatch (%) | -0.07, -0.09 | -0.03, -0.09 | -0.06, -0.07 |
+| Worst over 20 mismatch samples: I/Q phase error, edge error, duty-cycle error of I and Q | 1.89 deg, 5.80 deg, 2.0 %, 2.5 % | | |
+| I/Q phase error of the divider alone, worst over 20 samples (deg) | 1.79 | | |
+
+The kit's HBT mismatch scales each instance's emitter area by one random factor, and the buffers' input pairs are not the main term: two, four or two separate emitters a side left the worst sample where it was (failure note "iqdiv layout: systematic I/Q error of the first draw").
 
 ## Drift bench
 
