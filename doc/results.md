@@ -73,7 +73,7 @@ The iq bench drives the output path at 16 GHz from the base-node swing of the co
 | Worst over 20 mismatch samples: I/Q phase error, edge error, duty-cycle error of I and Q | 1.89 deg, 5.80 deg, 2.0 %, 2.5 % | | |
 | I/Q phase error of the divider alone, worst over 20 samples (deg) | 1.79 | | |
 
-The kit's HBT mismatch scales each instance's emitter area by one random factor, and the buffers' input pairs are not the main term: two, four or two separate emitters a side left the worst sample where it was (failure note "iqdiv layout: systematic I/Q error of the first draw").
+The kit's HBT mismatch scales each instance's emitter area by one random factor, and the buffers' input pairs are not the main term: Nx = 2, Nx = 4 or two one-emitter devices a side left the worst sample where it was (failure note "iqdiv layout: systematic I/Q error of the first draw").
 
 ## Drift bench
 
