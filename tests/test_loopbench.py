@@ -686,6 +686,7 @@ def test_singular_matrix_inside_a_completed_stepping_passes(tmp_path, monkeypatc
     STEPPING.format(end="failed"),
     "Warning: singular matrix:  check nodes a and b\n",
     STEPPING.format(end="completed") + "Warning: singular matrix:  check nodes a and b\n",
+    STEPPING.format(end="failed") + "Note: Starting source stepping\n" + STEPPING.format(end="completed"),
 ])
 def test_singular_matrix_outside_a_completed_stepping_fails(tmp_path, monkeypatch, log):
     body = "cat <<'LOG'\n" + log + "LOG"

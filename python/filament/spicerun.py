@@ -19,8 +19,9 @@ OPERATING_POINT_LINE = re.compile(r"op failed|operating point", re.I)
 
 # A singular matrix inside a gmin or source stepping that ngspice then completes is a step it retried,
 # not a failed run, so such a stepping block is left out of the search.
-COMPLETED_STEPPING = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping$.*?"
-                                r"^Note: (\1) stepping completed$", re.I | re.M | re.S)
+COMPLETED_STEPPING = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping$"
+                                r"(?:(?!^Note: Starting|stepping failed).)*?"
+                                r"^Note: \1 stepping completed$", re.I | re.M | re.S)
 
 
 class BenchError(RuntimeError):
