@@ -6,8 +6,10 @@ vload vdda_load 0 {vdd}
 vssx vss 0 0
 
 * BASE AMPLITUDE
-* Base amplitude a side at the lock code, picked by the corner's supply as in benches/blocks/iqdiv.sp.
-.param amp={vdd < 2.44 ? 0.105 : (vdd > 2.56 ? 0.175 : 0.143)}
+* Base amplitude a side at the lock code with the held trim code, picked by the corner's supply: the model
+* bench's base_amp_v with the extracted divider (CI run of 01378b2). The block benches still drive the
+* untrimmed amplitudes.
+.param amp={vdd < 2.44 ? 0.153 : (vdd > 2.56 ? 0.144 : 0.150)}
 
 * VCO BASE NODES, 100 OHM SOURCE AT VB = VDDA - 0.95 V
 vclkp src_p 0 sin({vdd-0.95} {amp} 16g 0 0 0)
