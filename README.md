@@ -33,16 +33,16 @@ The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, 
 | Power (mW) | at most 60 | 47.80 | | | power | schematic, iqdiv extracted |
 | Lock drift (ps) | at most 1 | 0.345 | 0.546 | 0.518 | loop | schematic, iqdiv extracted |
 | Phase-step error against the model (%) | at most 20 | 11.7 | 18.5 | 7.6 | loop | schematic, iqdiv extracted, against the model |
-| I/Q phase error, worst of 20 mismatch samples (deg) | at most 4 | 1.89 | | | iq | schematic, iqdiv extracted |
-| I/Q phase error without mismatch (deg) | at most 4 | 0.036 | 0.046 | 0.029 | iq | schematic, iqdiv extracted |
-| I/Q phase error of the divider alone, worst of 20 samples (deg) | at most 4 | 1.79 | | | iqdiv (signoff/iqdiv.toml) | extracted |
+| I/Q phase error, worst of 20 mismatch samples (deg) | at most 4 | 1.75 | | | iq | schematic, iqdiv extracted |
+| I/Q phase error without mismatch (deg) | at most 4 | 0.034 | 0.030 | 0.026 | iq | schematic, iqdiv extracted |
+| I/Q phase error of the divider alone, worst of 20 samples (deg) | at most 4 | 1.71 | | | iqdiv (signoff/iqdiv.toml) | extracted |
 | Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.52 | 6.17 | 9.76 | model | model |
 | Phase margin (deg) | at least 55 | 65.3 | 66.1 | 61.1 | model | model |
 | Cold start (us) | at most 20 | 13.58 | 13.47 | 13.73 | model through the logic bench | model |
 | Logic bench failures, cases | 0, at least 3 | 0, 12 | | | logic | RTL on the block models |
 | Unknown outputs after reset | 0 | 0 | | | logic, reset test | RTL |
 
-The I/Q phase error is the phase of Q's fundamental against I's at the serializer's clock pins. The duty-cycle error of each clock is outside the row and reaches 2.0 % (I) and 2.5 % (Q) over the same 20 samples at tt, so single edges lie up to 5.8 deg from their place. The drawn divider is 78.6 um by 56.4 um, with 172.3 fF of wiring ([I/Q divider layout](doc/iqdiv_layout.md)).
+The three I/Q rows come from `signoff sim` of benches iq and iqdiv on 42994a2, after their drive was set to the trimmed base amplitude of each corner; the run of 01378b2 drove the older untrimmed amplitudes and gave 1.89, 0.036 / 0.046 / 0.029 and 1.79 deg. The I/Q phase error is the phase of Q's fundamental against I's at the serializer's clock pins. The duty-cycle error of each clock is outside the row and reaches 1.9 % (I) and 2.5 % (Q) over the same 20 samples at tt, so single edges lie up to 5.7 deg from their place. The drawn divider is 78.6 um by 56.4 um, with 172.3 fF of wiring ([I/Q divider layout](doc/iqdiv_layout.md)).
 
 The figures behind these rows, the loop model's gains at each corner, the loop and drift benches and the plots are in [Results in detail](doc/results.md). Ports, registers and bring-up are in the [datasheet](doc/datasheet.md).
 

@@ -41,9 +41,9 @@ The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one
 | Model agreement | within 20 % | 11.7 % | 18.5 % | 7.6 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
-| I/Q phase error, 20 mismatch samples | at most 4 deg | 1.89 deg | | | iq bench (CI), at the serializer's clock pins, schematic, iqdiv extracted | met |
-| I/Q phase error, no mismatch | at most 4 deg | 0.036 deg | 0.046 deg | 0.029 deg | iq bench (CI), as above | met |
-| I/Q phase error of the divider alone, 20 samples | at most 4 deg | 1.79 deg | | | iqdiv bench (CI, signoff/iqdiv.toml), extracted | met |
+| I/Q phase error, 20 mismatch samples | at most 4 deg | 1.75 deg | | | iq bench (signoff sim, 42994a2), at the serializer's clock pins, schematic, iqdiv extracted | met |
+| I/Q phase error, no mismatch | at most 4 deg | 0.034 deg | 0.030 deg | 0.026 deg | iq bench (signoff sim, 42994a2), as above | met |
+| I/Q phase error of the divider alone, 20 samples | at most 4 deg | 1.71 deg | | | iqdiv bench (signoff sim of signoff/iqdiv.toml, 42994a2), extracted | met |
 | Cold start | at most 20 us | 13.58 us | 13.47 us | 13.73 us | model bench through the logic bench (CI), model | met |
 | Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (CI), RTL on the block models | met |
 | Unknown outputs after reset | 0 | 0 | | | reset test (CI, bench logic), RTL | met |
@@ -63,7 +63,7 @@ Figures behind the loop gain and the trim, from the same runs:
 
 The start-up margin at slow misses its goal of 2 by 4 %, and the sequencer holds the top trim code there, so the slow corner has no amplitude in reserve (failure note "vco_core: start-up margin at slow just under 2 at the held trim code"). The extracted divider's clock inputs took it from 1.97 on the schematic to 1.92.
 
-The I/Q phase error is the phase of Q's fundamental against I's. The duty-cycle error of each clock, which no row covers and which the later correction loop is to take out, reaches 2.0 % on I and 2.5 % on Q over the 20 samples at tt (0.07 % and 0.09 % without mismatch), so single edges lie up to 5.8 deg from their place. In a run of 20 samples at slow, where the row does not run (signoff sim on ef89cb8), the quadrature error reached 3.79 deg, the duty-cycle error 4.8 % and a single edge 9.9 deg. The layout of the divider is described in the note "I/Q divider layout" and drawn in doc/plots/iqdiv_layout.png.
+The I/Q phase error is the phase of Q's fundamental against I's. The duty-cycle error of each clock, which no row covers and which the later correction loop is to take out, reaches 1.9 % on I and 2.5 % on Q over the 20 samples at tt (0.07 % and 0.09 % without mismatch), so single edges lie up to 5.7 deg from their place. In runs of 20 samples at slow and fast, where the row does not run (signoff sim on 42994a2), the quadrature error reached 2.72 and 1.49 deg, and at slow the duty-cycle error 4.0 % and a single edge 8.5 deg. The I/Q benches drive the base nodes at the trimmed amplitude of the model bench, 0.150, 0.153 and 0.144 V a side at tt, slow and fast. The layout of the divider is described in the note "I/Q divider layout" and drawn in doc/plots/iqdiv_layout.png.
 
 The tuning curves of the 16 codes at tt, nine vtune points a code at the held trim code, are plotted in doc/plots/tuning_curves.png from one run of `make -j4 tuning-curves` on 8a6adaf (schematic), and the frequency and Kvco at every point are tabled in the note "Tuning curves at tt".
 

@@ -63,17 +63,18 @@ In the CI run of 01378b2, with the extracted divider, the loop met both rows wit
 
 ## I/Q benches
 
-The iq bench drives the output path at 16 GHz from the base-node swing of the corner through 100 ohm: iqdiv, both cmlbuf into the serializer's clock pins behind 200 um of wire, the feedback cmldiv2 pair on I and the dummy cmldiv2 on Q. It counts 8 output cycles after 16 clock cycles of start-up and prints the phase of Q's fundamental against I's (the mean of the rising and falling edge errors), the two edge errors and the duty-cycle error of each clock. The iqdiv bench of signoff/iqdiv.toml does the same at the divider's own outputs. In the CI run of 01378b2:
+The iq bench drives the output path at 16 GHz from the base-node swing of the corner through 100 ohm: iqdiv, both cmlbuf into the serializer's clock pins behind 200 um of wire, the feedback cmldiv2 pair on I and the dummy cmldiv2 on Q. It counts 8 output cycles after 16 clock cycles of start-up and prints the phase of Q's fundamental against I's (the mean of the rising and falling edge errors), the two edge errors and the duty-cycle error of each clock. The base nodes swing at the trimmed amplitude of the lock code, 0.150, 0.153 and 0.144 V a side at tt, slow and fast (the model bench's base_amp_v in the CI run of 01378b2). The iqdiv bench of signoff/iqdiv.toml does the same at the divider's own outputs. Runs of signoff sim on 42994a2:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| I/Q phase error without mismatch, serializer pins (deg) | 0.036 | 0.046 | 0.029 |
-| Rising and falling edge errors without mismatch (deg) | 0.014, -0.086 | 0.075, -0.167 | -0.007, -0.051 |
-| Duty-cycle error of I and Q without mismatch (%) | -0.07, -0.09 | -0.03, -0.09 | -0.06, -0.07 |
-| Worst over 20 mismatch samples: I/Q phase error, edge error, duty-cycle error of I and Q | 1.89 deg, 5.80 deg, 2.0 %, 2.5 % | | |
-| I/Q phase error of the divider alone, worst over 20 samples (deg) | 1.79 | | |
+| I/Q phase error without mismatch, serializer pins (deg) | 0.034 | 0.030 | 0.026 |
+| Rising and falling edge errors without mismatch (deg) | 0.011, -0.080 | 0.063, -0.122 | -0.010, -0.042 |
+| Duty-cycle error of I and Q without mismatch (%) | -0.07, -0.09 | -0.06, -0.11 | -0.08, -0.09 |
+| Worst over 20 mismatch samples: I/Q phase error (deg) | 1.75 | 2.72 | 1.49 |
+| Worst over the same samples: edge error (deg), duty-cycle error of I and Q (%) | 5.66, 1.9, 2.5 | 8.53, 3.1, 4.0 | |
+| I/Q phase error of the divider alone, worst over 20 samples (deg) | 1.71 | | |
 
-The kit's HBT mismatch scales each instance's emitter area by one random factor, and the buffers' input pairs are not the main term: Nx = 2, Nx = 4 or two one-emitter devices a side left the worst sample where it was (failure note "iqdiv layout: systematic I/Q error of the first draw").
+The row iq_phase runs its samples at tt only; the slow and fast samples above come from `--corner slow` and `--corner fast`. The kit's HBT mismatch scales each instance's emitter area by one random factor, and the buffers' input pairs are not the main term: Nx = 2, Nx = 4 or two one-emitter devices a side left the worst sample where it was (failure note "iqdiv layout: systematic I/Q error of the first draw").
 
 ## Drift bench
 
