@@ -87,7 +87,7 @@ Further targets:
 
 `.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the simulators that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
-The CI run of 01378b2 that the results table quotes took 131.4 CPU-min in all and 34 min of wall time on 8 cores: loop 23.0, 23.0 and 28.1 CPU-min at tt, slow and fast, vco 21.9, model 14.2, drift 7.9, power 3.2, hold 2.4, iq 2.2, iqdiv 1.7 and logic 0.5. That is under CI's budget of 150 CPU-min and under 30 CPU-min a loop corner, so a 2-core machine needs about 66 min by CPU. The extracted divider costs 11 to 22 % more CPU in the loop than its schematic did (18.8, 20.7 and 23.6 CPU-min in the CI run of f936f01).
+The CI run of 01378b2 that the results table quotes took 131.4 CPU-min in all and 34 min of wall time on 8 cores: loop 23.0, 23.0 and 28.1 CPU-min at tt, slow and fast, vco 21.9, model 14.2, drift 7.9, power 3.2, hold 2.4, iq 2.2, iqdiv 1.7 and logic 0.5. That is under CI's budget of 150 CPU-min and under 30 CPU-min a loop corner, so a 2-core machine needs about 66 min by CPU. The extracted divider costs 11 to 22 % more CPU in the loop than its schematic did (18.8, 20.7 and 23.6 CPU-min in the CI run of f936f01). The same work is not always the same CPU on this machine: the CI runs of 6c42e41 and 6244658 ran the loop with the same passes at every corner, and took 134.8 and 163.4 CPU-min in all (loop 22.9, 23.5 and 28.2 against 29.2, 30.3 and 35.4 CPU-min), the second over the 150 CPU-min budget with nothing else running beside it.
 
 ## Documents
 
