@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-plot test loop loop-starts model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
+.PHONY: all netlists layout layout-plot test loop loop-starts drift model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
 
 all: netlists layout logic-synth
 
@@ -69,6 +69,20 @@ loop-start-%: netlists layout $(PACKAGES)
 	@mkdir -p $(STARTS)
 	LOOP_BENCH_OPTIONS="$(STARTS_OPTIONS)" signoff sim benches/loop_starts.toml loop --corner $* --out $(STARTS)/$* \
 	    > $(STARTS)/$*.log 2>&1 || { tail -n 20 $(STARTS)/$*.log; exit 1; }
+
+# Free-running drift of the loop bench's held start over 15 ns at every corner, through benches/drift.toml
+# (outside CI, results in doc/drift.md). make -j3 runs the corners side by side.
+DRIFT_CORNERS ?= tt slow fast
+DRIFT := build/drift
+DRIFT_FIGURES := free_drift_mhz|free_trend_mhz|free_settled_ghz|vtune_drift_mv|vtune_shift_mv|drift_vtune_v|drift_cpu_seconds
+drift: $(addprefix drift-,$(DRIFT_CORNERS))
+	@for corner in $(DRIFT_CORNERS); do \
+	    echo "$$corner:"; grep -E '^ *($(DRIFT_FIGURES)) = ' $(DRIFT)/$$corner.log || exit 1; \
+	done
+
+drift-%: netlists layout $(PACKAGES)
+	@mkdir -p $(DRIFT)
+	signoff sim benches/drift.toml drift --corner $* --out $(DRIFT)/$* > $(DRIFT)/$*.log 2>&1 || { tail -n 20 $(DRIFT)/$*.log; exit 1; }
 
 # Loop gains measured at tt and the loop model's bandwidth, margin and cold start
 model: netlists layout $(PACKAGES)

@@ -49,8 +49,10 @@ def test_orphan_does_not_descend():
 def test_own_simulator_is_counted_by_bench_and_corner(simulator):
     seen = {}
     cpu_by_bench.scan(os.getpid(), seen)
-    keys = [key for (pid, _), (key, _) in seen.items() if pid == simulator.pid]
-    assert keys == [("loop", "tt")]
+    runs = [run for (pid, _), run in seen.items() if pid == simulator.pid]
+    assert [run[0] for run in runs] == [("loop", "tt")]
+    key, seconds, start, last = runs[0]
+    assert 0 <= last - start < 60
 
 
 def test_simulator_of_another_process_is_left_out(simulator):
@@ -65,10 +67,39 @@ def test_simulator_of_another_process_is_left_out(simulator):
 
 
 def test_report_lists_each_corner():
-    seen = {(1, 0): (("loop", "tt"), 120.0), (2, 0): (("loop", "slow"), 60.0), (3, 0): (("vco", "tt"), 30.0)}
+    seen = {(1, 0): (("loop", "tt"), 120.0, 100.0, 400.0), (2, 0): (("loop", "slow"), 60.0, 100.0, 200.0),
+            (3, 0): (("vco", "tt"), 30.0, 10.0, 70.0)}
     out = io.StringIO()
-    cpu_by_bench.report(7, seen, out)
+    cpu_by_bench.report(7, seen, out, {"loop": 60, "vco": 30})
     lines = out.getvalue().splitlines()
-    assert lines[1].split() == ["loop", "3.0", "(slow", "1.0,", "tt", "2.0)"]
-    assert lines[2].split() == ["vco", "0.5", "(tt", "0.5)"]
-    assert lines[3].split() == ["all", "3.5"]
+    assert lines[2].split() == ["loop", "3.0", "5.0", "60", "12.0", "(slow", "1.0,", "tt", "2.0)"]
+    assert lines[3].split() == ["vco", "0.5", "1.0", "30", "30.0", "(tt", "0.5)"]
+    assert lines[4].split() == ["all", "3.5"]
+
+
+def test_wall_spans_every_run_of_a_corner():
+    seen = {(1, 0): (("loop", "tt"), 10.0, 100.0, 160.0), (2, 0): (("loop", "tt"), 10.0, 170.0, 400.0),
+            (3, 0): (("loop", "fast"), 10.0, 100.0, 220.0)}
+    out = io.StringIO()
+    cpu_by_bench.report(7, seen, out, {})
+    assert out.getvalue().splitlines()[2].split()[:5] == ["loop", "0.5", "5.0", "-", "-"]
+
+
+def test_fault_runs_are_kept_apart_from_their_bench():
+    assert cpu_by_bench.run_key("/w/build/signoff/txpll/spec/model/slow") == ("model", "slow")
+    assert cpu_by_bench.run_key("/tmp/x/build/signoff/txpll/faults/r1_double/run/spec/model/slow") == \
+        ("model, fault r1_double", "slow")
+    assert cpu_by_bench.run_key("/w/elsewhere") == ("other", "/w/elsewhere")
+
+
+def test_time_outs_come_from_the_configurations(tmp_path):
+    config = tmp_path / "a.toml"
+    config.write_text('include = "x.toml"\n[[bench]]\nname = "loop"\nminutes = 60\n[[bench]]\nname = "iq"\n')
+    assert cpu_by_bench.time_outs([config]) == {"loop": 60, "iq": cpu_by_bench.DEFAULT_MINUTES}
+
+
+def test_garbled_configuration_fails(tmp_path):
+    config = tmp_path / "a.toml"
+    config.write_text("[[bench]\nname = ")
+    with pytest.raises(Exception):
+        cpu_by_bench.time_outs([config])

@@ -630,7 +630,7 @@ def filter_pass(c1, tune, offset_v=-0.15e-3, kvco=0.43e9, lock_vtune=1.2707):
     offset of its own, and whose tank runs at 16 GHz at lock_vtune."""
     passes = []
 
-    def simulate(folder, name, parameters, stop, saved=loopbench.SAVED):
+    def simulate(folder, name, parameters, stop, saved=loopbench.SAVED, nodeset=None):
         passes.append((name, parameters))
         step = 2.5 * PS
         time = np.arange(0, stop + step / 2, step)
@@ -648,7 +648,8 @@ def test_search_lands_both_filter_nodes_on_the_tank_frequency(monkeypatch, tmp_p
     simulate, passes = filter_pass(c1=49e-12, tune=2.2e-12)
     monkeypatch.setattr(loopbench, "simulate", simulate)
     start = loopbench.start_state(3, 15, 1.31, CORE)
-    parameters, vtune, frequency, *_ = loopbench.find_vtune(tmp_path, start, 1.31, -17.7 * PS)
+    parameters, vtune, frequency, *_, points = loopbench.find_vtune(tmp_path, start, 1.31, -17.7 * PS)
+    assert points == sum(len(np.arange(0, stop + 1.25 * PS, 2.5 * PS)) for stop in stops(passes))
     middle = parameters["vtune0"] + parameters["charge_mid"] / 49e-12
     assert abs(frequency - 16e9) <= loopbench.TOLERANCE
     assert vtune == pytest.approx(1.2707, abs=0.2e6 / 0.43e9 + 1e-5)
@@ -693,3 +694,75 @@ def test_singular_matrix_outside_a_completed_stepping_fails(tmp_path, monkeypatc
     monkeypatch.setenv("PATH", f"{fake_ngspice(tmp_path, body)}{os.pathsep}{os.environ['PATH']}")
     with pytest.raises(BenchError, match="singular matrix"):
         spicerun.run_deck(tmp_path, "phase0", "* deck\n")
+
+
+def stops(passes):
+    return [loopbench.PHASE_STOP if name.startswith("phase") else parameters["tdel"] + loopbench.FREE_CYCLE
+            for name, parameters in passes]
+
+
+# OPERATING POINT REUSE
+
+def test_nodeset_lines_take_every_node_but_the_inner_ones():
+    vectors = {"time": np.array([0.0, 1e-12]), "v(xpll.vtune)": np.array([1.46, 1.47]),
+               "v(n.xpll.xbias.xma.nsg13_hv_nmos#bi)": np.array([0.1, 0.1]), "i(vdda)": np.array([-0.02, -0.02]),
+               "v(xpll.tank_p)": np.array([2.004, 2.1])}
+    assert loopbench.nodeset_lines(vectors) == [".nodeset v(xpll.vtune)=1.46", ".nodeset v(xpll.tank_p)=2.004"]
+
+
+@pytest.mark.parametrize("vectors, message", [
+    ({"time": np.array([0.0]), "i(vdda)": np.array([-0.02])}, "no node voltage"),
+    ({"time": np.array([0.0]), "v(xpll.vtune)": np.array([np.nan])}, "nan"),
+])
+def test_nodeset_lines_of_an_empty_or_broken_operating_point_fail(vectors, message):
+    with pytest.raises(BenchError, match=message):
+        loopbench.nodeset_lines(vectors)
+
+
+def test_operating_point_is_stored_once_and_every_pass_starts_on_it(monkeypatch, tmp_path):
+    simulate, passes = filter_pass(c1=49e-12, tune=2.2e-12)
+    tried = []
+
+    def stored(folder, name, parameters, stop, saved=loopbench.SAVED, nodeset=None):
+        if name == "operating_point":
+            tried.append(parameters)
+            assert saved == "all" and nodeset is None and stop == pytest.approx(2 * spicerun.STEP)
+            if len(tried) < 3:
+                raise OperatingPointError("Error: Transient op failed, timestep too small")
+            return {"time": np.array([0.0, stop]), "v(xpll.vtune)": np.array([parameters["vtune0"]] * 2)}, 1.0
+        assert nodeset == tmp_path / "operating_point.sp"
+        return simulate(folder, name, parameters, stop, saved)
+
+    monkeypatch.setattr(loopbench, "simulate", stored)
+    state, nodeset, _ = loopbench.held_start(tmp_path, loopbench.start_state(3, 15, 1.31, CORE))
+    assert [round(parameters["vtune0"], 4) for parameters in tried] == [1.31, 1.31, 1.308]
+    assert nodeset.read_text() == ".nodeset v(xpll.vtune)=1.308\n"
+    loopbench.find_vtune(tmp_path, state, 1.31, -17.7 * PS, nodeset)
+    assert len(passes) >= 2 and all(parameters["vtune0"] == pytest.approx(1.308) for _, parameters in passes)
+
+
+def test_deck_includes_the_stored_operating_point_only_when_given(bench_environment):
+    text = loopbench.deck("free0", {"code": 6}, "tran 1.25e-12 3e-09 0 1.25e-12", nodeset="/run/operating_point.sp")
+    assert '.include "/run/operating_point.sp"' in text
+    assert "operating_point.sp" not in loopbench.deck("free0", {"code": 6}, "tran 1.25e-12 3e-09 0 1.25e-12")
+
+
+# ARRANGEMENT
+
+def test_arrangement_counts_the_passes_and_the_loop_run(capsys):
+    planned = loopbench.arrangement(9000, 100e-9, budget=100000)
+    assert planned == 9000 + 80000
+    assert "one transistor run, 89000 whole-IP time points" in capsys.readouterr().out
+
+
+def test_arrangement_past_the_budget_stops_the_bench():
+    with pytest.raises(BenchError, match="two-run arrangement"):
+        loopbench.arrangement(9000, 100e-9, budget=88999)
+
+
+def test_start_states_try_the_divider_held_first_where_asked():
+    start = loopbench.start_state(12, 5, 1.5567, CORE)
+    states = loopbench.start_states(start, held_first=True)
+    assert [state.get("iq0") for state in states[:2]] == [CORE["divider"], None]
+    assert [round(state["vtune0"], 4) for state in states[:4]] == [1.5567, 1.5567, 1.5547, 1.5547]
+    assert loopbench.DIVIDER_HELD_FIRST == ("fast",)

@@ -24,6 +24,13 @@ TOLERANCE = 0.2e6
 SETTLE = {"tt": 11, "slow": 11, "fast": 11}
 CYCLES = {"tt": 40, "slow": 50, "fast": 35}  # slow has the lowest Kss and settles last
 LOCK_CYCLES = 10
+
+# ARRANGEMENT
+# One transistor run serves a corner while its whole-IP time points, passes included, fit in 30 CPU-min
+# at POINT_COST, with 3 CPU-min left for the operating point and the model's block runs. The choice is
+# made on this count, never on a measured time.
+POINT_COST = 15e-3  # CPU-s a whole-IP time point on a quiet machine
+CORNER_POINTS = 108000
 ENABLE = 1e-9
 REFERENCE_LEVEL = 0.6
 
@@ -49,6 +56,17 @@ FILTER_CAPACITANCE = (46.8e-12 * 29822 / 31019, 46.8e-12 * 1197 / 31019)  # C1 a
 PULSE_END = 0.52e-9
 LEARN = 2e-3
 SPLIT = 0.3e-3
+
+# OPERATING POINT REUSE
+# Every pass and the loop run start from the same held state, with the filter charge and the reference
+# coming after t = 0, so they share one operating point. It is found once and each later run starts
+# Newton on it through .nodeset: from scratch it took about 2,300 iterations (20 CPU-s at tt), from the
+# stored point 13, within 25 uV of it.
+OPERATING_POINT_STOP = 2 * STEP
+
+# At fast the operating point with the divider free failed at every preset tried (1.500 and 1.5567 V on
+# 822ed27) after about 3 CPU-min, and converged with it held, so fast tries it held first.
+DIVIDER_HELD_FIRST = ("fast",)
 
 # The whole IP's operating point still fails at some vtune values at fast (1.346 V, where 1.344 V
 # converged), so the first run walks out from the preset in these steps until one converges.
@@ -87,13 +105,14 @@ SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune) v(xpll.xlpf.mid
 
 # DECK
 
-def deck(name, parameters, analysis, saved=SAVED):
+def deck(name, parameters, analysis, saved=SAVED, nodeset=None):
     lines = [f"* loop bench pass {name}",
              f'.include "{os.environ["SIGNOFF_HEADER"]}"',
              f'.include "{os.environ["SIGNOFF_NETLIST"]}"',
              f'.include "{ROOT / "spice" / "wires.sp"}"',
              f'.include "{ROOT / "spice" / "txpll.sp"}"',
              f'.include "{ROOT / "benches" / "top.sp"}"',
+             *([f'.include "{nodeset}"'] if nodeset else []),
              ".param " + " ".join(f"{key}={value:.12g}" for key, value in parameters.items()),
              *([".ic " + " ".join(f"v(xpll.{node})={{iq0}}" for node in DIVIDER_NODES)] if "iq0" in parameters else []),
              ".option rshunt=1e9",
@@ -108,8 +127,8 @@ def deck(name, parameters, analysis, saved=SAVED):
     return "\n".join(lines) + "\n"
 
 
-def simulate(folder, name, parameters, stop, saved=SAVED):
-    seconds = run_deck(folder, name, deck(name, parameters, f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", saved))
+def simulate(folder, name, parameters, stop, saved=SAVED, nodeset=None):
+    seconds = run_deck(folder, name, deck(name, parameters, f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}", saved, nodeset))
     return rawfile.read(folder / f"{name}.raw"), seconds
 
 
@@ -185,17 +204,18 @@ def start_state(code, trim, vtune, core):
             "charge_tune": 0.0} | detector
 
 
-def start_states(start):
+def start_states(start, held_first=False):
     """Every held start that the operating point is tried from, in order: the preset, then vtune walked
-    out, each with the divider free and then with its outputs held."""
+    out, each with the divider free and then with its outputs held, or held first."""
     free = {key: value for key, value in start.items() if key != "iq0"}
-    return [state | {"vtune0": start["vtune0"] + shift} for shift in OPERATING_POINTS for state in (free, start)]
+    order = (start, free) if held_first else (free, start)
+    return [state | {"vtune0": start["vtune0"] + shift} for shift in OPERATING_POINTS for state in order]
 
 
-def first_converging(start, run):
+def first_converging(start, run, held_first=False):
     """run(state) for each held start of start_states in turn, until one gets past its operating point."""
     tried = []
-    for state in start_states(start):
+    for state in start_states(start, held_first):
         try:
             return run(state)
         except OperatingPointError:
@@ -237,6 +257,43 @@ def learned(before, after, capacitance):
         raise BenchError(f"the filter moved against its charge ({shifts[0] * 1e3:.2f} and {shifts[1] * 1e3:.2f} mV "
                          f"for {charges[0] * 1e12:.4f} and {charges[1] * 1e12:.4f} pC)")
     return values
+
+
+# OPERATING POINT
+
+def nodeset_lines(vectors):
+    """.nodeset lines of every node voltage at the first point, leaving out the devices' own inner
+    nodes, whose names ngspice does not take back."""
+    lines = []
+    for name, values in vectors.items():
+        if not name.startswith("v(") or "#" in name:
+            continue
+        if not np.isfinite(values[0]):
+            raise BenchError(f"the operating point gave {name} = {values[0]}")
+        lines.append(f".nodeset {name}={values[0]:.12g}")
+    if not lines:
+        raise BenchError("the operating point run saved no node voltage")
+    return lines
+
+
+def operating_point(folder, state):
+    """Two time steps of the held start with every node saved. Writes the node voltages of its operating
+    point to operating_point.sp for .nodeset and returns that file and the CPU-s of the run."""
+    vectors, seconds = simulate(folder, "operating_point", state | {"tdel": PHASE_EDGE}, OPERATING_POINT_STOP,
+                                saved="all")
+    path = folder / "operating_point.sp"
+    path.write_text("\n".join(nodeset_lines(vectors)) + "\n")
+    return path, seconds
+
+
+def held_start(folder, start, held_first=False):
+    """The first held start of start_states whose operating point converges, its .nodeset file and the
+    CPU-s of the operating point run."""
+    def run(state):
+        path, seconds = operating_point(folder, state)
+        return state, path, seconds
+
+    return first_converging(start, run, held_first)
 
 
 # FREE-RUNNING MEASURES
@@ -287,38 +344,26 @@ def secant(points, target=TARGET, slope=KVCO_GUESS, spacing=10e-3):
     return v2 + (target - f2) * (v2 - v1) / (f2 - f1)
 
 
-def phase_pass(folder, name, parameters):
-    vectors, seconds = simulate(folder, name, parameters | {"tdel": PHASE_EDGE}, PHASE_STOP)
-    return phase_start(vectors, PHASE_EDGE), seconds
+def phase_pass(folder, name, parameters, nodeset=None):
+    vectors, seconds = simulate(folder, name, parameters | {"tdel": PHASE_EDGE}, PHASE_STOP, nodeset=nodeset)
+    return phase_start(vectors, PHASE_EDGE), seconds, len(vectors["time"])
 
 
-def first_phase_pass(folder, start, target):
-    """The first phase pass, from the first held start of start_states whose operating point converges,
-    with the filter moved to vtune target. Returns its parameters, its result and its CPU-s."""
-    def run(state):
-        parameters = moved(state, target)
-        return parameters, *phase_pass(folder, "phase0", parameters)
-
-    return first_converging(start, run)
-
-
-def find_vtune(folder, start, target, offset):
+def find_vtune(folder, start, target, offset, nodeset=None):
     """Phase and free-running passes at the loop's own step until the tank is within TOLERANCE of
     TARGET with C1 and vtune within SPLIT of each other, starting with the filter moved to vtune
-    target. Every pass keeps the held start at which the first phase pass converged and moves the
-    filter by charge, so it meets the same operating point. Returns the last phase pass too, which the
-    loop run repeats up to its first edge, and the vtune that its charge left."""
-    parameters, first, first_seconds = first_phase_pass(folder, start, target)
+    target. Every pass starts from the held start and its stored operating point and moves the filter
+    by charge. Returns the last phase pass too, which the loop run repeats up to its first edge, the
+    vtune that its charge left, the passes, their CPU-s and their time points."""
+    parameters = moved(start, target)
     capacitance = FILTER_CAPACITANCE
-    points, history, cpu = [], [], 0.0
+    points, history, cpu, time_points = [], [], 0.0, 0
     for number in range(PASSES):
-        if number == 0:
-            (tank_edges, buffer_delay), seconds = first, first_seconds
-        else:
-            (tank_edges, buffer_delay), seconds = phase_pass(folder, f"phase{number}", parameters)
+        (tank_edges, buffer_delay), seconds, phase_points = phase_pass(folder, f"phase{number}", parameters, nodeset)
         tdel = reference_delay(tank_edges, buffer_delay, offset)
-        vectors, more = simulate(folder, f"free{number}", parameters | {"tdel": tdel}, tdel + FREE_CYCLE)
+        vectors, more = simulate(folder, f"free{number}", parameters | {"tdel": tdel}, tdel + FREE_CYCLE, nodeset=nodeset)
         cpu += seconds + more
+        time_points += phase_points + len(vectors["time"])
         tank_frequency = free_running(vectors)
         landed = landing(vectors)
         points.append((landed[1], tank_frequency))
@@ -326,7 +371,7 @@ def find_vtune(folder, start, target, offset):
         print(f"free pass {number}: C1 {landed[0]:.5f} V and vtune {landed[1]:.5f} V after the charge, "
               f"{start_vtune(vectors):.5f} V at the first reference edge, {tank_frequency * 1e-9:.5f} GHz", file=sys.stderr)
         if abs(tank_frequency - TARGET) <= TOLERANCE and abs(landed[0] - landed[1]) <= SPLIT:
-            return parameters, landed[1], tank_frequency, tank_edges, buffer_delay, number + 1, cpu
+            return parameters, landed[1], tank_frequency, tank_edges, buffer_delay, number + 1, cpu, time_points
         if len(history) > 1:
             capacitance = learned(history[-2], history[-1], capacitance)
         next_vtune = secant(points) if abs(tank_frequency - TARGET) > TOLERANCE else landed[1]
@@ -392,14 +437,14 @@ def free_drift(vectors, vtune0):
             "vtune_shift_mv": float(vtune[-1] - vtune0) * 1e3}
 
 
-def drift_run(folder, start):
+def drift_run(folder, start, held_first=False):
     """DRIFT_STOP of free running at the preset vtune, from the first held start whose operating point
     converges. Returns that start, the drift figures and the CPU-s of the run."""
     def run(state):
         vectors, seconds = simulate(folder, "drift", state | {"tdel": DRIFT_STOP + REFERENCE_PERIOD}, DRIFT_STOP)
         return state, vectors, seconds
 
-    state, vectors, seconds = first_converging(start, run)
+    state, vectors, seconds = first_converging(start, run, held_first)
     return state, free_drift(vectors, state["vtune0"]), seconds
 
 
@@ -467,6 +512,22 @@ def power(folder, start):
     return 0
 
 
+# ARRANGEMENT
+
+def arrangement(search_points, stop, budget=CORNER_POINTS):
+    """Whole-IP time points of the passes and the planned loop run. Above budget the corner would need
+    the specification's two-run arrangement, which this bench does not have, so it stops."""
+    planned = search_points + int(np.ceil(stop / STEP))
+    minutes = planned * POINT_COST / 60
+    if planned > budget:
+        raise BenchError(f"{planned} whole-IP time points planned ({search_points} in the passes), over the "
+                         f"{budget} that fit one run in 30 CPU-min at {POINT_COST * 1e3:g} ms a point; this corner "
+                         "needs the two-run arrangement, which the loop bench does not have")
+    print(f"arrangement: one transistor run, {planned} whole-IP time points planned ({search_points} in the passes), "
+          f"{minutes:.1f} CPU-min at {POINT_COST * 1e3:g} ms a point, within the {budget} points of one run")
+    return planned
+
+
 # MAIN RUN
 
 def arguments(argv):
@@ -494,6 +555,7 @@ def main(argv=None):
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     code, trim, vtune = PRESET[options.corner]
+    held_first = options.corner in DIVIDER_HELD_FIRST
     offset = LOCK_OFFSET_PS[options.corner] * 1e-12
     step = options.step_ps * 1e-12
 
@@ -506,16 +568,20 @@ def main(argv=None):
         if options.power:
             return power(folder, preset)
         if options.drift_only:
-            start, drift, drift_seconds = drift_run(folder, preset)
+            start, drift, drift_seconds = drift_run(folder, preset, held_first)
             drift |= {"drift_vtune_v": start["vtune0"], "drift_cpu_seconds": drift_seconds}
             for name, value in drift.items():
                 print(f"{name} = {value:.6g}")
             return 0
-        parameters, vtune_landed, free_frequency, tank_edges, buffer_delay, passes, search_seconds = find_vtune(
-            folder, preset, vtune + options.preset_offset_mv * 1e-3, offset)
+        state, nodeset, operating_seconds = held_start(folder, preset, held_first)
+        print(f"operating_point_cpu_seconds = {operating_seconds:.6g}")
+        (parameters, vtune_landed, free_frequency, tank_edges, buffer_delay, passes, search_seconds,
+         search_points) = find_vtune(folder, state, vtune + options.preset_offset_mv * 1e-3, offset, nodeset)
         tdel = reference_delay(tank_edges, buffer_delay, offset + options.start_ps * 1e-12)
         stop = tdel + SOURCE_DELAY + (settle + cycles) * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
-        vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel, "step_edge": settle, "shift": step}, stop)
+        planned = arrangement(search_points, stop)
+        vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel, "step_edge": settle, "shift": step}, stop,
+                                    nodeset=nodeset)
         figures, (reference, paired, error) = lock_figures(reference_edges(vectors), falling_crossings(vectors),
                                                            start=tdel)
         lock, settle_drift = lock_point(error, settle)
@@ -533,7 +599,8 @@ def main(argv=None):
                 "lock_offset_ps": offset * 1e12, "start_error_ps": float(error[0] - lock) * 1e12,
                 "lock_point_ps": lock * 1e12, "settle_drift_ps": settle_drift * 1e12, "step_ps": step * 1e12,
                 "start_offset_ps": options.start_ps, "preset_offset_mv": options.preset_offset_mv,
-                "step_edge": settle, "cycles": settle + cycles, "time_points": points, "cpu_seconds": seconds,
+                "step_edge": settle, "cycles": settle + cycles, "time_points": points, "planned_points": planned,
+                "search_points": search_points, "cpu_seconds": seconds,
                 "cpu_ms_per_point": 1e3 * seconds / points, "search_cpu_seconds": search_seconds}
     for name, value in figures.items():
         print(f"{name} = {value:.10g}")

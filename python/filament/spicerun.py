@@ -9,10 +9,10 @@ SOURCE_DELAY = 50e-12  # reference source midpoint after tdel, half its 100 ps e
 
 # PRESETS
 # Band code that the band search leaves at each corner, the trim code that the sequencer holds there
-# and the vtune of the operating point. Codes and vtune come from the vco bench's trim sweep; vtune is
-# moved up by trap's 21 MHz at 1.25 ps over Kvco, and the loop bench's passes find the exact vtune at
-# the loop's step.
-PRESET = {"tt": (7, 9, 1.420), "slow": (3, 15, 1.310), "fast": (12, 5, 1.500)}
+# and the vtune of the operating point. The codes come from the vco bench's trim sweep. vtune is where
+# the loop bench's passes found 16 GHz at the loop's own step (signoff sim on 822ed27, schematic with
+# iqdiv extracted), so the first pass lands within the search's tolerance and the search ends there.
+PRESET = {"tt": (7, 9, 1.4602), "slow": (3, 15, 1.3175), "fast": (12, 5, 1.5567)}
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
 OPERATING_POINT_LINE = re.compile(r"op failed|operating point", re.I)
