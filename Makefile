@@ -62,7 +62,7 @@ STARTS := build/loop_starts
 STARTS_FIGURES := lock_drift_ps|step_error_pct|lock_point_ps|settle_drift_ps|start_error_ps|static_phase_error_ps|vtune_target_v|vtune_final_v|filter_split_mv|total_cpu_seconds
 loop-starts: $(addprefix loop-start-,$(STARTS_CORNERS))
 	@for corner in $(STARTS_CORNERS); do \
-	    echo "$$corner:"; grep -E '^ *($(STARTS_FIGURES)) = ' $(STARTS)/$$corner.log || exit 1; \
+	    echo "$$corner:"; grep -E '^($(STARTS_FIGURES)) = ' $(STARTS)/$$corner/spec/loop/$$corner/command.log || exit 1; \
 	done
 
 loop-start-%: netlists layout $(PACKAGES)
@@ -77,7 +77,7 @@ DRIFT := build/drift
 DRIFT_FIGURES := free_drift_mhz|free_trend_mhz|free_settled_ghz|vtune_drift_mv|vtune_shift_mv|drift_vtune_v|drift_cpu_seconds
 drift: $(addprefix drift-,$(DRIFT_CORNERS))
 	@for corner in $(DRIFT_CORNERS); do \
-	    echo "$$corner:"; grep -E '^ *($(DRIFT_FIGURES)) = ' $(DRIFT)/$$corner.log || exit 1; \
+	    echo "$$corner:"; grep -E '^($(DRIFT_FIGURES)) = ' $(DRIFT)/$$corner/spec/drift/$$corner/command.log || exit 1; \
 	done
 
 drift-%: netlists layout $(PACKAGES)

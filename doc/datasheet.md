@@ -59,7 +59,7 @@ Figures behind the loop gain and the trim, from the same runs:
 | Kss (model bench) | 3.53 uA/rad | 2.39 uA/rad | 4.16 uA/rad |
 | Tail over its critical current at code 15 and the held trim (vco bench, goal 2) | 2.74 | 1.92 | 3.75 |
 | Largest crest Vce and Vbc of the oscillator pair (vco bench) | 1.462 V, 0.093 V | 1.428 V, 0.058 V | 1.466 V, 0.122 V |
-| Free-running drift after 2 ns of 15 ns (drift bench, goal 1 MHz) | 0.75 MHz | 1.11 MHz | 0.48 MHz |
+| Free-running drift after 2 ns of 15 ns (make drift on 2ba7a94, schematic, goal 1 MHz) | 0.72 MHz | 1.11 MHz | 0.50 MHz |
 
 The start-up margin at slow misses its goal of 2 by 4 %, and the sequencer holds the top trim code there, so the slow corner has no amplitude in reserve (failure note "vco_core: start-up margin at slow just under 2 at the held trim code"). The extracted divider's clock inputs took it from 1.97 on the schematic to 1.92.
 
