@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan followed later, and two more reviews read the built design, after the first loop and at the corners. Each fault below was shown with a failing case. The table keeps the case, its severity, the fix that the design carries, and the test or run that covers it now. Where that test or run does not exist yet, the entry says pending, and the item stands in ``signoff/pending``.
+The plan was reviewed before any design work by readers who had only the requirements and the plan, and who worked concrete cases through it by hand. A second reading of the plan followed later, and three more reviews read the built design, after the first loop, at the corners and after the divider was drawn. Each fault below was shown with a failing case. The table keeps the case, its severity, the fix that the design carries, and the test or run that covers it now. Where that test or run does not exist yet, the entry says pending, and the item stands in ``signoff/pending``.
 
 First review
 ------------
@@ -292,3 +292,70 @@ The fixes of CR1, CR2, CR3, SR-A and SR-C are built: the revised core with a 4-b
      - Existing: the offset case of CR5, every step caught within 3.78 windows, and the datasheet's bring-up states the bound. With the sum checked at every eighth of a window, an error of e counts a window is caught within 3/e + 1/8 windows and under 0.1 us. The bound 2/e + 1 assumes an exact sum: with the counter's lost count and the ±2 of the rule it holds only for errors of 8/7 counts a window or more, so the datasheet gives 3/e + 1/8.
 
 SR-D's estimate was not borne out by the measured run, so it is kept as minor.
+
+Review of the drawn divider
+---------------------------
+
+The landings of the trimmed oscillator, the lock detection and the drawn divider were read against the requirements at main 822ed27. A clean clone's CI was run with an empty HOME on a shared machine, the README's test command was run in a fresh clone with a bare venv, the model bench was run at slow with a temperature coefficient on the coil's windings, and the 500 MHz phase pattern was read from the CI loop runs' own tank waveforms. One more reader, who had no part in the plan, read the requirements, the plan and the finishing work (NR1 to NR8). LR1 and LR2 come from that CI run and the iq bench.
+
+NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the drift bench has left CI, every bench's time-out is at least three times its wall time, and both circuit faults are in signoff/txpll.toml. The vco and model benches were not cut to their shares. NR1, NR2 and NR5 to NR8 belong to later work and stay pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - NR1
+     - The planned spur bench turns only the vtune ripple into a sideband. The sampler loads the base nodes while it tracks and not while it holds, so the tank is frequency-modulated at 500 MHz with no vtune ripple at all. In the CI loop runs of 822ed27 the tank crossings folded over one reference cycle show a 500 MHz component of 74 fs at tt and 50 fs at slow (-54.7 and -58.0 dBc at 8 GHz), against about -109 dBc from the 75 nA of hold leakage. Part of it may be trap's step error, which no run has separated yet.
+     - serious
+     - The spur figure adds the vtune-ripple term of the detector and pump bench and the oscillator's own sideband with sspd sampling at the lock phase and vtune held. A transient figure is checked against a run at half the step, and the loop bench prints the same component from its last ten cycles.
+     - Pending: rows spur and spur_stretch, and the known-answer tests of the sideband measure (square FM of known depth, a clean tone under -100 dBc, a missing crossing that fails).
+   * - NR2
+     - spice/coil.lib gives the windings 2.01 ohm with no temperature coefficient, where the kit's own metal resistor carries TC1 = 3.53e-3/K, so the coil keeps Q = 10 at 125 C. With the coefficient the model bench at slow on 822ed27 holds the top trim code at 0.114 V a side against 0.153 V, Kss falls from 2.39 to 1.84 uA/rad and the bandwidth to 4.77 MHz, under the row's 5.6 MHz.
+     - serious
+     - The windings carry the metal's coefficient with Q = 10 at 27 C, and the tail covers the slow corner at 125 C with at least two codes in reserve and a start-up margin of at least 2 at every corner. The filter is not retuned.
+     - Pending: rows bank_low, bank_high, bank_overlap, bandwidth, lock and agreement at slow on the revised coil and tail, with the vco bench printing the coil's Q.
+   * - NR3
+     - The finishing work adds the flow, the spur bench, the noise runs and three faults to a CI that already took about 150 CPU-min (loop 26.7, 26.7 and 32.7, vco 26, model 16, drift 9), about 200 CPU-min in all. The fast loop at 32.7 CPU-min passed the 30 minutes a corner above which the specification asks for two runs, and read 28.2 in another run, so the arrangement would have flipped with the machine's load.
+     - serious
+     - CI keeps to 150 CPU-min with the whole specification built, by shares for each bench. The drift bench becomes a make target. The loop's arrangement at each corner is chosen by a fixed count of time points and printed.
+     - Existing in part: the CPU and wall table of ``.ci/run`` on a clean clone (below, LR1). The drift bench runs as ``make -j3 drift`` (0.72, 1.11 and 0.50 MHz on 2ba7a94, recorded in doc/drift.md). The loop bench prints its arrangement from its count of planned time points, costed at 15 ms a point against the 108,000 points of one run. Not met: the vco and model benches still take about 22 and 15 CPU-min for three corners against shares of 15 and 12.
+   * - NR4
+     - A fault's run leaves out stretch rows and signoff refuses a goal as a fault's check, so a slip aimed at the hold or drift bench is never caught. C1 at half its value gives 9.09, 6.69 and 10.49 MHz by the loop model, caught only at fast, and C2 at half moves no row out.
+     - serious
+     - The model-row fault fails at every corner, and the second circuit slip is aimed at a short bench whose row binds at every corner that it runs, in a block simulated as its schematic.
+     - Existing: ``long_filter_resistor`` (R1 of lpf drawn at 15.2 um for 7.6 um) fails bandwidth at tt, slow and fast with 11.2 to 16.9 MHz, and ``short_bias_reference`` (bias's reference resistor at half its length) fails power at tt with 87.45 mW (``signoff run --only faults`` on 822ed27 with the faults added, schematic). A first choice, cmlbuf's tail at four times its width, stopped the power bench's simulation instead of failing its row (failure note "Faults: cmlbuf's tail at four times its width crashes the power bench instead of failing its row").
+   * - NR5
+     - benches/blocks/run.sh gives the crossings the same 2.375 V as slow, and the benches pick their presets from vdd alone, so every crossing runs with slow's presets. The model bench stops with "no band preset for corner" outside tt, slow and fast, and the passive crossings are not defined.
+     - serious
+     - Presets are keyed by corner name, the trim code at a crossing comes from the model bench's own sequencer run there, and the model bench runs at every crossing through a configuration of its own.
+     - Pending: a crossings table in doc/ with the held codes and the drive beside each figure.
+   * - NR6
+     - The flow writes its detailed-route DRC report before filler placement, and the platform's fill list holds decap cells, so route_drc cannot see a fill violation.
+     - minor
+     - Fill with the fill cells alone, and count violations on the final GDS.
+     - Pending: row route_drc.
+   * - NR7
+     - clk_count is constrained at 62.5 MHz, but during band search and the FLL it follows the free-running tank, up to 18.23 GHz at code 0 at fast (71.2 MHz).
+     - minor
+     - Constrain clk_count at 75 MHz.
+     - Pending: rows slack_setup_slow and slack_setup_fast.
+   * - NR8
+     - With CORNERS = slow fast the flow's metrics give one worst slack over both corners.
+     - minor
+     - The flow bench reads setup and hold slack for each corner apart, from its own timing step.
+     - Pending: the four slack rows.
+   * - LR1
+     - CI on a clean clone of 822ed27 on a shared machine ended SIGNOFF FAIL. The loop bench passed its 60 minutes at every corner, so lock, lock_tt and agreement gave no value. Four free-running passes took 859 CPU-s at tt, each with two operating points of about 48 s, and a time point cost 29 ms against about 15 ms in quiet runs. The vco bench took 27 of its 30 minutes at slow. The whole run took 297 CPU-min and 76 min of wall time.
+     - serious
+     - The operating point is found once and every pass and the loop run start on it through .nodeset (13 Newton iterations against about 2,300). The vtune presets are the points that the passes found, so one pass serves at every corner, and fast tries the divider held first. Each bench's time-out is at least three times its wall time in a quiet CI run, and ``.ci/run`` prints each bench's CPU and wall time beside it.
+     - Existing: ``signoff sim`` of the loop bench on 2ba7a94 (schematic, iqdiv extracted, a machine running 15 to 20 other simulations) took one pass at tt and fast, 67 and 91 CPU-s of passes against 387 and 525 on 822ed27 beside it, with lock 0.345 and 0.503 ps and agreement 11.6 and 6.7 % (failure note "Loop: CI on a busy machine ran the loop bench past its time-out at every corner"). The lock run itself cannot be shortened, since at tt the error after the step crosses zero only 27 cycles later.
+   * - LR2
+     - The I/Q row reads the phase of Q's fundamental against I's, which leaves out each clock's duty-cycle error. A quarter-rate serializer takes all four edges, and single edges lie up to 5.7 deg from their place at tt and 8.5 deg at slow over the mismatch run.
+     - minor
+     - The fundamental's phase stays the row's figure, as the customary quadrature error. The datasheet keeps the worst edge error and the duty-cycle error beside it, and the duty-cycle and quadrature correction is the next mode to add.
+     - Existing in part: the iq bench prints the rising and falling edge errors and each clock's duty-cycle error, and the datasheet gives 1.9 % (I) and 2.5 % (Q) at tt over 20 samples (signoff sim, 42994a2). The correction loop is not built.

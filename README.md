@@ -44,7 +44,7 @@ The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, 
 
 The three I/Q rows come from `signoff sim` of benches iq and iqdiv on 42994a2, after their drive was set to the trimmed base amplitude of each corner; the run of 01378b2 drove the older untrimmed amplitudes and gave 1.89, 0.036 / 0.046 / 0.029 and 1.79 deg. The I/Q phase error is the phase of Q's fundamental against I's at the serializer's clock pins. The duty-cycle error of each clock is outside the row and reaches 1.9 % (I) and 2.5 % (Q) over the same 20 samples at tt, so single edges lie up to 5.7 deg from their place. The drawn divider is 78.6 um by 56.4 um, with 172.3 fF of wiring ([I/Q divider layout](doc/iqdiv_layout.md)).
 
-The figures behind these rows, the loop model's gains at each corner, the loop and drift benches and the plots are in [Results in detail](doc/results.md). Ports, registers and bring-up are in the [datasheet](doc/datasheet.md).
+The figures behind these rows, the loop model's gains at each corner, the loop bench and the plots are in [Results in detail](doc/results.md). Ports, registers and bring-up are in the [datasheet](doc/datasheet.md).
 
 ## Use
 
@@ -78,6 +78,7 @@ Further targets:
 | `make model` | the loop gains measured at tt and the loop model's bandwidth, margin and cold start | about 6 CPU-min (351 s of simulation at tt, model bench, 7876dfd) |
 | `make trim-sweep` | every trim code at band 8 and at the lock band at each corner, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | about 27 CPU-min (9d47223) |
 | `make -j4 tuning-curves` | nine vtune points at each of the 16 codes at tt, doc/plots/tuning_curves.png and the tables of [Tuning curves at tt](doc/tuning_curves.md) | 28.6 CPU-min in four runs (8a6adaf) |
+| `make -j3 drift` | the loop bench's held start free-running for 15 ns at every corner, recorded in [Free-running drift](doc/drift.md) | 2.8, 2.6 and 3.1 CPU-min at tt, slow and fast (2ba7a94) |
 | `make -j3 loop-starts` | the loop bench from the opposite start at every corner, recorded in [Loop bench from the opposite start](doc/loop_starts.md) | 29.9, 29.9 and 41.0 CPU-min at tt, slow and fast (30f453b) |
 | `make layout` | the GDS of the drawn iqdiv under build/gds, which signoff checks and extracts | seconds |
 | `make layout-plot` | doc/plots/iqdiv_layout.png from that GDS | seconds |
@@ -93,10 +94,11 @@ The CI run of 01378b2 that the results table quotes took 131.4 CPU-min in all an
 
 - [Datasheet](doc/datasheet.md): ports, performance, registers and bring-up
 - [I/Q divider layout](doc/iqdiv_layout.md): the drawn iqdiv, its floorplan, symmetry and sign-off
-- [Results in detail](doc/results.md): the figures behind the results, the loop model, the loop and drift benches, plots
+- [Results in detail](doc/results.md): the figures behind the results, the loop model, the loop bench, plots
 - [Start-up logic](doc/logic.md): txpll_logic, its states and its testbenches
 - [Amplitude trim sweep](doc/trim_sweep.md): every trim code at each corner
 - [Tuning curves at tt](doc/tuning_curves.md): nine vtune points at every band code
+- [Free-running drift](doc/drift.md): the loop bench's held start free-running at every corner, outside CI
 - [Loop bench from the opposite start](doc/loop_starts.md): the lock point and the phase step from -6 ps and a vtune preset 50 mV off
 - [Design review](doc/design_review.rst): the faults found in review, their fixes and what covers them
 - [Departures from the architecture](doc/architecture_departures.md)

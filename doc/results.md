@@ -16,7 +16,7 @@ The tt figures of the vco bench were read by its post again after the post's loc
 | Tail over its critical current, code 15 at the held code (goal 2) | 2.80 | 1.97 | 3.86 | vco bench, as above |
 | Oscillator pair, largest crest Vce and Vbc over the held code and one either side (V) | 1.461, 0.097 | 1.428, 0.062 | 1.464, 0.127 | vco bench, as above |
 | Lock code, vtune and Kvco in the vco bench | 6, 0.94 V, 345 MHz/V | 3, 1.24 V, 381 MHz/V | 12, 1.44 V, 354 MHz/V | vco bench, as above |
-| Free-running drift after the first 2 ns of 15 ns (MHz), goal 1 | 0.76 | 1.15 | 0.49 | drift bench, signoff sim, c42bf02 (slow on ab1c202) |
+| Free-running drift after the first 2 ns of 15 ns (MHz), goal 1 | 0.72 | 1.11 | 0.50 | make drift, 2ba7a94 |
 | vtune drift over 100 ns with both pumps idle, goal 1 mV | 0.16 mV | | | hold bench, signoff sim, c42bf02 |
 | Largest vtune step within 100 ns of ss_en rising, goal 2 mV | 0.84 mV | | | hold bench, signoff sim, c42bf02 |
 
@@ -76,9 +76,9 @@ The iq bench drives the output path at 16 GHz from the base-node swing of the co
 
 The row iq_phase runs its samples at tt only; the slow and fast samples above come from `--corner slow` and `--corner fast`. The kit's HBT mismatch scales each instance's emitter area by one random factor, and the buffers' input pairs are not the main term: Nx = 2, Nx = 4 or two one-emitter devices a side left the worst sample where it was (failure note "iqdiv layout: systematic I/Q error of the first draw").
 
-## Drift bench
+## Drift
 
-The drift bench runs the same held start free for 15 ns with the reference held low and prints the tank's drift after the first 2 ns. It is a bench of its own because it took the loop bench past 30 CPU-min at slow and fast (failure note "Loop: the drift run takes the slow and fast corners past 30 CPU-min").
+The drift bench runs the same held start free for 15 ns with the reference held low and prints the tank's drift after the first 2 ns. It first left the loop bench because it took the loop past 30 CPU-min at slow and fast (failure note "Loop: the drift run takes the slow and fast corners past 30 CPU-min"), and has since left CI, since its one row is a stretch row. `make -j3 drift` runs it at every corner, and its results are recorded in [Free-running drift of the loop bench's start](drift.md).
 
 ## Plots
 
