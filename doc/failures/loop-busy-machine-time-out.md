@@ -2,7 +2,7 @@
 
 CI on a clean clone of 822ed27, on a machine shared with other work, ended SIGNOFF FAIL. The loop bench passed its 60 minutes at tt, slow and fast, so rows lock, lock_tt and agreement gave no value. The whole run took 297 CPU-min and 76 min of wall time for work that a quiet run did in 151 CPU-min. A time point of the whole IP cost 29 ms at tt against about 15 ms in quiet runs, and the vco bench took 27 of its 30 minutes at slow.
 
-We ran the loop bench of 822ed27 again at each corner (`signoff sim signoff/txpll.toml loop --corner CORNER`, schematic with iqdiv extracted) on a machine running 12 to 20 other simulations:
+The loop bench of 822ed27 was run again at each corner (`signoff sim signoff/txpll.toml loop --corner CORNER`, schematic with iqdiv extracted) on a machine running 12 to 20 other simulations:
 
 | Figure | tt | slow | fast |
 | --- | --- | --- | --- |
