@@ -222,4 +222,5 @@ def test_peakdet_deck_decides_at_the_comparator_midpoint(monkeypatch):
     monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
     text = modelbench.peakdet_deck(1.14)
     assert "if out > 0.57" in text
-    assert text.count("resume") == 3
+    assert text.count("resume") == 2
+    assert text.count("\ntran ") == 2

@@ -22,12 +22,16 @@ LOGIC_TIMEOUT = 600  # s, a hung logic run fails the bench
 
 # OSCILLATOR RUNS
 # Kvco from two runs SWING either side of the lock vtune, and the tank at codes 0 and 15 at vdda/2,
-# each over one reference cycle with the sampler sampling, since sampling pulls the tank. Every run
+# each over one reference cycle with the sampler sampling, since sampling pulls the tank. Each of them
 # ends 0.45 ns after its last reference edge is due, because refbuf takes 0.24 ns at slow. Two more
 # runs at band 8, one trim code either side of the held one, give the amplitude model of the logic
 # bench its slope with the trim code and with the band.
 SWING = 0.1
 REFERENCE_START = 0.5e-9
+# The two trim runs give only the base amplitude, the largest swing after REFERENCE_START, and end 1 ns
+# after it: the kick leaves the tank a little above its final amplitude, and at tt the largest swing of
+# every run fell within that nanosecond.
+AMPLITUDE_SPAN = 1e-9
 TANK_PERIOD = REFERENCE_PERIOD / RATIO
 
 # DETECTOR RUNS
@@ -54,6 +58,10 @@ TRIP_PASSES = 5
 TRIP_START = 12e-9
 TRIP_HOLD = 16e-9
 TRIP_DROP = 6e-9
+# The bisection runs at twice the loop's step: at tt it took the same five decisions as at 1.25 ps in half
+# the CPU. The swing at the found amplitude is then read in a run of its own at the loop's step, since at
+# 2.5 ps the samples fall on the same 25 phases of every period and the peaks read 0.3 mV low.
+TRIP_STEP = 2.5e-12
 
 BIAS_TOLERANCE = 0.05
 BIAS_OUTPUTS = 13
@@ -111,10 +119,11 @@ def trim_neighbours(trim):
 
 def oscillator_points(code, trim, vtune, corner_vdd):
     stop = REFERENCE_START + REFERENCE_PERIOD + 0.45e-9
+    short = REFERENCE_START + AMPLITUDE_SPAN
     low, high = trim_neighbours(trim)
     return [(code, trim, vtune - SWING, stop), (code, trim, vtune + SWING, stop), (0, trim, corner_vdd / 2, stop),
-            (15, trim, corner_vdd / 2, stop), (SEARCH_BAND, low, corner_vdd / 2, stop),
-            (SEARCH_BAND, high, corner_vdd / 2, stop)]
+            (15, trim, corner_vdd / 2, stop), (SEARCH_BAND, low, corner_vdd / 2, short),
+            (SEARCH_BAND, high, corner_vdd / 2, short)]
 
 
 def oscillator_deck(points):
@@ -338,10 +347,11 @@ def peakdet_deck(vdig):
     low, high = TRIP_BOUNDS
     stop = TRIP_START + (TRIP_PASSES + 1) * (TRIP_HOLD + TRIP_DROP)
     control = ["option method=trap",
-               f"let low = {low}", f"let high = {high}", "let pass = 0", f"let next = {TRIP_START:.6g}",
+               f"let low = {low}", f"let high = {high}", "let pass = 0", "let midpoint = 0",
+               f"let next = {TRIP_START:.6g}",
                f"alter venv dc = {low}",
                "stop when time = $&next",
-               f"tran {STEP:.6g} {stop:.6g} 0 {STEP:.6g}",
+               f"tran {TRIP_STEP:.6g} {stop:.6g} 0 {TRIP_STEP:.6g}",
                f"while const.pass < {TRIP_PASSES}",
                "  let try = (const.low + const.high) / 2",
                "  alter venv dc = $&try",
@@ -365,16 +375,13 @@ def peakdet_deck(vdig):
                "end",
                "",
                "* The base amplitude itself, behind the sources' 100 ohm and peakdet's input, at the midpoint",
-               "let try = (const.low + const.high) / 2",
-               "alter venv dc = $&try",
-               f"let const.next = const.next + {TRIP_HOLD:.6g}",
-               "let next = const.next",
-               "stop when time = $&next",
-               "resume",
-               "let from = next - 4n",
+               "let const.midpoint = (const.low + const.high) / 2",
+               "alter venv dc = $&const.midpoint",
+               "delete all",
+               f"tran {STEP:.6g} {TRIP_HOLD:.6g} 0 {STEP:.6g}",
                "let difference = v(base_p) - v(base_n)",
                "let swing = -1",
-               "meas tran swing pp difference from=$&from to=$&next",
+               f"meas tran swing pp difference from={TRIP_HOLD - 4e-9:.6g} to={TRIP_HOLD:.6g}",
                "let trip_v = swing / 4",
                'echo "trip_v = $&trip_v"']
     return deck("peakdet", control)
