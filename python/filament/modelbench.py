@@ -186,7 +186,7 @@ def base_lag(vectors):
 
 def oscillator_figures(runs, vdig):
     low, high = runs[:2]
-    frequencies = [tank_frequency(vectors, vdig) for vectors in runs]
+    frequencies = [tank_frequency(vectors, vdig) for vectors in runs[:4]]
     return {"kvco_mhz_per_v": (frequencies[1] - frequencies[0]) / (2 * SWING) * 1e-6,
             "base_amp_v": (base_amplitude(low) + base_amplitude(high)) / 2,
             "base_lag_ps": (base_lag(low) + base_lag(high)) / 2 * 1e12,
