@@ -29,8 +29,8 @@ LOGIC_TIMEOUT = 600  # s, a hung logic run fails the bench
 SWING = 0.1
 REFERENCE_START = 0.5e-9
 # The two trim runs give only the base amplitude, the largest swing after REFERENCE_START, and end 1 ns
-# after it: the kick leaves the tank a little above its final amplitude, and at tt the largest swing of
-# every run fell within that nanosecond.
+# after it: the kick leaves the tank a little above its final amplitude, and in the CI run of a30cbb4 the
+# largest swing of every run at every corner fell within that nanosecond.
 AMPLITUDE_SPAN = 1e-9
 TANK_PERIOD = REFERENCE_PERIOD / RATIO
 
