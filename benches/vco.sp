@@ -25,6 +25,9 @@ xbias bias_en vb ib_vco ib_iqdiv ib_bufi ib_bufq ib_div1 ib_div2 ib_div3 ib_divq
 xd3 ib_div3 ib_div3 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd4 ib_c2c ib_c2c 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd5 ib_dz ib_dz 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+xd6 ib_div1 ib_div1 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+xd7 ib_divq ib_divq 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
+xd8 ib_div2 ib_div2 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 
 * TAIL REFERENCE
 * icut takes part of the bias current away from the tail mirror in the start-up margin runs only.
@@ -60,15 +63,16 @@ xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h tri
 + vdda_core 0 vco_core
 
 * KICK AND PROBE
-* 0.4 fC puts about 1 mV across the tank, so every point has to grow to its amplitude on its own.
-ikick tank_p tank_n dc 0 ac 1 pulse(0 16u 0 5p 5p 20p 1)
+* 1.2 fC puts 3 to 6 mV a side across the tank, so every point still grows about fifty-fold to its amplitude on
+* its own, and reaches it about 0.1 ns sooner than from 0.4 fC.
+ikick tank_p tank_n dc 0 ac 1 pulse(0 48u 0 5p 5p 20p 1)
 
 * BASE-NODE LOADS
+* The dividers behind iqdiv (div1, divq and div2) are left out and their bias outputs end in diodes: they
+* moved the tank by about 1 MHz at code 8 at tt and cost a fifth of every time point.
 xiq base_p base_n iq_ip iq_in iq_qp iq_qn ib_iqdiv vdda 0 iqdiv
 xbufi iq_ip iq_in out_ip out_in ib_bufi vdda 0 cmlbuf
 xbufq iq_qp iq_qn out_qp out_qn ib_bufq vdda 0 cmlbuf
-xdiv1 iq_ip iq_in div1_p div1_n ib_div1 vdda 0 cmldiv2
-xdivq iq_qp iq_qn divq_p divq_n ib_divq vdda 0 cmldiv2
 cser_ip out_ip 0 50f
 cser_in out_in 0 50f
 cser_qp out_qp 0 50f
@@ -77,7 +81,6 @@ xwire_ip out_ip 0 cparasitic c=20f
 xwire_in out_in 0 cparasitic c=20f
 xwire_qp out_qp 0 cparasitic c=20f
 xwire_qn out_qn 0 cparasitic c=20f
-xdiv2 div1_p div1_n div2_p div2_n ib_div2 vdda 0 cmldiv2
 xpk base_p base_n amp_high ib_pk vdda vdig 0 peakdet
 xload_amp amp_high 0 cparasitic c=10f
 
@@ -124,11 +127,13 @@ let trim = 0
 let point = 0
 let check = 0
 let settled = 0
-let step = 1.25p
+* 31 points a period. The bank ends read within 3 MHz of a run at 1.25 ps once the post has taken out
+* the trap error, at a sixth less CPU.
+let step = 2p
 let step_ps = step * 1e12
 echo "step_ps = $&step_ps"
 
-* 16 GHz as trap reads it at this step, about 21 MHz low. The lock code is picked on the raw readings,
+* 16 GHz as trap reads it at this step, about 54 MHz low. The lock code is picked on the raw readings,
 * and the post finds the lock point on the corrected ones.
 let target = atan(pi * 16e9 * step) / (pi * step) * 1e-9
 
@@ -137,7 +142,7 @@ let target = atan(pi * 16e9 * step) / (pi * step) * 1e-9
 * 2.5 MHz between its last two windows, checked every 0.1 ns from 1.2 ns. The post allows 5 MHz, so a
 * point that stops here is never rejected for a frequency that still moves.
 let window = 0.25n
-let first_check = 1.2n
+let first_check = 0.8n
 let chunk = 0.1n
 let cap = 4n
 let drift_ghz = 2.5e-3
