@@ -63,9 +63,8 @@ xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h tri
 + vdda_core 0 vco_core
 
 * KICK AND PROBE
-* 1.2 fC puts 3 to 6 mV a side across the tank, so every point still grows about fifty-fold to its amplitude on
-* its own, and reaches it about 0.1 ns sooner than from 0.4 fC.
-ikick tank_p tank_n dc 0 ac 1 pulse(0 48u 0 5p 5p 20p 1)
+* 0.4 fC puts about 1 mV across the tank, so every point has to grow to its amplitude on its own.
+ikick tank_p tank_n dc 0 ac 1 pulse(0 16u 0 5p 5p 20p 1)
 
 * BASE-NODE LOADS
 * The dividers behind iqdiv (div1, divq and div2) are left out and their bias outputs end in diodes: they
