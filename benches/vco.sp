@@ -126,7 +126,7 @@ let trim = 0
 let point = 0
 let check = 0
 let settled = 0
-* 31 points a period. The bank ends read within 3 MHz of a run at 1.25 ps once the post has taken out
+* 31 points a period. At tt the bank ends read within 3 MHz of a run at 1.25 ps once the post has taken out
 * the trap error, at a sixth less CPU.
 let step = 2p
 let step_ps = step * 1e12
