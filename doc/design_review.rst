@@ -296,9 +296,9 @@ SR-D's estimate was not borne out by the measured run, so it is kept as minor.
 Review of the drawn divider
 ---------------------------
 
-The landings of the trimmed oscillator, the lock detection and the drawn divider were read against the requirements at main 822ed27. A clean clone's CI was run with an empty HOME on a shared machine, the README's test command was run in a fresh clone with a bare venv, the model bench was run at slow with a temperature coefficient on the coil's windings, and the 500 MHz phase pattern was read from the CI loop runs' own tank waveforms. One more reader, who had no part in the plan, read the requirements, the plan and the finishing work (NR1 to NR8). LR1 and LR2 come from that CI run and the iq bench.
+The cases below are those of the Design review of the architecture, section Review of the drawn divider, which read the landings of the trimmed oscillator, the lock detection and the drawn divider against the requirements at main 822ed27. LR1 comes from a CI run of a clean clone of 822ed27 on a shared machine, and LR2 from the iq bench's figures.
 
-NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the drift bench has left CI, every bench's time-out is at least three times its wall time, and both circuit faults are in signoff/txpll.toml. The vco and model benches were not cut to their shares. NR1, NR2 and NR5 to NR8 belong to later work and stay pending.
+NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the vco and model benches are within their shares, the drift bench has left CI, every bench's time-out is at least 4.5 times its wall time, and both circuit faults are in signoff/txpll.toml and caught at every corner of their rows (CI run of 6ff763d). NR1, NR2 and NR5 to NR8 belong to later work and stay pending.
 
 .. list-table::
    :header-rows: 1
@@ -323,12 +323,12 @@ NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the
      - The finishing work adds the flow, the spur bench, the noise runs and three faults to a CI that already took about 150 CPU-min (loop 26.7, 26.7 and 32.7, vco 26, model 16, drift 9), about 200 CPU-min in all. The fast loop at 32.7 CPU-min passed the 30 minutes a corner above which the specification asks for two runs, and read 28.2 in another run, so the arrangement would have flipped with the machine's load.
      - serious
      - CI keeps to 150 CPU-min with the whole specification built, by shares for each bench. The drift bench becomes a make target. The loop's arrangement at each corner is chosen by a fixed count of time points and printed.
-     - Existing in part: the CPU and wall table of ``.ci/run`` on a clean clone (below, LR1). The drift bench runs as ``make -j3 drift`` (0.72, 1.11 and 0.50 MHz on 2ba7a94, recorded in doc/drift.md). The loop bench prints its arrangement from its count of planned time points, costed at 15 ms a point against the 108,000 points of one run. Not met: the vco and model benches still take about 22 and 15 CPU-min for three corners against shares of 15 and 12.
+     - Existing: the CPU and wall table of ``.ci/run`` on a clean clone of 6ff763d, 109.1 CPU-min in all with both faults and 28.8 min of wall time on 8 cores. The loop took 17.0, 20.0 and 20.0 CPU-min at tt, slow and fast (57.1 against its 66), the vco bench 12.7 (share 15), the model bench 10.8 (share 12) and 11.1 more for the model fault; before their cuts the vco and model benches took 19.3 and 12.7 in the CI run of a30cbb4 (failure note "vco and model benches over their CPU shares"). The drift bench runs as ``make -j3 drift`` (0.72, 1.11 and 0.50 MHz on 2ba7a94, recorded in doc/drift.md). The loop bench prints its arrangement from its count of planned time points, 87,419, 103,414 and 79,391 at tt, slow and fast against the 108,000 of one run at 15 ms a point. Pending: the two-run arrangement of the specification is not built, so a corner over the count stops with that message, and slow plans 96 % of it. The shares of the flow, spur and noise runs are measured when they are built.
    * - NR4
      - A fault's run leaves out stretch rows and signoff refuses a goal as a fault's check, so a slip aimed at the hold or drift bench is never caught. C1 at half its value gives 9.09, 6.69 and 10.49 MHz by the loop model, caught only at fast, and C2 at half moves no row out.
      - serious
      - The model-row fault fails at every corner, and the second circuit slip is aimed at a short bench whose row binds at every corner that it runs, in a block simulated as its schematic.
-     - Existing: ``long_filter_resistor`` (R1 of lpf drawn at 15.2 um for 7.6 um) fails bandwidth at tt, slow and fast with 11.2 to 16.9 MHz, and ``short_bias_reference`` (bias's reference resistor at half its length) fails power at tt with 87.45 mW (``signoff run --only faults`` on 822ed27 with the faults added, schematic). A first choice, cmlbuf's tail at four times its width, stopped the power bench's simulation instead of failing its row (failure note "Faults: cmlbuf's tail at four times its width crashes the power bench instead of failing its row").
+     - Existing: ``long_filter_resistor`` (R1 of lpf drawn at 15.2 um for 7.6 um) fails bandwidth at tt, slow and fast with 14.57, 11.18 and 17.17 MHz, and ``short_bias_reference`` (bias's reference resistor at half its length) fails power at tt, its only corner, with 87.45 mW (faults check of the CI run of 6ff763d, schematic). A first choice, cmlbuf's tail at four times its width, stopped the power bench's simulation instead of failing its row (failure note "Faults: cmlbuf's tail at four times its width crashes the power bench instead of failing its row").
    * - NR5
      - benches/blocks/run.sh gives the crossings the same 2.375 V as slow, and the benches pick their presets from vdd alone, so every crossing runs with slow's presets. The model bench stops with "no band preset for corner" outside tt, slow and fast, and the passive crossings are not defined.
      - serious
@@ -353,7 +353,7 @@ NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the
      - CI on a clean clone of 822ed27 on a shared machine ended SIGNOFF FAIL. The loop bench passed its 60 minutes at every corner, so lock, lock_tt and agreement gave no value. Four free-running passes took 859 CPU-s at tt, each with two operating points of about 48 s, and a time point cost 29 ms against about 15 ms in quiet runs. The vco bench took 27 of its 30 minutes at slow. The whole run took 297 CPU-min and 76 min of wall time.
      - serious
      - The operating point is found once and every pass and the loop run start on it through .nodeset (13 Newton iterations against about 2,300). The vtune presets are the points that the passes found, so one pass serves at every corner, and fast tries the divider held first. Each bench's time-out is at least three times its wall time in a quiet CI run, and ``.ci/run`` prints each bench's CPU and wall time beside it.
-     - Existing: ``signoff sim`` of the loop bench on 2ba7a94 (schematic, iqdiv extracted, a machine running 15 to 20 other simulations) took one pass at tt and fast, 67 and 91 CPU-s of passes against 387 and 525 on 822ed27 beside it, with lock 0.345 and 0.503 ps and agreement 11.6 and 6.7 % (failure note "Loop: CI on a busy machine ran the loop bench past its time-out at every corner"). The lock run itself cannot be shortened, since at tt the error after the step crosses zero only 27 cycles later.
+     - Existing: ``signoff sim`` of the loop bench on 2ba7a94 (schematic, iqdiv extracted, a machine running 15 to 20 other simulations) took one pass at tt and fast, 67 and 91 CPU-s of passes against 387 and 525 on 822ed27 beside it, with lock 0.345 and 0.503 ps and agreement 11.6 and 6.7 % (failure note "Loop: CI on a busy machine ran the loop bench past its time-out at every corner"). The lock run itself cannot be shortened, since at tt the error after the step crosses zero only 27 cycles later. In the CI run of 6ff763d, on a machine with nothing else running, every time-out was at least 4.5 times its bench's wall time (loop 20.1 min against 90, vco 5.1 against 45, model 4.3 against 30).
    * - LR2
      - The I/Q row reads the phase of Q's fundamental against I's, which leaves out each clock's duty-cycle error. A quarter-rate serializer takes all four edges, and single edges lie up to 5.7 deg from their place at tt and 8.5 deg at slow over the mismatch run.
      - minor

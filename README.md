@@ -23,32 +23,32 @@ The oscillator's tail is 15 fixed units of 100 uA and a DAC of 1, 2, 4 and 8 uni
 
 ## Results
 
-The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted netlist (Magic, wire capacitance to every net). Every other block is its transistor schematic (leaf cells with junction areas and estimated wire loads, the coil as its pi model). The Source column says which: "schematic, iqdiv extracted" for a bench of the whole IP or the output path, "extracted" for the divider alone, and "model" for the rows that come from the loop model and the logic bench fitted to block runs at the corner. Every figure in the table comes from one run of `.ci/run` on a clean clone of 01378b2 with an empty HOME, which ended SIGNOFF PASS for signoff/iqdiv.toml and SIGNOFF OPEN for signoff/txpll.toml, with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted netlist (Magic, wire capacitance to every net). Every other block is its transistor schematic (leaf cells with junction areas and estimated wire loads, the coil as its pi model). The Source column says which: "schematic, iqdiv extracted" for a bench of the whole IP or the output path, "extracted" for the divider alone, and "model" for the rows that come from the loop model and the logic bench fitted to block runs at the corner. Every figure in the table comes from one run of `.ci/run` on a clean clone of 6ff763d with an empty HOME, which ended SIGNOFF PASS for signoff/iqdiv.toml and SIGNOFF OPEN for signoff/txpll.toml, with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
 | Bank low end (GHz) | at most 15.6 | 14.56 | 13.92 | 15.30 | vco | schematic, iqdiv extracted |
 | Bank high end (GHz) | at least 16.4 | 17.45 | 16.73 | 18.23 | vco | schematic, iqdiv extracted |
-| Band overlap (MHz) | at least 0 | 243.7 | 173.7 | 324.1 | vco | schematic, iqdiv extracted |
-| Power (mW) | at most 60 | 47.80 | | | power | schematic, iqdiv extracted |
-| Lock drift (ps) | at most 1 | 0.345 | 0.546 | 0.518 | loop | schematic, iqdiv extracted |
-| Phase-step error against the model (%) | at most 20 | 11.7 | 18.5 | 7.6 | loop | schematic, iqdiv extracted, against the model |
+| Band overlap (MHz) | at least 0 | 245.2 | 174.2 | 322.4 | vco | schematic, iqdiv extracted |
+| Power (mW) | at most 60 | 47.81 | | | power | schematic, iqdiv extracted |
+| Lock drift (ps) | at most 1 | 0.345 | 0.547 | 0.503 | loop | schematic, iqdiv extracted |
+| Phase-step error against the model (%) | at most 20 | 11.6 | 18.7 | 6.7 | loop | schematic, iqdiv extracted, against the model |
 | I/Q phase error, worst of 20 mismatch samples (deg) | at most 4 | 1.75 | | | iq | schematic, iqdiv extracted |
 | I/Q phase error without mismatch (deg) | at most 4 | 0.034 | 0.030 | 0.026 | iq | schematic, iqdiv extracted |
 | I/Q phase error of the divider alone, worst of 20 samples (deg) | at most 4 | 1.71 | | | iqdiv (signoff/iqdiv.toml) | extracted |
-| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.52 | 6.17 | 9.76 | model | model |
-| Phase margin (deg) | at least 55 | 65.3 | 66.1 | 61.1 | model | model |
+| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.27 | 6.14 | 9.98 | model | model |
+| Phase margin (deg) | at least 55 | 65.4 | 66.1 | 61.0 | model | model |
 | Cold start (us) | at most 20 | 13.58 | 13.47 | 13.73 | model through the logic bench | model |
 | Logic bench failures, cases | 0, at least 3 | 0, 12 | | | logic | RTL on the block models |
 | Unknown outputs after reset | 0 | 0 | | | logic, reset test | RTL |
 
-The three I/Q rows come from `signoff sim` of benches iq and iqdiv on 42994a2, after their drive was set to the trimmed base amplitude of each corner; the run of 01378b2 drove the older untrimmed amplitudes and gave 1.89, 0.036 / 0.046 / 0.029 and 1.79 deg. The I/Q phase error is the phase of Q's fundamental against I's at the serializer's clock pins. The duty-cycle error of each clock is outside the row and reaches 1.9 % (I) and 2.5 % (Q) over the same 20 samples at tt, so single edges lie up to 5.7 deg from their place. The drawn divider is 78.6 um by 56.4 um, with 172.3 fF of wiring ([I/Q divider layout](doc/iqdiv_layout.md)).
+The I/Q benches drive the base nodes at the trimmed base amplitude of each corner, and the three I/Q rows read the same as in `signoff sim` of benches iq and iqdiv on 42994a2. The I/Q phase error is the phase of Q's fundamental against I's at the serializer's clock pins. The duty-cycle error of each clock is outside the row and reaches 1.9 % (I) and 2.5 % (Q) over the same 20 samples at tt, so single edges lie up to 5.7 deg from their place. The drawn divider is 78.6 um by 56.4 um, with 172.3 fF of wiring ([I/Q divider layout](doc/iqdiv_layout.md)).
 
 The figures behind these rows, the loop model's gains at each corner, the loop bench and the plots are in [Results in detail](doc/results.md). Ports, registers and bring-up are in the [datasheet](doc/datasheet.md).
 
 ## Use
 
-The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 51 reference cycles with a 6 ps phase step after the eleventh (one core, 23.0 CPU-min at tt in the CI run of 01378b2), and copies its lock transient into doc/plots:
+The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 51 reference cycles with a 6 ps phase step after the eleventh (one core, 17.0 CPU-min at tt in the CI run of 6ff763d), and copies its lock transient into doc/plots:
 
     make loop
 
@@ -75,7 +75,7 @@ Further targets:
 
 | Target | Runs | CPU |
 |---|---|---|
-| `make model` | the loop gains measured at tt and the loop model's bandwidth, margin and cold start | about 6 CPU-min (351 s of simulation at tt, model bench, 7876dfd) |
+| `make model` | the loop gains measured at tt and the loop model's bandwidth, margin and cold start | 3.4 CPU-min (model bench at tt in the CI run of 6ff763d, 203 s of it simulation) |
 | `make trim-sweep` | every trim code at band 8 and at the lock band at each corner, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | about 27 CPU-min (9d47223) |
 | `make -j4 tuning-curves` | nine vtune points at each of the 16 codes at tt, doc/plots/tuning_curves.png and the tables of [Tuning curves at tt](doc/tuning_curves.md) | 28.6 CPU-min in four runs (8a6adaf) |
 | `make -j3 drift` | the loop bench's held start free-running for 15 ns at every corner, recorded in [Free-running drift](doc/drift.md) | 2.8, 2.6 and 3.1 CPU-min at tt, slow and fast (2ba7a94) |
@@ -88,7 +88,37 @@ Further targets:
 
 `.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the simulators that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
-The CI run of 01378b2 that the results table quotes took 131.4 CPU-min in all and 34 min of wall time on 8 cores: loop 23.0, 23.0 and 28.1 CPU-min at tt, slow and fast, vco 21.9, model 14.2, drift 7.9, power 3.2, hold 2.4, iq 2.2, iqdiv 1.7 and logic 0.5. That is under CI's budget of 150 CPU-min and under 30 CPU-min a loop corner, so a 2-core machine needs about 66 min by CPU. The extracted divider costs 11 to 22 % more CPU in the loop than its schematic did (18.8, 20.7 and 23.6 CPU-min in the CI run of f936f01). The same work is not always the same CPU on this machine: the CI runs of 6c42e41 and 6244658 ran the loop with the same passes at every corner, and took 134.8 and 163.4 CPU-min in all (loop 22.9, 23.5 and 28.2 against 29.2, 30.3 and 35.4 CPU-min), the second over the 150 CPU-min budget with nothing else running beside it.
+The CI run of 6ff763d that the results table quotes took 109.1 CPU-min in all and 28.8 min of wall time on 8 cores, both circuit faults included. Its table, which `.ci/run` prints at the end:
+
+| Bench | CPU-min | tt | slow | fast | Wall (min) | Time-out (min) | Time-out over wall |
+|---|---|---|---|---|---|---|---|
+| loop | 57.1 | 17.0 | 20.0 | 20.0 | 20.1 | 90 | 4.5 |
+| vco | 12.7 | 3.7 | 5.1 | 3.9 | 5.1 | 45 | 8.9 |
+| model | 10.8 | 3.4 | 3.3 | 4.1 | 4.2 | 30 | 7.1 |
+| model, fault long_filter_resistor | 11.1 | 3.5 | 3.4 | 4.2 | 4.3 | 30 | 7.0 |
+| power (tt only) | 3.3 | 3.3 | | | 3.3 | 40 | 11.9 |
+| power, fault short_bias_reference | 3.6 | 3.6 | | | 3.6 | 40 | 11.2 |
+| hold | 2.5 | 0.8 | 0.8 | 0.9 | 0.9 | 10 | 11.7 |
+| iq (three corners and 20 samples at tt) | 2.3 | | | | 0.1 | 15 | 105 |
+| iqdiv (20 samples at tt) | 1.9 | | | | 0.2 | 15 | 98 |
+| logic (no corner) | 0.5 | | | | 0.5 | 5 | 10.0 |
+| all simulators | 105.8 | | | | | | |
+
+The rest of the 109.1 CPU-min is the build and `make test`. That is under the 125 CPU-min that leaves room for the flow, the spur bench, the noise runs and the logic fault under CI's budget of 150, and every loop corner is under the specification's 30 CPU-min, so a 2-core machine needs about 55 min by CPU. The loop bench plans its time points before it runs (87,419, 103,414 and 79,391 at tt, slow and fast, within the 108,000 of one run at 15 ms a point) and prints the arrangement that the count gives; the two-run arrangement of the specification is not built, and a corner over the count stops with that message. Every time-out is at least 4.5 times its bench's wall time, against the 2.2 times that a busy machine took over a quiet one.
+
+The same work is not always the same CPU on this machine: the loop bench is the same in the CI runs of a30cbb4 and 6ff763d, and took 49.4 and 57.1 CPU-min (14.5, 17.4 and 17.5 against 17.0, 20.0 and 20.0 at tt, slow and fast), the first with other simulations running beside it. In the run of a30cbb4 the vco and model benches, before their cuts, took 19.3 and 12.7 CPU-min against their shares of 15 and 12 (failure note "vco and model benches over their CPU shares"), and the whole run 112.0 CPU-min.
+
+## Faults
+
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug, and the faults check passes only if the named check then fails. In the CI run of 6ff763d:
+
+| Fault | Patch | Caught by | Figures with the fault |
+|---|---|---|---|
+| long_filter_resistor | R1 of lpf drawn at 15.2 um for 7.6 um (7.86, 8.79 and 7.03 kohm) | bandwidth at tt, slow and fast | 14.57, 11.18 and 17.17 MHz (phase margin 47.3, 49.3 and 42.0 deg), model |
+| short_bias_reference | bias's reference resistor at half its length | power (tt, its only corner) | 87.45 mW |
+| dropped_riser_via (signoff/iqdiv.toml) | the via from each hold-base riser to its output bus left out of the iqdiv layout | lvs | |
+
+The logic fault is not built yet and stands in `signoff/pending`.
 
 ## Documents
 

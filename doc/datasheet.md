@@ -26,24 +26,24 @@ The reference duty cycle sets the sub-sampling pump window (the reference high p
 
 ## Performance
 
-The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 01378b2 (CI), unless named otherwise. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
+The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 6ff763d (CI), unless named otherwise. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
 | Bank low end | at most 15.6 GHz | 14.56 GHz | 13.92 GHz | 15.30 GHz | vco bench (CI), schematic, iqdiv extracted | met |
 | Bank high end | at least 16.4 GHz | 17.45 GHz | 16.73 GHz | 18.23 GHz | vco bench (CI), schematic, iqdiv extracted | met |
-| Band overlap | at least 0 MHz | 243.7 MHz | 173.7 MHz | 324.1 MHz | vco bench (CI), schematic, iqdiv extracted | met |
-| Power | at most 60 mW | 47.80 mW | | | power bench (CI), schematic, iqdiv extracted | met |
+| Band overlap | at least 0 MHz | 245.2 MHz | 174.2 MHz | 322.4 MHz | vco bench (CI), schematic, iqdiv extracted | met |
+| Power | at most 60 mW | 47.81 mW | | | power bench (CI), schematic, iqdiv extracted | met |
 | Lock drift at tt | at most 1 ps | 0.345 ps | | | loop bench (CI), schematic, iqdiv extracted | met |
-| Lock drift, every corner | at most 1 ps | 0.345 ps | 0.546 ps | 0.518 ps | loop bench (CI), schematic, iqdiv extracted | met |
-| Bandwidth | 5.6 to 10.4 MHz | 8.52 MHz | 6.17 MHz | 9.76 MHz | model bench (CI), model | met |
-| Phase margin | at least 55 deg | 65.3 deg | 66.1 deg | 61.1 deg | model bench (CI), model | met |
-| Model agreement | within 20 % | 11.7 % | 18.5 % | 7.6 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
+| Lock drift, every corner | at most 1 ps | 0.345 ps | 0.547 ps | 0.503 ps | loop bench (CI), schematic, iqdiv extracted | met |
+| Bandwidth | 5.6 to 10.4 MHz | 8.27 MHz | 6.14 MHz | 9.98 MHz | model bench (CI), model | met |
+| Phase margin | at least 55 deg | 65.4 deg | 66.1 deg | 61.0 deg | model bench (CI), model | met |
+| Model agreement | within 20 % | 11.6 % | 18.7 % | 6.7 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
-| I/Q phase error, 20 mismatch samples | at most 4 deg | 1.75 deg | | | iq bench (signoff sim, 42994a2), at the serializer's clock pins, schematic, iqdiv extracted | met |
-| I/Q phase error, no mismatch | at most 4 deg | 0.034 deg | 0.030 deg | 0.026 deg | iq bench (signoff sim, 42994a2), as above | met |
-| I/Q phase error of the divider alone, 20 samples | at most 4 deg | 1.71 deg | | | iqdiv bench (signoff sim of signoff/iqdiv.toml, 42994a2), extracted | met |
+| I/Q phase error, 20 mismatch samples | at most 4 deg | 1.75 deg | | | iq bench (CI), at the serializer's clock pins, schematic, iqdiv extracted | met |
+| I/Q phase error, no mismatch | at most 4 deg | 0.034 deg | 0.030 deg | 0.026 deg | iq bench (CI), as above | met |
+| I/Q phase error of the divider alone, 20 samples | at most 4 deg | 1.71 deg | | | iqdiv bench of signoff/iqdiv.toml (CI), extracted | met |
 | Cold start | at most 20 us | 13.58 us | 13.47 us | 13.73 us | model bench through the logic bench (CI), model | met |
 | Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (CI), RTL on the block models | met |
 | Unknown outputs after reset | 0 | 0 | | | reset test (CI, bench logic), RTL | met |
@@ -54,11 +54,11 @@ Figures behind the loop gain and the trim, from the same runs:
 |---|---|---|---|
 | Trim code that the sequencer holds in the model bench, band preset | 9, 7 | 15, 3 | 6, 12 |
 | peakdet trip, base amplitude a side (model bench) | 0.156 V | 0.158 V | 0.154 V |
-| Base amplitude a side at the lock code (model bench) | 0.150 V | 0.153 V | 0.144 V |
-| Kvco at the lock code (model bench) | 415 MHz/V | 404 MHz/V | 411 MHz/V |
-| Kss (model bench) | 3.53 uA/rad | 2.39 uA/rad | 4.16 uA/rad |
+| Base amplitude a side at the lock code (model bench) | 0.150 V | 0.153 V | 0.145 V |
+| Kvco at the lock code (model bench) | 403 MHz/V | 402 MHz/V | 418 MHz/V |
+| Kss (model bench) | 3.54 uA/rad | 2.39 uA/rad | 4.17 uA/rad |
 | Tail over its critical current at code 15 and the held trim (vco bench, goal 2) | 2.74 | 1.92 | 3.75 |
-| Largest crest Vce and Vbc of the oscillator pair (vco bench) | 1.462 V, 0.093 V | 1.428 V, 0.058 V | 1.466 V, 0.122 V |
+| Largest crest Vce and Vbc of the oscillator pair (vco bench) | 1.462 V, 0.093 V | 1.428 V, 0.058 V | 1.466 V, 0.121 V |
 | Free-running drift after 2 ns of 15 ns (make drift on 2ba7a94, schematic, goal 1 MHz) | 0.72 MHz | 1.11 MHz | 0.50 MHz |
 
 The start-up margin at slow misses its goal of 2 by 4 %, and the sequencer holds the top trim code there, so the slow corner has no amplitude in reserve (failure note "vco_core: start-up margin at slow just under 2 at the held trim code"). The extracted divider's clock inputs took it from 1.97 on the schematic to 1.92.

@@ -1,6 +1,6 @@
 # Results in detail
 
-These are the figures behind the rows of the README's results. Each table names its run. The tables of the oscillator and of the loop model come from runs on the schematics before iqdiv was drawn, and the datasheet gives the same figures from the CI run of 01378b2, in which iqdiv is its extracted layout (its clock inputs load the base nodes, so the base amplitude reads 2 to 3 % lower there). Every figure comes from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model) unless its run says model or extracted. A run named signoff sim is `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the sources of the commit named.
+These are the figures behind the rows of the README's results. Each table names its run. The tables of the oscillator and of the loop model come from runs on the schematics before iqdiv was drawn, and the datasheet gives the same figures from the CI run of 6ff763d, in which iqdiv is its extracted layout (its clock inputs load the base nodes, so the base amplitude reads 2 to 3 % lower there). Every figure comes from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model) unless its run says model or extracted. A run named signoff sim is `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the sources of the commit named.
 
 ## Oscillator, trim and hold
 
@@ -26,12 +26,12 @@ The trim sweep of every code at band 8 and at the lock band at each corner is in
 
 The model bench (`python -m filament.modelbench`, bench model of the configuration) measures every gain of the loop at the corner and evaluates the loop model of `python/filament/model.py`, L(s) = Kss Z(s) Kvco / s with a hold delay of half a reference period and the pump's own pole. It runs six groups of short decks through the corner's header and netlist:
 
-- vco_core loaded as in txpll at the preset band and trim code, with the reference running, 0.1 V either side of the lock vtune (Kvco and the base amplitude), at codes 0 and 15 at vdda/2, and at band 8 one trim code either side of the held one (the amplitude model of the logic bench), each over one reference cycle at the loop's 1.25 ps step, with the trapezoidal frequency error taken out;
+- vco_core loaded as in txpll at the preset band and trim code, with the reference running, 0.1 V either side of the lock vtune (Kvco and the base amplitude), at codes 0 and 15 at vdda/2, each over one reference cycle, and at band 8 one trim code either side of the held one (the amplitude model of the logic bench) for 1 ns after the reference starts, all at the loop's 1.25 ps step, with the trapezoidal frequency error taken out;
 - sspd and gmpump driven at that base amplitude through 100 ohm, once with the base nodes sliding by an eighth of a tank period a cycle (A_s) and twice at fixed phases for five cycles (pump charge, Kss, the lock phase and the pump's settling);
 - lpf in an AC run (R1, C1, C2);
 - pfd and dzpump fed by the bias block at offsets of 0.3 to 0.9 ns (pump current and dead zone);
 - bias from bias_en through lsup (start time to 5 % of every output);
-- peakdet on 16 GHz base nodes, its trip found by a bisection of five steps in one transient.
+- peakdet on 16 GHz base nodes, its trip found by a bisection of five steps in one transient at 2.5 ps, and the swing at the found amplitude read in a run of its own at 1.25 ps.
 
 It then runs the logic bench with these figures as plusargs for its normal case, and prints the cold start and the trim code that the sequencer holds. Runs of signoff sim on 7876dfd, one corner at a time:
 
@@ -59,11 +59,11 @@ gmpump's charge used to carry 0.64 to 0.72 of a cycle into the next, a pole at 2
 
 The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs, the pfd's idle state and the tank and base nodes by .ic, with ss_en high. The tank and base values come from an operating point of vco_core alone at the corner, band and trim code (benches/core_op.sp), never from an offset below vdda, because a hold off the core's centre tap steps the tank's common mode on release (failure note "Loop: the revised core with the amplitude trim drifts after start and loses lock at slow"). peakdet's replica loop and rectifier nodes are held at that deck's values too, since the whole IP's operating point failed with them free (failure note "peakdet: the whole IP's operating point fails with the detector free"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.2 MHz. A bench current pulse moves the filter to each pass's vtune, and each pass sizes the charge into C1 and into vtune from what each node took in the pass before, so the two land within 0.3 mV of each other and R1 carries no current (failure note "Loop: the lock point and the phase step depended on the start"). The loop run starts at the corner's lock offset, settles 11 reference cycles, and the reference source then moves every later edge by +6 ps. The lock point is the mean error of the 11 edges before the step, and the settling after it is the transistor step response, which the bench compares with the loop model started from rest with the same 6 ps and the detector's sine, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. The run goes on for 40, 50 and 35 cycles after the step at tt, slow and fast, and the lock row reads the last ten. On f82d4ac (signoff sim, schematic, a machine running six to nine other simulations) the runs met both rows with 8.8, 14.3 and 5.8 % and 0.222, 0.477 and 0.575 ps, and locked at -11.44, -14.45 and -9.27 ps from the falling tank crossing. They took 28.7, 32.3 and 38.8 CPU-min in all on that machine. CI's run is the figure that counts against the 30 CPU-min a corner above which the specification asks for two runs, and is given in the README. The opposite start is recorded in [Loop bench from the opposite start](loop_starts.md).
 
-In the CI run of 01378b2, with the extracted divider, the loop met both rows with 11.7, 18.5 and 7.6 % and 0.345, 0.546 and 0.518 ps, locked at -11.38, -14.39 and -9.20 ps from the falling tank crossing, and took 23.0, 23.0 and 28.1 CPU-min. The start tries each vtune with the divider's outputs free and then held at their balanced value (failure note "Loop bench: operating point with the extracted divider").
+In the CI run of 6ff763d, with the extracted divider, the operating point stored once and one free-running pass a corner, the loop met both rows with 11.6, 18.7 and 6.7 % and 0.345, 0.547 and 0.503 ps, locked at -11.37, -14.40 and -9.20 ps from the falling tank crossing, and took 17.0, 20.0 and 20.0 CPU-min (14.5, 17.4 and 17.5 for the same bench in the CI run of a30cbb4). In the CI run of 01378b2, with several passes and an operating point each, it took 23.0, 23.0 and 28.1 CPU-min for about the same figures. The start tries each vtune with the divider's outputs free and then held at their balanced value (failure note "Loop bench: operating point with the extracted divider").
 
 ## I/Q benches
 
-The iq bench drives the output path at 16 GHz from the base-node swing of the corner through 100 ohm: iqdiv, both cmlbuf into the serializer's clock pins behind 200 um of wire, the feedback cmldiv2 pair on I and the dummy cmldiv2 on Q. It counts 8 output cycles after 16 clock cycles of start-up and prints the phase of Q's fundamental against I's (the mean of the rising and falling edge errors), the two edge errors and the duty-cycle error of each clock. The base nodes swing at the trimmed amplitude of the lock code, 0.150, 0.153 and 0.144 V a side at tt, slow and fast (the model bench's base_amp_v in the CI run of 01378b2). The iqdiv bench of signoff/iqdiv.toml does the same at the divider's own outputs. Runs of signoff sim on 42994a2:
+The iq bench drives the output path at 16 GHz from the base-node swing of the corner through 100 ohm: iqdiv, both cmlbuf into the serializer's clock pins behind 200 um of wire, the feedback cmldiv2 pair on I and the dummy cmldiv2 on Q. It counts 8 output cycles after 16 clock cycles of start-up and prints the phase of Q's fundamental against I's (the mean of the rising and falling edge errors), the two edge errors and the duty-cycle error of each clock. The base nodes swing at the trimmed amplitude of the lock code, 0.150, 0.153 and 0.144 V a side at tt, slow and fast (the model bench's base_amp_v in the CI run of 01378b2; 0.150, 0.153 and 0.145 V in that of 6ff763d). The iqdiv bench of signoff/iqdiv.toml does the same at the divider's own outputs. Runs of signoff sim on 42994a2:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -8,6 +8,8 @@ All figures below come from the schematic (transistors with junction areas and e
 
 `make -j4 tuning-curves` runs the vco bench deck with `-D tuning_sweep` in four ngspice runs of four codes each (`-D first_code` and `-D last_code`), one thread a run, each in its own folder under build/tuning_curves. The deck skips the start-up margin and the bank runs and steps vtune by 0.1875 V from 0.5 to 2.0 V at each code. Each point is a transient from a kick of about 1 mV, stopped and measured as in the bench. `python -m filament.vco --tuning` reads the four logs, fails on a missing, doubled or garbled point, prints the tables below and draws doc/plots/tuning_curves.png.
 
+The run recorded here used the deck of its commit, at 1.25 ps with div1, divq and div2 behind iqdiv. The deck now runs at 2 ps without those dividers (failure note "vco and model benches over their CPU shares"), so a new run reads within a few MHz of these tables but not the same.
+
 The run recorded here is `make -j4 tuning-curves` on commit 8a6adaf, at tt, on a machine shared with other simulations. The four runs took 397, 431, 426 and 463 CPU-s (28.6 CPU-min in all) and 8 min 14 s of wall time side by side. The plot is that run's output. The tables were printed from the same logs by the post of commit afa540f, which added the search ranges after the run.
 
 All 144 points settled, in 1.3 to 1.8 ns. The frequency between the last two windows moved by at most 2.5 MHz.
