@@ -138,7 +138,7 @@ let target = atan(pi * 16e9 * step) / (pi * step) * 1e-9
 
 * TRANSIENT LENGTH
 * A transient stops once the tank amplitude changes by less than 1 % and the frequency by less than
-* 2.5 MHz between its last two windows, checked every 0.1 ns from 1.2 ns. The post allows 5 MHz, so a
+* 2.5 MHz between its last two windows, checked every 0.1 ns from 0.8 ns. The post allows 5 MHz, so a
 * point that stops here is never rejected for a frequency that still moves.
 let window = 0.25n
 let first_check = 0.8n
