@@ -9,7 +9,7 @@
 * code whose base amplitude a side at the lock band stays under peakdet's trip (0.155, 0.156 and 0.153 V
 * at tt, slow and fast, peakdet block bench on 8327728). Read from this bench's amplitude around the
 * former presets with peakdet on the base nodes, signoff sim on 9e8d152, schematic.
-.param trim_tt=9 trim_slow=15 trim_fast=5
+.param trim_tt=6 trim_slow=11 trim_fast=3
 .param trim_code={vdd < 2.44 ? trim_slow : (vdd > 2.56 ? trim_fast : trim_tt)}
 .param t3={floor(trim_code / 8)} t2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)} t0={trim_code - 2 * floor(trim_code / 2)}
@@ -61,6 +61,11 @@ vtune vtune 0 {vt}
 xcoil tank_p tank_n ct 0 coil
 xvco tank_p tank_n ct base_p base_n vb vtune band3_h band2_h band1_h band0_h trim3_h trim2_h trim1_h trim0_h ib_core
 + vdda_core 0 vco_core
+
+* COIL ALONE
+* A second coil, driven from an ac source only, gives its Q at the corner's temperature.
+xcoil_q coil_p coil_n 0 0 coil
+icoil_q coil_p coil_n dc 0 ac 1
 
 * KICK AND PROBE
 * 0.4 fC puts about 1 mV across the tank, so every point has to grow to its amplitude on its own.
@@ -178,8 +183,9 @@ if $?tuning_sweep
 end
 
 * START-UP MARGIN
-* The tank conductance of code 15, the highest loss, at resonance with the full tail, half of it and
-* 2 % of it. The pair is not switched off entirely, because icut would then pull ib_core below ground.
+* The tank conductance of band code 15, the highest loss, at resonance with the full tail, half of it and
+* 2 % of it, at trim code 15, where the sequencer starts the oscillator. The pair is not switched off
+* entirely, because icut would then pull ib_core below ground.
 let const.point = 4 * const.sweep
 while const.point < 4
   let volts = 0.5 + 0.5 * const.point
@@ -187,6 +193,10 @@ while const.point < 4
   alterparam b2 = 1
   alterparam b1 = 1
   alterparam b0 = 1
+  alterparam t3 = 1
+  alterparam t2 = 1
+  alterparam t1 = 1
+  alterparam t0 = 1
   alterparam vt = $&volts
   let const.cut_now = 0
   let const.pass = 0
@@ -211,6 +221,13 @@ while const.point < 4
     let ratio = (const.tail_now - const.cut_now) / const.tail_full
     let p = const.point
     set pt = $&p
+    if const.pass = 0 and const.point = 0
+      let coil_z = v(coil_n) - v(coil_p)
+      let coil_quality = imag(coil_z) / real(coil_z)
+      let coil_q = -1
+      meas ac coil_q find coil_quality at=16e9
+      echo "coil_q = $&coil_q"
+    end
     if const.pass = 0
       echo "a$pt[0]_fres_ghz_c15 = $&f_res_ghz"
       echo "a$pt[0]_gfull_ms_c15 = $&g_res_ms"

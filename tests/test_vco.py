@@ -92,6 +92,16 @@ def test_garbled_value_fails():
         vco.read_points(text, 3)
 
 
+def test_coil_quality_is_printed():
+    assert figures_of(text_of())["coil_q"] == pytest.approx(10.0)
+
+
+def test_missing_coil_quality_fails():
+    text = "\n".join(line for line in text_of().splitlines() if not line.startswith("coil_q"))
+    with pytest.raises(vco.LogError, match="coil_q"):
+        figures_of(text)
+
+
 def test_empty_log_fails():
     with pytest.raises(vco.LogError):
         vco.read_points("ngspice stopped before the sweep\n", 3)
@@ -126,6 +136,13 @@ def test_tank_resistance_known_answer():
 
 def test_coil_model_quality():
     assert coil.coil_quality(16e9, coil.HALF_INDUCTANCE, coil.HALF_RESISTANCE) == pytest.approx(10.0, rel=5e-3)
+
+
+def test_coil_quality_follows_the_winding_temperature():
+    hot = coil.HALF_RESISTANCE * (1 + coil.WINDING_TC1 * (125 - 27))
+    cold = coil.HALF_RESISTANCE * (1 + coil.WINDING_TC1 * (-40 - 27))
+    assert coil.coil_quality(16e9, coil.HALF_INDUCTANCE, hot) == pytest.approx(7.62, abs=0.01)
+    assert coil.coil_quality(16e9, coil.HALF_INDUCTANCE, cold) == pytest.approx(12.75, abs=0.01)
 
 
 def test_loss_falls_with_inductance():

@@ -110,12 +110,12 @@ C {lab_pin.sym} 1220 -790 0 0 {name=l54 lab=vss}
 C {lab_pin.sym} 1180 -820 0 0 {name=l55 lab=enb}
 C {lab_pin.sym} 1220 -820 0 0 {name=l56 lab=vss}
 T {OUTPUTS} -400 -600 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -400 -500 0 0 {name=MO0 l=0.5u w=5u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 -500 0 0 {name=MO0 l=2u w=10u ng=1 m=4 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -380 -530 0 0 {name=l57 lab=vdda}
 C {lab_pin.sym} -380 -470 0 0 {name=l58 lab=ib_vco}
-C {lab_pin.sym} -420 -500 0 0 {name=l59 lab=pg}
+C {lab_pin.sym} -420 -500 0 0 {name=l59 lab=pt}
 C {lab_pin.sym} -380 -500 0 0 {name=l60 lab=vdda}
-T {four units, 100 uA, 1.3 V of compliance} -360 -525 0 0 0.2 0.2 {}
+T {four PTAT units, 100 uA at tt} -360 -525 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} -300 -430 0 0 {name=CW0 model=cparasitic C=8f spiceprefix=X}
 C {lab_pin.sym} -300 -460 0 0 {name=l61 lab=ib_vco}
 C {lab_pin.sym} -300 -400 0 0 {name=l62 lab=vss}
@@ -276,3 +276,50 @@ C {sg13g2_pr/cap_cpara.sym} 550 40 0 0 {name=CWVB model=cparasitic C=10f spicepr
 C {lab_pin.sym} 550 10 0 0 {name=l165 lab=vb}
 C {lab_pin.sym} 550 70 0 0 {name=l166 lab=vss}
 T {route to vco_core, about 200 um} 570 15 0 0 0.2 0.2 {}
+T {PTAT TAIL REFERENCE} -400 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -400 480 0 0 {name=MQ1 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -380 450 0 0 {name=l173 lab=vdda}
+C {lab_pin.sym} -380 510 0 0 {name=l174 lab=nq}
+C {lab_pin.sym} -420 480 0 0 {name=l175 lab=pt}
+C {lab_pin.sym} -380 480 0 0 {name=l176 lab=vdda}
+T {long channel, as its drain sits half a volt below MQ2's} -360 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} -100 480 0 0 {name=MQ2 l=2u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} -80 450 0 0 {name=l177 lab=vdda}
+C {lab_pin.sym} -80 510 0 0 {name=l178 lab=pt}
+C {lab_pin.sym} -120 480 0 0 {name=l179 lab=pt}
+C {lab_pin.sym} -80 480 0 0 {name=l180 lab=vdda}
+T {25 uA, Vsg keeps QP2's Vce under 1.5 V} -60 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -400 600 0 0 {name=QP1 model=npn13G2 spiceprefix=X Nx=1}
+C {lab_pin.sym} -380 570 0 0 {name=l181 lab=nq}
+C {lab_pin.sym} -420 600 0 0 {name=l182 lab=nq}
+C {lab_pin.sym} -380 630 0 0 {name=l183 lab=vss}
+C {lab_pin.sym} -380 600 0 0 {name=l184 lab=vss}
+T {one emitter} -360 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} -100 600 0 0 {name=QP2 model=npn13G2 spiceprefix=X Nx=8}
+C {lab_pin.sym} -80 570 0 0 {name=l185 lab=pt}
+C {lab_pin.sym} -120 600 0 0 {name=l186 lab=nq}
+C {lab_pin.sym} -80 630 0 0 {name=l187 lab=re}
+C {lab_pin.sym} -80 600 0 0 {name=l188 lab=vss}
+T {eight emitters} -60 575 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} -80 720 0 0 {name=RP w=1e-6 l=8.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} -80 690 0 0 {name=l189 lab=re}
+C {lab_pin.sym} -80 750 0 0 {name=l190 lab=vss}
+T {about 2.2k, VT ln 8 over 25 uA} -60 695 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 480 0 0 {name=MQS l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 450 0 0 {name=l191 lab=vdda}
+C {lab_pin.sym} 220 510 0 0 {name=l192 lab=nq}
+C {lab_pin.sym} 180 480 0 0 {name=l193 lab=pg}
+C {lab_pin.sym} 220 480 0 0 {name=l194 lab=vdda}
+T {about 0.6 uA from the main reference, so the core never rests at zero current} 240 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 480 0 0 {name=MQOFF l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 450 0 0 {name=l195 lab=vdda}
+C {lab_pin.sym} 520 510 0 0 {name=l196 lab=pt}
+C {lab_pin.sym} 480 480 0 0 {name=l197 lab=bias_en}
+C {lab_pin.sym} 520 480 0 0 {name=l198 lab=vdda}
+T {PTAT mirror off} 540 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 600 0 0 {name=MNOFF3 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 520 570 0 0 {name=l199 lab=nq}
+C {lab_pin.sym} 520 630 0 0 {name=l200 lab=vss}
+C {lab_pin.sym} 480 600 0 0 {name=l201 lab=enb}
+C {lab_pin.sym} 520 600 0 0 {name=l202 lab=vss}
+T {PTAT core off} 540 575 0 0 0.2 0.2 {}

@@ -60,7 +60,7 @@ C {sg13g2_pr/cap_cpara.sym} 1400 -900 0 0 {name=CWBN model=cparasitic C=3f spice
 C {lab_pin.sym} 1400 -930 0 0 {name=l21 lab=base_n}
 C {lab_pin.sym} 1400 -870 0 0 {name=l22 lab=vss}
 T {TAIL DAC} -300 -1300 0 0 0.2 0.2 {}
-T {Each unit is steered into the tail or into the centre tap, so the centre tap carries all 30 units at every code. Its drop, which sets the crest voltages, then does not move with the trim, and the mirror never turns off.} -300 -1275 0 0 0.2 0.2 {}
+T {Each unit is steered into the tail or into the centre tap, so the centre tap carries all 33 units at every code. Its drop, which sets the crest voltages, then does not move with the trim, and the mirror never turns off.} -300 -1275 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} -300 -1100 0 0 {name=MTD0 l=0.5u w=10u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} -280 -1130 0 0 {name=ld0a lab=dac0}
 C {lab_pin.sym} -280 -1070 0 0 {name=ld0b lab=vss}
@@ -130,21 +130,21 @@ C {lab_pin.sym} -280 -710 0 0 {name=l23 lab=ibias}
 C {lab_pin.sym} -280 -650 0 0 {name=l24 lab=vss}
 C {lab_pin.sym} -320 -680 0 0 {name=l25 lab=ibias}
 C {lab_pin.sym} -280 -680 0 0 {name=l26 lab=vss}
-T {input diode, 100 uA} -260 -705 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -680 0 0 {name=MT l=0.5u w=10u ng=2 m=15 model=sg13_hv_nmos spiceprefix=X}
+T {input diode, 100 uA at tt, rising with temperature} -260 -705 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -680 0 0 {name=MT l=0.5u w=10u ng=2 m=18 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -710 0 0 {name=l27 lab=tail}
 C {lab_pin.sym} 20 -650 0 0 {name=l28 lab=vss}
 C {lab_pin.sym} -20 -680 0 0 {name=l29 lab=ibias}
 C {lab_pin.sym} 20 -680 0 0 {name=l30 lab=vss}
-T {15 fixed units, 1.5 mA} 40 -705 0 0 0.2 0.2 {}
+T {18 fixed units, 1.8 mA at tt} 40 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 250 -680 0 0 {name=CWT model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 250 -710 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 250 -650 0 0 {name=l32 lab=vss}
 T {emitter and tail wiring} 270 -705 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 450 -680 0 0 {name=RCT w=10e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 -680 0 0 {name=RCT w=10e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -710 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 450 -650 0 0 {name=l34 lab=ct}
-T {about 170 ohm, 0.5 V drop at 3 mA} 470 -705 0 0 0.2 0.2 {}
+T {about 150 ohm, 0.5 V drop at 3.3 mA} 470 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -680 0 0 {name=CCT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -710 0 0 {name=l35 lab=ct}
 C {lab_pin.sym} 650 -650 0 0 {name=l36 lab=vss}

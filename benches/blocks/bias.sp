@@ -105,9 +105,9 @@ echo "off_supply_ua = $&off_supply_ua"
 echo "off_vb_v = $&off_vb_v"
 echo "off_ib_vco_ua = $&off_ib_vco_ua"
 
-* start-up from every node at zero
+* start-up from every node at zero, 0.1 ns steps since the PTAT core's HBTs stop a coarser first step at 125 C
 reset
-tran 1n 500n uic
+tran 0.1n 500n 0 0.1n uic
 meas tran start_ib_vco find i(v1) at=490n
 meas tran start_time when i(v1)=50u rise=1
 let start_ib_vco_ua = start_ib_vco * 1e6

@@ -4,6 +4,7 @@ from scipy.optimize import brentq
 # COIL MODEL (spice/coil.lib)
 HALF_INDUCTANCE = 225e-12
 HALF_RESISTANCE = 2.01
+WINDING_TC1 = 3.53e-3  # 1/K, the kit's metal resistor
 OXIDE_CAPACITANCE = 10e-15
 SUBSTRATE_RESISTANCE = 500.0
 QUALITY = 10.0

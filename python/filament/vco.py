@@ -28,6 +28,7 @@ MARGIN_QUANTITIES = ("fres_ghz", "gfull_ms", "ghalf_ms", "half_ratio", "gcut_ms"
 LINE = re.compile(r"^([tauwbv])(\d+)_([a-z_]+)_c(\d+)\s*=\s*(\S*)\s*$")
 STEP = re.compile(r"^step_ps\s*=\s*(\S+)\s*$")
 CODE = re.compile(r"^(trim_code|lock_band)\s*=\s*(\S*)\s*$")
+COIL = re.compile(r"^coil_q\s*=\s*(\S*)\s*$")
 AMPLITUDE_POINTS = ("band 8, one code down", "band 8", "band 8, one code up",
                     "lock band, one code down", "lock band", "lock band, one code up")
 NAN_MESSAGE = "The temperature limiting function received NaN"
@@ -73,6 +74,10 @@ def scan(text, codes):
         step_match = STEP.match(stripped)
         if step_match:
             step = number_of(step_match[1], number, "step_ps")
+            continue
+        coil_match = COIL.match(stripped)
+        if coil_match:
+            printed["coil_q"] = number_of(coil_match[1], number, "coil_q")
             continue
         code_match = CODE.match(stripped)
         if code_match:
@@ -133,6 +138,11 @@ def parse(text, codes):
     if "trim_code" not in printed:
         raise LogError("the log gives no trim code (trim_code)")
     table["trim_code"] = printed["trim_code"]
+    if "coil_q" not in printed:
+        raise LogError("the log gives no Q of the coil at 16 GHz (coil_q)")
+    if not printed["coil_q"] > 0:
+        raise LogError(f"the coil's Q at 16 GHz reads {printed['coil_q']:g}, so its measure failed")
+    table["coil_q"] = printed["coil_q"]
     table["amplitude"] = amplitude_points(lines["u"], printed["trim_code"], step)
     check_sweep(table)
     return table
@@ -327,6 +337,7 @@ def figures(table):
     around = [run[1] for run in table["amplitude"].values() if run is not None]
     return {
         "trim_code": table["trim_code"],
+        "coil_q": table["coil_q"],
         **amplitude_figures(table["amplitude"]),
         "f_min_ghz": low[order[0]],
         "f_max_ghz": high[order[-1]],
