@@ -141,10 +141,10 @@ C {sg13g2_pr/cap_cpara.sym} 250 -680 0 0 {name=CWT model=cparasitic C=5f spicepr
 C {lab_pin.sym} 250 -710 0 0 {name=l31 lab=tail}
 C {lab_pin.sym} 250 -650 0 0 {name=l32 lab=vss}
 T {emitter and tail wiring} 270 -705 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 450 -680 0 0 {name=RCT w=10e-6 l=5.6e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 450 -680 0 0 {name=RCT w=10e-6 l=6.2e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 450 -710 0 0 {name=l33 lab=vdda}
 C {lab_pin.sym} 450 -650 0 0 {name=l34 lab=ct}
-T {about 150 ohm, 0.5 V drop at 3.3 mA} 470 -705 0 0 0.2 0.2 {}
+T {about 170 ohm, 0.56 V drop at 3.3 mA at tt. The drop follows the PTAT tail, so it is larger when hot and smaller at fast and -40 C, where the crest Vce is highest.} 470 -705 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 650 -680 0 0 {name=CCT model=cap_cmim w=36e-6 l=36e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 650 -710 0 0 {name=l35 lab=ct}
 C {lab_pin.sym} 650 -650 0 0 {name=l36 lab=vss}
