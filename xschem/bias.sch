@@ -218,10 +218,10 @@ C {sg13g2_pr/cap_cpara.sym} 1020 -250 0 0 {name=CW12 model=cparasitic C=8f spice
 C {lab_pin.sym} 1020 -280 0 0 {name=l171 lab=ib_pk}
 C {lab_pin.sym} 1020 -220 0 0 {name=l172 lab=vss}
 T {VB FOLLOWER} -400 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} -150 40 0 0 {name=R2 w=0.5e-6 l=83.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} -150 40 0 0 {name=R2 w=0.5e-6 l=59.8e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -150 10 0 0 {name=l129 lab=vdda}
 C {lab_pin.sym} -150 70 0 0 {name=l130 lab=vrep}
-T {about 44k, 0.95 V at 25 uA, a ratio to R1 so the drop follows Vgs(MA)} -130 15 0 0 0.2 0.2 {}
+T {about 32k, 0.95 V at tt with MQ5's current, a ratio to R1} -130 15 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} -170 140 0 0 {name=MR l=0.5u w=40u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} -150 110 0 0 {name=l131 lab=vrep}
 C {lab_pin.sym} -150 170 0 0 {name=l132 lab=g}
@@ -323,3 +323,21 @@ C {lab_pin.sym} 520 630 0 0 {name=l200 lab=vss}
 C {lab_pin.sym} 480 600 0 0 {name=l201 lab=enb}
 C {lab_pin.sym} 520 600 0 0 {name=l202 lab=vss}
 T {PTAT core off} 540 575 0 0 0.2 0.2 {}
+T {PTAT SHARE OF THE BASE BIAS DROP} 800 400 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 480 0 0 {name=MQ3 l=2u w=3.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 450 0 0 {name=l203 lab=vdda}
+C {lab_pin.sym} 820 510 0 0 {name=l204 lab=nv}
+C {lab_pin.sym} 780 480 0 0 {name=l205 lab=pt}
+C {lab_pin.sym} 820 480 0 0 {name=l206 lab=vdda}
+T {about 9 uA PTAT} 840 455 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 600 0 0 {name=MQ4 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 0 {name=l207 lab=nv}
+C {lab_pin.sym} 820 630 0 0 {name=l208 lab=vss}
+C {lab_pin.sym} 780 600 0 0 {name=l209 lab=nv}
+C {lab_pin.sym} 820 600 0 0 {name=l210 lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 600 0 0 {name=MQ5 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 570 0 0 {name=l211 lab=vrep}
+C {lab_pin.sym} 1120 630 0 0 {name=l212 lab=vss}
+C {lab_pin.sym} 1080 600 0 0 {name=l213 lab=nv}
+C {lab_pin.sym} 1120 600 0 0 {name=l214 lab=vss}
+T {A quarter of the R2 drop is PTAT, so vb falls with temperature as the centre tap does, and the pair's crest Vbc when hot and crest Vce when cold stay apart from their limits.} 1140 575 0 0 0.2 0.2 {}

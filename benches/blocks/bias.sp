@@ -105,9 +105,14 @@ echo "off_supply_ua = $&off_supply_ua"
 echo "off_vb_v = $&off_vb_v"
 echo "off_ib_vco_ua = $&off_ib_vco_ua"
 
-* start-up from every node at zero, 0.1 ns steps since the PTAT core's HBTs stop a coarser first step at 125 C
+* start-up with the supply and enable ramped from 0 in 10 ns
+* Every node starts at zero from the operating point at 0 V. A uic start stops on its first step at some
+* corners with the HBTs of the PTAT core.
 reset
-tran 0.1n 500n 0 0.1n uic
+let supply = v(vdda)
+alter @vdd[pulse] = [ 0 $&supply 0 10n 10n 1 2 ]
+alter @ven[pulse] = [ 0 $&supply 0 10n 10n 1 2 ]
+tran 0.1n 500n
 meas tran start_ib_vco find i(v1) at=490n
 meas tran start_time when i(v1)=50u rise=1
 let start_ib_vco_ua = start_ib_vco * 1e6
