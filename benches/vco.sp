@@ -9,7 +9,7 @@
 * code whose base amplitude a side at the lock band stays under peakdet's trip (0.155, 0.156 and 0.153 V
 * at tt, slow and fast, peakdet block bench on 8327728). Read from this bench's amplitude around the
 * former presets with peakdet on the base nodes, signoff sim on 9e8d152, schematic.
-.param trim_tt=5 trim_slow=10 trim_fast=3
+.param trim_tt=7 trim_slow=11 trim_fast=4
 .param trim_code={vdd < 2.44 ? trim_slow : (vdd > 2.56 ? trim_fast : trim_tt)}
 .param t3={floor(trim_code / 8)} t2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)} t0={trim_code - 2 * floor(trim_code / 2)}
