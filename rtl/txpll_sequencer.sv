@@ -2,7 +2,7 @@
 module txpll_sequencer #(
   parameter int SETTLE     = 64,       // clk_logic cycles of BIAS, FLL settling, HANDOVER and band holds
   parameter int TRIM_STEP  = 16,       // clk_logic cycles a trim code is held before amp_high is read
-  parameter int TRIM_MOVES = 3         // most one-unit moves of the trim check
+  parameter int TRIM_MOVES = 6         // most one-unit moves of the trim check
 ) (
   input  logic       clk_logic,
   input  logic       rst_logic_n,
