@@ -23,7 +23,7 @@ After reset the sequencer runs through the states below, one long window being 2
 | BIAS | 1 | 64 cycles | 1 | 0 | 0 | timer |
 | TRIM | 7 | four steps of 16 cycles | 1 | 0 | 0 | last trim bit decided |
 | BAND | 2 | four long windows | 1 | 0 | 0 | last search bit decided |
-| TRIM | 7 | one to four steps of 16 cycles | 1 | 0 | 0 | amp_high changed, a bound, or three moves |
+| TRIM | 7 | one to seven steps of 16 cycles | 1 | 0 | 0 | amp_high changed, a bound, or six moves |
 | FLL | 3 | 64 cycles, then short windows | 0 | 1 | 0 | a short window within 1 |
 | HANDOVER | 4 | 64 cycles | 0 | 1 | 1 | timer |
 | LOCKED | 5 | long windows | 0 | 1, 0 once lock | 1 | see below |
@@ -50,7 +50,7 @@ trim[3:0] sets the tail DAC of vco_core, and peakdet raises amp_high while the b
 
 - trim is 15, the largest code, from reset through BIAS, so the oscillator starts at every corner.
 - The search runs after BIAS with the bank at 8 and vtune held. It is a successive approximation from the top bit down, and each trial code is held for 16 clk_logic cycles (128 ns). A bit is cleared when amp_high is high at the end of its step. The search ends on the largest code that does not trip at band 8, or on 0.
-- The check runs after every exit from BAND, the end of the search and each retune after a code step alike, so the amplitude is trimmed at the code that the loop locks on. It reads amp_high after 16 cycles at the present code and then moves one unit at a time, up while amp_high is low and down while it is high, 16 cycles a move. It stops when amp_high changes, keeping the last code that did not trip (a move up that trips is undone at once). It also stops at 0 or 15, which it never passes, and after three moves. The check therefore takes 128 to 512 ns.
+- The check runs after every exit from BAND, the end of the search and each retune after a code step alike, so the amplitude is trimmed at the code that the loop locks on. It reads amp_high after 16 cycles at the present code and then moves one unit at a time, up while amp_high is low and down while it is high, 16 cycles a move. It stops when amp_high changes, keeping the last code that did not trip (a move up that trips is undone at once). It also stops at 0 or 15, which it never passes, and after six moves, since at slow the lock band can lie four units from band 8. The check therefore takes 128 to 896 ns.
 
 trim moves only in RESET, at the end of BIAS and in TRIM, all with ss_en low, so it never changes in lock. It stays out of the ref_lost reset, like bias_en, because the oscillator that clocks the watchdog needs its amplitude, and RESET sets it back to 15 once the reference returns.
 
