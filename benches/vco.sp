@@ -5,10 +5,9 @@
 .param vt=1.25 b3=0 b2=0 b1=0 b0=0 cut=0
 
 * TRIM PRESETS
-* The trim code that the sequencer holds at each corner, picked by the supply of the header: the largest
-* code whose base amplitude a side at the lock band stays under peakdet's trip (0.155, 0.156 and 0.153 V
-* at tt, slow and fast, peakdet block bench on 8327728). Read from this bench's amplitude around the
-* former presets with peakdet on the base nodes, signoff sim on 9e8d152, schematic.
+* The trim code that the sequencer holds at each corner, picked by the supply of the header: the code
+* that the model bench's logic run holds on the amplitude fitted around it (trim_code_logic, signoff sim
+* on e0f145c, schematic).
 .param trim_tt=7 trim_slow=11 trim_fast=4
 .param trim_code={vdd < 2.44 ? trim_slow : (vdd > 2.56 ? trim_fast : trim_tt)}
 .param t3={floor(trim_code / 8)} t2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}

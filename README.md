@@ -19,7 +19,7 @@ filament-lock is the transmit clock IP of a 32 Gb/s quarter-rate serializer on I
  controls (1.2 V) -> lsup x12 -> band[3:0], trim[3:0], bias_en, vtune_hold, fll_en, ss_en      bias -> every 2.5 V block
 ```
 
-The oscillator's tail is 15 fixed units of 100 uA and a DAC of 1, 2, 4 and 8 units set by trim[3:0]. peakdet compares the base amplitude with a trip that tracks the corner, and the start-up logic trims the tail so that the amplitude, and with it the sampler's gain, is the same at every corner. This is what closes the bandwidth row at the slow corner.
+The oscillator's tail is 18 fixed units and a DAC of 1, 2, 4 and 8 units set by trim[3:0]. A unit is 100 uA at tt from a PTAT reference, so the tail follows the coil's loss, whose windings carry the metal's temperature coefficient (note "Oscillator tail reference"). peakdet compares the base amplitude with a trip that tracks the corner, and the start-up logic trims the tail so that the amplitude, and with it the sampler's gain, is the same at every corner. This is what closes the bandwidth row at the slow corner.
 
 ## Results
 

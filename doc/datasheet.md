@@ -15,7 +15,7 @@ Every figure below names the run that made it and its source: schematic (transis
 | clk_logic | out | 0 to vdig | ref / 4, 125 MHz, the logic clock |
 | amp_high | out | 0 to vdig | high while the oscillator's base amplitude a side is above peakdet's trip (about 0.155 V) |
 | band3 to band0 | in | 0 to vdig | capacitor bank code, code 0 is the highest band |
-| trim3 to trim0 | in | 0 to vdig | oscillator tail trim, 15 units plus the code, 100 uA a unit |
+| trim3 to trim0 | in | 0 to vdig | oscillator tail trim, 18 units plus the code, a PTAT unit of 100 uA at tt |
 | bias_en | in | 0 to vdig | bias on |
 | vtune_hold | in | 0 to vdig | holds vtune at vdda/2 |
 | fll_en | in | 0 to vdig | frequency loop pump on |
