@@ -8,7 +8,7 @@
 * The trim code that the sequencer holds at each corner, picked by the supply of the header: the code
 * that the model bench's logic run holds on the amplitude fitted around it (trim_code_logic, signoff sim
 * on e0f145c, schematic).
-.param trim_tt=7 trim_slow=11 trim_fast=4
+.param trim_tt=6 trim_slow=11 trim_fast=4
 .param trim_code={vdd < 2.44 ? trim_slow : (vdd > 2.56 ? trim_fast : trim_tt)}
 .param t3={floor(trim_code / 8)} t2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)} t0={trim_code - 2 * floor(trim_code / 2)}

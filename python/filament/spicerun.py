@@ -13,7 +13,7 @@ SOURCE_DELAY = 50e-12  # reference source midpoint after tdel, half its 100 ps e
 # at the corner, which runs the sequencer on the block models fitted there (signoff sim on e0f145c). vtune
 # is where the loop bench's passes found 16 GHz at the loop's own step (signoff sim on 1dcfe69 with these
 # codes, schematic with iqdiv extracted), so the first pass lands within the search's tolerance.
-PRESET = {"tt": (7, 7, 1.4510), "slow": (2, 11, 1.0336), "fast": (12, 4, 1.50)}
+PRESET = {"tt": (7, 6, 1.4510), "slow": (2, 11, 1.0336), "fast": (12, 4, 1.50)}
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
 OPERATING_POINT_LINE = re.compile(r"op failed|operating point", re.I)
