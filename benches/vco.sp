@@ -7,7 +7,7 @@
 * TRIM PRESETS
 * The trim code that the sequencer holds at each corner, picked by the supply of the header: the code
 * that the model bench's logic run holds on the amplitude fitted around it (trim_code_logic, signoff sim
-* on e0f145c, schematic).
+* on 965569b at tt, where it holds 6 on band 7, and on e0f145c at slow and fast, schematic).
 .param trim_tt=6 trim_slow=11 trim_fast=4
 .param trim_code={vdd < 2.44 ? trim_slow : (vdd > 2.56 ? trim_fast : trim_tt)}
 .param t3={floor(trim_code / 8)} t2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
