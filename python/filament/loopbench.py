@@ -20,10 +20,10 @@ TOLERANCE = 0.2e6
 # LOCK RUN
 # The run settles SETTLE reference cycles from its start, and the reference then steps by the phase step
 # and the run goes on for CYCLES cycles. The lock point is the mean error of the last ten cycles before
-# the step, so it does not carry the tail of the step that the agreement row judges. Slow settles for
-# 15 cycles, because its start drifts by about 1.2 MHz over the first 15 ns (make drift), and after 11
-# cycles the drift still carried into the step and read 21 % against the model.
-SETTLE = {"tt": 11, "slow": 15, "fast": 11}
+# the step, so it does not carry the tail of the step that the agreement row judges. tt and slow settle
+# for 15 cycles, because on a band that locks near 1.0 V the start's drift still carried into the step
+# after 11 cycles and read 21 to 23 % against the model.
+SETTLE = {"tt": 15, "slow": 15, "fast": 11}
 CYCLES = {"tt": 40, "slow": 45, "fast": 35}  # slow has the lowest Kss and settles last
 LOCK_CYCLES = 10
 
