@@ -20,9 +20,11 @@ TOLERANCE = 0.2e6
 # LOCK RUN
 # The run settles SETTLE reference cycles from its start, and the reference then steps by the phase step
 # and the run goes on for CYCLES cycles. The lock point is the mean error of the last ten cycles before
-# the step, so it does not carry the tail of the step that the agreement row judges.
-SETTLE = {"tt": 11, "slow": 11, "fast": 11}
-CYCLES = {"tt": 40, "slow": 50, "fast": 35}  # slow has the lowest Kss and settles last
+# the step, so it does not carry the tail of the step that the agreement row judges. tt and slow settle
+# for 15 cycles, because on a band that locks near 1.0 V the start's drift still carried into the step
+# after 11 cycles and read 21 to 23 % against the model.
+SETTLE = {"tt": 15, "slow": 15, "fast": 11}
+CYCLES = {"tt": 40, "slow": 45, "fast": 35}  # slow has the lowest Kss and settles last
 LOCK_CYCLES = 10
 
 # ARRANGEMENT
