@@ -1,7 +1,7 @@
 * hold testbench: vtune with both pumps idle on the loop filter, and the step when ss_en rises
 
 * vtune for 16 GHz at the band of lock of each corner (the loop bench's presets), told apart by the analog supply
-.param vtune0={vdd < 2.45 ? 1.034 : vdd > 2.55 ? 1.500 : 1.451}
+.param vtune0={vdd < 2.45 ? 1.034 : vdd > 2.55 ? 1.500 : 1.444}
 .param fll_on=1 ss_on=0 ss_rise=10n
 
 * SUPPLIES

@@ -12,9 +12,9 @@ SOURCE_DELAY = 50e-12  # reference source midpoint after tdel, half its 100 ps e
 # and the vtune of the operating point. The band and trim codes are those of the model bench's logic
 # run at the corner, which runs the sequencer on the block models fitted there (signoff sim on 965569b
 # at tt and fast and on e0f145c at slow). vtune is where the loop bench's passes found 16 GHz at the
-# loop's own step with these codes (signoff sim on 7cd98a0 to 0ef2ab5, schematic with iqdiv extracted),
-# so the first pass lands within the search's tolerance.
-PRESET = {"tt": (7, 6, 1.4510), "slow": (2, 11, 1.0336), "fast": (12, 4, 1.50)}
+# loop's own step with these codes (CI run of 26d27a0 at tt and fast, signoff sim on e0f145c at slow,
+# schematic with iqdiv extracted), so the first pass lands within the search's tolerance.
+PRESET = {"tt": (7, 6, 1.4443), "slow": (2, 11, 1.0336), "fast": (12, 4, 1.50)}
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|singular matrix", re.I | re.M)
 OPERATING_POINT_LINE = re.compile(r"op failed|operating point", re.I)
