@@ -26,25 +26,25 @@ The reference duty cycle sets the sub-sampling pump window (the reference high p
 
 ## Performance
 
-The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 6ff763d (CI), unless named otherwise. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
+The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 26d27a0 (CI), unless named otherwise. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Bank low end | at most 15.6 GHz | 14.56 GHz | 13.92 GHz | 15.30 GHz | vco bench (CI), schematic, iqdiv extracted | met |
-| Bank high end | at least 16.4 GHz | 17.45 GHz | 16.73 GHz | 18.23 GHz | vco bench (CI), schematic, iqdiv extracted | met |
-| Band overlap | at least 0 MHz | 245.2 MHz | 174.2 MHz | 322.4 MHz | vco bench (CI), schematic, iqdiv extracted | met |
-| Power | at most 60 mW | 47.81 mW | | | power bench (CI), schematic, iqdiv extracted | met |
-| Lock drift at tt | at most 1 ps | 0.345 ps | | | loop bench (CI), schematic, iqdiv extracted | met |
-| Lock drift, every corner | at most 1 ps | 0.345 ps | 0.547 ps | 0.503 ps | loop bench (CI), schematic, iqdiv extracted | met |
-| Bandwidth | 5.6 to 10.4 MHz | 8.27 MHz | 6.14 MHz | 9.98 MHz | model bench (CI), model | met |
-| Phase margin | at least 55 deg | 65.4 deg | 66.1 deg | 61.0 deg | model bench (CI), model | met |
-| Model agreement | within 20 % | 11.6 % | 18.7 % | 6.7 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
+| Bank low end | at most 15.6 GHz | 14.57 GHz | 13.84 GHz | 15.33 GHz | vco bench (CI), schematic, iqdiv extracted | met |
+| Bank high end | at least 16.4 GHz | 17.45 GHz | 16.66 GHz | 18.25 GHz | vco bench (CI), schematic, iqdiv extracted | met |
+| Band overlap | at least 0 MHz | 245.8 MHz | 173.8 MHz | 321.2 MHz | vco bench (CI), schematic, iqdiv extracted | met |
+| Power | at most 60 mW | 48.72 mW | | | power bench (CI), schematic, iqdiv extracted | met |
+| Lock drift at tt | at most 1 ps | 0.242 ps | | | loop bench (CI), schematic, iqdiv extracted | met |
+| Lock drift, every corner | at most 1 ps | 0.242 ps | 0.758 ps | 0.567 ps | loop bench (CI), schematic, iqdiv extracted | met |
+| Bandwidth | 5.6 to 10.4 MHz | 8.29 MHz | 6.45 MHz | 10.08 MHz | model bench (CI), model | met |
+| Phase margin | at least 55 deg | 65.4 deg | 66.0 deg | 60.9 deg | model bench (CI), model | met |
+| Model agreement | within 20 % | 9.1 % | 14.5 % | 6.6 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
-| I/Q phase error, 20 mismatch samples | at most 4 deg | 1.75 deg | | | iq bench (CI), at the serializer's clock pins, schematic, iqdiv extracted | met |
-| I/Q phase error, no mismatch | at most 4 deg | 0.034 deg | 0.030 deg | 0.026 deg | iq bench (CI), as above | met |
-| I/Q phase error of the divider alone, 20 samples | at most 4 deg | 1.71 deg | | | iqdiv bench of signoff/iqdiv.toml (CI), extracted | met |
-| Cold start | at most 20 us | 13.58 us | 13.47 us | 13.73 us | model bench through the logic bench (CI), model | met |
+| I/Q phase error, 20 mismatch samples | at most 4 deg | 1.63 deg | | | iq bench (CI), at the serializer's clock pins, schematic, iqdiv extracted | met |
+| I/Q phase error, no mismatch | at most 4 deg | 0.035 deg | 0.029 deg | 0.026 deg | iq bench (CI), as above | met |
+| I/Q phase error of the divider alone, 20 samples | at most 4 deg | 1.65 deg | | | iqdiv bench of signoff/iqdiv.toml (CI), extracted | met |
+| Cold start | at most 20 us | 13.58 us | 13.96 us | 13.71 us | model bench through the logic bench (CI), model | met |
 | Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (CI), RTL on the block models | met |
 | Unknown outputs after reset | 0 | 0 | | | reset test (CI, bench logic), RTL | met |
 
@@ -52,20 +52,22 @@ Figures behind the loop gain and the trim, from the same runs:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| Trim code that the sequencer holds in the model bench, band preset | 9, 7 | 15, 3 | 6, 12 |
+| Coil Q at 16 GHz (vco bench) | 10.01 | 7.62 | 12.75 |
+| Band and trim code that the sequencer holds in the model bench | 7, 6 | 2, 11 | 12, 4 |
 | peakdet trip, base amplitude a side (model bench) | 0.156 V | 0.158 V | 0.154 V |
-| Base amplitude a side at the lock code (model bench) | 0.150 V | 0.153 V | 0.145 V |
-| Kvco at the lock code (model bench) | 403 MHz/V | 402 MHz/V | 418 MHz/V |
-| Kss (model bench) | 3.54 uA/rad | 2.39 uA/rad | 4.17 uA/rad |
-| Tail over its critical current at code 15 and the held trim (vco bench, goal 2) | 2.74 | 1.92 | 3.75 |
-| Largest crest Vce and Vbc of the oscillator pair (vco bench) | 1.462 V, 0.093 V | 1.428 V, 0.058 V | 1.466 V, 0.121 V |
-| Free-running drift after 2 ns of 15 ns (make drift on 2ba7a94, schematic, goal 1 MHz) | 0.72 MHz | 1.11 MHz | 0.50 MHz |
+| Base amplitude a side at the lock code (model bench) | 0.149 V | 0.158 V | 0.152 V |
+| Kvco at the lock code (model bench) | 407 MHz/V | 412 MHz/V | 403 MHz/V |
+| Kss (model bench) | 3.51 uA/rad | 2.45 uA/rad | 4.36 uA/rad |
+| Tail over its critical current at trim code 15 and band code 15 (vco bench, at least 2) | 3.51 | 2.13 | 5.57 |
+| Largest crest Vce and Vbc of the oscillator pair around the held code (vco bench) | 1.413 V, 0.137 V | 1.350 V, 0.166 V | 1.481 V, 0.127 V |
+| Largest crest Vce and Vbc over all 16 trim codes (`make trim-sweep` on 1dcfe69, schematic) | 1.477 V, 0.272 V | 1.343 V, 0.222 V | 1.563 V, 0.349 V |
+| Free-running drift after 2 ns of 15 ns (`make drift` on 7cd98a0 at the former band 6, 2 and 11 presets, schematic, goal 1 MHz) | 0.71 MHz | 1.21 MHz | 0.47 MHz |
 
-The start-up margin at slow misses its goal of 2 by 4 %, and the sequencer holds the top trim code there, so the slow corner has no amplitude in reserve (failure note "vco_core: start-up margin at slow just under 2 at the held trim code"). The extracted divider's clock inputs took it from 1.97 on the schematic to 1.92.
+The coil's windings carry the metal's temperature coefficient, and the tail's unit is a PTAT current of 100 uA at tt (note "Oscillator tail reference"). The sequencer starts the oscillator from trim code 15, where the tail is at least 2.13 times its critical current at every corner, and at slow it holds code 11 with four codes in reserve. Slow still misses the 1 MHz drift goal, a stretch figure outside CI.
 
-The I/Q phase error is the phase of Q's fundamental against I's. The duty-cycle error of each clock, which no row covers and which the later correction loop is to take out, reaches 1.9 % on I and 2.5 % on Q over the 20 samples at tt (0.07 % and 0.09 % without mismatch), so single edges lie up to 5.7 deg from their place. In runs of 20 samples at slow and fast, where the row does not run (signoff sim on 42994a2), the quadrature error reached 2.72 and 1.49 deg, and at slow the duty-cycle error 4.0 % and a single edge 8.5 deg. The I/Q benches drive the base nodes at the trimmed amplitude of the model bench, 0.150, 0.153 and 0.144 V a side at tt, slow and fast. The layout of the divider is described in the note "I/Q divider layout" and drawn in doc/plots/iqdiv_layout.png.
+The I/Q phase error is the phase of Q's fundamental against I's. The duty-cycle error of each clock, which no row covers and which the later correction loop is to take out, reaches 1.9 % on I and 2.4 % on Q over the 20 samples at tt (0.07 % and 0.09 % without mismatch). In the runs on 42994a2, at 1.9 % and 2.5 %, single edges lay up to 5.7 deg from their place. In runs of 20 samples at slow and fast, where the row does not run (signoff sim on 42994a2), the quadrature error reached 2.72 and 1.49 deg, and at slow the duty-cycle error 4.0 % and a single edge 8.5 deg. The I/Q benches drive the base nodes at the trimmed amplitude of the model bench, 0.156, 0.158 and 0.152 V a side at tt, slow and fast (signoff sim on e0f145c), about vb of the bias block bench (0.949, 0.978 and 0.903 V under vdda). The layout of the divider is described in the note "I/Q divider layout" and drawn in doc/plots/iqdiv_layout.png.
 
-The tuning curves of the 16 codes at tt, nine vtune points a code at the held trim code, are plotted in doc/plots/tuning_curves.png from one run of `make -j4 tuning-curves` on 8a6adaf (schematic), and the frequency and Kvco at every point are tabled in the note "Tuning curves at tt".
+The tuning curves of the 16 codes at tt, nine vtune points a code at the held trim code, are plotted in doc/plots/tuning_curves.png from one run of `make -j4 tuning-curves` on 8a6adaf (schematic, before the coil's temperature coefficient and the PTAT tail, at trim code 9), and the frequency and Kvco at every point are tabled in the note "Tuning curves at tt".
 
 ## Registers
 
@@ -90,4 +92,4 @@ The APB block runs on its own PCLK. Quasi-static control fields cross into clk_l
 
 A count is 125 MHz of tank at 16 GHz. From a steady lock, an error of e counts a window is caught within 3/e + 1/8 long windows of 2.05 us, plus under 0.1 us, because the counter can hide one count of the sum and the sum is checked at every eighth of a window. 100 MHz (0.8 counts a window) is therefore caught within four windows (8.2 us). In the logic bench (signoff sim, 9e96d2f, model) steps of 100 MHz either way at four places in a window were caught within 2.79 to 3.78 windows (5.70 to 7.74 us). A loss of lock before 16 long windows (32.8 us) have passed since lock is a failed attempt at the code, as is a handover that ends without lock, and two failed attempts step the code like two failed short windows. A tank just beyond the bank's reach that a single window accepts is therefore lost twice and ends in FAIL (55 us after reset release in the logic bench, signoff sim, 3553280, model), while a loss after a longer hold relocks at the same code.
 
-CTRL.trim_force with trim_value skips steps 3 and the check of step 4, like band_force for the bank. The model bench runs these steps in the logic bench on the block models fitted at each corner, and the cold start is 13.4 to 13.7 us. The transistor loop bench starts at step 6 with a preset band, trim and vtune.
+CTRL.trim_force with trim_value skips steps 3 and the check of step 4, like band_force for the bank. The model bench runs these steps in the logic bench on the block models fitted at each corner, and the cold start is 13.6 to 14.0 us. The transistor loop bench starts at step 6 with a preset band, trim and vtune.

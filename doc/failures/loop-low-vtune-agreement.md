@@ -13,7 +13,7 @@ With the coil at temperature and the PTAT tail, the band and vtune presets were 
 
 ## Cause
 
-On the bands that lock near 1.0 V the phase error still drifted by about 0.6 ps over the 11 settling cycles, twice as much as on band 7 at tt. The step was then applied to a loop that had not settled, and the drift carried on under the step's settling, about three reference cycles behind the model. The free-running drift of the start is the same on both bands at tt (0.71 MHz on band 6, `make drift` on 1dcfe69, against 0.72 MHz on the former core at band 7), so the difference lies in how the closed loop takes up that drift at the lower vtune. It was not traced further. The amplitude's slope with vtune (1.0 % over 0.2 V on band 6 against 1.9 % on band 7) and the filter, whose capacitors are MIM, were ruled out.
+On the bands that lock near 1.0 V the phase error still drifted by about 0.6 ps over the 11 settling cycles, twice as much as on band 7 at tt. The step was then applied to a loop that had not settled, and the drift carried on under the step's settling, about three reference cycles behind the model. The free-running drift of the start is the same on both bands at tt (0.71 MHz on band 6, `make drift` on 7cd98a0, against 0.72 MHz on the former core at band 7), so the difference lies in how the closed loop takes up that drift at the lower vtune. It was not traced further. The amplitude's slope with vtune (1.0 % over 0.2 V on band 6 against 1.9 % on band 7) and the filter, whose capacitors are MIM, were ruled out.
 
 ## Fix
 
