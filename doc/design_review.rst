@@ -298,7 +298,7 @@ Review of the drawn divider
 
 The cases below are those of the Design review of the architecture, section Review of the drawn divider, which read the landings of the trimmed oscillator, the lock detection and the drawn divider against the requirements at main 822ed27. LR1 comes from a CI run of a clean clone of 822ed27 on a shared machine, and LR2 from the iq bench's figures.
 
-NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the vco and model benches are within their shares, the drift bench has left CI, every bench's time-out is at least 4.5 times its wall time, and both circuit faults are in signoff/txpll.toml and caught at every corner of their rows (CI run of 6ff763d). NR1, NR2 and NR5 to NR8 belong to later work and stay pending.
+NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the vco and model benches are within their shares, the drift bench has left CI, every bench's time-out is at least 4.5 times its wall time, and both circuit faults are in signoff/txpll.toml and caught at every corner of their rows (CI run of 6ff763d). NR2 is built on 26d27a0: the windings carry the metal's coefficient, the tail's unit is a PTAT current, and every row that NR2 names is met at every corner in the CI run of that commit. NR1 and NR5 to NR8 belong to later work and stay pending.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +318,7 @@ NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the
      - spice/coil.lib gives the windings 2.01 ohm with no temperature coefficient, where the kit's own metal resistor carries TC1 = 3.53e-3/K, so the coil keeps Q = 10 at 125 C. With the coefficient the model bench at slow on 822ed27 holds the top trim code at 0.114 V a side against 0.153 V, Kss falls from 2.39 to 1.84 uA/rad and the bandwidth to 4.77 MHz, under the row's 5.6 MHz.
      - serious
      - The windings carry the metal's coefficient with Q = 10 at 27 C, and the tail covers the slow corner at 125 C with at least two codes in reserve and a start-up margin of at least 2 at every corner. The filter is not retuned.
-     - Pending: rows bank_low, bank_high, bank_overlap, bandwidth, lock and agreement at slow on the revised coil and tail, with the vco bench printing the coil's Q.
+     - Built. The tail's unit is a PTAT current of 100 uA at tt, 120 uA at slow and 86 uA at fast, over 18 fixed units and the 4-bit DAC, and a quarter of vb's drop is PTAT as well, so the crest limits hold at every code (note "Oscillator tail reference"). The vco bench prints the coil's Q (10.01, 7.62 and 12.75 at tt, slow and fast), the held trim code and the start-up margin at trim code 15 (3.51, 2.13 and 5.57). Slow holds trim 11 of 15 on band 2. In the CI run of 26d27a0 the bank rows read 13.84 and 16.66 GHz with 173.8 MHz of overlap at slow, the bandwidth 8.29, 6.45 and 10.08 MHz, the lock drift 0.242, 0.758 and 0.567 ps and the agreement 9.1, 14.5 and 6.6 %. The trim check's bound went from three moves to six (note on the trim check's bound at slow), and tt and slow settle 15 cycles before the step (note on bands that lock near 1.0 V).
    * - NR3
      - The finishing work adds the flow, the spur bench, the noise runs and three faults to a CI that already took about 150 CPU-min (loop 26.7, 26.7 and 32.7, vco 26, model 16, drift 9), about 200 CPU-min in all. The fast loop at 32.7 CPU-min passed the 30 minutes a corner above which the specification asks for two runs, and read 28.2 in another run, so the arrangement would have flipped with the machine's load.
      - serious

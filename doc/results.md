@@ -1,26 +1,26 @@
 # Results in detail
 
-These are the figures behind the rows of the README's results. Each table names its run. The tables of the oscillator and of the loop model come from runs on the schematics before iqdiv was drawn, and the datasheet gives the same figures from the CI run of 6ff763d, in which iqdiv is its extracted layout (its clock inputs load the base nodes, so the base amplitude reads 2 to 3 % lower there). Every figure comes from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model) unless its run says model or extracted. A run named signoff sim is `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the sources of the commit named.
+These are the figures behind the rows of the README's results. Each table names its run. The oscillator table comes from the CI run of 26d27a0, with iqdiv as its extracted layout. The tables of the loop model come from runs on the schematics before iqdiv was drawn and before the coil carried its temperature coefficient, and the datasheet gives the loop figures of the CI run of 26d27a0. Every figure comes from the transistor schematics (leaf cells with junction areas and estimated wire loads, the coil as its pi model) unless its run says model or extracted. A run named signoff sim is `signoff sim signoff/txpll.toml BENCH --corner CORNER` on the sources of the commit named.
 
 ## Oscillator, trim and hold
 
-The tt figures of the vco bench were read by its post again after the post's lock-code tie was mended (commit after c42bf02), from the same run.
+The coil's windings carry the metal's temperature coefficient and the tail's unit is a PTAT current (note "Oscillator tail reference"). The figures come from the CI run of 26d27a0 (schematic, iqdiv extracted) unless the Run column names another.
 
 | Figure | tt | slow | fast | Run |
 |---|---|---|---|---|
-| Trim code that the sequencer holds | 9 | 15 | 5 | model bench through the logic bench, 7876dfd, and the vco bench's presets |
-| peakdet trip, base amplitude a side (V) | 0.1560 | 0.1579 | 0.1540 | model bench, 7876dfd |
-| peakdet trip in its block bench (V) | 0.1549 | 0.1561 | 0.1534 | benches/blocks/peakdet.sp by hand, 8327728 (0.1545 slow and cold, 0.1521 fast and hot at low supply) |
-| Base amplitude a side at the lock band, held code and one either side (V) | 0.1449, 0.1528, 0.1607 | 0.1461, 0.1527, none above 15 | 0.1375, 0.1463, 0.1553 | vco bench, as above |
-| Base amplitude a side at band 8, held code and one either side (V) | 0.1389, 0.1465, 0.1542 | 0.1266, 0.1325, none above 15 | 0.1451, 0.1546, 0.1639 | vco bench, as above |
-| Tail over its critical current, code 15 at the held code (goal 2) | 2.80 | 1.97 | 3.86 | vco bench, as above |
-| Oscillator pair, largest crest Vce and Vbc over the held code and one either side (V) | 1.461, 0.097 | 1.428, 0.062 | 1.464, 0.127 | vco bench, as above |
-| Lock code, vtune and Kvco in the vco bench | 6, 0.94 V, 345 MHz/V | 3, 1.24 V, 381 MHz/V | 12, 1.44 V, 354 MHz/V | vco bench, as above |
-| Free-running drift after the first 2 ns of 15 ns (MHz), goal 1 | 0.72 | 1.11 | 0.50 | make drift, 2ba7a94 |
-| vtune drift over 100 ns with both pumps idle, goal 1 mV | 0.16 mV | | | hold bench, signoff sim, c42bf02 |
-| Largest vtune step within 100 ns of ss_en rising, goal 2 mV | 0.84 mV | | | hold bench, signoff sim, c42bf02 |
+| Coil Q at 16 GHz | 10.01 | 7.62 | 12.75 | vco bench |
+| Band and trim code that the sequencer holds | 7, 6 | 2, 11 | 12, 4 | model bench through the logic bench, and the presets |
+| peakdet trip, base amplitude a side (V) | 0.1561 | 0.1580 | 0.1542 | model bench |
+| Base amplitude a side at the vco bench's lock band, held code and one either side (V) | 0.1415, 0.1490, 0.1565 | 0.1509, 0.1574, 0.1638 | 0.1422, 0.1503, 0.1588 | vco bench |
+| Base amplitude a side at band 8, held code and one either side (V) | 0.1358, 0.1431, 0.1503 | 0.1275, 0.1332, 0.1388 | 0.1495, 0.1579, 0.1670 | vco bench |
+| Tail over its critical current at trim code 15 and band code 15 (goal 2) | 3.51 | 2.13 | 5.57 | vco bench |
+| Oscillator pair, largest crest Vce and Vbc over the held code and one either side (V) | 1.413, 0.137 | 1.350, 0.166 | 1.481, 0.127 | vco bench |
+| Lock code, vtune and Kvco in the vco bench | 6, 0.98 V, 347 MHz/V | 2, 1.00 V, 386 MHz/V | 12, 1.44 V, 352 MHz/V | vco bench |
+| Free-running drift after the first 2 ns of 15 ns (MHz), goal 1 | 0.71 | 1.21 | 0.47 | make drift, 7cd98a0, at the former band 6, 2 and 11 presets |
+| vtune drift over 100 ns with both pumps idle, goal 1 mV | 0.078 mV | 0.218 mV | 0.119 mV | hold bench |
+| Largest vtune step within 100 ns of ss_en rising, goal 2 mV | 0.768 mV | 0.553 mV | 0.94 mV | hold bench |
 
-The trim sweep of every code at band 8 and at the lock band at each corner is in [Amplitude trim sweep](trim_sweep.md) (`make trim-sweep`, run on 9d47223 before peakdet loaded the base nodes, so its amplitudes read about 5 % above those of the runs above).
+The trim sweep of every code at band 8 and at the lock band at each corner is in [Amplitude trim sweep](trim_sweep.md) (`make trim-sweep` on 1dcfe69).
 
 ## Loop model
 
