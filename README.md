@@ -104,7 +104,7 @@ The CI run of 26d27a0 that the results table quotes took 109.4 CPU-min in all an
 | logic (no corner) | 0.5 | | | | 0.5 | 5 | 9.5 |
 | all simulators | 105.9 | | | | | | |
 
-The rest of the 109.4 CPU-min is the build and `make test`. That is under the 125 CPU-min that leaves room for the flow, the spur bench, the noise runs and the logic fault under CI's budget of 150, and every loop corner is under the specification's 30 CPU-min, so a 2-core machine needs about 55 min by CPU. The loop bench plans its time points before it runs (107,522, 106,391 and 79,389 at tt, slow and fast, within the 108,000 of one run at 15 ms a point) and prints the arrangement that the count gives; the two-run arrangement of the specification is not built, and a corner over the count stops with that message. tt took four free-running passes in that run, since its vtune preset was then that of trim 7, and its preset is now where those passes ended. Every time-out is at least 4.5 times its bench's wall time, against the 2.2 times that a busy machine took over a quiet one.
+The rest of the 109.4 CPU-min is the build and `make test`. That is under the 125 CPU-min that leaves room for the flow, the spur bench, the noise runs and the logic fault under CI's budget of 150, and every loop corner is under the specification's 30 CPU-min, so a 2-core machine needs about 55 min by CPU. The loop bench plans its time points before it runs (107,522, 106,391 and 79,389 at tt, slow and fast, within the 108,000 of one run at 15 ms a point) and prints the arrangement that the count gives; the two-run arrangement of the specification is not built, and a corner over the count stops with that message. tt took four free-running passes in that run, since its vtune preset was then that of trim 7, and its preset is now where those passes ended. The CI run of f6e9b88, with that preset, also exited 0 (110.3 CPU-min, 28.5 min of wall time): tt took one pass and planned 93,819 points, read 8.5 % of agreement, 8.34 MHz of bandwidth and 0.243 ps of lock drift, and every other row read as in the table. Every time-out is at least 4.5 times its bench's wall time, against the 2.2 times that a busy machine took over a quiet one.
 
 The same work is not always the same CPU on this machine: the loop bench is the same in the CI runs of a30cbb4 and 6ff763d, and took 49.4 and 57.1 CPU-min (14.5, 17.4 and 17.5 against 17.0, 20.0 and 20.0 at tt, slow and fast), the first with other simulations running beside it.
 
