@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-plot test loop loop-starts drift model tuning-curves trim-sweep loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
+.PHONY: all netlists layout layout-plot test loop loop-starts drift model tuning-curves trim-sweep crossings loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
 
 all: netlists layout logic-synth
 
@@ -89,15 +89,8 @@ model: netlists layout $(PACKAGES)
 	signoff sim signoff/txpll.toml model --corner tt
 
 # VCO DECK BY HAND
-# The vco bench deck with the header that signoff writes, from the shell arguments: mos, res, cap, hbt
-# and dio corners, temperature, vdd and vdig.
-MODELS := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
-TT_HEADER := tt typ typ typ tt 27 2.5 1.2
-VCO_DECK = { head -n 1 benches/vco.sp; \
-	  echo ".lib $(MODELS)/cornerMOSlv.lib mos_$$1"; echo ".lib $(MODELS)/cornerMOShv.lib mos_$$1"; \
-	  echo ".lib $(MODELS)/cornerRES.lib res_$$2"; echo ".lib $(MODELS)/cornerCAP.lib cap_$$3"; \
-	  echo ".lib $(MODELS)/cornerHBT.lib hbt_$$4"; echo ".lib $(MODELS)/cornerDIO.lib dio_$$5"; \
-	  echo ".option seed=1"; echo ".temp $$6"; echo ".param vdd=$$7"; echo ".param vdig=$$8"; \
+# The vco bench deck with the header of the corner in $$corner, as signoff would write it
+VCO_DECK = { head -n 1 benches/vco.sp; sh benches/header.sh $$corner; \
 	  echo ".include $(CURDIR)/spice/coil.lib"; \
 	  for netlist in $(CURDIR)/build/xschem/*.spice; do echo ".include $$netlist"; done; \
 	  tail -n +2 benches/vco.sp | sed 's\#\.\./spice/\#$(CURDIR)/spice/\#'; }
@@ -115,32 +108,55 @@ tuning-curves: $(TUNING_RUNS) $(PACKAGES)
 	    --plot doc/plots/tuning_curves.png --run "make tuning-curves on $$(git describe --always --dirty --abbrev=7)"
 
 $(TUNING_RUNS): tuning-part-%: netlists
-	@set -- $(TT_HEADER); run=$(TUNING)/part$*; rm -rf $$run; mkdir -p $$run; \
+	@corner=tt; run=$(TUNING)/part$*; rm -rf $$run; mkdir -p $$run; \
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/; \
 	$(VCO_DECK) > $$run/run.sp; \
 	( cd $$run && /usr/bin/time -o cpu.txt -f "%U %S" env PDK=ihp-sg13g2 \
 	    ngspice -D tuning_sweep -D first_code=$$(($* * 4)) -D last_code=$$(($* * 4 + 3)) -b run.sp > run.log 2>&1 ) || \
 	    { tail -n 20 $$run/run.log; exit 1; }
 
-# Every trim code at vdda/2 at band 8 and at the band that a search at vdda/2 settles on, one run of the
-# vco bench with -D trim_sweep a corner (outside CI, 7 to 12 CPU-min a corner)
-TRIM_CORNERS ?= tt slow fast
+# Every trim code at vdda/2 at band 8, at the band that a search at vdda/2 settles on and at band 0, one
+# run of the vco bench with -D trim_sweep a corner (outside CI, 10 to 18 CPU-min a corner). make -j7 runs
+# the corners side by side.
+TRIM_CORNERS ?= tt slow fast slowcold fasthot slowbcs fastwcs
 TRIM_SWEEP := build/trim_sweep
-trim-sweep: netlists $(PACKAGES)
-	@for corner in $(TRIM_CORNERS); do \
-	    case $$corner in \
-	        tt)   set -- $(TT_HEADER) ;; \
-	        slow) set -- ss wcs wcs wcs ss 125 2.375 1.14 ;; \
-	        fast) set -- ff bcs bcs bcs ff -40 2.625 1.26 ;; \
-	        *) echo "unknown corner $$corner"; exit 2 ;; \
-	    esac; \
-	    run=$(TRIM_SWEEP)/$$corner; mkdir -p $$run; \
-	    cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/; \
-	    $(VCO_DECK) > $$run/run.sp; \
-	    ( cd $$run && /usr/bin/time -o cpu.txt -f "%U %S" env PDK=ihp-sg13g2 ngspice -D trim_sweep -b run.sp > run.log 2>&1 ) || \
-	        { tail -n 20 $$run/run.log; exit 1; }; \
-	done
+trim-sweep: $(addprefix trim-sweep-,$(TRIM_CORNERS)) $(PACKAGES)
 	PYTHONPATH=python $(PYTHON) -m filament.vco --sweep $(foreach corner,$(TRIM_CORNERS),$(TRIM_SWEEP)/$(corner)/run.log)
+
+trim-sweep-%: netlists
+	@corner=$*; run=$(TRIM_SWEEP)/$$corner; rm -rf $$run; mkdir -p $$run; \
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit $$run/; \
+	$(VCO_DECK) > $$run/run.sp; \
+	( cd $$run && /usr/bin/time -o cpu.txt -f "%U %S" env PDK=ihp-sg13g2 ngspice -D trim_sweep -b run.sp > run.log 2>&1 ) || \
+	    { tail -n 20 $$run/run.log; exit 1; }
+
+# CROSSINGS
+# The vco, hold and model benches through benches/crossings.toml and every block bench, the bias supply
+# sweep among them, at every crossing (outside CI, results in doc/crossings.md). make -j8 crossings runs them side by side; the trim sweep at the crossings is
+# make -j4 trim-sweep TRIM_CORNERS="slowcold fasthot slowbcs fastwcs".
+CROSSINGS := slowcold fasthot slowbcs fastwcs
+CROSSING_BENCHES := vco hold model
+BLOCK_BENCHES := $(basename $(notdir $(wildcard benches/blocks/*.sp)))
+CROSSING := build/crossings
+CROSSING_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),$(CROSSING)/$(corner)/$(bench).log))
+BLOCK_RUNS := $(foreach corner,$(CROSSINGS),$(foreach bench,$(BLOCK_BENCHES),$(CROSSING)/$(corner)/blocks/$(bench).log))
+.PHONY: crossings crossing-benches crossing-blocks
+crossings: crossing-benches crossing-blocks
+crossing-benches: $(CROSSING_RUNS)
+crossing-blocks: $(BLOCK_RUNS)
+
+define crossing_rules
+$(CROSSING)/$(1)/%.log: netlists layout $(PACKAGES)
+	@mkdir -p $$(@D)
+	signoff sim benches/crossings.toml $$* --corner $(1) --out $(CROSSING)/$(1)/$$* > $$@ 2>&1 || \
+	    { tail -n 20 $$@; mv $$@ $$@.failed; exit 1; }
+
+$(CROSSING)/$(1)/blocks/%.log: netlists
+	@mkdir -p $$(@D)
+	RUN_DIR=$(CURDIR)/$(CROSSING)/$(1)/blocks/$$* sh benches/blocks/run.sh $$* $(1) > $$@ 2>&1 || \
+	    { tail -n 20 $$@; mv $$@ $$@.failed; exit 1; }
+endef
+$(foreach corner,$(CROSSINGS),$(eval $(call crossing_rules,$(corner))))
 
 # Design aid: the loop on behavioural oscillator, detector and pump at tt, with SWAP naming the blocks
 # that run as transistors

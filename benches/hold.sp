@@ -1,7 +1,6 @@
 * hold testbench: vtune with both pumps idle on the loop filter, and the step when ss_en rises
 
-* vtune for 16 GHz at the band of lock of each corner (the loop bench's presets), told apart by the analog supply
-.param vtune0={vdd < 2.45 ? 1.034 : vdd > 2.55 ? 1.500 : 1.444}
+.param vtune0={preset_vtune}
 .param fll_on=1 ss_on=0 ss_rise=10n
 
 * SUPPLIES
@@ -55,7 +54,7 @@ xw_hold_n hold_n 0 cparasitic c=2f
 * The base nodes are held at vb through the operating point, because it failed at fast with the sampler's
 * followers free.
 .ic v(vtune)={vtune0} v(xlpf.mid)={vtune0}
-.ic v(base_p)={vdd-0.95} v(base_n)={vdd-0.95} v(vb)={vdd-0.95}
+.ic v(base_p)={vdd-preset_vbdrop} v(base_n)={vdd-preset_vbdrop} v(vb)={vdd-preset_vbdrop}
 
 .control
 set num_threads=1

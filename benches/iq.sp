@@ -4,16 +4,9 @@
 vdda vdda 0 {vdd}
 vssx vss 0 0
 
-* BASE AMPLITUDE
-* Base amplitude a side at the lock code with the held trim code, and vb below vdda, picked by the corner's
-* supply: the model bench's base_amp_v with the extracted divider (signoff sim on e0f145c) and the bias
-* block bench's vb_drop_v (05a6a01). The block benches still drive the untrimmed amplitudes.
-.param amp={vdd < 2.44 ? 0.158 : (vdd > 2.56 ? 0.152 : 0.156)}
-.param vbdrop={vdd < 2.44 ? 0.978 : (vdd > 2.56 ? 0.903 : 0.949)}
-
 * VCO BASE NODES, 100 OHM SOURCE AT VB
-vclkp src_p 0 sin({vdd-vbdrop} {amp} 16g 0 0 0)
-vclkn src_n 0 sin({vdd-vbdrop} {amp} 16g 0 0 180)
+vclkp src_p 0 sin({vdd-preset_vbdrop} {preset_amp} 16g 0 0 0)
+vclkn src_n 0 sin({vdd-preset_vbdrop} {preset_amp} 16g 0 0 180)
 rclkp src_p base_p 100
 rclkn src_n base_n 100
 

@@ -1,6 +1,6 @@
 * Whole IP at a preset band, vtune and reference phase, with its supplies, controls and loads
 
-.param tdel=2n vtune0=1.25 code=8 trim=8 tank0=2.0 base0=1.55 kick=10m charge_mid=0 charge_tune=0
+.param tdel=2n vtune0=1.25 c10=1.25 code=8 trim=8 tank0=2.0 base0=1.55 kick=10m charge_mid=0 charge_tune=0
 .param pk_pr=1.45 pk_c1=1.44 pk_x=0.71 pk_nd=0.89 pk_e=0.81 pk_u=0.72 pk_t=0.83 pk_cm=1.53
 .param bit3='floor(code/8)' bit2='floor(code/4)-2*floor(code/8)' bit1='floor(code/2)-2*floor(code/4)' bit0='code-2*floor(code/2)'
 .param tbit3='floor(trim/8)' tbit2='floor(trim/4)-2*floor(trim/8)' tbit1='floor(trim/2)-2*floor(trim/4)' tbit0='trim-2*floor(trim/2)'
@@ -62,7 +62,7 @@ ipulse_tune 0 xpll.vtune pwl(0 0 100p 0 120p {charge_tune/400p} 500p {charge_tun
 * The operating point is found with these nodes held and no .nodeset. Holding the tank and base nodes
 * at their DC values opens the pair's feedback, so Newton does not fall into a latched state, and the
 * 10 mV across the tank starts the oscillator at t = 0. vtune has no DC path with both pumps idle.
-.ic v(xpll.vtune)={vtune0} v(xpll.xlpf.mid)={vtune0}
+.ic v(xpll.vtune)={vtune0} v(xpll.xlpf.mid)={c10}
 .ic v(xpll.tank_p)={tank0+kick/2} v(xpll.tank_n)={tank0-kick/2}
 .ic v(xpll.base_p)={base0} v(xpll.base_n)={base0}
 .ic v(xpll.band3_h)={bit3*vdd} v(xpll.band2_h)={bit2*vdd} v(xpll.band1_h)={bit1*vdd} v(xpll.band0_h)={bit0*vdd}

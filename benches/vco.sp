@@ -4,12 +4,8 @@
 
 .param vt=1.25 b3=0 b2=0 b1=0 b0=0 cut=0
 
-* TRIM PRESETS
-* The trim code that the sequencer holds at each corner, picked by the supply of the header: the code
-* that the model bench's logic run holds on the amplitude fitted around it (trim_code_logic, signoff sim
-* on 965569b at tt, where it holds 6 on band 7, and on e0f145c at slow and fast, schematic).
-.param trim_tt=6 trim_slow=11 trim_fast=4
-.param trim_code={vdd < 2.44 ? trim_slow : (vdd > 2.56 ? trim_fast : trim_tt)}
+* TRIM PRESET
+.param trim_code={preset_trim}
 .param t3={floor(trim_code / 8)} t2={floor(trim_code / 4) - 2 * floor(trim_code / 8)}
 .param t1={floor(trim_code / 2) - 2 * floor(trim_code / 4)} t0={trim_code - 2 * floor(trim_code / 2)}
 
@@ -151,7 +147,7 @@ let cap = 4n
 let drift_ghz = 2.5e-3
 
 * TRIM CODE
-* Read back from the preset's bit sources, so the runs below know the code the header picked.
+* Read back from the preset's bit sources, so the runs below know the corner's code.
 op
 let const.held_trim = floor((8 * v(trim3) + 4 * v(trim2) + 2 * v(trim1) + v(trim0)) / v(vdig) + 0.5)
 let const.half_supply = v(vdda) / 2
@@ -161,9 +157,10 @@ destroy all
 * RUN LIST
 * The bench proper runs the margin, then the window ends of every code and 1.0 and 1.5 V for the lock
 * code, all at the held trim code, then the held code and one code either side at vdda/2 at band 8 and
-* at the lock code. With -D trim_sweep it runs every trim code at vdda/2 at band 8 and at the band that
-* a search at vdda/2 settles on, instead. With -D tuning_sweep it runs nine vtune points across the
-* window at each band code from first_code to last_code (0 and 15 unless defined) at the held trim code.
+* at the lock code. With -D trim_sweep it runs every trim code at vdda/2 at band 8, at the band that a
+* search at vdda/2 settles on and at band 0, where BIAS applies code 15 after a reset, instead. With
+* -D tuning_sweep it runs nine vtune points across the window at each band code from first_code to
+* last_code (0 and 15 unless defined) at the held trim code.
 if $?trim_sweep
   let const.sweep = 1
   let const.runs = 4
@@ -287,6 +284,9 @@ while const.run < const.runs
     let const.code = 8
     if const.point = 1
       let const.code = const.lock_code
+    end
+    if const.point = 2
+      let const.code = 0
     end
   end
   if const.sweep = 2
@@ -416,7 +416,8 @@ while const.run < const.runs
 
   * Bank points are named by vtune point and band code, amplitude points (u) by their place around the
   * held trim code and by trim code, search points (b) by step and band code, sweep points (w) by band
-  * (0 for band 8) and trim code, tuning points (v) by vtune point and band code.
+  * (0 for band 8, 1 for the searched band, 2 for band 0) and trim code, tuning points (v) by vtune point
+  * and band code.
   let p = const.point
   let c = const.code
   if const.kind = 1 or const.kind = 3
@@ -476,7 +477,7 @@ while const.run < const.runs
   end
   if const.kind = 2 and const.run = 3
     echo "lock_band = $&const.lock_code"
-    let const.runs = 36
+    let const.runs = 52
   end
   let const.run = const.run + 1
 end

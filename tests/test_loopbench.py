@@ -421,9 +421,12 @@ def test_core_operating_point_reads_its_own_log(bench_environment, monkeypatch):
 
 
 def test_presets_hold_codes_of_the_bank_and_the_dac():
-    for corner, (code, trim, vtune) in spicerun.PRESET.items():
-        assert 0 <= code <= 15
-        assert 0 <= trim <= 15
+    corners, _ = spicerun.preset_table()
+    assert corners[:3] == ["tt", "slow", "fast"]
+    for number in range(len(corners)):
+        values = spicerun.preset(number)
+        assert 0 <= values["band"] <= 15 and 0 <= values["trim"] <= 15
+        assert 0.5 <= values["vtune"] <= 2.0 and abs(values["c1"] - values["vtune"]) < 5e-3
 
 
 # START STATE
@@ -562,7 +565,8 @@ def test_drift_run_fails_when_no_operating_point_converges(monkeypatch, tmp_path
 
 def test_drift_only_holds_the_core_values(bench_environment, monkeypatch, capsys):
     tmp_path, work = bench_environment
-    for name, value in (("SIGNOFF_DIR", work), ("SIGNOFF_VDD", "2.5"), ("SIGNOFF_CORNER", "tt")):
+    for name, value in (("SIGNOFF_DIR", work), ("SIGNOFF_VDD", "2.5"), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_CORNER_ID", "0")):
         monkeypatch.setenv(name, str(value))
     tried = []
     monkeypatch.setattr(loopbench, "core_operating_point", lambda folder, code, trim, vtune, vdd: (CORE, 0.5))
@@ -570,7 +574,8 @@ def test_drift_only_holds_the_core_values(bench_environment, monkeypatch, capsys
     assert loopbench.main(["--drift-only"]) == 0
     assert tried[0]["tank0"] == CORE["tank"] and tried[0]["base0"] == CORE["base"]
     assert tried[0]["tank0"] != pytest.approx(2.5 - 0.5)
-    assert (tried[0]["code"], tried[0]["trim"]) == spicerun.PRESET["tt"][:2]
+    assert (tried[0]["code"], tried[0]["trim"]) == (spicerun.preset(0)["band"], spicerun.preset(0)["trim"])
+    assert tried[0]["c10"] == spicerun.preset(0)["c1"]
     printed = capsys.readouterr().out
     assert "core_tank_v = 1.9377" in printed
     assert "free_drift_mhz = " in printed and "vtune_drift_mv = " in printed
@@ -578,7 +583,8 @@ def test_drift_only_holds_the_core_values(bench_environment, monkeypatch, capsys
 
 def test_failed_drift_measure_fails_the_bench(bench_environment, monkeypatch):
     tmp_path, work = bench_environment
-    for name, value in (("SIGNOFF_DIR", work), ("SIGNOFF_VDD", "2.5"), ("SIGNOFF_CORNER", "tt")):
+    for name, value in (("SIGNOFF_DIR", work), ("SIGNOFF_VDD", "2.5"), ("SIGNOFF_CORNER", "tt"),
+                        ("SIGNOFF_CORNER_ID", "0")):
         monkeypatch.setenv(name, str(value))
     monkeypatch.setattr(loopbench, "core_operating_point", lambda folder, code, trim, vtune, vdd: (CORE, 0.5))
 

@@ -157,15 +157,19 @@ def test_bench_outside_signoff_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDIG"):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(SystemExit, match="not set"):
-        modelbench.main(["--corner", "tt"])
+        modelbench.main([])
 
 
-def test_corner_without_band_preset_fails(monkeypatch, tmp_path):
+def test_corner_without_preset_fails(monkeypatch, tmp_path):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_VDIG"):
         monkeypatch.setenv(name, "1")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(SystemExit, match="no band preset"):
-        modelbench.main(["--corner", "slow_cold"])
+    monkeypatch.setenv("SIGNOFF_CORNER_ID", "9")
+    with pytest.raises(SystemExit, match="corner_id 9 has no column"):
+        modelbench.main([])
+    monkeypatch.delenv("SIGNOFF_CORNER_ID")
+    with pytest.raises(SystemExit, match="SIGNOFF_CORNER_ID is not set"):
+        modelbench.main([])
 
 
 # AMPLITUDE MODEL

@@ -436,14 +436,17 @@ def test_amplitude_run_still_growing_fails():
 
 # TRIM SWEEP
 
-def sweep_log(amplitudes=None, band=5, drop=None):
+def sweep_log(amplitudes=None, band=5, drop=None, crest=None):
+    """crest maps (band index, trim) to a (Vce, Vbc) pair in place of 1.3 and 0.1 V."""
     amplitudes = amplitudes or [0.10 + 0.005 * code for code in range(16)]
+    crest = crest or {}
     lines = ["step_ps = 0.001", "trim_code = 8", f"lock_band = {band}"]
-    for index in range(2):
+    for index in range(3):
         for trim, amplitude in enumerate(amplitudes):
+            vce, vbc = crest.get((index, trim), (1.3, 0.1))
             values = {"vtune_v": 1.25, "freq_ghz": 16.0 + 0.1 * index, "prior_freq_ghz": 16.0 + 0.1 * index,
                       "kick_amp_v": 0.001, "prior_amp_v": 0.25, "tank_amp_v": 0.25,
-                      "base_amp_v": amplitude + 0.002 * index, "vce_max_v": 1.3, "vbc_max_v": 0.1,
+                      "base_amp_v": amplitude + 0.002 * index, "vce_max_v": vce, "vbc_max_v": vbc,
                       "supply_ma": 2.0 + 0.1 * trim, "length_ns": 2.0}
             lines += [f"w{index}_{quantity}_c{trim:02d} = {value}" for quantity, value in values.items()
                       if f"w{index}_{quantity}_c{trim:02d}" != drop]
@@ -457,6 +460,7 @@ def test_sweep_known_answer():
     assert runs[(0, 15)]["supply_ma"] == pytest.approx(3.5)
     assert vco.held_code([runs[(0, trim)]["base_amp_v"] for trim in range(16)]) == 10
     assert vco.held_code([runs[(1, trim)]["base_amp_v"] for trim in range(16)]) == 10
+    assert runs[(2, 0)]["base_amp_v"] == pytest.approx(0.104)
 
 
 def test_held_code_is_the_largest_under_the_trip_in_both_orders():
@@ -469,6 +473,15 @@ def test_held_code_is_the_largest_under_the_trip_in_both_orders():
 def test_sweep_missing_value_fails():
     with pytest.raises(vco.LogError, match="trim code 4 at band index 1 missing"):
         vco.read_sweep(sweep_log(drop="w1_tank_amp_v_c04"))
+    with pytest.raises(vco.LogError, match="trim code 15 at band index 2 missing"):
+        vco.read_sweep(sweep_log(drop="w2_vbc_max_v_c15"))
+
+
+def test_crest_misses_name_each_code_over_either_limit():
+    _, _, runs = vco.read_sweep(sweep_log(crest={(2, 15): (1.3, 0.565), (2, 14): (1.62, 0.39), (0, 15): (1.6, 0.4)}))
+    assert vco.crest_misses(runs, 2) == [14, 15]
+    assert vco.crest_misses(runs, 0) == []
+    assert vco.crest_misses(runs, 1) == []
 
 
 def test_sweep_without_band_fails():
@@ -482,8 +495,13 @@ def test_sweep_report_names_the_corner(tmp_path):
     log.parent.mkdir()
     log.write_text(sweep_log())
     report = vco.sweep_report([log])
-    assert "| slow | 8 | 10 | 0.1500 | 3.3 | 1.300, 0.100 | none |" in report
+    assert "| slow | 8 | 10 | 0.1500 | 3.3 | 1.300, 0.100 | none | none |" in report
     assert "| slow | 5 | 10 | 0.1520 | 3.3 |" in report
+    assert "| slow | 0 | 10 | 0.1540 | 3.2 |" in report
+    over = tmp_path / "fasthot" / "run.log"
+    over.parent.mkdir()
+    over.write_text(sweep_log(crest={(2, 15): (1.3, 0.565)}))
+    assert "| fasthot | 0 | 10 | 0.1540 | 3.2 | 1.300, 0.565 | 15 | none |" in vco.sweep_report([over])
     broken = tmp_path / "fast" / "run.log"
     broken.parent.mkdir()
     broken.write_text(sweep_log().replace("w0_base_amp_v_c02 = 0.11", "w0_base_amp_v_c02 = nan"))

@@ -2,11 +2,6 @@
 
 .param tdref=0
 
-* BASE AMPLITUDE
-* Base amplitude a side of the IP at its lock code, picked by the corner's supply: base_amp_lock_v of the vco
-* bench at commit c28dd6b for tt and fast, and an 8 ns run of the slow lock point, which that bench cuts off at 3 ns.
-.param amp={vdd < 2.44 ? 0.105 : (vdd > 2.56 ? 0.175 : 0.143)}
-
 * SUPPLIES AND BIAS
 Vdda vdda 0 {vdd}
 Vdig vdig 0 {vdig}
@@ -20,8 +15,8 @@ Xrefbuf ref_in ref vdig 0 refbuf
 Cref ref 0 30f
 
 * TANK BASE NODES, 16 GHZ THROUGH 100 OHM
-Vtp tank_p 0 SIN({vdd-0.95} {amp} 16G 0 0 0)
-Vtn tank_n 0 SIN({vdd-0.95} {-amp} 16G 0 0 0)
+Vtp tank_p 0 SIN({vdd-preset_vbdrop} {preset_amp} 16G 0 0 0)
+Vtn tank_n 0 SIN({vdd-preset_vbdrop} {-preset_amp} 16G 0 0 0)
 Rtp tank_p base_p 100
 Rtn tank_n base_n 100
 

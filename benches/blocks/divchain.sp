@@ -13,14 +13,9 @@ vc2cd vdig_c2c 0 {vdig}
 vtspc vdig_tspc 0 {vdig}
 vssx vss 0 0
 
-* BASE AMPLITUDE
-* Base amplitude a side of the IP at its lock code, picked by the corner's supply: base_amp_lock_v of the vco
-* bench at commit c28dd6b for tt and fast, and an 8 ns run of the slow lock point, which that bench cuts off at 3 ns.
-.param amp={vdd < 2.44 ? 0.105 : (vdd > 2.56 ? 0.175 : 0.143)}
-
-* VCO BASE NODES, 100 ohm source at vb = vdda - 0.95 V
-vclkp src_p 0 sin({vdd-0.95} {amp} 16g 0 0 0)
-vclkn src_n 0 sin({vdd-0.95} {amp} 16g 0 0 180)
+* VCO BASE NODES, 100 OHM SOURCE AT VB
+vclkp src_p 0 sin({vdd-preset_vbdrop} {preset_amp} 16g 0 0 0)
+vclkn src_n 0 sin({vdd-preset_vbdrop} {preset_amp} 16g 0 0 180)
 rclkp src_p base_p 100
 rclkn src_n base_n 100
 

@@ -13,8 +13,8 @@ Xrefbuf ref_in ref vdig_buf 0 refbuf
 
 * RECEIVERS: SSPD, PFD REF AND FB FLIP-FLOPS, DIV4
 Xsspd ref base_p base_n hold_p hold_n pulse ibias vdda vdig 0 sspd
-Vbp base_p 0 {vdd-0.95}
-Vbn base_n 0 {vdd-0.95}
+Vbp base_p 0 {vdd-preset_vbdrop}
+Vbn base_n 0 {vdd-preset_vbdrop}
 Chp hold_p 0 10f
 Chn hold_n 0 10f
 Xpfd_ref pfd_q pfd_qn ref 0 vdig vdig 0 sg13g2_dfrbp_1

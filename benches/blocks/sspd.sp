@@ -1,11 +1,6 @@
 * sspd testbench: held differential voltage against the reference delay
 
-.param tdref=0
-
-* BASE AMPLITUDE
-* Base amplitude a side of the IP at its lock code, picked by the corner's supply: base_amp_lock_v of the vco
-* bench at commit c28dd6b for tt and fast, and an 8 ns run of the slow lock point, which that bench cuts off at 3 ns.
-.param amp={vdd < 2.44 ? 0.105 : (vdd > 2.56 ? 0.175 : 0.143)}
+.param tdref=0 amp={preset_amp}
 
 * SUPPLIES AND BIAS
 Vdda vdda 0 {vdd}
@@ -22,8 +17,8 @@ Xrefbuf ref_in ref vdig_buf 0 refbuf
 Cref ref 0 30f
 
 * TANK BASE NODES, 16 GHZ THROUGH 100 OHM
-Vtp tank_p 0 DC {vdd-0.95} AC 0.5 SIN({vdd-0.95} {amp} 16G 0 0 0)
-Vtn tank_n 0 DC {vdd-0.95} AC 0.5 180 SIN({vdd-0.95} {-amp} 16G 0 0 0)
+Vtp tank_p 0 DC {vdd-preset_vbdrop} AC 0.5 SIN({vdd-preset_vbdrop} {amp} 16G 0 0 0)
+Vtn tank_n 0 DC {vdd-preset_vbdrop} AC 0.5 180 SIN({vdd-preset_vbdrop} {-amp} 16G 0 0 0)
 Rtp tank_p base_p 100
 Rtn tank_n base_n 100
 

@@ -11,8 +11,8 @@ import numpy as np
 from filament import rawfile
 from filament.loop import lock_figures, plot_errors, write_csv
 from filament.measure import MeasurementError, crossings, frequency
-from filament.spicerun import (PRESET, REFERENCE_PERIOD, SOURCE_DELAY, STEP, BenchError, OperatingPointError,
-                               run_deck)
+from filament.spicerun import (REFERENCE_PERIOD, SOURCE_DELAY, STEP, BenchError, OperatingPointError, PresetError,
+                               corner_id, preset, run_deck)
 
 ROOT = Path(__file__).resolve().parents[2]
 TARGET = 16e9
@@ -96,11 +96,6 @@ BALANCE = 1e-3  # V across either pair at rest; more is a latched solution
 DRIFT_STOP = 15e-9
 DRIFT_SETTLE = 2e-9
 DRIFT_WINDOW = 32  # falling crossings a window
-
-# Reference edge minus the falling tank crossing at lock: the level that the transistor settling of the
-# runs on 12f084e approached after the model's own tail at the same edges was taken out. It places the
-# start alone, and the lock point that the rows use is measured in each run before its step.
-LOCK_OFFSET_PS = {"tt": -11.5, "slow": -14.5, "fast": -9.3}
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune) v(xpll.xlpf.mid)"
 
@@ -198,10 +193,12 @@ def core_operating_point(folder, code, trim, vtune, corner_vdd):
 
 # START STATE
 
-def start_state(code, trim, vtune, core):
-    """Preset band, trim and vtune, with the tank and base nodes held at the core's own DC values."""
+def start_state(code, trim, vtune, core, c1=None):
+    """Preset band, trim, vtune and C1 (vtune unless given), with the tank and base nodes held at the
+    core's own DC values."""
     detector = {name: value for name, value in core.items() if name.startswith("pk_")}
-    return {"code": code, "trim": trim, "vtune0": vtune, "tank0": core["tank"], "base0": core["base"],
+    return {"code": code, "trim": trim, "vtune0": vtune, "c10": vtune if c1 is None else c1,
+            "tank0": core["tank"], "base0": core["base"],
             "iq0": core["divider"], "charge_mid": 0.0,
             "charge_tune": 0.0} | detector
 
@@ -211,7 +208,8 @@ def start_states(start, held_first=False):
     out, each with the divider free and then with its outputs held, or held first."""
     free = {key: value for key, value in start.items() if key != "iq0"}
     order = (start, free) if held_first else (free, start)
-    return [state | {"vtune0": start["vtune0"] + shift} for shift in OPERATING_POINTS for state in order]
+    return [state | {"vtune0": start["vtune0"] + shift, "c10": start["c10"] + shift}
+            for shift in OPERATING_POINTS for state in order]
 
 
 def first_converging(start, run, held_first=False):
@@ -556,26 +554,30 @@ def main(argv=None):
             sys.exit(f"filament.loopbench: {name} is not set; run it through signoff")
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    code, trim, vtune = PRESET[options.corner]
+    try:
+        values = preset(corner_id())
+    except (OSError, PresetError) as failure:
+        sys.exit(f"filament.loopbench: {failure}")
+    code, trim, vtune, c1 = values["band"], values["trim"], values["vtune"], values["c1"]
     held_first = options.corner in DIVIDER_HELD_FIRST
-    offset = LOCK_OFFSET_PS[options.corner] * 1e-12
+    offset = values["lock_offset_ps"] * 1e-12
     step = options.step_ps * 1e-12
 
     try:
         core, core_seconds = core_operating_point(folder, code, trim, vtune, corner_vdd)
-        preset = start_state(code, trim, vtune, core)
+        start = start_state(code, trim, vtune, core, c1)
         print(f"core_tank_v = {core['tank']:.6g}")
         print(f"core_base_v = {core['base']:.6g}")
         print(f"core_cpu_seconds = {core_seconds:.6g}")
         if options.power:
-            return power(folder, preset)
+            return power(folder, start)
         if options.drift_only:
-            start, drift, drift_seconds = drift_run(folder, preset, held_first)
+            start, drift, drift_seconds = drift_run(folder, start, held_first)
             drift |= {"drift_vtune_v": start["vtune0"], "drift_cpu_seconds": drift_seconds}
             for name, value in drift.items():
                 print(f"{name} = {value:.6g}")
             return 0
-        state, nodeset, operating_seconds = held_start(folder, preset, held_first)
+        state, nodeset, operating_seconds = held_start(folder, start, held_first)
         print(f"operating_point_cpu_seconds = {operating_seconds:.6g}")
         (parameters, vtune_landed, free_frequency, tank_edges, buffer_delay, passes, search_seconds,
          search_points) = find_vtune(folder, state, vtune + options.preset_offset_mv * 1e-3, offset, nodeset)
@@ -593,6 +595,7 @@ def main(argv=None):
     points = len(vectors["time"])
     first_edge = first_reference_edge(vectors, "loop")
     figures |= {"band_code": code, "trim_code": trim, "vtune_preset_v": parameters["vtune0"],
+                "c1_preset_v": parameters["c10"],
                 "vtune_target_v": vtune_landed,
                 "vtune_start_v": start_vtune(vectors), "vtune_final_v": float(vectors["v(xpll.vtune)"][-1]),
                 "filter_split_mv": 1e3 * float(np.interp(first_edge, vectors["time"],

@@ -13,7 +13,8 @@ from filament.fits import (cycle_charges, dead_zone, detector, edge_phases, fall
                            settling_time, steady_value, trap_corrected, values_after, wrapped_time)
 from filament.measure import MeasurementError, crossings, edges_in_window, frequency
 from filament.model import RATIO, LoopParameters, ModelError, loop_figures
-from filament.spicerun import PRESET, REFERENCE_PERIOD, SOURCE_DELAY, STEP, BenchError, children_cpu, run_deck
+from filament.spicerun import (REFERENCE_PERIOD, SOURCE_DELAY, STEP, BenchError, PresetError, children_cpu, corner_id,
+                               preset, run_deck)
 from filament.vco import SEARCH_BAND
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -68,6 +69,7 @@ BIAS_OUTPUTS = 13
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", re.M)
 TRIM_LINE = re.compile(r"^trim (\d+), amplitude", re.M)
+LOCK_LINE = re.compile(r"^after \d+ cycles in lock, band (\d+), vtune (\S+) V", re.M)
 
 
 # DECKS
@@ -449,6 +451,18 @@ def logic_trim(text):
     return int(found[0])
 
 
+def logic_lock(text):
+    """Band code and vtune in lock, from the logic bench's report of its normal case."""
+    found = LOCK_LINE.findall(text)
+    if len(found) != 1:
+        raise BenchError(f"the logic bench reported the lock state {len(found)} times, once is expected")
+    band, vtune = found[0]
+    try:
+        return int(band), float(vtune)
+    except ValueError:
+        raise BenchError(f"the logic bench reported vtune {vtune!r} in lock, not a number") from None
+
+
 def logic_sources(bench, rtl, models):
     if not bench.is_file():
         raise BenchError(f"the logic bench {bench} is not there, so no cold start is computed")
@@ -507,7 +521,6 @@ def loop_parameters(figures):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="filament.modelbench", description="Loop gains at a corner and the loop model.")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "tt"))
     parser.add_argument("--logic-bench", type=Path, default=ROOT / "benches" / "logic" / "logic_tb.sv")
     parser.add_argument("--rtl", type=Path, default=ROOT / "rtl")
     parser.add_argument("--models", type=Path, default=ROOT / "models")
@@ -519,12 +532,14 @@ def main(argv=None):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDIG"):
         if name not in os.environ:
             sys.exit(f"filament.modelbench: {name} is not set; run it through signoff")
-    if options.corner not in PRESET:
-        sys.exit(f"filament.modelbench: no band preset for corner {options.corner}")
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner_vdd = float(os.environ["SIGNOFF_VDD"])
     vdig = float(os.environ["SIGNOFF_VDIG"])
-    code, trim, vtune = PRESET[options.corner]
+    try:
+        values = preset(corner_id())
+    except (OSError, PresetError) as failure:
+        sys.exit(f"filament.modelbench: {failure}")
+    code, trim, vtune = values["band"], values["trim"], values["vtune"]
 
     def loop():
         return loop_gains(folder, code, trim, vtune, corner_vdd, vdig)
@@ -576,7 +591,11 @@ def main(argv=None):
         sys.exit(f"filament.modelbench: {failure}")
     print(f"cold_start_us = {figures['cold_start_us']:.6g}")
     try:
-        print(f"trim_code_logic = {logic_trim((folder / 'logic_run.log').read_text())}")
+        report = (folder / "logic_run.log").read_text()
+        band, vtune_lock = logic_lock(report)
+        print(f"trim_code_logic = {logic_trim(report)}")
+        print(f"band_code_logic = {band}")
+        print(f"vtune_logic_v = {vtune_lock:.6g}")
     except (OSError, BenchError) as failure:
         sys.exit(f"filament.modelbench: {failure}")
     return 0

@@ -19,6 +19,9 @@ KICK_MAX_V = 0.01
 TRIP_V = 0.155  # peakdet's trip a side, half a DAC step above the 0.15 V target
 TRIM_CODES = 16
 SEARCH_BAND = 8  # band of the sequencer's first trim search
+START_BAND = 0  # band after a reset, where BIAS applies trim code 15
+SWEPT_BANDS = 3  # the trim sweep's band 8, searched band and band 0, by their index in the log
+CREST_LIMITS = {"vce_max_v": 1.6, "vbc_max_v": 0.4}  # npn13G2's crest Vce and Vbc, V
 TUNING_POINTS = 9  # vtune points a code in the tuning sweep
 SEARCH_VTUNE = 1.25  # V, vdda/2 at tt, where BAND holds vtune
 COUNT_GHZ = 0.125  # one count of BAND's long window
@@ -96,7 +99,7 @@ def scan(text, codes):
         limit = TRIM_CODES if kind in "uw" else codes
         if code >= limit:
             raise LogError(f"line {number}: code {code} is beyond the {limit} codes expected")
-        points = {"u": len(AMPLITUDE_POINTS), "w": 2, "b": 4, "v": TUNING_POINTS}.get(kind, POINTS)
+        points = {"u": len(AMPLITUDE_POINTS), "w": SWEPT_BANDS, "b": 4, "v": TUNING_POINTS}.get(kind, POINTS)
         if point >= points:
             raise LogError(f"line {number}: point {point} is beyond the {points} points of its kind")
         lines[kind][(quantity, code, point)] = number_of(match[5], number, f"{quantity} of code {code}")
@@ -395,12 +398,13 @@ def code_table(table):
 # TRIM SWEEP
 
 def read_sweep(text):
-    """Every trim code at band 8 and at the searched band, from a log of the bench run with -D trim_sweep."""
+    """Every trim code at band 8, at the searched band and at band 0, from a log of the bench run with
+    -D trim_sweep."""
     lines, step, printed = scan(text, CODES)
     if "lock_band" not in printed:
         raise LogError("the sweep log gives no band from its search (lock_band)")
     runs = {}
-    for band in range(2):
+    for band in range(SWEPT_BANDS):
         for trim in range(TRIM_CODES):
             values = {quantity: lines["w"].get((quantity, trim, band)) for quantity in QUANTITIES}
             absent = [quantity for quantity, value in values.items() if value is None]
@@ -420,17 +424,25 @@ def held_code(amplitudes, trip=TRIP_V):
     return max(under) if under else None
 
 
+def crest_misses(runs, index):
+    """Trim codes at one swept band whose crest Vce or Vbc exceeds npn13G2's limit."""
+    return [trim for trim in range(TRIM_CODES)
+            if any(runs[(index, trim)][quantity] > limit for quantity, limit in CREST_LIMITS.items())]
+
+
 def sweep_report(logs):
-    """Markdown tables of the sweep at each corner and the codes the sequencer holds."""
+    """Markdown tables of the sweep at each corner, the codes the sequencer holds and the codes over
+    the crest limits."""
     rows, summary = [], []
     for path in logs:
         corner = path.parent.name
         band, preset, runs = read_sweep(path.read_text(errors="replace"))
-        for index, name in ((0, str(SEARCH_BAND)), (1, str(band))):
+        for index, name in ((0, str(SEARCH_BAND)), (1, str(band)), (2, str(START_BAND))):
             amplitudes = [runs[(index, trim)]["base_amp_v"] for trim in range(TRIM_CODES)]
             held = held_code(amplitudes)
             crest = [max(runs[(index, trim)][quantity] for trim in range(TRIM_CODES))
                      for quantity in ("vce_max_v", "vbc_max_v")]
+            over = ", ".join(str(trim) for trim in crest_misses(runs, index)) or "none"
             unsettled = [str(trim) for trim in range(TRIM_CODES) if settle_failure(runs[(index, trim)])]
             if held is None:
                 at_held = "none | |"
@@ -438,7 +450,7 @@ def sweep_report(logs):
                 step = (f"{(amplitudes[held + 1] / amplitudes[held] - 1) * 100:.1f}" if held + 1 < TRIM_CODES
                         else "")
                 at_held = f"{held} | {amplitudes[held]:.4f} | {step} |"
-            summary.append(f"| {corner} | {name} | {at_held} {crest[0]:.3f}, {crest[1]:.3f} | "
+            summary.append(f"| {corner} | {name} | {at_held} {crest[0]:.3f}, {crest[1]:.3f} | {over} | "
                            f"{', '.join(unsettled) or 'none'} |")
             rows.append(f"\n{corner}, band {name} (band search at trim code {preset})\n")
             rows.append("| Trim | Base amplitude (V) | Tank amplitude (V) | Frequency (GHz) | Crest Vce (V) | "
@@ -451,8 +463,8 @@ def sweep_report(logs):
                             f"{'no' if settle_failure(run) else 'yes'} |")
     head = [f"Codes held with the trip at {TRIP_V} V a side", "",
             "| Corner | Band | Largest code under the trip | Base amplitude there (V) | Step to the next code (%) | "
-            "Largest crest Vce, Vbc over the 16 codes (V) | Codes not settled |",
-            "| --- | --- | --- | --- | --- | --- | --- |"]
+            "Largest crest Vce, Vbc over the 16 codes (V) | Codes over 1.6 V Vce or 0.4 V Vbc | Codes not settled |",
+            "| --- | --- | --- | --- | --- | --- | --- | --- |"]
     return "\n".join(head + summary + rows)
 
 

@@ -1,0 +1,32 @@
+* Presets of every bench by corner, one column a corner in the order of corner_id
+
+.func by_corner(id, tt, slow, fast, slowcold, fasthot, slowbcs, fastwcs)
++ {id == 0 ? tt : id == 1 ? slow : id == 2 ? fast : id == 3 ? slowcold : id == 4 ? fasthot : id == 5 ? slowbcs : id == 6 ? fastwcs : 1e30}
+
+* CODES
+* The band and trim codes that the sequencer holds, from the model bench's logic run at the corner
+* (band_code_logic and trim_code_logic).
+.param preset_band = {by_corner(corner_id, 7, 2, 12, 2, 12, 2, 12)}
+.param preset_trim = {by_corner(corner_id, 6, 11, 4, 11, 4, 11, 4)}
+
+* LOCK VTUNE AND C1
+* Operating point of vtune and of C1 behind R1. At tt, slow and fast these are where the loop bench's
+* free-running passes found 16 GHz at the loop's own step, C1 set apart by the split that vtune takes
+* from the sampler in the first half nanosecond, so one pass serves. At the crossings, which the loop
+* bench does not run, vtune is where the logic run locks and C1 is vtune.
+.param preset_vtune = {by_corner(corner_id, 1.4443, 1.0336, 1.50, 1.0336, 1.50, 1.0336, 1.50)}
+.param preset_c1 = {by_corner(corner_id, 1.44409, 1.03315, 1.50020, 1.0336, 1.50, 1.0336, 1.50)}
+
+* LOCK PHASE
+* Reference edge minus the falling tank crossing at lock, which places the loop bench's start: the level
+* that the transistor settling of the runs on 12f084e approached once the model's own tail at the same
+* edges was taken out. The loop bench runs at tt, slow and fast alone, so each crossing repeats its
+* corner's value.
+.param preset_lock_offset_ps = {by_corner(corner_id, -11.5, -14.5, -9.3, -14.5, -9.3, -14.5, -9.3)}
+
+* BASE-NODE DRIVE
+* Base amplitude a side at the held codes and lock vtune (the model bench's base_amp_v), and vb's drop
+* below vdda (the bias block bench's vb_drop_v), which the benches of iqdiv, the output path and the
+* sampler drive in place of the oscillator.
+.param preset_amp = {by_corner(corner_id, 0.156, 0.158, 0.152, 0.158, 0.152, 0.158, 0.152)}
+.param preset_vbdrop = {by_corner(corner_id, 0.949, 0.978, 0.903, 0.978, 0.903, 0.978, 0.903)}
