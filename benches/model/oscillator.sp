@@ -76,5 +76,10 @@ vfll fll_en 0 0
 vhold vtune_hold 0 0
 xdz up dn fll_en vtune_hold pump ib_dz vdda vdig 0 dzpump
 
+* CONVERGENCE
+* 1 Gohm from every node gives the dynamic nodes of div4 and pfd a DC path, as in the loop bench. Without
+* it the operating point failed at three of the six points at the slow-and-cold crossing.
+.option rshunt=1e9
+
 * WIRE LOADS
 xwires base_p base_n iq_ip iq_in iq_qp iq_qn 0 0 0 ref vtune pulse hold_p hold_n 0 wires
