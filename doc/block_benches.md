@@ -5,6 +5,7 @@ The block benches are plain ngspice decks, run by hand from their folder with th
 | Bench | Measures |
 |---|---|
 | bias.sp | output currents, vb and its load step |
+| bias_supply.sp | vb's drop and each mirror device's Vds - Vdsat over vdda from 2.3 to 2.7 V |
 | lsup.sp | static level shift, delays and leakage |
 | refbuf.sp | reference edges and duty cycle into the real receivers |
 | sspd.sp | held differential voltage against the reference delay, pump window |
