@@ -76,7 +76,8 @@ Further targets:
 | Target | Runs | CPU |
 |---|---|---|
 | `make model` | the loop gains measured at tt and the loop model's bandwidth, margin and cold start | 3.9 CPU-min (model bench at tt in the CI run of 26d27a0, 238 s of it simulation) |
-| `make trim-sweep` | every trim code at band 8 and at the lock band at each corner, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | 13.3 CPU-min (1dcfe69, one corner a worktree) |
+| `make -j7 trim-sweep` | every trim code at band 8, at the searched band and at band 0 at tt, slow, fast and each crossing, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | TRIM_SWEEP_CPU |
+| `make -j8 crossings` | the vco, hold and model benches and every block bench at each crossing of the specification's ranges, recorded in [Crossings](doc/crossings.md) | CROSSINGS_CPU |
 | `make -j4 tuning-curves` | nine vtune points at each of the 16 codes at tt, doc/plots/tuning_curves.png and the tables of [Tuning curves at tt](doc/tuning_curves.md) | 28.6 CPU-min in four runs (8a6adaf) |
 | `make -j3 drift` | the loop bench's held start free-running for 15 ns at every corner, recorded in [Free-running drift](doc/drift.md) | 2.8, 2.6 and 3.1 CPU-min at tt, slow and fast (2ba7a94) |
 | `make -j3 loop-starts` | the loop bench from the opposite start at every corner, recorded in [Loop bench from the opposite start](doc/loop_starts.md) | 29.9, 29.9 and 41.0 CPU-min at tt, slow and fast (30f453b) |
@@ -108,6 +109,17 @@ The rest of the 109.4 CPU-min is the build and `make test`. That is under the 12
 
 The same work is not always the same CPU on this machine: the loop bench is the same in the CI runs of a30cbb4 and 6ff763d, and took 49.4 and 57.1 CPU-min (14.5, 17.4 and 17.5 against 17.0, 20.0 and 20.0 at tt, slow and fast), the first with other simulations running beside it.
 
+## Presets
+
+Every bench takes its presets from spice/presets.sp, one column a corner in the order of corner_id, which each corner of the signoff configurations carries (0 tt, 1 slow, 2 fast, 3 to 6 the crossings of benches/crossings.toml). The decks read them as .param lines through the header, and the loop and model benches read the same file. No bench picks a preset from a supply or a temperature.
+
+| Preset | What it is | Source |
+|---|---|---|
+| preset_band, preset_trim | band and trim code that the sequencer holds | the model bench's logic run at the corner (band_code_logic, trim_code_logic) |
+| preset_vtune, preset_c1 | the operating point of vtune and of C1 behind R1 | the loop bench's free-running passes at tt, slow and fast; the logic run's lock vtune at the crossings |
+| preset_lock_offset_ps | reference edge minus the falling tank crossing at the loop bench's start | the loop bench's settling |
+| preset_amp, preset_vbdrop | base amplitude a side at the held codes, and vb's drop below vdda, which the benches of iqdiv, the output path and the sampler drive | the model bench's base_amp_v and the bias block bench's vb_drop_v at the corner |
+
 ## Faults
 
 Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug, and the faults check passes only if the named check then fails. In the CI run of 26d27a0:
@@ -127,6 +139,7 @@ The logic fault is not built yet and stands in `signoff/pending`.
 - [Results in detail](doc/results.md): the figures behind the results, the loop model, the loop bench, plots
 - [Start-up logic](doc/logic.md): txpll_logic, its states and its testbenches
 - [Amplitude trim sweep](doc/trim_sweep.md): every trim code at each corner
+- [Crossings](doc/crossings.md): every bench at the crossings of the specification's ranges, with the held codes and the drive
 - [Tuning curves at tt](doc/tuning_curves.md): nine vtune points at every band code
 - [Free-running drift](doc/drift.md): the loop bench's held start free-running at every corner, outside CI
 - [Loop bench from the opposite start](doc/loop_starts.md): the lock point and the phase step from -6 ps and a vtune preset 50 mV off
