@@ -56,6 +56,12 @@ xw_hold_n hold_n 0 cparasitic c=2f
 .ic v(vtune)={vtune0} v(xlpf.mid)={vtune0}
 .ic v(base_p)={vdd-preset_vbdrop} v(base_n)={vdd-preset_vbdrop} v(vb)={vdd-preset_vbdrop}
 
+* CONVERGENCE
+* At the slow-and-cold crossing the operating point failed at the PTAT core's npn, and with rshunt alone
+* at the sampler's follower. 1 Gohm from every node and gmin at 1e-10 S let it converge; both leak under
+* 1 nA at vtune, a few microvolts over the bench's 100 ns.
+.option rshunt=1e9 gmin=1e-10
+
 .control
 set num_threads=1
 option method=trap
