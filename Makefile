@@ -116,7 +116,7 @@ $(TUNING_RUNS): tuning-part-%: netlists
 	    { tail -n 20 $$run/run.log; exit 1; }
 
 # Every trim code at vdda/2 at band 8, at the band that a search at vdda/2 settles on and at band 0, one
-# run of the vco bench with -D trim_sweep a corner (outside CI, 10 to 18 CPU-min a corner). make -j7 runs
+# run of the vco bench with -D trim_sweep a corner (outside CI, 5 to 7.5 CPU-min a corner). make -j7 runs
 # the corners side by side.
 TRIM_CORNERS ?= tt slow fast slowcold fasthot slowbcs fastwcs
 TRIM_SWEEP := build/trim_sweep
