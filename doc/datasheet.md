@@ -60,10 +60,12 @@ Figures behind the loop gain and the trim, from the same runs:
 | Kss (model bench) | 3.51 uA/rad | 2.45 uA/rad | 4.36 uA/rad |
 | Tail over its critical current at trim code 15 and band code 15 (vco bench, at least 2) | 3.51 | 2.13 | 5.57 |
 | Largest crest Vce and Vbc of the oscillator pair around the held code (vco bench) | 1.413 V, 0.137 V | 1.350 V, 0.166 V | 1.481 V, 0.127 V |
-| Largest crest Vce and Vbc over all 16 trim codes (`make trim-sweep` on 1dcfe69, schematic) | 1.477 V, 0.272 V | 1.343 V, 0.222 V | 1.563 V, 0.349 V |
+| Largest crest Vce and Vbc over all 16 trim codes at band 8, the searched band and band 0 (`make trim-sweep` on 32510ad and 059b166, schematic, limits 1.6 V and 0.4 V) | 1.499 V, 0.369 V | 1.353 V, 0.260 V | 1.581 V, 0.418 V (code 15 at band 0, pending) |
 | Free-running drift after 2 ns of 15 ns (`make drift` on 7cd98a0 at the former band 6, 2 and 11 presets, schematic, goal 1 MHz) | 0.71 MHz | 1.21 MHz | 0.47 MHz |
 
 The coil's windings carry the metal's temperature coefficient, and the tail's unit is a PTAT current of 100 uA at tt (note "Oscillator tail reference"). The sequencer starts the oscillator from trim code 15, where the tail is at least 2.13 times its critical current at every corner, and at slow it holds code 11 with four codes in reserve. Slow still misses the 1 MHz drift goal, a stretch figure outside CI.
+
+At the crossings of the supply and temperature ranges (slow and cold, fast and hot at low supply, and the passives against the transistors at slow and fast) the bank, bandwidth, phase margin, cold start and hold rows are met, and the start-up margin is at least 2.50 ([Crossings](crossings.md)). Two faults are open there. The crest Vbc of the start state (band 0, trim code 15) passes 0.4 V at fast (0.418 V), at fast and hot (0.596 V) and at the slow process with fast passives (0.443 V), and at fast and hot the TRIM search's top codes at band 8 pass it too. The main bias reference leaves its mirror in triode at the low end of the supply when cold or on fast passives, and its vb follower at fast and hot. Both stand in signoff/pending.
 
 The I/Q phase error is the phase of Q's fundamental against I's. The duty-cycle error of each clock, which no row covers and which the later correction loop is to take out, reaches 1.9 % on I and 2.4 % on Q over the 20 samples at tt (0.07 % and 0.09 % without mismatch). In the runs on 42994a2, at 1.9 % and 2.5 %, single edges lay up to 5.7 deg from their place. In runs of 20 samples at slow and fast, where the row does not run (signoff sim on 42994a2), the quadrature error reached 2.72 and 1.49 deg, and at slow the duty-cycle error 4.0 % and a single edge 8.5 deg. The I/Q benches drive the base nodes at the trimmed amplitude of the model bench, 0.156, 0.158 and 0.152 V a side at tt, slow and fast (signoff sim on e0f145c), about vb of the bias block bench (0.949, 0.978 and 0.903 V under vdda). The layout of the divider is described in the note "I/Q divider layout" and drawn in doc/plots/iqdiv_layout.png.
 
