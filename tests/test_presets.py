@@ -63,3 +63,30 @@ def test_corner_id_comes_from_signoff():
         spicerun.corner_id({})
     with pytest.raises(PresetError, match="not an integer"):
         spicerun.corner_id({"SIGNOFF_CORNER_ID": "fast"})
+
+
+def configured_corners():
+    import tomllib
+
+    corners = {}
+    for path in (spicerun.PRESETS.parents[1] / "signoff" / "txpll.limits.toml",
+                 spicerun.PRESETS.parents[1] / "benches" / "crossings.toml"):
+        for corner in tomllib.loads(path.read_text()).get("corner", []):
+            corners[corner["name"]] = corner["params"]["corner_id"]
+    return corners
+
+
+def test_every_configured_corner_has_its_own_column():
+    names, _ = spicerun.preset_table()
+    corners = configured_corners()
+    assert set(corners) == set(names)
+    for name, number in corners.items():
+        assert names[number] == name
+
+
+def test_hand_header_gives_each_corner_its_configured_id():
+    import re
+
+    header = (spicerun.PRESETS.parents[1] / "benches" / "header.sh").read_text()
+    found = dict((name, int(number)) for name, number in re.findall(r"^\s+(\w+)\)\s+id=(\d+);", header, re.M))
+    assert found == configured_corners()
