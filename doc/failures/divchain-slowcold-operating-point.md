@@ -8,4 +8,4 @@ cml2cmos and tspc2 have dynamic nodes with no DC path, which the loop bench give
 
 ## Fix
 
-The bench sets `.option rshunt=1e9`. It then runs at slowcold (1.000 GHz clock with a 51.0 % duty cycle, 29.2 mW) and reads at tt what it read without the option, to the fourth digit (duty 50.32 %, 32.26 mW, the I/Q error 0.0144 deg), with `sh benches/blocks/run.sh divchain` on 4d466e9 with the option added.
+The bench sets `.option rshunt=1e9`. It then runs at slowcold (1.000 GHz clock with a 51.0 % duty cycle, 29.2 mW) and reads at tt what it read without the option, to the fourth digit (duty 50.32 %, 32.26 mW, the I/Q error 0.0144 deg), with `sh benches/blocks/run.sh divchain` on the sources of f8dabd2.
