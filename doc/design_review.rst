@@ -298,7 +298,7 @@ Review of the drawn divider
 
 The cases below are those of the Design review of the architecture, section Review of the drawn divider, which read the landings of the trimmed oscillator, the lock detection and the drawn divider against the requirements at main 822ed27. LR1 comes from a CI run of a clean clone of 822ed27 on a shared machine, and LR2 from the iq bench's figures.
 
-NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the vco and model benches are within their shares, the drift bench has left CI, every bench's time-out is at least 4.5 times its wall time, and both circuit faults are in signoff/txpll.toml and caught at every corner of their rows (CI run of 6ff763d). NR2 is built on 26d27a0: the windings carry the metal's coefficient, the tail's unit is a PTAT current, and every row that NR2 names is met at every corner in the CI run of that commit. NR1 and NR5 to NR8 belong to later work and stay pending.
+NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the vco and model benches are within their shares, the drift bench has left CI, every bench's time-out is at least 4.5 times its wall time, and both circuit faults are in signoff/txpll.toml and caught at every corner of their rows (CI run of 6ff763d). NR2 is built on 26d27a0: the windings carry the metal's coefficient, the tail's unit is a PTAT current, and every row that NR2 names is met at every corner in the CI run of that commit. NR5 is built on the commits that doc/crossings.md names. NR1 and NR6 to NR8 belong to later work and stay pending.
 
 .. list-table::
    :header-rows: 1
@@ -333,7 +333,7 @@ NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the
      - benches/blocks/run.sh gives the crossings the same 2.375 V as slow, and the benches pick their presets from vdd alone, so every crossing runs with slow's presets. The model bench stops with "no band preset for corner" outside tt, slow and fast, and the passive crossings are not defined.
      - serious
      - Presets are keyed by corner name, the trim code at a crossing comes from the model bench's own sequencer run there, and the model bench runs at every crossing through a configuration of its own.
-     - Pending: a crossings table in doc/ with the held codes and the drive beside each figure.
+     - Built. Every preset is written once in spice/presets.sp, one column a corner by corner_id, which every deck reads through its header and the loop and model benches read in Python, and no bench picks a preset from a supply. The crossings slowcold, fasthot, slowbcs and fastwcs are corners of benches/crossings.toml, each with its own corner_id and the codes that the model bench's logic run holds there. ``make crossings`` and ``make trim-sweep`` ran the vco, hold, model and block benches and the trim sweep at every crossing (doc/crossings.md, the held codes and the drive beside each figure). Every row is met there, and the misses that these runs found stand in signoff/pending: the crest Vbc of the top codes at fasthot, of band 0 and code 15 at fast and slowbcs, the bias reference's headroom at slowcold, slowbcs and fasthot, and dzpump's two DC states at vtune 0.5 V at slowcold.
    * - NR6
      - The flow writes its detailed-route DRC report before filler placement, and the platform's fill list holds decap cells, so route_drc cannot see a fill violation.
      - minor

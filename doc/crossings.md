@@ -151,6 +151,8 @@ The bandwidth, phase margin and cold start come from the loop model and the logi
 | Cold start (us) | 13.57 | at most 20 | model |
 | Bias start, every output within 5 % (ns), dead zone (ps) | 388, 519 | within BIAS's 512 ns; about 500 | model |
 | vtune drift with both pumps idle, enable step (mV) | 0.35, 0.83 | at most 1, at most 2 | hold |
+| vb's drop at 2.3 and 2.7 V (V) | 0.844, 0.892 | | bias supply sweep |
+| Least Vds - Vdsat over 2.3 to 2.7 V (mV) | MP2 134 at 2.30 V, MF 143 at 2.70 V, MN2 215 at 2.30 V | above 0 | bias supply sweep |
 
 ## Block benches
 
