@@ -77,7 +77,7 @@ Further targets:
 |---|---|---|
 | `make model` | the loop gains measured at tt and the loop model's bandwidth, margin and cold start | 3.9 CPU-min (model bench at tt in the CI run of 26d27a0, 238 s of it simulation) |
 | `make -j7 trim-sweep` | every trim code at band 8, at the searched band and at band 0 at tt, slow, fast and each crossing, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | 5.0 to 7.2 CPU-min a corner (32510ad and 059b166) |
-| `make -j8 crossings` | the vco, hold and model benches and every block bench at each crossing of the specification's ranges, recorded in [Crossings](doc/crossings.md) | CROSSINGS_CPU |
+| `make -j8 crossings` | the vco, hold and model benches and every block bench at each crossing of the specification's ranges, recorded in [Crossings](doc/crossings.md) | model 4 to 5, vco 6 to 7 and the block benches 14 to 17 CPU-min a crossing (a080347 and 059b166, a loaded machine); hold not recorded |
 | `make -j4 tuning-curves` | nine vtune points at each of the 16 codes at tt, doc/plots/tuning_curves.png and the tables of [Tuning curves at tt](doc/tuning_curves.md) | 28.6 CPU-min in four runs (8a6adaf) |
 | `make -j3 drift` | the loop bench's held start free-running for 15 ns at every corner, recorded in [Free-running drift](doc/drift.md) | 2.8, 2.6 and 3.1 CPU-min at tt, slow and fast (2ba7a94) |
 | `make -j3 loop-starts` | the loop bench from the opposite start at every corner, recorded in [Loop bench from the opposite start](doc/loop_starts.md) | 29.9, 29.9 and 41.0 CPU-min at tt, slow and fast (30f453b) |
