@@ -5,7 +5,7 @@ from filament import modelbench
 from filament.measure import MeasurementError
 from filament.fits import falling_zero
 from filament.modelbench import (DETECTOR_START, SOURCE_DELAY, TANK_PERIOD, BenchError, base_lag, cold_start, compose,
-                                 amplitude_model, logic_figures, logic_sources, logic_trim, plusargs, pump_delays, tank_frequency, window_charge)
+                                 amplitude_model, logic_figures, logic_lock, logic_sources, logic_trim, plusargs, pump_delays, tank_frequency, window_charge)
 
 PS = 1e-12
 NS = 1e-9
@@ -207,6 +207,21 @@ def test_logic_trim_reads_the_held_code():
 def test_logic_trim_missing_or_garbled_fails(text):
     with pytest.raises(BenchError):
         logic_trim(text)
+
+
+LOCK_REPORT = ("after 25000 cycles in lock, band 10, vtune 1.0462 V, tank 16.00000 GHz, edge 0.012 ps from the "
+               "lock point\n")
+
+
+def test_logic_lock_reads_band_and_vtune():
+    assert logic_lock(LOCK_REPORT) == (10, pytest.approx(1.0462))
+    assert logic_lock(LOCK_REPORT.replace("band 10, vtune 1.0462", "band 4, vtune 1.3724")) == (4, pytest.approx(1.3724))
+
+
+@pytest.mark.parametrize("text", ["cold_start_us = 13.5\n", LOCK_REPORT * 2, LOCK_REPORT.replace("1.0462", "high")])
+def test_logic_lock_missing_or_garbled_fails(text):
+    with pytest.raises(BenchError):
+        logic_lock(text)
 
 
 # AMPLITUDE TRIP
