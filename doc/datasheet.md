@@ -26,24 +26,24 @@ The reference duty cycle sets the sub-sampling pump window (the reference high p
 
 ## Performance
 
-The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 26d27a0 (CI), unless named otherwise. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
+The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of e993754 (CI), unless named otherwise. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
 | Bank low end | at most 15.6 GHz | 14.57 GHz | 13.84 GHz | 15.33 GHz | vco bench (CI), schematic, iqdiv extracted | met |
 | Bank high end | at least 16.4 GHz | 17.45 GHz | 16.66 GHz | 18.25 GHz | vco bench (CI), schematic, iqdiv extracted | met |
 | Band overlap | at least 0 MHz | 245.8 MHz | 173.8 MHz | 321.2 MHz | vco bench (CI), schematic, iqdiv extracted | met |
-| Power | at most 60 mW | 48.72 mW | | | power bench (CI), schematic, iqdiv extracted | met |
-| Lock drift at tt | at most 1 ps | 0.242 ps | | | loop bench (CI), schematic, iqdiv extracted | met |
-| Lock drift, every corner | at most 1 ps | 0.242 ps | 0.758 ps | 0.567 ps | loop bench (CI), schematic, iqdiv extracted | met |
-| Bandwidth | 5.6 to 10.4 MHz | 8.29 MHz | 6.45 MHz | 10.08 MHz | model bench (CI), model | met |
+| Power | at most 60 mW | 48.73 mW | | | power bench (CI), schematic, iqdiv extracted | met |
+| Lock drift at tt | at most 1 ps | 0.226 ps | | | loop bench (CI), schematic, iqdiv extracted | met |
+| Lock drift, every corner | at most 1 ps | 0.226 ps | 0.753 ps | 0.588 ps | loop bench (CI), schematic, iqdiv extracted | met |
+| Bandwidth | 5.6 to 10.4 MHz | 8.34 MHz | 6.45 MHz | 10.08 MHz | model bench (CI), model | met |
 | Phase margin | at least 55 deg | 65.4 deg | 66.0 deg | 60.9 deg | model bench (CI), model | met |
-| Model agreement | within 20 % | 9.1 % | 14.5 % | 6.6 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
+| Model agreement | within 20 % | 9.6 % | 14.1 % | 7.9 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
-| I/Q phase error, 20 mismatch samples | at most 4 deg | 1.63 deg | | | iq bench (CI), at the serializer's clock pins, schematic, iqdiv extracted | met |
-| I/Q phase error, no mismatch | at most 4 deg | 0.035 deg | 0.029 deg | 0.026 deg | iq bench (CI), as above | met |
-| I/Q phase error of the divider alone, 20 samples | at most 4 deg | 1.65 deg | | | iqdiv bench of signoff/iqdiv.toml (CI), extracted | met |
+| I/Q phase error, 20 mismatch samples | at most 4 deg | 1.77 deg | | | iq bench (CI), at the serializer's clock pins, schematic, iqdiv extracted | met |
+| I/Q phase error, no mismatch | at most 4 deg | 0.034 deg | 0.029 deg | 0.026 deg | iq bench (CI), as above | met |
+| I/Q phase error of the divider alone, 20 samples | at most 4 deg | 1.73 deg | | | iqdiv bench of signoff/iqdiv.toml (CI), extracted | met |
 | Cold start | at most 20 us | 13.58 us | 13.96 us | 13.71 us | model bench through the logic bench (CI), model | met |
 | Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (CI), RTL on the block models | met |
 | Unknown outputs after reset | 0 | 0 | | | reset test (CI, bench logic), RTL | met |
@@ -56,7 +56,7 @@ Figures behind the loop gain and the trim, from the same runs:
 | Band and trim code that the sequencer holds in the model bench | 7, 6 | 2, 11 | 12, 4 |
 | peakdet trip, base amplitude a side (model bench) | 0.156 V | 0.158 V | 0.154 V |
 | Base amplitude a side at the lock code (model bench) | 0.149 V | 0.158 V | 0.152 V |
-| Kvco at the lock code (model bench) | 407 MHz/V | 412 MHz/V | 403 MHz/V |
+| Kvco at the lock code (model bench) | 409 MHz/V | 412 MHz/V | 403 MHz/V |
 | Kss (model bench) | 3.51 uA/rad | 2.45 uA/rad | 4.36 uA/rad |
 | Tail over its critical current at trim code 15 and band code 15 (vco bench, at least 2) | 3.51 | 2.13 | 5.57 |
 | Largest crest Vce and Vbc of the oscillator pair around the held code (vco bench) | 1.413 V, 0.137 V | 1.350 V, 0.166 V | 1.481 V, 0.127 V |
@@ -67,7 +67,7 @@ The coil's windings carry the metal's temperature coefficient, and the tail's un
 
 At the crossings of the supply and temperature ranges (slow and cold, fast and hot at low supply, and the passives against the transistors at slow and fast) the bank, bandwidth, phase margin, cold start and hold rows are met, and the start-up margin is at least 2.50 ([Crossings](crossings.md)). Two faults are open there. The crest Vbc of the start state (band 0, trim code 15) passes 0.4 V at fast (0.418 V), at fast and hot (0.596 V) and at the slow process with fast passives (0.443 V), and at fast and hot the TRIM search's top codes at band 8 pass it too. The main bias reference leaves its mirror in triode at the low end of the supply when cold or on fast passives, and its vb follower at fast and hot. Both stand in signoff/pending.
 
-The I/Q phase error is the phase of Q's fundamental against I's. The duty-cycle error of each clock, which no row covers and which the later correction loop is to take out, reaches 1.9 % on I and 2.4 % on Q over the 20 samples at tt (0.07 % and 0.09 % without mismatch). In the runs on 42994a2, at 1.9 % and 2.5 %, single edges lay up to 5.7 deg from their place. In runs of 20 samples at slow and fast, where the row does not run (signoff sim on 42994a2), the quadrature error reached 2.72 and 1.49 deg, and at slow the duty-cycle error 4.0 % and a single edge 8.5 deg. The I/Q benches drive the base nodes at the trimmed amplitude of the model bench, 0.156, 0.158 and 0.152 V a side at tt, slow and fast (signoff sim on e0f145c), about vb of the bias block bench (0.949, 0.978 and 0.903 V under vdda). The layout of the divider is described in the note "I/Q divider layout" and drawn in doc/plots/iqdiv_layout.png.
+The I/Q phase error is the phase of Q's fundamental against I's. The duty-cycle error of each clock, which no row covers and which the later correction loop is to take out, reaches 1.9 % on I and 2.5 % on Q over the 20 samples at tt (0.07 % and 0.09 % without mismatch), and single edges lie up to 5.7 deg from their place. In runs of 20 samples at slow and fast, where the row does not run (signoff sim on 42994a2), the quadrature error reached 2.72 and 1.49 deg, and at slow the duty-cycle error 4.0 % and a single edge 8.5 deg. The I/Q benches drive the base nodes at the trimmed amplitude of the model bench, 0.149, 0.158 and 0.152 V a side at tt, slow and fast (signoff sim on 059b166), about vb of the bias block bench (0.949, 0.978 and 0.903 V under vdda), both from spice/presets.sp. The layout of the divider is described in the note "I/Q divider layout" and drawn in doc/plots/iqdiv_layout.png.
 
 The tuning curves of the 16 codes at tt, nine vtune points a code at the held trim code, are plotted in doc/plots/tuning_curves.png from one run of `make -j4 tuning-curves` on 8a6adaf (schematic, before the coil's temperature coefficient and the PTAT tail, at trim code 9), and the frequency and Kvco at every point are tabled in the note "Tuning curves at tt".
 

@@ -17,10 +17,10 @@ The coil's windings carry the metal's temperature coefficient and the tail's uni
 | Oscillator pair, largest crest Vce and Vbc over the held code and one either side (V) | 1.413, 0.137 | 1.350, 0.166 | 1.481, 0.127 | vco bench |
 | Lock code, vtune and Kvco in the vco bench | 6, 0.98 V, 347 MHz/V | 2, 1.00 V, 386 MHz/V | 12, 1.44 V, 352 MHz/V | vco bench |
 | Free-running drift after the first 2 ns of 15 ns (MHz), goal 1 | 0.71 | 1.21 | 0.47 | make drift, 7cd98a0, at the former band 6, 2 and 11 presets |
-| vtune drift over 100 ns with both pumps idle, goal 1 mV | 0.078 mV | 0.218 mV | 0.119 mV | hold bench |
-| Largest vtune step within 100 ns of ss_en rising, goal 2 mV | 0.768 mV | 0.553 mV | 0.94 mV | hold bench |
+| vtune drift over 100 ns with both pumps idle, goal 1 mV | 0.069 mV | 0.228 mV | 0.156 mV | hold bench, CI run of e993754 |
+| Largest vtune step within 100 ns of ss_en rising, goal 2 mV | 0.742 mV | 0.552 mV | 0.936 mV | hold bench, CI run of e993754 |
 
-The trim sweep of every code at band 8 and at the lock band at each corner is in [Amplitude trim sweep](trim_sweep.md) (`make trim-sweep` on 1dcfe69).
+The trim sweep of every code at band 8, at the searched band and at band 0 at each corner and crossing is in [Amplitude trim sweep](trim_sweep.md) (`make trim-sweep` on 32510ad and 059b166), and every bench at the crossings in [Crossings](crossings.md).
 
 ## Loop model
 
@@ -59,7 +59,7 @@ gmpump's charge used to carry 0.64 to 0.72 of a cycle into the next, a pole at 2
 
 The loop locks on transistors at every corner, every block as its schematic, in the loop bench that CI runs. The operating point holds vtune, the filter, the lsup outputs, the pfd's idle state and the tank and base nodes by .ic, with ss_en high. The tank and base values come from an operating point of vco_core alone at the corner, band and trim code (benches/core_op.sp), never from an offset below vdda, because a hold off the core's centre tap steps the tank's common mode on release (failure note "Loop: the revised core with the amplitude trim drifts after start and loses lock at slow"). peakdet's replica loop and rectifier nodes are held at that deck's values too, since the whole IP's operating point failed with them free (failure note "peakdet: the whole IP's operating point fails with the detector free"). Free-running passes at the loop's own 1.25 ps step find vtune for 16 GHz within 0.2 MHz. A bench current pulse moves the filter to each pass's vtune, and each pass sizes the charge into C1 and into vtune from what each node took in the pass before, so the two land within 0.3 mV of each other and R1 carries no current (failure note "Loop: the lock point and the phase step depended on the start"). The loop run starts at the corner's lock offset, settles 11 reference cycles, and the reference source then moves every later edge by +6 ps. The lock point is the mean error of the 11 edges before the step, and the settling after it is the transistor step response, which the bench compares with the loop model started from rest with the same 6 ps and the detector's sine, using the gains that the model bench's block runs measure at the corner, and prints as step_error_pct. The run goes on for 40, 50 and 35 cycles after the step at tt, slow and fast, and the lock row reads the last ten. On f82d4ac (signoff sim, schematic, a machine running six to nine other simulations) the runs met both rows with 8.8, 14.3 and 5.8 % and 0.222, 0.477 and 0.575 ps, and locked at -11.44, -14.45 and -9.27 ps from the falling tank crossing. They took 28.7, 32.3 and 38.8 CPU-min in all on that machine. CI's run is the figure that counts against the 30 CPU-min a corner above which the specification asks for two runs, and is given in the README. The opposite start is recorded in [Loop bench from the opposite start](loop_starts.md).
 
-In the CI run of 6ff763d, with the extracted divider, the operating point stored once and one free-running pass a corner, the loop met both rows with 11.6, 18.7 and 6.7 % and 0.345, 0.547 and 0.503 ps, locked at -11.37, -14.40 and -9.20 ps from the falling tank crossing, and took 17.0, 20.0 and 20.0 CPU-min (14.5, 17.4 and 17.5 for the same bench in the CI run of a30cbb4). In the CI run of 01378b2, with several passes and an operating point each, it took 23.0, 23.0 and 28.1 CPU-min for about the same figures. The start tries each vtune with the divider's outputs free and then held at their balanced value (failure note "Loop bench: operating point with the extracted divider").
+In the CI run of e993754 the preset carried C1 apart from vtune by the split that the sampler gives vtune in the first half nanosecond, and every corner took one free-running pass (93,819, 101,821 and 79,389 planned points at tt, slow and fast). The loop met both rows with 9.6, 14.1 and 7.9 % and 0.226, 0.753 and 0.588 ps, and took 19.4, 22.1 and 20.5 CPU-min. In the CI run of 6ff763d, with the extracted divider, the operating point stored once and one free-running pass a corner, the loop met both rows with 11.6, 18.7 and 6.7 % and 0.345, 0.547 and 0.503 ps, locked at -11.37, -14.40 and -9.20 ps from the falling tank crossing, and took 17.0, 20.0 and 20.0 CPU-min (14.5, 17.4 and 17.5 for the same bench in the CI run of a30cbb4). In the CI run of 01378b2, with several passes and an operating point each, it took 23.0, 23.0 and 28.1 CPU-min for about the same figures. The start tries each vtune with the divider's outputs free and then held at their balanced value (failure note "Loop bench: operating point with the extracted divider").
 
 ## I/Q benches
 
@@ -82,4 +82,4 @@ The drift bench runs the same held start free for 15 ns with the reference held 
 
 ## Plots
 
-[plots/tuning_curves.png](plots/tuning_curves.png) shows the 16 bands at tt from nine vtune points a code (`make -j4 tuning-curves` on 8a6adaf, schematic, tabled in [Tuning curves at tt](tuning_curves.md)), and [plots/lock_transient.png](plots/lock_transient.png) the edge error of the loop run at tt, with the 6 ps step after the fifteenth edge and the last ten cycles shaded (loop bench in the CI run of 26d27a0, schematic, iqdiv extracted; `make loop` redraws it).
+[plots/tuning_curves.png](plots/tuning_curves.png) shows the 16 bands at tt from nine vtune points a code (`make -j4 tuning-curves` on 8a6adaf, schematic, tabled in [Tuning curves at tt](tuning_curves.md)), and [plots/lock_transient.png](plots/lock_transient.png) the edge error of the loop run at tt, with the 6 ps step after the fifteenth edge and the last ten cycles shaded (loop bench in the CI run of e993754, schematic, iqdiv extracted; `make loop` redraws it).
