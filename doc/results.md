@@ -74,7 +74,7 @@ The iq bench drives the output path at 16 GHz from the base-node swing of the co
 | Worst over the same samples: edge error (deg), duty-cycle error of I and Q (%) | 5.66, 1.9, 2.5 | 8.53, 3.1, 4.0 | |
 | I/Q phase error of the divider alone, worst over 20 samples (deg) | 1.71 | | |
 
-The row iq_phase runs its samples at tt only; the slow and fast samples above come from `--corner slow` and `--corner fast`. The kit's HBT mismatch scales each instance's emitter area by one random factor, and the buffers' input pairs are not the main term: Nx = 2, Nx = 4 or two one-emitter devices a side left the worst sample where it was (failure note "iqdiv layout: systematic I/Q error of the first draw").
+In the CI run of e993754 the benches drive the amplitudes and vb of spice/presets.sp (0.149, 0.158 and 0.152 V a side), and read 1.77 deg worst over the 20 samples at tt, 0.034, 0.029 and 0.026 deg without mismatch, 1.73 deg for the divider alone, duty-cycle errors up to 1.9 and 2.5 % and single edges up to 5.7 deg from their place. The row iq_phase runs its samples at tt only; the slow and fast samples above come from `--corner slow` and `--corner fast`. The kit's HBT mismatch scales each instance's emitter area by one random factor, and the buffers' input pairs are not the main term: Nx = 2, Nx = 4 or two one-emitter devices a side left the worst sample where it was (failure note "iqdiv layout: systematic I/Q error of the first draw").
 
 ## Drift
 
