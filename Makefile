@@ -132,7 +132,8 @@ trim-sweep-%: netlists
 
 # CROSSINGS
 # The vco, hold and model benches through benches/crossings.toml and every block bench, the bias supply
-# sweep among them, at every crossing (outside CI, results in doc/crossings.md). make -j8 crossings runs them side by side; the trim sweep at the crossings is
+# sweep among them, at every crossing (outside CI, results in doc/crossings.md). make -j8 crossings runs
+# them side by side; the trim sweep at the crossings is
 # make -j4 trim-sweep TRIM_CORNERS="slowcold fasthot slowbcs fastwcs".
 CROSSINGS := slowcold fasthot slowbcs fastwcs
 CROSSING_BENCHES := vco hold model

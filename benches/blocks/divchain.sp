@@ -54,11 +54,11 @@ rwqn bq_n sq_n 20
 xwq2p sq_p vss cparasitic c=60f
 xwq2n sq_n vss cparasitic c=60f
 
-
 * CONVERGENCE
 * 1 Gohm from every node gives the dynamic nodes of cml2cmos and tspc2 a DC path, as in the loop bench.
 * Without it the operating point failed at the slow-and-cold crossing.
 .option rshunt=1e9
+
 .control
 set num_threads=1
 tran 1p 30n 0 1p
