@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-plot test loop loop-starts drift model trim-temperature tuning-curves trim-sweep crossings loop-behavioural logic-synth logic-reset logic-unit logic-bench clean
+.PHONY: all netlists layout layout-plot test loop loop-starts drift model trim-temperature tuning-curves trim-sweep crossings loop-behavioural logic-synth logic-reset logic-unit logic-bench logic-flow logic-layout-plot clean
 
 all: netlists layout logic-synth
 
@@ -42,6 +42,15 @@ build/gds/iqdiv.gds: layout/iqdiv.tcl layout/add_extblock.py
 
 layout-plot: build/gds/iqdiv.gds
 	klayout -zz -r layout/plot.py -rd source=$< -rd target=doc/plots/iqdiv_layout.png
+
+# Start-up logic through the stock OpenROAD flow as the flow bench runs it, and its picture
+LOGIC_GDS := build/flow/run/results/ihp-sg13g2/txpll_logic/base/6_final.gds
+logic-flow:
+	SIGNOFF_DIR=build/flow sh flow/run.sh
+
+logic-layout-plot:
+	@test -s $(LOGIC_GDS) || { echo "no routed logic: run make logic-flow"; exit 1; }
+	klayout -zz -r layout/plot.py -rd source=$(LOGIC_GDS) -rd target=doc/plots/logic_layout.png
 
 test: logic-unit $(PACKAGES)
 	$(PYTHON) -m pytest -q tests

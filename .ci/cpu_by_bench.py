@@ -1,4 +1,4 @@
-"""CPU and wall time of the simulator by bench and corner while sign-off runs, read from /proc for the descendants of one process."""
+"""CPU and wall time of the simulators and flow tools by bench and corner while sign-off runs, read from /proc for the descendants of one process."""
 import os
 import re
 import sys
@@ -8,7 +8,7 @@ from pathlib import Path
 
 RUN = re.compile(r"(?:/faults/([^/]+)/.*)?/spec/([^/]+)/([^/]+)")
 TICK = os.sysconf("SC_CLK_TCK")
-SIMULATORS = ("ngspice", "vvp")
+SIMULATORS = ("ngspice", "vvp", "openroad.bin", "yosys", "klayout")
 DEFAULT_MINUTES = 30  # signoff's time-out of a bench without minutes
 
 
@@ -26,11 +26,23 @@ def processes():
             head, tail = (entry / "stat").read_text().rsplit(")", 1)
             fields = tail.split()
             name = head.split("(", 1)[1]
-            folder = os.readlink(entry / "cwd") if name in SIMULATORS else None
+            folder = run_folder(entry) if name in SIMULATORS else None
         except OSError:
             continue
         table[int(entry.name)] = (int(fields[1]), name, int(fields[19]), folder, (int(fields[11]) + int(fields[12])) / TICK)
     return table
+
+
+def run_folder(entry):
+    """The run folder of a process: its working folder, or for the flow's tools, which run in the flow's own
+    folder, the SIGNOFF_DIR that signoff gave the bench's command."""
+    folder = os.readlink(entry / "cwd")
+    if RUN.search(folder):
+        return folder
+    for variable in (entry / "environ").read_bytes().split(b"\0"):
+        if variable.startswith(b"SIGNOFF_DIR="):
+            return variable.split(b"=", 1)[1].decode()
+    return folder
 
 
 def descends(pid, root, table):
@@ -77,8 +89,8 @@ def report(root, seen, out, minutes=None):
         first, final = spans.get(key, (start, last))
         spans[key] = (min(first, start), max(final, last))
     benches = sorted({bench for bench, _ in totals})
-    print(f"Simulator CPU and wall time by bench (minutes, simulators under process {root}, read from /proc every 2 s, "
-          "so each run may lose up to 2 s). Wall is the longest corner or sample, from its first simulator's start "
+    print(f"CPU and wall time of the simulators and flow tools by bench (minutes, tools under process {root}, read from /proc every 2 s, "
+          "so each run may lose up to 2 s). Wall is the longest corner or sample, from its first tool's start "
           "to its last one's end, against the bench's time-out:", file=out)
     print(f"  {'bench':28s} {'CPU':>6s} {'wall':>6s} {'limit':>6s} {'limit/wall':>10s}   CPU by corner", file=out)
     for bench in benches:

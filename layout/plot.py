@@ -1,5 +1,4 @@
-# Picture of the drawn divider for the datasheet. Run as klayout -zz -r with -rd source=GDS
-# -rd target=PNG.
+# Picture of a layout for the datasheet. Run as klayout -zz -r with -rd source=GDS -rd target=PNG.
 import pya
 
 # LAYERS SHOWN
@@ -12,6 +11,8 @@ COLOURS = {
     (10, 0): 0xFF7F0E,   # Metal2
     (30, 0): 0x9467BD,   # Metal3
     (50, 0): 0x7F7F7F,   # Metal4
+    (67, 0): 0xE377C2,   # Metal5
+    (126, 0): 0xBCBCBC,  # TopMetal1
     (6, 0): 0x000000,    # Cont
     (19, 0): 0x333333,   # Via1
     (29, 0): 0x8C564B,   # Via2

@@ -55,6 +55,24 @@ def test_own_simulator_is_counted_by_bench_and_corner(simulator):
     assert 0 <= last - start < 60
 
 
+def test_flow_tool_is_counted_by_its_signoff_dir(tmp_path):
+    folder = tmp_path / "tool"
+    folder.mkdir()
+    script = folder / "yosys"
+    script.write_text("#!/bin/sh\nwhile :; do sleep 1; done\n")
+    script.chmod(0o755)
+    run = tmp_path / "build" / "signoff" / "txpll" / "spec" / "flow" / "tt"
+    tool = subprocess.Popen([str(script)], cwd=folder, env={**os.environ, "SIGNOFF_DIR": str(run)})
+    try:
+        time.sleep(0.2)
+        seen = {}
+        cpu_by_bench.scan(os.getpid(), seen)
+        assert [run[0] for (pid, _), run in seen.items() if pid == tool.pid] == [("flow", "tt")]
+    finally:
+        tool.kill()
+        tool.wait()
+
+
 def test_simulator_of_another_process_is_left_out(simulator):
     other = subprocess.Popen(["sleep", "30"])
     try:

@@ -92,7 +92,7 @@ Further targets:
 | `make logic-reset` | the reset test | |
 | `make logic-bench` | the logic bench closed around the block models, every case (LOGIC_CASE picks one case, LOGIC_ARGS passes model plusargs fitted at a corner) | about 19 CPU-s (make logic-bench, cebabb6) |
 
-`.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the simulator's CPU by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the simulators that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
+`.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the CPU of the simulators and the flow's tools (OpenROAD, Yosys, KLayout) by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the tools that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
 The CI run of 29c2606 that the results table quotes took 129.5 CPU-min in all and 34.3 min of wall time on 8 cores, both circuit faults included. Its table, which `.ci/run` prints at the end:
 
