@@ -50,7 +50,7 @@ logic-flow:
 
 logic-layout-plot:
 	@test -s $(LOGIC_GDS) || { echo "no routed logic: run make logic-flow"; exit 1; }
-	klayout -zz -r layout/plot.py -rd source=$(LOGIC_GDS) -rd target=doc/plots/logic_layout.png
+	klayout -zz -r layout/plot.py -rd source=$(LOGIC_GDS) -rd target=doc/plots/logic_layout.png -rd size=800x800
 
 test: logic-unit $(PACKAGES)
 	$(PYTHON) -m pytest -q tests

@@ -338,17 +338,17 @@ NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the
      - The flow writes its detailed-route DRC report before filler placement, and the platform's fill list holds decap cells, so route_drc cannot see a fill violation.
      - minor
      - Fill with the fill cells alone, and count violations on the final GDS.
-     - Pending: row route_drc.
+     - Built. flow/config.mk sets FILL_CELLS to sg13g2_fill_1 and sg13g2_fill_2, and the flow bench counts the items of the kit's KLayout deck (main tables, no density) and antenna deck on 6_final.gds. Row route_drc reads 0 and route_antenna 0 (``signoff sim`` of the flow bench on 5eda0b2, routed logic).
    * - NR7
      - clk_count is constrained at 62.5 MHz, but during band search and the FLL it follows the free-running tank, up to 18.23 GHz at code 0 at fast (71.2 MHz).
      - minor
      - Constrain clk_count at 75 MHz.
-     - Pending: rows slack_setup_slow and slack_setup_fast.
+     - Built. flow/txpll_logic.sdc gives clk_count a period of 13.333 ns. Setup slack reads 1.243 ns at slow and 3.105 ns at fast (flow bench, 5eda0b2).
    * - NR8
      - With CORNERS = slow fast the flow's metrics give one worst slack over both corners.
      - minor
      - The flow bench reads setup and hold slack for each corner apart, from its own timing step.
-     - Pending: the four slack rows.
+     - Built. flow/run.sh times 6_final.odb with 6_final.spef in one OpenROAD session a corner, with only that corner's Liberty loaded, the project's SDC and its 5 % derate, and prints the four slacks: setup 1.243 and 3.105 ns, hold 0.268 and 0.051 ns at slow and fast (flow bench, 5eda0b2).
    * - LR1
      - CI on a clean clone of 822ed27 on a shared machine ended SIGNOFF FAIL. The loop bench passed its 60 minutes at every corner, so lock, lock_tt and agreement gave no value. Four free-running passes took 859 CPU-s at tt, each with two operating points of about 48 s, and a time point cost 29 ms against about 15 ms in quiet runs. The vco bench took 27 of its 30 minutes at slow. The whole run took 297 CPU-min and 76 min of wall time.
      - serious

@@ -1,4 +1,5 @@
-# Picture of a layout for the datasheet. Run as klayout -zz -r with -rd source=GDS -rd target=PNG.
+# Picture of a layout for the datasheet. Run as klayout -zz -r with -rd source=GDS -rd target=PNG, and
+# optionally -rd size=WIDTHxHEIGHT in pixels.
 import pya
 
 # LAYERS SHOWN
@@ -39,4 +40,5 @@ while not layer.at_end():
     layer.next()
 
 view.zoom_fit()
-view.save_image(target, 1400, 860)
+width, height = (int(side) for side in globals().get("size", "1400x860").split("x"))
+view.save_image(target, width, height)

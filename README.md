@@ -43,6 +43,9 @@ The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, 
 | Cold start (us) | at most 20 | 13.58 | 13.96 | 13.71 | model through the logic bench | model |
 | Logic bench failures, cases | 0, at least 3 | 0, 12 | | | logic | RTL on the block models |
 | Unknown outputs after reset | 0 | 0 | | | logic, reset test | RTL |
+| Logic setup slack at the slow and fast Liberty corners, 5 % derate (ns) | at least 0 | | 1.243 | 3.105 | flow | routed logic, extracted parasitics |
+| Logic hold slack (ns) | at least 0 | | 0.268 | 0.051 | flow | routed logic, extracted parasitics |
+| Logic DRC and antenna violations on the final GDS | 0, 0 | 0, 0 | | | flow | routed logic |
 
 The Kss span runs from one trim step under peakdet's trip to the trip, widened either way by the held code's amplitude drift to the other end of the temperature range. Its high end at fast misses its row, because the sampler's gain is higher when cold while the trim holds the base amplitude, and stands in `signoff/pending` ([Trim and temperature](doc/trim_temperature.md)).
 
@@ -68,8 +71,10 @@ Both targets, like every other target that runs Python, first install requiremen
 | ngspice | the benches and part of the tests |
 | xschem | the netlists of the leaf cells |
 | Icarus Verilog (iverilog, vvp) | the logic testbenches, the reset test and the logic bench |
-| Yosys with read_slang | the generic synthesis of the logic |
-| Magic and KLayout | the layout of iqdiv (`make layout`) and its picture |
+| Yosys with read_slang | the generic synthesis of the logic and the flow's synthesis |
+| OpenROAD and OpenROAD-flow-scripts at FLOW_HOME (default /opt/orfs/flow) with the ihp-sg13g2 platform | the flow bench of the logic |
+| Magic and KLayout | the layout of iqdiv (`make layout`), the pictures of the layouts and the DRC of the routed logic |
+| A Python with the klayout module at PYTHON_EXE (default /opt/eda/bin/python3) | the kit's DRC and antenna decks on the routed logic |
 | IHP SG13G2 PDK under PDK_ROOT (default /opt/pdk) | the netlists and every SPICE bench |
 | Python 3 with pip, make | the measurement code and the targets |
 
@@ -91,6 +96,8 @@ Further targets:
 | `make logic-synth` | the generic synthesis of the logic, which fails on a latch or a multiple driver | |
 | `make logic-reset` | the reset test | |
 | `make logic-bench` | the logic bench closed around the block models, every case (LOGIC_CASE picks one case, LOGIC_ARGS passes model plusargs fitted at a corner) | about 19 CPU-s (make logic-bench, cebabb6) |
+| `make logic-flow` | the flow bench's script into build/flow: the stock OpenROAD flow, slack at each corner, DRC and antennas ([Start-up logic](doc/logic.md), Layout flow) | 7.4 CPU-min on one thread (signoff sim of the flow bench, 5eda0b2) |
+| `make logic-layout-plot` | doc/plots/logic_layout.png from the GDS of `make logic-flow` | seconds |
 
 `.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the CPU of the simulators and the flow's tools (OpenROAD, Yosys, KLayout) by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the tools that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
@@ -135,14 +142,14 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 | short_bias_reference | bias's reference resistor at half its length | power (tt, its only corner) | 81.41 mW |
 | dropped_riser_via (signoff/iqdiv.toml) | the via from each hold-base riser to its output bus left out of the iqdiv layout | lvs | |
 
-The logic fault is not built yet and stands in `signoff/pending`.
+| unsigned_lock_sum | the sum of long-window errors in LOCKED extends the running sum with zeros instead of its sign | logic_bench | 2 failures in the reach case, where the band steps away from the target after a lost lock and no FAIL comes (`sh benches/logic/run.sh` on a patched copy of 4303e2b) |
 
 ## Documents
 
 - [Datasheet](doc/datasheet.md): ports, performance, registers and bring-up
 - [I/Q divider layout](doc/iqdiv_layout.md): the drawn iqdiv, its floorplan, symmetry and sign-off
 - [Results in detail](doc/results.md): the figures behind the results, the loop model, the loop bench, plots
-- [Start-up logic](doc/logic.md): txpll_logic, its states and its testbenches
+- [Start-up logic](doc/logic.md): txpll_logic, its states, its testbenches and its layout flow
 - [Amplitude trim sweep](doc/trim_sweep.md): every trim code at each corner
 - [Trim and temperature](doc/trim_temperature.md): the Kss span of trim and temperature, and a trim at one end of the temperature range run at the other
 - [Crossings](doc/crossings.md): every bench at the crossings of the specification's ranges, with the held codes and the drive

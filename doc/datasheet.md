@@ -47,6 +47,9 @@ The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one
 | Cold start | at most 20 us | 13.58 us | 13.96 us | 13.71 us | model bench through the logic bench (CI), model | met |
 | Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (CI), RTL on the block models | met |
 | Unknown outputs after reset | 0 | 0 | | | reset test (CI, bench logic), RTL | met |
+| Logic setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | | 1.243 ns | 3.105 ns | flow bench (signoff sim on 5eda0b2), routed logic with extracted parasitics | met |
+| Logic hold slack, as above | at least 0 ns | | 0.268 ns | 0.051 ns | flow bench, as above | met |
+| Logic DRC and antenna violations on the final GDS | 0 and 0 | 0, 0 | | | flow bench, as above | met |
 
 Figures behind the loop gain and the trim, from the same runs:
 
@@ -72,21 +75,27 @@ The I/Q phase error is the phase of Q's fundamental against I's. The duty-cycle 
 
 The tuning curves of the 16 codes at tt, nine vtune points a code at the held trim code, are plotted in doc/plots/tuning_curves.png from one run of `make -j4 tuning-curves` on 8a6adaf (schematic, before the coil's temperature coefficient and the PTAT tail, at trim code 9), and the frequency and Kvco at every point are tabled in the note "Tuning curves at tt".
 
+## Start-up logic layout
+
+The start-up logic is placed and routed by the kit's stock OpenROAD flow with the project's config and constraints: clk_logic at 125 MHz, clk_count at 75 MHz, PCLK at 100 MHz, asynchronous to one another, and a 5 % derate. The flow bench times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners apart, with its extracted parasitics, and counts DRC and antenna violations on the final GDS with the kit's KLayout decks (Start-up logic, Layout flow). In `signoff sim signoff/txpll.toml flow` on 5eda0b2 the block holds 2,187 cells with 296 flip-flops in 35,927 um2 of cells, on a die of 395 um by 395 um with its supply rings, and the figures are those of the rows above. doc/plots/logic_layout.png shows it.
+
 ## Registers
 
-The APB block runs on its own PCLK. Quasi-static control fields cross into clk_logic through two-flop synchronisers. ref_lost crosses into PCLK through two flip-flops and lol as a toggle through two flip-flops. lock, fail, state, band, trim and COUNT cross by a toggle handshake, and while ref_lost is high STATUS reads lock, fail, state and band as their reset values, so it shows a lost reference even while clk_logic is stopped. The register block is txpll_apb of the start-up logic (Start-up logic, Registers).
+The APB block runs on its own PCLK, at up to 100 MHz. Quasi-static control fields cross into clk_logic through two-flop synchronisers. ref_lost crosses into PCLK through two flip-flops and lol as a toggle through two flip-flops. lock, fail, state, band, trim and COUNT cross by a toggle handshake, and while ref_lost is high STATUS reads lock, fail, state and band as their reset values (band 8), so it shows a lost reference even while clk_logic is stopped. pready is always high and pslverr always low. The register block is txpll_apb of the start-up logic (Start-up logic, Registers).
 
-| Address | Register | Fields |
-|---|---|---|
-| 0x00 | CTRL | 0 enable, 1 restart (self-clearing), 2 band_force, 7:4 band_value, 8 trim_force, 15:12 trim_value |
-| 0x04 | TARGET | count target per long window, reset 128 |
-| 0x08 | STATUS | 0 lock, 1 lol (sticky, write 1 to clear), 2 fail, 3 ref_lost, 6:4 state, 11:8 band, 15:12 trim |
-| 0x0C | COUNT | last window count |
+| Address | Register | Fields | Reset |
+|---|---|---|---|
+| 0x00 | CTRL | 0 enable, 1 restart (reads 0, a write of 1 restarts), 2 band_force, 7:4 band_value, 8 trim_force, 15:12 trim_value | 0x0001 |
+| 0x04 | TARGET | 9:0 count target per long window | 128 |
+| 0x08 | STATUS | 0 lock, 1 lol (sticky, write 1 to clear), 2 fail, 3 ref_lost, 6:4 state, 11:8 band, 15:12 trim | 0 |
+| 0x0C | COUNT | 9:0 count of the last window, long or short | 0 |
+
+STATUS.state reads RESET 0, BIAS 1, BAND 2, FLL 3, HANDOVER 4, LOCKED 5, FAIL 6 and TRIM 7. A write of band_force, band_value, trim_force or trim_value takes effect at the next pass through RESET and BIAS, so it is normally written together with restart.
 
 ## Bring-up
 
 1. Apply vdda and vdig, then the reference.
-2. Set CTRL.enable. The sequencer raises bias_en with the trim at 15, the largest tail, and the bank at code 8, and waits 0.5 us for the bias. Reset, restart, enable and a lost reference all return the bank to code 8, where code 15 keeps the pair's crest within its limits at every corner (band 0 carries more amplitude and is reached only at the held code, or by CTRL).
+2. CTRL.enable is set at reset, so the sequencer starts once rst_n is released and clk_logic runs (clearing enable holds it in RESET with the bias off). The sequencer raises bias_en with the trim at 15, the largest tail, and the bank at code 8, and waits 0.5 us for the bias. Reset, restart, enable and a lost reference all return the bank to code 8, where code 15 keeps the pair's crest within its limits at every corner (band 0 carries more amplitude and is reached only at the held code, or by CTRL).
 3. TRIM holds vtune and the bank at code 8 and runs a 4-bit successive approximation of trim[3:0] on amp_high, 128 ns a step. A code whose amplitude trips is too large.
 4. Band search holds vtune at vdda/2 and runs a 4-bit successive approximation of the bank code, counting clk_count over long windows of 256 clk_logic cycles against TARGET. The trim is then checked at the code found, one unit at a time, so the amplitude that sets the loop gain is trimmed at the lock band.
 5. The frequency loop releases vtune with fll_en high, checks short windows of 64 clk_logic cycles, and steps the code towards the target after two failed windows. A step that would leave codes 0 to 15 enters FAIL, which holds vtune at vdda/2 until restart.

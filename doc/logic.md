@@ -102,6 +102,35 @@ lol is set only when a confirmed lock is lost. While ref_lost is high, STATUS re
 
 The data of both handshakes (window held to count, status snapshot to its pclk copy) is sampled only after its toggle has passed two flip-flops, so those paths are false paths for the flow's timing, as are the first stages of the synchronisers.
 
+## Layout flow
+
+The logic is placed and routed by the kit's stock OpenROAD flow ($FLOW_HOME, platform ihp-sg13g2) through `flow/run.sh`, with the project's own config (flow/config.mk) and constraints (flow/txpll_logic.sdc). The flow bench of signoff/txpll.toml runs the script once, and `make logic-flow` runs it by hand into build/flow.
+
+| Clock | Period | Reason |
+|---|---|---|
+| clk_logic | 8.0 ns | reference / 4 |
+| clk_count | 13.333 ns (75 MHz) | follows the free-running tank during band search and the FLL, up to 71.2 MHz at code 0 at fast |
+| pclk | 10.0 ns | the APB bus, at most 100 MHz |
+
+The three clocks are declared asynchronous, since every crossing between them passes two flip-flops or a toggle handshake (Clock crossings). rst_n and amp_high are false paths at the input. The APB inputs and outputs take 3 ns of their pclk cycle outside the block, and the controls and status take 1.6 ns of clk_logic (ref_lost 2.6 ns of clk_count). Every clock has 0.1 ns of uncertainty, and the SDC derates cell and wire delays by 5 % (0.95 early, 1.05 late).
+
+The config follows the kit's traps listed by `signoff help closing`. The flow repairs at the slow and fast Liberty corners together (CORNERS = slow fast) with a hold margin of 50 ps. The clock tree's clusters hold at most 8 sinks, as Liberty's fanout limit of 8 binds the tree too. Metal1 to Metal5 take tracks of 0.48 um in x and 0.42 um in y, on the cells' grid, and global routing a layer adjustment of 0.3. With the platform's own tracks the flow took 14.4 min of one thread against about 5 min. Fill uses sg13g2_fill_1 and sg13g2_fill_2 alone, because decaps are clean on this kit only when placed before detailed routing. The core is filled to 25 % at a placement density of 0.5. At 35 % and 0.6 the router took 276 CPU-s against 195, and at 45 % and 0.7 it took 280, so the lower density is kept for CI's CPU at the cost of area.
+
+After the flow the script times the routed block at each corner in an OpenROAD session of its own, with one Liberty file loaded, the extracted parasitics of 6_final.spef, the project's SDC and propagated clocks, because the flow's metrics give one worst slack over both corners. It then runs the kit's KLayout DRC deck (every table of the main deck, without the density rules, which belong to the whole chip, and without the deck's extra rule set) and its antenna deck on 6_final.gds, and check_antennas on the final database. The bench prints the worst setup and hold slack at each corner, the DRC items and the antenna items of the deck plus the nets that check_antennas flags. A missing report, an unparsed slack line, an unfinished deck or a stopped step fails the bench (python/filament/flowreport.py, with its tests in tests/test_flowreport.py).
+
+| Figure | Value |
+|---|---|
+| Setup slack, slow (1.08 V, 125 C) | 1.243 ns |
+| Hold slack, slow | 0.268 ns |
+| Setup slack, fast (1.32 V, -40 C) | 3.105 ns |
+| Hold slack, fast | 0.051 ns |
+| DRC items, kit deck on the final GDS | 0 |
+| Antenna items, kit deck on the final GDS, and nets flagged by check_antennas | 0 and 0 |
+| Cells, flip-flops | 2,187 cells, 296 sg13g2_dfrbpq_1 |
+| Cell area, core, die | 35,927 um2, 127,915 um2, 395.3 um by 395.3 um with the supply rings |
+
+These come from `signoff sim signoff/txpll.toml flow` on the sources of 5eda0b2 (extracted routing, 7.4 CPU-min and 7.1 min of wall time on one thread). The worst setup path at slow runs on clk_logic from the window's count of eighths through the summed-error check into the sequencer's state (window.parts to sequencer.ss_en), and the worst hold at fast, enable_sync to bias_en, sits at the flow's 50 ps margin. The extra rule set of the kit's deck (sg13g2_maximal) was run once by hand on the GDS of the same config at 35 % (the earlier trial) and found no error, but it takes 246 s of its own and is not part of the bench. doc/plots/logic_layout.png shows the routed block (`make logic-layout-plot` after `make logic-flow`, here drawn from the bench's run).
+
 ## Tests
 
 | Target | Bench | Checks |
@@ -111,6 +140,7 @@ The data of both handshakes (window held to count, status snapshot to its pclk c
 | make logic-unit | benches/logic/watchdog_tb.sv | no ref_lost over 50 us with clk_count at exactly half of clk_logic, at nine fixed phases, and ref_lost 64 clk_count cycles after the last heartbeat edge is seen |
 | | benches/logic/sequence_tb.sv | trim search and check, band search for nine targets, cold start, lock held 50 us, lol and its clearing, a tank 100 MHz off caught by the summed windows within 3.875 windows and 0.2 us while every long window reads 127 to 129, a loss after 17 long windows in lock that keeps the code and two after short holds that step it, loss and return of the reference, a code step and the check after it, FAIL at both ends of the bank, band_force, trim at 0 and 15, trim_force, enable, register fields, no trim move with ss_en high |
 | make logic-bench | benches/logic/logic_tb.sv | the closed loop on the block models, every case below, printed as failures and cases |
+| make logic-flow | flow/run.sh | the stock flow, slack at each corner, DRC and antennas on the final GDS (Layout flow) |
 
 make logic-unit runs as part of make test. Both testbenches print each failure and exit non-zero on any.
 
