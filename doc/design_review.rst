@@ -338,7 +338,7 @@ NR3, NR4 and LR1 are built: the loop bench's cost is cut where it was spent, the
      - The flow writes its detailed-route DRC report before filler placement, and the platform's fill list holds decap cells, so route_drc cannot see a fill violation.
      - minor
      - Fill with the fill cells alone, and count violations on the final GDS.
-     - Built. flow/config.mk sets FILL_CELLS to sg13g2_fill_1 and sg13g2_fill_2, and the flow bench counts the items of the kit's KLayout deck (main tables, no density) and antenna deck on 6_final.gds. Row route_drc reads 0 and route_antenna 0 (``signoff sim`` of the flow bench on 5eda0b2, routed logic).
+     - Built. flow/config.mk sets FILL_CELLS to sg13g2_fill_1 and sg13g2_fill_2, and the flow bench counts the items of the kit's KLayout deck (main tables, no density) and antenna deck on 6_final.gds. Row route_drc reads 0 and route_antenna 0 (``signoff sim`` of the flow bench on 5eda0b2 and the CI run of 005439d, routed logic).
    * - NR7
      - clk_count is constrained at 62.5 MHz, but during band search and the FLL it follows the free-running tank, up to 18.23 GHz at code 0 at fast (71.2 MHz).
      - minor

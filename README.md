@@ -23,7 +23,7 @@ The oscillator's tail is 18 fixed units and a DAC of 1, 2, 4 and 8 units set by 
 
 ## Results
 
-The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted netlist (Magic, wire capacitance to every net). Every other block is its transistor schematic (leaf cells with junction areas and estimated wire loads, the coil as its pi model). The Source column says which: "schematic, iqdiv extracted" for a bench of the whole IP or the output path, "extracted" for the divider alone, and "model" for the rows that come from the loop model and the logic bench fitted to block runs at the corner. Every figure in the table comes from one run of `.ci/run` on a clean clone of 29c2606 with an empty HOME, which ended SIGNOFF PASS for signoff/iqdiv.toml and SIGNOFF OPEN for signoff/txpll.toml, with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted netlist (Magic, wire capacitance to every net). Every other block is its transistor schematic (leaf cells with junction areas and estimated wire loads, the coil as its pi model). The Source column says which: "schematic, iqdiv extracted" for a bench of the whole IP or the output path, "extracted" for the divider alone, and "model" for the rows that come from the loop model and the logic bench fitted to block runs at the corner. Every figure in the table comes from one run of `.ci/run` on a clean clone of 005439d with an empty HOME (the circuits are those of 29c2606, whose CI run gave the same figures to the printed digit), which ended SIGNOFF PASS for signoff/iqdiv.toml and SIGNOFF OPEN for signoff/txpll.toml, with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -96,28 +96,30 @@ Further targets:
 | `make logic-synth` | the generic synthesis of the logic, which fails on a latch or a multiple driver | |
 | `make logic-reset` | the reset test | |
 | `make logic-bench` | the logic bench closed around the block models, every case (LOGIC_CASE picks one case, LOGIC_ARGS passes model plusargs fitted at a corner) | about 19 CPU-s (make logic-bench, cebabb6) |
-| `make logic-flow` | the flow bench's script into build/flow: the stock OpenROAD flow, slack at each corner, DRC and antennas ([Start-up logic](doc/logic.md), Layout flow) | 7.4 CPU-min on one thread (signoff sim of the flow bench, 5eda0b2) |
+| `make logic-flow` | the flow bench's script into build/flow: the stock OpenROAD flow, slack at each corner, DRC and antennas ([Start-up logic](doc/logic.md), Layout flow) | 7.4 CPU-min on one thread (signoff sim of the flow bench, 5eda0b2), 4.4 of it in OpenROAD, Yosys and KLayout in the CI run of 005439d |
 | `make logic-layout-plot` | doc/plots/logic_layout.png from the GDS of `make logic-flow` | seconds |
 
 `.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the CPU of the simulators and the flow's tools (OpenROAD, Yosys, KLayout) by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the tools that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
-The CI run of 29c2606 that the results table quotes took 129.5 CPU-min in all and 34.3 min of wall time on 8 cores, both circuit faults included. Its table, which `.ci/run` prints at the end:
+The CI run of 005439d that the results table quotes took 140.2 CPU-min in all and 39.4 min of wall time on 8 cores, the three faults of signoff/txpll.toml included. Its table, which `.ci/run` prints at the end:
 
 | Bench | CPU-min | tt | slow | fast | Wall (min) | Time-out (min) | Time-out over wall |
 |---|---|---|---|---|---|---|---|
-| loop | 61.6 | 19.0 | 20.9 | 21.6 | 22.3 | 90 | 4.0 |
-| vco | 16.6 | 4.6 | 6.3 | 5.6 | 7.2 | 45 | 6.3 |
-| model | 17.1 | 5.9 | 5.3 | 5.8 | 7.0 | 30 | 4.3 |
-| model, fault long_filter_resistor | 14.3 | 5.0 | 4.4 | 4.9 | 5.2 | 30 | 5.7 |
-| power (tt only) | 3.8 | 3.8 | | | 4.1 | 40 | 9.7 |
-| power, fault short_bias_reference | 3.4 | 3.4 | | | 3.4 | 40 | 11.9 |
-| hold | 3.3 | 1.2 | 1.0 | 1.1 | 1.6 | 10 | 6.4 |
-| iq (three corners and 20 samples at tt) | 2.8 | | | | 0.2 | 15 | 81 |
-| iqdiv (20 samples at tt) | 2.1 | | | | 0.3 | 15 | 59 |
-| logic (no corner) | 0.6 | | | | 0.7 | 5 | 7.1 |
-| all simulators | 125.5 | | | | | | |
+| loop | 63.3 | 19.2 | 21.3 | 22.9 | 23.1 | 90 | 3.9 |
+| vco | 16.8 | 4.6 | 6.5 | 5.7 | 6.5 | 45 | 6.9 |
+| model | 17.0 | 5.9 | 5.5 | 5.6 | 6.1 | 30 | 4.9 |
+| model, fault long_filter_resistor | 16.5 | 6.2 | 5.5 | 4.9 | 6.4 | 30 | 4.7 |
+| flow (no corner, one thread) | 4.4 | | | | 5.0 | 30 | 6.0 |
+| power (tt only) | 3.6 | 3.6 | | | 3.6 | 40 | 11.1 |
+| power, fault short_bias_reference | 3.8 | 3.8 | | | 3.9 | 40 | 10.4 |
+| hold | 2.7 | 0.8 | 0.8 | 1.1 | 1.1 | 10 | 9.4 |
+| iq (three corners and 20 samples at tt) | 2.2 | | | | 0.1 | 15 | 130 |
+| iqdiv (20 samples at tt) | 1.6 | | | | 0.1 | 15 | 155 |
+| logic (no corner) | 0.5 | | | | 0.5 | 5 | 9.8 |
+| logic, fault unsigned_lock_sum | 0.6 | | | | 0.6 | 5 | 8.5 |
+| all simulators and flow tools | 133.0 | | | | | | |
 
-The rest of the 129.5 CPU-min is the build and `make test`. The Kss span costs the model bench 74 to 132 CPU-s a corner and its fault run about as much again. That leaves about 20 CPU-min of CI's budget of 150 for the flow, the spur bench, the noise runs and the logic fault, less than their shares, so they will need cuts elsewhere. Every loop corner is under the specification's 30 CPU-min, so a 2-core machine needs about 65 min by CPU. The loop bench plans its time points before it runs (93,819, 101,821 and 83,944 at tt, slow and fast, within the 108,000 of one run at 15 ms a point) and prints the arrangement that the count gives; the two-run arrangement of the specification is not built, and a corner over the count stops with that message. tt and slow took one free-running pass and fast two, since its first pass left vtune 0.41 mV from C1 against the 0.3 mV that ends the search. Every time-out is at least 4.0 times its bench's wall time, against the 2.2 times that a busy machine took over a quiet one.
+The rest of the 140.2 CPU-min is the build, `make test` and the Python and signoff processes around the tools, among them the flow's make and the Python wrapper of the kit's DRC decks, which the sampler does not count (the flow bench took 7.4 CPU-min in all in a `signoff sim` of 5eda0b2). The Kss span costs the model bench 74 to 132 CPU-s a corner and its fault run about as much again. That leaves about 10 CPU-min of CI's budget of 150 for the spur bench and the noise runs, less than their shares, so they will need cuts elsewhere. Every loop corner is under the specification's 30 CPU-min, so a 2-core machine needs about 70 min by CPU. The loop bench plans its time points before it runs (93,819, 101,821 and 83,944 at tt, slow and fast, within the 108,000 of one run at 15 ms a point) and prints the arrangement that the count gives; the two-run arrangement of the specification is not built, and a corner over the count stops with that message. tt and slow took one free-running pass and fast two, since its first pass left vtune 0.41 mV from C1 against the 0.3 mV that ends the search. Every time-out is at least 3.9 times its bench's wall time, against the 2.2 times that a busy machine took over a quiet one.
 
 The same work is not always the same CPU on this machine: the loop bench is the same in the CI runs of a30cbb4 and 6ff763d, and took 49.4 and 57.1 CPU-min (14.5, 17.4 and 17.5 against 17.0, 20.0 and 20.0 at tt, slow and fast), the first with other simulations running beside it.
 
@@ -134,7 +136,7 @@ Every bench takes its presets from spice/presets.sp, one column a corner in the 
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug, and the faults check passes only if the named check then fails. In the CI run of 29c2606:
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug, and the faults check passes only if the named check then fails. In the CI run of 005439d:
 
 | Fault | Patch | Caught by | Figures with the fault |
 |---|---|---|---|
@@ -142,7 +144,7 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 | short_bias_reference | bias's reference resistor at half its length | power (tt, its only corner) | 81.41 mW |
 | dropped_riser_via (signoff/iqdiv.toml) | the via from each hold-base riser to its output bus left out of the iqdiv layout | lvs | |
 
-| unsigned_lock_sum | the sum of long-window errors in LOCKED extends the running sum with zeros instead of its sign | logic_bench | 2 failures in the reach case, where the band steps away from the target after a lost lock and no FAIL comes (`sh benches/logic/run.sh` on a patched copy of 4303e2b) |
+| unsigned_lock_sum | the sum of long-window errors in LOCKED extends the running sum with zeros instead of its sign | logic_bench | 2 failures, both in the reach case, where the band steps away from the target after a lost lock and no FAIL comes, RTL on the block models |
 
 ## Documents
 

@@ -26,7 +26,7 @@ The reference duty cycle sets the sub-sampling pump window (the reference high p
 
 ## Performance
 
-The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 29c2606 (CI), unless named otherwise. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
+The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 005439d (CI), unless named otherwise. The circuits are those of 29c2606, whose CI run gave the same figures to the printed digit. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -47,9 +47,9 @@ The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one
 | Cold start | at most 20 us | 13.58 us | 13.96 us | 13.71 us | model bench through the logic bench (CI), model | met |
 | Logic bench, failures and cases | 0 and at least 3 | 0, 12 | | | logic bench (CI), RTL on the block models | met |
 | Unknown outputs after reset | 0 | 0 | | | reset test (CI, bench logic), RTL | met |
-| Logic setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | | 1.243 ns | 3.105 ns | flow bench (signoff sim on 5eda0b2), routed logic with extracted parasitics | met |
-| Logic hold slack, as above | at least 0 ns | | 0.268 ns | 0.051 ns | flow bench, as above | met |
-| Logic DRC and antenna violations on the final GDS | 0 and 0 | 0, 0 | | | flow bench, as above | met |
+| Logic setup slack at the slow and fast Liberty corners, 5 % derate | at least 0 ns | | 1.243 ns | 3.105 ns | flow bench (CI), routed logic with extracted parasitics | met |
+| Logic hold slack, as above | at least 0 ns | | 0.268 ns | 0.051 ns | flow bench (CI), as above | met |
+| Logic DRC and antenna violations on the final GDS | 0 and 0 | 0, 0 | | | flow bench (CI), as above | met |
 
 Figures behind the loop gain and the trim, from the same runs:
 
@@ -77,7 +77,7 @@ The tuning curves of the 16 codes at tt, nine vtune points a code at the held tr
 
 ## Start-up logic layout
 
-The start-up logic is placed and routed by the kit's stock OpenROAD flow with the project's config and constraints: clk_logic at 125 MHz, clk_count at 75 MHz, PCLK at 100 MHz, asynchronous to one another, and a 5 % derate. The flow bench times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners apart, with its extracted parasitics, and counts DRC and antenna violations on the final GDS with the kit's KLayout decks (Start-up logic, Layout flow). In `signoff sim signoff/txpll.toml flow` on 5eda0b2 the block holds 2,187 cells with 296 flip-flops in 35,927 um2 of cells, on a die of 395 um by 395 um with its supply rings, and the figures are those of the rows above. doc/plots/logic_layout.png shows it.
+The start-up logic is placed and routed by the kit's stock OpenROAD flow with the project's config and constraints: clk_logic at 125 MHz, clk_count at 75 MHz, PCLK at 100 MHz, asynchronous to one another, and a 5 % derate. The flow bench times the routed block at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners apart, with its extracted parasitics, and counts DRC and antenna violations on the final GDS with the kit's KLayout decks (Start-up logic, Layout flow). In the CI run the block holds 2,187 cells with 296 flip-flops in 35,927 um2 of cells, on a die of 395 um by 395 um with its supply rings, and the figures are those of the rows above. doc/plots/logic_layout.png shows it.
 
 ## Registers
 

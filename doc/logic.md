@@ -129,7 +129,7 @@ After the flow the script times the routed block at each corner in an OpenROAD s
 | Cells, flip-flops | 2,187 cells, 296 sg13g2_dfrbpq_1 |
 | Cell area, core, die | 35,927 um2, 127,915 um2, 395.3 um by 395.3 um with the supply rings |
 
-These come from `signoff sim signoff/txpll.toml flow` on the sources of 5eda0b2 (extracted routing, 7.4 CPU-min and 7.1 min of wall time on one thread). The worst setup path at slow runs on clk_logic from the window's count of eighths through the summed-error check into the sequencer's state (window.parts to sequencer.ss_en), and the worst hold at fast, enable_sync to bias_en, sits at the flow's 50 ps margin. The extra rule set of the kit's deck (sg13g2_maximal) was run once by hand on the GDS of the same config at 35 % (the earlier trial) and found no error, but it takes 246 s of its own and is not part of the bench. doc/plots/logic_layout.png shows the routed block (`make logic-layout-plot` after `make logic-flow`, here drawn from the bench's run).
+These come from `signoff sim signoff/txpll.toml flow` on the sources of 5eda0b2 (extracted routing, 7.4 CPU-min and 7.1 min of wall time on one thread), and the flow bench of the CI run of 005439d on a clean clone printed the same six figures. The worst setup path at slow runs on clk_logic from the window's count of eighths through the summed-error check into the sequencer's state (window.parts to sequencer.ss_en), and the worst hold at fast, enable_sync to bias_en, sits at the flow's 50 ps margin. The extra rule set of the kit's deck (sg13g2_maximal) was run once by hand on the GDS of the same config at 35 % (the earlier trial) and found no error, but it takes 246 s of its own and is not part of the bench. doc/plots/logic_layout.png shows the routed block (`make logic-layout-plot` after `make logic-flow`, here drawn from the bench's run).
 
 ## Tests
 
