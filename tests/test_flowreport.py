@@ -49,45 +49,28 @@ def test_negative_slack(tmp_path):
     assert flowreport.figures(folder)["hold_slack_fast_ns"] == -0.012
 
 
-def test_missing_corner_fails(tmp_path):
-    folder = run_folder(tmp_path)
-    (folder / "timing_fast.log").unlink()
-    with pytest.raises(flowreport.FlowReportError):
-        flowreport.figures(folder)
-
-
-def test_garbled_slack_fails(tmp_path):
-    folder = run_folder(tmp_path)
-    (folder / "timing_slow.log").write_text(TIMING.format(setup="INF", hold="0.280", nets=0))
-    with pytest.raises(flowreport.FlowReportError):
-        flowreport.figures(folder)
-
-
-def test_timing_error_fails(tmp_path):
-    folder = run_folder(tmp_path)
-    with open(folder / "timing_slow.log", "a") as log:
+def append_error(path):
+    with open(path, "a") as log:
         log.write("[ERROR STA-0164] spef: unknown net\n")
-    with pytest.raises(flowreport.FlowReportError):
-        flowreport.figures(folder)
 
 
-def test_unfinished_deck_fails(tmp_path):
+# Each broken run folder must be refused, never read as a pass or a zero
+BROKEN = {
+    "missing corner": lambda folder: (folder / "timing_fast.log").unlink(),
+    "garbled slack": lambda folder: (folder / "timing_slow.log").write_text(
+        TIMING.format(setup="INF", hold="0.280", nets=0)),
+    "timing error": lambda folder: append_error(folder / "timing_slow.log"),
+    "unfinished deck": lambda folder: (folder / "drc.log").write_text("INFO | Running IHP-SG13G2 main checks\n"),
+    "deck without results": lambda folder: (folder / "antenna" / "6_final_txpll_logic_antenna.lyrdb").unlink(),
+    "missing antenna count": lambda folder: (folder / "timing_slow.log").write_text(
+        "worst slack max 1.317\nworst slack min 0.280\n"),
+}
+
+
+@pytest.mark.parametrize("breakage", BROKEN.values(), ids=BROKEN.keys())
+def test_broken_run_fails(tmp_path, breakage):
     folder = run_folder(tmp_path)
-    (folder / "drc.log").write_text("INFO | Running IHP-SG13G2 main checks\n")
-    with pytest.raises(flowreport.FlowReportError):
-        flowreport.figures(folder)
-
-
-def test_deck_without_results_fails(tmp_path):
-    folder = run_folder(tmp_path)
-    (folder / "antenna" / "6_final_txpll_logic_antenna.lyrdb").unlink()
-    with pytest.raises(flowreport.FlowReportError):
-        flowreport.figures(folder)
-
-
-def test_missing_antenna_count_fails(tmp_path):
-    folder = run_folder(tmp_path)
-    (folder / "timing_slow.log").write_text("worst slack max 1.317\nworst slack min 0.280\n")
+    breakage(folder)
     with pytest.raises(flowreport.FlowReportError):
         flowreport.figures(folder)
 

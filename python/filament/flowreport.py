@@ -17,8 +17,9 @@ class FlowReportError(Exception):
 def slacks(text, corner):
     if STEP_ERROR.search(text):
         raise FlowReportError(f"the timing step at {corner} reported an error")
-    found = dict(SLACK.findall(text))
-    if set(found) != {"max", "min"} or len(SLACK.findall(text)) != 2:
+    lines = SLACK.findall(text)
+    found = dict(lines)
+    if set(found) != {"max", "min"} or len(lines) != 2:
         raise FlowReportError(f"the timing step at {corner} printed no single setup and hold slack")
     return float(found["max"]), float(found["min"])
 
