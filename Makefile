@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists layout layout-plot test loop loop-starts drift model trim-temperature tuning-curves trim-sweep crossings loop-behavioural logic-synth logic-reset logic-unit logic-bench logic-flow logic-layout-plot clean
+.PHONY: all netlists layout layout-plot test loop loop-starts loop-response drift model trim-temperature tuning-curves trim-sweep crossings loop-behavioural logic-synth logic-reset logic-unit logic-bench logic-flow logic-layout-plot clean
 
 all: netlists layout logic-synth
 
@@ -78,6 +78,22 @@ loop-start-%: netlists layout $(PACKAGES)
 	@mkdir -p $(STARTS)
 	LOOP_BENCH_OPTIONS="$(STARTS_OPTIONS)" signoff sim benches/loop_starts.toml loop --corner $* --out $(STARTS)/$* \
 	    > $(STARTS)/$*.log 2>&1 || { tail -n 20 $(STARTS)/$*.log; exit 1; }
+
+# Closed-loop gain on transistors under reference phase modulation at both ends of the bandwidth row, through
+# benches/response.toml (outside CI, about 60 CPU-min a corner, results in doc/loop_response.md). signoff sim
+# exits non-zero for an unmet row, so each corner's figures are read from its log whatever it returned.
+# make -j3 runs the corners side by side.
+RESPONSE_CORNERS ?= tt slow fast
+RESPONSE := build/loop_response
+RESPONSE_FIGURES := gain_low_db|phase_low_deg|gain_high_db|phase_high_deg|fit_residual_ps|cpu_seconds
+loop-response: $(addprefix loop-response-,$(RESPONSE_CORNERS))
+	@for corner in $(RESPONSE_CORNERS); do \
+	    echo "$$corner:"; grep -E '^($(RESPONSE_FIGURES)) = ' $(RESPONSE)/$$corner/spec/response/$$corner/command.log || exit 1; \
+	done
+
+loop-response-%: netlists layout $(PACKAGES)
+	@mkdir -p $(RESPONSE)
+	-signoff sim benches/response.toml response --corner $* --out $(RESPONSE)/$* > $(RESPONSE)/$*.log 2>&1
 
 # Free-running drift of the loop bench's held start over 15 ns at every corner, through benches/drift.toml
 # (outside CI, results in doc/drift.md). make -j3 runs the corners side by side.

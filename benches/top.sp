@@ -11,12 +11,17 @@ vdig vdig 0 {vdig}
 
 * REFERENCE
 * 50 ohm source with 100 ps edges, high for exactly half the period. The phase pass puts tdel past the
-* tank crossings that it measures. From edge step_edge on, the edges come shift later, and the source
-* changes over in the low phase before that edge, where both trains are low.
-.param step_edge=1e6 shift=0
-vearly ref_early 0 pulse(0 {vdig} {tdel} 100p 100p 0.9n 2n)
-vlate ref_late 0 pulse(0 {vdig} {tdel+step_edge*2n+shift} 100p 100p 0.9n 2n)
-bsrc ref_src 0 v = time < {tdel+step_edge*2n-0.5n} ? v(ref_early) : v(ref_late)
+* tank crossings that it measures. From edge step_edge on, the edges come shift later, and the change is
+* made in the low phase before that edge. From edge pm_edge on, every edge is also moved late by pm_ps
+* times the sum of a sine at pm_f1 and one at pm_f2, each starting from zero in the low phase before that
+* edge.
+.param step_edge=1e6 shift=0 pm_edge=1e6 pm_ps=0 pm_f1=0 pm_f2=0
+.func edge_delay(t) {(t < tdel+step_edge*2n-0.5n ? 0 : shift)
++ + (t < tdel+pm_edge*2n-0.5n ? 0 : pm_ps*1e-12*(sin(2*pi*pm_f1*(t-tdel-pm_edge*2n+0.5n))
++ + sin(2*pi*pm_f2*(t-tdel-pm_edge*2n+0.5n))))}
+.func cycle_time(t) {t - 2n*floor(t/2n)}
+.func pulse_shape(p) {p < 100p ? p/100p : p < 1n ? 1 : p < 1.1n ? (1.1n-p)/100p : 0}
+bsrc ref_src 0 v = time < tdel ? 0 : vdig*pulse_shape(cycle_time(time-tdel-edge_delay(time)))
 rsrc ref_src ref_in 50
 
 * CONTROLS

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from filament.fits import (cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, hinge,
+from filament.fits import (charge_delay, cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, hinge,
                            sampler, settling_time, sine_fit, steady_value, trap_corrected, values_after, wrapped_time)
 from filament.measure import MeasurementError
 
@@ -275,3 +275,59 @@ def test_short_sweep_fails():
     frequency = np.logspace(7, 9, 50)
     with pytest.raises(MeasurementError, match="span"):
         filter_elements(frequency, network(frequency))
+
+
+# CHARGE DELAY
+
+def pump_run(values, begin=0.4e-9, end=1.4e-9, memory=0.0, standing=3e-6, period=2e-9, dt=1e-12):
+    """Current of a pump that delivers each cycle's value over begin to end after its edge, with the
+    share memory of the last cycle's drive carried into the next, on a standing current."""
+    edges = period * np.arange(len(values) + 1)
+    time = np.arange(0.0, edges[-1] + 2 * dt, dt)
+    drive, driven = 0.0, []
+    for value in values:
+        drive = memory * drive + (1 - memory) * value
+        driven.append(drive)
+    cycle = np.minimum((time // period).astype(int), len(values) - 1)
+    inside = (time - edges[cycle] >= begin) & (time - edges[cycle] < end)
+    return time, standing + np.where(inside, np.array(driven)[cycle] / (end - begin), 0.0), edges
+
+
+@pytest.mark.parametrize("first, second", [(-4e-15, 6e-15), (6e-15, -4e-15)])
+def test_charge_delay_of_a_prompt_window_is_its_centre(first, second):
+    time, current, edges = pump_run([first] * 5 + [second] * 8)
+    delay, charge = charge_delay(time, current, edges, 5)
+    assert delay == pytest.approx(0.9e-9, abs=10e-12)
+    assert charge == pytest.approx(second - first, rel=1e-3)
+
+
+def test_charge_delay_counts_the_cycles_of_memory():
+    time, current, edges = pump_run([-4e-15] * 5 + [6e-15] * 10, memory=0.3)
+    delay, charge = charge_delay(time, current, edges, 5)
+    assert delay == pytest.approx(0.9e-9 + 2e-9 * 0.3 / 0.7, abs=10e-12)
+    assert charge == pytest.approx(10e-15, rel=1e-3)
+
+
+def test_charge_delay_of_a_later_window_is_later():
+    early, late = (charge_delay(*pump_run([0.0] * 4 + [5e-15] * 6, begin=begin, end=begin + 1e-9), 4)[0]
+                   for begin in (0.2e-9, 0.7e-9))
+    assert late - early == pytest.approx(0.5e-9, abs=10e-12)
+
+
+def test_charge_delay_that_has_not_settled_fails():
+    time, current, edges = pump_run([-4e-15] * 5 + [6e-15] * 4, memory=0.6)
+    with pytest.raises(MeasurementError, match="not settled"):
+        charge_delay(time, current, edges, 5)
+
+
+@pytest.mark.parametrize("switch", [0, 7, 8])
+def test_charge_delay_without_cycles_either_side_fails(switch):
+    time, current, edges = pump_run([-4e-15] * 4 + [6e-15] * 4)
+    with pytest.raises(MeasurementError, match="switch"):
+        charge_delay(time, current, edges, switch)
+
+
+def test_charge_delay_without_a_step_fails():
+    time, current, edges = pump_run([5e-15] * 10)
+    with pytest.raises(MeasurementError, match="too little"):
+        charge_delay(time, current, edges, 5)

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from filament.loop import lock_errors, lock_figures, main, plot_errors
+from filament.loop import lock_errors, lock_figures, main, plot_errors, tone_response
 from filament.measure import MeasurementError, crossings
 
 NS = 1e-9
@@ -232,3 +232,58 @@ def test_plot_of_errors(tmp_path):
     error = 0.125 * PS * np.arange(20)
     plot_errors(tmp_path / "errors.png", reference, error)
     assert (tmp_path / "errors.png").stat().st_size > 1000
+
+
+# CLOSED-LOOP RESPONSE
+
+def modulated_edges(tones, count=160, trend=0.0):
+    """Reference edges moved by sum(a sin(2 pi f t)) and tank crossings that follow each tone with gain
+    h, as (frequency, amplitude, h) triples, with a frequency error on the tank."""
+    time = FIRST_EDGE + REFERENCE_PERIOD * np.arange(count)
+    reference = time + sum(a * np.sin(2 * np.pi * f * time) for f, a, _ in tones)
+    tank = time + sum(abs(h) * a * np.sin(2 * np.pi * f * time + np.angle(h)) for f, a, h in tones) + trend * time
+    return reference, tank
+
+
+def test_tone_response_recovers_gain_and_phase_of_two_tones():
+    gains = (0.9 * np.exp(-0.5j), 0.62 * np.exp(-1.6j))
+    reference, tank = modulated_edges([(5.6e6, 1.5 * PS, gains[0]), (10.4e6, 1.5 * PS, gains[1])], trend=1e-5)
+    ratio, residual = tone_response(reference, tank, (5.6e6, 10.4e6), 60 * NS, 320 * NS)
+    assert ratio == pytest.approx(gains, abs=2e-3)
+    assert residual < 0.01 * PS
+
+
+def test_tone_response_tells_the_tones_apart_in_either_order():
+    gains = (1.2 * np.exp(-0.3j), 0.5 * np.exp(-2.0j))
+    reference, tank = modulated_edges([(5.6e6, 1.5 * PS, gains[0]), (10.4e6, 1.5 * PS, gains[1])])
+    ratio, _ = tone_response(reference, tank, (10.4e6, 5.6e6), 60 * NS, 320 * NS)
+    assert ratio == pytest.approx(gains[::-1], abs=2e-3)
+
+
+def test_tone_response_sign_of_a_lagging_tank():
+    reference, tank = modulated_edges([(10.4e6, 2 * PS, 0.75 * np.exp(-1.57j))])
+    ratio, _ = tone_response(reference, tank, 10.4e6, 60 * NS, 320 * NS)
+    assert np.degrees(np.angle(ratio[0])) == pytest.approx(-90.0, abs=0.5)
+    assert 20 * np.log10(abs(ratio[0])) == pytest.approx(-2.50, abs=0.02)
+    grid = FIRST_EDGE + REFERENCE_PERIOD * np.arange(len(tank))
+    inverted, _ = tone_response(reference, 2 * grid - tank, 10.4e6, 60 * NS, 320 * NS)
+    assert np.degrees(np.angle(inverted[0])) == pytest.approx(90.0, abs=0.5)
+
+
+def test_tone_response_without_modulation_fails():
+    reference, tank = modulated_edges([(10.4e6, 0.0, 1.0)])
+    with pytest.raises(MeasurementError, match="no modulation"):
+        tone_response(reference, tank, 10.4e6, 60 * NS, 320 * NS)
+
+
+@pytest.mark.parametrize("start, stop", [(60 * NS, 100 * NS), (400 * NS, 500 * NS)])
+def test_tone_response_short_window_fails(start, stop):
+    reference, tank = modulated_edges([(5.6e6, 1.5 * PS, 1.0)])
+    with pytest.raises(MeasurementError):
+        tone_response(reference, tank, 5.6e6, start, stop)
+
+
+def test_tone_response_unequal_trains_fail():
+    reference, tank = modulated_edges([(5.6e6, 1.5 * PS, 1.0)])
+    with pytest.raises(MeasurementError, match="against"):
+        tone_response(reference, tank[:-1], 5.6e6, 60 * NS, 320 * NS)

@@ -260,7 +260,7 @@ def test_deck_holds_the_step_and_the_start_state(bench_environment):
 
 def nominal_loop():
     from filament.model import LoopParameters
-    return LoopParameters(kvco=2 * np.pi * 424e6, kss=2.74e-6, r1=4e3, c1=45e-12, c2=1.8e-12, pump_pole=38e6)
+    return LoopParameters(kvco=2 * np.pi * 424e6, kss=2.74e-6, r1=4e3, c1=45e-12, c2=1.8e-12, delay=2.2e-9)
 
 
 def test_step_agreement_is_zero_for_the_model_itself():
@@ -790,3 +790,4 @@ def test_operating_point_at_the_filter_start_is_kept():
 def test_operating_point_without_the_filter_nodes_fails():
     with pytest.raises(BenchError, match="saved no"):
         loopbench.held_nodes({"v(xpll.vtune)": np.array([1.5])}, {"c10": 1.5, "vtune0": 1.5})
+

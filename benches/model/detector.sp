@@ -29,7 +29,11 @@ rbp tank_p base_p 100
 rbn tank_n base_n 100
 
 * REFERENCE
-vsrc ref_src 0 pulse(0 {vdig} {tdel} 100p 100p 0.9n 2n)
+* From edge switch_edge on, the edges come shift later, changed over in the low phase before that edge.
+.param switch_edge=1e6 shift=0
+vearly ref_early 0 pulse(0 {vdig} {tdel} 100p 100p 0.9n 2n)
+vlate ref_late 0 pulse(0 {vdig} {tdel+switch_edge*2n+shift} 100p 100p 0.9n 2n)
+bsrc ref_src 0 v = time < {tdel+switch_edge*2n-0.5n} ? v(ref_early) : v(ref_late)
 rsrc ref_src ref_in 50
 xrefbuf ref_in ref vdig 0 refbuf
 xload_ref ref 0 cparasitic c=10f

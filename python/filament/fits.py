@@ -41,6 +41,41 @@ def cycle_charges(time, current, edges):
     return np.diff(np.interp(edges, time, charge))
 
 
+def charge_delay(time, current, edges, switch, resolution=1e-12, settled=0.01):
+    """Delay from a sample to the centre of the charge that it moves, from a run whose sampled value steps
+    at edge switch. Returns the delay in seconds and the charge a cycle of the step's impulse response.
+
+    The current after the switch less the cycle before it, repeated, is the response to a step of the
+    sample from that edge on. That response less itself one period later is the response to one sample,
+    whose first moment is the delay. Memory in the sampler or the pump, which carries charge into later
+    cycles, moves the centre with it. The last cycle must hold less than settled of the charge.
+    """
+    time = increasing_array(time, "time", minimum=2)
+    current = finite_array(current, "current", minimum=2)
+    edges = increasing_array(edges, "edges", minimum=3)
+    if len(current) != len(time):
+        raise MeasurementError(f"time holds {len(time)} points and current {len(current)}")
+    if not 1 <= switch <= len(edges) - 3:
+        raise MeasurementError(f"the switch at edge {switch} needs a cycle before it and two after it, "
+                               f"the run holds {len(edges)} edges")
+    if edges[switch - 1] < time[0] or edges[-1] > time[-1]:
+        raise MeasurementError("an edge lies outside the run")
+    period = float(np.mean(np.diff(edges)))
+    cycles = len(edges) - 1 - switch
+    grid = np.arange(0.0, cycles * period, resolution)
+    before = np.interp(edges[switch - 1] + np.mod(grid, period), time, current)
+    step = np.interp(edges[switch] + grid, time, current) - before
+    impulse = step - np.where(grid >= period, np.interp(grid - period, grid, step), 0.0)
+    charge = np.trapezoid(impulse, grid)
+    if abs(charge) < 1e-18:
+        raise MeasurementError(f"the step moves {charge * 1e15:.3g} fC a cycle, too little for a delay")
+    last = grid >= (cycles - 1) * period
+    if abs(np.trapezoid(impulse[last], grid[last])) > settled * abs(charge):
+        raise MeasurementError(f"the last cycle still holds {np.trapezoid(impulse[last], grid[last]) / charge:.3g} "
+                               f"of the charge, over {settled:g}; the response has not settled")
+    return float(np.trapezoid(impulse * grid, grid) / charge), float(charge)
+
+
 def values_after(time, signal, edges, delay):
     time = increasing_array(time, "time", minimum=2)
     signal = finite_array(signal, "signal", minimum=2)

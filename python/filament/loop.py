@@ -65,6 +65,50 @@ def tank_signal(vectors, tank, tank_p, tank_n):
     return vectors[tank_p.lower()] - vectors[tank_n.lower()]
 
 
+# CLOSED-LOOP RESPONSE
+
+def tone_response(reference, paired, frequencies, start, stop, period=2e-9):
+    """Gain of the tank's phase over the reference's at each frequency, as complex ratios, and the larger
+    rms residual of the two fits in seconds.
+
+    Each edge train is read against a regular grid of the reference period, and its sine and cosine at
+    every frequency are fitted over the edges from start to stop with a quadratic trend taken out, so a
+    frequency error or a slow settling does not leak into the tones. A positive ratio means that the tank
+    follows a late reference late.
+    """
+    reference = increasing_array(reference, "reference edges", minimum=2)
+    paired = increasing_array(paired, "tank crossings", minimum=2)
+    frequencies = np.atleast_1d(np.asarray(frequencies, dtype=float))
+    if len(reference) != len(paired):
+        raise MeasurementError(f"{len(reference)} reference edges against {len(paired)} tank crossings")
+    if len(frequencies) == 0 or np.any(~np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise MeasurementError(f"the tones must be positive frequencies, not {frequencies}")
+    grid = reference[0] + period * np.arange(len(reference))
+    window = (grid >= start) & (grid <= stop)
+    columns = 3 + 2 * len(frequencies)
+    if window.sum() < 2 * columns:
+        raise MeasurementError(f"{window.sum()} edges between {start:.6g} and {stop:.6g} s, "
+                               f"at least {2 * columns} are needed for {len(frequencies)} tones")
+    time = grid[window]
+    if np.ptp(time) < 1 / frequencies.min():
+        raise MeasurementError(f"the window of {np.ptp(time) * 1e9:.1f} ns is shorter than one period of "
+                               f"{frequencies.min() * 1e-6:.3g} MHz")
+    centred = (time - time.mean()) / np.ptp(time)
+    angles = 2 * np.pi * np.outer(time - time[0], frequencies)
+    basis = np.column_stack([np.ones_like(centred), centred, centred ** 2, np.sin(angles), np.cos(angles)])
+
+    phasors, residual = [], 0.0
+    for edges in (reference, paired):
+        deviation = (edges - edges[0] - period * np.arange(len(edges)))[window]
+        weights, *_ = np.linalg.lstsq(basis, deviation, rcond=None)
+        residual = max(residual, float(np.sqrt(np.mean((deviation - basis @ weights) ** 2))))
+        count = len(frequencies)
+        phasors.append(weights[3:3 + count] + 1j * weights[3 + count:])
+    if np.any(np.abs(phasors[0]) < 1e-15):
+        raise MeasurementError("the reference edges carry no modulation at one of the tones")
+    return phasors[1] / phasors[0], residual
+
+
 # OUTPUT
 
 def write_csv(path, reference, paired, error):

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from filament import rawfile
-from filament.loop import lock_figures, plot_errors, write_csv
+from filament.loop import lock_errors, lock_figures, plot_errors, tone_response, write_csv
 from filament.measure import MeasurementError, crossings, frequency
 from filament.spicerun import (REFERENCE_PERIOD, SOURCE_DELAY, STEP, BenchError, OperatingPointError, PresetError,
                                corner_id, preset, run_deck)
@@ -26,6 +26,30 @@ TOLERANCE = 0.2e6
 SETTLE = {"tt": 15, "slow": 15, "fast": 11}
 CYCLES = {"tt": 40, "slow": 45, "fast": 35}  # slow has the lowest Kss and settles last
 LOCK_CYCLES = 10
+
+# CLOSED-LOOP RESPONSE
+
+def response(folder, parameters, settle, nodeset, search_points):
+    """The loop in lock with both tones on the reference from edge settle on, and the tank's gain at each."""
+    tdel = parameters["tdel"]
+    stop = tdel + SOURCE_DELAY + (settle + RESPONSE_SETTLE + RESPONSE_FIT) * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
+    planned = search_points + int(np.ceil(stop / STEP))
+    print(f"arrangement: one transistor run of the whole IP in lock under reference phase modulation, {planned} "
+          f"time points planned ({search_points} in the passes)")
+    tones = dict(zip(("pm_f1", "pm_f2"), RESPONSE_TONES))
+    vectors, seconds = simulate(folder, "response", parameters | {"pm_edge": settle, "pm_ps": RESPONSE_PS} | tones,
+                                stop, nodeset=nodeset)
+    reference, paired, _ = lock_errors(reference_edges(vectors), falling_crossings(vectors), start=tdel)
+    start = reference[0] + (settle + RESPONSE_SETTLE) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
+    ratios, residual = tone_response(reference, paired, RESPONSE_TONES, start, np.inf)
+    for name, ratio in zip(("low", "high"), ratios):
+        print(f"gain_{name}_db = {20 * np.log10(abs(ratio)):.6g}")
+        print(f"phase_{name}_deg = {np.degrees(np.angle(ratio)):.6g}")
+    print(f"fit_residual_ps = {residual * 1e12:.6g}")
+    print(f"time_points = {len(vectors['time'])}")
+    print(f"cpu_seconds = {seconds:.6g}")
+    return 0
+
 
 # ARRANGEMENT
 # One transistor run serves a corner while its whole-IP time points, passes included, fit in 30 CPU-min
@@ -97,6 +121,16 @@ BALANCE = 1e-3  # V across either pair at rest; more is a latched solution
 DRIFT_STOP = 15e-9
 DRIFT_SETTLE = 2e-9
 DRIFT_WINDOW = 32  # falling crossings a window
+
+# CLOSED-LOOP RESPONSE
+# For make loop-response: from the step edge on, the reference edges move by RESPONSE_PS times a sine at each
+# end of the bandwidth row at once, and the tank's gain at each tone is fitted over RESPONSE_FIT cycles after
+# RESPONSE_SETTLE cycles. Two tones of 1.5 ps keep the detector's error within about 20 deg of the tank, where
+# its sine is within 2 % of its slope.
+RESPONSE_TONES = (5.6e6, 10.4e6)
+RESPONSE_PS = 1.5
+RESPONSE_SETTLE = 30
+RESPONSE_FIT = 98
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune) v(xpll.xlpf.mid)"
 
@@ -527,6 +561,30 @@ def power(folder, start):
     return 0
 
 
+# CLOSED-LOOP RESPONSE
+
+def response(folder, parameters, settle, nodeset, search_points):
+    """The loop in lock with both tones on the reference from edge settle on, and the tank's gain at each."""
+    tdel = parameters["tdel"]
+    stop = tdel + SOURCE_DELAY + (settle + RESPONSE_SETTLE + RESPONSE_FIT) * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
+    planned = search_points + int(np.ceil(stop / STEP))
+    print(f"arrangement: one transistor run of the whole IP in lock under reference phase modulation, {planned} "
+          f"time points planned ({search_points} in the passes)")
+    tones = dict(zip(("pm_f1", "pm_f2"), RESPONSE_TONES))
+    vectors, seconds = simulate(folder, "response", parameters | {"pm_edge": settle, "pm_ps": RESPONSE_PS} | tones,
+                                stop, nodeset=nodeset)
+    reference, paired, _ = lock_errors(reference_edges(vectors), falling_crossings(vectors), start=tdel)
+    start = reference[0] + (settle + RESPONSE_SETTLE) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
+    ratios, residual = tone_response(reference, paired, RESPONSE_TONES, start, np.inf)
+    for name, ratio in zip(("low", "high"), ratios):
+        print(f"gain_{name}_db = {20 * np.log10(abs(ratio)):.6g}")
+        print(f"phase_{name}_deg = {np.degrees(np.angle(ratio)):.6g}")
+    print(f"fit_residual_ps = {residual * 1e12:.6g}")
+    print(f"time_points = {len(vectors['time'])}")
+    print(f"cpu_seconds = {seconds:.6g}")
+    return 0
+
+
 # ARRANGEMENT
 
 def arrangement(search_points, stop, budget=CORNER_POINTS):
@@ -554,6 +612,8 @@ def arguments(argv):
     parser.add_argument("--cycles", type=int, help="reference cycles from the step on (default by corner)")
     parser.add_argument("--preset-offset-mv", type=float, default=0.0, help="moves the first free-running pass off the vtune preset by filter charge")
     parser.add_argument("--power", action="store_true", help="supply power over 20 ns in place of the loop run")
+    parser.add_argument("--response", action="store_true", help="the closed-loop gain under a reference phase "
+                        "modulation at both ends of the bandwidth row, in place of the phase step")
     parser.add_argument("--drift-only", action="store_true", help="the core operating point and the drift run alone, "
                         "which bench drift runs; the loop run leaves it out to stay under 30 CPU-min a corner")
     return parser.parse_args(argv)
@@ -597,6 +657,8 @@ def main(argv=None):
         (parameters, vtune_landed, free_frequency, tank_edges, buffer_delay, passes, search_seconds,
          search_points) = find_vtune(folder, state, vtune + options.preset_offset_mv * 1e-3, offset, nodeset)
         tdel = reference_delay(tank_edges, buffer_delay, offset + options.start_ps * 1e-12)
+        if options.response:
+            return response(folder, parameters | {"tdel": tdel}, settle, nodeset, search_points)
         stop = tdel + SOURCE_DELAY + (settle + cycles) * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
         planned = arrangement(search_points, stop)
         vectors, seconds = simulate(folder, "loop", parameters | {"tdel": tdel, "step_edge": settle, "shift": step}, stop,
@@ -640,9 +702,10 @@ def main(argv=None):
     np.savetxt(folder / "step.csv", np.column_stack([np.arange(len(measured)), measured * 1e12, predicted * 1e12]),
                delimiter=",", fmt=["%d", "%.6f", "%.6f"], header="edge_after_step,transistors_ps,model_ps", comments="")
     model_cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    for name in ("kvco_mhz_per_v", "kss_ua_per_rad", "c1_pf", "pump_pole_mhz"):
+    for name in ("kvco_mhz_per_v", "kss_ua_per_rad", "c1_pf", "loop_delay_ns"):
         print(f"model_{name} = {gains[name]:.6g}")
     print(f"step_error_pct = {step_error:.6g}")
+
     print(f"total_cpu_seconds = {model_cpu.ru_utime + model_cpu.ru_stime:.6g}")
     return 0
 

@@ -22,8 +22,7 @@ class LoopParameters:
     window: float = REFERENCE_PERIOD / 2       # pump window after each sample, s
     reference_period: float = REFERENCE_PERIOD
     ratio: int = RATIO
-    delay: bool = True                         # hold delay in the s-domain loop
-    pump_pole: float = np.inf                  # Hz, the pump's own settling from cycle to cycle
+    delay: float = REFERENCE_PERIOD / 2        # s, from the sample to the centre of the charge that it moves
 
     def __post_init__(self):
         for name in ("kvco", "kss", "r1", "c1", "reference_period"):
@@ -34,17 +33,12 @@ class LoopParameters:
             raise ModelError(f"c2 must be finite and not negative, it is {self.c2}")
         if not 0 < self.window <= self.reference_period:
             raise ModelError(f"the pump window {self.window} s must lie within the reference period")
-        if not self.pump_pole > 0:
-            raise ModelError(f"the pump pole must be positive, it is {self.pump_pole}")
+        if not np.isfinite(self.delay) or self.delay < 0:
+            raise ModelError(f"the delay must be finite and not negative, it is {self.delay}")
 
     @property
     def omega_vco(self):
         return 2 * np.pi * self.ratio / self.reference_period
-
-    @property
-    def pump_memory(self):
-        """Share of a cycle's pump charge that is left for the next cycle."""
-        return float(np.exp(-2 * np.pi * self.pump_pole * self.reference_period))
 
 
 # Plan values: Kvco 2 pi 400 MHz/V, Kss 3.3 uA/rad, R1 4 kohm, C1 30 pF, C2 1.8 pF
@@ -60,29 +54,22 @@ def impedance(p, s):
 
 
 def hold(p, s):
-    # The sampled error is taken as held for the whole period, a delay of Tref/2. The pump only
-    # conducts for its window after the sample, so this overstates the delay and the margin is not
-    # flattered.
-    return np.exp(-s * p.reference_period / 2) if p.delay else np.ones_like(s)
-
-
-def pump(p, s):
-    return 1 / (1 + s / (2 * np.pi * p.pump_pole))
+    # The sampled error reaches the filter as charge whose centre comes p.delay after the sample. Far
+    # below the reference frequency the sampler, the pump's window and its settling are that delay.
+    return np.exp(-s * p.delay)
 
 
 def open_loop(p, frequency):
-    """L(s) = Kss Z(s) Kvco / s, with the hold delay and the pump pole."""
+    """L(s) = Kss Z(s) Kvco / s, with the loop's delay."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return p.kss * pump(p, s) * impedance(p, s) * p.kvco / s * hold(p, s)
+    return p.kss * impedance(p, s) * p.kvco / s * hold(p, s)
 
 
 def open_loop_phase_deg(p, frequency):
     # Summed from its parts, so the delay does not wrap the angle
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
-    phase = np.angle(impedance(p, s)) - np.pi / 2 + np.angle(pump(p, s))
-    if p.delay:
-        phase = phase - 2 * np.pi * frequency * p.reference_period / 2
+    phase = np.angle(impedance(p, s)) - np.pi / 2 - 2 * np.pi * frequency * p.delay
     return np.degrees(phase)
 
 
@@ -141,17 +128,32 @@ def filter_states(p):
     return a, b
 
 
-def cycle_matrices(p):
-    """State after one reference cycle, with a constant current over the window and none after."""
+def pulse_matrices(p):
+    """State after one reference cycle, and what the charge of each earlier sample adds to it.
+
+    The pump carries a constant current over its window, centred p.delay after its sample, so the
+    window of sample k can fall in cycle k + n for several n. Returns the transition and a list of
+    (n, drive) pairs.
+    """
     if p.c2 <= 0:
         raise ModelError("the sampled loop needs C2 above zero")
+    begin, end = p.delay - p.window / 2, p.delay + p.window / 2
+    if begin < 0:
+        raise ModelError(f"the pump's window would open {-begin:.3g} s before its sample; the delay must be "
+                         f"at least half the window")
     a, b = filter_states(p)
-    augmented = np.zeros((4, 4))
-    augmented[:3, :3] = a
-    augmented[:3, 3] = b
-    during = expm(augmented * p.window)
-    after = expm(a * (p.reference_period - p.window))
-    return after @ during[:3, :3], after @ during[:3, 3]
+    period = p.reference_period
+    drives = []
+    for cycle in range(int(begin // period), int(np.ceil(end / period))):
+        low, high = max(begin - cycle * period, 0.0), min(end - cycle * period, period)
+        if high <= low:
+            continue
+        augmented = np.zeros((4, 4))
+        augmented[:3, :3] = a
+        augmented[:3, 3] = b
+        during = expm(augmented * (high - low))[:3, 3]
+        drives.append((cycle, expm(a * (period - high)) @ during))
+    return expm(a * period), drives
 
 
 def step_response(p, cycles, start_error_s, linear=True):
@@ -159,26 +161,25 @@ def step_response(p, cycles, start_error_s, linear=True):
 
     The error is the reference edge minus its lock point against the tank, so a positive error
     means a late reference, and the loop answers by slowing the tank. The pump delivers
-    Kss Tref / window amperes per rad over its window, the mean Kss of the s-domain loop, and keeps
-    the share pump_memory of each cycle's charge for the next. With linear False, the detector
-    follows the sine of the tank phase, with the same slope at lock.
+    Kss Tref / window amperes per rad over its window, centred the loop's delay after the sample, the
+    mean Kss of the s-domain loop. With linear False, the detector follows the sine of the tank phase,
+    with the same slope at lock.
     """
     if cycles < 1:
         raise ModelError(f"cycles must be at least 1, it is {cycles}")
     if not np.isfinite(start_error_s):
         raise ModelError(f"start error must be finite, it is {start_error_s}")
-    transition, drive = cycle_matrices(p)
+    transition, drives = pulse_matrices(p)
     peak = p.kss * p.reference_period / p.window
 
-    # Tank ahead of the reference by the start error, filter at rest
+    # Tank ahead of the reference by the start error, filter at rest, no charge from before the start
     state = np.array([0.0, 0.0, p.omega_vco * start_error_s])
-    memory = p.pump_memory
-    current = 0.0
+    currents = []
     errors = [start_error_s]
-    for _ in range(cycles):
+    for edge in range(cycles):
         phase = state[2]
-        current = memory * current - (1 - memory) * peak * (phase if linear else np.sin(phase))
-        state = transition @ state + drive * current
+        currents.append(-peak * (phase if linear else np.sin(phase)))
+        state = transition @ state + sum(drive * currents[edge - cycle] for cycle, drive in drives if edge >= cycle)
         errors.append(state[2] / p.omega_vco)
     return np.array(errors)
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from filament import rawfile
-from filament.fits import (cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, sampler,
+from filament.fits import (charge_delay, cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, sampler,
                            settling_time, steady_value, trap_corrected, values_after, wrapped_time)
 from filament.measure import MeasurementError, crossings, edges_in_window, frequency
 from filament.model import RATIO, LoopParameters, ModelError, loop_figures
@@ -36,13 +36,17 @@ AMPLITUDE_SPAN = 1e-9
 TANK_PERIOD = REFERENCE_PERIOD / RATIO
 
 # DETECTOR RUNS
-# The sampler has no memory, so one run whose base nodes slide by 1/SLIDE of a tank period a cycle
-# gives its characteristic. The pump carries charge from one cycle into the next, so it runs at two
-# fixed phases for PUMP_CYCLES cycles and its steady charge is extrapolated.
+# One run whose base nodes slide by 1/SLIDE of a tank period a cycle gives the sampler's characteristic.
+# The pump carries charge from one cycle into the next, so it runs at two fixed phases for PUMP_CYCLES
+# cycles and its steady charge is extrapolated. The first run then holds its phase for one more cycle,
+# since the change-over shortens the cycle before the switch, and switches to the second phase for
+# SWITCH_CYCLES more. The charge that follows gives the loop's delay from sample to charge.
 SLIDE = 8
 DETECTOR_START = 0.3e-9
 DETECTOR_STEP = 2e-12
 PUMP_CYCLES = 5
+SWITCH_EDGE = PUMP_CYCLES + 1
+SWITCH_CYCLES = 7
 HOLD_SAMPLE = 0.9e-9  # after the edge, before the track phase
 
 # FLL RUNS
@@ -242,14 +246,21 @@ def amplitude_model(code, trim, held, low, high):
 
 # DETECTOR AND PUMP
 
-def detector_deck(name, amplitude, vtune, source_frequency, delays, stop, header=None):
-    delays = list(delays)
+def detector_deck(name, amplitude, vtune, source_frequency, delays, stops, shifts=None, header=None):
+    """One run a reference delay, each to its own stop, the run k moving its edges by shifts[k] from edge
+    SWITCH_EDGE on."""
+    delays, stops = list(delays), list(stops)
+    shifts = [0.0] * len(delays) if shifts is None else list(shifts)
     analysis = [f"let delay = {picked('delays', len(delays))}",
+                f"let shift = {picked('shifts', len(delays))}",
+                f"let stop = {picked('stops', len(delays))}",
                 "alterparam tdel = $&delay",
+                "alterparam shift = $&shift",
                 "reset",
-                f"tran {DETECTOR_STEP:.6g} {stop:.6g} 0 {DETECTOR_STEP:.6g}"]
+                f"tran {DETECTOR_STEP:.6g} $&stop 0 {DETECTOR_STEP:.6g}"]
     setup = ["option method=trap", f"alterparam amp = {amplitude:.6g}", f"alterparam vt = {vtune:.6g}",
-             f"alterparam fsrc = {source_frequency:.9g}", compose("delays", delays)]
+             f"alterparam fsrc = {source_frequency:.9g}", f"alterparam switch_edge = {SWITCH_EDGE}",
+             compose("delays", delays), compose("shifts", shifts), compose("stops", stops)]
     saved = "v(base_p) v(base_n) v(ref) v(hold_p) v(hold_n) i(vpump)"
     return deck("detector", sweep(name, len(delays), setup, analysis, saved), header)
 
@@ -260,7 +271,7 @@ def sampler_source():
 
 def sampler_deck(amplitude, vtune, header=None):
     stop = DETECTOR_START + (SLIDE - 1) * REFERENCE_PERIOD + 1.4e-9
-    return detector_deck("sampler", amplitude, vtune, sampler_source(), [DETECTOR_START], stop, header)
+    return detector_deck("sampler", amplitude, vtune, sampler_source(), [DETECTOR_START], [stop], header=header)
 
 
 def held_samples(vectors, edges):
@@ -293,14 +304,25 @@ def pump_delays(fit, lag, buffer_delay):
 
 
 def pump_deck(amplitude, vtune, delays, header=None):
-    stop = max(delays) + PUMP_CYCLES * REFERENCE_PERIOD + 0.45e-9
-    return detector_deck("pump", amplitude, vtune, RATIO / REFERENCE_PERIOD, delays, stop, header)
+    """The pump at each phase, the first run switching to the second phase at SWITCH_EDGE."""
+    stops = [delay + cycles * REFERENCE_PERIOD + 0.45e-9
+             for delay, cycles in zip(delays, (SWITCH_EDGE + SWITCH_CYCLES, PUMP_CYCLES))]
+    return detector_deck("pump", amplitude, vtune, RATIO / REFERENCE_PERIOD, delays, stops,
+                         [delays[1] - delays[0], 0.0], header)
 
 
 def pump_sample(vectors, vdig):
     edges = reference_edges(vectors, vdig, PUMP_CYCLES + 1)[:PUMP_CYCLES + 1]
     charges = cycle_charges(vectors["time"], vectors["i(vpump)"], edges)
     return float(np.mean(held_samples(vectors, edges[:-1]))), charges
+
+
+def loop_delay(vectors, vdig):
+    """Delay from the sample to the centre of the charge that it moves, from the switching run."""
+    count = SWITCH_EDGE + SWITCH_CYCLES + 1
+    edges = reference_edges(vectors, vdig, count)[:count]
+    delay, _ = charge_delay(vectors["time"], vectors["i(vpump)"], edges, SWITCH_EDGE)
+    return delay
 
 
 def detector_figures(fit, slope, runs, vdig, lag):
@@ -315,8 +337,7 @@ def detector_figures(fit, slope, runs, vdig, lag):
     gains = detector(fit, [held_a, held_b], steady, REFERENCE_PERIOD, TANK_PERIOD)
     lock = wrapped_time(2 * np.pi * (gains["lock_phase"] + lag) / TANK_PERIOD, TANK_PERIOD)
     return {"a_s_v": slope, "kss_ua_per_rad": gains["kss"] * 1e6, "lock_phase_ps": float(lock) * 1e12,
-            "pump_settle_ratio": ratio,
-            "pump_pole_mhz": -np.log(ratio) / (2 * np.pi * REFERENCE_PERIOD) * 1e-6 if ratio > 0 else np.inf}
+            "pump_settle_ratio": ratio, "loop_delay_ns": loop_delay(runs[0], vdig) * 1e9}
 
 
 # LOOP FILTER
@@ -646,7 +667,7 @@ def filter_values(folder):
 def loop_parameters(figures):
     return LoopParameters(kvco=2 * np.pi * figures["kvco_mhz_per_v"] * 1e6, kss=figures["kss_ua_per_rad"] * 1e-6,
                           r1=figures["r1_kohm"] * 1e3, c1=figures["c1_pf"] * 1e-12, c2=figures["c2_pf"] * 1e-12,
-                          pump_pole=figures["pump_pole_mhz"] * 1e6)
+                          delay=figures["loop_delay_ns"] * 1e-9)
 
 
 def held_trim(environ, preset_trim):
@@ -724,8 +745,6 @@ def main(argv=None):
     try:
         parameters = loop_parameters(figures)
         figures |= loop_figures(parameters)
-        ideal = loop_figures(replace(parameters, pump_pole=np.inf))
-        figures |= {"bandwidth_ideal_pump_mhz": ideal["bandwidth_mhz"], "phase_margin_ideal_pump_deg": ideal["phase_margin_deg"]}
     except KeyError:
         failures.append("loop model: a gain factor is missing")
         parameters = None
