@@ -46,7 +46,7 @@ DETECTOR_START = 0.3e-9
 DETECTOR_STEP = 2e-12
 PUMP_CYCLES = 5
 SWITCH_EDGE = PUMP_CYCLES + 1
-SWITCH_CYCLES = 7
+SWITCH_CYCLES = 4
 HOLD_SAMPLE = 0.9e-9  # after the edge, before the track phase
 
 # FLL RUNS
@@ -303,10 +303,10 @@ def pump_delays(fit, lag, buffer_delay):
     return delays
 
 
-def pump_deck(amplitude, vtune, delays, header=None):
-    """The pump at each phase, the first run switching to the second phase at SWITCH_EDGE."""
-    stops = [delay + cycles * REFERENCE_PERIOD + 0.45e-9
-             for delay, cycles in zip(delays, (SWITCH_EDGE + SWITCH_CYCLES, PUMP_CYCLES))]
+def pump_deck(amplitude, vtune, delays, header=None, switch=True):
+    """The pump at each phase, the first run switching to the second phase at SWITCH_EDGE if switch."""
+    first = SWITCH_EDGE + SWITCH_CYCLES if switch else PUMP_CYCLES
+    stops = [delay + cycles * REFERENCE_PERIOD + 0.45e-9 for delay, cycles in zip(delays, (first, PUMP_CYCLES))]
     return detector_deck("pump", amplitude, vtune, RATIO / REFERENCE_PERIOD, delays, stops,
                          [delays[1] - delays[0], 0.0], header)
 
@@ -325,7 +325,7 @@ def loop_delay(vectors, vdig):
     return delay
 
 
-def detector_figures(fit, slope, runs, vdig, lag):
+def detector_figures(fit, slope, runs, vdig, lag, switch=True):
     (held_a, charges_a), (held_b, charges_b) = (pump_sample(vectors, vdig) for vectors in runs)
 
     # The difference of the two runs settles geometrically and alone sets Kss. Their common part
@@ -336,8 +336,9 @@ def detector_figures(fit, slope, runs, vdig, lag):
     steady = [common + difference / 2, common - difference / 2]
     gains = detector(fit, [held_a, held_b], steady, REFERENCE_PERIOD, TANK_PERIOD)
     lock = wrapped_time(2 * np.pi * (gains["lock_phase"] + lag) / TANK_PERIOD, TANK_PERIOD)
-    return {"a_s_v": slope, "kss_ua_per_rad": gains["kss"] * 1e6, "lock_phase_ps": float(lock) * 1e12,
-            "pump_settle_ratio": ratio, "loop_delay_ns": loop_delay(runs[0], vdig) * 1e9}
+    figures = {"a_s_v": slope, "kss_ua_per_rad": gains["kss"] * 1e6, "lock_phase_ps": float(lock) * 1e12,
+               "pump_settle_ratio": ratio}
+    return figures | ({"loop_delay_ns": loop_delay(runs[0], vdig) * 1e9} if switch else {})
 
 
 # LOOP FILTER
@@ -501,7 +502,7 @@ def held_code_gains(folder, header, code, trim, vtune, vdig):
     run(folder, "oscillator", oscillator_deck([(code, trim, vtune, REFERENCE_START + AMPLITUDE_SPAN)], header))
     vectors = read_points(folder, "osc", 1)[0]
     amplitude = base_amplitude(vectors)
-    gains = detector_gains(folder, amplitude, vtune, base_lag(vectors), vdig, header)
+    gains = detector_gains(folder, amplitude, vtune, base_lag(vectors), vdig, header, switch=False)
     return amplitude, gains["kss_ua_per_rad"]
 
 
@@ -651,12 +652,13 @@ def loop_gains(folder, code, trim, vtune, corner_vdd, vdig):
     return found | detector_gains(folder, found["base_amp_v"], vtune, found["base_lag_ps"] * 1e-12, vdig)
 
 
-def detector_gains(folder, amplitude, vtune, base_lag_s, vdig, header=None):
-    """Sampler and pump at the base amplitude given: A_s, Kss, the lock phase and the pump's settling."""
+def detector_gains(folder, amplitude, vtune, base_lag_s, vdig, header=None, switch=True):
+    """Sampler and pump at the base amplitude given: A_s, Kss, the lock phase and, with switch, the loop's
+    delay from sample to charge."""
     run(folder, "sampler", sampler_deck(amplitude, vtune, header))
     fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "sampler_0.raw"), vdig)
-    run(folder, "pump", pump_deck(amplitude, vtune, pump_delays(fit, lag, buffer_delay), header))
-    return detector_figures(fit, slope, read_points(folder, "pump", 2), vdig, base_lag_s)
+    run(folder, "pump", pump_deck(amplitude, vtune, pump_delays(fit, lag, buffer_delay), header, switch))
+    return detector_figures(fit, slope, read_points(folder, "pump", 2), vdig, base_lag_s, switch)
 
 
 def filter_values(folder):
