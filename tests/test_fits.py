@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from filament.fits import (charge_delay, cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, hinge,
-                           sampler, settling_time, sine_fit, steady_value, trap_corrected, values_after, wrapped_time)
+from filament.fits import (charge_delay, cycle_charges, dead_zone, edge_phases, falling_zero, filter_elements, hinge,
+                           sampler, settling_time, sine_fit, trap_corrected, values_after, wrapped_time)
 from filament.measure import MeasurementError
 
 PS = 1e-12
@@ -87,12 +87,6 @@ def held_fit(a_s=0.3, zero=-9 * PS):
     return (0.0, a_s * np.sin(angle), -a_s * np.cos(angle))
 
 
-def pump_points(fit, gain=2e-14, offset=0.0, angles=(-np.pi / 4, np.pi / 4)):
-    zero, _ = falling_zero(*fit)
-    held = [fit[0] + fit[1] * np.cos(zero + a) + fit[2] * np.sin(zero + a) for a in angles]
-    return held, [gain * value + offset for value in held]
-
-
 def test_sampler_slope_from_sliding_samples():
     phase = 2 * np.pi * np.arange(8) / 8 + 0.1
     fit = held_fit()
@@ -113,58 +107,6 @@ def test_sampler_samples_that_leave_half_the_period_open_fail():
     phase = 2 * np.pi * np.arange(8) / 40
     with pytest.raises(MeasurementError, match="open"):
         sampler(phase, 0.3 * np.sin(phase))
-
-
-@pytest.mark.parametrize("zero", [-9 * PS, 14 * PS])
-def test_detector_gain_and_lock_phase(zero):
-    fit = held_fit(zero=zero)
-    figures = detector(fit, *pump_points(fit), TREF, TANK)
-    assert figures["kss"] == pytest.approx(2e-14 * 0.3 / TREF, rel=1e-9)
-    assert figures["lock_phase"] == pytest.approx(zero, abs=1e-3 * PS)
-
-
-def test_pump_offset_moves_the_lock_point():
-    # charge G held + Q0 is zero where held = -Q0/G, so a positive offset needs a later edge
-    fit = held_fit()
-    offset = 2e-14 * 0.3 * np.sin(0.2)
-    figures = detector(fit, *pump_points(fit, offset=offset), TREF, TANK)
-    assert figures["lock_phase"] == pytest.approx(-9 * PS + 0.2 / (2 * np.pi) * TANK, abs=1e-3 * PS)
-    assert figures["kss"] == pytest.approx(2e-14 * 0.3 * np.cos(0.2) / TREF, rel=1e-9)
-
-
-def test_detector_takes_the_crossing_where_charge_falls():
-    # a pump of the other sign locks half a tank period away
-    fit = held_fit()
-    figures = detector(fit, *pump_points(fit, gain=-2e-14), TREF, TANK)
-    assert figures["lock_phase"] == pytest.approx(-9 * PS + TANK / 2, abs=1e-3 * PS)
-    assert figures["kss"] > 0
-
-
-def test_pump_runs_at_one_phase_fail():
-    fit = held_fit()
-    with pytest.raises(MeasurementError, match="too close"):
-        detector(fit, *pump_points(fit, angles=(0.1, 0.15)), TREF, TANK)
-
-
-def test_steady_value_of_a_geometric_settling():
-    values = -3.6e-15 * (1 - 0.45 ** np.arange(1, 7))
-    assert steady_value(values) == pytest.approx((-3.6e-15, 0.45), rel=1e-9)
-
-
-def test_steady_value_of_an_alternating_settling():
-    values = 2.0e-15 * (1 - (-0.15) ** np.arange(1, 4))
-    assert steady_value(values) == pytest.approx((2.0e-15, -0.15), rel=1e-9)
-
-
-def test_steady_value_of_a_settled_sequence():
-    assert steady_value([1.0, 1.0, 1.0]) == (1.0, 0.0)
-
-
-def test_values_that_do_not_settle_fail():
-    with pytest.raises(MeasurementError, match="settle"):
-        steady_value([1.0, 2.0, 3.5])
-    with pytest.raises(MeasurementError, match="settle"):
-        steady_value([1.0, 2.0, 1.0])
 
 
 def test_wrapped_time_stays_within_half_a_period():

@@ -5,7 +5,7 @@ from filament import modelbench
 from filament.measure import MeasurementError
 from filament.fits import falling_zero
 from filament.modelbench import (DETECTOR_START, SOURCE_DELAY, TANK_PERIOD, BenchError, base_lag, cold_start, compose,
-                                 amplitude_model, logic_figures, logic_lock, logic_sources, logic_trim, plusargs, pump_delays, tank_frequency, window_charge)
+                                 amplitude_model, logic_figures, logic_lock, logic_sources, logic_trim, plusargs, pump_delay, tank_frequency, window_charge)
 
 PS = 1e-12
 NS = 1e-9
@@ -51,15 +51,65 @@ def test_window_charge_of_a_known_pulse():
     assert window_charge({"time": time, "i(vpump)": current}) == pytest.approx(90e-15, rel=1e-2)
 
 
-def test_pump_runs_sit_an_eighth_of_a_period_either_side_of_the_held_zero():
+def test_pump_runs_sit_just_before_the_held_zero():
     fit = (0.0, 0.1, -0.15)
     zero, _ = falling_zero(*fit)
     lag, buffer_delay = 2 * PS, 180 * PS
-    for delay, offset in zip(pump_delays(fit, lag, buffer_delay), (-np.pi / 4, np.pi / 4)):
-        assert delay >= DETECTOR_START
-        edge = delay + SOURCE_DELAY + buffer_delay
-        phase = 2 * np.pi * ((edge - TANK_PERIOD / 2 - lag) / TANK_PERIOD % 1.0)
-        assert np.angle(np.exp(1j * (phase - zero - offset))) == pytest.approx(0, abs=1e-9)
+    delay = pump_delay(fit, lag, buffer_delay)
+    assert delay >= DETECTOR_START
+    edge = delay + SOURCE_DELAY + buffer_delay
+    phase = 2 * np.pi * ((edge - TANK_PERIOD / 2 - lag) / TANK_PERIOD % 1.0)
+    assert np.angle(np.exp(1j * (phase - zero + 2 * np.pi * modelbench.LOCAL / TANK_PERIOD))) == pytest.approx(0, abs=1e-9)
+
+
+# DETECTOR FIGURES
+
+def pump_runs(zero=-9 * PS, lock=-9 * PS, gain=6e-15, window=(0.4 * NS, 1.4 * NS), dt=1 * PS):
+    """Switching and held pump runs whose charge a cycle is -gain sin(phase - lock) over the window after
+    each edge, on a current that both runs share and that dies away after the operating point."""
+    count = modelbench.SWITCH_EDGE + modelbench.SWITCH_CYCLES + 1
+    time = np.arange(0.0, 0.5 * NS + 2 * NS * count, dt)
+    runs = []
+    for shift in (2 * modelbench.LOCAL, 0.0):
+        reference = np.zeros_like(time)
+        current = 2e-6 * np.exp(-time / (2 * NS))
+        for number in range(count):
+            moved = shift if number >= modelbench.SWITCH_EDGE else 0.0
+            edge = 0.5 * NS + 2 * NS * number + moved
+            reference += np.clip((time - edge) / (10 * PS), 0, 1) * (time < edge + 1 * NS)
+            phase = 2 * np.pi * (zero - modelbench.LOCAL + moved - lock) / TANK_PERIOD
+            inside = (time >= edge + window[0]) & (time < edge + window[1])
+            current = current - np.where(inside, gain * np.sin(phase) / (window[1] - window[0]), 0.0)
+        runs.append({"time": time, "v(ref)": 1.2 * reference, "i(vpump)": current})
+    return runs
+
+
+def sampler_fit(zero):
+    angle = 2 * np.pi * zero / TANK_PERIOD
+    return (0.0, 0.3 * np.sin(angle), -0.3 * np.cos(angle))
+
+
+@pytest.mark.parametrize("zero", [-9 * PS, 14 * PS])
+def test_detector_figures_give_the_slope_at_the_zero(zero):
+    figures = modelbench.detector_figures(sampler_fit(zero), 0.3, pump_runs(zero=zero, lock=zero), 1.2, 0.0)
+    assert figures["kss_ua_per_rad"] == pytest.approx(6e-15 / (2 * NS) * 1e6, rel=3e-3)
+    assert figures["lock_phase_ps"] == pytest.approx(zero / PS, abs=0.05)
+    assert figures["loop_delay_ns"] == pytest.approx(0.9, abs=0.01)
+
+
+def test_pump_offset_moves_the_lock_point():
+    figures = modelbench.detector_figures(sampler_fit(-9 * PS), 0.3, pump_runs(lock=-7 * PS), 1.2, 0.0)
+    assert figures["lock_phase_ps"] == pytest.approx(-7, abs=0.1)
+
+
+def test_later_window_is_a_longer_delay():
+    figures = modelbench.detector_figures(sampler_fit(-9 * PS), 0.3, pump_runs(window=(1.4 * NS, 2.4 * NS)), 1.2, 0.0)
+    assert figures["loop_delay_ns"] == pytest.approx(1.9, abs=0.01)
+
+
+def test_detector_that_speeds_the_tank_fails():
+    with pytest.raises(MeasurementError, match="speed the tank up"):
+        modelbench.detector_figures(sampler_fit(-9 * PS), 0.3, pump_runs(gain=-6e-15), 1.2, 0.0)
 
 
 def test_compose_brackets_negative_values():

@@ -131,39 +131,6 @@ def sampler(phase, held):
     return fit, -falling_zero(*fit)[1]
 
 
-def steady_value(values, settled=1e-3):
-    """Limit of a geometric settling from its last three values (Aitken), and the ratio per step.
-
-    A negative ratio is a settling that alternates from step to step, which converges as well.
-    """
-    values = finite_array(values, "values", minimum=3)
-    first, second = np.diff(values[-3:])
-    if abs(second) <= settled * abs(values[-1]):
-        return float(values[-1]), 0.0
-    ratio = second / first
-    if not -0.9 < ratio < 0.9:
-        raise MeasurementError(f"the values do not settle geometrically (ratio {ratio:.3g} a step)")
-    return float(values[-1] + second * ratio / (1 - ratio)), float(ratio)
-
-
-def detector(held_fit, held, charge, reference_period, tank_period):
-    """Kss and the lock phase from the sampler fit and the steady pump charge at two phases.
-
-    The pump gives charge = G held + Q0 a cycle. The lock point is the zero of that charge where a
-    later reference edge gives less charge into vtune, which slows the tank.
-    """
-    reference_period = positive(reference_period, "reference period")
-    tank_period = positive(tank_period, "tank period")
-    (held_a, held_b), (charge_a, charge_b) = (finite_array(pair, "pair", 2) for pair in (held, charge))
-    if abs(held_a - held_b) < 0.5 * np.hypot(*held_fit[1:]):
-        raise MeasurementError(f"the pump runs hold {held_a:.4g} and {held_b:.4g} V, too close for a slope")
-    gain = (charge_a - charge_b) / (held_a - held_b)
-    offset = charge_a - gain * held_a
-    lock, slope = falling_zero(gain * held_fit[0] + offset, gain * held_fit[1], gain * held_fit[2])
-    return {"kss": -slope / reference_period, "lock_phase": float(wrapped_time(lock, tank_period)),
-            "pump_gain": float(gain), "pump_offset": float(offset)}
-
-
 # DEAD ZONE
 
 def hinge(offsets, charges):

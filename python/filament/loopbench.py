@@ -27,30 +27,6 @@ SETTLE = {"tt": 15, "slow": 15, "fast": 11}
 CYCLES = {"tt": 40, "slow": 45, "fast": 35}  # slow has the lowest Kss and settles last
 LOCK_CYCLES = 10
 
-# CLOSED-LOOP RESPONSE
-
-def response(folder, parameters, settle, nodeset, search_points):
-    """The loop in lock with both tones on the reference from edge settle on, and the tank's gain at each."""
-    tdel = parameters["tdel"]
-    stop = tdel + SOURCE_DELAY + (settle + RESPONSE_SETTLE + RESPONSE_FIT) * REFERENCE_PERIOD + REFERENCE_PERIOD / 4
-    planned = search_points + int(np.ceil(stop / STEP))
-    print(f"arrangement: one transistor run of the whole IP in lock under reference phase modulation, {planned} "
-          f"time points planned ({search_points} in the passes)")
-    tones = dict(zip(("pm_f1", "pm_f2"), RESPONSE_TONES))
-    vectors, seconds = simulate(folder, "response", parameters | {"pm_edge": settle, "pm_ps": RESPONSE_PS} | tones,
-                                stop, nodeset=nodeset)
-    reference, paired, _ = lock_errors(reference_edges(vectors), falling_crossings(vectors), start=tdel)
-    start = reference[0] + (settle + RESPONSE_SETTLE) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
-    ratios, residual = tone_response(reference, paired, RESPONSE_TONES, start, np.inf)
-    for name, ratio in zip(("low", "high"), ratios):
-        print(f"gain_{name}_db = {20 * np.log10(abs(ratio)):.6g}")
-        print(f"phase_{name}_deg = {np.degrees(np.angle(ratio)):.6g}")
-    print(f"fit_residual_ps = {residual * 1e12:.6g}")
-    print(f"time_points = {len(vectors['time'])}")
-    print(f"cpu_seconds = {seconds:.6g}")
-    return 0
-
-
 # ARRANGEMENT
 # One transistor run serves a corner while its whole-IP time points, passes included, fit in 30 CPU-min
 # at POINT_COST, with 3 CPU-min left for the operating point and the model's block runs. The choice is

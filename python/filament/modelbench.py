@@ -9,8 +9,8 @@ from pathlib import Path
 import numpy as np
 
 from filament import rawfile
-from filament.fits import (charge_delay, cycle_charges, dead_zone, detector, edge_phases, falling_zero, filter_elements, sampler,
-                           settling_time, steady_value, trap_corrected, values_after, wrapped_time)
+from filament.fits import (charge_delay, cycle_charges, dead_zone, edge_phases, falling_zero, filter_elements, sampler,
+                           settling_time, trap_corrected, values_after, wrapped_time)
 from filament.measure import MeasurementError, crossings, edges_in_window, frequency
 from filament.model import RATIO, LoopParameters, ModelError, loop_figures
 from filament.spicerun import (REFERENCE_PERIOD, SOURCE_DELAY, STEP, BenchError, PresetError, children_cpu, corner_id,
@@ -27,26 +27,29 @@ LOGIC_TIMEOUT = 600  # s, a hung logic run fails the bench
 # ends 0.45 ns after its last reference edge is due, because refbuf takes 0.24 ns at slow. Two more
 # runs at band 8, one trim code either side of the held one, give the amplitude model of the logic
 # bench its slope with the trim code and with the band.
-SWING = 0.1
+# The loop works on the slope at the lock vtune. At fast the slope over 20 mV either side read 2 % above
+# the one over 0.1 V, so SWING is short.
+SWING = 0.02
 REFERENCE_START = 0.5e-9
 # The two trim runs give only the base amplitude, the largest swing after REFERENCE_START, and end 1 ns
 # after it: the kick leaves the tank a little above its final amplitude, and in the CI run of a30cbb4 the
 # largest swing of every run at every corner fell within that nanosecond.
 AMPLITUDE_SPAN = 1e-9
-TANK_PERIOD = REFERENCE_PERIOD / RATIO
-
 # DETECTOR RUNS
-# One run whose base nodes slide by 1/SLIDE of a tank period a cycle gives the sampler's characteristic.
-# The pump carries charge from one cycle into the next, so it runs at two fixed phases for PUMP_CYCLES
-# cycles and its steady charge is extrapolated. The first run then holds its phase for one more cycle,
-# since the change-over shortens the cycle before the switch, and switches to the second phase for
-# SWITCH_CYCLES more. The charge that follows gives the loop's delay from sample to charge.
+# One run whose base nodes slide by 1/SLIDE of a tank period a cycle gives the sampler's characteristic
+# and the zero that the loop locks near. The pump then runs twice with the reference LOCAL before that zero,
+# and in the first run the reference moves to LOCAL after it at edge SWITCH_EDGE. The difference of the
+# two runs cancels what both carry from the operating point: the charge a cycle that it settles to gives
+# Kss as the slope at the zero, where the loop works, and its centre in time gives the loop's delay from
+# sample to charge. The second run's last two cycles place the lock point.
 SLIDE = 8
 DETECTOR_START = 0.3e-9
 DETECTOR_STEP = 2e-12
-PUMP_CYCLES = 5
-SWITCH_EDGE = PUMP_CYCLES + 1
+TANK_PERIOD = REFERENCE_PERIOD / RATIO
+LOCAL = TANK_PERIOD / 64
+SWITCH_EDGE = 4
 SWITCH_CYCLES = 4
+
 HOLD_SAMPLE = 0.9e-9  # after the edge, before the track phase
 
 # FLL RUNS
@@ -247,7 +250,7 @@ def amplitude_model(code, trim, held, low, high):
 # DETECTOR AND PUMP
 
 def detector_deck(name, amplitude, vtune, source_frequency, delays, stops, shifts=None, header=None):
-    """One run a reference delay, each to its own stop, the run k moving its edges by shifts[k] from edge
+    """One run a reference delay, each to its own stop, run k moving its edges by shifts[k] from edge
     SWITCH_EDGE on."""
     delays, stops = list(delays), list(stops)
     shifts = [0.0] * len(delays) if shifts is None else list(shifts)
@@ -292,53 +295,41 @@ def sampler_figures(vectors, vdig):
     return fit, slope, lag, buffer_delay
 
 
-def pump_delays(fit, lag, buffer_delay):
-    """tdel of the two pump runs, an eighth of a tank period either side of the held zero."""
+def pump_delay(fit, lag, buffer_delay):
+    """tdel of the pump runs, LOCAL before the held zero."""
     zero, _ = falling_zero(*fit)
-    delays = []
-    for target in (zero - np.pi / 4, zero + np.pi / 4):
-        crossing = TANK_PERIOD / 2 + lag + (target % (2 * np.pi)) / (2 * np.pi) * TANK_PERIOD
-        delay = crossing - SOURCE_DELAY - buffer_delay
-        delays.append(delay + TANK_PERIOD * np.ceil((DETECTOR_START - delay) / TANK_PERIOD))
-    return delays
+    crossing = TANK_PERIOD / 2 + lag + (zero % (2 * np.pi)) / (2 * np.pi) * TANK_PERIOD - LOCAL
+    delay = crossing - SOURCE_DELAY - buffer_delay
+    return delay + TANK_PERIOD * np.ceil((DETECTOR_START - delay) / TANK_PERIOD)
 
 
-def pump_deck(amplitude, vtune, delays, header=None, switch=True):
-    """The pump at each phase, the first run switching to the second phase at SWITCH_EDGE if switch."""
-    first = SWITCH_EDGE + SWITCH_CYCLES if switch else PUMP_CYCLES
-    stops = [delay + cycles * REFERENCE_PERIOD + 0.45e-9 for delay, cycles in zip(delays, (first, PUMP_CYCLES))]
-    return detector_deck("pump", amplitude, vtune, RATIO / REFERENCE_PERIOD, delays, stops,
-                         [delays[1] - delays[0], 0.0], header)
+def pump_deck(amplitude, vtune, delay, header=None):
+    """Both pump runs from tdel delay, the first moving its reference by 2 LOCAL at SWITCH_EDGE."""
+    stop = delay + (SWITCH_EDGE + SWITCH_CYCLES) * REFERENCE_PERIOD + 0.45e-9
+    return detector_deck("pump", amplitude, vtune, RATIO / REFERENCE_PERIOD, [delay, delay], [stop, stop],
+                         [2 * LOCAL, 0.0], header)
 
 
-def pump_sample(vectors, vdig):
-    edges = reference_edges(vectors, vdig, PUMP_CYCLES + 1)[:PUMP_CYCLES + 1]
-    charges = cycle_charges(vectors["time"], vectors["i(vpump)"], edges)
-    return float(np.mean(held_samples(vectors, edges[:-1]))), charges
-
-
-def loop_delay(vectors, vdig):
-    """Delay from the sample to the centre of the charge that it moves, from the switching run."""
+def detector_figures(fit, slope, runs, vdig, lag):
+    """Kss, the lock phase and the loop's delay from the switching run and the held one."""
     count = SWITCH_EDGE + SWITCH_CYCLES + 1
-    edges = reference_edges(vectors, vdig, count)[:count]
-    delay, _ = charge_delay(vectors["time"], vectors["i(vpump)"], edges, SWITCH_EDGE)
-    return delay
+    switched, held = runs
+    edges = reference_edges(switched, vdig, count)[:count]
+    difference = switched["i(vpump)"] - np.interp(switched["time"], held["time"], held["i(vpump)"])
+    delay, charge = charge_delay(switched["time"], difference, edges, SWITCH_EDGE)
 
-
-def detector_figures(fit, slope, runs, vdig, lag, switch=True):
-    (held_a, charges_a), (held_b, charges_b) = (pump_sample(vectors, vdig) for vectors in runs)
-
-    # The difference of the two runs settles geometrically and alone sets Kss. Their common part
-    # creeps unevenly after the operating point, and it only moves the lock phase, so it is the mean
-    # of the last two cycles.
-    difference, ratio = steady_value(charges_a - charges_b)
-    common = float(np.mean(charges_a[-2:] + charges_b[-2:])) / 2
-    steady = [common + difference / 2, common - difference / 2]
-    gains = detector(fit, [held_a, held_b], steady, REFERENCE_PERIOD, TANK_PERIOD)
-    lock = wrapped_time(2 * np.pi * (gains["lock_phase"] + lag) / TANK_PERIOD, TANK_PERIOD)
-    figures = {"a_s_v": slope, "kss_ua_per_rad": gains["kss"] * 1e6, "lock_phase_ps": float(lock) * 1e12,
-               "pump_settle_ratio": ratio}
-    return figures | ({"loop_delay_ns": loop_delay(runs[0], vdig) * 1e9} if switch else {})
+    # charge a cycle against the tank phase at the reference edge, and where it crosses zero
+    per_rad = charge / (2 * np.pi * 2 * LOCAL / TANK_PERIOD)
+    if per_rad >= 0:
+        raise MeasurementError(f"a later reference gives {charge * 1e15:.3g} fC more a cycle, so the detector "
+                               "would speed the tank up")
+    held_edges = reference_edges(held, vdig, count)[:count]
+    standing = float(np.mean(cycle_charges(held["time"], held["i(vpump)"], held_edges)[-2:]))
+    zero, _ = falling_zero(*fit)
+    lock = zero - 2 * np.pi * LOCAL / TANK_PERIOD - standing / per_rad
+    lock_time = wrapped_time(2 * np.pi * (wrapped_time(lock, TANK_PERIOD) + lag) / TANK_PERIOD, TANK_PERIOD)
+    return {"a_s_v": slope, "kss_ua_per_rad": -per_rad / REFERENCE_PERIOD * 1e6,
+            "lock_phase_ps": float(lock_time) * 1e12, "loop_delay_ns": delay * 1e9}
 
 
 # LOOP FILTER
@@ -502,7 +493,7 @@ def held_code_gains(folder, header, code, trim, vtune, vdig):
     run(folder, "oscillator", oscillator_deck([(code, trim, vtune, REFERENCE_START + AMPLITUDE_SPAN)], header))
     vectors = read_points(folder, "osc", 1)[0]
     amplitude = base_amplitude(vectors)
-    gains = detector_gains(folder, amplitude, vtune, base_lag(vectors), vdig, header, switch=False)
+    gains = detector_gains(folder, amplitude, vtune, base_lag(vectors), vdig, header)
     return amplitude, gains["kss_ua_per_rad"]
 
 
@@ -652,13 +643,12 @@ def loop_gains(folder, code, trim, vtune, corner_vdd, vdig):
     return found | detector_gains(folder, found["base_amp_v"], vtune, found["base_lag_ps"] * 1e-12, vdig)
 
 
-def detector_gains(folder, amplitude, vtune, base_lag_s, vdig, header=None, switch=True):
-    """Sampler and pump at the base amplitude given: A_s, Kss, the lock phase and, with switch, the loop's
-    delay from sample to charge."""
+def detector_gains(folder, amplitude, vtune, base_lag_s, vdig, header=None):
+    """Sampler and pump at the base amplitude given: A_s, Kss, the lock phase and the loop's delay."""
     run(folder, "sampler", sampler_deck(amplitude, vtune, header))
     fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "sampler_0.raw"), vdig)
-    run(folder, "pump", pump_deck(amplitude, vtune, pump_delays(fit, lag, buffer_delay), header, switch))
-    return detector_figures(fit, slope, read_points(folder, "pump", 2), vdig, base_lag_s, switch)
+    run(folder, "pump", pump_deck(amplitude, vtune, pump_delay(fit, lag, buffer_delay), header))
+    return detector_figures(fit, slope, read_points(folder, "pump", 2), vdig, base_lag_s)
 
 
 def filter_values(folder):
