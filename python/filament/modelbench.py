@@ -48,7 +48,7 @@ DETECTOR_STEP = 2e-12
 TANK_PERIOD = REFERENCE_PERIOD / RATIO
 LOCAL = TANK_PERIOD / 64
 SWITCH_EDGE = 4
-SWITCH_CYCLES = 4
+SWITCH_CYCLES = 8  # sspd's sampling level keeps a share of each sample for several cycles
 
 HOLD_SAMPLE = 0.9e-9  # after the edge, before the track phase
 

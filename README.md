@@ -158,6 +158,7 @@ Each fault is a patch that signoff applies to a copy of the project, whose first
 - [Tuning curves at tt](doc/tuning_curves.md): nine vtune points at every band code
 - [Free-running drift](doc/drift.md): the loop bench's held start free-running at every corner, outside CI
 - [Loop bench from the opposite start](doc/loop_starts.md): the lock point and the phase step from -6 ps and a vtune preset 50 mV off
+- [Closed-loop response on transistors](doc/loop_response.md): the whole IP's gain at both ends of the bandwidth row under reference phase modulation, outside CI
 - [Design review](doc/design_review.rst): the faults found in review, their fixes and what covers them
 - [Departures from the architecture](doc/architecture_departures.md)
 - [Source tree](doc/source_tree.md)

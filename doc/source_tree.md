@@ -4,7 +4,7 @@
 |---|---|
 | xschem | leaf cells, one xschem schematic a block |
 | spice | the top level txpll, the wire estimates that txpll and the vco bench share, the coil model, the presets of every bench by corner, and behavioural blocks kept as design aids outside the signed-off netlist |
-| benches | the vco bench, the I/Q benches of the output path (iq) and of the drawn divider alone (iqdiv), the stimulus of the whole IP that the loop and power benches use, the hold bench of the blocks on vtune, the behavioural loop, the circuits of the model bench under benches/model, one bench a block under benches/blocks ([Block benches](block_benches.md)), the configurations of the runs outside CI (crossings, drift, loop starts) and the header of a deck run by hand at a corner |
+| benches | the vco bench, the I/Q benches of the output path (iq) and of the drawn divider alone (iqdiv), the stimulus of the whole IP that the loop and power benches use, the hold bench of the blocks on vtune, the behavioural loop, the circuits of the model bench under benches/model, one bench a block under benches/blocks ([Block benches](block_benches.md)), the configurations of the runs outside CI (crossings, drift, loop starts, loop response) and the header of a deck run by hand at a corner |
 | layout | the Magic script of the drawn iqdiv, the step that adds EXTBlock to its resistors, and the script of the pictures of the layouts ([I/Q divider layout](iqdiv_layout.md)) |
 | rtl | the start-up logic txpll_logic in SystemVerilog, one module a file ([Start-up logic](logic.md)) |
 | flow | the script that takes the start-up logic through the stock OpenROAD flow and times, checks and counts the result, with its config, constraints, track and routing settings and its own timing step ([Start-up logic](logic.md), Layout flow) |
