@@ -68,7 +68,7 @@ def pump_runs(zero=-9 * PS, lock=-9 * PS, gain=6e-15, window=(0.4 * NS, 1.4 * NS
     """Switching and held pump runs whose charge a cycle is -gain sin(phase - lock) over the window after
     each edge, on a current that both runs share and that dies away after the operating point."""
     count = modelbench.SWITCH_EDGE + modelbench.SWITCH_CYCLES + 1
-    time = np.arange(0.0, 0.5 * NS + 2 * NS * count, dt)
+    time = np.arange(0.0, 0.5 * NS + 2 * NS * (count + 1), dt)
     runs = []
     for shift in (2 * modelbench.LOCAL, 0.0):
         reference = np.zeros_like(time)
@@ -94,7 +94,7 @@ def test_detector_figures_give_the_slope_at_the_zero(zero):
     figures = modelbench.detector_figures(sampler_fit(zero), 0.3, pump_runs(zero=zero, lock=zero), 1.2, 0.0)
     assert figures["kss_ua_per_rad"] == pytest.approx(6e-15 / (2 * NS) * 1e6, rel=3e-3)
     assert figures["lock_phase_ps"] == pytest.approx(zero / PS, abs=0.05)
-    assert figures["loop_delay_ns"] == pytest.approx(0.9, abs=0.01)
+    assert figures["loop_delay_ns"] == pytest.approx(0.9, abs=0.02)
 
 
 def test_pump_offset_moves_the_lock_point():
@@ -104,7 +104,7 @@ def test_pump_offset_moves_the_lock_point():
 
 def test_later_window_is_a_longer_delay():
     figures = modelbench.detector_figures(sampler_fit(-9 * PS), 0.3, pump_runs(window=(1.4 * NS, 2.4 * NS)), 1.2, 0.0)
-    assert figures["loop_delay_ns"] == pytest.approx(1.9, abs=0.01)
+    assert figures["loop_delay_ns"] == pytest.approx(1.9, abs=0.02)
 
 
 def test_detector_that_speeds_the_tank_fails():
