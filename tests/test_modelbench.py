@@ -38,6 +38,13 @@ def test_base_lag_sign():
     assert base_lag(oscillator_run(lag=-4 * PS)) == pytest.approx(-4 * PS, abs=0.05 * PS)
 
 
+def test_base_level_is_the_mean_of_the_base_nodes():
+    run = oscillator_run()
+    assert modelbench.base_level(run) == pytest.approx(1.55, abs=1e-4)
+    run["v(base_n)"] = run["v(base_n)"] - 0.1
+    assert modelbench.base_level(run) == pytest.approx(1.50, abs=1e-4)
+
+
 def test_run_without_reference_fails():
     run = oscillator_run()
     run["v(ref)"] = np.zeros_like(run["time"])

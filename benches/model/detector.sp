@@ -1,6 +1,6 @@
 * model bench detector: sspd and gmpump driven at the base amplitude of the IP, charge against phase
 
-.param amp=0.15 tdel=0.3n vt=1.25 fsrc=16G
+.param amp=0.15 tdel=0.3n vt=1.25 fsrc=16G base=1.55
 
 * SUPPLIES
 vdd vdda 0 {vdd}
@@ -22,9 +22,9 @@ xd10 ib_dz ib_dz 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 xd13 ib_pk ib_pk 0 0 sg13_hv_nmos w=10u l=1u ng=2 m=1
 
 * BASE NODES
-* The amplitude that the oscillator runs measure, about vb, through 100 ohm
-vbp tank_p 0 sin({vdd-0.95} {amp} {fsrc} 0 0 0)
-vbn tank_n 0 sin({vdd-0.95} {-amp} {fsrc} 0 0 0)
+* The amplitude and the mean level that the oscillator runs measure, through 100 ohm
+vbp tank_p 0 sin({base} {amp} {fsrc} 0 0 0)
+vbn tank_n 0 sin({base} {-amp} {fsrc} 0 0 0)
 rbp tank_p base_p 100
 rbn tank_n base_n 100
 

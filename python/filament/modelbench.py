@@ -206,6 +206,12 @@ def base_amplitude(vectors):
     return float(np.max(np.abs(vectors["v(base_p)"][late] - vectors["v(base_n)"][late])) / 2)
 
 
+def base_level(vectors):
+    """Mean level of the base nodes, which sets the sampler's followers as it does in the IP."""
+    late = vectors["time"] >= REFERENCE_START
+    return float(np.mean(vectors["v(base_p)"][late] + vectors["v(base_n)"][late]) / 2)
+
+
 def base_lag(vectors):
     """Falling crossing of the base nodes after that of the tank, within half a tank period."""
     late = vectors["time"] >= REFERENCE_START
@@ -221,6 +227,7 @@ def oscillator_figures(runs, vdig):
     return {"kvco_mhz_per_v": (frequencies[1] - frequencies[0]) / (2 * SWING) * 1e-6,
             "base_amp_v": (base_amplitude(low) + base_amplitude(high)) / 2,
             "base_lag_ps": (base_lag(low) + base_lag(high)) / 2 * 1e12,
+            "base_level_v": (base_level(low) + base_level(high)) / 2,
             "f_code0_ghz": frequencies[2] * 1e-9,
             "f_code15_ghz": frequencies[3] * 1e-9,
             "f_swing_low_ghz": frequencies[0] * 1e-9,
@@ -249,7 +256,7 @@ def amplitude_model(code, trim, held, low, high):
 
 # DETECTOR AND PUMP
 
-def detector_deck(name, amplitude, vtune, source_frequency, delays, stops, shifts=None, header=None):
+def detector_deck(name, amplitude, level, vtune, source_frequency, delays, stops, shifts=None, header=None):
     """One run a reference delay, each to its own stop, run k moving its edges by shifts[k] from edge
     SWITCH_EDGE on."""
     delays, stops = list(delays), list(stops)
@@ -261,7 +268,8 @@ def detector_deck(name, amplitude, vtune, source_frequency, delays, stops, shift
                 "alterparam shift = $&shift",
                 "reset",
                 f"tran {DETECTOR_STEP:.6g} $&stop 0 {DETECTOR_STEP:.6g}"]
-    setup = ["option method=trap", f"alterparam amp = {amplitude:.6g}", f"alterparam vt = {vtune:.6g}",
+    setup = ["option method=trap", f"alterparam amp = {amplitude:.6g}", f"alterparam base = {level:.6g}",
+             f"alterparam vt = {vtune:.6g}",
              f"alterparam fsrc = {source_frequency:.9g}", f"alterparam switch_edge = {SWITCH_EDGE}",
              compose("delays", delays), compose("shifts", shifts), compose("stops", stops)]
     saved = "v(base_p) v(base_n) v(ref) v(hold_p) v(hold_n) i(vpump)"
@@ -272,9 +280,9 @@ def sampler_source():
     return (RATIO + 1 / SLIDE) / REFERENCE_PERIOD
 
 
-def sampler_deck(amplitude, vtune, header=None):
+def sampler_deck(amplitude, level, vtune, header=None):
     stop = DETECTOR_START + (SLIDE - 1) * REFERENCE_PERIOD + 1.4e-9
-    return detector_deck("sampler", amplitude, vtune, sampler_source(), [DETECTOR_START], [stop], header=header)
+    return detector_deck("sampler", amplitude, level, vtune, sampler_source(), [DETECTOR_START], [stop], header=header)
 
 
 def held_samples(vectors, edges):
@@ -303,10 +311,10 @@ def pump_delay(fit, lag, buffer_delay):
     return delay + TANK_PERIOD * np.ceil((DETECTOR_START - delay) / TANK_PERIOD)
 
 
-def pump_deck(amplitude, vtune, delay, header=None):
+def pump_deck(amplitude, level, vtune, delay, header=None):
     """Both pump runs from tdel delay, the first moving its reference by 2 LOCAL at SWITCH_EDGE."""
     stop = delay + (SWITCH_EDGE + SWITCH_CYCLES) * REFERENCE_PERIOD + 0.45e-9
-    return detector_deck("pump", amplitude, vtune, RATIO / REFERENCE_PERIOD, [delay, delay], [stop, stop],
+    return detector_deck("pump", amplitude, level, vtune, RATIO / REFERENCE_PERIOD, [delay, delay], [stop, stop],
                          [2 * LOCAL, 0.0], header)
 
 
@@ -493,7 +501,7 @@ def held_code_gains(folder, header, code, trim, vtune, vdig):
     run(folder, "oscillator", oscillator_deck([(code, trim, vtune, REFERENCE_START + AMPLITUDE_SPAN)], header))
     vectors = read_points(folder, "osc", 1)[0]
     amplitude = base_amplitude(vectors)
-    gains = detector_gains(folder, amplitude, vtune, base_lag(vectors), vdig, header)
+    gains = detector_gains(folder, amplitude, base_level(vectors), vtune, base_lag(vectors), vdig, header)
     return amplitude, gains["kss_ua_per_rad"]
 
 
@@ -640,14 +648,15 @@ def loop_gains(folder, code, trim, vtune, corner_vdd, vdig):
     low, high = trim_neighbours(trim)
     found |= amplitude_model(code, trim, found["base_amp_v"], (low, found["base_amp_trim_low_v"]),
                              (high, found["base_amp_trim_high_v"]))
-    return found | detector_gains(folder, found["base_amp_v"], vtune, found["base_lag_ps"] * 1e-12, vdig)
+    return found | detector_gains(folder, found["base_amp_v"], found["base_level_v"], vtune,
+                                  found["base_lag_ps"] * 1e-12, vdig)
 
 
-def detector_gains(folder, amplitude, vtune, base_lag_s, vdig, header=None):
-    """Sampler and pump at the base amplitude given: A_s, Kss, the lock phase and the loop's delay."""
-    run(folder, "sampler", sampler_deck(amplitude, vtune, header))
+def detector_gains(folder, amplitude, level, vtune, base_lag_s, vdig, header=None):
+    """Sampler and pump at the base amplitude and level given: A_s, Kss, the lock phase and the loop's delay."""
+    run(folder, "sampler", sampler_deck(amplitude, level, vtune, header))
     fit, slope, lag, buffer_delay = sampler_figures(rawfile.read(folder / "sampler_0.raw"), vdig)
-    run(folder, "pump", pump_deck(amplitude, vtune, pump_delay(fit, lag, buffer_delay), header))
+    run(folder, "pump", pump_deck(amplitude, level, vtune, pump_delay(fit, lag, buffer_delay), header))
     return detector_figures(fit, slope, read_points(folder, "pump", 2), vdig, base_lag_s)
 
 
