@@ -14,8 +14,8 @@
 * free-running passes found 16 GHz at the loop's own step, C1 set apart by the split that vtune takes
 * from the sampler in the first half nanosecond, so one pass serves. At the crossings, which the loop
 * bench does not run, vtune is where the logic run locks and C1 is vtune.
-.param preset_vtune = {by_corner(corner_id, 1.4475, 1.02305, 1.4985, 1.3647, 1.3790, 1.0347, 1.5402)}
-.param preset_c1 = {by_corner(corner_id, 1.44733, 1.02265, 1.49828, 1.3647, 1.3790, 1.0347, 1.5402)}
+.param preset_vtune = {by_corner(corner_id, 1.44798, 1.02305, 1.49852, 1.3647, 1.3790, 1.0347, 1.5402)}
+.param preset_c1 = {by_corner(corner_id, 1.44780, 1.02265, 1.49873, 1.3647, 1.3790, 1.0347, 1.5402)}
 
 * LOCK PHASE
 * Reference edge minus the falling tank crossing at lock, which places the loop bench's start: the level

@@ -54,11 +54,11 @@ C {lab_pin.sym} 300 220 0 0 {name=l30 lab=hold_n}
 C {lab_pin.sym} 340 190 0 0 {name=l31 lab=src_n}
 C {lab_pin.sym} 340 220 0 0 {name=l32 lab=src_n}
 T {matched pair} 380 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 220 0 0 {name=R1 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 220 0 0 {name=R1 w=0.5e-6 l=52.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 190 0 0 {name=l33 lab=src_p}
 C {lab_pin.sym} 640 250 0 0 {name=l34 lab=mid_p}
-T {two halves of 23.5 kOhm in 0.5 um rppd, gm = 2/(Rdeg + 2/gm_pair) tracks the lpf resistor; sized for 8 MHz at tt on the trimmed core} 700 260 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 220 0 0 {name=R2 w=0.5e-6 l=46e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+T {two halves of 26.8 kOhm in 0.5 um rppd, gm = 2/(Rdeg + 2/gm_pair) tracks the lpf resistor; sized for the transistor loop's bandwidth at fast, its delay included} 700 260 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 220 0 0 {name=R2 w=0.5e-6 l=52.5e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 190 0 0 {name=l35 lab=mid_n}
 C {lab_pin.sym} 960 250 0 0 {name=l36 lab=src_n}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1280 220 0 0 {name=M9 l=0.45u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
