@@ -396,3 +396,21 @@ TR1, TR3 and TR4 are built. TR2's make target, span and rows are built, fast's h
      - minor
      - The preset carries C1 apart from vtune.
      - Built in the first part of these repairs: one pass at every corner in the CI run of e993754, slow planning 101,821 points.
+
+Review of the loop on transistors
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - TL1
+     - The bandwidth row read the model alone. Under phase modulation the IP read -2.28 dB at 10.4 MHz at fast.
+     - serious
+     - The model holds the measured delay; gmpump's gm is lower.
+     - make loop-response on 2b86aea: tt met, slow and fast missed.

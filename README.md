@@ -23,7 +23,7 @@ The oscillator's tail is 18 fixed units and a DAC of 1, 2, 4 and 8 units set by 
 
 ## Results
 
-The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted netlist (Magic, wire capacitance to every net). Every other block is its transistor schematic (leaf cells with junction areas and estimated wire loads, the coil as its pi model). The Source column says which: "schematic, iqdiv extracted" for a bench of the whole IP or the output path, "extracted" for the divider alone, and "model" for the rows that come from the loop model and the logic bench fitted to block runs at the corner. Every figure in the table comes from one run of `.ci/run` on a clean clone of 005439d with an empty HOME (the circuits are those of 29c2606, whose CI run gave the same figures to the printed digit), which ended SIGNOFF PASS for signoff/iqdiv.toml and SIGNOFF OPEN for signoff/txpll.toml, with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted netlist (Magic, wire capacitance to every net). Every other block is its transistor schematic (leaf cells with junction areas and estimated wire loads, the coil as its pi model). The Source column says which: "schematic, iqdiv extracted" for a bench of the whole IP or the output path, "extracted" for the divider alone, and "model" for the rows that come from the loop model and the logic bench fitted to block runs at the corner. Every figure in the table comes from one run of `.ci/run` on a clean clone of 2b86aea with an empty HOME, except the closed-loop gains, which come from `make -j3 loop-response` on the same commit. The CI run ended SIGNOFF PASS for signoff/iqdiv.toml and SIGNOFF OPEN for signoff/txpll.toml, with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -31,15 +31,16 @@ The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, 
 | Bank high end (GHz) | at least 16.4 | 17.45 | 16.67 | 18.25 | vco | schematic, iqdiv extracted |
 | Band overlap (MHz) | at least 0 | 243.8 | 172.7 | 321.2 | vco | schematic, iqdiv extracted |
 | Power (mW) | at most 60 | 49.53 | | | power | schematic, iqdiv extracted |
-| Lock drift (ps) | at most 1 | 0.186 | 0.768 | 0.567 | loop | schematic, iqdiv extracted |
-| Phase-step error against the model (%) | at most 20 | 6.9 | 19.7 | 8.5 | loop | schematic, iqdiv extracted, against the model |
+| Lock drift (ps) | at most 1 | 0.324 | 0.805 | 0.686 | loop | schematic, iqdiv extracted |
+| Phase-step error against the model (%) | at most 20 | 5.6 | 14.3 | 8.7 | loop | schematic, iqdiv extracted, against the model |
 | I/Q phase error, worst of 20 mismatch samples (deg) | at most 4 | 1.64 | | | iq | schematic, iqdiv extracted |
 | I/Q phase error without mismatch (deg) | at most 4 | 0.035 | 0.028 | 0.026 | iq | schematic, iqdiv extracted |
 | I/Q phase error of the divider alone, worst of 20 samples (deg) | at most 4 | 1.65 | | | iqdiv (signoff/iqdiv.toml) | extracted |
-| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 8.71 | 6.36 | 10.13 | model | model |
-| Phase margin (deg) | at least 55 | 65.2 | 66.0 | 60.8 | model | model |
-| Bandwidth over the Kss span, low and high end (MHz) | 5.6 to 10.4 | 7.77, 9.31 | 5.68, 7.22 | 9.09, 11.00 (pending) | model | model |
-| Phase margin over the Kss span, low and high end (deg) | at least 55 | 65.7, 64.8 | 66.3, 65.4 | 61.4, 60.2 | model | model |
+| Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 9.76 | 6.34 | 9.77 | model | model |
+| Closed-loop gain at 5.6 and 10.4 MHz on transistors (dB) | over -3.01, under -3.01 | -0.46, -3.36 | -3.38 (missed), -8.28 | -0.19, -2.98 (missed) | loop-response, outside CI | schematic, iqdiv extracted |
+| Phase margin (deg) | at least 55 | 61.6 | 62.9 | 62.8 | model | model |
+| Bandwidth over the Kss span, low and high end (MHz) | 5.6 to 10.4 | 8.66, 10.47 (pending) | 5.63, 7.27 | 8.89, 10.61 (pending) | model | model |
+| Phase margin over the Kss span, low and high end (deg) | at least 55 | 62.5, 60.9 | 63.4, 62.0 | 63.2, 62.3 | model | model |
 | Cold start (us) | at most 20 | 13.58 | 13.96 | 13.71 | model through the logic bench | model |
 | Logic bench failures, cases | 0, at least 3 | 0, 12 | | | logic | RTL on the block models |
 | Unknown outputs after reset | 0 | 0 | | | logic, reset test | RTL |
@@ -47,7 +48,9 @@ The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, 
 | Logic hold slack (ns) | at least 0 | | 0.268 | 0.051 | flow | routed logic, extracted parasitics |
 | Logic DRC and antenna violations on the final GDS | 0, 0 | 0, 0 | | | flow | routed logic |
 
-The Kss span runs from one trim step under peakdet's trip to the trip, widened either way by the held code's amplitude drift to the other end of the temperature range. Its high end at fast misses its row, because the sampler's gain is higher when cold while the trim holds the base amplitude, and stands in `signoff/pending` ([Trim and temperature](doc/trim_temperature.md)).
+The Kss span runs from one trim step under peakdet's trip to the trip, widened either way by the held code's amplitude drift to the other end of the temperature range. Its high end at fast and at tt misses its row, because the sampler's gain is higher when cold while the trim holds the base amplitude, and stands in `signoff/pending` ([Trim and temperature](doc/trim_temperature.md)).
+
+The loop model holds the delay from the sample to the centre of the pump's charge, which the model bench measures at every corner (2.63, 3.39 and 2.23 ns at tt, slow and fast), with Kss taken at the detector's zero and Kvco at the lock vtune. The response bench checks it on the whole IP by modulating the reference's phase at both ends of the bandwidth row ([Closed-loop response on transistors](doc/loop_response.md)). On transistors tt lies within the row, but the slow corner's gain at 5.6 MHz lies 0.37 dB under -3 dB, a bandwidth of about 5.5 MHz where the model reads 6.34 MHz, and fast's gain at 10.4 MHz lies 0.03 dB over it, just above 10.4 MHz. These misses are outside CI, whose CPU the bench would exceed, and stand in `signoff/pending` with their three attempts.
 
 The I/Q benches drive the base nodes at the trimmed base amplitude and the vb of each corner. The I/Q phase error is the phase of Q's fundamental against I's at the serializer's clock pins. The duty-cycle error of each clock is outside the row and reaches 1.9 % (I) and 2.5 % (Q) over the same 20 samples at tt, and single edges lie up to 5.7 deg from their place. The drawn divider is 78.6 um by 56.4 um, with 172.3 fF of wiring ([I/Q divider layout](doc/iqdiv_layout.md)).
 
@@ -55,7 +58,7 @@ The figures behind these rows, the loop model's gains at each corner, the loop b
 
 ## Use
 
-The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 55 reference cycles with a 6 ps phase step after the fifteenth (one core, 19.0 CPU-min at tt in the CI run of 29c2606, one free-running pass of it), and copies its lock transient into doc/plots:
+The main job runs the closed loop at tt on transistors through `signoff sim`, the loop bench's free-running passes and then 55 reference cycles with a 6 ps phase step after the fifteenth (one core, 21.1 CPU-min at tt in the CI run of 2b86aea, one free-running pass of it), and copies its lock transient into doc/plots:
 
     make loop
 
@@ -84,11 +87,12 @@ Further targets:
 
 | Target | Runs | CPU |
 |---|---|---|
-| `make model` | the loop gains measured at tt and the loop model's bandwidth, margin and cold start, and the Kss span | 5.9 CPU-min (model bench at tt in the CI run of 29c2606, 369 s of it simulation, 132 s of that for the span's runs) |
+| `make model` | the loop gains measured at tt and the loop model's bandwidth, margin and cold start, and the Kss span | 7.8 CPU-min (model bench at tt in the CI run of 2b86aea, 474 s of it simulation, 194 s of that for the span's runs) |
 | `make -j2 trim-temperature` | the model bench at fast trimmed at 125 °C and run at -40 °C, and at slow trimmed at -40 °C and run at 125 °C, recorded in [Trim and temperature](doc/trim_temperature.md). The run step takes the trim step's held code in MODEL_BENCH_TRIM, which any run of the model bench reads in place of the corner's trim preset | 284 and 322 CPU-s of simulation at fast, 305 and 297 at slow (203ad5d) |
 | `make -j7 trim-sweep` | every trim code at band 8, at the searched band and at band 0 at tt, slow, fast and each crossing, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | 4.5 to 6.4 CPU-min a corner (ea089fb) |
 | `make -j8 crossings` | the vco, hold and model benches and every block bench at each crossing of the specification's ranges, recorded in [Crossings](doc/crossings.md) | model 5.6 to 6.6 with the span, the block benches 12.6 to 13.8 CPU-min a crossing (3228db4, a loaded machine); vco and hold not recorded |
 | `make -j4 tuning-curves` | nine vtune points at each of the 16 codes at tt, doc/plots/tuning_curves.png and the tables of [Tuning curves at tt](doc/tuning_curves.md) | 28.6 CPU-min in four runs (8a6adaf) |
+| `make -j3 loop-response` | the whole IP in lock with the reference phase-modulated at 5.6 and 10.4 MHz at every corner, recorded in [Closed-loop response on transistors](doc/loop_response.md) | 39.1, 39.4 and 48.1 CPU-min at tt, slow and fast (2b86aea, with CI's run beside it) |
 | `make -j3 drift` | the loop bench's held start free-running for 15 ns at every corner, recorded in [Free-running drift](doc/drift.md) | 2.8, 2.6 and 3.1 CPU-min at tt, slow and fast (2ba7a94) |
 | `make -j3 loop-starts` | the loop bench from the opposite start at every corner, recorded in [Loop bench from the opposite start](doc/loop_starts.md) | 29.9, 29.9 and 41.0 CPU-min at tt, slow and fast (30f453b) |
 | `make layout` | the GDS of the drawn iqdiv under build/gds, which signoff checks and extracts | seconds |
@@ -101,25 +105,25 @@ Further targets:
 
 `.ci/run` installs its apt packages, builds every netlist, runs `make test` (which installs the Python packages), runs `signoff run` on each configuration in `signoff/`, and prints the CPU of the simulators and the flow's tools (OpenROAD, Yosys, KLayout) by bench and corner, the CPU of the whole run and `signoff/pending`. The CPU table counts only the tools that descend from `.ci/run` itself, so other runs on the machine do not appear in it.
 
-The CI run of 005439d that the results table quotes took 140.2 CPU-min in all and 39.4 min of wall time on 8 cores, the three faults of signoff/txpll.toml included. Its table, which `.ci/run` prints at the end:
+The CI run of 2b86aea that the results table quotes took 150.5 CPU-min in all and 43.7 min of wall time on 8 cores, the three faults of signoff/txpll.toml included, with the three runs of `make -j3 loop-response` beside it throughout. Its table, which `.ci/run` prints at the end:
 
 | Bench | CPU-min | tt | slow | fast | Wall (min) | Time-out (min) | Time-out over wall |
 |---|---|---|---|---|---|---|---|
-| loop | 63.3 | 19.2 | 21.3 | 22.9 | 23.1 | 90 | 3.9 |
-| vco | 16.8 | 4.6 | 6.5 | 5.7 | 6.5 | 45 | 6.9 |
-| model | 17.0 | 5.9 | 5.5 | 5.6 | 6.1 | 30 | 4.9 |
-| model, fault long_filter_resistor | 16.5 | 6.2 | 5.5 | 4.9 | 6.4 | 30 | 4.7 |
-| flow (no corner, one thread) | 4.4 | | | | 5.0 | 30 | 6.0 |
-| power (tt only) | 3.6 | 3.6 | | | 3.6 | 40 | 11.1 |
-| power, fault short_bias_reference | 3.8 | 3.8 | | | 3.9 | 40 | 10.4 |
-| hold | 2.7 | 0.8 | 0.8 | 1.1 | 1.1 | 10 | 9.4 |
-| iq (three corners and 20 samples at tt) | 2.2 | | | | 0.1 | 15 | 130 |
-| iqdiv (20 samples at tt) | 1.6 | | | | 0.1 | 15 | 155 |
-| logic (no corner) | 0.5 | | | | 0.5 | 5 | 9.8 |
-| logic, fault unsigned_lock_sum | 0.6 | | | | 0.6 | 5 | 8.5 |
-| all simulators and flow tools | 133.0 | | | | | | |
+| loop | 65.6 | 21.1 | 22.3 | 22.2 | 25.5 | 90 | 3.5 |
+| model | 21.3 | 7.8 | 6.5 | 7.0 | 10.7 | 30 | 2.8 |
+| model, fault long_filter_resistor | 17.9 | 6.4 | 5.5 | 6.0 | 6.7 | 30 | 4.5 |
+| vco | 17.7 | 4.8 | 7.0 | 5.9 | 10.0 | 45 | 4.5 |
+| flow (no corner, one thread) | 5.2 | | | | 6.3 | 30 | 4.7 |
+| power (tt only) | 4.0 | 4.0 | | | 4.6 | 40 | 8.7 |
+| power, fault short_bias_reference | 3.2 | 3.2 | | | 3.2 | 40 | 12.7 |
+| hold | 2.8 | 1.0 | 0.9 | 1.0 | 1.4 | 10 | 7.4 |
+| iq (three corners and 20 samples at tt) | 2.9 | | | | 0.3 | 15 | 57 |
+| iqdiv (20 samples at tt) | 2.0 | | | | 0.2 | 15 | 81 |
+| logic (no corner) | 0.6 | | | | 0.9 | 5 | 5.4 |
+| logic, fault unsigned_lock_sum | 0.5 | | | | 0.5 | 5 | 9.7 |
+| all simulators and flow tools | 143.5 | | | | | | |
 
-The rest of the 140.2 CPU-min is the build, `make test` and the Python and signoff processes around the tools, among them the flow's make and the Python wrapper of the kit's DRC decks, which the sampler does not count (the flow bench took 7.4 CPU-min in all in a `signoff sim` of 5eda0b2). The Kss span costs the model bench 74 to 132 CPU-s a corner and its fault run about as much again. That leaves about 10 CPU-min of CI's budget of 150 for the spur bench and the noise runs, less than their shares, so they will need cuts elsewhere. Every loop corner is under the specification's 30 CPU-min, so a 2-core machine needs about 70 min by CPU. The loop bench plans its time points before it runs (93,819, 101,821 and 83,944 at tt, slow and fast, within the 108,000 of one run at 15 ms a point) and prints the arrangement that the count gives; the two-run arrangement of the specification is not built, and a corner over the count stops with that message. tt and slow took one free-running pass and fast two, since its first pass left vtune 0.41 mV from C1 against the 0.3 mV that ends the search. Every time-out is at least 3.9 times its bench's wall time, against the 2.2 times that a busy machine took over a quiet one.
+The rest of the 150.5 CPU-min is the build, `make test` and the Python and signoff processes around the tools, among them the flow's make and the Python wrapper of the kit's DRC decks, which the sampler does not count. The machine was loaded by the response runs, so these figures are above a quiet run's, and the model bench's wall time stood at 2.8 times under its time-out of 30 min; the time-out is now 40 min. The model bench's pump runs grew with the delay's switch and the span's pump runs, which take its share from 17.0 to 21.3 CPU-min here, and the faults rerun it. That leaves nothing of CI's 160 CPU-min for the spur bench and the noise runs on this count, so they will need cuts elsewhere. Every loop corner is under the specification's 30 CPU-min, so a 2-core machine needs about 75 min by CPU. The loop bench plans its time points before it runs (93,795, 101,797 and 79,365 at tt, slow and fast, within the 108,000 of one run at 15 ms a point) and prints the arrangement that the count gives; the two-run arrangement of the specification is not built, and a corner over the count stops with that message. Every corner took one free-running pass.
 
 The same work is not always the same CPU on this machine: the loop bench is the same in the CI runs of a30cbb4 and 6ff763d, and took 49.4 and 57.1 CPU-min (14.5, 17.4 and 17.5 against 17.0, 20.0 and 20.0 at tt, slow and fast), the first with other simulations running beside it.
 
@@ -136,11 +140,11 @@ Every bench takes its presets from spice/presets.sp, one column a corner in the 
 
 ## Faults
 
-Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug, and the faults check passes only if the named check then fails. In the CI run of 005439d:
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a deliberate test bug, and the faults check passes only if the named check then fails. In the CI run of 2b86aea:
 
 | Fault | Patch | Caught by | Figures with the fault |
 |---|---|---|---|
-| long_filter_resistor | R1 of lpf drawn at 15.2 um for 7.6 um (7.86, 8.79 and 7.03 kohm) | bandwidth at tt, slow and fast | 15.07, 11.44 and 17.30 MHz (phase margin 46.3, 48.7 and 41.5 deg), model |
+| long_filter_resistor | R1 of lpf drawn at 15.2 um for 7.6 um (7.86, 8.79 and 7.03 kohm) | bandwidth at tt, slow and fast | 15.96, 11.33 and 17.32 MHz (phase margin 40.3, 44.6 and 44.6 deg), model |
 | short_bias_reference | bias's reference resistor at half its length | power (tt, its only corner) | 81.41 mW |
 | dropped_riser_via (signoff/iqdiv.toml) | the via from each hold-base riser to its output bus left out of the iqdiv layout | lvs | |
 

@@ -2,7 +2,7 @@
 
 The design departs from the architecture in the points below. Each point gives its reason, and where a failure note is named, that note carries the runs behind it.
 
-- The sub-sampling pump window is the reference high phase (1 ns), not a 250 ps pulse, because no circuit in the detector can hold a short pulse to the 3 % that the loop gain budget needs. gm was scaled for Kss near 3.2 uA/rad (it is now 4.59 uA/rad at tt), and the reference duty cycle must be 50 +- 1.5 %.
+- The sub-sampling pump window is the reference high phase (1 ns), not a 250 ps pulse, because no circuit in the detector can hold a short pulse to the 3 % that the loop gain budget needs. gm was scaled for Kss near 3.2 uA/rad (the model bench reads 3.59 uA/rad at tt in the CI run of 2b86aea), and the reference duty cycle must be 50 +- 1.5 %.
 - The varactor is built of sg13_hv_nmos, since vtune itself can reach either rail when the frequency loop rails, which a thin oxide would not stand.
 - Each DAC unit of the oscillator tail is steered into the centre tap while its trim bit is low, so the centre-tap resistor carries all 33 units at every code and the pair's crest voltages do not follow the trim (failure note "vco_core: crest Vbc over 0.4 V at the top trim codes at fast").
 - vb lies 0.95 V below vdda at tt, as planned, but a quarter of that drop is a PTAT current, so vb moves with the centre tap, whose drop follows the PTAT tail (0.90 V at fast and 0.98 V at slow). With the drop of the Vgs replica alone, the crest Vce at fast passed 1.6 V (failure note "vco_core: crest Vce over 1.6 V at fast with the PTAT tail").
@@ -13,3 +13,4 @@ The design departs from the architecture in the points below. Each point gives i
 - Each two-emitter clock transistor of iqdiv is two one-emitter npn13G2 devices in parallel, in the schematic and in the layout, because the kit's npn13G2 cell in sg13g2_pr.gds has one emitter and Magic's own npn generator gives GDS that the kit's DRC deck refuses. LVS merges each pair back into one two-emitter device.
 - iqdiv's tail mirrors are four fingers of 12.5 um each and its bias diode one finger of 5 um, where the plan had units of 2.5 um, because Magic extracts every finger as a transistor and twenty fingers a tail made the loop and vco benches a third slower (failure note "Loop: the extracted divider made the loop and vco benches slower").
 - The I/Q phase error is the phase of Q's fundamental against I's, the mean of the rising and falling edge errors. The duty-cycle error of each clock is printed beside it and stays outside the row (failure note "iqdiv layout: systematic I/Q error of the first draw").
+- The loop model holds the delay from the sample to the centre of the pump's charge, which the model bench measures at each corner (2.2 to 3.4 ns), in place of the plan's half-period hold and pump pole, and gm is set for the transistor loop with that delay (failure note "Loop: the transistor loop's bandwidth above 10.4 MHz at fast").

@@ -26,7 +26,7 @@ The reference duty cycle sets the sub-sampling pump window (the reference high p
 
 ## Performance
 
-The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 005439d (CI), unless named otherwise. The circuits are those of 29c2606, whose CI run gave the same figures to the printed digit. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
+The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one run of `.ci/run` on a clean clone of 2b86aea (CI), unless named otherwise. "Schematic, iqdiv extracted" means every block as its transistor schematic (junction areas, estimated wire loads, the coil as its pi model) except iqdiv, which is its extracted layout.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -34,11 +34,12 @@ The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one
 | Bank high end | at least 16.4 GHz | 17.45 GHz | 16.67 GHz | 18.25 GHz | vco bench (CI), schematic, iqdiv extracted | met |
 | Band overlap | at least 0 MHz | 243.8 MHz | 172.7 MHz | 321.2 MHz | vco bench (CI), schematic, iqdiv extracted | met |
 | Power | at most 60 mW | 49.53 mW | | | power bench (CI), schematic, iqdiv extracted | met |
-| Lock drift at tt | at most 1 ps | 0.186 ps | | | loop bench (CI), schematic, iqdiv extracted | met |
-| Lock drift, every corner | at most 1 ps | 0.186 ps | 0.768 ps | 0.567 ps | loop bench (CI), schematic, iqdiv extracted | met |
-| Bandwidth | 5.6 to 10.4 MHz | 8.71 MHz | 6.36 MHz | 10.13 MHz | model bench (CI), model | met |
-| Phase margin | at least 55 deg | 65.2 deg | 66.0 deg | 60.8 deg | model bench (CI), model | met |
-| Model agreement | within 20 % | 6.9 % | 19.7 % | 8.5 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
+| Lock drift at tt | at most 1 ps | 0.324 ps | | | loop bench (CI), schematic, iqdiv extracted | met |
+| Lock drift, every corner | at most 1 ps | 0.324 ps | 0.805 ps | 0.686 ps | loop bench (CI), schematic, iqdiv extracted | met |
+| Bandwidth | 5.6 to 10.4 MHz | 9.76 MHz | 6.34 MHz | 9.77 MHz | model bench (CI), model | met |
+| Closed-loop gain at 5.6 and 10.4 MHz (the bandwidth on transistors) | over and under -3.01 dB | -0.46, -3.36 dB | -3.38, -8.28 dB | -0.19, -2.98 dB | `make loop-response` on 2b86aea, schematic, iqdiv extracted | missed at slow and fast, pending |
+| Phase margin | at least 55 deg | 61.6 deg | 62.9 deg | 62.8 deg | model bench (CI), model | met |
+| Model agreement | within 20 % | 5.6 % | 14.3 % | 8.7 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |
 | Reference spur | at most -40 dBc | | | | spur bench, not built | pending |
 | I/Q phase error, 20 mismatch samples | at most 4 deg | 1.64 deg | | | iq bench (CI), at the serializer's clock pins, schematic, iqdiv extracted | met |
@@ -59,8 +60,9 @@ Figures behind the loop gain and the trim, from the same runs:
 | Band and trim code that the sequencer holds in the model bench | 7, 7 | 2, 11 | 12, 4 |
 | peakdet trip, base amplitude a side (model bench) | 0.156 V | 0.158 V | 0.154 V |
 | Base amplitude a side at the lock code (model bench) | 0.155 V | 0.153 V | 0.151 V |
-| Kvco at the lock code (model bench) | 407 MHz/V | 412 MHz/V | 403 MHz/V |
-| Kss (model bench) | 3.67 uA/rad | 2.41 uA/rad | 4.38 uA/rad |
+| Kvco at the lock vtune, +-20 mV (model bench) | 430 MHz/V | 424 MHz/V | 411 MHz/V |
+| Kss at the detector's zero (model bench) | 3.59 uA/rad | 2.17 uA/rad | 4.29 uA/rad |
+| Delay from the sample to the centre of the pump's charge (model bench) | 2.63 ns | 3.39 ns | 2.23 ns |
 | Tail over its critical current at trim code 15 and band code 15 (vco bench, at least 2) | 3.49 | 2.09 | 5.56 |
 | Largest crest Vce and Vbc of the oscillator pair at the start state (band 8, trim code 15), the held code and one either side (vco bench) | 1.509 V, 0.184 V | 1.479 V, 0.012 V | 1.561 V, 0.364 V |
 | Largest crest Vce and Vbc over all 16 trim codes at band 8 and the searched band (`make trim-sweep` on ea089fb, schematic, limits 1.6 V and 0.4 V) | 1.511 V, 0.229 V | 1.478 V, 0.064 V | 1.550 V, 0.347 V |
