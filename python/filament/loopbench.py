@@ -681,7 +681,6 @@ def main(argv=None):
     for name in ("kvco_mhz_per_v", "kss_ua_per_rad", "c1_pf", "loop_delay_ns"):
         print(f"model_{name} = {gains[name]:.6g}")
     print(f"step_error_pct = {step_error:.6g}")
-
     print(f"total_cpu_seconds = {model_cpu.ru_utime + model_cpu.ru_stime:.6g}")
     return 0
 
