@@ -311,6 +311,43 @@ def test_step_agreement_needs_a_step():
         loopbench.step_agreement(np.full(36, -13.8 * PS), -13.8 * PS, nominal_loop(), 0.0)
 
 
+# CLOSED-LOOP RESPONSE AGAINST THE MODEL
+
+def slow_loop():
+    # The model bench's figures at slow from the CI run of 2b86aea
+    from filament.model import LoopParameters
+    return LoopParameters(kvco=2 * np.pi * 424e6, kss=2.17e-6, r1=4.46e3, c1=49.3e-12, c2=1.99e-12, delay=3.39e-9)
+
+
+def modulated_model_edges(p, settle):
+    """Reference edges moved as top.sp moves them, each tone starting from zero half a period before edge
+    settle, and the tank crossings of the model's sampled loop stepped edge by edge as step_response
+    steps it. The tank is late by minus its phase over omega, and the detector sees both."""
+    from filament.model import pulse_matrices
+    edges = np.arange(settle + loopbench.RESPONSE_SETTLE + loopbench.RESPONSE_FIT + 1)
+    since = np.maximum(edges - settle, 0) * p.reference_period + p.reference_period / 4
+    moved = (edges >= settle) * loopbench.RESPONSE_PS * PS * sum(np.sin(2 * np.pi * f * since)
+                                                                  for f in loopbench.RESPONSE_TONES)
+    transition, drives = pulse_matrices(p)
+    peak = p.kss * p.reference_period / p.window
+    state, currents, tank = np.zeros(3), [], []
+    for edge in edges:
+        tank.append(-state[2] / p.omega_vco)
+        currents.append(-peak * (state[2] + p.omega_vco * moved[edge]))
+        state = transition @ state + sum(drive * currents[edge - cycle] for cycle, drive in drives if edge >= cycle)
+    grid = TDEL + p.reference_period * edges
+    return grid + moved, grid + np.array(tank)
+
+
+def test_response_fit_reads_the_model_loop_at_slow_within_0p1_db():
+    from filament.model import closed_loop
+    p = slow_loop()
+    reference, paired = modulated_model_edges(p, loopbench.SETTLE["slow"])
+    ratios, _ = loopbench.response_gains(reference, paired, loopbench.SETTLE["slow"])
+    expected = np.abs(closed_loop(p, np.array(loopbench.RESPONSE_TONES)))
+    assert 20 * np.log10(np.abs(ratios)) == pytest.approx(20 * np.log10(expected), abs=0.1)
+
+
 # LOCK POINT BEFORE THE STEP
 
 def test_lock_point_is_the_mean_of_the_ten_cycles_before_the_step():

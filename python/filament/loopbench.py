@@ -102,10 +102,12 @@ DRIFT_WINDOW = 32  # falling crossings a window
 # For make loop-response: from the step edge on, the reference edges move by RESPONSE_PS times a sine at each
 # end of the bandwidth row at once, and the tank's gain at each tone is fitted over RESPONSE_FIT cycles after
 # RESPONSE_SETTLE cycles. Two tones of 1.5 ps keep the detector's error within about 20 deg of the tank, where
-# its sine is within 2 % of its slope.
+# its sine is within 2 % of its slope. The tones' onset starts a transient that at slow, with its 3.9 MHz
+# crossover, still moves the 5.6 MHz fit by 0.5 dB after 30 cycles; after 90 the model's own sampled loop
+# reads within 0.01 dB of its gain at every corner.
 RESPONSE_TONES = (5.6e6, 10.4e6)
 RESPONSE_PS = 1.5
-RESPONSE_SETTLE = 30
+RESPONSE_SETTLE = 90
 RESPONSE_FIT = 98
 
 SAVED = "v(xpll.tank_p) v(xpll.tank_n) v(xpll.ref) v(xpll.vtune) v(xpll.xlpf.mid)"
@@ -539,6 +541,12 @@ def power(folder, start):
 
 # CLOSED-LOOP RESPONSE
 
+def response_gains(reference, paired, settle):
+    """Gain at each tone over the edges from RESPONSE_SETTLE cycles after the tones start at edge settle."""
+    start = reference[0] + (settle + RESPONSE_SETTLE) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
+    return tone_response(reference, paired, RESPONSE_TONES, start, np.inf)
+
+
 def response(folder, parameters, settle, nodeset, search_points):
     """The loop in lock with both tones on the reference from edge settle on, and the tank's gain at each."""
     tdel = parameters["tdel"]
@@ -550,8 +558,7 @@ def response(folder, parameters, settle, nodeset, search_points):
     vectors, seconds = simulate(folder, "response", parameters | {"pm_edge": settle, "pm_ps": RESPONSE_PS} | tones,
                                 stop, nodeset=nodeset)
     reference, paired, _ = lock_errors(reference_edges(vectors), falling_crossings(vectors), start=tdel)
-    start = reference[0] + (settle + RESPONSE_SETTLE) * REFERENCE_PERIOD - REFERENCE_PERIOD / 2
-    ratios, residual = tone_response(reference, paired, RESPONSE_TONES, start, np.inf)
+    ratios, residual = response_gains(reference, paired, settle)
     for name, ratio in zip(("low", "high"), ratios):
         print(f"gain_{name}_db = {20 * np.log10(abs(ratio)):.6g}")
         print(f"phase_{name}_deg = {np.degrees(np.angle(ratio)):.6g}")
