@@ -80,7 +80,7 @@ loop-start-%: netlists layout $(PACKAGES)
 	    > $(STARTS)/$*.log 2>&1 || { tail -n 20 $(STARTS)/$*.log; exit 1; }
 
 # Closed-loop gain on transistors under reference phase modulation at both ends of the bandwidth row, through
-# benches/response.toml (outside CI, 40 to 50 CPU-min a corner, results in doc/loop_response.md). signoff sim
+# benches/response.toml (outside CI, 55 to 70 CPU-min a corner, results in doc/loop_response.md). signoff sim
 # exits non-zero for an unmet row, so each corner's figures are read from its log whatever it returned.
 # make -j3 runs the corners side by side.
 RESPONSE_CORNERS ?= tt slow fast

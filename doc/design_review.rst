@@ -413,4 +413,9 @@ Review of the loop on transistors
      - The bandwidth row read the model alone. Under phase modulation the IP read -2.28 dB at 10.4 MHz at fast.
      - serious
      - The model holds the measured delay; gmpump's gm is lower.
-     - make loop-response on 2b86aea: tt met, slow and fast missed.
+     - make loop-response on b057ad0: tt and slow met, fast missed by 0.07 dB.
+   * - TL2
+     - The response fit began 30 cycles after the tones' onset, reading slow 0.5 dB low.
+     - serious
+     - The fit begins after 90 cycles.
+     - A test reads the sampled model through the bench's window.

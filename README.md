@@ -23,7 +23,7 @@ The oscillator's tail is 18 fixed units and a DAC of 1, 2, 4 and 8 units set by 
 
 ## Results
 
-The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted netlist (Magic, wire capacitance to every net). Every other block is its transistor schematic (leaf cells with junction areas and estimated wire loads, the coil as its pi model). The Source column says which: "schematic, iqdiv extracted" for a bench of the whole IP or the output path, "extracted" for the divider alone, and "model" for the rows that come from the loop model and the logic bench fitted to block runs at the corner. Every figure in the table comes from one run of `.ci/run` on a clean clone of 2b86aea with an empty HOME, except the closed-loop gains, which come from `make -j3 loop-response` on the same commit. The CI run ended SIGNOFF PASS for signoff/iqdiv.toml and SIGNOFF OPEN for signoff/txpll.toml, with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
+The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, and every bench that holds it simulates its extracted netlist (Magic, wire capacitance to every net). Every other block is its transistor schematic (leaf cells with junction areas and estimated wire loads, the coil as its pi model). The Source column says which: "schematic, iqdiv extracted" for a bench of the whole IP or the output path, "extracted" for the divider alone, and "model" for the rows that come from the loop model and the logic bench fitted to block runs at the corner. Every figure in the table comes from one run of `.ci/run` on a clean clone of 2b86aea with an empty HOME, except the closed-loop gains, which come from `make -j3 loop-response` on b057ad0, whose circuits are those of 2b86aea. The CI run ended SIGNOFF PASS for signoff/iqdiv.toml and SIGNOFF OPEN for signoff/txpll.toml, with every failure in `signoff/pending`. The two stretch rows (jitter 1.0 ps, spur -45 dBc) have no bench yet and gate nothing.
 
 | Row | Limit | tt | slow | fast | Bench | Source |
 |---|---|---|---|---|---|---|
@@ -37,7 +37,7 @@ The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, 
 | I/Q phase error without mismatch (deg) | at most 4 | 0.035 | 0.028 | 0.026 | iq | schematic, iqdiv extracted |
 | I/Q phase error of the divider alone, worst of 20 samples (deg) | at most 4 | 1.65 | | | iqdiv (signoff/iqdiv.toml) | extracted |
 | Bandwidth, closed-loop -3 dB (MHz) | 5.6 to 10.4 | 9.76 | 6.34 | 9.77 | model | model |
-| Closed-loop gain at 5.6 and 10.4 MHz on transistors (dB) | over -3.01, under -3.01 | -0.46, -3.36 | -3.38 (missed), -8.28 | -0.19, -2.98 (missed) | loop-response, outside CI | schematic, iqdiv extracted |
+| Closed-loop gain at 5.6 and 10.4 MHz on transistors (dB) | over -3.01, under -3.01 | +0.04, -3.33 | -2.64, -8.20 | +0.15, -2.94 (missed) | loop-response, outside CI | schematic, iqdiv extracted |
 | Phase margin (deg) | at least 55 | 61.6 | 62.9 | 62.8 | model | model |
 | Bandwidth over the Kss span, low and high end (MHz) | 5.6 to 10.4 | 8.66, 10.47 (pending) | 5.63, 7.27 | 8.89, 10.61 (pending) | model | model |
 | Phase margin over the Kss span, low and high end (deg) | at least 55 | 62.5, 60.9 | 63.4, 62.0 | 63.2, 62.3 | model | model |
@@ -50,7 +50,7 @@ The I/Q divider is drawn (layout/iqdiv.tcl), passes the kit's DRC deck and LVS, 
 
 The Kss span runs from one trim step under peakdet's trip to the trip, widened either way by the held code's amplitude drift to the other end of the temperature range. Its high end at fast and at tt misses its row, because the sampler's gain is higher when cold while the trim holds the base amplitude, and stands in `signoff/pending` ([Trim and temperature](doc/trim_temperature.md)).
 
-The loop model holds the delay from the sample to the centre of the pump's charge, which the model bench measures at every corner (2.63, 3.39 and 2.23 ns at tt, slow and fast), with Kss taken at the detector's zero and Kvco at the lock vtune. The response bench checks it on the whole IP by modulating the reference's phase at both ends of the bandwidth row ([Closed-loop response on transistors](doc/loop_response.md)). On transistors tt lies within the row, but the slow corner's gain at 5.6 MHz lies 0.37 dB under -3 dB, a bandwidth of about 5.5 MHz where the model reads 6.34 MHz, and fast's gain at 10.4 MHz lies 0.03 dB over it, just above 10.4 MHz. These misses are outside CI, whose CPU the bench would exceed, and stand in `signoff/pending` with their three attempts.
+The loop model holds the delay from the sample to the centre of the pump's charge, which the model bench measures at every corner (2.63, 3.39 and 2.23 ns at tt, slow and fast), with Kss taken at the detector's zero and Kvco at the lock vtune. The response bench checks it on the whole IP by modulating the reference's phase at both ends of the bandwidth row ([Closed-loop response on transistors](doc/loop_response.md)). On transistors tt and slow lie within the row, slow's gain at 5.6 MHz 0.37 dB over -3.01 dB, but fast's gain at 10.4 MHz lies 0.07 dB over -3.01 dB, a -3 dB point just above 10.4 MHz where the model reads 9.77 MHz. The miss is outside CI, whose CPU the bench would exceed, and stands in `signoff/pending` with its three attempts.
 
 The I/Q benches drive the base nodes at the trimmed base amplitude and the vb of each corner. The I/Q phase error is the phase of Q's fundamental against I's at the serializer's clock pins. The duty-cycle error of each clock is outside the row and reaches 1.9 % (I) and 2.5 % (Q) over the same 20 samples at tt, and single edges lie up to 5.7 deg from their place. The drawn divider is 78.6 um by 56.4 um, with 172.3 fF of wiring ([I/Q divider layout](doc/iqdiv_layout.md)).
 
@@ -92,7 +92,7 @@ Further targets:
 | `make -j7 trim-sweep` | every trim code at band 8, at the searched band and at band 0 at tt, slow, fast and each crossing, recorded in [Amplitude trim sweep](doc/trim_sweep.md) | 4.5 to 6.4 CPU-min a corner (ea089fb) |
 | `make -j8 crossings` | the vco, hold and model benches and every block bench at each crossing of the specification's ranges, recorded in [Crossings](doc/crossings.md) | model 5.6 to 6.6 with the span, the block benches 12.6 to 13.8 CPU-min a crossing (3228db4, a loaded machine); vco and hold not recorded |
 | `make -j4 tuning-curves` | nine vtune points at each of the 16 codes at tt, doc/plots/tuning_curves.png and the tables of [Tuning curves at tt](doc/tuning_curves.md) | 28.6 CPU-min in four runs (8a6adaf) |
-| `make -j3 loop-response` | the whole IP in lock with the reference phase-modulated at 5.6 and 10.4 MHz at every corner, recorded in [Closed-loop response on transistors](doc/loop_response.md) | 39.1, 39.4 and 48.1 CPU-min at tt, slow and fast (2b86aea, with CI's run beside it) |
+| `make -j3 loop-response` | the whole IP in lock with the reference phase-modulated at 5.6 and 10.4 MHz at every corner, recorded in [Closed-loop response on transistors](doc/loop_response.md) | 56.4, 57.1 and 70.3 CPU-min at tt, slow and fast, 71.9 min of wall time on 8 cores with nothing else running (b057ad0) |
 | `make -j3 drift` | the loop bench's held start free-running for 15 ns at every corner, recorded in [Free-running drift](doc/drift.md) | 2.8, 2.6 and 3.1 CPU-min at tt, slow and fast (2ba7a94) |
 | `make -j3 loop-starts` | the loop bench from the opposite start at every corner, recorded in [Loop bench from the opposite start](doc/loop_starts.md) | 29.9, 29.9 and 41.0 CPU-min at tt, slow and fast (30f453b) |
 | `make layout` | the GDS of the drawn iqdiv under build/gds, which signoff checks and extracts | seconds |

@@ -37,7 +37,7 @@ The runs are the benches of `signoff/txpll.toml` and `signoff/iqdiv.toml` in one
 | Lock drift at tt | at most 1 ps | 0.324 ps | | | loop bench (CI), schematic, iqdiv extracted | met |
 | Lock drift, every corner | at most 1 ps | 0.324 ps | 0.805 ps | 0.686 ps | loop bench (CI), schematic, iqdiv extracted | met |
 | Bandwidth | 5.6 to 10.4 MHz | 9.76 MHz | 6.34 MHz | 9.77 MHz | model bench (CI), model | met |
-| Closed-loop gain at 5.6 and 10.4 MHz (the bandwidth on transistors) | over and under -3.01 dB | -0.46, -3.36 dB | -3.38, -8.28 dB | -0.19, -2.98 dB | `make loop-response` on 2b86aea, schematic, iqdiv extracted | missed at slow and fast, pending |
+| Closed-loop gain at 5.6 and 10.4 MHz (the bandwidth on transistors) | over and under -3.01 dB | +0.04, -3.33 dB | -2.64, -8.20 dB | +0.15, -2.94 dB | `make loop-response` on b057ad0, schematic, iqdiv extracted | missed at fast, pending |
 | Phase margin | at least 55 deg | 61.6 deg | 62.9 deg | 62.8 deg | model bench (CI), model | met |
 | Model agreement | within 20 % | 5.6 % | 14.3 % | 8.7 % | loop bench (CI), a 6 ps step applied in lock, against the loop model | met |
 | Random jitter | at most 1.5 ps rms at slow | | | | noise budget, not built | pending |

@@ -52,7 +52,7 @@ It then runs the logic bench with these figures as plusargs for its normal case,
 | Bandwidth over the Kss span, low and high end (MHz) | 8.66, 10.47 | 5.63, 7.27 | 8.89, 10.61 |
 | CPU of the simulations (s), the span's share | 474, 194 | 398, 115 | 424, 106 |
 
-The delay is the first moment of the charge that a step of the sampled phase moves, so it takes in the pump's window (the reference high phase, about 0.35 to 1.5 ns after the edge), the settling of gmpump's mirrors and the share of each sample that sspd's sampling level keeps for the next cycles. It is 1.1 to 1.7 reference cycles, where the model used to hold half a cycle, and its peaking raises the bandwidth. The response bench on the whole IP agrees with this model at tt within 1 % of Kss and 0.1 ns of delay. At slow the whole IP behaves as 0.90 of the model's Kss with 0.4 ns less delay, so the model overstates slow's bandwidth by about 0.8 MHz ([Closed-loop response on transistors](loop_response.md)).
+The delay is the first moment of the charge that a step of the sampled phase moves, so it takes in the pump's window (the reference high phase, about 0.35 to 1.5 ns after the edge), the settling of gmpump's mirrors and the share of each sample that sspd's sampling level keeps for the next cycles. It is 1.1 to 1.7 reference cycles, where the model used to hold half a cycle, and its peaking raises the bandwidth. Against this model the whole IP under reference phase modulation (`make loop-response` on b057ad0) reads 0.1 to 0.2 dB more gain at tt, up to 0.5 dB more at fast at 10.4 MHz and 0.5 to 0.6 dB less at slow ([Closed-loop response on transistors](loop_response.md)).
 
 With the trim the base amplitude stays within 3 % of tt at every corner, but Kss still falls by 40 % at slow, because the sampler's slope falls with temperature and its followers sit 0.30 V lower, and it rises by 19 % at fast. The same slope takes the Kss span's high end over the row at tt and fast (note "Trim and temperature"). The bias start of 269 to 287 ns is set by peakdet's 25 uA output and lies inside the 0.5 us of BIAS, and the bias deck runs 3 us so that it can be measured at all.
 

@@ -46,4 +46,17 @@ The CI run of 2b86aea reads 9.76, 6.34 and 9.77 MHz and 61.6, 62.9 and 62.8 deg 
 | 5.6 MHz (dB, deg) | -0.46, -56.5 | -3.38, -81.3 | -0.19, -52.6 |
 | 10.4 MHz (dB, deg) | -3.36, -100.5 | -8.28, -122.6 | -2.98, -91.3 |
 
-This third attempt meets the row at tt but still misses it at slow (about 5.5 MHz) and, by 0.03 dB, at fast. The spread between fast and slow on transistors is about 1.9 against the 1.86 that the row allows, so the row stands in signoff/pending as unmet with these figures.
+Read that way, this third attempt met the row at tt and missed it at slow and, by 0.03 dB, at fast.
+
+## The response bench's window
+
+Every reading above was fitted from 30 reference cycles after the tones' onset, over 98 cycles. The onset starts a transient that dies out with the loop's slowest poles, and at slow, with its 3.9 MHz crossover, it had not died out. The loop model's own sampled loop, driven with the bench's stimulus and read over that window with the model bench's figures of the CI run of 2b86aea, reads -2.75 dB at 5.6 MHz at slow where its gain is -2.18 dB, and -0.34 and -0.31 dB at tt and fast against -0.08 and -0.07 dB. At 10.4 MHz it reads within 0.05 dB. So every slow reading at 5.6 MHz above lies about 0.5 dB low, and the slow misses, the spreads of 1.9 and 2.03 and "no gm fits both ends", drawn from them, were not shown.
+
+The fit now starts 90 cycles after the onset, where the model's sampled loop reads within 0.01 dB of its gain at every corner, and a test holds it within 0.1 dB at slow. On the circuits of the third attempt (`make -j3 loop-response` on b057ad0) the whole IP reads:
+
+| Tone | tt | slow | fast |
+| --- | --- | --- | --- |
+| 5.6 MHz (dB, deg) | +0.04, -57.5 | -2.64, -82.8 | +0.15, -53.5 |
+| 10.4 MHz (dB, deg) | -3.33, -102.5 | -8.20, -126.5 | -2.94, -92.6 |
+
+tt and slow meet the row. Fast misses it by 0.07 dB at 10.4 MHz, so the row stands in signoff/pending as unmet with that figure after three attempts.
