@@ -16,7 +16,7 @@ The -3 dB point lies inside the row when the gain at 10.4 MHz is under -3.01 dB 
 | slow | -2.64, -82.8 | -8.20, -126.5 | -2.18, -79.0 | -7.60, -118.9 | 0.055 | 6.34 | 57.1 |
 | fast | +0.15, -53.5 | -2.94, -92.6 | -0.07, -54.6 | -3.47, -91.1 | 0.032 | 9.77 | 70.3 |
 
-tt and slow meet the row, slow with its gain at 5.6 MHz 0.37 dB over -3.01 dB. Fast's gain at 10.4 MHz lies 0.07 dB over -3.01 dB, so its -3 dB point lies just above 10.4 MHz and the transistor loop misses the row at fast. The miss stands in `signoff/pending`, and the three attempts before it are in the failure note "Loop: the transistor loop's bandwidth above 10.4 MHz at fast".
+tt and slow meet the row, slow with its gain at 5.6 MHz 0.37 dB over -3.01 dB. Fast's gain at 10.4 MHz lies 0.07 dB over -3.01 dB, so its -3 dB point lies just above 10.4 MHz and the transistor loop misses the row at fast. The miss stands in `signoff/pending`, and the three recorded attempts are in the failure note "Loop: the transistor loop's bandwidth above 10.4 MHz at fast".
 
 ## Reading
 
